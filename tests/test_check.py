@@ -1,0 +1,134 @@
+"""Real runs of the kit's sign-off decks through tide_step.check (no mocks)."""
+import re
+
+import klayout.db as kdb
+import pytest
+
+from tide_step import check
+from tide_step.errors import UserError
+
+STD = check.kit_root() / "libs.ref/sg13g2_stdcell"
+INV = "sg13g2_inv_1"
+
+
+@pytest.fixture(scope="module")
+def tmp(tmp_path_factory):
+    return tmp_path_factory.mktemp("check")
+
+
+@pytest.fixture(scope="module")
+def m1_gds(tmp):
+    """Cells BAD/GOOD: two Metal1 0.5 x 2 um bars spaced 0.10 um (< M1.b 0.18) / 1.0 um."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    m1 = ly.layer(8, 0)
+    for name, gap in (("BAD", 0.10), ("GOOD", 1.0)):
+        c = ly.create_cell(name)
+        c.shapes(m1).insert(kdb.DBox(0, 0, 0.5, 2))
+        c.shapes(m1).insert(kdb.DBox(0.5 + gap, 0, 1.0 + gap, 2))
+    path = tmp / "m1.gds"
+    ly.write(str(path))
+    return path
+
+
+@pytest.fixture(scope="module")
+def inv_gds(tmp):
+    """The kit's own sg13g2_inv_1, alone in a temp GDS."""
+    src = kdb.Layout()
+    src.read(str(STD / "gds/sg13g2_stdcell.gds"))
+    ly = kdb.Layout()
+    ly.dbu = src.dbu
+    ly.create_cell(INV).copy_tree(src.cell(INV))
+    path = tmp / "inv.gds"
+    ly.write(str(path))
+    return path
+
+
+def _inv_cdl() -> str:
+    text = (STD / "cdl/sg13g2_stdcell.cdl").read_text()
+    m = re.search(rf"^\.SUBCKT {INV} .*?^\.ENDS", text, re.M | re.S | re.I)
+    return m.group(0) + "\n"
+
+
+CDL = _inv_cdl()
+BROKEN = {  # one device W changed / NMOS drain and gate nets swapped
+    "w": CDL.replace("w=740.00n", "w=1.00u"),
+    "nets": CDL.replace("MN0 Y A VSS", "MN0 A Y VSS"),
+}
+
+
+def _write(tmp, name, body, comment=True):
+    p = tmp / name
+    p.write_text(("* test netlist\n" if comment else "") + body)
+    return p
+
+
+def test_broken_variants_really_differ():
+    assert all(b != CDL for b in BROKEN.values())
+
+
+def test_drc_spacing_violation(m1_gds, tmp):
+    r = check.run_drc(m1_gds, "BAD", tmp / "drc_bad")
+    print(f"BAD: {r.markers} in {r.seconds:.1f} s")
+    assert r.markers.get("M1.b", 0) > 0 and not r.clean and r.lyrdb.is_file()
+
+
+def test_drc_clean(m1_gds, tmp):
+    r = check.run_drc(m1_gds, "GOOD", tmp / "drc_good")
+    print(f"GOOD: {r.markers} in {r.seconds:.1f} s")
+    assert r.clean and r.total == 0 and r.markers == {} and r.lyrdb.is_file()
+
+
+def test_drc_crash_is_not_clean(tmp):
+    bad = _write(tmp, "not_a.gds", "garbage", comment=False)
+    with pytest.raises(RuntimeError, match="no single lyrdb"):
+        check.run_drc(bad, "X", tmp / "drc_crash")
+
+
+def test_lvs_match(inv_gds, tmp):
+    r = check.run_lvs(inv_gds, _write(tmp, "inv.cdl", CDL), INV, tmp / "lvs_ok")
+    print(f"LVS match in {r.seconds:.1f} s\n{r.summary}")
+    assert r.match and "Congratulations" in r.summary
+
+
+@pytest.mark.parametrize("kind", sorted(BROKEN))
+def test_lvs_mismatch(inv_gds, tmp, kind):
+    r = check.run_lvs(inv_gds, _write(tmp, f"inv_{kind}.cdl", BROKEN[kind]), INV, tmp / f"lvs_{kind}")
+    print(f"LVS {kind} in {r.seconds:.1f} s\n{r.summary}")
+    assert not r.match
+
+
+def test_magic_extract_sim(inv_gds, tmp):
+    sp = check.magic_extract(inv_gds, INV, tmp / "mag_sim").read_text()
+    assert re.search(r"^X\S* .*sg13_lv_nmos", sp, re.M) and re.search(r"^X\S* .*sg13_lv_pmos", sp, re.M)
+
+
+@pytest.fixture(scope="module")
+def inv_lvs_spice(inv_gds, tmp):
+    return check.magic_extract(inv_gds, INV, tmp / "mag_lvs", mode="lvs")
+
+
+def test_netgen_match(inv_lvs_spice, tmp):
+    # CDL without a leading comment: netgen_lvs must prepend one
+    assert check.netgen_lvs(inv_lvs_spice, _write(tmp, "inv_nc.cdl", CDL, comment=False), INV, tmp / "ng_ok")
+
+
+@pytest.mark.parametrize("kind", sorted(BROKEN))
+def test_netgen_mismatch(inv_lvs_spice, tmp, kind):
+    assert not check.netgen_lvs(inv_lvs_spice, _write(tmp, f"inv_{kind}.cdl", BROKEN[kind]), INV, tmp / f"ng_{kind}")
+
+
+def test_magic_stale_spice_refused(tmp):
+    out = tmp / "mag_stale"
+    out.mkdir()
+    (out / "NOPE.spice").write_text("* old\n")
+    empty = tmp / "empty.gds"
+    kdb.Layout().write(str(empty))
+    with pytest.raises(RuntimeError, match="NOT refreshed"):
+        check.magic_extract(empty, "NOPE", out)
+
+
+def test_missing_kit(monkeypatch, tmp):
+    monkeypatch.setenv("PDK_ROOT", str(tmp / "nowhere"))
+    with pytest.raises(UserError, match="ihp-sg13g2"):
+        check.run_drc(tmp / "x.gds", "X", tmp / "d")

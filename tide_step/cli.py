@@ -1,0 +1,59 @@
+"""Thin command-line front end: each subcommand hands its arguments to one stage module."""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from .errors import UserError
+
+
+def _rules(sub: argparse._SubParsersAction) -> None:
+    p = sub.add_parser("rules", help="extract or check the rule table read from the kit's KLayout DRC deck")
+    rsub = p.add_subparsers(dest="action", required=True)
+    ex = rsub.add_parser("extract", help="read the kit's DRC deck and write the rule table (YAML)",
+                         description="Read libs.tech/klayout/tech/drc (main deck + sg13g2_tech_default.json, "
+                                     "and the extra deck sg13g2_maximal.drc) and write one table: rule name, value, "
+                                     "kind, layers, condition, source file and line.")
+    ex.add_argument("kit", type=Path, help="the kit root, e.g. $PDK_ROOT/ihp-sg13g2")
+    ex.add_argument("-o", "--output", type=Path, required=True, help="YAML file to write")
+    ck = rsub.add_parser("check", help="re-read the deck and fail on any value that differs from the table")
+    ck.add_argument("table", type=Path, help="rule table YAML written by 'rules extract'")
+    ck.add_argument("kit", type=Path, help="the kit root, e.g. $PDK_ROOT/ihp-sg13g2")
+
+
+def _synth(sub: argparse._SubParsersAction) -> None:
+    p = sub.add_parser("synth", help="turn CDL netlists into DRC-clean GDS cells on a template",
+                       description="For each .SUBCKT in each CDL file: fold, order into diffusion strips, "
+                                   "draw gates/contacts/Metal1/Metal2, write build/<cell>.gds and a PNG preview.")
+    p.add_argument("netlists", type=Path, nargs="+", help="CDL files (sg13_lv_*/sg13_hv_* devices)")
+    p.add_argument("--rules", type=Path, required=True, help="rule table from 'rules extract'")
+    p.add_argument("--template", type=Path, required=True, help="row template, e.g. tmpl/two_rail.yaml")
+    p.add_argument("-o", "--output", type=Path, required=True, help="output folder (GDS, PNG)")
+    p.add_argument("--no-png", action="store_true", help="skip the PNG preview")
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="tide-step", description=
+                                 "Generate IHP SG13G2 level-converter cells from CDL netlists and the kit's rule deck.")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    _rules(sub)
+    _synth(sub)
+    args = ap.parse_args(argv)
+    try:
+        if args.cmd == "rules":
+            from . import rules
+            if args.action == "extract":
+                return rules.main_extract(args.kit, args.output)
+            return rules.main_check(args.table, args.kit)
+        if args.cmd == "synth":
+            from . import synth
+            return synth.main(args.netlists, args.rules, args.template, args.output, png=not args.no_png)
+    except UserError as e:
+        print(f"tide-step: error: {e}", file=sys.stderr)
+        return 2
+    return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

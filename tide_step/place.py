@@ -1,0 +1,279 @@
+"""Placement: fold devices into fingers, pair N/P fingers on a shared straight gate, order the gate
+columns of each domain so that neighbouring fingers share source/drain, and give every gate and
+source/drain contact column its x position. Output: one Strip layout per domain (plain data)."""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+from .errors import UserError
+from .netlist import MODELS, Device, Subckt
+from .rules import RuleTable
+from .template import Domain, Template, nm
+
+
+@dataclass(frozen=True)
+class Geo:
+    """Derived spacings (nm), each from the rule table."""
+    cont: int          # Cnt.a
+    cont_pitch: int    # Cnt.a + Cnt.b
+    act_enc: int       # Cnt.c
+    poly_enc: int      # Cnt.d
+    cont_gate: int     # Cnt.f
+    endcap: int        # Gat.c
+    act_space: int     # Act.b
+    lane_w: int        # Metal1 width of a contact/via column: max(Cnt.a + 2 M1.c, V1.a + 2 V1.c)
+    lane_pitch: int    # centre distance of two Metal1 columns: max(lane_w + M1.b, V1.a + V1.b)
+    m1_space: int      # M1.b
+    m1_wide: int       # M1.e (next to the wide rails)
+    m1_endcap: int     # max(M1.c1, V1.c1)
+    via: int           # V1.a
+    m2_w: int          # M2.a
+    m2_space: int      # M2.b
+    m2_endcap: int     # M2.c1
+    m1_area: int       # M1.d in nm^2
+    m2_area: int       # M2.d in nm^2
+    gate_space: dict   # domain -> Gat.b (lv) / max(Gat.b, Gat.b1) (hv)
+    grid: int
+
+    @staticmethod
+    def from_rules(r: RuleTable, t: Template) -> "Geo":
+        v = lambda n: nm(r.value(n))  # noqa: E731
+        lane_w = max(v("Cnt.a") + 2 * v("M1.c"), v("V1.a") + 2 * v("V1.c"))
+        return Geo(v("Cnt.a"), v("Cnt.a") + v("Cnt.b"), v("Cnt.c"), v("Cnt.d"), v("Cnt.f"), v("Gat.c"), v("Act.b"),
+                   lane_w, max(lane_w + v("M1.b"), v("V1.a") + v("V1.b")), v("M1.b"), v("M1.e"), max(v("M1.c1"), v("V1.c1")),
+                   v("V1.a"), v("M2.a"), v("M2.b"), v("M2.c1"), int(round(r.value("M1.d") * 1e6)),
+                   int(round(r.value("M2.d") * 1e6)), {"lv": v("Gat.b"), "hv": max(v("Gat.b"), v("Gat.b1"))}, t.grid)
+
+    def up(self, x: int) -> int:
+        return -(-x // self.grid) * self.grid
+
+    def d_gs(self, l: int) -> int:
+        """Gate centre to contact-column centre."""
+        return self.up(max(l // 2 + self.cont_gate + self.cont // 2, self.lane_pitch))
+
+    @property
+    def end_ext(self) -> int:
+        """Contact-column centre to the end of its Activ."""
+        return self.cont // 2 + self.act_enc
+
+
+@dataclass
+class Finger:
+    dev: str
+    pol: str           # "n" or "p"
+    gate: str
+    left: str          # source/drain net on the left after orientation
+    right: str
+    w: int             # nm
+    l: int             # nm
+
+    def flipped(self) -> "Finger":
+        return Finger(self.dev, self.pol, self.gate, self.right, self.left, self.w, self.l)
+
+
+@dataclass
+class Column:
+    gate: str
+    n: Finger | None
+    p: Finger | None
+
+    @property
+    def l(self) -> int:
+        return max(f.l for f in (self.n, self.p) if f)
+
+
+@dataclass
+class Lane:
+    """A vertical Metal1 column at x: the source/drain contact nets on each strip (None: nothing here)."""
+    x: int
+    n: str | None = None
+    p: str | None = None
+
+
+@dataclass
+class Placed:
+    domain: Domain
+    columns: list[Column]
+    gate_x: list[int]
+    lanes: list[Lane]
+    activ: list[tuple[str, int, int, int]]  # (pol, x0, x1, w) pieces; y from the band's channel edge
+    width: int                               # right-most extent used (nm), before snapping to sites
+    stats: dict = field(default_factory=dict)
+
+
+def fold(devs: list[Device], dom: Domain, geo: Geo, cell: str) -> list[list[Finger]]:
+    """Fingers per device; N and P devices on the same gate net get the same finger count."""
+    band = {"n": dom.nmos_band[1] - dom.nmos_band[0], "p": dom.pmos_band[1] - dom.pmos_band[0]}
+    min_w = geo.cont + 2 * geo.act_enc
+    need: dict[str, int] = {}
+    for d in devs:
+        pol = MODELS[d.model][1]
+        need[d.g] = max(need.get(d.g, 1), d.ng, math.ceil(nm(d.w) / band[pol]))
+    out = []
+    for d in devs:
+        pol = MODELS[d.model][1]
+        total = nm(d.w)
+        nf = need[d.g]
+        while nf <= 64 and (total % nf or (total // nf) % geo.grid):
+            nf += 1
+        if nf > 64 or total // nf > band[pol]:
+            raise UserError(f"cell {cell}: device {d.name} W={d.w}u cannot fold into the {band[pol] / 1000:.2f} um "
+                            f"{pol}MOS band of domain {dom.name} on the {geo.grid} nm grid")
+        if total // nf < min_w:
+            raise UserError(f"cell {cell}: device {d.name}: finger width {total / nf / 1000:.3f} um is below the "
+                            f"contacted minimum {min_w / 1000:.2f} um (Cnt.a + 2*Cnt.c)")
+        fs = []
+        for k in range(nf * d.m):
+            f = Finger(d.name, pol, d.g, d.s, d.d, total // nf, nm(d.l))
+            fs.append(f if k % 2 == 0 else f.flipped())
+        out.append(fs)
+    return out
+
+
+def pair(fingers: list[list[Finger]]) -> list[Column]:
+    """Put an N and a P finger with the same gate net on one straight gate column."""
+    by_gate: dict[str, dict[str, list[Finger]]] = {}
+    for fs in fingers:
+        for f in fs:
+            by_gate.setdefault(f.gate, {"n": [], "p": []})[f.pol].append(f)
+    cols = []
+    for g, d in by_gate.items():
+        for i in range(max(len(d["n"]), len(d["p"]))):
+            cols.append(Column(g, d["n"][i] if i < len(d["n"]) else None, d["p"][i] if i < len(d["p"]) else None))
+    return cols
+
+
+def _junction(geo: Geo, dom: str, a: Column | None, b: Column | None, internal: set[str]) -> tuple[int, list[dict]]:
+    """Distance between the gate centres of a and b, and the lanes between them as offsets from a's centre.
+    Each lane: {"dx": offset, "n": net|None, "p": net|None}."""
+    kinds = {}
+    for pol in ("n", "p"):
+        fl = getattr(a, pol) if a else None
+        fr = getattr(b, pol) if b else None
+        if fl and fr and fl.right == fr.left and fl.w == fr.w:
+            kinds[pol] = ("shared", fl.right, fl.right not in internal)
+        else:
+            kinds[pol] = ("break", fl.right if fl else None, fr.left if fr else None)
+    la = a.l if a else 0
+    lb = b.l if b else 0
+    if a is None or b is None:  # cell end: one lane at d_gs from the gate
+        lanes = [{"dx": 0, "n": kinds["n"][2 if a is None else 1], "p": kinds["p"][2 if a is None else 1]}]
+        return geo.d_gs(lb if a is None else la), lanes
+    breaks = [p for p in ("n", "p") if kinds[p][0] == "break" and (kinds[p][1] or kinds[p][2])]
+    if breaks:
+        two = any(kinds[p][1] and kinds[p][2] for p in breaks)
+        sep = geo.end_ext * 2 + geo.act_space if two else 0
+        left = {"n": None, "p": None}
+        right = {"n": None, "p": None}
+        for p in ("n", "p"):
+            k = kinds[p]
+            if k[0] == "shared":
+                left[p] = k[1] if k[2] else None
+            else:
+                left[p], right[p] = k[1], k[2]
+        if not two:  # only one side has a finger on the breaking strip: one lane suffices
+            merged = {p: left[p] or right[p] for p in ("n", "p")}
+            d = geo.d_gs(la) + geo.d_gs(lb)
+            return d, [{"dx": geo.d_gs(la), **merged}]
+        sep = max(sep, geo.lane_pitch)
+        d = geo.d_gs(la) + sep + geo.d_gs(lb)
+        return d, [{"dx": geo.d_gs(la), **left}, {"dx": geo.d_gs(la) + sep, **right}]
+    contacted = {p: kinds[p][1] for p in ("n", "p") if kinds[p][2]}
+    if contacted:
+        d = geo.d_gs(la) + geo.d_gs(lb)
+        return d, [{"dx": geo.d_gs(la), "n": contacted.get("n"), "p": contacted.get("p")}]
+    pad = lambda l: max(l, geo.cont + 2 * geo.poly_enc)  # noqa: E731  (poly contact pads must clear each other)
+    d = geo.up(max((la + lb) // 2 + geo.gate_space[dom], geo.lane_pitch, (pad(la) + pad(lb)) // 2 + geo.gate_space[dom]))
+    return d, []
+
+
+def _cost(geo, dom, cols, internal) -> int:
+    return sum(_junction(geo, dom, a, b, internal)[0] for a, b in zip([None] + cols, cols + [None]))
+
+
+def _variants(c: Column) -> list[Column]:
+    out = []
+    for fn in ([c.n, c.n.flipped()] if c.n else [None]):
+        for fp in ([c.p, c.p.flipped()] if c.p else [None]):
+            out.append(Column(c.gate, fn, fp))
+    return out
+
+
+def order(geo: Geo, dom: str, cols: list[Column], internal: set[str], beam: int = 400) -> list[Column]:
+    """Beam search over column order and finger orientation, minimising the row's width (diffusion sharing)."""
+    states = [(0, [], frozenset())]
+    for _ in range(len(cols)):
+        nxt = []
+        for cost, seq, used in states:
+            tried = set()
+            for i, c in enumerate(cols):
+                key = (c.gate, c.n and (c.n.dev, c.n.left, c.n.right), c.p and (c.p.dev, c.p.left, c.p.right))
+                if i in used or key in tried:
+                    continue
+                tried.add(key)
+                for v in _variants(c):
+                    d = _junction(geo, dom, seq[-1] if seq else None, v, internal)[0]
+                    nxt.append((cost + d, seq + [v], used | {i}))
+        nxt.sort(key=lambda s: (s[0], [(c.gate, c.n and c.n.dev, c.p and c.p.dev) for c in s[1]]))
+        states = nxt[:beam]
+    best = min(states, key=lambda s: s[0] + _junction(geo, dom, s[1][-1], None, internal)[0])
+    return best[1]
+
+
+def internal_nets(sub: Subckt) -> set[str]:
+    """Nets that join exactly two source/drain terminals and nothing else: shared diffusion needs no contact."""
+    count: dict[str, int] = {}
+    for d in sub.devices:
+        for n in (d.d, d.s):
+            count[n] = count.get(n, 0) + d.m * max(1, d.ng)
+        count[d.g] = count.get(d.g, 0) + 100
+        count[d.b] = count.get(d.b, 0) + 100
+    return {n for n, k in count.items() if k == 2 and n not in sub.pins}
+
+
+def place_domain(sub: Subckt, dom: Domain, devs: list[Device], geo: Geo, x0: int) -> Placed:
+    internal = internal_nets(sub)
+    cols = order(geo, dom.name, pair(fold(devs, dom, geo, sub.name)), internal)
+    gate_x, lanes, activ = [], [], []
+    x = x0
+    seq = [None] + cols + [None]
+    for i, (a, b) in enumerate(zip(seq, seq[1:])):
+        d, ls = _junction(geo, dom.name, a, b, internal)
+        if a is None:
+            lanes.append(Lane(x, ls[0]["n"], ls[0]["p"]))
+            x += d
+            gate_x.append(x)
+            continue
+        for ln in ls:
+            lanes.append(Lane(x + ln["dx"], ln["n"], ln["p"]))
+        if b is not None:
+            x += d
+            gate_x.append(x)
+        else:
+            lanes[-1:] = [Lane(x + d, ls[0]["n"], ls[0]["p"])]
+            x += d
+    # Activ: each finger spans from its left Activ edge to its right one; shared junctions touch and merge.
+    for i, c in enumerate(cols):
+        for pol in ("n", "p"):
+            f = getattr(c, pol)
+            if not f:
+                continue
+            gx = gate_x[i]
+            left = _edge(geo, dom.name, cols, gate_x, i, pol, -1, internal)
+            right = _edge(geo, dom.name, cols, gate_x, i, pol, +1, internal)
+            activ.append((pol, left, right, f.w))
+            del gx
+    return Placed(dom, cols, gate_x, lanes, activ, x, {"columns": len(cols)})
+
+
+def _edge(geo, dom, cols, gate_x, i, pol, side, internal) -> int:
+    """x of the Activ edge of finger i on side -1 (left) / +1 (right)."""
+    c = cols[i]
+    j = i + side
+    nb = cols[j] if 0 <= j < len(cols) else None
+    a, b = (nb, c) if side < 0 else (c, nb)
+    fl, fr = (getattr(a, pol) if a else None), (getattr(b, pol) if b else None)
+    if fl and fr and fl.right == fr.left and fl.w == fr.w:
+        return (gate_x[i] + gate_x[j]) // 2  # shared diffusion: meet the neighbour half-way
+    return gate_x[i] + side * (geo.d_gs(c.l) + geo.end_ext)

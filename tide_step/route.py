@@ -1,0 +1,251 @@
+"""Routing inside a cell: every contact column and gate is a vertical Metal1 lane; a net that touches more
+than one lane gets one horizontal Metal2 track with Via1 down to its lanes. Supply columns run to their rail.
+Tracks are chosen by backtracking so that Metal1 pieces of different nets on one lane keep M1.b apart and
+Metal2 pieces on one track keep M2.b apart. Output: rectangles per layer plus pin rectangles (plain data)."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from .errors import UserError
+from .place import Geo, Placed
+from .template import Template
+
+Rect = tuple[int, int, int, int]  # x0, y0, x1, y1 in nm
+
+
+@dataclass
+class Seg:
+    net: str
+    x: int
+    y0: int
+    y1: int
+    fixed: bool = False   # a rail: never moved, wider spacing applies
+
+
+@dataclass
+class Routed:
+    m1: list[tuple[str, Rect]] = field(default_factory=list)
+    via1: list[Rect] = field(default_factory=list)
+    m2: list[tuple[str, Rect]] = field(default_factory=list)
+    cont: list[Rect] = field(default_factory=list)
+    poly: list[Rect] = field(default_factory=list)
+    pins: dict[str, Rect] = field(default_factory=dict)
+    tracks: dict[str, int] = field(default_factory=dict)
+
+
+def strip_y(pl: Placed, pol: str, w: int) -> tuple[int, int]:
+    """y range of a finger of width w on strip pol: fingers hang from the channel side of their band."""
+    d = pl.domain
+    lo, hi = d.pmos_band if pol == "p" else d.nmos_band
+    toward_channel_is_top = hi <= d.channel[0]
+    return (hi - w, hi) if toward_channel_is_top else (lo, lo + w)
+
+
+def _activ_w(pl: Placed, pol: str, x: int) -> int:
+    ws = [w for p, x0, x1, w in pl.activ if p == pol and x0 <= x <= x1]
+    if not ws:
+        raise AssertionError(f"no {pol} Activ under contact column at x={x}")
+    return min(ws)
+
+
+def contact_column(geo: Geo, x: int, y0: int, y1: int) -> list[Rect]:
+    """As many Cont as fit in [y0, y1] with Cnt.c enclosure, centred."""
+    span = y1 - y0 - 2 * geo.act_enc
+    n = max(1, (span - geo.cont) // geo.cont_pitch + 1)
+    used = geo.cont + (n - 1) * geo.cont_pitch
+    c0 = y0 + (y1 - y0 - used) // 2
+    c0 -= c0 % 5
+    h = geo.cont // 2
+    return [(x - h, c0 + k * geo.cont_pitch, x + h, c0 + k * geo.cont_pitch + geo.cont) for k in range(n)]
+
+
+def route(pl: Placed, t: Template, geo: Geo, supplies: dict[str, str], cell: str) -> Routed:
+    """supplies: pol -> rail net the strip's supply columns run to (n -> VSS, p -> the domain's supply)."""
+    out = Routed()
+    dom = pl.domain
+    rails = {net: r for net, r in t.rails.items()}
+    segs: list[Seg] = []
+    terms: dict[str, set[int]] = {}   # net -> lane x's
+    hw = geo.lane_w // 2
+    for ln in pl.lanes:
+        for pol in ("n", "p"):
+            net = getattr(ln, pol)
+            if net is None:
+                continue
+            y0, y1 = strip_y(pl, pol, _activ_w(pl, pol, ln.x))
+            cs = contact_column(geo, ln.x, y0, y1)
+            out.cont += cs
+            s0, s1 = cs[0][1] - geo.m1_endcap, cs[-1][3] + geo.m1_endcap
+            if net == supplies[pol]:
+                r = rails[net]
+                s0, s1 = min(s0, r.y), max(s1, r.y)
+            else:
+                terms.setdefault(net, set()).add(ln.x)
+            segs.append(Seg(net, ln.x, s0, s1))
+    # gates: straight poly from end cap to end cap through the channel, contact in the channel's middle
+    y_pc = (dom.channel[0] + dom.channel[1]) // 2
+    y_pc -= y_pc % t.grid
+    pad = geo.cont + 2 * geo.poly_enc
+    for c, gx in zip(pl.columns, pl.gate_x):
+        ys = [y_pc - pad // 2, y_pc + pad // 2]
+        ls = []
+        for pol in ("n", "p"):
+            f = getattr(c, pol)
+            if f:  # each finger keeps its own drawn L over its Activ (hv N and P differ: Gat.a3/Gat.a4)
+                a, b = strip_y(pl, pol, f.w)
+                out.poly.append((gx - f.l // 2, a - geo.endcap, gx + f.l // 2, b + geo.endcap))
+                ys += [a, b]
+                ls.append(f.l)
+        lc = min(ls)  # the straight run through the channel joins the fingers and the contact pad
+        out.poly.append((gx - lc // 2, min(ys), gx + lc // 2, max(ys)))
+        pw = max(c.l, pad)
+        out.poly.append((gx - pw // 2, y_pc - pad // 2, gx + pw // 2, y_pc + pad // 2))
+        out.cont.append((gx - geo.cont // 2, y_pc - geo.cont // 2, gx + geo.cont // 2, y_pc + geo.cont // 2))
+        e = geo.cont // 2 + geo.m1_endcap
+        segs.append(Seg(c.gate, gx, y_pc - e, y_pc + e))
+        if c.gate in supplies.values():
+            raise UserError(f"cell {cell}: gate tied to supply {c.gate} (device {(c.n or c.p).dev}): use a tie cell")
+        terms.setdefault(c.gate, set()).add(gx)
+    for net, r in rails.items():  # rails are fixed Metal1 on every lane
+        for x in {s.x for s in segs}:
+            segs.append(Seg(net, x, r.y - r.width // 2, r.y + r.width // 2, fixed=True))
+    need = sorted((n for n, xs in terms.items() if len(xs) > 1), key=lambda n: -(max(terms[n]) - min(terms[n])))
+    tracks = _track_candidates(pl, t, geo)
+    assign = _search(need, terms, segs, tracks, geo, {})
+    if assign is None:
+        raise UserError(f"cell {cell}: nets {', '.join(need)} of domain {dom.name} cannot be routed on "
+                        f"Metal1 lanes and {len(tracks)} Metal2 tracks")
+    out.tracks = assign
+    final = _extend(segs, terms, assign, geo)
+    for s in _merged(final):
+        out.m1.append((s.net, (s.x - hw, s.y0, s.x + hw, s.y1)))
+    vh = geo.via // 2
+    for net, y in assign.items():
+        x0, x1 = min(terms[net]), max(terms[net])
+        for x in terms[net]:
+            out.via1.append((x - vh, y - vh, x + vh, y + vh))
+        e = vh + geo.m2_endcap
+        a, b = x0 - e, x1 + e
+        short = -(-geo.m2_area // geo.m2_w) - (b - a)
+        if short > 0:
+            a -= (short + 9) // 10 * 5
+            b += (short + 9) // 10 * 5
+        out.m2.append((net, (a, y - geo.m2_w // 2, b, y + geo.m2_w // 2)))
+    # Metal1 minimum area: lengthen short pieces symmetrically (spacing was checked with the margin below)
+    fixed_m1 = []
+    for net, (x0, y0, x1, y1) in out.m1:
+        short = -(-geo.m1_area // (x1 - x0)) - (y1 - y0)
+        if short > 0:
+            y0 -= (short + 9) // 10 * 5
+            y1 += (short + 9) // 10 * 5
+        fixed_m1.append((net, (x0, y0, x1, y1)))
+    out.m1 = fixed_m1
+    _verify_lanes(out.m1, geo, cell)
+    return out
+
+
+def _track_candidates(pl: Placed, t: Template, geo: Geo) -> list[int]:
+    d = pl.domain
+    lo = min(d.nmos_band[0], d.pmos_band[0]) + geo.m2_w // 2
+    hi = max(d.nmos_band[1], d.pmos_band[1]) - geo.m2_w // 2
+    keep = []
+    y = lo
+    while y <= hi:
+        ok = True
+        for r in t.rails.values():
+            if r.m2_track and abs(y - r.m2_track[0]) < (r.m2_track[1] + geo.m2_w) // 2 + geo.m2_space:
+                ok = False
+        if ok:
+            keep.append(y)
+        y += t.m2_pitch
+    # middle tracks first: they reach both strips through the shortest Metal1
+    mid = (d.channel[0] + d.channel[1]) // 2
+    return sorted(keep, key=lambda y: abs(y - mid))
+
+
+def _extend(segs: list[Seg], terms, assign, geo: Geo) -> list[Seg]:
+    land = geo.via // 2 + geo.m1_endcap
+    out = [Seg(s.net, s.x, s.y0, s.y1, s.fixed) for s in segs]
+    for s in out:
+        if s.net in assign and not s.fixed and s.x in terms.get(s.net, ()):
+            y = assign[s.net]
+            s.y0, s.y1 = min(s.y0, y - land), max(s.y1, y + land)
+    return out
+
+
+def _merged(segs: list[Seg]) -> list[Seg]:
+    """Per lane and net, join the pieces into one span (a lane is one Metal1 column)."""
+    spans: dict[tuple[int, str, bool], Seg] = {}
+    for s in segs:
+        k = (s.x, s.net, s.fixed)
+        if k in spans:
+            spans[k].y0, spans[k].y1 = min(spans[k].y0, s.y0), max(spans[k].y1, s.y1)
+        else:
+            spans[k] = Seg(s.net, s.x, s.y0, s.y1, s.fixed)
+    return [s for s in spans.values() if not s.fixed]
+
+
+def _lane_ok(segs: list[Seg], geo: Geo) -> bool:
+    spans: dict[tuple[int, str], list[int]] = {}
+    fixed = []
+    for s in segs:
+        if s.fixed:
+            fixed.append(s)
+            continue
+        k = (s.x, s.net)
+        a = spans.setdefault(k, [s.y0, s.y1])
+        a[0], a[1] = min(a[0], s.y0), max(a[1], s.y1)
+    lanes: dict[int, list[tuple[int, int, str, int]]] = {}
+    for (x, net), (y0, y1) in spans.items():
+        lanes.setdefault(x, []).append((y0, y1, net, geo.m1_space))
+    for s in fixed:
+        lanes.setdefault(s.x, []).append((s.y0, s.y1, s.net, geo.m1_wide))  # rails are wide: M1.e
+    for x, items in lanes.items():
+        items.sort()
+        for (a0, a1, an, asp), (b0, b1, bn, bsp) in zip(items, items[1:]):
+            if an != bn and b0 - a1 < max(asp, bsp):
+                return False
+        # spans of one net must not straddle another net's span on the same lane
+        for (a0, a1, an, _), (b0, b1, bn, _) in zip(items, items[1:]):
+            if an != bn and a1 > b0:
+                return False
+    return True
+
+
+def _m2_ok(assign: dict[str, int], terms, geo: Geo) -> bool:
+    e = geo.via // 2 + geo.m2_endcap
+    by_y: dict[int, list[tuple[int, int]]] = {}
+    for net, y in assign.items():
+        by_y.setdefault(y, []).append((min(terms[net]) - e, max(terms[net]) + e))
+    for ivs in by_y.values():
+        ivs.sort()
+        for (a0, a1), (b0, b1) in zip(ivs, ivs[1:]):
+            if b0 - a1 < geo.m2_space + 400:  # + room for the M2.d stretch of short pieces
+                return False
+    return True
+
+
+def _search(need, terms, segs, tracks, geo, assign):
+    if not need:
+        return dict(assign)
+    net, rest = need[0], need[1:]
+    for y in tracks:
+        assign[net] = y
+        if _m2_ok(assign, terms, geo) and _lane_ok(_extend(segs, terms, assign, geo), geo):
+            r = _search(rest, terms, segs, tracks, geo, assign)
+            if r is not None:
+                return r
+        del assign[net]
+    return None
+
+
+def _verify_lanes(m1: list[tuple[str, Rect]], geo: Geo, cell: str) -> None:
+    """Final guard after the area stretch: Metal1 of different nets on one lane keeps M1.b."""
+    by_x: dict[int, list[tuple[int, int, str]]] = {}
+    for net, (x0, y0, x1, y1) in m1:
+        by_x.setdefault(x0, []).append((y0, y1, net))
+    for x, items in by_x.items():
+        items.sort()
+        for a, b in zip(items, items[1:]):
+            if a[2] != b[2] and b[0] - a[1] < geo.m1_space:
+                raise UserError(f"cell {cell}: Metal1 of nets {a[2]} and {b[2]} too close at x={x / 1000:.3f} um")

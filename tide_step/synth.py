@@ -1,0 +1,144 @@
+"""synth: CDL netlist + rule table + template -> one GDS (and PNG, CDL) per cell in the output folder."""
+from __future__ import annotations
+
+import re
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import draw, rules, template
+from .errors import UserError
+from .netlist import MODELS, Subckt, parse_cdl, write_cdl
+from .place import Geo, place_domain
+from .route import route
+
+_TIDE = re.compile(r"^\*\.TIDE\s+(.*)$", re.I)
+
+
+@dataclass
+class CellResult:
+    name: str
+    gds: Path
+    cdl: Path
+    width: int   # nm
+    sites: int
+    seconds: float
+
+
+def cell_options(path: Path, sub: Subckt) -> dict[str, str]:
+    """`*.TIDE key=value ...` comment lines inside a .SUBCKT (e.g. fill/tap cells: sites=2 taps=0)."""
+    lines = Path(path).read_text().splitlines()
+    opts: dict[str, str] = {}
+    for ln in lines[sub.line:]:
+        if ln.strip().lower().startswith(".ends"):
+            break
+        m = _TIDE.match(ln.strip())
+        if m:
+            for kv in m.group(1).split():
+                if "=" not in kv:
+                    raise UserError(f"{path}: bad *.TIDE option '{kv}' in cell {sub.name} (want key=value)")
+                k, v = kv.split("=", 1)
+                opts[k.lower()] = v
+    return opts
+
+
+def _check_cell(sub: Subckt, t: template.Template) -> None:
+    missing = [n for n in t.rails if n not in sub.pins]
+    if missing:
+        raise UserError(f"{sub.path}:{sub.line}: cell {sub.name} must list the supply pins {', '.join(missing)} "
+                        f"(the template draws all of {', '.join(t.rails)})")
+    if sub.instances:
+        raise UserError(f"{sub.path}:{sub.instances[0].line}: cell {sub.name}: X instances are not synthesised; "
+                        "flatten the cell to M devices")
+    for d in sub.devices:
+        dom = t.domain_of_model(d.model)
+        pol = MODELS[d.model][1]
+        want = "VSS" if pol == "n" else dom.supply
+        if d.b != want:
+            raise UserError(f"{sub.path}:{d.line}: cell {sub.name}: device {d.name} bulk is {d.b}; the template ties "
+                            f"{d.model} bulk to {want}")
+
+
+def _private_extent(cv: draw.Canvas, t: template.Template) -> tuple[int, int]:
+    lo, hi = None, None
+    for layer, keep in t.keepout.items():
+        for x0, _, x1, _ in cv.shapes[layer]:
+            lo = x0 - keep if lo is None else min(lo, x0 - keep)
+            hi = x1 + keep if hi is None else max(hi, x1 + keep)
+    return lo or 0, hi or 0
+
+
+def synth_cell(sub: Subckt, r: rules.RuleTable, t: template.Template, geo: Geo, out: Path, png: bool) -> CellResult:
+    t0 = time.perf_counter()
+    _check_cell(sub, t)
+    opts = cell_options(sub.path, sub)
+    parts: list[draw.Canvas] = []
+    nets_by_dom: dict[str, set[str]] = {}
+    routed_m1: list[tuple[str, tuple]] = []
+    for dname, dom in t.domains.items():
+        devs = [d for d in sub.devices if t.domain_of_model(d.model) is dom]
+        if not devs:
+            continue
+        pl = place_domain(sub, dom, devs, geo, 0)
+        rt = route(pl, t, geo, {"n": "VSS", "p": dom.supply}, sub.name)
+        cv = draw.Canvas()
+        draw.devices(cv, pl, rt)
+        lo, _ = _private_extent(cv, t)
+        cv = cv.shifted(-lo)
+        parts.append(cv)
+        nets_by_dom[dname] = {n for n, _ in rt.m1} - set(t.rails)
+        routed_m1 += [(n, r_) for n, r_ in zip([n for n, _ in rt.m1], [b for b in cv.shapes["Metal1"][-len(rt.m1):]])]
+    if len(nets_by_dom) > 1:
+        a, b = nets_by_dom.values()
+        if a & b:
+            raise UserError(f"cell {sub.name}: nets {', '.join(sorted(a & b))} cross between the hv and lv halves; "
+                            "cross-domain routing is not built yet")
+    cv = draw.Canvas()
+    for p in parts:
+        for k, rs in p.shapes.items():
+            cv.shapes[k] += rs
+    width = max([_private_extent(p, t)[1] for p in parts] + [1])
+    if "sites" in opts:
+        sites = int(opts["sites"])
+        if sites * t.site_w < width:
+            raise UserError(f"{sub.path}: cell {sub.name}: *.TIDE sites={sites} is narrower than its devices need")
+    else:
+        sites = max(1, -(-width // t.site_w))
+    width = sites * t.site_w
+    for net in sub.pins:
+        if net in t.rails:
+            continue
+        cand = [r_ for n, r_ in routed_m1 if n == net]
+        if not cand:
+            raise UserError(f"{sub.path}: cell {sub.name}: pin {net} touches no device")
+        best = max(cand, key=lambda b: ((b[3] - b[1]) * (b[2] - b[0]), -b[0]))
+        cv.pin("Metal1", net, best)
+    draw.row_layers(cv, t, geo, width, taps=opts.get("taps", "1") not in ("0", "no", "false"))
+    ly = draw.to_layout(sub.name, cv, t, width)
+    out.mkdir(parents=True, exist_ok=True)
+    gds = out / f"{sub.name}.gds"
+    draw.write_gds(ly, gds)
+    cdl = out / f"{sub.name}.cdl"
+    write_cdl(sub, cdl)
+    secs = time.perf_counter() - t0
+    if png:
+        draw.write_png(gds, sub.name, out / f"{sub.name}.png")
+    return CellResult(sub.name, gds, cdl, width, sites, secs)
+
+
+def load_context(rules_path: Path, template_path: Path):
+    r = rules.load(rules_path)
+    t = template.load(template_path)
+    template.check(t, r)
+    return r, t, Geo.from_rules(r, t)
+
+
+def main(netlists: list[Path], rules_path: Path, template_path: Path, out: Path, png: bool = True) -> int:
+    r, t, geo = load_context(rules_path, template_path)
+    for path in netlists:
+        for sub in parse_cdl(path).values():
+            res = synth_cell(sub, r, t, geo, out, png)
+            print(f"{res.name}: {res.sites} sites ({res.width / 1000:.2f} x {t.height / 1000:.2f} um), "
+                  f"{res.seconds:.2f} s -> {res.gds}", file=sys.stdout)
+    return 0

@@ -1,0 +1,33 @@
+# tide-step
+
+A cell generator for IHP SG13G2: CDL transistor netlists (sg13_lv_* / sg13_hv_* devices) plus a rule
+table read from the kit's own KLayout DRC deck become DRC- and LVS-clean layout for 1.2 V -> 3.3 V
+level-up converters and the two-rail row template they live in. No PCells, no hand drawing.
+
+## On a fresh machine
+
+    make          # venv + pinned packages, tool check, then the main job: rules, all cells, kit DRC/LVS sign-off, reports
+    make test     # venv + pinned packages, tool check, then the test suite (real kit DRC and LVS on a subset)
+
+Both need Python 3.11, ngspice, magic, netgen, klayout and sta on PATH, the kit under
+`$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) and `$PYTHON_EXE`, a Python with klayout for the kit's
+`run_drc.py`/`run_lvs.py` (default `/opt/eda/bin/python3`); `make` says which is missing.
+
+## Commands
+
+    tide-step rules extract $PDK_ROOT/ihp-sg13g2 -o rules/sg13g2.yaml   # every rule value with its deck name, file and line
+    tide-step rules check rules/sg13g2.yaml $PDK_ROOT/ihp-sg13g2       # fails on any value that differs from the deck
+    tide-step synth cells/inv_lv_x1.cir --rules rules/sg13g2.yaml --template tmpl/two_rail.yaml -o build/
+
+## Layout of the repository
+
+    tide_step/rules.py     rule table from the kit deck (main deck + JSON, extra deck sg13g2_maximal.drc)
+    tide_step/netlist.py   CDL reader/writer
+    tide_step/template.py  row template (tmpl/two_rail.yaml), checked against the rule table
+    tide_step/place.py     folding, pairing and ordering of devices into diffusion strips
+    tide_step/route.py     Metal1 lanes and Metal2 tracks inside a cell
+    tide_step/draw.py      GDS and PNG output
+    tide_step/check.py     the kit's run_drc.py / run_lvs.py, Magic extraction, netgen
+    rules/sg13g2.yaml      the committed rule table
+    cells/                 CDL sources of our cells
+    reports/               short reports written by the main job
