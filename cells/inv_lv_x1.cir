@@ -1,4 +1,4 @@
-* tide-step: inverter on the 1.2 V supply (lv devices), drive 1
+* tide-step: inverter on VDDL (lv devices), drive 1
 .SUBCKT inv_lv_x1 A Y VDDL VDDH VSS
 *.PININFO A:I Y:O VDDL:P VDDH:P VSS:G
 MN0 Y A VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1

@@ -215,7 +215,7 @@ def order(geo: Geo, dom: str, cols: list[Column], internal: set[str], beam: int 
                 for v in _variants(c):
                     d = _junction(geo, dom, seq[-1] if seq else None, v, internal)[0]
                     nxt.append((cost + d, seq + [v], used | {i}))
-        nxt.sort(key=lambda s: (s[0], [(c.gate, c.n and c.n.dev, c.p and c.p.dev) for c in s[1]]))
+        nxt.sort(key=lambda s: (s[0], [(c.gate, c.n.dev if c.n else "", c.p.dev if c.p else "") for c in s[1]]))
         states = nxt[:beam]
     best = min(states, key=lambda s: s[0] + _junction(geo, dom, s[1][-1], None, internal)[0])
     return best[1]

@@ -1,0 +1,188 @@
+"""Sign-off of synthesized cells with the kit's own decks: one DRC run over all cells placed apart,
+LVS per cell (in parallel), and the abutment rows; writes reports/signoff.md."""
+from __future__ import annotations
+
+import argparse
+import itertools
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from . import check, synth
+from .netlist import parse_cdl
+
+
+@dataclass
+class CellSignoff:
+    name: str
+    sites: int
+    area: float
+    synth_s: float
+    drc_markers: int = -1
+    drc_rules: str = ""
+    lvs: bool = False
+
+
+def _load(gds: Path) -> db.Layout:
+    ly = db.Layout()
+    ly.read(str(gds))
+    return ly
+
+
+def gallery(cells: list[Path], out: Path, top: str, pitch: int = 8000) -> dict[str, db.Box]:
+    """All cells in one GDS, placed apart (8 um gap); returns each cell's placed bounding box."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    topc = ly.create_cell(top)
+    boxes = {}
+    x = 0
+    for gds in cells:
+        src = _load(gds)
+        c = ly.create_cell(gds.stem)
+        c.copy_tree(src.top_cell())
+        topc.insert(db.CellInstArray(c.cell_index(), db.Trans(x, 0)))
+        bb = c.bbox()
+        boxes[gds.stem] = db.Box(x + bb.left, bb.bottom, x + bb.right, bb.top)
+        x += bb.width() + pitch
+    ly.write(str(out))
+    return boxes
+
+
+def markers_by_cell(lyrdb: Path, boxes: dict[str, db.Box]) -> dict[str, dict[str, int]]:
+    import klayout.rdb as rdb
+    r = rdb.ReportDatabase("")
+    r.load(str(lyrdb))
+    out: dict[str, dict[str, int]] = {n: {} for n in boxes}
+    for item in r.each_item():
+        rule = r.category_by_id(item.category_id()).name()
+        bb = None
+        for v in item.each_value():
+            g = v.box() if v.is_box() else (v.polygon().bbox() if v.is_polygon() else
+                                             (v.edge_pair().bbox() if v.is_edge_pair() else
+                                              (v.edge().bbox() if v.is_edge() else None)))
+            if g is not None:
+                bb = g if bb is None else bb + g
+        owner = "?"
+        if bb is not None:
+            dbb = db.Box(int(bb.left * 1000), int(bb.bottom * 1000), int(bb.right * 1000), int(bb.top * 1000))
+            for n, b in boxes.items():
+                if b.enlarged(1000, 1000).overlaps(dbb) or b.enlarged(1000, 1000).contains(dbb.center()):
+                    owner = n
+                    break
+        out.setdefault(owner, {})
+        out[owner][rule] = out[owner].get(rule, 0) + 1
+    return out
+
+
+def abutment_rows(cells: list[Path], out: Path, top: str, height: int, shift: dict[str, int] | None = None) -> None:
+    """Row 1: every cell next to every cell (and itself), R0 then MY; above it the same row flipped (MX)
+    about the shared edge, offset so that different cells meet; below, a third row flipped about y=0.
+    shift: per-cell y displacement of one cell (planted faults)."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    topc = ly.create_cell(top)
+    idx, width = {}, {}
+    for gds in cells:
+        src = _load(gds)
+        c = ly.create_cell(gds.stem)
+        c.copy_tree(src.top_cell())
+        idx[gds.stem] = c.cell_index()
+        width[gds.stem] = _boundary_w(src)
+    names = sorted(idx)
+    seq = [n for a, b in itertools.product(names, names) for n in (a, b)]
+    def row(y: int, mirror_x: bool, start: int):
+        x = 0
+        order = seq[start:] + seq[:start]
+        for k, n in enumerate(order):
+            my = (k // len(names)) % 2 == 1   # alternate blocks in MY (mirrored about the cell's y axis)
+            w = width[n]
+            dy = (shift or {}).get(n, 0)
+            if mirror_x:
+                t = db.Trans(2 if my else 0, not my, x + (w if my else 0), y - dy)  # MX, or MX+MY = R180
+            else:
+                t = db.Trans(2 if my else 0, my, x + (w if my else 0), y + dy)  # R0, or MY
+            topc.insert(db.CellInstArray(idx[n], t))
+            x += w
+    row(0, False, 0)
+    row(2 * height, True, 7)       # flipped about y = height: shares the top edge (VDDL side)
+    row(0, True, 13)               # flipped about y = 0: shares the bottom edge (VDDH side)
+    ly.write(str(out))
+
+
+def _boundary_w(ly: db.Layout) -> int:
+    c = ly.top_cell()
+    li = ly.find_layer(189, 4)
+    return c.bbox_per_layer(li).width()
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m tide_step.signoff", description=__doc__)
+    ap.add_argument("--rules", type=Path, required=True)
+    ap.add_argument("--template", type=Path, required=True)
+    ap.add_argument("--cells", type=Path, nargs="+", default=sorted(Path("cells").glob("*.cir")))
+    ap.add_argument("--build", type=Path, default=Path("build"))
+    ap.add_argument("--report", type=Path, default=Path("reports/signoff.md"))
+    ap.add_argument("-j", type=int, default=4)
+    a = ap.parse_args(argv)
+    r, t, geo = synth.load_context(a.rules, a.template)
+    out = a.build / "cells"
+    res: dict[str, CellSignoff] = {}
+    gds = []
+    for path in a.cells:
+        for sub in parse_cdl(path).values():
+            c = synth.synth_cell(sub, r, t, geo, out, png=True)
+            res[c.name] = CellSignoff(c.name, c.sites, c.width * t.height / 1e6, c.seconds)
+            gds.append(c.gds)
+    sd = a.build / "signoff"
+    sd.mkdir(parents=True, exist_ok=True)
+    boxes = gallery(gds, sd / "gallery.gds", "tide_gallery")
+    t0 = time.perf_counter()
+    drc = check.run_drc(sd / "gallery.gds", "tide_gallery", sd / "drc_gallery", mp=a.j)
+    drc_s = time.perf_counter() - t0
+    per = markers_by_cell(drc.lyrdb, boxes)
+    for n, c in res.items():
+        c.drc_markers = sum(per.get(n, {}).values())
+        c.drc_rules = ", ".join(f"{k}:{v}" for k, v in sorted(per.get(n, {}).items()))
+    def lvs(n):
+        return n, check.run_lvs(out / f"{n}.gds", out / f"{n}.cdl", n, sd / f"lvs_{n}",
+                                ignore_top_ports_mismatch=not parse_cdl(out / f"{n}.cdl")[n].devices).match
+    with ThreadPoolExecutor(a.j) as ex:
+        for n, ok in ex.map(lvs, sorted(res)):
+            res[n].lvs = ok
+    abutment_rows(gds, sd / "abut.gds", "tide_abut", t.height)
+    t1 = time.perf_counter()
+    ab = check.run_drc(sd / "abut.gds", "tide_abut", sd / "drc_abut", mp=a.j)
+    ab_s = time.perf_counter() - t1
+    write_report(a.report, res, drc, drc_s, ab, ab_s, t)
+    bad = [n for n, c in res.items() if c.drc_markers or not c.lvs] + (["abutment"] if not ab.clean else [])
+    print(f"signoff: {len(res)} cells, DRC markers {drc.total}, LVS fails "
+          f"{sum(not c.lvs for c in res.values())}, abutment markers {ab.total}; report {a.report}")
+    return 1 if bad else 0
+
+
+def write_report(path: Path, res, drc, drc_s, ab, ab_s, t) -> None:
+    lines = ["# Sign-off of the template cells", "",
+             "Written by `make signoff` (`python -m tide_step.signoff --rules rules/sg13g2.yaml "
+             "--template tmpl/two_rail.yaml`). DRC: the kit's run_drc.py, extra rules on, --no_density, all cells "
+             f"in one GDS ({drc_s:.1f} s). LVS: the kit's run_lvs.py per cell. Row height {t.height / 1000:.2f} um, "
+             f"site {t.site_w / 1000:.2f} um.", "",
+             "| cell | sites | area um^2 | DRC markers | LVS | synth s |", "|---|---|---|---|---|---|"]
+    for n in sorted(res):
+        c = res[n]
+        lines.append(f"| {n} | {c.sites} | {c.area:.2f} | {c.drc_markers}{' (' + c.drc_rules + ')' if c.drc_rules else ''} "
+                     f"| {'match' if c.lvs else 'MISMATCH'} | {c.synth_s:.3f} |")
+    syn = sum(c.synth_s for c in res.values())
+    lines += ["", f"Abutment rows (every cell beside every cell and itself, R0 and MY, with the row flipped above "
+              f"and below): {ab.total} DRC markers{' ' + str(ab.markers) if ab.markers else ''} ({ab_s:.1f} s).", "",
+              f"Synth of all {len(res)} cells: {syn:.2f} s against {drc_s:.1f} s for one kit DRC run over them "
+              f"(ratio {drc_s / max(syn, 1e-9):.0f}x, measured in this run).", ""]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
