@@ -23,7 +23,8 @@ class Geo:
     endcap: int        # Gat.c
     act_space: int     # Act.b
     lane_w: int        # Metal1 width of a contact/via column: max(Cnt.a + 2 M1.c, V1.a + 2 V1.c)
-    lane_pitch: int    # centre distance of two Metal1 columns: max(lane_w + M1.b, V1.a + V1.b)
+    lane_pitch: int    # centre distance of two Metal1 columns: lane_w + M1.b (vias closer than V1.b are bridged)
+    via_space: int     # V1.b
     m1_space: int      # M1.b
     m1_wide: int       # M1.e (next to the wide rails)
     m1_endcap: int     # max(M1.c1, V1.c1)
@@ -41,7 +42,7 @@ class Geo:
         v = lambda n: nm(r.value(n))  # noqa: E731
         lane_w = max(v("Cnt.a") + 2 * v("M1.c"), v("V1.a") + 2 * v("V1.c"))
         return Geo(v("Cnt.a"), v("Cnt.a") + v("Cnt.b"), v("Cnt.c"), v("Cnt.d"), v("Cnt.f"), v("Gat.c"), v("Act.b"),
-                   lane_w, max(lane_w + v("M1.b"), v("V1.a") + v("V1.b")), v("M1.b"), v("M1.e"), max(v("M1.c1"), v("V1.c1")),
+                   lane_w, lane_w + v("M1.b"), v("V1.b"), v("M1.b"), v("M1.e"), max(v("M1.c1"), v("V1.c1")),
                    v("V1.a"), v("M2.a"), v("M2.b"), v("M2.c1"), int(round(r.value("M1.d") * 1e6)),
                    int(round(r.value("M2.d") * 1e6)), {"lv": v("Gat.b"), "hv": max(v("Gat.b"), v("Gat.b1"))}, t.grid)
 

@@ -121,11 +121,20 @@ def route(pl: Placed, t: Template, geo: Geo, supplies: dict[str, str], cell: str
         out.m1.append((s.net, (s.x - hw, s.y0, s.x + hw, s.y1)))
     vh = geo.via // 2
     for net, y in assign.items():
-        x0, x1 = min(terms[net]), max(terms[net])
-        for x in terms[net]:
+        # Neighbouring lanes of one net closer than V1.a + V1.b share one via and a Metal1 bridge at the track.
+        xs = sorted(terms[net])
+        vias = [xs[0]]
+        for x in xs[1:]:
+            if x - vias[-1] < geo.via + geo.via_space:
+                out.m1.append((net, (vias[-1], y - vh - geo.m1_endcap, x, y + vh + geo.m1_endcap)))
+            else:
+                vias.append(x)
+        if len(vias) < 2:
+            continue  # the bridge alone joins the net: no Metal2
+        for x in vias:
             out.via1.append((x - vh, y - vh, x + vh, y + vh))
         e = vh + geo.m2_endcap
-        a, b = x0 - e, x1 + e
+        a, b = vias[0] - e, vias[-1] + e
         short = -(-geo.m2_area // geo.m2_w) - (b - a)
         if short > 0:
             a -= (short + 9) // 10 * 5
@@ -134,6 +143,9 @@ def route(pl: Placed, t: Template, geo: Geo, supplies: dict[str, str], cell: str
     # Metal1 minimum area: lengthen short pieces symmetrically (spacing was checked with the margin below)
     fixed_m1 = []
     for net, (x0, y0, x1, y1) in out.m1:
+        if x1 - x0 != geo.lane_w:  # bridges are joined to lanes: no area of their own
+            fixed_m1.append((net, (x0, y0, x1, y1)))
+            continue
         short = -(-geo.m1_area // (x1 - x0)) - (y1 - y0)
         if short > 0:
             y0 -= (short + 9) // 10 * 5
@@ -243,6 +255,8 @@ def _verify_lanes(m1: list[tuple[str, Rect]], geo: Geo, cell: str) -> None:
     """Final guard after the area stretch: Metal1 of different nets on one lane keeps M1.b."""
     by_x: dict[int, list[tuple[int, int, str]]] = {}
     for net, (x0, y0, x1, y1) in m1:
+        if x1 - x0 != geo.lane_w:
+            continue
         by_x.setdefault(x0, []).append((y0, y1, net))
     for x, items in by_x.items():
         items.sort()
