@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import check, synth
+from . import check, sim, synth
 from .netlist import parse_cdl
 
 
@@ -157,14 +157,44 @@ def main(argv: list[str] | None = None) -> int:
     t1 = time.perf_counter()
     ab = check.run_drc(sd / "abut.gds", "tide_abut", sd / "drc_abut", mp=a.j)
     ab_s = time.perf_counter() - t1
-    write_report(a.report, res, drc, drc_s, ab, ab_s, t)
+    cmp_rows = compare_with_kit_inverter(out / "inv_lv_x1.gds", Path("cells/inv_lv_x1.cir"), sd / "cmp")
+    write_report(a.report, res, drc, drc_s, ab, ab_s, t, cmp_rows)
     bad = [n for n, c in res.items() if c.drc_markers or not c.lvs] + (["abutment"] if not ab.clean else [])
     print(f"signoff: {len(res)} cells, DRC markers {drc.total}, LVS fails "
           f"{sum(not c.lvs for c in res.values())}, abutment markers {ab.total}; report {a.report}")
     return 1 if bad else 0
 
 
-def write_report(path: Path, res, drc, drc_s, ab, ab_s, t) -> None:
+KIT_STD = check.kit_root() / "libs.ref/sg13g2_stdcell"
+
+
+def compare_with_kit_inverter(our_gds: Path, our_cdl: Path, work: Path) -> list[tuple]:
+    """inv_lv_x1 against sg13g2_inv_1 at typ: area, effective input cap, delay into 4x its own input cap;
+    schematic level and after Magic extraction (both layouts extracted the same way)."""
+    ours_sch = sim.spice_subckt(parse_cdl(our_cdl)["inv_lv_x1"])
+    kit_sch = sim.subckt_text(KIT_STD / "spice/sg13g2_stdcell.spice", "sg13g2_inv_1")
+    kit_gds = work / "sg13g2_inv_1.gds"
+    work.mkdir(parents=True, exist_ok=True)
+    src = db.Layout()
+    src.read(str(KIT_STD / "gds/sg13g2_stdcell.gds"))
+    src.cell("sg13g2_inv_1").write(str(kit_gds))  # a scratch copy outside the repo, for extraction only
+    nets = {"A": "a", "Y": "y", "VDD": "vdd", "VDDL": "vdd", "VDDH": "vdd", "VSS": "0"}
+    rows = []
+    for level in ("schematic", "extracted"):
+        for cell, gds, sch in (("inv_lv_x1", our_gds, ours_sch), ("sg13g2_inv_1", kit_gds, kit_sch)):
+            text = sch if level == "schematic" else check.magic_extract(gds, cell, work / cell).read_text()
+            inst = sim.instance(text, cell, nets)
+            cin = sim.inverter_bench(text, inst, 1.2, "typ", None)["cin"]
+            m = sim.inverter_bench(text, inst, 1.2, "typ", 4 * cin)
+            ly = db.Layout()
+            ly.read(str(gds))
+            bb = ly.top_cell().bbox_per_layer(ly.find_layer(189, 4))
+            rows.append((level, cell, bb.width() * bb.height() / 1e6, cin * 1e15, m["tpd_rise"] * 1e12,
+                         m["tpd_fall"] * 1e12))
+    return rows
+
+
+def write_report(path: Path, res, drc, drc_s, ab, ab_s, t, cmp_rows=()) -> None:
     lines = ["# Sign-off of the template cells", "",
              "Written by `make signoff` (`python -m tide_step.signoff --rules rules/sg13g2.yaml "
              "--template tmpl/two_rail.yaml`). DRC: the kit's run_drc.py, extra rules on, --no_density, all cells "
@@ -180,6 +210,16 @@ def write_report(path: Path, res, drc, drc_s, ab, ab_s, t) -> None:
               f"and below): {ab.total} DRC markers{' ' + str(ab.markers) if ab.markers else ''} ({ab_s:.1f} s).", "",
               f"Synth of all {len(res)} cells: {syn:.2f} s against {drc_s:.1f} s for one kit DRC run over them "
               f"(ratio {drc_s / max(syn, 1e-9):.0f}x, measured in this run).", ""]
+    if cmp_rows:
+        lines += ["## inv_lv_x1 against the kit's sg13g2_inv_1 (typ: tt, 25 C, 1.2 V)", "",
+                  "Same W/L (0.74/1.12 um over 0.13 um). Input: 50 ps ramp; input cap = charge drawn on the rising "
+                  "edge / VDD (no load); delay = 50 % to 50 % into 4x the cell's own input cap. Extracted: Magic "
+                  "`extract style ngspice()` with all coupling caps, both layouts alike. Our cell carries the whole "
+                  "two-rail row (11.34 um high) and its own taps.", "",
+                  "| level | cell | area um^2 | Cin fF | tpd A rise->Y fall ps | tpd A fall->Y rise ps |",
+                  "|---|---|---|---|---|---|"]
+        lines += [f"| {lv} | {c} | {a:.2f} | {ci:.3f} | {tr:.1f} | {tf:.1f} |" for lv, c, a, ci, tr, tf in cmp_rows]
+        lines.append("")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
 

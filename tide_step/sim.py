@@ -1,0 +1,105 @@
+"""ngspice with the kit's models: netlists for simulation and small measured benches."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from .errors import UserError
+from .netlist import Subckt
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+CORNERS = {  # name: (MOS corner section, temperature C, VDDL, VDDH)
+    "typ": ("mos_tt", 25, 1.2, 3.3),
+    "slow": ("mos_ss", 125, 1.08, 3.0),
+    "fast": ("mos_ff", -40, 1.32, 3.6),
+}
+
+
+def spice_subckt(sub: Subckt) -> str:
+    """The kit's models are subcircuits: M cards become X cards with the same W, L, ng, m."""
+    lines = [f".subckt {sub.name} {' '.join(sub.pins)}"]
+    for d in sub.devices:
+        lines.append(f"X{d.name} {d.d} {d.g} {d.s} {d.b} {d.model} w={d.w:.4g}u l={d.l:.4g}u ng={d.ng} m={d.m}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def model_lines(corner: str) -> str:
+    sec, temp, _, _ = CORNERS[corner]
+    return f".lib cornerMOSlv.lib {sec}\n.lib cornerMOShv.lib {sec}\n.temp {temp}\n"
+
+
+def run(deck: str, keep: Path | None = None, timeout: int = 600) -> dict[str, float]:
+    """Run one ngspice batch session; return every `name = value` the deck printed (meas/print)."""
+    if shutil.which("ngspice") is None:
+        raise UserError("ngspice not found on PATH")
+    with tempfile.TemporaryDirectory(prefix="tide_ng_") as d:
+        wd = Path(keep) if keep else Path(d)
+        wd.mkdir(parents=True, exist_ok=True)
+        shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", wd / ".spiceinit")
+        (wd / "bench.sp").write_text(deck)
+        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
+        p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=wd, capture_output=True, text=True, env=env,
+                           timeout=timeout)
+        text = p.stdout + p.stderr
+        if p.returncode != 0 or "error" in text.lower() and "no error" not in text.lower() and not _values(text):
+            tail = "\n".join(text.splitlines()[-15:])
+            raise RuntimeError(f"ngspice failed (exit {p.returncode}):\n{tail}")
+        return _values(text)
+
+
+def _values(text: str) -> dict[str, float]:
+    out = {}
+    for m in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", text, re.M):
+        try:
+            out[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            pass
+    return out
+
+
+def inverter_bench(cell_spice: str, inst: str, vdd: float, corner: str, load_f: float | None,
+                   a: str = "a", y: str = "y", slew: float = 50e-12) -> dict[str, float]:
+    """One inverting/non-inverting cell driven by a ramp on `a`: effective input capacitance (charge drawn
+    from the source on the rising edge / vdd), then 50 % delays and output slews into load_f."""
+    half = vdd / 2
+    deck = f"""* tide-step inverter bench
+{model_lines(corner)}
+{cell_spice}
+Vdd vdd 0 {vdd}
+Va {a} 0 pwl(0 0 1n 0 {1e-9 + slew:.4g} {vdd} 3n {vdd} {3e-9 + slew:.4g} 0)
+{inst}
+{'Cl ' + y + ' 0 ' + repr(load_f) if load_f else ''}
+.tran 1p 5n
+.control
+run
+meas tran qin integ i(Va) from=0.9n to=2.9n
+meas tran tpd_rise trig v({a}) val={half} rise=1 targ v({y}) val={half} cross=1
+meas tran tpd_fall trig v({a}) val={half} fall=1 targ v({y}) val={half} cross=2
+let cin = abs(qin) / {vdd}
+print cin
+.endc
+.end
+"""
+    return run(deck)
+
+
+def instance(spice_text: str, cell: str, nets: dict[str, str], name: str = "X1") -> str:
+    """An X line for `cell` in spice_text, its ports connected by name (extracted port order is arbitrary);
+    pins absent from nets are left on nodes of their own name."""
+    m = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*)$", spice_text)
+    if not m:
+        raise UserError(f"subckt {cell} not found in the netlist")
+    ports = m.group(1).split()
+    return f"{name} {' '.join(nets.get(p, nets.get(p.upper(), p.lower())) for p in ports)} {cell}"
+
+
+def subckt_text(path: Path, cell: str) -> str:
+    m = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", Path(path).read_text())
+    if not m:
+        raise UserError(f"{path}: subckt {cell} not found")
+    return m.group(0) + "\n"
