@@ -43,10 +43,13 @@ class Canvas:
         return c
 
 
-def devices(cv: Canvas, pl: Placed, rt: Routed) -> None:
+def devices(cv: Canvas, pl: Placed) -> None:
     for pol, x0, x1, w in pl.activ:
         y0, y1 = strip_y(pl, pol, w)
         cv.box("Activ", (x0, y0, x1, y1))
+
+
+def wiring(cv: Canvas, rt: Routed) -> None:
     for r in rt.poly:
         cv.box("GatPoly", r)
     for r in rt.cont:

@@ -4,6 +4,7 @@ Tracks are chosen by backtracking so that Metal1 pieces of different nets on one
 Metal2 pieces on one track keep M2.b apart. Output: rectangles per layer plus pin rectangles (plain data)."""
 from __future__ import annotations
 
+import itertools
 from dataclasses import dataclass, field
 
 from .errors import UserError
@@ -59,14 +60,11 @@ def contact_column(geo: Geo, x: int, y0: int, y1: int) -> list[Rect]:
     return [(x - h, c0 + k * geo.cont_pitch, x + h, c0 + k * geo.cont_pitch + geo.cont) for k in range(n)]
 
 
-def route(pl: Placed, t: Template, geo: Geo, supplies: dict[str, str], cell: str) -> Routed:
-    """supplies: pol -> rail net the strip's supply columns run to (n -> VSS, p -> the domain's supply)."""
-    out = Routed()
+def _terminals(pl: Placed, t: Template, geo: Geo, supplies: dict[str, str], cell: str, out: Routed):
+    """Contacts, gates and the Metal1 piece of every terminal of one domain; returns (segments, net -> lane x's)."""
     dom = pl.domain
-    rails = {net: r for net, r in t.rails.items()}
     segs: list[Seg] = []
-    terms: dict[str, set[int]] = {}   # net -> lane x's
-    hw = geo.lane_w // 2
+    terms: dict[str, set[int]] = {}
     for ln in pl.lanes:
         for pol in ("n", "p"):
             net = getattr(ln, pol)
@@ -77,7 +75,7 @@ def route(pl: Placed, t: Template, geo: Geo, supplies: dict[str, str], cell: str
             out.cont += cs
             s0, s1 = cs[0][1] - geo.m1_endcap, cs[-1][3] + geo.m1_endcap
             if net == supplies[pol]:
-                r = rails[net]
+                r = t.rails[net]
                 s0, s1 = min(s0, r.y), max(s1, r.y)
             else:
                 terms.setdefault(net, set()).add(ln.x)
@@ -87,6 +85,8 @@ def route(pl: Placed, t: Template, geo: Geo, supplies: dict[str, str], cell: str
     y_pc -= y_pc % t.grid
     pad = geo.cont + 2 * geo.poly_enc
     for c, gx in zip(pl.columns, pl.gate_x):
+        if c.gate in t.rails:
+            raise UserError(f"cell {cell}: gate of {(c.n or c.p).dev} tied to supply {c.gate}: use a tie structure")
         ys = [y_pc - pad // 2, y_pc + pad // 2]
         ls = []
         for pol in ("n", "p"):
@@ -103,44 +103,83 @@ def route(pl: Placed, t: Template, geo: Geo, supplies: dict[str, str], cell: str
         out.cont.append((gx - geo.cont // 2, y_pc - geo.cont // 2, gx + geo.cont // 2, y_pc + geo.cont // 2))
         e = geo.cont // 2 + geo.m1_endcap
         segs.append(Seg(c.gate, gx, y_pc - e, y_pc + e))
-        if c.gate in supplies.values():
-            raise UserError(f"cell {cell}: gate tied to supply {c.gate} (device {(c.n or c.p).dev}): use a tie cell")
         terms.setdefault(c.gate, set()).add(gx)
-    for net, r in rails.items():  # rails are fixed Metal1 on every lane
+    for net, r in t.rails.items():  # rails are fixed Metal1 on every lane
         for x in {s.x for s in segs}:
             segs.append(Seg(net, x, r.y - r.width // 2, r.y + r.width // 2, fixed=True))
-    need = sorted((n for n, xs in terms.items() if len(xs) > 1), key=lambda n: -(max(terms[n]) - min(terms[n])))
-    tracks = _track_candidates(pl, t, geo)
-    assign = _search(need, terms, segs, tracks, geo, {})
+    return segs, terms
+
+
+def route(pls: list[Placed], t: Template, geo: Geo, cell: str) -> Routed:
+    """Route all domains of a cell together. A net with lanes in both halves (a cross net) gets a track in
+    each half, joined by a vertical Metal2 to the right of every lane; cross nets further out use tracks
+    further from the middle so that no Metal2 crosses another."""
+    out = Routed()
+    segs: dict[str, list[Seg]] = {}
+    terms: dict[tuple[str, str], set[int]] = {}
+    for pl in pls:
+        s, tm = _terminals(pl, t, geo, {"n": "VSS", "p": pl.domain.supply}, cell, out)
+        segs[pl.domain.name] = s
+        for net, xs in tm.items():
+            terms[(pl.domain.name, net)] = xs
+    doms = {pl.domain.name: pl for pl in pls}
+    by_net: dict[str, list[str]] = {}
+    for d, n in terms:
+        by_net.setdefault(n, []).append(d)
+    cross = sorted(n for n, ds in by_net.items() if len(ds) > 1)
+    need = [k for k, xs in terms.items() if len(xs) > 1 or k[1] in cross]
+    need.sort(key=lambda k: (k[1] not in cross, -(max(terms[k]) - min(terms[k])), k))
+    tracks = {d: _track_candidates(pl, t, geo) for d, pl in doms.items()}
+    assign, order = None, []
+    for order in itertools.permutations(cross):
+        ctx = _Ctx(terms, segs, tracks, geo, list(order), doms)
+        assign = ctx.search(need, {})
+        if assign is not None:
+            break
     if assign is None:
-        raise UserError(f"cell {cell}: nets {', '.join(need)} of domain {dom.name} cannot be routed on "
-                        f"Metal1 lanes and {len(tracks)} Metal2 tracks")
-    out.tracks = assign
-    final = _extend(segs, terms, assign, geo)
-    for s in _merged(final):
-        out.m1.append((s.net, (s.x - hw, s.y0, s.x + hw, s.y1)))
+        raise UserError(f"cell {cell}: nets {', '.join(sorted({n for _, n in need}))} cannot be routed on "
+                        f"Metal1 lanes and Metal2 tracks ({', '.join(f'{d}: {len(v)}' for d, v in tracks.items())})")
+    out.tracks = {f"{d}:{n}": y for (d, n), y in assign.items()}
+    hw = geo.lane_w // 2
+    for d, ss in segs.items():
+        final = _extend(ss, {n: xs for (dd, n), xs in terms.items() if dd == d},
+                        {n: y for (dd, n), y in assign.items() if dd == d}, geo)
+        for s in _merged(final):
+            out.m1.append((s.net, (s.x - hw, s.y0, s.x + hw, s.y1)))
     vh = geo.via // 2
-    for net, y in assign.items():
+    e = vh + geo.m2_endcap
+    spans: dict[tuple[str, str], list[int]] = {}
+    for (d, net), y in sorted(assign.items()):
         # Neighbouring lanes of one net closer than V1.a + V1.b share one via and a Metal1 bridge at the track.
-        xs = sorted(terms[net])
+        xs = sorted(terms[(d, net)])
         vias = [xs[0]]
         for x in xs[1:]:
             if x - vias[-1] < geo.via + geo.via_space:
                 out.m1.append((net, (vias[-1], y - vh - geo.m1_endcap, x, y + vh + geo.m1_endcap)))
             else:
                 vias.append(x)
-        if len(vias) < 2:
+        if len(vias) < 2 and net not in cross:
             continue  # the bridge alone joins the net: no Metal2
         for x in vias:
             out.via1.append((x - vh, y - vh, x + vh, y + vh))
-        e = vh + geo.m2_endcap
-        a, b = vias[0] - e, vias[-1] + e
+        spans[(d, net)] = [vias[0] - e, vias[-1] + e]
+    # vertical Metal2 of the cross nets, right of every Metal2 piece, innermost first
+    right = max([b for a, b in spans.values()] + [x for xs in terms.values() for x in xs]) + geo.m2_space + geo.m2_w
+    pitch = geo.m2_w + geo.m2_space
+    for k, net in enumerate(order):
+        xv = right + k * pitch + geo.m2_w // 2
+        ys = [assign[(d, net)] for d in by_net[net]]
+        out.m2.append((net, (xv - geo.m2_w // 2, min(ys) - geo.m2_w // 2, xv + geo.m2_w // 2, max(ys) + geo.m2_w // 2)))
+        for d in by_net[net]:
+            spans[(d, net)][1] = xv + geo.m2_w // 2
+    for (d, net), (a, b) in spans.items():
+        y = assign[(d, net)]
         short = -(-geo.m2_area // geo.m2_w) - (b - a)
-        if short > 0:
+        if short > 0:  # M2.d: stretch short pieces (room was kept by the track search)
             a -= (short + 9) // 10 * 5
             b += (short + 9) // 10 * 5
         out.m2.append((net, (a, y - geo.m2_w // 2, b, y + geo.m2_w // 2)))
-    # Metal1 minimum area: lengthen short pieces symmetrically (spacing was checked with the margin below)
+    # Metal1 minimum area: lengthen short lane pieces symmetrically, then check every lane again
     fixed_m1 = []
     for net, (x0, y0, x1, y1) in out.m1:
         if x1 - x0 != geo.lane_w:  # bridges are joined to lanes: no area of their own
@@ -154,6 +193,59 @@ def route(pl: Placed, t: Template, geo: Geo, supplies: dict[str, str], cell: str
     out.m1 = fixed_m1
     _verify_lanes(out.m1, geo, cell)
     return out
+
+
+class _Ctx:
+    """Backtracking track assignment over (domain, net) keys."""
+
+    def __init__(self, terms, segs, tracks, geo, cross_order, doms):
+        self.terms, self.segs, self.tracks, self.geo = terms, segs, tracks, geo
+        self.cross = cross_order
+        self.doms = doms
+
+    def ok(self, assign) -> bool:
+        geo = self.geo
+        e = geo.via // 2 + geo.m2_endcap
+        by_y: dict[tuple[str, int], list[tuple[int, int]]] = {}
+        for (d, net), y in assign.items():
+            xs = self.terms[(d, net)]
+            hi = 10 ** 9 if net in self.cross else max(xs) + e
+            by_y.setdefault((d, y), []).append((min(xs) - e, hi))
+        for ivs in by_y.values():
+            ivs.sort()
+            for (a0, a1), (b0, b1) in zip(ivs, ivs[1:]):
+                if b0 - a1 < geo.m2_space + 400:  # + room for the M2.d stretch of short pieces
+                    return False
+        # a cross net further out must pass beyond the vertical span of every cross net further in
+        for j, nj in enumerate(self.cross):
+            for nk in self.cross[j + 1:]:
+                for d in self.doms:
+                    if (d, nj) in assign and (d, nk) in assign:
+                        yj, yk = assign[(d, nj)], assign[(d, nk)]
+                        # outside = further from the other half (up in the upper half, down in the lower)
+                        up = all(self.doms[d].domain.channel[0] > p.domain.channel[0]
+                                 for dd, p in self.doms.items() if dd != d)
+                        if (yk - yj) * (1 if up else -1) <= 0:
+                            return False
+        for d, ss in self.segs.items():
+            a = {n: y for (dd, n), y in assign.items() if dd == d}
+            tm = {n: xs for (dd, n), xs in self.terms.items() if dd == d}
+            if not _lane_ok(_extend(ss, tm, a, geo), geo):
+                return False
+        return True
+
+    def search(self, need, assign):
+        if not need:
+            return dict(assign)
+        key, rest = need[0], need[1:]
+        for y in self.tracks[key[0]]:
+            assign[key] = y
+            if self.ok(assign):
+                r = self.search(rest, assign)
+                if r is not None:
+                    return r
+            del assign[key]
+        return None
 
 
 def _track_candidates(pl: Placed, t: Template, geo: Geo) -> list[int]:
@@ -222,33 +314,6 @@ def _lane_ok(segs: list[Seg], geo: Geo) -> bool:
             if an != bn and a1 > b0:
                 return False
     return True
-
-
-def _m2_ok(assign: dict[str, int], terms, geo: Geo) -> bool:
-    e = geo.via // 2 + geo.m2_endcap
-    by_y: dict[int, list[tuple[int, int]]] = {}
-    for net, y in assign.items():
-        by_y.setdefault(y, []).append((min(terms[net]) - e, max(terms[net]) + e))
-    for ivs in by_y.values():
-        ivs.sort()
-        for (a0, a1), (b0, b1) in zip(ivs, ivs[1:]):
-            if b0 - a1 < geo.m2_space + 400:  # + room for the M2.d stretch of short pieces
-                return False
-    return True
-
-
-def _search(need, terms, segs, tracks, geo, assign):
-    if not need:
-        return dict(assign)
-    net, rest = need[0], need[1:]
-    for y in tracks:
-        assign[net] = y
-        if _m2_ok(assign, terms, geo) and _lane_ok(_extend(segs, terms, assign, geo), geo):
-            r = _search(rest, terms, segs, tracks, geo, assign)
-            if r is not None:
-                return r
-        del assign[net]
-    return None
 
 
 def _verify_lanes(m1: list[tuple[str, Rect]], geo: Geo, cell: str) -> None:

@@ -73,32 +73,19 @@ def synth_cell(sub: Subckt, r: rules.RuleTable, t: template.Template, geo: Geo, 
     t0 = time.perf_counter()
     _check_cell(sub, t)
     opts = cell_options(sub.path, sub)
-    parts: list[draw.Canvas] = []
-    nets_by_dom: dict[str, set[str]] = {}
+    pls = [place_domain(sub, dom, [d for d in sub.devices if t.domain_of_model(d.model) is dom], geo, 0)
+           for dom in t.domains.values() if any(t.domain_of_model(d.model) is dom for d in sub.devices)]
+    cv = draw.Canvas()
     routed_m1: list[tuple[str, tuple]] = []
-    for dname, dom in t.domains.items():
-        devs = [d for d in sub.devices if t.domain_of_model(d.model) is dom]
-        if not devs:
-            continue
-        pl = place_domain(sub, dom, devs, geo, 0)
-        rt = route(pl, t, geo, {"n": "VSS", "p": dom.supply}, sub.name)
-        cv = draw.Canvas()
-        draw.devices(cv, pl, rt)
+    if pls:
+        rt = route(pls, t, geo, sub.name)
+        for pl in pls:
+            draw.devices(cv, pl)
+        draw.wiring(cv, rt)
         lo, _ = _private_extent(cv, t)
         cv = cv.shifted(-lo)
-        parts.append(cv)
-        nets_by_dom[dname] = {n for n, _ in rt.m1} - set(t.rails)
-        routed_m1 += [(n, r_) for n, r_ in zip([n for n, _ in rt.m1], [b for b in cv.shapes["Metal1"][-len(rt.m1):]])]
-    if len(nets_by_dom) > 1:
-        a, b = nets_by_dom.values()
-        if a & b:
-            raise UserError(f"cell {sub.name}: nets {', '.join(sorted(a & b))} cross between the hv and lv halves; "
-                            "cross-domain routing is not built yet")
-    cv = draw.Canvas()
-    for p in parts:
-        for k, rs in p.shapes.items():
-            cv.shapes[k] += rs
-    width = max([_private_extent(p, t)[1] for p in parts] + [1])
+        routed_m1 = [(n, (x0 - lo, y0, x1 - lo, y1)) for n, (x0, y0, x1, y1) in rt.m1]
+    width = _private_extent(cv, t)[1] if pls else 1
     if "sites" in opts:
         sites = int(opts["sites"])
         if sites * t.site_w < width:

@@ -1,34 +1,34 @@
 # Sign-off of the template cells
 
-Written by `make signoff` (`python -m tide_step.signoff --rules rules/sg13g2.yaml --template tmpl/two_rail.yaml`). DRC: the kit's run_drc.py, extra rules on, --no_density, all cells in one GDS (26.9 s). LVS: the kit's run_lvs.py per cell. Row height 11.34 um, site 0.48 um.
+Written by `make signoff` (`python -m tide_step.signoff --rules rules/sg13g2.yaml --template tmpl/two_rail.yaml`). DRC: the kit's run_drc.py, extra rules on, --no_density, all cells in one GDS (18.7 s). LVS: the kit's run_lvs.py per cell. Row height 11.34 um, site 0.48 um.
 
 | cell | sites | area um^2 | DRC markers | LVS | synth s |
 |---|---|---|---|---|---|
-| buf_hv_x1 | 5 | 27.22 | 0 | match | 0.007 |
-| buf_hv_x2 | 7 | 38.10 | 0 | match | 0.012 |
-| buf_hv_x4 | 10 | 54.43 | 0 | match | 0.088 |
-| buf_lv_x1 | 5 | 27.22 | 0 | match | 0.006 |
-| buf_lv_x2 | 6 | 32.66 | 0 | match | 0.014 |
-| buf_lv_x4 | 10 | 54.43 | 0 | match | 0.108 |
-| fill_1 | 1 | 5.44 | 0 | match | 0.003 |
-| fill_2 | 2 | 10.89 | 0 | match | 0.003 |
-| fill_4 | 4 | 21.77 | 0 | match | 0.003 |
-| fill_8 | 8 | 43.55 | 0 | match | 0.003 |
-| inv_hv_x1 | 3 | 16.33 | 0 | match | 0.005 |
-| inv_hv_x2 | 5 | 27.22 | 0 | match | 0.005 |
-| inv_hv_x4 | 9 | 48.99 | 0 | match | 0.037 |
-| inv_lv_x1 | 3 | 16.33 | 0 | match | 0.004 |
-| inv_lv_x2 | 5 | 27.22 | 0 | match | 0.006 |
-| inv_lv_x4 | 8 | 43.55 | 0 | match | 0.036 |
-| tap | 2 | 10.89 | 0 | match | 0.003 |
-| tiehi_hv | 3 | 16.33 | 0 | match | 0.004 |
-| tiehi_lv | 3 | 16.33 | 0 | match | 0.004 |
-| tielo_hv | 3 | 16.33 | 0 | match | 0.005 |
-| tielo_lv | 3 | 16.33 | 0 | match | 0.004 |
+| buf_hv_x1 | 5 | 27.22 | 0 | match | 0.003 |
+| buf_hv_x2 | 7 | 38.10 | 0 | match | 0.013 |
+| buf_hv_x4 | 10 | 54.43 | 0 | match | 0.061 |
+| buf_lv_x1 | 5 | 27.22 | 0 | match | 0.003 |
+| buf_lv_x2 | 6 | 32.66 | 0 | match | 0.013 |
+| buf_lv_x4 | 10 | 54.43 | 0 | match | 0.043 |
+| fill_1 | 1 | 5.44 | 0 | match | 0.002 |
+| fill_2 | 2 | 10.89 | 0 | match | 0.001 |
+| fill_4 | 4 | 21.77 | 0 | match | 0.002 |
+| fill_8 | 8 | 43.55 | 0 | match | 0.002 |
+| inv_hv_x1 | 3 | 16.33 | 0 | match | 0.004 |
+| inv_hv_x2 | 5 | 27.22 | 0 | match | 0.003 |
+| inv_hv_x4 | 9 | 48.99 | 0 | match | 0.020 |
+| inv_lv_x1 | 3 | 16.33 | 0 | match | 0.002 |
+| inv_lv_x2 | 5 | 27.22 | 0 | match | 0.003 |
+| inv_lv_x4 | 8 | 43.55 | 0 | match | 0.021 |
+| tap | 2 | 10.89 | 0 | match | 0.002 |
+| tiehi_hv | 3 | 16.33 | 0 | match | 0.003 |
+| tiehi_lv | 3 | 16.33 | 0 | match | 0.002 |
+| tielo_hv | 3 | 16.33 | 0 | match | 0.002 |
+| tielo_lv | 3 | 16.33 | 0 | match | 0.002 |
 
-Abutment rows (every cell beside every cell and itself, R0 and MY, with the row flipped above and below): 0 DRC markers (69.5 s).
+Abutment rows (every cell beside every cell and itself, R0 and MY, with the row flipped above and below): 0 DRC markers (60.7 s).
 
-Synth of all 21 cells: 0.36 s against 26.9 s for one kit DRC run over them (ratio 75x, measured in this run).
+Synth of all 21 cells: 0.21 s against 18.7 s for one kit DRC run over them (ratio 90x, measured in this run).
 
 ## inv_lv_x1 against the kit's sg13g2_inv_1 (typ: tt, 25 C, 1.2 V)
 
