@@ -13,7 +13,7 @@ from .template import Template
 
 LAYERS = {  # the kit's GDS numbers (sg13g2.lyp)
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25), "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "pSD": (14, 0),
+    "Metal1.text": (8, 25), "Metal1.label": (8, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "pSD": (14, 0),
     "Via1": (19, 0), "NWell": (31, 0), "ThickGateOx": (44, 0), "prBoundary": (189, 4),
 }
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -34,6 +34,11 @@ class Canvas:
     def pin(self, layer: str, net: str, r) -> None:
         self.box(layer + ".pin", r)
         self.texts.append((layer + ".text", net, (r[0] + r[2]) // 2, (r[1] + r[3]) // 2))
+
+    def label(self, net: str, r) -> None:
+        """A net name on Metal1 drawing (8/0): Magic names the node after it, the kit's LVS reads pins only
+        from 8/25, so internal nodes such as VX keep their names in extracted netlists."""
+        self.texts.append(("Metal1.label", net, (r[0] + r[2]) // 2, (r[1] + r[3]) // 2))
 
     def shifted(self, dx: int) -> "Canvas":
         c = Canvas()
@@ -98,6 +103,8 @@ def to_layout(name: str, cv: Canvas, t: Template, width: int) -> db.Layout:
     ly.dbu = 0.001
     cell = ly.create_cell(name)
     for k, (l, d) in LAYERS.items():
+        if k == "Metal1.label":
+            continue  # texts only
         li = ly.layer(l, d)
         reg = db.Region([db.Box(*r) for r in cv.shapes[k]])
         reg.merge()

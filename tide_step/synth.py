@@ -101,6 +101,9 @@ def synth_cell(sub: Subckt, r: rules.RuleTable, t: template.Template, geo: Geo, 
             raise UserError(f"{sub.path}: cell {sub.name}: pin {net} touches no device")
         best = max(cand, key=lambda b: ((b[3] - b[1]) * (b[2] - b[0]), -b[0]))
         cv.pin("Metal1", net, best)
+    for net in sorted({n for n, _ in routed_m1} - set(sub.pins)):
+        best = max((r_ for n, r_ in routed_m1 if n == net), key=lambda b: ((b[3] - b[1]) * (b[2] - b[0]), -b[0]))
+        cv.label(net, best)
     draw.row_layers(cv, t, geo, width, taps=opts.get("taps", "1") not in ("0", "no", "false"))
     ly = draw.to_layout(sub.name, cv, t, width)
     out.mkdir(parents=True, exist_ok=True)
