@@ -33,12 +33,33 @@ def _synth(sub: argparse._SubParsersAction) -> None:
     p.add_argument("--no-png", action="store_true", help="skip the PNG preview")
 
 
+def _mc(sub: argparse._SubParsersAction) -> None:
+    p = sub.add_parser("mc", help="extract a cell and run an ngspice Monte Carlo (mismatch) in one session",
+                       description="Extract build/cells/CELL.gds with Magic (unless --schematic) and run all samples "
+                                   "of each (corner, VDDL) point in one ngspice session with the kit's mismatch "
+                                   "models: fraction that converts (95 % Clopper-Pearson), tPLH/tPHL, static "
+                                   "currents, energy, VX. Results go to build/mc/ as CSV + JSON.")
+    p.add_argument("cell", help="cell name, e.g. spblc_x1 (netlist cells/CELL.cir, layout build/cells/CELL.gds)")
+    p.add_argument("--samples", type=int, default=200)
+    p.add_argument("--corner", default="typ", help="comma list of typ, slow, fast")
+    p.add_argument("--seed", type=int, default=1, help="the same seed gives the same samples")
+    p.add_argument("--schematic", action="store_true", help="simulate the CDL instead of the extracted layout")
+    p.add_argument("--vddl", type=float, help="input supply (default: the corner's nominal)")
+    p.add_argument("--vddl-search", action="store_true", help="bisect (10 mV) for the lowest VDDL that converts")
+    p.add_argument("--yield", dest="target", type=float, default=0.99, help="fraction that must convert (search)")
+    p.add_argument("--load", type=float, help="output load in F (default 10 fF per unit drive)")
+    p.add_argument("-j", "--jobs", type=int, default=1, help="independent points (corners) in parallel")
+    p.add_argument("--cells", type=Path, default=Path("cells"), help="folder of the CDL sources")
+    p.add_argument("--build", type=Path, default=Path("build"), help="build folder (cells/ inside, mc/ written)")
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="tide-step", description=
                                  "Generate IHP SG13G2 level-converter cells from CDL netlists and the kit's rule deck.")
     sub = ap.add_subparsers(dest="cmd", required=True)
     _rules(sub)
     _synth(sub)
+    _mc(sub)
     args = ap.parse_args(argv)
     try:
         if args.cmd == "rules":
@@ -49,6 +70,10 @@ def main(argv: list[str] | None = None) -> int:
         if args.cmd == "synth":
             from . import synth
             return synth.main(args.netlists, args.rules, args.template, args.output, png=not args.no_png)
+        if args.cmd == "mc":
+            from . import mc
+            return mc.main(args.cell, args.samples, args.corner.split(","), args.seed, args.schematic, args.vddl,
+                           args.vddl_search, args.target, args.jobs, args.load, args.cells, args.build)
     except UserError as e:
         print(f"tide-step: error: {e}", file=sys.stderr)
         return 2

@@ -1,0 +1,320 @@
+"""mc: extraction plus ngspice Monte Carlo of one level converter in ONE ngspice session per point.
+
+A point is (cell, corner, VDDL). The deck repeats `reset; tran; meas` once per sample under the kit's
+mismatch sections (mos_<corner>_mismatch; `reset` redraws every agauss), seeded with `setseed`.
+Conversion criterion (stated in every report): with A stepping 0 -> VDDL at T_RISE and back at T_FALL
+(50 ps edges), Y must be beyond 90 % of VDDH (for the level it should reach) and within 10 % of it for
+the other level, SETTLE after each edge, and the transient must reach its end."""
+from __future__ import annotations
+
+import csv
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import check, sim
+from .errors import UserError
+from .netlist import Subckt, parse_cdl
+
+T_RISE, T_FALL, T_STOP = 2e-9, 12e-9, 22e-9
+SETTLE = 5e-9          # Y must be full swing this long after each input edge
+EDGE = 50e-12
+UNSET = 9.99e99       # a meas that fails leaves this; read back as NaN
+FIELDS = ["tplh", "tphl", "trise", "tfall", "yhi", "ylo", "ih_low", "il_low", "ih_high", "il_high",
+          "e_rise", "e_fall", "vx", "tend"]
+
+
+@dataclass
+class Point:
+    cell: str
+    corner: str
+    vddl: float
+    vddh: float
+    samples: int
+    seed: int
+    netlist: str            # "extracted" or "schematic"
+    rows: list[dict] = field(default_factory=list)
+
+    @property
+    def converted(self) -> list[bool]:
+        return [r["converts"] for r in self.rows]
+
+
+def cell_netlist(cell: str, cells_dir: Path, build: Path, extracted: bool) -> tuple[str, Subckt]:
+    """SPICE text of the cell: the Magic extraction of build/cells/<cell>.gds (redone whenever it is older
+    than the GDS), or the schematic from cells/<cell>.cir."""
+    cdl = cells_dir / f"{cell}.cir"
+    if not cdl.exists():
+        raise UserError(f"cell {cell}: no netlist {cdl}")
+    sub = parse_cdl(cdl)[cell]
+    if not extracted:
+        return sim.spice_subckt(sub), sub
+    gds = build / "cells" / f"{cell}.gds"
+    if not gds.exists():
+        raise UserError(f"cell {cell}: no layout {gds}; run `tide-step synth` (or make) first")
+    out = build / "mc" / "extract" / cell
+    spice = out / f"{cell}.spice"
+    if not spice.exists() or spice.stat().st_mtime_ns < gds.stat().st_mtime_ns:
+        spice = check.magic_extract(gds, cell, out, mode="sim")
+    if spice.stat().st_mtime_ns < gds.stat().st_mtime_ns:
+        raise UserError(f"cell {cell}: extraction {spice} is older than {gds}")
+    return spice.read_text(), sub
+
+
+def polarity(sub: Subckt) -> bool:
+    """True when Y follows A (non-inverting), from the cell's `*.TIDE function=Y=...` line."""
+    from .synth import cell_options
+    f = cell_options(sub.path, sub).get("function", "")
+    if "=" not in f:
+        raise UserError(f"{sub.path}: cell {sub.name} has no `*.TIDE function=Y=...` line")
+    expr = f.split("=", 1)[1].replace(" ", "")
+    return not expr.startswith("!")
+
+
+def deck(text: str, sub: Subckt, corner: str, vddl: float, vddh: float, samples: int, seed: int,
+         load: float, mismatch: bool = True) -> str:
+    sec, temp, _, _ = sim.CORNERS[corner]
+    lib = f"{sec}_mismatch" if mismatch else sec
+    nets = {"A": "a", "EN": "en", "Y": "y", "VDDL": "vddl", "VDDH": "vddh", "VSS": "0"}
+    inst = sim.instance(text, sub.name, nets)
+    noninv = polarity(sub)
+    rise_out, fall_out = ("rise", "fall") if noninv else ("fall", "rise")
+    t_hi, t_lo = (T_RISE, T_FALL) if noninv else (T_FALL, T_RISE)  # input edge that makes Y rise / fall
+    has_vx = "VX" in {d.d for d in sub.devices} | {d.s for d in sub.devices}
+    blocks = []
+    for k in range(samples):
+        blocks.append(f"""reset
+tran 5p {T_STOP}
+let tend = time[length(time) - 1]
+{chr(10).join(f'let {f} = {UNSET}' for f in FIELDS if f != 'tend')}
+meas tran tplh trig v(a) val={vddl / 2} {'rise' if noninv else 'fall'}=1 targ v(y) val={vddh / 2} rise=1
+meas tran tphl trig v(a) val={vddl / 2} {'fall' if noninv else 'rise'}=1 targ v(y) val={vddh / 2} fall=1
+meas tran trise trig v(y) val={0.1 * vddh} rise=1 targ v(y) val={0.9 * vddh} rise=1
+meas tran tfall trig v(y) val={0.9 * vddh} fall=1 targ v(y) val={0.1 * vddh} fall=1
+meas tran yhi find v(y) at={t_hi + SETTLE}
+meas tran ylo find v(y) at={t_lo + SETTLE}
+meas tran ih_high avg i(vh) from={T_FALL - 2e-9} to={T_FALL - 0.1e-9}
+meas tran il_high avg i(vl) from={T_FALL - 2e-9} to={T_FALL - 0.1e-9}
+meas tran ih_low avg i(vh) from={T_STOP - 2e-9} to={T_STOP - 0.1e-9}
+meas tran il_low avg i(vl) from={T_STOP - 2e-9} to={T_STOP - 0.1e-9}
+let pw = -({vddh} * i(vh) + {vddl} * i(vl))
+meas tran e_rise integ pw from={T_RISE - 0.1e-9} to={T_RISE + SETTLE}
+meas tran e_fall integ pw from={T_FALL - 0.1e-9} to={T_FALL + SETTLE}
+{'meas tran vx find v(x1.vx) at=' + repr(T_FALL - 0.2e-9) if has_vx else ''}
+echo "SAMPLE {k} $&tplh $&tphl $&trise $&tfall $&yhi $&ylo $&ih_low $&il_low $&ih_high $&il_high $&e_rise $&e_fall $&vx $&tend"
+destroy all""")
+    del rise_out, fall_out
+    return f"""* tide-step mc: {sub.name} {corner} VDDL={vddl} VDDH={vddh} samples={samples} seed={seed}
+.lib cornerMOSlv.lib {lib}
+.lib cornerMOShv.lib {lib}
+.temp {temp}
+{text}
+Vh vddh 0 {vddh}
+Vl vddl 0 {vddl}
+Va a 0 pwl(0 0 {T_RISE} 0 {T_RISE + EDGE} {vddl} {T_FALL} {vddl} {T_FALL + EDGE} 0)
+Ven en 0 {vddl}
+{inst}
+Cl y 0 {load}
+.options reltol=1e-3
+.control
+set num_threads=1
+setseed {seed}
+{chr(10).join(blocks)}
+quit
+.endc
+.end
+"""
+
+
+def run_point(pt: Point, text: str, sub: Subckt, load: float, progress: bool = False) -> Point:
+    """All samples of one point in one ngspice session, read as they arrive."""
+    import shutil
+    import tempfile
+    wd = Path(tempfile.mkdtemp(prefix="tide_mc_"))
+    try:
+        shutil.copy(sim.KIT / "libs.tech/ngspice/.spiceinit", wd / ".spiceinit")
+        (wd / "mc.sp").write_text(deck(text, sub, pt.corner, pt.vddl, pt.vddh, pt.samples, pt.seed, load))
+        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(sim.KIT.parent), OMP_NUM_THREADS="1")
+        p = subprocess.Popen(["ngspice", "-b", "mc.sp"], cwd=wd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                             text=True, env=env)
+        t0 = time.perf_counter()
+        tail: list[str] = []
+        for line in p.stdout:
+            tail = (tail + [line])[-20:]
+            m = re.match(r"^SAMPLE (\d+) (.*)$", line.strip())
+            if not m:
+                continue
+            vals = [float(v) if _num(v) and float(v) < UNSET / 2 else math.nan for v in m.group(2).split()]
+            r = dict(zip(FIELDS, vals))
+            for f in ("ih_low", "il_low", "ih_high", "il_high"):
+                r[f] = -r[f]  # current delivered by the supply, positive
+            pt.rows.append(judge(r, pt))
+            if progress:
+                n = len(pt.rows)
+                rate = n / max(time.perf_counter() - t0, 1e-9)
+                bar = "#" * int(30 * n / pt.samples)
+                print(f"\r{pt.cell} {pt.corner} VDDL={pt.vddl:.3f} [{bar:<30}] {n}/{pt.samples} {rate:.1f}/s",
+                      end="", file=sys.stderr, flush=True)
+        p.wait()
+        if progress:
+            print(file=sys.stderr)
+        if len(pt.rows) != pt.samples:
+            text_tail = "".join(tail)
+            if "could not find" in text_tail.lower() or "unknown subckt" in text_tail.lower():
+                raise UserError(f"ngspice: missing model or subckt for {pt.cell}:\n{text_tail}")
+            raise RuntimeError(f"ngspice ended after {len(pt.rows)} of {pt.samples} samples "
+                               f"(exit {p.returncode}):\n{text_tail}")
+        return pt
+    finally:
+        shutil.rmtree(wd, ignore_errors=True)
+
+
+def _num(v: str) -> bool:
+    try:
+        float(v)
+        return True
+    except ValueError:
+        return False
+
+
+def judge(r: dict, pt: Point) -> dict:
+    reasons = []
+    if not r["tend"] >= T_STOP * 0.999:
+        reasons.append("transient did not converge")
+    if not r["yhi"] > 0.9 * pt.vddh:
+        reasons.append(f"Y high only {r['yhi']:.3f} V")
+    if not r["ylo"] < 0.1 * pt.vddh:
+        reasons.append(f"Y low {r['ylo']:.3f} V")
+    for k in ("tplh", "tphl"):
+        if not (0 < r[k] < SETTLE):
+            reasons.append(f"no {k}")
+    r["converts"] = not reasons
+    r["reason"] = "; ".join(reasons)
+    return r
+
+
+def clopper_pearson(k: int, n: int, conf: float = 0.95) -> tuple[float, float]:
+    from scipy.stats import beta
+    a = 1 - conf
+    lo = 0.0 if k == 0 else float(beta.ppf(a / 2, k, n - k + 1))
+    hi = 1.0 if k == n else float(beta.ppf(1 - a / 2, k + 1, n - k))
+    return lo, hi
+
+
+def summary(pt: Point) -> dict:
+    import numpy as np
+    k = sum(pt.converted)
+    n = len(pt.rows)
+    lo, hi = clopper_pearson(k, n)
+    out = {"cell": pt.cell, "corner": pt.corner, "vddl": pt.vddl, "vddh": pt.vddh, "samples": n, "seed": pt.seed,
+           "netlist": pt.netlist, "converts": k, "fraction": k / n if n else math.nan, "ci95": [lo, hi], "stats": {}}
+    ok = [r for r in pt.rows if r["converts"]]
+    for f in FIELDS[:-1]:
+        v = np.array([r[f] for r in (ok if f not in ("ih_low", "il_low", "ih_high", "il_high", "vx") else pt.rows)
+                      if not math.isnan(r[f])])
+        if v.size:
+            out["stats"][f] = {"mean": float(v.mean()), "sigma": float(v.std(ddof=1)) if v.size > 1 else 0.0,
+                               "min": float(v.min()), "max": float(v.max()), "n": int(v.size)}
+    out["failures"] = sorted({r["reason"] for r in pt.rows if not r["converts"]})[:5]
+    return out
+
+
+def write_point(pt: Point, out: Path) -> Path:
+    """CSV of every sample plus a JSON summary; written to temporary names and renamed, so an
+    interrupted run leaves nothing that looks complete."""
+    out.mkdir(parents=True, exist_ok=True)
+    stem = f"{pt.cell}_{pt.corner}_{pt.netlist}_vddl{pt.vddl:.3f}_n{pt.samples}_s{pt.seed}"
+    csv_tmp, js_tmp = out / (stem + ".csv.part"), out / (stem + ".json.part")
+    with csv_tmp.open("w", newline="") as f:
+        w = csv.DictWriter(f, ["sample", *FIELDS, "converts", "reason"])
+        w.writeheader()
+        for i, r in enumerate(pt.rows):
+            w.writerow({"sample": i, **r})
+    js_tmp.write_text(json.dumps(summary(pt), indent=1))
+    csv_tmp.replace(out / (stem + ".csv"))
+    js_tmp.replace(out / (stem + ".json"))
+    return out / (stem + ".json")
+
+
+def default_load(sub: Subckt) -> float:
+    """The stated output load: 10 fF per unit of drive (X1, X2, X4 from the cell name)."""
+    m = re.search(r"_x(\d+)$", sub.name)
+    return 10e-15 * (int(m.group(1)) if m else 1)
+
+
+def vddl_search(cell_text: str, sub: Subckt, corner: str, samples: int, seed: int, target: float, netlist: str,
+                load: float, progress: bool, lo: float = 0.3, step: float = 0.01) -> tuple[float | None, list[dict]]:
+    """Lowest VDDL (to `step`) at which at least `target` of the samples convert; same seed at each step."""
+    _, _, vddl_nom, vddh = sim.CORNERS[corner]
+    trail = []
+
+    def frac(v: float) -> float:
+        pt = run_point(Point(sub.name, corner, round(v, 3), vddh, samples, seed, netlist), cell_text, sub, load,
+                       progress)
+        s = summary(pt)
+        trail.append(s)
+        return s["fraction"]
+
+    if frac(vddl_nom) < target:
+        return None, trail
+    a, b = lo, vddl_nom           # a fails (assumed), b passes
+    if frac(a) >= target:
+        return a, trail
+    while b - a > step + 1e-9:
+        mid = round((a + b) / 2, 3)
+        if frac(mid) >= target:
+            b = mid
+        else:
+            a = mid
+    return b, trail
+
+
+def main(cell: str, samples: int, corners: list[str], seed: int, schematic: bool, vddl: float | None,
+         search: bool, target: float, jobs: int, load: float | None, cells_dir: Path, build: Path) -> int:
+    for c in corners:
+        if c not in sim.CORNERS:
+            raise UserError(f"unknown corner '{c}' (known: {', '.join(sim.CORNERS)})")
+    text, sub = cell_netlist(cell, cells_dir, build, extracted=not schematic)
+    netlist = "schematic" if schematic else "extracted"
+    ld = load if load is not None else default_load(sub)
+    out = build / "mc"
+    progress = sys.stderr.isatty() and jobs <= 1
+
+    def one(corner: str) -> str:
+        if search:
+            v, trail = vddl_search(text, sub, corner, samples, seed, target, netlist, ld, progress)
+            res = {"cell": cell, "corner": corner, "netlist": netlist, "samples": samples, "seed": seed,
+                   "target": target, "lowest_vddl": v, "steps": trail, "load": ld}
+            path = out / f"{cell}_{corner}_{netlist}_search_n{samples}_s{seed}.json"
+            out.mkdir(parents=True, exist_ok=True)
+            tmp = path.with_suffix(".part")
+            tmp.write_text(json.dumps(res, indent=1))
+            tmp.replace(path)
+            return (f"{cell} {corner} ({netlist}): lowest VDDL with >= {target:.0%} of {samples} converting: "
+                    f"{'none up to nominal' if v is None else f'{v:.3f} V'} -> {path}")
+        _, _, vl, vh = sim.CORNERS[corner]
+        pt = run_point(Point(cell, corner, vddl if vddl is not None else vl, vh, samples, seed, netlist), text,
+                       sub, ld, progress)
+        path = write_point(pt, out)
+        s = summary(pt)
+        st = s["stats"]
+        fmt = lambda k, sc, u: (f"{st[k]['mean'] * sc:.3g} +- {st[k]['sigma'] * sc:.2g} {u}" if k in st else "n/a")  # noqa: E731
+        return (f"{cell} {corner} ({netlist}, VDDL={pt.vddl:.3f} V, load {ld * 1e15:.0f} fF): converts "
+                f"{s['converts']}/{s['samples']} (95 % CI {s['ci95'][0]:.3f}-{s['ci95'][1]:.3f}); tPLH "
+                f"{fmt('tplh', 1e12, 'ps')}, tPHL {fmt('tphl', 1e12, 'ps')}, I(VDDH) A high {fmt('ih_high', 1e9, 'nA')}"
+                f", VX {fmt('vx', 1, 'V')} -> {path}")
+
+    if jobs > 1 and len(corners) > 1:
+        from concurrent.futures import ThreadPoolExecutor  # each point is its own ngspice process
+        with ThreadPoolExecutor(jobs) as ex:
+            lines = list(ex.map(one, corners))
+    else:
+        lines = [one(c) for c in corners]
+    print("\n".join(lines))
+    return 0
