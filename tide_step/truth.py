@@ -1,0 +1,101 @@
+"""Functional check: a transient bench proves a cell's truth table (from its `*.TIDE function=` line) on a
+netlist, usually the Magic extraction of its layout. Every input is toggled up and down under every
+state of the others; Y is sampled at the end of each step and must sit beyond 90 % / within 10 % of its
+supply. Inputs of a cell with any lv device swing to VDDL, otherwise to VDDH."""
+from __future__ import annotations
+
+import itertools
+import re
+from dataclasses import dataclass
+
+from . import sim
+from .errors import UserError
+from .netlist import MODELS, Subckt
+
+STEP = 5e-9
+EDGE = 50e-12
+
+
+@dataclass
+class Step:
+    inputs: dict[str, int]
+    expect: int
+    got: float
+
+
+def parse_function(sub: Subckt) -> tuple[str, str, list[str]]:
+    from .synth import cell_options
+    f = cell_options(sub.path, sub).get("function", "")
+    if "=" not in f:
+        raise UserError(f"{sub.path}: cell {sub.name} has no `*.TIDE function=OUT=EXPR` line")
+    out, expr = (s.strip() for s in f.split("=", 1))
+    names = sorted(set(re.findall(r"[A-Za-z_]\w*", expr)))
+    for n in names + [out]:
+        if n not in sub.pins:
+            raise UserError(f"{sub.path}: function of {sub.name} names {n}, which is not a pin")
+    return out, expr, names
+
+
+def evaluate(expr: str, env: dict[str, int]) -> int:
+    py = expr.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return int(bool(eval(py, {"__builtins__": {}}, dict(env))))  # noqa: S307 (only pin names and operators)
+
+
+def sequence(names: list[str]) -> list[dict[str, int]]:
+    seq = []
+    for i, n in enumerate(names):
+        others = [m for m in names if m != n]
+        for vals in itertools.product((0, 1), repeat=len(others)):
+            base = dict(zip(others, vals))
+            seq += [{**base, n: 0}, {**base, n: 1}, {**base, n: 0}]
+    return seq or [{}]
+
+
+def check(text: str, sub: Subckt, corner: str = "typ", load: float = 10e-15) -> list[Step]:
+    """Returns every step (the caller asserts none fails); raises on a simulator failure."""
+    out, expr, names = parse_function(sub)
+    _, _, vddl, vddh = sim.CORNERS[corner]
+    lv_in = any(MODELS[d.model][0] == "lv" for d in sub.devices)
+    vin = vddl if lv_in else vddh
+    vout = vddh if any(MODELS[d.model][0] == "hv" for d in sub.devices) else vddl
+    seq = sequence(names)
+    src = []
+    for n in names:
+        pts = ["0", f"{vin * seq[0][n]}"]
+        for k, st in enumerate(seq[1:], start=1):
+            t = k * STEP
+            pts += [f"{t:.4g}", f"{vin * seq[k - 1][n]}", f"{t + EDGE:.4g}", f"{vin * st[n]}"]
+        src.append(f"V{n} {n.lower()} 0 pwl({' '.join(pts)})")
+    nets = {n: n.lower() for n in names} | {out: "y", "VDDL": "vddl", "VDDH": "vddh", "VSS": "0"}
+    meas = "\n".join(f"meas tran s{k} find v(y) at={(k + 1) * STEP - 0.2e-9:.4g}" for k in range(len(seq)))
+    deck = f"""* tide-step truth table: {sub.name}
+{sim.model_lines(corner)}
+{text}
+Vh vddh 0 {vddh}
+Vl vddl 0 {vddl}
+{chr(10).join(src)}
+{sim.instance(text, sub.name, nets)}
+Cl y 0 {load}
+.tran 10p {len(seq) * STEP:.4g}
+.control
+run
+{meas}
+.endc
+.end
+"""
+    vals = sim.run(deck)
+    steps = []
+    for k, st in enumerate(seq):
+        if f"s{k}" not in vals:
+            raise RuntimeError(f"{sub.name}: step {k} not measured (simulation incomplete)")
+        steps.append(Step(st, evaluate(expr, st), vals[f"s{k}"] / vout))
+    return steps
+
+
+def failures(steps: list[Step]) -> list[str]:
+    bad = []
+    for s in steps:
+        ok = s.got > 0.9 if s.expect else s.got < 0.1
+        if not ok:
+            bad.append(f"inputs {s.inputs}: expected {s.expect}, Y at {s.got:.2f} of its supply")
+    return bad
