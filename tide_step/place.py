@@ -201,8 +201,9 @@ def _variants(c: Column) -> list[Column]:
     return out
 
 
-def order(geo: Geo, dom: str, cols: list[Column], internal: set[str], beam: int = 400) -> list[Column]:
-    """Beam search over column order and finger orientation, minimising the row's width (diffusion sharing)."""
+def order(geo: Geo, dom: str, cols: list[Column], internal: set[str], beam: int = 400, keep: int = 40) -> list[list[Column]]:
+    """Beam search over column order and finger orientation, minimising the row's width (diffusion sharing).
+    Returns up to `keep` distinct orders, narrowest first; the router takes the first it can wire."""
     states = [(0, [], frozenset())]
     for _ in range(len(cols)):
         nxt = []
@@ -216,10 +217,24 @@ def order(geo: Geo, dom: str, cols: list[Column], internal: set[str], beam: int 
                 for v in _variants(c):
                     d = _junction(geo, dom, seq[-1] if seq else None, v, internal)[0]
                     nxt.append((cost + d, seq + [v], used | {i}))
-        nxt.sort(key=lambda s: (s[0], [(c.gate, c.n.dev if c.n else "", c.p.dev if c.p else "") for c in s[1]]))
+        nxt.sort(key=lambda s: (s[0], _key(s[1])))
         states = nxt[:beam]
-    best = min(states, key=lambda s: s[0] + _junction(geo, dom, s[1][-1], None, internal)[0])
-    return best[1]
+    final = sorted(((s[0] + _junction(geo, dom, s[1][-1], None, internal)[0], s[1]) for s in states),
+                   key=lambda s: (s[0], _key(s[1])))
+    out, seen = [], set()
+    for _, seq in final:
+        k = tuple(_key(seq))
+        if k not in seen:
+            seen.add(k)
+            out.append(seq)
+        if len(out) == keep:
+            break
+    return out
+
+
+def _key(seq: list[Column]) -> list[tuple]:
+    return [(c.gate, c.n.dev if c.n else "", c.n.left if c.n else "", c.p.dev if c.p else "", c.p.left if c.p else "")
+            for c in seq]
 
 
 def internal_nets(sub: Subckt) -> set[str]:
@@ -233,9 +248,18 @@ def internal_nets(sub: Subckt) -> set[str]:
     return {n for n, k in count.items() if k == 2 and n not in sub.pins}
 
 
-def place_domain(sub: Subckt, dom: Domain, devs: list[Device], geo: Geo, x0: int) -> Placed:
+def candidates(sub: Subckt, dom: Domain, devs: list[Device], geo: Geo, keep: int = 40) -> list[Placed]:
+    """Placements of one domain, narrowest first."""
     internal = internal_nets(sub)
-    cols = order(geo, dom.name, pair(fold(devs, dom, geo, sub.name)), internal)
+    return [place_order(dom, cols, geo, internal, 0)
+            for cols in order(geo, dom.name, pair(fold(devs, dom, geo, sub.name)), internal, keep=keep)]
+
+
+def place_domain(sub: Subckt, dom: Domain, devs: list[Device], geo: Geo, x0: int) -> Placed:
+    return candidates(sub, dom, devs, geo, keep=1)[0]
+
+
+def place_order(dom: Domain, cols: list[Column], geo: Geo, internal: set[str], x0: int) -> Placed:
     gate_x, lanes, activ = [], [], []
     x = x0
     seq = [None] + cols + [None]

@@ -104,6 +104,19 @@ def _terminals(pl: Placed, t: Template, geo: Geo, supplies: dict[str, str], cell
         e = geo.cont // 2 + geo.m1_endcap
         segs.append(Seg(c.gate, gx, y_pc - e, y_pc + e))
         terms.setdefault(c.gate, set()).add(gx)
+    # A supply on the other strip (e.g. a TG NMOS drain on VDDH) is routed like a signal to a lane that
+    # already runs to that supply's rail.
+    home = {supplies["p"]: "p", supplies["n"]: "n"}
+    for net in [n for n in terms if n in t.rails]:
+        tied = [ln.x for ln in pl.lanes if net in home and getattr(ln, home[net]) == net]
+        if not tied:
+            raise UserError(f"cell {cell}: {net} reaches only the {'N' if home.get(net) == 'p' else 'P'} strip of "
+                            f"domain {dom.name}; no lane there runs to its rail")
+        # one such lane is enough: prefer one whose other strip is free, then the nearest
+        other = "n" if home[net] == "p" else "p"
+        free = {ln.x: getattr(ln, other) in (None, net) for ln in pl.lanes}
+        cx = sum(terms[net]) / len(terms[net])
+        terms[net].add(min(tied, key=lambda x: (not free[x], abs(x - cx))))
     for net, r in t.rails.items():  # rails are fixed Metal1 on every lane
         for x in {s.x for s in segs}:
             segs.append(Seg(net, x, r.y - r.width // 2, r.y + r.width // 2, fixed=True))
@@ -131,11 +144,15 @@ def route(pls: list[Placed], t: Template, geo: Geo, cell: str) -> Routed:
     need.sort(key=lambda k: (k[1] not in cross, -(max(terms[k]) - min(terms[k])), k))
     tracks = {d: _track_candidates(pl, t, geo) for d, pl in doms.items()}
     assign, order = None, []
-    for order in itertools.permutations(cross):
-        ctx = _Ctx(terms, segs, tracks, geo, list(order), doms)
-        assign = ctx.search(need, {})
-        if assign is not None:
-            break
+    if _acyclic(pls, terms, need):
+        for order in itertools.permutations(cross):
+            ctx = _Ctx(terms, segs, tracks, geo, list(order), doms)
+            try:
+                assign = ctx.search(need, {})
+            except _Budget:
+                assign = None
+            if assign is not None:
+                break
     if assign is None:
         raise UserError(f"cell {cell}: nets {', '.join(sorted({n for _, n in need}))} cannot be routed on "
                         f"Metal1 lanes and Metal2 tracks ({', '.join(f'{d}: {len(v)}' for d, v in tracks.items())})")
@@ -195,13 +212,37 @@ def route(pls: list[Placed], t: Template, geo: Geo, cell: str) -> Routed:
     return out
 
 
-class _Ctx:
-    """Backtracking track assignment over (domain, net) keys."""
+def _acyclic(pls: list[Placed], terms, need) -> bool:
+    """One track per net cannot wire a placement whose lanes ask net a below net b and, elsewhere, b below a
+    (the vertical constraint graph of channel routing must be acyclic)."""
+    import networkx as nx
+    routed = set(need)
+    for pl in pls:
+        d = pl.domain.name
+        low, high = ("p", "n") if pl.domain.p_low else ("n", "p")
+        g = nx.DiGraph()
+        for ln in pl.lanes:
+            a, b = getattr(ln, low), getattr(ln, high)
+            if a and b and a != b and (d, a) in routed and (d, b) in routed \
+                    and ln.x in terms[(d, a)] and ln.x in terms[(d, b)]:
+                g.add_edge(a, b)
+        if not nx.is_directed_acyclic_graph(g):
+            return False
+    return True
 
-    def __init__(self, terms, segs, tracks, geo, cross_order, doms):
+
+class _Budget(Exception):
+    pass
+
+
+class _Ctx:
+    """Backtracking track assignment over (domain, net) keys, with a bound on the work."""
+
+    def __init__(self, terms, segs, tracks, geo, cross_order, doms, budget: int = 20000):
         self.terms, self.segs, self.tracks, self.geo = terms, segs, tracks, geo
         self.cross = cross_order
         self.doms = doms
+        self.budget = budget
 
     def ok(self, assign) -> bool:
         geo = self.geo
@@ -235,6 +276,9 @@ class _Ctx:
         return True
 
     def search(self, need, assign):
+        self.budget -= 1
+        if self.budget < 0:
+            raise _Budget
         if not need:
             return dict(assign)
         key, rest = need[0], need[1:]

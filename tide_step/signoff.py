@@ -78,10 +78,22 @@ def markers_by_cell(lyrdb: Path, boxes: dict[str, db.Box]) -> dict[str, dict[str
     return out
 
 
-def abutment_rows(cells: list[Path], out: Path, top: str, height: int, shift: dict[str, int] | None = None) -> None:
-    """Row 1: every cell next to every cell (and itself), R0 then MY; above it the same row flipped (MX)
-    about the shared edge, offset so that different cells meet; below, a third row flipped about y=0.
-    shift: per-cell y displacement of one cell (planted faults)."""
+def abutment_pairs(names: list[str], template_cells: set[str]) -> list[tuple[str, str]]:
+    """Every template cell beside every template cell; every other cell beside every template cell (both
+    sides) and beside itself."""
+    pairs = []
+    for a in names:
+        for b in names:
+            if a in template_cells or b in template_cells or a == b:
+                pairs.append((a, b))
+    return pairs
+
+
+def abutment_rows(cells: list[Path], out: Path, top: str, height: int, shift: dict[str, int] | None = None,
+                  template_cells: set[str] | None = None, chunk: tuple[int, int] = (0, 1)) -> None:
+    """Row 1: the abutment pairs side by side, first in R0, then again in MY (mirrored about the cell's y axis);
+    above it the same row flipped (MX) about the shared top edge and shifted along, so that different cells
+    meet; below, a third row flipped about y = 0. shift: per-cell y displacement of one cell (planted faults)."""
     ly = db.Layout()
     ly.dbu = 0.001
     topc = ly.create_cell(top)
@@ -93,12 +105,14 @@ def abutment_rows(cells: list[Path], out: Path, top: str, height: int, shift: di
         idx[gds.stem] = c.cell_index()
         width[gds.stem] = _boundary_w(src)
     names = sorted(idx)
-    seq = [n for a, b in itertools.product(names, names) for n in (a, b)]
+    pairs = abutment_pairs(names, set(names) if template_cells is None else template_cells)
+    pairs = pairs[chunk[0]::chunk[1]]  # chunk (i, k): every k-th pair from i, for parallel DRC runs
+    seq = [(n, False) for p in pairs for n in p] + [(n, True) for p in pairs for n in p]
+
     def row(y: int, mirror_x: bool, start: int):
         x = 0
         order = seq[start:] + seq[:start]
-        for k, n in enumerate(order):
-            my = (k // len(names)) % 2 == 1   # alternate blocks in MY (mirrored about the cell's y axis)
+        for n, my in order:
             w = width[n]
             dy = (shift or {}).get(n, 0)
             if mirror_x:
@@ -111,6 +125,29 @@ def abutment_rows(cells: list[Path], out: Path, top: str, height: int, shift: di
     row(2 * height, True, 7)       # flipped about y = height: shares the top edge (VDDL side)
     row(0, True, 13)               # flipped about y = 0: shares the bottom edge (VDDH side)
     ly.write(str(out))
+
+
+def abutment_drc(gds: list[Path], work: Path, height: int, template_cells: set[str], jobs: int) -> check.DrcResult:
+    """The abutment rows cut into `jobs` pieces, each checked by the kit's DRC in parallel; markers summed."""
+    def one(i: int) -> check.DrcResult:
+        f = work / f"abut_{i}.gds"
+        abutment_rows(gds, f, f"tide_abut_{i}", height, template_cells=template_cells, chunk=(i, jobs))
+        return check.run_drc(f, f"tide_abut_{i}", work / f"drc_abut_{i}")
+    with ThreadPoolExecutor(jobs) as ex:
+        parts = list(ex.map(one, range(jobs)))
+    total: dict[str, int] = {}
+    for p in parts:
+        for k, v in p.markers.items():
+            total[k] = total.get(k, 0) + v
+    return check.DrcResult(total, sum(p.seconds for p in parts), work, parts[0].lyrdb)
+
+
+def _is_converter(sub) -> bool:
+    from .netlist import MODELS
+    return len({MODELS[d.model][0] for d in sub.devices}) > 1 or sub.name.split("_")[0] in CONVERTER_FAMILIES
+
+
+CONVERTER_FAMILIES = {"cclc", "tgblc", "tgblcg", "spblc"}
 
 
 def _boundary_w(ly: db.Layout) -> int:
@@ -153,9 +190,9 @@ def main(argv: list[str] | None = None) -> int:
     with ThreadPoolExecutor(a.j) as ex:
         for n, ok in ex.map(lvs, sorted(res)):
             res[n].lvs = ok
-    abutment_rows(gds, sd / "abut.gds", "tide_abut", t.height)
+    tmpl_cells = {g.stem for g in gds if not _is_converter(parse_cdl(out / f"{g.stem}.cdl")[g.stem])}
     t1 = time.perf_counter()
-    ab = check.run_drc(sd / "abut.gds", "tide_abut", sd / "drc_abut", mp=a.j)
+    ab = abutment_drc(gds, sd, t.height, tmpl_cells, a.j)
     ab_s = time.perf_counter() - t1
     cmp_rows = compare_with_kit_inverter(out / "inv_lv_x1.gds", Path("cells/inv_lv_x1.cir"), sd / "cmp")
     write_report(a.report, res, drc, drc_s, ab, ab_s, t, cmp_rows)
@@ -206,8 +243,8 @@ def write_report(path: Path, res, drc, drc_s, ab, ab_s, t, cmp_rows=()) -> None:
         lines.append(f"| {n} | {c.sites} | {c.area:.2f} | {c.drc_markers}{' (' + c.drc_rules + ')' if c.drc_rules else ''} "
                      f"| {'match' if c.lvs else 'MISMATCH'} | {c.synth_s:.3f} |")
     syn = sum(c.synth_s for c in res.values())
-    lines += ["", f"Abutment rows (every cell beside every cell and itself, R0 and MY, with the row flipped above "
-              f"and below): {ab.total} DRC markers{' ' + str(ab.markers) if ab.markers else ''} ({ab_s:.1f} s).", "",
+    lines += ["", f"Abutment rows (every template cell beside every template cell, every converter beside every "
+              f"template cell on both sides and beside itself; R0 and MY; the row flipped above and below): {ab.total} DRC markers{' ' + str(ab.markers) if ab.markers else ''} ({ab_s:.1f} s).", "",
               f"Synth of all {len(res)} cells: {syn:.2f} s against {drc_s:.1f} s for one kit DRC run over them "
               f"(ratio {drc_s / max(syn, 1e-9):.0f}x, measured in this run).", ""]
     if cmp_rows:

@@ -10,7 +10,7 @@ from pathlib import Path
 from . import draw, rules, template
 from .errors import UserError
 from .netlist import MODELS, Subckt, parse_cdl, write_cdl
-from .place import Geo, place_domain
+from .place import Geo, candidates
 from .route import route
 
 _TIDE = re.compile(r"^\*\.TIDE\s+(.*)$", re.I)
@@ -69,16 +69,32 @@ def _private_extent(cv: draw.Canvas, t: template.Template) -> tuple[int, int]:
     return lo or 0, hi or 0
 
 
+def _first_routable(per_dom, t, geo, cell: str, tries: int = 60):
+    """Placements narrowest first (summing the domains' widths); the first the router can wire wins."""
+    import itertools
+    combos = sorted(itertools.product(*[range(len(c)) for c in per_dom]),
+                    key=lambda ix: (max(per_dom[k][i].width for k, i in enumerate(ix)), ix))
+    err = None
+    for ix in combos[:tries]:
+        pls = [per_dom[k][i] for k, i in enumerate(ix)]
+        try:
+            return pls, route(pls, t, geo, cell)
+        except UserError as e:
+            err = e
+    raise UserError(f"{err} (tried {min(tries, len(combos))} placements)")
+
+
 def synth_cell(sub: Subckt, r: rules.RuleTable, t: template.Template, geo: Geo, out: Path, png: bool) -> CellResult:
     t0 = time.perf_counter()
     _check_cell(sub, t)
     opts = cell_options(sub.path, sub)
-    pls = [place_domain(sub, dom, [d for d in sub.devices if t.domain_of_model(d.model) is dom], geo, 0)
-           for dom in t.domains.values() if any(t.domain_of_model(d.model) is dom for d in sub.devices)]
+    per_dom = [candidates(sub, dom, [d for d in sub.devices if t.domain_of_model(d.model) is dom], geo)
+               for dom in t.domains.values() if any(t.domain_of_model(d.model) is dom for d in sub.devices)]
     cv = draw.Canvas()
     routed_m1: list[tuple[str, tuple]] = []
-    if pls:
-        rt = route(pls, t, geo, sub.name)
+    pls, rt = [], None
+    if per_dom:
+        pls, rt = _first_routable(per_dom, t, geo, sub.name)
         for pl in pls:
             draw.devices(cv, pl)
         draw.wiring(cv, rt)
