@@ -11,6 +11,8 @@ measured. See CRITERION for the conversion criterion.
 from __future__ import annotations
 
 import argparse
+import dataclasses
+import json
 import sys
 import tempfile
 import time
@@ -45,27 +47,58 @@ CRITERION = (f"A: 0 <-> VDDL square wave, 50 ps edges, {1 / (2 * T_HALF) / 1e6:.
 # Netlists
 # ----------------------------------------------------------------------------------------------------------
 
-def _m(name, d, g, s, b, model, w, l):
-    return f"{name} {d} {g} {s} {b} {model} W={w:.3f}u L={l:.3f}u m=1"
+def _m(name, d, g, s, b, model, w, l, m=1):
+    """One M card; W is per instance (total over its fingers), m parallel instances."""
+    return f"{name} {d} {g} {s} {b} {model} W={w:.3f}u L={l:.3f}u m={m}"
 
 
 # Chosen sizes (um). Every value is a measured choice: benches/README.md has the sweep that decided it.
-OUT = {1: (0.74, 1.50), 2: (1.48, 3.00), 4: (2.96, 6.00)}  # back inverter (hv N, hv P) = inv_hv_x1/x2/x4
-SIZES = {
-    "cclc": dict(wni=0.74, wpi=1.12, wn=1.00, wp=0.30, lp=0.80, wne=1.00, wpk=0.30, lpk=10.0),
-    "tgblc": dict(wpt=0.30, lpt=2.0, wnt=0.30, wp1=0.30, lp1=0.40, wn1=0.74, wne=0.74),
-    "tgblcg": dict(wpt=0.30, lpt=4.0, wnt=0.30, wp1=0.30, lp1=0.40, wn1=0.74, wne=0.74),
-    "spblc": dict(wps=0.30, lps=1.0, wp1=0.30, lp1=0.40, wn1=0.74, wne=0.74),
+# Output stages (hv N W, hv P W) from the internal node to Y: one inverter, or three tapered ones.
+# Front-stage multiplier per drive (CCLC: MN1/MN2). Chosen in benches/README.md ("drive"): the option whose
+# slow-corner worst edge is closest to the X1 cell's.
+INV1, INV2, INV4 = (0.74, 1.50), (1.48, 3.00), (2.96, 6.00)  # = inv_hv_x1 / x2 / x4
+OUT = {
+    "cclc": {1: [INV1], 2: [INV2], 4: [INV4]},
+    "tg": {1: [INV1], 2: [INV1, INV1, INV2], 4: [INV1, INV2, INV4]},
 }
-FRONT_SCALE = {1: 1, 2: 1, 4: 1}  # multiplier on the front stage per drive (measured: benches/README.md)
+FRONT = {"cclc": {1: 1, 2: 2, 4: 3}, "tg": {1: 1, 2: 1, 4: 1}}  # CCLC: the whole latch (MN1/2 and MP1/2) scales
+SIZES = {
+    "cclc": dict(wni=0.74, wpi=1.12, wn=1.90, wp=0.30, lp=0.40, wpk=0, lpk=10.0),
+    "tgblc": dict(wpt=0.30, lpt=2.0, lpt_iso=1.8, wnt=0.30, wp1=0.30, lp1=0.40, wn1=0.74, wn1i=1.48, wne=1.48),
+    "tgblcg": dict(wpt=0.30, lpt=2.5, lpt_iso=2.0, wnt=0.30, wp1=0.30, lp1=0.40, wn1=0.74, wn1i=1.48, wne=1.48),
+    "spblc": dict(wps=0.30, lps=1.0, lps_iso=0.9, wp1=0.30, lp1=0.40, wn1=0.74, wn1i=1.48, wne=1.48),
+}
+
+
+def _fam(topo: str) -> str:
+    return "cclc" if topo == "cclc" else "tg"
+
+
+def _chain(inp: str, stages, nname: str, pname: str) -> list[str]:
+    """Inverter chain on VDDH from `inp` to Y; the last stage is named nname/pname, earlier ones MNBi/MPBi."""
+    out, node = [], inp
+    for i, (wn, wp) in enumerate(stages):
+        last = i == len(stages) - 1
+        nxt = "Y" if last else f"Z{i + 1}"
+        nn, pn = (nname, pname) if last else (f"MNB{i + 1}", f"MPB{i + 1}")
+        out += [_m(pn, nxt, node, "VDDH", "VDDH", HVP, wp, 0.40), _m(nn, nxt, node, "VSS", "VSS", HVN, wn, 0.45)]
+        node = nxt
+    return out
 
 
 def cdl(topo: str, drive: int, iso: bool = False, p: dict | None = None, out: tuple | None = None,
         front: float | None = None, name: str | None = None) -> str:
     """CDL text of one converter. `p`, `out`, `front` override the chosen sizes (exploration)."""
-    p = dict(SIZES[topo], **(p or {}))
-    wno, wpo = out or OUT[drive]
-    k = front if front is not None else FRONT_SCALE[drive]
+    given = p or {}
+    p = dict(SIZES[topo], **given)
+    if iso:  # the isolation versions load AN more (MPE, series MNE): their own, shorter VX-path length
+        for key in ("lpt", "lps"):
+            if f"{key}_iso" in p and key not in given:
+                p[key] = p[f"{key}_iso"]
+    stages = list(out or OUT[_fam(topo)][drive])
+    if len(stages) % 2 == 0:
+        raise ValueError("the output chain must invert: an odd number of stages")
+    k = front if front is not None else FRONT[_fam(topo)][drive]
     name = name or f"{topo}{'_iso' if iso else ''}_x{drive}"
     pins = "A EN Y VDDL VDDH VSS" if iso else "A Y VDDL VDDH VSS"
     info = "A:I EN:I Y:O VDDL:P VDDH:P VSS:G" if iso else "A:I Y:O VDDL:P VDDH:P VSS:G"
@@ -73,13 +106,15 @@ def cdl(topo: str, drive: int, iso: bool = False, p: dict | None = None, out: tu
     if topo == "cclc":
         title = "cross-coupled level converter (CCLC): lv input inverter on VDDL, hv latch, hv output inverter"
         if iso:
-            title += "; EN=0 clamps Y=0 (NAND2 input, EN in series with MN1, weak EN-gated pull-up on B)"
+            title += "; EN=0 clamps Y=0 (lv NAND2 + inverter in front of the latch"
+            title += ", weak EN-gated pull-up MPK on B)" if p.get("wpk") else ")"
             dev += [_m("MNI", "NI", "A", "VSS", "VSS", LVN, p["wni"], 0.13),
                     _m("MNJ", "AN", "EN", "NI", "VSS", LVN, p["wni"], 0.13),
                     _m("MPI", "AN", "A", "VDDL", "VDDL", LVP, p["wpi"], 0.13),
                     _m("MPJ", "AN", "EN", "VDDL", "VDDL", LVP, p["wpi"], 0.13),
-                    _m("MN1", "B", "A", "NE", "VSS", HVN, p["wn"] * k, 0.45),
-                    _m("MNE", "NE", "EN", "VSS", "VSS", HVN, p["wne"] * k, 0.45)]
+                    _m("MNA", "AE", "AN", "VSS", "VSS", LVN, p["wni"], 0.13),
+                    _m("MPA", "AE", "AN", "VDDL", "VDDL", LVP, p["wpi"], 0.13),
+                    _m("MN1", "B", "AE", "VSS", "VSS", HVN, p["wn"] * k, 0.45)]
             if p.get("wpk"):
                 dev.append(_m("MPK", "B", "EN", "VDDH", "VDDH", HVP, p["wpk"], p["lpk"]))
         else:
@@ -88,11 +123,10 @@ def cdl(topo: str, drive: int, iso: bool = False, p: dict | None = None, out: tu
                     _m("MN1", "B", "A", "VSS", "VSS", HVN, p["wn"] * k, 0.45)]
         c = "Y" if p.get("direct") else "C"  # direct: the paper's Fig. 1, output taken from the latch node
         dev += [_m("MN2", c, "AN", "VSS", "VSS", HVN, p["wn"] * k, 0.45),
-                _m("MP1", "B", c, "VDDH", "VDDH", HVP, p["wp"], p["lp"]),
-                _m("MP2", c, "B", "VDDH", "VDDH", HVP, p.get("wp2", p["wp"]), p["lp"])]
+                _m("MP1", "B", c, "VDDH", "VDDH", HVP, p["wp"] * k, p["lp"]),
+                _m("MP2", c, "B", "VDDH", "VDDH", HVP, p.get("wp2", p["wp"]) * k, p["lp"])]
         if not p.get("direct"):
-            dev += [_m("MNO", "Y", "B", "VSS", "VSS", HVN, wno, 0.45),
-                    _m("MPO", "Y", "B", "VDDH", "VDDH", HVP, wpo, 0.40)]
+            dev += _chain("B", stages, "MNO", "MPO")
     else:
         # front inverter MP1/MN1 on the virtual supply VX; back inverter MP2/MN2 on VDDH
         if topo == "tgblc":
@@ -126,13 +160,19 @@ def cdl(topo: str, drive: int, iso: bool = False, p: dict | None = None, out: tu
         if iso:
             title += "; EN=0 clamps Y=0 (front NAND2: MNE in series, MPE VX->AN)"
             dev += [_m("MPE", "AN", "EN", "VX", "VDDH", HVP, p["wp1"] * k, p["lp1"]),
-                    _m("MN1", "AN", "A", "NE", "VSS", HVN, p["wn1"] * k, 0.45),
-                    _m("MNE", "NE", "EN", "VSS", "VSS", HVN, p["wne"] * k, 0.45)]
+                    # m=2 halves: the template folds every device on a gate net into the same number of
+                    # fingers, and a 1.48 um single device would split the 0.3 um PMOS on A / EN into 0.15 um
+                    _m("MN1", "AN", "A", "NE", "VSS", HVN, p.get("wn1i", p["wn1"]) * k / 2, 0.45, m=2),
+                    _m("MNE", "NE", "EN", "VSS", "VSS", HVN, p["wne"] * k / 2, 0.45, m=2)]
         else:
             dev.append(_m("MN1", "AN", "A", "VSS", "VSS", HVN, p["wn1"] * k, 0.45))
-        dev += [_m("MP2", "Y", "AN", "VDDH", "VDDH", HVP, wpo, 0.40),
-                _m("MN2", "Y", "AN", "VSS", "VSS", HVN, wno, 0.45)]
-    return "\n".join([f"* tide-step: {title}; drive {drive}", f".SUBCKT {name} {pins}", f"*.PININFO {info}",
+        dev += _chain("AN", stages, "MN2", "MP2")
+    # Liberty (tide_step.liberty): A and EN are VDDL-domain inputs even where they only drive hv gates
+    tide = ("*.TIDE function=Y=A&EN enable=EN clamp=0 supply_A=VDDL supply_EN=VDDL" if iso
+            else "*.TIDE function=Y=A supply_A=VDDL")
+    if any(" VX " in f" {d} " for d in dev):
+        tide += " probe=VX"  # synth keeps VX contacted and labelled, so extraction and MC can read it
+    return "\n".join([f"* tide-step: {title}; drive {drive}", f".SUBCKT {name} {pins}", f"*.PININFO {info}", tide,
                       *dev, ".ENDS", ""])
 
 
@@ -276,29 +316,34 @@ def lowest_vddl(spice: str, cell: str, load: float, iso: bool = False, lo: float
     return hi
 
 
-def clamp_bench(spice: str, cell: str, corner: str = "typ", load: float = 4 * CIN_HV_X1) -> dict[str, float]:
-    """Isolation: EN=0 with VDDL on (A toggling), then VDDL powered down (and EN=0) with A left at 0, VDDL/2
-    or VDDL nominal (a floating A anywhere in its old range). The cell starts in the enabled state with A=1,
-    Y=1 (the state a clamp has to pull out of).
-    Phases (ns): 0-20 EN=1 A=1; 20 EN->0; 20-60 A toggles (20 ns states); 60-70 VDDL ramps to 0 over 1 ns,
-    A goes to the test value; 90 end."""
+UNCLAMPED = {"cclc": {"b": 0.0, "c": "vh", "y": "vh"}, "tg": {"an": 0.0, "y": "vh"}}
+
+
+def clamp_bench(spice: str, cell: str, corner: str = "typ", load: float = 4 * CIN_HV_X1,
+                unclamped: dict | None = None) -> dict[str, float]:
+    """Isolation cells (Y = A AND EN, clamp Y=0 when EN=0).
+    Transient (ns): 0-20 EN=1 A=1 (Y=1); EN->0 at 20; A=1 to 50, A=0 50-80, A=1 80-110 (VDDL on);
+    110-112 VDDL ramps to 0 and A goes to 0, VDDL/2 or VDDL nominal (a floating A anywhere in its old range);
+    end 160. Then the DC limit with VDDL=0, EN=0 (what leakage settles to after any time): an operating
+    point started from the unclamped state (`unclamped`: internal node -> V, "vh" = VDDH) tells whether the
+    clamp is forced by the circuit or only remembered by a latch."""
     _, _, vl, vh = sim.CORNERS[corner]
     out = {}
     for tag, afin in (("a0", 0.0), ("amid", vl / 2), ("a1", vl)):
-        src = (f"VL vddl 0 pwl(0 {vl} 61n {vl} 62n 0)\n"
+        src = (f"VL vddl 0 pwl(0 {vl} 110n {vl} 112n 0)\n"
                f"Ven en 0 pwl(0 {vl} 20n {vl} 20.05n 0)\n"
-               f"Va a 0 pwl(0 {vl} 30n {vl} 30.05n 0 40n 0 40.05n {vl} 50n {vl} 50.05n 0 60n 0 62n {afin})\n")
-        body = f"""
-meas tran en0_ymax max v(y) from=21n to=60n
-meas tran en0_ih_a1 avg i(VH) from=27n to=30n
-meas tran en0_ih_a0 avg i(VH) from=37n to=40n
-meas tran en0_il_a1 avg i(VL) from=27n to=30n
-meas tran en0_il_a0 avg i(VL) from=37n to=40n
+               f"Va a 0 pwl(0 {vl} 50n {vl} 50.05n 0 80n 0 80.05n {vl} 110n {vl} 112n {afin})\n")
+        body = """
+meas tran en0_ymax max v(y) from=25n to=110n
+meas tran en0_ih_a1 avg i(VH) from=45n to=50n
+meas tran en0_ih_a0 avg i(VH) from=75n to=80n
+meas tran en0_il_a1 avg i(VL) from=45n to=50n
+meas tran en0_il_a0 avg i(VL) from=75n to=80n
 meas tran en1_y avg v(y) from=17n to=19.9n
-meas tran off_ymax max v(y) from=62n to=90n
-meas tran off_ih avg i(VH) from=85n to=90n
+meas tran off_ymax max v(y) from=112n to=160n
+meas tran off_ih avg i(VH) from=150n to=160n
 """
-        r = sim.run(_deck(spice, cell, corner, load, None, body, src, 90e-9))
+        r = sim.run(_deck(spice, cell, corner, load, None, body, src, 160e-9))
         out[f"{tag}_off_ymax"] = r.get("off_ymax", float("nan"))
         out[f"{tag}_off_ih"] = -r.get("off_ih", float("nan"))
         if tag == "a0":
@@ -306,10 +351,45 @@ meas tran off_ih avg i(VH) from=85n to=90n
             out["en1_y"] = r.get("en1_y", float("nan"))
             for k in ("en0_ih_a1", "en0_ih_a0", "en0_il_a1", "en0_il_a0"):
                 out[k] = -r.get(k, float("nan"))
+        if unclamped is not None:
+            ns = {n: (vh if v == "vh" else v) for n, v in unclamped.items()}
+            out[f"{tag}_dc_y"], out[f"{tag}_dc_ih"] = dc_point(spice, cell, corner, 0.0, 0.0, afin, ns)
+    # EN=0 with VDDL on: the static current of the clamped state (DC; the transient above is still settling)
+    for tag, a in (("a1", vl), ("a0", 0.0)):
+        out[f"en0_dc_y_{tag}"], out[f"en0_dc_ih_{tag}"] = dc_point(spice, cell, corner, vl, 0.0, a, {})
     out["vddh"] = vh
     out["clamps_vddl_on"] = out["en0_ymax"] < 0.1 * vh and out["en1_y"] > 0.9 * vh
     out["clamps_vddl_off"] = all(out[f"{t}_off_ymax"] < 0.1 * vh for t in ("a0", "amid", "a1"))
+    if unclamped is not None:
+        out["clamp_forced_dc"] = all(out[f"{t}_dc_y"] < 0.1 * vh for t in ("a0", "amid", "a1"))
     return out
+
+
+def dc_point(spice: str, cell: str, corner: str, vddl: float, en: float, a: float,
+             nodeset: dict[str, float]) -> tuple[float, float]:
+    """Operating point (Y, I from VDDH) with fixed VDDL, EN, A; nodeset: internal node (or "y") -> V, the
+    state the solver starts from."""
+    _, _, _, vh = sim.CORNERS[corner]
+    ns = " ".join(f"v({'y' if n == 'y' else 'x1.' + n})={v}" for n, v in nodeset.items())
+    deck = f"""* DC point {cell}
+{sim.model_lines(corner)}
+{spice}
+VH vddh 0 {vh}
+VL vddl 0 {vddl}
+Ven en 0 {en}
+Va a 0 {a}
+{sim.instance(spice, cell, NETS, name="X1")}
+{'.nodeset ' + ns if ns else ''}
+.control
+op
+let ydc = v(y)
+let ihdc = -i(VH)
+print ydc ihdc
+.endc
+.end
+"""
+    r = sim.run(deck)
+    return r.get("ydc", float("nan")), r.get("ihdc", float("nan"))
 
 
 def kit_inv1_cin(corner: str = "typ") -> float:
@@ -340,8 +420,26 @@ class Job:
     res: dict = field(default_factory=dict)
 
 
+GDS_DIR = ROOT / "build" / "cells"
+
+
+def kit_levelup_area() -> float | None:
+    """sg13g2_LevelUp has no prBoundary in sg13g2_io.gds: its cell bounding box instead."""
+    import klayout.db as kdb
+    g = sim.KIT / "libs.ref/sg13g2_io/gds/sg13g2_io.gds"
+    if not g.exists():
+        return None
+    ly = kdb.Layout()
+    ly.read(str(g))
+    c = ly.cell("sg13g2_LevelUp")
+    if c is None:
+        return None
+    bb = c.dbbox()
+    return bb.width() * bb.height()
+
+
 def _area(cell: str) -> float | None:
-    g = ROOT / "build" / "cells" / f"{cell}.gds"
+    g = GDS_DIR / f"{cell}.gds"
     if not g.exists():
         return None
     import klayout.db as kdb
@@ -361,7 +459,7 @@ def run_job(j: Job, cin_x1: float) -> Job:
     if j.corner == "typ":
         r["vmin"] = lowest_vddl(spice, j.cell, load, iso=j.iso)
         if j.iso:
-            r.update(clamp_bench(spice, j.cell, j.corner, load))
+            r.update(clamp_bench(spice, j.cell, j.corner, load, UNCLAMPED[_fam(j.cell.split("_")[0])]))
     j.res = r
     return j
 
@@ -373,15 +471,21 @@ def main(argv=None) -> int:
     ap.add_argument("--report", type=Path, default=ROOT / "reports/level_converters.md")
     ap.add_argument("--cells", default="", help="comma-separated subset (default: all 24 + sg13g2_LevelUp)")
     ap.add_argument("--write-cells", action="store_true", help="write cells/*.cir from SIZES and exit")
+    ap.add_argument("--gds-dir", type=Path, default=GDS_DIR, help="where <cell>.gds are read for the area")
+    ap.add_argument("--json", type=Path, default=None, help="also write every measured value here")
+    ap.add_argument("--from-json", type=Path, default=None, help="rewrite the report from a --json file, no sims")
     a = ap.parse_args(argv)
+    globals()["GDS_DIR"] = a.gds_dir
     if a.write_cells:
         for p in write_cells():
             print(p)
         return 0
     corners = [c for c in a.corners.split(",") if c]
     t0 = time.perf_counter()
-    cin_x1 = inv_hv_x1_cin()
-    cin_inv1 = kit_inv1_cin()
+    cin_x1 = cin_inv1 = 0.0
+    if not a.from_json:
+        cin_x1 = inv_hv_x1_cin()
+        cin_inv1 = kit_inv1_cin()
     names = [n for n in cell_names() if not a.cells or n in a.cells.split(",")]
     jobs = []
     for c in corners:
@@ -390,8 +494,18 @@ def main(argv=None) -> int:
         for d in DRIVES:
             if not a.cells or "sg13g2_LevelUp" in a.cells:
                 jobs.append(Job("sg13g2_LevelUp", c, d, False, False, kit=True))
-    with ThreadPoolExecutor(a.j) as ex:
-        done = list(ex.map(lambda j: run_job(j, cin_x1), jobs))
+    if a.from_json:
+        data = json.loads(a.from_json.read_text())
+        cin_x1, cin_inv1 = data["cin_x1"], data["cin_inv1"]
+        t0 -= data.get("seconds", 0.0)
+        done = [Job(**d) for d in data["jobs"]]
+    else:
+        with ThreadPoolExecutor(a.j) as ex:
+            done = list(ex.map(lambda j: run_job(j, cin_x1), jobs))
+        if a.json:
+            a.json.parent.mkdir(parents=True, exist_ok=True)
+            a.json.write_text(json.dumps({"cin_x1": cin_x1, "cin_inv1": cin_inv1, "seconds": time.perf_counter() - t0,
+                                          "jobs": [dataclasses.asdict(j) for j in done]}, indent=1))
     write_report(a.report, done, corners, cin_x1, cin_inv1, time.perf_counter() - t0, a)
     bad = [f"{j.cell}@{j.corner}" for j in done if not j.res.get("converts")]
     print(f"converters: {len(done)} benches, {len(bad)} not converting {bad}; report {a.report}")
@@ -404,8 +518,194 @@ def _f(x, scale=1.0, fmt="{:.3g}"):
     return fmt.format(x * scale)
 
 
+def _ns(x):
+    return _f(x, 1e9, "{:.2f}")
+
+
+def _cur(x):
+    if x is None or x != x:
+        return "fail"
+    if abs(x) < 5e-14:
+        return "0"
+    return f"{x * 1e6:.3g} uA" if abs(x) >= 1e-8 else f"{x * 1e12:.3g} pA"
+
+
+def _fj(x):
+    return _f(x, 1e15, "{:.0f}")
+
+
+EXPLORATION = """## Exploration (what was tried, what decided)
+
+All sweeps: `.venv/bin/python benches/explore.py SWEEP` (tables in benches/README.md), X1 load, typ and slow.
+Design target common to all topologies: **worst edge <= 2.0 ns at the slow corner for every drive**; within it,
+the lowest static current. The slow-corner numbers below are the deciding ones.
+
+- **The physics.** With A = 1.2 V, every PMOS gated by A between VDDH and VX has Vsg = 2.1 V >> |Vth| 0.63 V:
+  the TG (TGBLC), the tied-low PMOS (TGBLC-G) and the stacked PMOS (SPBLC) are all *on*. The front stage is a
+  ratioed inverter: MN1 (gate 1.2 V) holds AN low against the VX path, and I(VDDH) with A=1 is set by the
+  channel length of that path. Measured over every variant: I(VDDH, A=1) x tPHL = 4-7 fC (X1 load, typ): 16 uA /
+  0.41 ns (TGBLC L=0.4) ... 4.8 uA / 1.06 ns (L=2) ... 1.0 uA / 4.3 ns (L=10); TGBLC-G at the top (7 fC).
+  Nothing in the paper's freedom (length, stack height, gate connection, back-inverter ratio) moves below that
+  line; VX with A=1 stays 2.3-3.2 V (typ), never near VDDL. With A=0 these cells are static CMOS (pA).
+- **TGBLC**: L(MPT) 0.4/1/2/2.4/2.8/4/10 um -> slow tPHL 0.66/1.05/1.72/2.00/2.29/3.19/7.05 ns, I(A=1) typ
+  16.2/8.7/4.76/4.0/3.5/2.45/0.99 uA. Chosen L=2.0 (longest with X4 <= 2.0 ns slow: 1.93 ns).
+  MNT (gate AN) never conducts in steady state (VX >= AN) and only adds load: without it tPHL 1.02 vs 1.06 ns,
+  with W=1.0 1.12 ns. Kept at minimum size (0.3/0.45) so the cell is the paper's TG. Long MP1 instead of long MPT
+  gives the same current (4.47 uA, 1.11 ns) with VX 3.22 V. MN1 1.48 instead of 0.74: tPLH 0.33 vs 0.53 ns but
+  tPHL 1.16 vs 1.06 ns; kept 0.74.
+- **TGBLC-G** (MPT gate on an internal tie-low, 2 extra devices): the PMOS sees Vsg = VDDH in both states, so
+  for the same A=1 current it is slower than TGBLC; L 2.0/2.5/3.0/4.0 -> slow tPHL 1.50/1.76/2.00/2.47 ns,
+  I(A=1) typ 8.1/6.86/5.96/4.73 uA. Chosen L=2.5 (X4 1.97 ns slow). Costs ~45 % more static current than TGBLC
+  at equal delay.
+- **SPBLC**: the paper's text does not state the stack gate connections (Fig. 4a not in the text); tried: both
+  gates A (chosen), (tie-low, A), (A, tie-low), (A, diode), both diodes, and 3 stacked. L(each) 0.4/1.0/1.2/1.4/2/5
+  -> slow tPHL 0.87/1.64/1.90/2.18/3.03/8.25 ns, I(A=1) 10.8/4.95/4.17/3.60/2.53/1.01 uA. Chosen L=1.0 (X4 1.85 ns
+  slow). Diode-connected stack devices make VX too low to turn MP2 off with A=0: 70 uA (both diodes, does not
+  convert) or 1.06 uA plus 3 ns tPHL (A, diode); tie-low gates are just a shorter channel. A 3-stack of L=1.0
+  = 3.46 uA / 1.40 ns, same line as a 2-stack of longer devices.
+- **CCLC**: MN1/MN2 0.74/1.0/1.9 x MP1/MP2 L 0.4/0.8/2.0 (W 0.3). MN 0.74 with L(P)=0.4 does not convert;
+  chosen MN 1.9, MP 0.3/0.4: slow 1.03/1.11 ns (fastest), VDDL min 0.97 V; L(P)=0.8 gives VDDL min 0.88 V but
+  slow tPHL 1.28 ns. The paper's Fig. 1 (output taken from the latch node, MP2 sized to drive the load) does not
+  convert: the wide MP2 cannot be overpowered by MN2. Output buffered by an hv inverter instead (as sg13g2_LevelUp).
+- **Drives**: TG family: a wider front stage does not help (the VX path limits); one X4 inverter on AN makes
+  tPHL 4.5 ns slow (fails). X2/X4 therefore use a 3-stage tapered output (INV1-INV1-INV2 / INV1-INV2-INV4) with the
+  X1 front: same static current, slow worst edge 1.84/1.93 ns (TGBLC). CCLC: the latch scales (x2 for X2, x3 for
+  X4, MN and MP together): slow worst edge 1.16 / 1.34 ns against X1's 1.11 ns.
+- **Isolation**: TG family: NAND2 front (MNE in series with MN1, MPE from VX to AN, both gate EN); series pull-down
+  MN1 = MNE = 1.48 (written as 2 x 0.74 so the 0.3 um PMOS on the same gate is not split into 0.15 um fingers);
+  0.74 gives slow tPLH 2.43-3.27 ns (fails the target), 1.48 gives 1.30-1.39 ns. The extra load on AN needs a
+  shorter VX path: TGBLC 1.8, TGBLC-G 2.0, SPBLC 0.9 um (X4 iso slow worst edge 1.99 / 1.92 / 1.91 ns), so the iso
+  cells draw 15-40 % more static current than their plain versions. CCLC: lv NAND2 + lv inverter in front of an
+  unchanged latch. A weak EN-gated PMOS pull-up on B (MPK 0.3/10) makes the CCLC clamp forced (DC from the
+  unclamped state: Y = 0) at 1.0 uA (typ) from VDDH with A=EN=1 (0.25 uA with L=40 um, tPLH 0.74 ns); not used,
+  see the clamp section.
+"""
+
+
+VERDICT = """## What converts, what leaks (read this first)
+
+- All 24 cells convert at typ, slow and fast by the criterion above; so does sg13g2_LevelUp.
+- **The buffer-based converters (TGBLC, TGBLC-G, SPBLC and their iso versions) draw a static current from VDDH
+  whenever A = 1**, the same for every drive: 4.8 / 6.9 / 5.0 uA (typ; slow 2.5-3.7 uA, fast 8.3-11.5 uA);
+  iso versions 5.5 / 9.5 / 5.8 uA (slow up to 5.2, fast up to 16 uA), i.e. 16-31 uW per cell at 3.3 V typ,
+  against 0.5-1 pA for CCLC and sg13g2_LevelUp. VX with A = 1 sits at 2.5-2.7 V
+  (typ), never near VDDL: the TG / stacked PMOS gated by a 1.2 V signal does not turn off (Vsg = 2.1 V). This is
+  not a sizing defect: over every variant tried, static current x tPHL = 4-7 fC (X1), so less current means a
+  proportionally slower falling output. With A = 0 they are static CMOS (pA).
+- They buy little back at VDDH = 3.3 V: their tPHL (1.0-1.25 ns typ) is 1.5-2x that of CCLC and sg13g2_LevelUp,
+  tPLH is similar, energy per edge is similar. Their advantages: a lower VDDL min (0.85-0.94 V against
+  0.96-0.99 V), no lv devices, and an iso clamp that holds without sequencing.
+- TGBLC-G is the worst of the three (highest current at equal delay, 2 extra tie devices).
+- Recommended for release 1: **cclc_x*/cclc_iso_x*** (zero static current, fastest, Cin 3.6-18.9 fF against the
+  kit LevelUp's 19.9 fF). The TG family is worth shipping only where a VDDL near 0.9 V must be converted and a
+  few uA per converter are acceptable, and must be characterised in Liberty with the state-dependent leakage
+  (A=1: uA) so power analysis sees it.
+- Not converting in the exploration (not shipped): CCLC with MN 0.74 against MP 0.3/0.4 (typ), MN 1.0 (slow);
+  the paper's CCLC with the output on the latch node; TG family with a single X4 output inverter (slow tPHL
+  4.5 ns); TGBLC L(MPT)=10 (slow), TGBLC-G L=10 (slow) and 20 (typ), SPBLC L=5 (typ); diode-connected SPBLC
+  stacks (VX too low with A = 0: 70 uA and Y stuck; with one diode 1.06 uA in the A=0 state as well).
+"""
+
+
 def write_report(path: Path, jobs: list[Job], corners, cin_x1, cin_inv1, secs, a) -> None:
-    from . import converters_report  # noqa: F401  (placeholder replaced below)
+    by = {(j.cell, j.corner, j.drive): j.res for j in jobs}
+    L = ["# Level-up converters 1.2 V -> 3.3 V (CCLC, TGBLC, TGBLC-G, SPBLC) against sg13g2_LevelUp", "",
+         f"Written by `python -m tide_step.converters --corners {','.join(corners)} -j {a.j}"
+         f"{' --gds-dir ' + str(a.gds_dir) if a.gds_dir != ROOT / 'build' / 'cells' else ''}` "
+         f"({secs:.0f} s of simulation). "
+         "Schematic-level ngspice with the kit's models (tide_step.sim); corners: "
+         + ", ".join(f"{c} = {v[0]}, {v[1]} C, VDDL {v[2]} V, VDDH {v[3]} V" for c, v in sim.CORNERS.items()) + ".",
+         "", "**Conversion criterion.** " + CRITERION, "",
+         f"Cin(inv_hv_x1) = {cin_x1 * 1e15:.2f} fF (typ, 3.3 V), so loads are X1 {4 * cin_x1 * 1e15:.1f} fF, "
+         f"X2 {8 * cin_x1 * 1e15:.1f} fF, X4 {16 * cin_x1 * 1e15:.1f} fF; sg13g2_LevelUp is benched at each of them. "
+         f"Cin of A = charge drawn from the A source over its rising edge / VDDL; sg13g2_inv_1 "
+         f"for reference: {cin_inv1 * 1e15:.2f} fF.", "",
+         "Definitions: tPLH/tPHL A 50 % -> Y 50 %; tr/tf 10-90 % of Y; E = energy per edge drawn from the supply "
+         "over the following 20 ns state minus that state's static current (static shown apart; a rising Y's E(VDDH) "
+         "includes the load's C*VDDH^2, 214 fJ at X1; a small negative E(VDDL) is charge pushed back into VDDL "
+         "through gate-drain coupling); I = static "
+         "supply current averaged over the last 2 ns of the state; VX = virtual supply of the front inverter; "
+         "VDDL min = lowest VDDL (A swing = VDDL, VDDH 3.3 V, typ, no mismatch) that still meets the criterion, "
+         f"bisection to 10 mV. Area from {a.gds_dir}/<cell>.gds (prBoundary 189/4; `tide-step synth`), n/a if "
+         "not built; sg13g2_LevelUp: its cell bounding box in sg13g2_io.gds (it has no prBoundary), 4.75 x 20.04 um.",
+         "", "sg13g2_LevelUp pins (sg13g2_io.spi): `vdd iovdd vss i o` = VDDL VDDH VSS A Y; a cross-coupled "
+         "shifter with a 2.75/4.75 lv input inverter, MN 1.9/0.45, MP 0.3/0.45 and a 1.9/3.9 output inverter.", ""]
+    L += ["## Typical corner (tt, 25 C, 1.2 / 3.3 V)", ""]
+    hdr = ("| cell | area um^2 | converts typ/slow/fast | tPLH ns | tPHL ns | tr/tf ns | E(VDDH) r/f fJ | E(VDDL) r/f fJ "
+           "| I(VDDH) A=1 | I(VDDH) A=0 | I(VDDL) A=1/A=0 | VX A=1 V | VDDL min V | Cin fF |")
+    for topo in TOPOLOGIES:
+        L += [f"### {topo.upper() if topo != 'tgblcg' else 'TGBLC-G'}", "", hdr, "|" + "---|" * 14]
+        rows = [(f"{topo}_x{d}", d) for d in DRIVES] + [(f"{topo}_iso_x{d}", d) for d in DRIVES]
+        rows += [("sg13g2_LevelUp", d) for d in DRIVES]
+        for n, d in rows:
+            r = by.get((n, "typ", d))
+            if not r:
+                continue
+            conv = "/".join(("yes" if by[(n, c, d)].get("converts") else "**NO**") if (n, c, d) in by else "-"
+                            for c in ("typ", "slow", "fast"))
+            area = _area(n) if n != "sg13g2_LevelUp" else kit_levelup_area()
+            label = n if n != "sg13g2_LevelUp" else f"sg13g2_LevelUp @X{d} load"
+            cur = _cur
+            cells = [label, "n/a" if area is None else f"{area:.2f}", conv, _ns(r.get("tplh")), _ns(r.get("tphl")),
+                     f"{_ns(r.get('trise'))}/{_ns(r.get('tfall'))}", f"{_fj(r['eh_r'])}/{_fj(r['eh_f'])}",
+                     f"{_fj(r['el_r'])}/{_fj(r['el_f'])}", cur(r["ih_hi"]), cur(r["ih_lo"]),
+                     f"{cur(r['il_hi'])}/{cur(r['il_lo'])}", f"{r['vx_hi']:.2f}" if "vx_hi" in r else "-",
+                     "none" if r.get("vmin") is None else f"{r['vmin']:.2f}", f"{r['cin'] * 1e15:.2f}"]
+            L.append("| " + " | ".join(cells) + " |")
+        L.append("")
+    others = [c for c in corners if c != "typ"]
+    if others:
+        L += ["## Other corners", "", "| cell | " + " | ".join(f"{c} tPLH/tPHL ns | {c} I(VDDH) A=1" for c in others)
+              + " |", "|---|" + "---|---|" * len(others)]
+        for n in cell_names() + ["sg13g2_LevelUp"]:
+            for d in (DRIVES if n == "sg13g2_LevelUp" else (int(n[-1]),)):
+                if (n, others[0], d) not in by:
+                    continue
+                cells = []
+                for c in others:
+                    r = by[(n, c, d)]
+                    flag = "" if r.get("converts") else " **NO**"
+                    cells += [f"{_ns(r.get('tplh'))}/{_ns(r.get('tphl'))}{flag}", _cur(r["ih_hi"])]
+                lab = n if n != "sg13g2_LevelUp" else f"sg13g2_LevelUp @X{d}"
+                L.append(f"| {lab} | " + " | ".join(cells) + " |")
+        L.append("")
+    iso = [(j.cell, j.res) for j in jobs if j.iso and j.corner == "typ" and "en0_ymax" in j.res]
+    if iso:
+        L += ["## Isolation cells: clamp", "",
+              "Function: **Y = A AND EN** (non-inverting). **EN = 1: Y follows A; EN = 0: Y is clamped to 0 (VSS)** "
+              "whatever A is. EN and A are VDDL-domain inputs (0 / 1.2 V). Liberty: `is_isolation_cell : true`, "
+              "`isolation_cell_enable_pin : true` on EN, `isolation_cell_data_pin : true` on A, function "
+              "\"A&EN\", clamp value 0 (clamp_0 / AND-type isolation), Y related_power_pin VDDH, A and EN "
+              "related_power_pin VDDL, VDDL `std_cell_main_rail` false (switchable), VDDH always on.", "",
+              "Bench (`clamp_bench`, typ): EN=1 A=1 (Y=1), then EN->0 with VDDL on and A toggling, then VDDL ramps to "
+              "0 V with A left at 0, VDDL/2 or 1.2 V (a floating A anywhere in its old range); and the DC limit with "
+              "VDDL = 0, EN = 0 solved from the *unclamped* state (Y=1 internal nodes), which says whether the "
+              "circuit forces the clamp or only remembers it.", "",
+              "| cell | Y max EN=0, VDDL on V | I(VDDH) EN=0 A=1/A=0 (DC) | Y max VDDL off (A 0/mid/1.2) V | "
+              "I(VDDH) VDDL off | DC from unclamped: Y (A 0/mid/1.2) V, I(VDDH) | forced? |", "|---|---|---|---|---|---|---|"]
+        for n, c in iso:
+            L.append(f"| {n} | {c['en0_ymax']:.3f} | {_cur(c['en0_dc_ih_a1'])} / {_cur(c['en0_dc_ih_a0'])} | "
+                     f"{c['a0_off_ymax']:.3f}/{c['amid_off_ymax']:.3f}/{c['a1_off_ymax']:.3f} | "
+                     f"{_cur(c['a0_off_ih'])} | {c['a0_dc_y']:.2f}/{c['amid_dc_y']:.2f}/{c['a1_dc_y']:.2f}, "
+                     f"{_cur(c['a0_dc_ih'])} | {'yes' if c.get('clamp_forced_dc') else '**no** (latch memory)'} |")
+        L += ["", "Reading: the TG-family clamp is forced by the circuit (with EN=0 there is no pull-down on AN at all, "
+              "and MPE/MPT pull AN to VDDH for any A <= VDDL), so it holds with VDDL off and A floating, in any "
+              "power-down order, provided EN is at 0 V. The CCLC clamp is held by its latch: it holds with VDDL off "
+              "and A floating *if EN went to 0 while VDDL was still on* (isolate before power-down, as a UPF isolation "
+              "strategy sequences it); if VDDL is lost with EN=1 and A=1 the DC state is not clamped (Y and I(VDDH) "
+              "in the table). A forced CCLC clamp costs a weak EN-gated pull-up: 1.0 uA with A=EN=1 (see "
+              "exploration); rejected for release 1 because zero static current is the reason to pick the CCLC.", ""]
+    L += [VERDICT, EXPLORATION]
+    L += ["## Reproduce", "", "- every figure: `python -m tide_step.converters --corners typ,slow,fast -j 4` "
+          "(`--cells cclc_x1,sg13g2_LevelUp` for a subset; `--json F` keeps every value, `--from-json F` rewrites "
+          "the report without simulating);",
+          "- areas: `tide-step synth cells/{cclc,tgblc,spblc}*.cir --rules rules/sg13g2.yaml --template "
+          "tmpl/two_rail.yaml -o DIR --no-png`, then `--gds-dir DIR` (default build/cells);",
+          "- the exploration tables: `.venv/bin/python benches/explore.py all -j 4` (see benches/README.md);",
+          "- the cells: `python -m tide_step.converters --write-cells` writes cells/*.cir from SIZES/OUT/FRONT;",
+          "- tests: `.venv/bin/pytest -q tests/test_converters.py`.", ""]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(L))
 
 
 if __name__ == "__main__":

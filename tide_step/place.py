@@ -237,20 +237,22 @@ def _key(seq: list[Column]) -> list[tuple]:
             for c in seq]
 
 
-def internal_nets(sub: Subckt) -> set[str]:
-    """Nets that join exactly two source/drain terminals and nothing else: shared diffusion needs no contact."""
+def internal_nets(sub: Subckt, probes: set[str] = frozenset()) -> set[str]:
+    """Nets that join exactly two source/drain terminals and nothing else: shared diffusion needs no contact.
+    Probe nets (`*.TIDE probe=VX`) always get a contact, so extraction names them and a bench can read them."""
     count: dict[str, int] = {}
     for d in sub.devices:
         for n in (d.d, d.s):
             count[n] = count.get(n, 0) + d.m * max(1, d.ng)
         count[d.g] = count.get(d.g, 0) + 100
         count[d.b] = count.get(d.b, 0) + 100
-    return {n for n, k in count.items() if k == 2 and n not in sub.pins}
+    return {n for n, k in count.items() if k == 2 and n not in sub.pins and n not in probes}
 
 
-def candidates(sub: Subckt, dom: Domain, devs: list[Device], geo: Geo, keep: int = 40) -> list[Placed]:
+def candidates(sub: Subckt, dom: Domain, devs: list[Device], geo: Geo, keep: int = 40,
+               probes: set[str] = frozenset()) -> list[Placed]:
     """Placements of one domain, narrowest first."""
-    internal = internal_nets(sub)
+    internal = internal_nets(sub, probes)
     return [place_order(dom, cols, geo, internal, 0)
             for cols in order(geo, dom.name, pair(fold(devs, dom, geo, sub.name)), internal, keep=keep)]
 

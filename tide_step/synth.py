@@ -88,7 +88,12 @@ def synth_cell(sub: Subckt, r: rules.RuleTable, t: template.Template, geo: Geo, 
     t0 = time.perf_counter()
     _check_cell(sub, t)
     opts = cell_options(sub.path, sub)
-    per_dom = [candidates(sub, dom, [d for d in sub.devices if t.domain_of_model(d.model) is dom], geo)
+    probes = {n for n in opts.get("probe", "").split(",") if n}
+    unknown = probes - sub.nets()
+    if unknown:
+        raise UserError(f"{sub.path}: cell {sub.name}: probe net(s) {', '.join(sorted(unknown))} not in the netlist")
+    per_dom = [candidates(sub, dom, [d for d in sub.devices if t.domain_of_model(d.model) is dom], geo,
+                         probes=probes)
                for dom in t.domains.values() if any(t.domain_of_model(d.model) is dom for d in sub.devices)]
     cv = draw.Canvas()
     routed_m1: list[tuple[str, tuple]] = []

@@ -1,0 +1,183 @@
+"""Exploration sweeps behind every sizing in tide_step.converters.SIZES (results: benches/README.md).
+
+    .venv/bin/python benches/explore.py SWEEP[,SWEEP..] [-j N]
+    SWEEP in: cclc tgblc tgblcg spblc fine skew drive drive2 iso isolen, or all
+Each row: one variant, X1 load (4*Cin(inv_hv_x1)) unless stated, measured with tide_step.converters.bench.
+"""
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from tide_step import converters as cv
+
+J = 4
+LOAD = 4 * cv.CIN_HV_X1
+
+
+def one(label, topo, iso=False, p=None, drive=1, front=None, out=None, corners=("typ", "slow"), vmin=False):
+    name = f"v_{topo}"
+    text = cv.cdl(topo, drive, iso, p=p, front=front, out=out, name=name)
+    sp = cv.spice_of_cdl_text(text, name)
+    load = 4 * drive * cv.CIN_HV_X1
+    row = {"label": label, "ndev": sum(1 for l in text.splitlines() if l.startswith("M"))}
+    for c in corners:
+        row[c] = cv.bench(sp, name, c, load, iso=iso, has_vx=topo != "cclc")
+    if vmin:
+        row["vmin"] = cv.lowest_vddl(sp, name, load, iso=iso)
+    if iso:
+        row["clamp"] = cv.clamp_bench(sp, name, "typ", load,
+                                      cv.UNCLAMPED["cclc" if topo == "cclc" else "tg"])
+    return row
+
+
+def ns(x):
+    return "fail" if x is None or x != x else f"{x * 1e9:.3g}"
+
+
+def table(rows, corners=("typ", "slow")):
+    hdr = "| variant | dev | " + " | ".join(f"{c} conv | {c} tPLH ns | {c} tPHL ns | {c} I(VDDH) A=1 uA | "
+                                           f"{c} I(VDDH) A=0 nA | {c} VX A=1 V | {c} E(VDDH) r/f fJ" for c in corners)
+    hdr += " | VDDL min V |" if any("vmin" in r for r in rows) else " |"
+    out = [hdr, "|" + "---|" * (hdr.count("|") - 1)]
+    for r in rows:
+        cells = [r["label"], str(r["ndev"])]
+        for c in corners:
+            m = r[c]
+            cells += ["yes" if m["converts"] else "NO", ns(m.get("tplh")), ns(m.get("tphl")),
+                      f"{m['ih_hi'] * 1e6:.3g}", f"{m['ih_lo'] * 1e9:.3g}",
+                      f"{m['vx_hi']:.3f}" if "vx_hi" in m else "-",
+                      f"{m['eh_r'] * 1e15:.0f}/{m['eh_f'] * 1e15:.0f}"]
+        if "vmin" in r:
+            cells.append("none" if r["vmin"] is None else f"{r['vmin']:.2f}")
+        out.append("| " + " | ".join(cells) + " |")
+    return "\n".join(out)
+
+
+def clamp_table(rows):
+    out = ["| variant | EN=0 Ymax V (VDDL on) | I(VDDH) EN=0 A=1/A=0 nA | VDDL off: Ymax A=0/mid/1 V | "
+           "VDDL off I(VDDH) nA | DC limit from unclamped state, Y A=0/mid/1 V, I(VDDH) uA | enabled I(VDDH) A=1 uA |",
+           "|---|---|---|---|---|---|---|"]
+    for r in rows:
+        c = r["clamp"]
+        out.append(f"| {r['label']} | {c['en0_ymax']:.3f} | {c['en0_dc_ih_a1'] * 1e9:.3g}/{c['en0_dc_ih_a0'] * 1e9:.3g} | "
+                   f"{c['a0_off_ymax']:.2f}/{c['amid_off_ymax']:.2f}/{c['a1_off_ymax']:.2f} | "
+                   f"{c['a0_off_ih'] * 1e9:.3g} | {c['a0_dc_y']:.2f}/{c['amid_dc_y']:.2f}/{c['a1_dc_y']:.2f}, {c['a0_dc_ih'] * 1e6:.3g} | "
+                   f"{r['typ']['ih_hi'] * 1e6:.3g} |")
+    return "\n".join(out)
+
+
+def sweep(specs, **kw):
+    with ThreadPoolExecutor(J) as ex:
+        return list(ex.map(lambda s: one(*s[:2], **{**kw, **(s[2] if len(s) > 2 else {})}), specs))
+
+
+def cclc():
+    specs = []
+    for lp in (0.4, 0.8, 2.0):
+        for wn in (0.74, 1.0, 1.9):
+            specs.append((f"MP1/2 0.30/{lp}, MN1/2 {wn}/0.45", "cclc", {"p": dict(lp=lp, wn=wn)}))
+    specs.append(("paper Fig.1: Y = latch node (MP2 1.5/0.4, MN2 wide)", "cclc",
+                  {"p": dict(direct=True, lp=0.4, wp=0.3, wp2=1.5, wn=1.9)}))
+    specs.append(("lv input inverter 0.42/0.55 (smaller)", "cclc", {"p": dict(wni=0.42, wpi=0.55)}))
+    print(table(sweep(specs, vmin=True)))
+
+
+def tg(topo, key, values, extra=None):
+    specs = [(f"{key}={v}", topo, {"p": {key: v, **(extra or {})}}) for v in values]
+    return specs
+
+
+def tgblc():
+    specs = tg("tgblc", "lpt", (0.4, 1.0, 2.0, 4.0, 10.0))
+    specs += [("lpt=2.0, no MNT (PMOS only)", "tgblc", {"p": dict(lpt=2.0, wnt=0)}),
+              ("lpt=2.0, MNT 1.0/0.45", "tgblc", {"p": dict(lpt=2.0, wnt=1.0)}),
+              ("lpt=0.4, MP1 0.3/2.0", "tgblc", {"p": dict(lpt=0.4, lp1=2.0)}),
+              ("lpt=2.0, MN1 1.48", "tgblc", {"p": dict(lpt=2.0, wn1=1.48)})]
+    print(table(sweep(specs, vmin=True)))
+
+
+def tgblcg():
+    specs = tg("tgblcg", "lpt", (0.4, 1.0, 2.0, 4.0, 10.0, 20.0))
+    print(table(sweep(specs, vmin=True)))
+
+
+def spblc():
+    specs = tg("spblc", "lps", (0.4, 1.0, 2.0, 5.0))
+    specs += [("lps=1.0, gates (TL, A)", "spblc", {"p": dict(lps=1.0, sp_gates=("TL", "A"))}),
+              ("lps=1.0, gates (A, TL)", "spblc", {"p": dict(lps=1.0, sp_gates=("A", "TL"))}),
+              ("lps=0.4, both diode-connected", "spblc", {"p": dict(lps=0.4, sp_gates=("D", "D"))}),
+              ("lps=1.0, gates (A, diode)", "spblc", {"p": dict(lps=1.0, sp_gates=("A", "D"))}),
+              ("lps=1.0, stack of 3 (gates A)", "spblc", {"p": dict(lps=1.0, nstack=3)})]
+    print(table(sweep(specs, vmin=True)))
+
+
+def drive():
+    specs = []
+    chains = {2: [(0.74, 1.5), (1.48, 3.0), (1.48, 3.0)], 4: [(0.74, 1.5), (1.48, 3.0), (2.96, 6.0)]}
+    for topo in cv.TOPOLOGIES:
+        for d in (2, 4):
+            for f in (1, 2):
+                specs.append((f"{topo} X{d} front x{f}, one output inverter", topo, {"drive": d, "front": f,
+                              "out": [cv.INV2 if d == 2 else cv.INV4], "p": dict(wp=0.3 / f) if topo == "cclc" else {}}))
+            specs.append((f"{topo} X{d} front x1, 3-stage output {chains[d]}", topo,
+                          {"drive": d, "front": 1, "out": chains[d]}))
+    print(table(sweep(specs)))
+
+
+def iso():
+    specs = [("cclc_iso, no pull-up on B", "cclc", {"iso": True, "p": dict(wpk=0)})]
+    for lpk in (10.0, 40.0):
+        specs.append((f"cclc_iso, MPK 0.3/{lpk}", "cclc", {"iso": True, "p": dict(wpk=0.3, lpk=lpk)}))
+    for t in ("tgblc", "tgblcg", "spblc"):
+        for wn in (0.74, 1.48):
+            specs.append((f"{t}_iso, MN1 = MNE = {wn}", t, {"iso": True, "p": dict(wn1i=wn, wne=wn)}))
+    rows = sweep(specs)
+    print(table(rows))
+    print()
+    print(clamp_table(rows))
+
+
+
+def drive2():
+    specs = [(f"cclc X4 front x{f} (MN1/2 only), one output inverter", "cclc",
+              {"drive": 4, "front": f, "out": [cv.INV4], "p": dict(wp=0.3 / f)}) for f in (2, 3, 4)]
+    specs += [(f"cclc X4 latch x{f} (MN1/2 {1.9 * f:.2f}, MP1/2 {0.3 * f:.2f}), one output inverter", "cclc",
+               {"drive": 4, "front": f, "out": [cv.INV4], "p": dict(wp=0.3)}) for f in (2, 3)]
+    specs += [(f"cclc X2 latch x2 (MN1/2 3.8, MP1/2 0.6), one output inverter", "cclc",
+               {"drive": 2, "front": 2, "out": [cv.INV2], "p": dict(wp=0.3)})]
+    specs += [(f"{t} X2 front x1, 3-stage output [INV1, INV1, INV2]", t,
+               {"drive": 2, "out": [cv.INV1, cv.INV1, cv.INV2]}) for t in ("tgblc", "spblc")]
+    print(table(sweep(specs)))
+
+
+def isolen():
+    specs = []
+    for topo, key, vals in (("tgblc", "lpt", (1.6, 1.8)), ("tgblcg", "lpt", (2.0, 2.2)), ("spblc", "lps", (0.8, 0.9))):
+        specs += [(f"{topo}_iso X4 {key}={v}", topo, {"iso": True, "drive": 4, "p": {key: v}}) for v in vals]
+    print(table(sweep(specs)))
+
+
+def fine():
+    specs = []
+    for topo, key, vals in (("tgblc", "lpt", (2.0, 2.4, 2.8)), ("tgblcg", "lpt", (2.0, 2.5, 3.0)),
+                            ("spblc", "lps", (1.0, 1.2, 1.4))):
+        specs += [(f"{topo} {key}={v}", topo, {"p": {key: v}}) for v in vals]
+    print(table(sweep(specs)))
+
+
+def skew():
+    specs = []
+    for topo in ("tgblc", "spblc", "cclc"):
+        for o in ((0.74, 1.5), (1.1, 1.5), (1.48, 1.5), (1.48, 3.0)):
+            specs.append((f"{topo} X1 back inverter N {o[0]} / P {o[1]}", topo, {"out": [o]}))
+    print(table(sweep(specs)))
+
+
+if __name__ == "__main__":
+    if "-j" in sys.argv:
+        J = int(sys.argv[sys.argv.index("-j") + 1])
+    which = sys.argv[1]
+    every = ["cclc", "tgblc", "tgblcg", "spblc", "fine", "skew", "drive", "drive2", "iso", "isolen"]
+    for name in every if which == "all" else which.split(","):
+        print(f"\n### {name}\n")
+        globals()[name]()
+
