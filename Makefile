@@ -7,10 +7,11 @@ PY       := $(VENV)/bin/python
 TS       := $(VENV)/bin/tide-step
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: all venv tools rules signoff test clean
+.PHONY: all venv tools rules signoff converters study test clean block
 
-# The main job: rule table, every cell synthesised and signed off with the kit's decks, reports.
-all: tools rules signoff
+# The main job: rule table, every cell synthesised and signed off with the kit's decks, the converter benches,
+# the Monte Carlo study, reports.
+all: tools rules signoff converters study
 
 $(VENV)/.stamp: pyproject.toml
 	python3.11 -m venv $(VENV)
@@ -30,6 +31,19 @@ rules: venv
 
 signoff: venv
 	$(PY) -m tide_step.signoff --rules rules/sg13g2.yaml --template tmpl/two_rail.yaml --build build --report reports/signoff.md -j $$(nproc)
+
+# issue 4: converter benches against sg13g2_LevelUp -> reports/level_converters.md (reads build/cells for areas)
+converters: signoff
+	$(PY) -m tide_step.converters -j $$(nproc)
+
+# issue 5: 200-sample Monte Carlo per topology and drive, typ and slow -> reports/mc_study.md
+study: signoff
+	$(PY) -m tide_step.study --samples 200 --search-samples 200 -j $$(nproc)
+	$(PY) benchmarks/mc_session.py --cell spblc_x1 --samples 20
+
+# issue 7: an ORFS block (blocks/tide_block) with our cells, kit DRC + LVS, reports/block.md
+block: venv
+	NUM_CORES=$${NUM_CORES:-4} bash blocks/tide_block/run.sh
 
 test: tools
 	$(VENV)/bin/pytest -q -n auto tests

@@ -20,7 +20,7 @@ def main() -> None:
     ap.add_argument("--schematic", action="store_true")
     ap.add_argument("--out", type=Path, default=Path("benchmarks/mc_session.md"))
     a = ap.parse_args()
-    text, sub = mc.cell_netlist(a.cell, Path("cells"), Path("build"), extracted=not a.schematic)
+    text, sub = mc.load_cell(a.cell, Path("cells"), Path("build"), extracted=not a.schematic)
     load = mc.default_load(sub)
     net = "schematic" if a.schematic else "extracted"
     t0 = time.perf_counter()

@@ -46,6 +46,41 @@ class Point:
         return [r["converts"] for r in self.rows]
 
 
+@dataclass(frozen=True)
+class Cell:
+    """What the bench needs of a cell: its name, whether Y follows A, whether it has a node VX, pin -> bench net."""
+    name: str
+    noninverting: bool
+    has_vx: bool
+    nets: tuple[tuple[str, str], ...]
+    drive: int = 1
+
+
+BENCH_NETS = (("A", "a"), ("EN", "en"), ("Y", "y"), ("VDDL", "vddl"), ("VDDH", "vddh"), ("VSS", "0"))
+KIT_LEVELUP = "sg13g2_LevelUp"  # the kit's shifter (sg13g2_io): pins i o vdd iovdd vss, schematic only
+
+
+def cell_info(sub: Subckt) -> Cell:
+    m = re.search(r"_x(\d+)$", sub.name)
+    return Cell(sub.name, polarity(sub), "VX" in ({d.d for d in sub.devices} | {d.s for d in sub.devices}),
+                BENCH_NETS, int(m.group(1)) if m else 1)
+
+
+def kit_levelup() -> tuple[str, Cell]:
+    from .converters import kit_levelup as text
+    nets = (("i", "a"), ("o", "y"), ("vdd", "vddl"), ("iovdd", "vddh"), ("vss", "0"))
+    return text(), Cell(KIT_LEVELUP, True, False, nets)
+
+
+def load_cell(cell: str, cells_dir: Path, build: Path, extracted: bool) -> tuple[str, Cell]:
+    if cell == KIT_LEVELUP:
+        if extracted:
+            raise UserError(f"{KIT_LEVELUP} has no standard-cell layout here: use --schematic")
+        return kit_levelup()
+    text, sub = cell_netlist(cell, cells_dir, build, extracted)
+    return text, cell_info(sub)
+
+
 def cell_netlist(cell: str, cells_dir: Path, build: Path, extracted: bool) -> tuple[str, Subckt]:
     """SPICE text of the cell: the Magic extraction of build/cells/<cell>.gds (redone whenever it is older
     than the GDS), or the schematic from cells/<cell>.cir."""
@@ -77,16 +112,15 @@ def polarity(sub: Subckt) -> bool:
     return not expr.startswith("!")
 
 
-def deck(text: str, sub: Subckt, corner: str, vddl: float, vddh: float, samples: int, seed: int,
+def deck(text: str, cell: Cell, corner: str, vddl: float, vddh: float, samples: int, seed: int,
          load: float, mismatch: bool = True) -> str:
     sec, temp, _, _ = sim.CORNERS[corner]
     lib = f"{sec}_mismatch" if mismatch else sec
-    nets = {"A": "a", "EN": "en", "Y": "y", "VDDL": "vddl", "VDDH": "vddh", "VSS": "0"}
-    inst = sim.instance(text, sub.name, nets)
-    noninv = polarity(sub)
+    inst = sim.instance(text, cell.name, dict(cell.nets))
+    noninv = cell.noninverting
     rise_out, fall_out = ("rise", "fall") if noninv else ("fall", "rise")
     t_hi, t_lo = (T_RISE, T_FALL) if noninv else (T_FALL, T_RISE)  # input edge that makes Y rise / fall
-    has_vx = "VX" in {d.d for d in sub.devices} | {d.s for d in sub.devices}
+    has_vx = cell.has_vx
     blocks = []
     for k in range(samples):
         blocks.append(f"""reset
@@ -110,7 +144,7 @@ meas tran e_fall integ pw from={T_FALL - 0.1e-9} to={T_FALL + SETTLE}
 echo "SAMPLE {k} $&tplh $&tphl $&trise $&tfall $&yhi $&ylo $&ih_low $&il_low $&ih_high $&il_high $&e_rise $&e_fall $&vx $&tend"
 destroy all""")
     del rise_out, fall_out
-    return f"""* tide-step mc: {sub.name} {corner} VDDL={vddl} VDDH={vddh} samples={samples} seed={seed}
+    return f"""* tide-step mc: {cell.name} {corner} VDDL={vddl} VDDH={vddh} samples={samples} seed={seed}
 .lib cornerMOSlv.lib {lib}
 .lib cornerMOShv.lib {lib}
 .temp {temp}
@@ -132,7 +166,7 @@ quit
 """
 
 
-def run_point(pt: Point, text: str, sub: Subckt, load: float, progress: bool = False) -> Point:
+def run_point(pt: Point, text: str, sub: Cell, load: float, progress: bool = False) -> Point:
     """All samples of one point in one ngspice session, read as they arrive."""
     import shutil
     import tempfile
@@ -242,13 +276,18 @@ def write_point(pt: Point, out: Path) -> Path:
     return out / (stem + ".json")
 
 
-def default_load(sub: Subckt) -> float:
-    """The stated output load: 10 fF per unit of drive (X1, X2, X4 from the cell name)."""
-    m = re.search(r"_x(\d+)$", sub.name)
-    return 10e-15 * (int(m.group(1)) if m else 1)
+_CIN_HV_X1: dict[str, float] = {}
 
 
-def vddl_search(cell_text: str, sub: Subckt, corner: str, samples: int, seed: int, target: float, netlist: str,
+def default_load(cell: Cell) -> float:
+    """The release-1 bench load: 4x the input cap of our inv_hv_x1 (measured at typ in this run) per unit drive."""
+    if "typ" not in _CIN_HV_X1:
+        from .converters import inv_hv_x1_cin
+        _CIN_HV_X1["typ"] = inv_hv_x1_cin("typ")
+    return 4 * _CIN_HV_X1["typ"] * cell.drive
+
+
+def vddl_search(cell_text: str, sub: Cell, corner: str, samples: int, seed: int, target: float, netlist: str,
                 load: float, progress: bool, lo: float = 0.3, step: float = 0.01) -> tuple[float | None, list[dict]]:
     """Lowest VDDL (to `step`) at which at least `target` of the samples convert; same seed at each step."""
     _, _, vddl_nom, vddh = sim.CORNERS[corner]
@@ -280,7 +319,7 @@ def main(cell: str, samples: int, corners: list[str], seed: int, schematic: bool
     for c in corners:
         if c not in sim.CORNERS:
             raise UserError(f"unknown corner '{c}' (known: {', '.join(sim.CORNERS)})")
-    text, sub = cell_netlist(cell, cells_dir, build, extracted=not schematic)
+    text, sub = load_cell(cell, cells_dir, build, extracted=not schematic)
     netlist = "schematic" if schematic else "extracted"
     ld = load if load is not None else default_load(sub)
     out = build / "mc"

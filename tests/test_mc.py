@@ -1,0 +1,55 @@
+"""A small real Monte Carlo: mismatch spreads the results, the same seed repeats them, extraction is used."""
+import json
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from tide_step import mc, synth
+from tide_step.netlist import parse_cdl
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def _point(cell, seed, n=20):
+    text, info = mc.load_cell(cell, ROOT / "cells", ROOT / "build", extracted=False)
+    return mc.run_point(mc.Point(cell, "typ", 1.2, 3.3, n, seed, "schematic"), text, info, mc.default_load(info))
+
+
+def test_mismatch_spreads_and_seed_repeats(kit):
+    a, b, c = _point("cclc_x1", 7), _point("cclc_x1", 7), _point("cclc_x1", 8)
+    ta = [r["tplh"] for r in a.rows]
+    assert len(set(ta)) == len(ta), "every sample draws its own mismatch"
+    s = mc.summary(a)["stats"]["tplh"]
+    assert s["sigma"] > 0.005 * s["mean"]
+    assert [r["tplh"] for r in b.rows] == ta, "same seed, same samples"
+    assert [r["tplh"] for r in c.rows] != ta, "another seed, other samples"
+    assert mc.summary(a)["converts"] == 20
+
+
+def test_extracted_spblc_reads_vx_and_writes_results(tmp_path, kit):
+    build = tmp_path / "build"
+    r, t, geo = synth.load_context(ROOT / "rules/sg13g2.yaml", ROOT / "tmpl/two_rail.yaml")
+    sub = parse_cdl(ROOT / "cells/spblc_x1.cir")["spblc_x1"]
+    synth.synth_cell(sub, r, t, geo, build / "cells", png=False)
+    p = subprocess.run([str(ROOT / ".venv/bin/tide-step"), "mc", "spblc_x1", "--samples", "6", "--corner", "typ",
+                        "--cells", str(ROOT / "cells"), "--build", str(build)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    js = json.loads(next((build / "mc").glob("spblc_x1_typ_extracted_*.json")).read_text())
+    assert js["netlist"] == "extracted" and js["samples"] == 6
+    vx = js["stats"]["vx"]
+    assert 0.3 * 3.3 < vx["mean"] < 3.3, "VX with A high sits below VDDH (read from the labelled node)"
+    assert (build / "mc/extract/spblc_x1/spblc_x1.spice").exists()
+    assert not list((build / "mc").glob("*.part"))
+
+
+def test_clopper_pearson_bounds():
+    lo, hi = mc.clopper_pearson(198, 200)
+    assert 0.96 < lo < 0.99 < hi <= 1.0
+    assert mc.clopper_pearson(0, 20)[0] == 0.0 and mc.clopper_pearson(20, 20)[1] == 1.0
+
+
+def test_unknown_cell_is_a_clear_error(tmp_path):
+    p = subprocess.run([str(ROOT / ".venv/bin/tide-step"), "mc", "nosuch_x1", "--samples", "2",
+                        "--cells", str(ROOT / "cells"), "--build", str(tmp_path)], capture_output=True, text=True)
+    assert p.returncode == 2 and "nosuch_x1" in p.stderr

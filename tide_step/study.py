@@ -1,0 +1,147 @@
+"""The release-1 Monte Carlo study (issue 5): per topology and drive, at typ and slow, the spread of tPLH, tPHL
+and static current at nominal supplies, VX, and the lowest VDDL at which the target fraction still converts;
+sg13g2_LevelUp through the very same bench (schematic), X1 cells schematic and extracted side by side.
+Writes reports/mc_study.md and small PNG plots.
+
+    python -m tide_step.study --samples 200 --search-samples 200 -j 8
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import mc, sim
+
+TOPOLOGIES = ("cclc", "tgblc", "tgblcg", "spblc")
+DRIVES = (1, 2, 4)
+
+
+def jobs(corners: list[str]) -> list[tuple[str, str, str]]:
+    out = []
+    for c in corners:
+        for t in TOPOLOGIES:
+            for d in DRIVES:
+                out.append((f"{t}_x{d}", c, "extracted"))
+                if d == 1:
+                    out.append((f"{t}_x{d}", c, "schematic"))
+        out.append((mc.KIT_LEVELUP, c, "schematic"))
+    return out
+
+
+def run(job, samples, search_samples, target, seed, build: Path) -> dict:
+    cell, corner, netlist = job
+    text, info = mc.load_cell(cell, Path("cells"), build, extracted=netlist == "extracted")
+    load = mc.default_load(info)
+    _, _, vl, vh = sim.CORNERS[corner]
+    pt = mc.run_point(mc.Point(cell, corner, vl, vh, samples, seed, netlist), text, info, load)
+    mc.write_point(pt, build / "mc")
+    res = {"cell": cell, "corner": corner, "netlist": netlist, "load": load, "nominal": mc.summary(pt)}
+    low, trail = mc.vddl_search(text, info, corner, search_samples, seed, target, netlist, load, False)
+    res.update(lowest_vddl=low, search=[{k: s[k] for k in ("vddl", "converts", "samples")} for s in trail])
+    return res
+
+
+def _stat(s: dict, key: str, scale: float, fmt: str = "{:.3g}") -> str:
+    st = s["stats"].get(key)
+    if not st:
+        return "n/a"
+    return f"{fmt.format(st['mean'] * scale)} ± {fmt.format(st['sigma'] * scale)}"
+
+
+def write_report(path: Path, results: list[dict], a, secs: float, plots: list[str]) -> None:
+    lines = ["# Monte Carlo study of the release-1 level converters", "",
+             f"Written by `python -m tide_step.study --samples {a.samples} --search-samples {a.search_samples} "
+             f"--yield {a.target} --seed {a.seed} --corners {','.join(a.corners)}` in {secs / 60:.1f} min "
+             "(every figure below is from that run).", "",
+             "Bench (tide_step/mc.py): the kit's mismatch sections (mos_<corner>_mismatch, per-device agauss), all "
+             "samples of a point in one ngspice session, seeded. A steps 0 -> VDDL at 2 ns and back at 12 ns "
+             "(50 ps edges); EN at VDDL. A sample converts if Y is beyond 90 % / within 10 % of VDDH 5 ns after each "
+             "edge, both 50 % delays are under 5 ns and the transient completes. Load: 4x the input cap of our "
+             "inv_hv_x1 per unit drive. Corners: typ = tt, 25 C, VDDL 1.2 V, VDDH 3.3 V; slow = ss, 125 C, "
+             "1.08 V / 3.0 V. Static current = average supply current over the last 2 ns of each input state. "
+             f"Lowest VDDL: bisection to 10 mV between 0.3 V and nominal, the same {a.search_samples} samples "
+             f"(same seed) at each step, target {a.target:.0%} converting. 'converts' gives the 95 % "
+             "Clopper-Pearson interval. sg13g2_LevelUp runs through the same bench as a schematic (it has no "
+             "standard-cell layout). Input loads against sg13g2_inv_1: see reports/level_converters.md.", ""]
+    for corner in a.corners:
+        lines += [f"## {corner}", "",
+                  "| cell | netlist | converts (95 % CI) | lowest VDDL | tPLH ps | tPHL ps | I(VDDH) A=1 nA | "
+                  "I(VDDH) A=0 nA | I(VDDL) A=1 nA | VX V |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
+        for r in results:
+            if r["corner"] != corner:
+                continue
+            s = r["nominal"]
+            low = "none" if r["lowest_vddl"] is None else f"{r['lowest_vddl']:.2f} V"
+            lines.append(f"| {r['cell']} | {r['netlist']} | {s['converts']}/{s['samples']} "
+                         f"({s['ci95'][0]:.3f}-{s['ci95'][1]:.3f}) | {low} | {_stat(s, 'tplh', 1e12)} | "
+                         f"{_stat(s, 'tphl', 1e12)} | {_stat(s, 'ih_high', 1e9)} | {_stat(s, 'ih_low', 1e9)} | "
+                         f"{_stat(s, 'il_high', 1e9)} | {_stat(s, 'vx', 1)} |")
+        lines.append("")
+    for p in plots:
+        lines.append(f"![{p}]({p})")
+    lines.append("")
+    path.write_text("\n".join(lines))
+
+
+def plot(results: list[dict], out: Path) -> list[str]:
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError:
+        return []
+    names = []
+    for corner in sorted({r["corner"] for r in results}):
+        rs = [r for r in results if r["corner"] == corner and r["netlist"] == "extracted"] + \
+             [r for r in results if r["corner"] == corner and r["cell"] == mc.KIT_LEVELUP]
+        fig, ax = plt.subplots(figsize=(7, 3))
+        ax.bar(range(len(rs)), [r["lowest_vddl"] or 0 for r in rs], color="#4878a8")
+        ax.set_xticks(range(len(rs)), [r["cell"].replace("sg13g2_", "") for r in rs], rotation=60, fontsize=7)
+        ax.set_ylabel("lowest VDDL (V)")
+        ax.set_title(f"lowest VDDL that converts, {corner}")
+        fig.tight_layout()
+        name = f"mc_lowest_vddl_{corner}.png"
+        fig.savefig(out / name, dpi=80)
+        plt.close(fig)
+        names.append(name)
+    return names
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m tide_step.study", description=__doc__.splitlines()[0])
+    ap.add_argument("--samples", type=int, default=200)
+    ap.add_argument("--search-samples", type=int, default=200)
+    ap.add_argument("--yield", dest="target", type=float, default=0.99)
+    ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--corners", default="typ,slow")
+    ap.add_argument("-j", type=int, default=4)
+    ap.add_argument("--build", type=Path, default=Path("build"))
+    ap.add_argument("--report", type=Path, default=Path("reports/mc_study.md"))
+    a = ap.parse_args(argv)
+    a.corners = a.corners.split(",")
+    todo = jobs(a.corners)
+    t0 = time.perf_counter()
+    results = []
+    with ThreadPoolExecutor(a.j) as ex:
+        futs = [ex.submit(run, j, a.samples, a.search_samples, a.target, a.seed, a.build) for j in todo]
+        for k, f in enumerate(futs):
+            results.append(f.result())
+            print(f"\r[{k + 1}/{len(todo)}] {results[-1]['cell']} {results[-1]['corner']} "
+                  f"{results[-1]['netlist']}", end="", file=sys.stderr, flush=True)
+    print(file=sys.stderr)
+    secs = time.perf_counter() - t0
+    (a.build / "mc").mkdir(parents=True, exist_ok=True)
+    (a.build / "mc" / "study.json").write_text(json.dumps(results, indent=1))
+    plots = plot(results, a.report.parent)
+    write_report(a.report, results, a, secs, plots)
+    print(f"study: {len(results)} points -> {a.report}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
