@@ -17,7 +17,14 @@ Both need Python 3.11, ngspice, magic, netgen, klayout and sta on PATH, the kit 
 
     tide-step rules extract $PDK_ROOT/ihp-sg13g2 -o rules/sg13g2.yaml   # every rule value with its deck name, file and line
     tide-step rules check rules/sg13g2.yaml $PDK_ROOT/ihp-sg13g2       # fails on any value that differs from the deck
-    tide-step synth cells/inv_lv_x1.cir --rules rules/sg13g2.yaml --template tmpl/two_rail.yaml -o build/
+    tide-step synth cells/spblc_x1.cir --rules rules/sg13g2.yaml --template tmpl/two_rail.yaml -o build/cells
+    tide-step mc spblc_x1 --samples 200 --corner typ       # Magic extraction + one-session ngspice Monte Carlo
+    tide-step mc cclc_x1 --vddl-search --yield 0.99        # lowest VDDL at which 99 % still convert
+
+`make` runs, in order: `rules` (extract + check the table), `signoff` (synth of every cell in cells/, one kit
+DRC run over all of them, kit LVS per cell, abutment rows, reports/signoff.md), `converters` (benches of
+the level converters against sg13g2_LevelUp, reports/level_converters.md), `study` (the 200-sample Monte
+Carlo study, reports/mc_study.md, and benchmarks/mc_session.md). `make block` runs the ORFS block.
 
 ## Layout of the repository
 
@@ -28,6 +35,11 @@ Both need Python 3.11, ngspice, magic, netgen, klayout and sta on PATH, the kit 
     tide_step/route.py     Metal1 lanes and Metal2 tracks inside a cell
     tide_step/draw.py      GDS and PNG output
     tide_step/check.py     the kit's run_drc.py / run_lvs.py, Magic extraction, netgen
+    tide_step/signoff.py   sign-off of every cell, abutment rows, reports/signoff.md
+    tide_step/sim.py       ngspice with the kit's models; truth.py: truth tables on extracted netlists
+    tide_step/converters.py  level-converter netlists and benches; mc.py, study.py: Monte Carlo
+    tide_step/views.py     LEF (+ Liberty, Verilog)
     rules/sg13g2.yaml      the committed rule table
-    cells/                 CDL sources of our cells
+    cells/                 CDL sources of our cells (`*.TIDE function=... probe=...` lines carry the cell's function)
+    benches/               how each converter size was chosen (README.md) and the raw bench results
     reports/               short reports written by the main job
