@@ -130,3 +130,37 @@ def test_template_checks_every_domain():
     r, t, _ = synth.load_context(RULES, TMPL)
     template.check(t, r)  # the committed template passes
     assert set(t.domains) == {"hv", "lv"} and t.height % 420 == 0
+
+
+def _via_access(gds: Path) -> dict[str, bool]:
+    """Per signal pin: is there a Via1 site on its pin shape whose Metal2 pad keeps M2.b from every Metal2?"""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.top_cell()
+    m2 = kdb.Region(c.shapes(ly.find_layer(10, 0)))
+    pins = kdb.Region(c.shapes(ly.find_layer(8, 2)))
+    out = {}
+    for s in c.shapes(ly.find_layer(8, 25)).each():
+        if not s.is_text() or s.text.string.startswith("VDD") or s.text.string == "VSS":
+            continue
+        p = s.text.trans.disp
+        shape = pins.interacting(kdb.Region(kdb.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
+        bb = shape.bbox()
+        ok = False
+        for y in range(bb.bottom + 145, bb.top - 144, 5):
+            x = bb.center().x
+            keep = kdb.Region(kdb.Box(x - 100 - 210, y - 145 - 210, x + 100 + 210, y + 145 + 210))
+            if (keep & m2).is_empty():
+                ok = True
+                break
+        out[s.text.string] = ok
+    return out
+
+
+@pytest.mark.parametrize("name", ["buf_hv_x1", "buf_lv_x4", "cclc_iso_x1", "tgblcg_x1", "inv_hv_x4"])
+def test_every_signal_pin_has_via_access(tmp_path, name):
+    r, t, geo = synth.load_context(RULES, TMPL)
+    sub = parse_cdl(ROOT / f"cells/{name}.cir")[name]
+    res = synth.synth_cell(sub, r, t, geo, tmp_path, png=False)
+    acc = _via_access(res.gds)
+    assert set(acc) == {p for p in sub.pins if p not in t.rails} and all(acc.values()), acc

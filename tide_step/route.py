@@ -123,7 +123,7 @@ def _terminals(pl: Placed, t: Template, geo: Geo, supplies: dict[str, str], cell
     return segs, terms
 
 
-def route(pls: list[Placed], t: Template, geo: Geo, cell: str) -> Routed:
+def route(pls: list[Placed], t: Template, geo: Geo, cell: str, pins: tuple[str, ...] = ()) -> Routed:
     """Route all domains of a cell together. A net with lanes in both halves (a cross net) gets a track in
     each half, joined by a vertical Metal2 to the right of every lane; cross nets further out use tracks
     further from the middle so that no Metal2 crosses another."""
@@ -208,8 +208,51 @@ def route(pls: list[Placed], t: Template, geo: Geo, cell: str) -> Routed:
             y1 += (short + 9) // 10 * 5
         fixed_m1.append((net, (x0, y0, x1, y1)))
     out.m1 = fixed_m1
+    for net in pins:
+        _pin_access(out, net, pls, t, geo, cell)
     _verify_lanes(out.m1, geo, cell)
     return out
+
+
+def _pin_access(out: Routed, net: str, pls: list[Placed], t: Template, geo: Geo, cell: str) -> None:
+    """Make sure a block router can land a Via1 on the pin: find a point on one of the net's Metal1 lanes with
+    no Metal2 within M2.b of a via pad and no other Metal1 within M1.b of a landing, stretch the lane's piece
+    over it and record it in out.pins (the pin shape is that piece). Gate lanes are tried first."""
+    land = geo.via // 2 + geo.m1_endcap          # Metal1 landing half-height
+    pad = geo.via // 2 + geo.m2_endcap           # Metal2 pad half-size a router would draw
+    hw = geo.lane_w // 2
+    mine = [(i, r) for i, (n, r) in enumerate(out.m1) if n == net and r[2] - r[0] == geo.lane_w]
+    if not mine:
+        raise UserError(f"cell {cell}: pin {net} has no Metal1 lane")
+    lo = min(min(pl.domain.nmos_band[0], pl.domain.pmos_band[0]) for pl in pls)
+    hi = max(max(pl.domain.nmos_band[1], pl.domain.pmos_band[1]) for pl in pls)
+    best = None
+    for i, (x0, y0, x1, y1) in sorted(mine, key=lambda ir: (-(ir[1][3] - ir[1][1]), ir[1][0])):
+        x = (x0 + x1) // 2
+        m2_blocked, m1_blocked = [], []
+        for n, (a0, b0, a1, b1) in out.m2:
+            if a0 < x + pad + geo.m2_space and a1 > x - pad - geo.m2_space:
+                m2_blocked.append((b0 - geo.m2_space - pad, b1 + geo.m2_space + pad))
+        for n, (a0, b0, a1, b1) in out.m1:
+            if n != net and a0 < x1 + geo.m1_space and a1 > x0 - geo.m1_space:
+                m1_blocked.append((b0 - geo.m1_space, b1 + geo.m1_space))
+        for r in t.rails.values():
+            m1_blocked.append((r.y - r.width // 2 - geo.m1_wide, r.y + r.width // 2 + geo.m1_wide))
+        for y in sorted(range(lo + land, hi - land + 1, 10), key=lambda y: (max(0, y0 - y, y - y1), y)):
+            s0, s1 = min(y0, y - land), max(y1, y + land)  # the piece after stretching
+            if all(not (b0 < y < b1) for b0, b1 in m2_blocked) and all(s1 <= b0 or s0 >= b1 for b0, b1 in m1_blocked):
+                cost = max(0, y0 + land - y, y + land - y1)
+                if best is None or cost < best[0]:
+                    best = (cost, i, x, y)
+                break
+        if best is not None and best[0] == 0:
+            break
+    if best is None:
+        raise UserError(f"cell {cell}: pin {net} offers no Via1 access free of Metal2")
+    _, i, x, y = best
+    n, (x0, y0, x1, y1) = out.m1[i]
+    out.m1[i] = (n, (x0, min(y0, y - land), x1, max(y1, y + land)))
+    out.pins[net] = (x - hw, y - land, x + hw, y + land)
 
 
 def _acyclic(pls: list[Placed], terms, need) -> bool:

@@ -69,7 +69,7 @@ def _private_extent(cv: draw.Canvas, t: template.Template) -> tuple[int, int]:
     return lo or 0, hi or 0
 
 
-def _first_routable(per_dom, t, geo, cell: str, tries: int = 60):
+def _first_routable(per_dom, t, geo, cell: str, pins: tuple[str, ...], tries: int = 60):
     """Placements narrowest first (summing the domains' widths); the first the router can wire wins."""
     import itertools
     combos = sorted(itertools.product(*[range(len(c)) for c in per_dom]),
@@ -78,7 +78,7 @@ def _first_routable(per_dom, t, geo, cell: str, tries: int = 60):
     for ix in combos[:tries]:
         pls = [per_dom[k][i] for k, i in enumerate(ix)]
         try:
-            return pls, route(pls, t, geo, cell)
+            return pls, route(pls, t, geo, cell, pins)
         except UserError as e:
             err = e
     raise UserError(f"{err} (tried {min(tries, len(combos))} placements)")
@@ -97,15 +97,18 @@ def synth_cell(sub: Subckt, r: rules.RuleTable, t: template.Template, geo: Geo, 
                for dom in t.domains.values() if any(t.domain_of_model(d.model) is dom for d in sub.devices)]
     cv = draw.Canvas()
     routed_m1: list[tuple[str, tuple]] = []
+    access: dict[str, tuple] = {}
     pls, rt = [], None
     if per_dom:
-        pls, rt = _first_routable(per_dom, t, geo, sub.name)
+        signal_pins = tuple(p for p in sub.pins if p not in t.rails)
+        pls, rt = _first_routable(per_dom, t, geo, sub.name, signal_pins)
         for pl in pls:
             draw.devices(cv, pl)
         draw.wiring(cv, rt)
         lo, _ = _private_extent(cv, t)
         cv = cv.shifted(-lo)
         routed_m1 = [(n, (x0 - lo, y0, x1 - lo, y1)) for n, (x0, y0, x1, y1) in rt.m1]
+        access = {n: (x0 - lo, y0, x1 - lo, y1) for n, (x0, y0, x1, y1) in rt.pins.items()}
     width = _private_extent(cv, t)[1] if pls else 1
     if "sites" in opts:
         sites = int(opts["sites"])
@@ -120,7 +123,11 @@ def synth_cell(sub: Subckt, r: rules.RuleTable, t: template.Template, geo: Geo, 
         cand = [r_ for n, r_ in routed_m1 if n == net]
         if not cand:
             raise UserError(f"{sub.path}: cell {sub.name}: pin {net} touches no device")
-        best = max(cand, key=lambda b: ((b[3] - b[1]) * (b[2] - b[0]), -b[0]))
+        if net in access:  # the lane piece that holds the Via1 access point found by the router
+            ax, ay = (access[net][0] + access[net][2]) // 2, (access[net][1] + access[net][3]) // 2
+            best = next(b for b in cand if b[0] <= ax <= b[2] and b[1] <= ay <= b[3])
+        else:
+            best = max(cand, key=lambda b: ((b[3] - b[1]) * (b[2] - b[0]), -b[0]))
         cv.pin("Metal1", net, best)
     for net in sorted({n for n, _ in routed_m1} - set(sub.pins)):
         best = max((r_ for n, r_ in routed_m1 if n == net), key=lambda b: ((b[3] - b[1]) * (b[2] - b[0]), -b[0]))
