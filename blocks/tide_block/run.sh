@@ -1,0 +1,30 @@
+#!/usr/bin/env bash
+# tide_block end to end (`make block`): our cells, their views, the ORFS flow, kit fill, kit DRC + LVS, report.
+#   blocks/tide_block/run.sh            everything
+#   TS_SKIP_CELLS=1 blocks/tide_block/run.sh   reuse build/block/lib/cells
+#   TS_STAGE=route blocks/tide_block/run.sh    stop the flow at an ORFS target (no sign-off, no report)
+set -euo pipefail
+cd "$(dirname "$0")/../.."
+ROOT=$PWD
+B=$ROOT/build/block
+NUM_CORES=${NUM_CORES:-4}
+PY=$ROOT/.venv/bin/python
+: "${FLOW_HOME:?FLOW_HOME (OpenROAD-flow-scripts/flow) must be set}"
+export TMPDIR=/tmp PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+ORFS=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/blocks/tide_block/config.mk" WORK_HOME="$B/orfs"
+      NUM_CORES="$NUM_CORES")
+RES=$B/orfs/results/ihp-sg13g2/tide_block/base
+if [ "${TS_SKIP_CELLS:-0}" != 1 ]; then
+  "$PY" -m tide_step.block cells --out "$B/lib" -j "$NUM_CORES"
+fi
+"$PY" -m tide_step.block lib --cells "$B/lib/cells" --out "$B/lib"
+if [ -n "${TS_STAGE:-}" ]; then "${ORFS[@]}" "$TS_STAGE"; exit; fi
+rm -rf "$B/orfs"
+"${ORFS[@]}" finish
+"${ORFS[@]}" "$RES/6_final.cdl"
+rc=0
+"$PY" -m tide_step.block signoff --results "$RES" --lib "$B/lib" --out "$B/signoff" -j "$NUM_CORES" \
+  --python-exe "${PYTHON_EXE:-/opt/eda/bin/python3}" || rc=$?
+"$PY" -m tide_step.block sim --results "$RES" --out "$B/sim" || rc=$?
+"$PY" -m tide_step.block report --orfs "$B/orfs" --signoff "$B/signoff" --lib "$B/lib" -o reports/block.md
+exit $rc

@@ -1,0 +1,692 @@
+"""Block views for the ORFS design under blocks/ (issue 7): everything the flow needs from our library,
+written under build/ only (never into views/ or cells/).
+
+- LEF: tide_step.views.write_lef over the GDS that signoff built (so LEF and GDS always match).
+- Liberty: views/tide_step_typ.lib when it exists; until then a *temporary* Liberty with placeholder
+  timing (stated in its header), written only so that Yosys keeps our cells and OpenSTA/OpenROAD can load
+  them. Functions come from the `*.TIDE function=` lines of cells/*.cir; supplies as pg_pins.
+- CDL: our cells' CDL (as signed off) plus the kit's stdcell CDL, for write_cdl -masters and run_lvs.py.
+
+    python -m tide_step.block lib --cells build/block/lib/cells --out build/block/lib
+    python -m tide_step.block report --orfs build/block/orfs --signoff build/block/signoff -o reports/block.md
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from .netlist import parse_cdl
+
+KIT = Path("/opt/pdk/ihp-sg13g2")
+SUPPLY_V = {"VDDL": 1.2, "VDDH": 3.3, "VSS": 0.0}
+_FUNC = re.compile(r"^\*\.TIDE\s+function=(\w+)=(\S+)", re.M)
+_OPT = re.compile(r"^\*\.TIDE\s+(.+)$", re.M)
+
+
+def tide_opts(cir: Path) -> dict[str, str]:
+    out: dict[str, str] = {}
+    for m in _OPT.finditer(cir.read_text()):
+        for tok in m.group(1).split():
+            k, _, v = tok.partition("=")
+            if k != "function" and v:
+                out[k] = v
+    return out
+
+
+def functions(cir: Path) -> dict[str, str]:
+    return {m.group(1): m.group(2).strip() for m in _FUNC.finditer(cir.read_text())}
+
+
+def default_function(sub) -> dict[str, str]:
+    """Level converters carry no `*.TIDE function` line yet: Y=A, and Y=A&EN for the isolation versions
+    (EN=0 clamps Y=0, as their netlist comments state)."""
+    if {"A", "Y"} <= set(sub.pins) and {d.domain for d in sub.devices} == {"lv", "hv"}:
+        return {"Y": "A&EN" if "EN" in sub.pins else "A"}
+    return {}
+
+
+def _cell_nets(gds: Path):
+    """Metal1/Metal2 connectivity of one cell GDS (labels on purpose 25): (l2n, {layer name: l2n layer})."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.top_cell()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, c, []))
+    m1 = l2n.make_layer(ly.layer(8, 0), "m1")
+    v1 = l2n.make_layer(ly.layer(19, 0), "v1")
+    m2 = l2n.make_layer(ly.layer(10, 0), "m2")
+    t1 = l2n.make_text_layer(ly.layer(8, 25), "t1")
+    t2 = l2n.make_text_layer(ly.layer(10, 25), "t2")
+    for a in (m1, v1, m2):
+        l2n.connect(a)
+    l2n.connect(m1, v1)
+    l2n.connect(v1, m2)
+    l2n.connect(m1, t1)
+    l2n.connect(m2, t2)
+    l2n.extract_netlist()
+    return l2n, {"Metal1": m1, "Metal2": m2}
+
+
+def _um(v: int) -> str:
+    return f"{v / 1000:.3f}".rstrip("0").rstrip(".")
+
+
+def _cuts(gds: Path):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.top_cell()
+    li = ly.find_layer(19, 0)
+    if li is None:
+        return []
+    return sorted((p.bbox() for p in db.Region(c.begin_shapes_rec(li)).merged().each()),
+                  key=lambda b: (b.bottom, b.left))
+
+
+def complete_pins(lef_text: str, gds_of: dict[str, Path]) -> tuple[str, list[str]]:
+    """Move every OBS rectangle that belongs to a pin's net (by the cell's own connectivity) into that pin:
+    views.write_lef takes only labelled pin-purpose shapes as pins, so e.g. the Metal2 strap that joins the
+    input's fingers, or the VDDL Metal1 strap, came out as obstruction. Geometry is unchanged."""
+    import klayout.db as db
+    out, moved = [], []
+    for block in re.split(r"(?=^MACRO )", lef_text, flags=re.M):
+        m = re.match(r"MACRO (\S+)", block)
+        if not m or m.group(1) not in gds_of:
+            out.append(block)
+            continue
+        name = m.group(1)
+        l2n, layers = _cell_nets(gds_of[name])
+        pins = re.findall(r"^  PIN (\S+)", block, re.M)
+        obs = re.search(r"^  OBS\n(.*?)^  END\n", block, re.M | re.S)
+        if not obs:
+            out.append(block)
+            continue
+        keep, add, cur = [], {}, None
+        for line in obs.group(1).splitlines():
+            t = line.split()
+            if t[:1] == ["LAYER"]:
+                cur = t[1]
+                keep.append(line)
+                continue
+            if t[:1] == ["RECT"] and cur in layers:
+                x0, y0, x1, y1 = (float(v) for v in t[1:5])
+                net = l2n.probe_net(layers[cur], db.DPoint((x0 + x1) / 2, (y0 + y1) / 2))
+                nn = net.expanded_name() if net else ""
+                if nn in pins:
+                    add.setdefault(nn, {}).setdefault(cur, []).append(line.strip())
+                    moved.append(f"{name}/{nn} {cur} {' '.join(t[1:5])}")
+                    continue
+            keep.append(line)
+        # drop LAYER lines left without rectangles
+        kept = []
+        for i, line in enumerate(keep):
+            if line.split()[:1] == ["LAYER"] and (i + 1 == len(keep) or keep[i + 1].split()[:1] == ["LAYER"]):
+                continue
+            kept.append(line)
+        # the cells' Via1 cuts as obstruction too (views.write_lef gives Metal1/Metal2 only), so that the
+        # router keeps its own Via1s V1.b away from them
+        cuts = _cuts(gds_of[name])
+        if cuts:
+            kept.append("    LAYER Via1 ;")
+            kept += [f"      RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;" for b in cuts]
+        block = block[:obs.start(1)] + "".join(l + "\n" for l in kept) + block[obs.end(1):]
+        for pin, bylayer in add.items():
+            extra = "".join(f"      LAYER {ly} ;\n" + "".join(f"        {r}\n" for r in rs)
+                            for ly, rs in bylayer.items())
+            pm = re.search(rf"^  PIN {re.escape(pin)}\n.*?^    END\n", block, re.M | re.S)
+            k = pm.end() - len("    END\n")
+            block = block[:k] + extra + block[k:]
+        out.append(block)
+    return "".join(out), moved
+
+
+def lef_sizes(lef: Path) -> dict[str, tuple[float, float]]:
+    sizes, cur = {}, None
+    for line in lef.read_text().splitlines():
+        s = line.split()
+        if s[:1] == ["MACRO"]:
+            cur = s[1]
+        elif cur and s[:1] == ["SIZE"]:
+            sizes[cur] = (float(s[1]), float(s[3]))
+    return sizes
+
+
+def _lib_expr(e: str) -> str:
+    return e.replace("&", "*").replace("|", "+")
+
+
+def temp_liberty(cells: list[tuple[Path, object]], sizes: dict, out: Path) -> None:
+    """Placeholder Liberty (typ only, NLDM 2x2 with made-up numbers): NOT characterised."""
+    L = ["/* TEMPORARY placeholder Liberty written by tide_step.block for the ORFS block (issue 7).",
+         "   Timing and capacitance numbers are NOT characterised: they only let the flow load our cells",
+         "   until views/tide_step_typ.lib exists. Do not use for sign-off timing. */",
+         "library (tide_step_tmp) {", "  delay_model : table_lookup;", "  time_unit : \"1ns\";",
+         "  voltage_unit : \"1V\";", "  current_unit : \"1uA\";", "  capacitive_load_unit (1,pf);",
+         "  leakage_power_unit : \"1pW\";", "  pulling_resistance_unit : \"1kohm\";",
+         "  nom_process : 1;", "  nom_temperature : 25;", "  nom_voltage : 1.2;",
+         "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
+         "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
+         "  slew_lower_threshold_pct_rise : 20;", "  slew_lower_threshold_pct_fall : 20;",
+         "  slew_upper_threshold_pct_rise : 80;", "  slew_upper_threshold_pct_fall : 80;",
+         "  default_max_transition : 2.5;", "  default_max_capacitance : 0.3;",
+         "  operating_conditions (typ) { process : 1; temperature : 25; voltage : 1.2; }",
+         "  default_operating_conditions : typ;"]
+    L += [f"  voltage_map ({n}, {v});" for n, v in SUPPLY_V.items()]
+    L += ["  lu_table_template (t2) { variable_1 : input_net_transition; "
+          "variable_2 : total_output_net_capacitance; index_1 (\"0.01, 1.0\"); index_2 (\"0.001, 0.2\"); }"]
+    for cir, sub in cells:
+        fn = functions(cir) or default_function(sub)
+        opts = tide_opts(cir)
+        w, h = sizes[sub.name]
+        doms = {d.domain for d in sub.devices}
+        L += [f"  cell ({sub.name}) {{", f"    area : {w * h:.4f};"]
+        if not sub.devices:
+            L.append("    dont_touch : true;")
+        if doms == {"lv", "hv"}:
+            L += ["    is_level_shifter : true;", "    level_shifter_type : LH;"]
+        if "enable" in opts or "EN" in sub.pins:
+            L.append("    is_isolation_cell : true;")
+        for n in ("VDDL", "VDDH", "VSS"):
+            if n in sub.pins:
+                L.append(f"    pg_pin ({n}) {{ voltage_name : {n}; pg_type : "
+                         f"{'primary_ground' if n == 'VSS' else 'primary_power'}; }}")
+        outs = [p for p in sub.pins if sub.pin_dirs.get(p) == "O"]
+        ins = [p for p in sub.pins if sub.pin_dirs.get(p) == "I"]
+        # the supply a pin lives on: inputs of a level shifter on VDDL, its outputs on VDDH; else the domain's
+        def rail(pin, is_out):
+            if f"supply_{pin}" in opts:
+                return opts[f"supply_{pin}"]
+            if doms == {"hv"}:
+                return "VDDH"
+            if doms == {"lv"} or not doms:
+                return "VDDL"
+            return "VDDH" if is_out else "VDDL"
+        for p in ins:
+            L += [f"    pin ({p}) {{", "      direction : input;", "      capacitance : 0.003;",
+                  f"      related_power_pin : {rail(p, False)};", "      related_ground_pin : VSS;", "    }"]
+        for p in outs:
+            f = fn.get(p)
+            L += [f"    pin ({p}) {{", "      direction : output;",
+                  f"      related_power_pin : {rail(p, True)};", "      related_ground_pin : VSS;",
+                  "      max_capacitance : 0.2;"]
+            if f is not None:
+                L.append(f"      function : \"{_lib_expr(f)}\";")
+            for a in ins:
+                sense = "positive_unate" if f and "!" not in f else "negative_unate"
+                L += ["      timing () {", f"        related_pin : \"{a}\";", f"        timing_sense : {sense};"]
+                for g in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    d = 0.05 if g.startswith("cell") else 0.03
+                    L.append(f"        {g} (t2) {{ values (\"{d:.3f}, {d + 2.0:.3f}\", "
+                             f"\"{d + 0.1:.3f}, {d + 2.1:.3f}\"); }}")
+                L.append("      }")
+            L.append("    }")
+        L.append("  }")
+    L.append("}")
+    out.write_text("\n".join(L) + "\n")
+
+
+def build_lib(cells_dir: Path, out: Path, cir_dir: Path = Path("cells")) -> None:
+    from . import synth, views
+    out.mkdir(parents=True, exist_ok=True)
+    cells = []
+    for cir in sorted(cir_dir.glob("*.cir")):
+        gds = cells_dir / f"{cir.stem}.gds"
+        if not gds.exists():
+            print(f"block: {cir.stem}: no GDS in {cells_dir}, left out", file=sys.stderr)
+            continue
+        for sub in parse_cdl(cir).values():
+            cells.append((cir, gds, sub))
+    _, t, _ = synth.load_context(Path("rules/sg13g2.yaml"), Path("tmpl/two_rail.yaml"))
+    views.write_lef([(g, s) for _, g, s in cells], t, out / "tide_step.lef")
+    text, moved = complete_pins((out / "tide_step.lef").read_text(), {s.name: g for _, g, s in cells})
+    (out / "tide_step.lef").write_text(text)
+    (out / "lef_pins_completed.txt").write_text("\n".join(moved) + "\n")
+    print(f"block: LEF: {len(moved)} OBS rectangles moved into the pin of their own net")
+    sizes = lef_sizes(out / "tide_step.lef")
+    real = Path("views/tide_step_typ.lib")
+    if real.exists():
+        (out / "tide_step_typ.lib").write_text(real.read_text())
+        print(f"block: Liberty from {real}")
+    else:
+        temp_liberty([(c, s) for c, _, s in cells], sizes, out / "tide_step_typ.lib")
+        print("block: views/tide_step_typ.lib missing: wrote a TEMPORARY placeholder Liberty")
+    # CDL: ours (what signoff checked) + the kit's stdcells, one file for write_cdl -masters and LVS
+    parts = ["* tide_step block masters: tide_step cells (build) + sg13g2_stdcell (kit)"]
+    for _, g, s in cells:
+        parts.append((cells_dir / f"{s.name}.cdl").read_text())
+    parts.append((KIT / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl").read_text())
+    (out / "masters.cdl").write_text("\n".join(parts))
+    names = [s.name for _, _, s in cells]
+    (out / "cells.mk").write_text(
+        "export TS_CELLS = " + " ".join(names) + "\n"
+        "export TS_GDS = " + " ".join(str((cells_dir / f'{n}.gds').resolve()) for n in names) + "\n")
+    print(f"block: {len(names)} cells -> {out}")
+
+
+# ----------------------------------------------------------------------------------------------------------
+# our cells for the block: synthesised from cells/*.cir, each checked with the kit's LVS (DRC of the cells
+# in use is covered by the block's DRC); failures are recorded, not fatal
+# ----------------------------------------------------------------------------------------------------------
+def build_cells(cir_dir: Path, out: Path, jobs: int) -> dict:
+    import json
+    from concurrent.futures import ThreadPoolExecutor
+    from . import check, synth
+    from .errors import UserError
+    r, t, geo = synth.load_context(Path("rules/sg13g2.yaml"), Path("tmpl/two_rail.yaml"))
+    cells_dir = out / "cells"
+    status: dict[str, dict] = {}
+    for cir in sorted(cir_dir.glob("*.cir")):
+        for sub in parse_cdl(cir).values():
+            try:
+                synth.synth_cell(sub, r, t, geo, cells_dir, png=False)
+                status[sub.name] = {"synth": "ok"}
+            except UserError as e:
+                status[sub.name] = {"synth": str(e)}
+                for ext in ("gds", "cdl"):
+                    (cells_dir / f"{sub.name}.{ext}").unlink(missing_ok=True)
+
+    def lvs(n):
+        cdl = cells_dir / f"{n}.cdl"
+        res = check.run_lvs(cells_dir / f"{n}.gds", cdl, n, out / "cell_lvs" / n,
+                            ignore_top_ports_mismatch=not parse_cdl(cdl)[n].devices)
+        return n, res.match
+    ok = [n for n, v in status.items() if v["synth"] == "ok"]
+    with ThreadPoolExecutor(jobs) as ex:
+        for n, m in ex.map(lvs, ok):
+            status[n]["lvs"] = "match" if m else "MISMATCH"
+    (out / "cells.json").write_text(json.dumps(status, indent=1))
+    bad = {n: v for n, v in status.items() if v["synth"] != "ok" or v.get("lvs") != "match"}
+    print(f"block: {len(ok)}/{len(status)} cells synthesised, "
+          f"{sum(v.get('lvs') == 'match' for v in status.values())} LVS-clean; not usable: {sorted(bad)}")
+    return status
+
+
+def pin_access(lef_text: str) -> dict[str, list[str]]:
+    """Signal pins of our macros that offer no Via1 landing: a Via1 cut (0.19) inside one Metal1 pin rectangle
+    with the kit's Via1 enclosure (0.01 / 0.05 endcap) whose Metal2 landing (0.19 + 0.005 / 0.05) stays
+    Mn.b 0.21 from every other Metal2 of the macro; pins that have Metal2 of their own count as reachable.
+    Returns {macro: [pin, ...]} (same verdict as the router's DRT-0073 for buf_hv_x1/A)."""
+    def um(v):
+        return int(round(float(v) * 1000))
+    out: dict[str, list[str]] = {}
+    for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1", lef_text, re.S | re.M):
+        name, body = m.group(1), m.group(2)
+        pins, use = {}, {}
+        for p in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1", body, re.S | re.M):
+            cur, rs = None, []
+            use[p.group(1)] = "SIGNAL" if "USE SIGNAL" in p.group(2) else "SUPPLY"
+            for line in p.group(2).splitlines():
+                tk = line.split()
+                if tk[:1] == ["LAYER"]:
+                    cur = tk[1]
+                elif tk[:1] == ["RECT"]:
+                    rs.append((cur, *map(um, tk[1:5])))
+            pins[p.group(1)] = rs
+        obs, cur = [], None
+        o = re.search(r"^  OBS\n(.*?)^  END", body, re.S | re.M)
+        if o:
+            for line in o.group(1).splitlines():
+                tk = line.split()
+                if tk[:1] == ["LAYER"]:
+                    cur = tk[1]
+                elif tk[:1] == ["RECT"]:
+                    obs.append((cur, *map(um, tk[1:5])))
+        for pn, rs in pins.items():
+            if use[pn] != "SIGNAL" or any(r[0] == "Metal2" for r in rs):
+                continue
+            m1 = [r[1:] for r in rs if r[0] == "Metal1"]
+            m2 = [r[1:] for r in obs if r[0] == "Metal2"] + \
+                 [r[1:] for q, rr in pins.items() if q != pn for r in rr if r[0] == "Metal2"]
+
+            def clear(x, y, hx, hy):
+                return all(x + hx + 210 <= a or x - hx - 210 >= c or y + hy + 210 <= b or y - hy - 210 >= d
+                           for a, b, c, d in m2)
+            found = False
+            for a, b, c, d in m1:
+                for ex, ey in ((10, 50), (50, 10)):
+                    for x in range(a + 95 + ex, c - 95 - ex + 1, 5):
+                        for y in range(b + 95 + ey, d - 95 - ey + 1, 5):
+                            if clear(x, y, 145, 100) or clear(x, y, 100, 145):
+                                found = True
+                                break
+                        if found:
+                            break
+                    if found:
+                        break
+                if found:
+                    break
+            if not found:
+                out.setdefault(name, []).append(pn)
+    return out
+
+
+# ----------------------------------------------------------------------------------------------------------
+# sign-off of the routed block with the kit's own decks
+# ----------------------------------------------------------------------------------------------------------
+KIT_DRC = KIT / "libs.tech/klayout/tech/drc/run_drc.py"
+KIT_LVS = KIT / "libs.tech/klayout/tech/lvs/run_lvs.py"
+KIT_FILLER = KIT / "libs.tech/klayout/tech/scripts/filler.py"
+
+
+def kit_fill(src: Path, out: Path, top: str) -> None:
+    """The kit's filler.py (Activ/GatPoly, Metal1-5, TopMetal1-2 fill by the kit's own fill rules) on a copy
+    of the block. filler.py fills inside the holes of an EdgeSeal (39/0) frame, which a block has not: a
+    temporary frame around the die is added for it and removed from the result (it draws nothing else)."""
+    import os
+    import subprocess
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(src))
+    c = ly.cell(top)
+    die = c.bbox()
+    seal = ly.layer(39, 0)
+    c.shapes(seal).insert(db.Region(die.enlarged(2000, 2000)) - db.Region(die))
+    framed = out.with_suffix(".framed.gds")
+    filled = out.with_suffix(".filled.gds")
+    ly.write(str(framed))
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent),
+               KLAYOUT_PATH=str(KIT / "libs.tech/klayout"))
+    subprocess.run(["klayout", "-n", "sg13g2", "-zz", "-r", str(KIT_FILLER), "-rd", f"output_file={filled}",
+                    str(framed)], check=True, env=env, stdout=subprocess.DEVNULL)
+    ly2 = db.Layout()
+    ly2.read(str(filled))
+    ly2.clear_layer(ly2.layer(39, 0))
+    ly2.write(str(out))
+    framed.unlink()
+    filled.unlink()
+
+
+def rdb_counts(lyrdb: Path) -> dict[str, int]:
+    import klayout.rdb as rdb
+    r = rdb.ReportDatabase("")
+    r.load(str(lyrdb))
+    out: dict[str, int] = {}
+    for it in r.each_item():
+        n = r.category_by_id(it.category_id()).name()
+        out[n] = out.get(n, 0) + 1
+    return dict(sorted(out.items()))
+
+
+def signoff(results: Path, lib: Path, out: Path, top: str, cores: int, python_exe: str) -> dict:
+    import json
+    import subprocess
+    import time
+    out.mkdir(parents=True, exist_ok=True)
+    res: dict = {}
+    t0 = time.perf_counter()
+    gds = out / f"{top}.gds"
+    kit_fill(results / "6_final.gds", gds, top)
+    res["fill_s"] = round(time.perf_counter() - t0, 1)
+    cdl = out / f"{top}.cdl"
+    cdl.write_text((results / "6_final.cdl").read_text() + "\n" + (lib / "masters.cdl").read_text())
+    # LVS (one core) and DRC (cores-1 parts) side by side
+    lvs_dir, drc_dir = out / "lvs", out / "drc"
+    for d in (lvs_dir, drc_dir):
+        if d.exists():
+            import shutil
+            shutil.rmtree(d)
+    t1 = time.perf_counter()
+    lvs_cmd = [python_exe, str(KIT_LVS), f"--layout={gds.resolve()}", f"--netlist={cdl.resolve()}",
+               f"--topcell={top}", f"--run_dir={lvs_dir.resolve()}", "--run_mode=deep"]
+    drc_cmd = [python_exe, str(KIT_DRC), f"--path={gds.resolve()}", f"--topcell={top}",
+               f"--run_dir={drc_dir.resolve()}", f"--mp={max(1, cores - 1)}", f"--density_thr={max(1, cores - 1)}"]
+    with open(out / "lvs.log", "w") as lf, open(out / "drc.log", "w") as df:
+        pl = subprocess.Popen(lvs_cmd, stdout=lf, stderr=subprocess.STDOUT)
+        pd = subprocess.Popen(drc_cmd, stdout=df, stderr=subprocess.STDOUT)
+        pl.wait()
+        res["lvs_s"] = round(time.perf_counter() - t1, 1)
+        pd.wait()
+        res["drc_s"] = round(time.perf_counter() - t1, 1)
+    res["lvs_match"] = "Congratulations! Netlists match" in (out / "lvs.log").read_text()
+    full = sorted(drc_dir.glob("*_full.lyrdb"))
+    res["drc_markers"] = rdb_counts(full[0]) if full else None
+    dens = {}
+    for f in drc_dir.glob("*density.log"):
+        for m in re.finditer(r"(\w+)\s+Density % = ([\d.]+)%\s+\[(.*?)\]", f.read_text()):
+            dens[m.group(1)] = (float(m.group(2)), m.group(3))
+    res["density"] = dens
+    res["drc_cmd"] = " ".join(drc_cmd)
+    res["lvs_cmd"] = " ".join(lvs_cmd)
+    (out / "signoff.json").write_text(json.dumps(res, indent=1))
+    print(f"block: LVS {'match' if res['lvs_match'] else 'MISMATCH'}; DRC markers "
+          f"{sum((res['drc_markers'] or {}).values()) if res['drc_markers'] is not None else 'n/a'} "
+          f"{res['drc_markers']}")
+    return res
+
+
+# ----------------------------------------------------------------------------------------------------------
+# gate-level simulation of the routed netlist
+# ----------------------------------------------------------------------------------------------------------
+def verilog_models(cir_dir: Path) -> str:
+    """Zero-delay Verilog models of our cells from the same `*.TIDE function` lines as the Liberty (supply
+    pins left out, as in the flow's netlist); cells without a function (fill, tap) are empty modules."""
+    L = ["// tide_step cell models for gate-level simulation of the block, written by tide_step.block", ""]
+    for cir in sorted(cir_dir.glob("*.cir")):
+        for sub in parse_cdl(cir).values():
+            fn = functions(cir) or default_function(sub)
+            sig = [p for p in sub.pins if sub.pin_dirs.get(p) in ("I", "O")]
+            L.append(f"module {sub.name} ({', '.join(sig)});")
+            for p in sig:
+                L.append(f"  {'output' if sub.pin_dirs[p] == 'O' else 'input'} {p};")
+            for o, e in fn.items():
+                L.append(f"  assign {o} = {e.replace('!', '~')};")
+            L += ["endmodule", ""]
+    return "\n".join(L)
+
+
+def simulate(results: Path, block: Path, out: Path, top: str = "tide_block") -> dict:
+    import subprocess
+    out.mkdir(parents=True, exist_ok=True)
+    models = out / "tide_step_models.v"
+    models.write_text(verilog_models(Path("cells")))
+    kit_v = KIT / "libs.ref/sg13g2_stdcell/verilog"
+    cmd = ["iverilog", "-g2012", "-gno-specify", "-o", str(out / "tb.vvp"), str(block / f"tb_{top}.v"),
+           str(results / "6_final.v"), str(models), str(kit_v / "sg13g2_stdcell.v")]
+    if (kit_v / "sg13g2_udp.v").exists():
+        cmd.append(str(kit_v / "sg13g2_udp.v"))
+    c = subprocess.run(cmd, capture_output=True, text=True)
+    (out / "iverilog.log").write_text(c.stdout + c.stderr)
+    if c.returncode:
+        res = {"sim": "compile failed", "log": (c.stdout + c.stderr)[-2000:]}
+    else:
+        r = subprocess.run(["vvp", "-n", str((out / "tb.vvp").resolve())], capture_output=True, text=True, cwd=out)
+        (out / "vvp.log").write_text(r.stdout + r.stderr)
+        last = [l for l in r.stdout.splitlines() if l.startswith(("PASS", "FAIL"))]
+        res = {"sim": last[-1] if last else "no result", "cmd": " ".join(cmd)}
+    import json
+    (out / "sim.json").write_text(json.dumps(res, indent=1))
+    print(f"block: gate-level simulation: {res['sim']}")
+    return res
+
+
+# ----------------------------------------------------------------------------------------------------------
+# report
+# ----------------------------------------------------------------------------------------------------------
+ORFS_STAGES = ["1_synth", "2_1_floorplan", "2_2_floorplan_macro", "2_3_floorplan_tapcell", "2_4_floorplan_pdn",
+               "3_1_place_gp_skip_io", "3_2_place_iop", "3_3_place_gp", "3_4_place_resized", "3_5_place_dp",
+               "4_1_cts", "5_1_grt", "5_2_route", "5_3_fillcell", "6_1_fill", "6_report"]
+
+
+def write_report(orfs: Path, so_dir: Path, lib: Path, block: Path, out: Path, top: str = "tide_block",
+                 command: str = "make block") -> None:
+    import json
+    import shutil
+    logs = orfs / "logs/ihp-sg13g2" / top / "base"
+    res_dir = orfs / "results/ihp-sg13g2" / top / "base"
+    rep_dir = orfs / "reports/ihp-sg13g2" / top / "base"
+    met = json.loads((logs / "6_report.json").read_text()) if (logs / "6_report.json").exists() else {}
+    so = json.loads((so_dir / "signoff.json").read_text()) if (so_dir / "signoff.json").exists() else {}
+    cells = json.loads((lib / "cells.json").read_text()) if (lib / "cells.json").exists() else {}
+    lef = (lib / "tide_step.lef").read_text()
+    blocked = pin_access(lef)
+    moved = (lib / "lef_pins_completed.txt").read_text().split("\n") if (lib / "lef_pins_completed.txt").exists() else []
+    verilog = (block / "src" / f"{top}.v").read_text()
+    ours = sorted(set(re.findall(r"^\s*((?:cclc|spblc|tgblc|tgblcg|inv|buf)_\w+)\s", verilog, re.M)))
+    stages = [st for st in ORFS_STAGES if (logs / f"{st}.log").exists()]
+    gds_ok = (res_dir / "6_final.gds").exists()
+    drt_rpt = rep_dir / "5_route_drc.rpt"
+    drt_n = len(re.findall(r"violation type", drt_rpt.read_text(), re.I)) if drt_rpt.exists() else None
+    tlib = (lib / "tide_step_typ.lib").read_text() if (lib / "tide_step_typ.lib").exists() else ""
+    temp_lib = "TEMPORARY placeholder" in tlib
+    pic = block / f"{top}.png"
+    src_pic = rep_dir / "final_routing.webp.png"
+    if src_pic.exists():
+        shutil.copyfile(src_pic, pic)
+
+    def f(k, fmt="{}"):
+        return fmt.format(met[k]) if k in met else "n/a"
+    L = [f"# Block: {top} (issue 7)", "",
+         f"Written by `{command}` (blocks/{top}/run.sh): our cells synthesised and LVS-checked under "
+         "build/block/lib, their LEF/Liberty/CDL for the flow, OpenROAD-flow-scripts (platform ihp-sg13g2, "
+         f"`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=blocks/{top}/config.mk`), the kit's filler.py, then the "
+         "kit's run_drc.py (extra rules on, density on) and run_lvs.py (deep) on the final GDS.", "",
+         "## What is in it", "",
+         "- 1.2 V core: an 8-bit counter with enable and a registered isolation enable, synthesised from "
+         "sg13g2_stdcell (VDD of the kit cells = VDDL).",
+         f"- Our cells (SITE tide_step_2r, {len(ours)} kinds): " + ", ".join(f"`{c}`" for c in ours) +
+         "; each counter bit crosses through one level converter into a 3.3 V inverter (inv_hv_x2) that "
+         "drives its output pin q_hv[i] (no kit buffer on these nets: dont_touch, BUFFER_PORTS_ARGS=-inputs).",
+         "- Floorplan: rows of our SITE in their own region at the bottom of the core (bottom row MX, then R0, "
+         "MX: rows share their VDDH edge and their VDDL edge), one empty kit row as gap, kit CoreSite rows above. "
+         "Our cells are placed by blocks/tide_block/floorplan.tcl (FIRM), every other site of our rows gets "
+         "our fill cells; columns under the TopMetal1 strap groups hold fill only.",
+         "- Power: VDDL, VSS, VDDH straps on TopMetal1 (pins); kit rows by Metal1 followpins; in our rows pdngen "
+         "Metal1 stripes on our VDDH/VSS rails and VDDL straps with stacks to TopMetal1, the VDDL stack "
+         "landing on the VDDL Metal2 track of every row (pdngen's Via1 there removed: the cells' own Via1s "
+         "join strap and track); Metal2 bridges join the two VDDL tracks of rows that share their VDDL edge; "
+         "every rail and VDDL track of our rows is also a special wire over the whole row.", "",
+         "## Results", "",
+         "| item | value |", "|---|---|",
+         f"| ORFS stages run | {', '.join(stages)} ({len(stages)}/{len(ORFS_STAGES)}); final GDS: "
+         f"{'yes' if gds_ok else 'no'} |",
+         f"| instances (all, incl. fill) | {f('finish__design__instance__count')} |",
+         f"| instance area um^2 | {f('finish__design__instance__area', '{:.1f}')} |",
+         f"| core / die area um^2 | {f('finish__design__core__area', '{:.1f}')} / "
+         f"{f('finish__design__die__area', '{:.1f}')} |",
+         f"| utilisation (core) | {f('finish__design__instance__utilization', '{:.3f}')} |",
+         f"| worst setup / hold slack ns (clk 10 ns, typ) | {f('finish__timing__setup__ws', '{:.3f}')} / "
+         f"{f('finish__timing__hold__ws', '{:.3f}')} |",
+         f"| router DRC violations (5_route_drc.rpt) | {drt_n if drt_n is not None else 'n/a'} |",
+         f"| worst IR drop VDDL / VDDH / VSS V | "
+         f"{f('finish__design_powergrid__drop__worst__net:VDDL__corner:default', '{:.2e}')} / "
+         f"{f('finish__design_powergrid__drop__worst__net:VDDH__corner:default', '{:.2e}')} / "
+         f"{f('finish__design_powergrid__drop__worst__net:VSS__corner:default', '{:.2e}')} |"]
+    if so:
+        dm = so.get("drc_markers")
+        L += [f"| kit DRC markers (run_drc.py, extra rules, density) | "
+              f"{'n/a' if dm is None else sum(dm.values())} |",
+              f"| kit LVS (run_lvs.py --run_mode=deep) | {'**match** (Congratulations! Netlists match)' if so.get('lvs_match') else '**MISMATCH**'} |"]
+        L += ["", "DRC markers by rule: " + (", ".join(f"{k}: {v}" for k, v in dm.items()) if dm else "none") + ".",
+              "", "Density after the kit's filler (global, whole die):", "",
+              "| layer | density % | limits |", "|---|---|---|"]
+        L += [f"| {k} | {v[0]:.2f} | {v[1]} |" for k, v in so.get("density", {}).items()]
+        L += ["", f"DRC: `{so.get('drc_cmd', '')}`", "", f"LVS: `{so.get('lvs_cmd', '')}`"]
+    simj = so_dir.parent / "sim" / "sim.json"
+    if simj.exists():
+        sim = json.loads(simj.read_text())
+        L += ["", f"Gate-level simulation (Icarus, routed netlist 6_final.v + kit sg13g2_stdcell Verilog + "
+              f"zero-delay models of our cells from their `*.TIDE function` lines; "
+              f"blocks/{top}/tb_{top}.v checks q_hv = !(cnt & mask) every cycle through a 12-bit wrap, "
+              f"with and without isolation): **{sim['sim']}**."]
+    if temp_lib:
+        L += ["", "**Timing is not sign-off timing**: views/tide_step_typ.lib did not exist, so our cells ran on a "
+              "temporary placeholder Liberty (build/block/lib/tide_step_typ.lib, made-up delays). The slack "
+              "above is the kit cells' core timing with those placeholders."]
+    L += ["", "## The known obstacles, and what the flow does about them", "",
+          "- Liberty: only ADDITIONAL_TYP_LIBS is read for extra cells on this platform; our Liberty goes "
+          "there (config.mk), and all our cells are in DONT_USE_CELLS (synthesis and the resizer never pick "
+          "them; the converters would otherwise look like buffers).",
+          "- DPL-0008/0004 (cells in a region of another site): initialize_floorplan adds rows of every SITE "
+          "its masters use (IFP-0001 'Added N rows of ... site tide_step_2r'), laid over the whole core on top "
+          "of the kit rows. DPL-0008/0004 did not appear in this flow (nor when such a row was put back over the "
+          "placed kit rows by hand), so their cause is not confirmed; our cells are never given to the "
+          "placer. floorplan.tcl "
+          "(POST_FLOORPLAN_TCL) deletes them and the kit rows of our region, places our cells FIRM, and "
+          "post_pdn.tcl creates rows of our SITE only under them; detailed placement and check_placement "
+          "then report no violation.",
+          "- PDN-0112 (Metal2 pins of a second supply): pdngen is never asked to connect to an instance pin. "
+          "It draws Metal1 stripes exactly on our rails (one strap each, -offset = centre line) and stacks "
+          "them to the TopMetal1 straps; the VDDL stack lands on the cells' VDDL Metal2 track (Via1 removed "
+          "where the cells have their own). Two rows that share the VDDL edge have VDDL straps 0.60 apart: "
+          "two stacks collide and pdngen silently drops one stripe, so only one gets a stack and a Metal2 "
+          "bridge joins the two tracks.",
+          "- PSM (final report) treats abutting pin shapes as unconnected: the rails and VDDL tracks of our "
+          "rows are also special wires over each whole row (same shapes the cells draw).",
+          "- global_connect skips dont_touch instances: floorplan.tcl connects the supplies before it marks "
+          "our cells dont_touch (else their supply pins float: LVS mismatch).",
+          "- Density: the kit's global minimums (Activ 35 %, Metal1-5 35 %) cannot be met inside rows (NWell "
+          "bands and our fill cells leave little room for the kit's fill patterns); the core sits in a wide "
+          "row-less margin that the kit's own filler.py fills. filler.py needs an EdgeSeal frame: a temporary "
+          "one is added around the die and removed again.", ""]
+    L += ["## Blockers and findings (evidence)", ""]
+    if blocked:
+        L += ["Signal pins with no Via1 landing (the router stops with DRT-0073 on such a pin; checked on the "
+              "LEF: a Via1 with the kit's enclosures inside the pin, its Metal2 landing 0.21 from all other "
+              "Metal2 of the cell):", ""]
+        L += [f"- `{c}`: {', '.join(p)}" for c, p in sorted(blocked.items())]
+        L += ["", "In buf_* the cell's own AN Metal2 strap runs straight over the Metal1 input pin A "
+              "(e.g. buf_hv_x1: A Metal1 0.575-0.785 x 3.385-3.815, AN Metal2 0.12-1.655 x 3.6-3.8), so "
+              "no Via1 can land on A; these cells cannot be used in a routed block until the cell router "
+              "keeps Metal2 off input pins (or gives the pin Metal2). They are left out of this block; "
+              "inv_hv_x2 drives the pins instead."]
+    bad = {n: v for n, v in cells.items() if v.get("synth") != "ok" or v.get("lvs") != "match"}
+    if bad:
+        L += ["", "Cells not usable from this build (kit LVS per cell in build/block/lib/cell_lvs):", ""]
+        L += [f"- `{n}`: " + (f"synthesis failed: {v['synth']}" if v.get("synth") != "ok" else "LVS mismatch")
+              for n, v in sorted(bad.items())]
+    L += ["", f"LEF: views.write_lef makes pins of labelled pin shapes only; {len([m for m in moved if m])} "
+          "obstruction rectangles that belong to a pin's own net (the Metal2 that joins an input's fingers, "
+          "the VDDL Metal1 strap, source straps on the rails) are moved into that pin by tide_step.block "
+          "(geometry unchanged), and the cells' Via1 cuts are added as obstruction; without this inv_*_x2/x4 "
+          "inputs were unreachable and the router placed a Via1 0.03 um from a cell's own Via1 (V1.b)."]
+    L += ["", "## Picture", "", f"![{top}](../blocks/{top}/{top}.png)", ""]
+    out.write_text("\n".join(L) + "\n")
+    print(f"block: report {out}")
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m tide_step.block")
+    sp = ap.add_subparsers(dest="cmd", required=True)
+    a1 = sp.add_parser("lib")
+    a1.add_argument("--cells", type=Path, default=Path("build/block/lib/cells"))
+    a1.add_argument("--out", type=Path, default=Path("build/block/lib"))
+    a0 = sp.add_parser("cells")
+    a0.add_argument("--out", type=Path, default=Path("build/block/lib"))
+    a0.add_argument("-j", type=int, default=4)
+    a2 = sp.add_parser("signoff")
+    a2.add_argument("--results", type=Path, required=True)
+    a2.add_argument("--lib", type=Path, default=Path("build/block/lib"))
+    a2.add_argument("--out", type=Path, default=Path("build/block/signoff"))
+    a2.add_argument("--top", default="tide_block")
+    a2.add_argument("-j", type=int, default=4)
+    a2.add_argument("--python-exe", default="/opt/eda/bin/python3")
+    a4 = sp.add_parser("sim")
+    a4.add_argument("--results", type=Path, required=True)
+    a4.add_argument("--block", type=Path, default=Path("blocks/tide_block"))
+    a4.add_argument("--out", type=Path, default=Path("build/block/sim"))
+    a3 = sp.add_parser("report")
+    a3.add_argument("--orfs", type=Path, required=True, help="ORFS WORK_HOME")
+    a3.add_argument("--signoff", type=Path, default=Path("build/block/signoff"))
+    a3.add_argument("--lib", type=Path, default=Path("build/block/lib"))
+    a3.add_argument("--block", type=Path, default=Path("blocks/tide_block"))
+    a3.add_argument("-o", type=Path, default=Path("reports/block.md"))
+    a = ap.parse_args(argv)
+    if a.cmd == "lib":
+        build_lib(a.cells, a.out)
+    elif a.cmd == "signoff":
+        r = signoff(a.results, a.lib, a.out, a.top, a.j, a.python_exe)
+        return 0 if r["lvs_match"] and r["drc_markers"] == {} else 1
+    elif a.cmd == "report":
+        write_report(a.orfs, a.signoff, a.lib, a.block, a.o)
+    elif a.cmd == "sim":
+        r = simulate(a.results, a.block, a.out)
+        return 0 if r["sim"].startswith("PASS") else 1
+    elif a.cmd == "cells":
+        build_cells(Path("cells"), a.out, a.j)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
