@@ -1,7 +1,8 @@
 """Exploration sweeps behind every sizing in tide_step.converters.SIZES (results: benches/README.md).
 
     .venv/bin/python benches/explore.py SWEEP[,SWEEP..] [-j N]
-    SWEEP in: cclc tgblc tgblcg spblc fine skew drive drive2 iso isolen, or all
+    SWEEP in: cclc tgblc tgblcg spblc fine skew drive drive2 (plain cells);
+          isocclc isonand isochain isolpk isolen isoclamp (isolation cells, Y = A | !EN); or all
 Each row: one variant, X1 load (4*Cin(inv_hv_x1)) unless stated, measured with tide_step.converters.bench.
 """
 import sys
@@ -13,7 +14,8 @@ J = 4
 LOAD = 4 * cv.CIN_HV_X1
 
 
-def one(label, topo, iso=False, p=None, drive=1, front=None, out=None, corners=("typ", "slow"), vmin=False):
+def one(label, topo, iso=False, p=None, drive=1, front=None, out=None, corners=("typ", "slow"), vmin=False,
+        clamp=False):
     name = f"v_{topo}"
     text = cv.cdl(topo, drive, iso, p=p, front=front, out=out, name=name)
     sp = cv.spice_of_cdl_text(text, name)
@@ -21,9 +23,11 @@ def one(label, topo, iso=False, p=None, drive=1, front=None, out=None, corners=(
     row = {"label": label, "ndev": sum(1 for l in text.splitlines() if l.startswith("M"))}
     for c in corners:
         row[c] = cv.bench(sp, name, c, load, iso=iso, has_vx=topo != "cclc")
+        if iso:
+            row[c + "_en"] = cv.en_bench(sp, name, c, load)
     if vmin:
         row["vmin"] = cv.lowest_vddl(sp, name, load, iso=iso)
-    if iso:
+    if clamp:
         row["clamp"] = cv.clamp_bench(sp, name, "typ", load,
                                       cv.UNCLAMPED["cclc" if topo == "cclc" else "tg"])
     return row
@@ -52,16 +56,35 @@ def table(rows, corners=("typ", "slow")):
     return "\n".join(out)
 
 
+def iso_table(rows, corners=("typ", "slow")):
+    """Isolation rows: data edges (A, EN=1) and enable edges (A=0: EN fall = clamp entry, EN rise = release)."""
+    hdr = ("| variant | dev | " + " | ".join(
+        f"{c} conv | {c} tPLH/tPHL ns | {c} clamp/release ns | {c} I(VDDH) A=1/A=0 uA | {c} worst edge ns"
+        for c in corners) + " |")
+    out = [hdr, "|" + "---|" * (hdr.count("|") - 1)]
+    for r in rows:
+        cells = [r["label"], str(r["ndev"])]
+        for c in corners:
+            m, e = r[c], r[c + "_en"]
+            edges = [m.get("tplh"), m.get("tphl"), e.get("t_clamp"), e.get("t_release")]
+            worst = "fail" if any(x is None or x != x for x in edges) else f"{max(edges) * 1e9:.2f}"
+            cells += ["yes" if m["converts"] and e["en_ok"] else "NO" if not m["converts"] else "EN: NO",
+                      f"{ns(m.get('tplh'))}/{ns(m.get('tphl'))}", f"{ns(e.get('t_clamp'))}/{ns(e.get('t_release'))}",
+                      f"{m['ih_hi'] * 1e6:.3g}/{m['ih_lo'] * 1e6:.3g}", worst]
+        out.append("| " + " | ".join(cells) + " |")
+    return "\n".join(out)
+
+
 def clamp_table(rows):
-    out = ["| variant | EN=0 Ymax V (VDDL on) | I(VDDH) EN=0 A=1/A=0 nA | VDDL off: Ymax A=0/mid/1 V | "
-           "VDDL off I(VDDH) nA | DC limit from unclamped state, Y A=0/mid/1 V, I(VDDH) uA | enabled I(VDDH) A=1 uA |",
+    out = ["| variant | EN=0 Ymin V (VDDL on) | I(VDDH) EN=0 A=1/A=0 nA | VDDL off: Ymin A=0/mid/1 V | "
+           "VDDL off I(VDDH) nA | DC limit from unclamped state (Y=0), Y A=0/mid/1 V, I(VDDH) uA | forced? |",
            "|---|---|---|---|---|---|---|"]
     for r in rows:
         c = r["clamp"]
-        out.append(f"| {r['label']} | {c['en0_ymax']:.3f} | {c['en0_dc_ih_a1'] * 1e9:.3g}/{c['en0_dc_ih_a0'] * 1e9:.3g} | "
-                   f"{c['a0_off_ymax']:.2f}/{c['amid_off_ymax']:.2f}/{c['a1_off_ymax']:.2f} | "
-                   f"{c['a0_off_ih'] * 1e9:.3g} | {c['a0_dc_y']:.2f}/{c['amid_dc_y']:.2f}/{c['a1_dc_y']:.2f}, {c['a0_dc_ih'] * 1e6:.3g} | "
-                   f"{r['typ']['ih_hi'] * 1e6:.3g} |")
+        out.append(f"| {r['label']} | {c['en0_ymin']:.3f} | {c['en0_dc_ih_a1'] * 1e9:.3g}/{c['en0_dc_ih_a0'] * 1e9:.3g} | "
+                   f"{c['a0_off_ymin']:.2f}/{c['amid_off_ymin']:.2f}/{c['a1_off_ymin']:.2f} | "
+                   f"{c['a0_off_ih'] * 1e9:.3g} | {c['a0_dc_y']:.2f}/{c['amid_dc_y']:.2f}/{c['a1_dc_y']:.2f}, "
+                   f"{c['a0_dc_ih'] * 1e6:.3g} | {'yes' if c['clamp_forced_dc'] else 'no (latch memory)'} |")
     return "\n".join(out)
 
 
@@ -123,20 +146,6 @@ def drive():
     print(table(sweep(specs)))
 
 
-def iso():
-    specs = [("cclc_iso, no pull-up on B", "cclc", {"iso": True, "p": dict(wpk=0)})]
-    for lpk in (10.0, 40.0):
-        specs.append((f"cclc_iso, MPK 0.3/{lpk}", "cclc", {"iso": True, "p": dict(wpk=0.3, lpk=lpk)}))
-    for t in ("tgblc", "tgblcg", "spblc"):
-        for wn in (0.74, 1.48):
-            specs.append((f"{t}_iso, MN1 = MNE = {wn}", t, {"iso": True, "p": dict(wn1i=wn, wne=wn)}))
-    rows = sweep(specs)
-    print(table(rows))
-    print()
-    print(clamp_table(rows))
-
-
-
 def drive2():
     specs = [(f"cclc X4 front x{f} (MN1/2 only), one output inverter", "cclc",
               {"drive": 4, "front": f, "out": [cv.INV4], "p": dict(wp=0.3 / f)}) for f in (2, 3, 4)]
@@ -149,11 +158,83 @@ def drive2():
     print(table(sweep(specs)))
 
 
-def isolen():
+# ---- isolation cells, Y = A | !EN (EN=0 clamps Y=1) --------------------------------------------------------
+S1 = (0.30, 0.30)      # minimum hv inverter (N, P) after the NAND2: the clamp pull-up MPK charges its gate
+S2 = (0.50, 0.60)
+
+
+def isocclc():
+    """CCLC: lv ENB inverter + lv NOR2 + lv inverter in front of the latch; NOR2 series PMOS and ENB sizes;
+    the forced-clamp option (hv EN inverter with a weak pull-up, NMOS on B)."""
     specs = []
-    for topo, key, vals in (("tgblc", "lpt", (1.6, 1.8)), ("tgblcg", "lpt", (2.0, 2.2)), ("spblc", "lps", (0.8, 0.9))):
-        specs += [(f"{topo}_iso X4 {key}={v}", topo, {"iso": True, "drive": 4, "p": {key: v}}) for v in vals]
-    print(table(sweep(specs)))
+    for d in (1, 4):
+        for wpn in (1.12, 2.24):
+            for nb in ((0.74, 1.12), (0.42, 0.55)):
+                specs.append((f"cclc_iso X{d}, NOR2 series P {wpn}, ENB inverter {nb[0]}/{nb[1]}", "cclc",
+                              {"iso": True, "drive": d, "p": dict(wpn=wpn, wnb=nb[0], wpb=nb[1])}))
+    for lpk in (10.0, 40.0):
+        specs.append((f"cclc_iso X1 forced: MPK 0.3/{lpk} + MNK, MNF on B", "cclc",
+                      {"iso": True, "p": dict(wpk=0.3, lpk=lpk), "clamp": True}))
+    specs.append(("cclc_iso X1 chosen (latched clamp)", "cclc", {"iso": True, "clamp": True}))
+    rows = sweep(specs)
+    print(iso_table(rows))
+    print()
+    print(clamp_table([r for r in rows if "clamp" in r]))
+
+
+def isonand():
+    """TG family (TGBLC X1, MPK 0.3/4, VX path L 2.0): the NAND2 and the first inverter after it."""
+    base = dict(lpk=4.0, lpt=2.0)
+    specs = []
+    for wnn, wpn in ((1.48, 1.5), (1.48, 0.75), (1.48, 0.5), (0.74, 0.5), (0.74, 0.3), (0.5, 0.3)):
+        specs.append((f"NAND2 N {wnn} (each) / P {wpn}, then {S1}, INV1", "tgblc",
+                      {"iso": True, "p": dict(base, wnn=wnn, wpn=wpn), "out": [S1, cv.INV1]}))
+    for ch in ([cv.INV1, cv.INV1], [S2, cv.INV1], [(0.74, 0.30), cv.INV1]):
+        specs.append((f"NAND2 N 0.74 / P 0.3, then {ch[0]}, INV1", "tgblc",
+                      {"iso": True, "p": dict(base, wnn=0.74, wpn=0.3), "out": ch}))
+    specs.append(("NAND2 N 1.48 / P 1.5 drives Y directly (8 devices)", "tgblc",
+                  {"iso": True, "p": dict(base, wnn=1.48, wpn=1.5), "out": []}))
+    for lpf in (0.4, 1.0):
+        specs.append((f"NAND2 N 0.74 / P 0.3, {S1}, INV1 + regenerative MPF 0.3/{lpf} (gate Z2) on Z1", "tgblc",
+                      {"iso": True, "p": dict(base, wnn=0.74, wpn=0.3, wpf=0.3, lpf=lpf), "out": [S1, cv.INV1]}))
+    specs.append(("NAND2 N 0.74 / P 0.3, S1, INV1, MPK 0.3/40 + lv ENB inverter and MNC 0.74 (gate ENB) on AN",
+                  "tgblc", {"iso": True, "p": dict(wnn=0.74, wpn=0.3, lpk=40.0, lpt=2.0, lvc=0.74), "out": [S1, cv.INV1]}))
+    print(iso_table(sweep(specs)))
+
+
+def isochain():
+    """TG family X2 / X4 (TGBLC L(MPT) 2.0, NAND2 N 0.74 / P 0.3, MPK 0.3/4): the inverters after the NAND2."""
+    p = dict(lpk=4.0, lpt=2.0)
+    chains = {2: ([S1, cv.INV2], [S2, cv.INV2], [cv.INV1, cv.INV2], [S1, cv.INV1, cv.INV1, cv.INV2]),
+              4: ([S1, cv.INV4], [S2, cv.INV4], [(1.0, 2.0), cv.INV4], [cv.INV1, cv.INV4],
+                  [S1, cv.INV1, cv.INV2, cv.INV4], [S1, S2, cv.INV1, cv.INV4])}
+    specs = [(f"tgblc_iso X{d}: NAND2, " + ", ".join(str(s) for s in ch), "tgblc",
+              {"iso": True, "drive": d, "p": p, "out": list(ch)}) for d in (2, 4) for ch in chains[d]]
+    print(iso_table(sweep(specs)))
+
+
+def isolpk():
+    """The clamp pull-up MPK (W 0.3): length -> clamp entry time against the static current with A=0, EN=1
+    (TGBLC L(MPT) 2.0, chosen NAND2 and chains)."""
+    specs = [(f"tgblc_iso X{d} MPK 0.3/{l}", "tgblc", {"iso": True, "drive": d, "p": dict(lpk=l, lpt=2.0)})
+             for d in (1, 2, 4) for l in (2.0, 2.5, 2.8, 3.0, 3.2, 3.5, 4.0, 6.0, 10.0, 40.0)]
+    print(iso_table(sweep(specs)))
+
+
+def isolen():
+    """VX-path length of the isolation cells (chosen NAND2, chains and MPK), every drive."""
+    specs = []
+    for topo, key, vals in (("tgblc", "lpt", (1.8, 2.0, 2.2, 2.4)), ("tgblcg", "lpt", (2.5, 3.0, 3.2, 3.4, 3.6)),
+                            ("spblc", "lps", (1.0, 1.1, 1.2, 1.3))):
+        specs += [(f"{topo}_iso X{d} {key}={v}", topo, {"iso": True, "drive": d, "p": {key: v}})
+                  for v in vals for d in (1, 2, 4)]
+    print(iso_table(sweep(specs)))
+
+
+def isoclamp():
+    """The chosen isolation cells (X1): clamp with VDDL on / off, forced or latched."""
+    rows = sweep([(f"{t}_iso X1 (chosen)", t, {"iso": True, "clamp": True}) for t in cv.TOPOLOGIES])
+    print(clamp_table(rows))
 
 
 def fine():
@@ -176,7 +257,8 @@ if __name__ == "__main__":
     if "-j" in sys.argv:
         J = int(sys.argv[sys.argv.index("-j") + 1])
     which = sys.argv[1]
-    every = ["cclc", "tgblc", "tgblcg", "spblc", "fine", "skew", "drive", "drive2", "iso", "isolen"]
+    every = ["cclc", "tgblc", "tgblcg", "spblc", "fine", "skew", "drive", "drive2",
+             "isocclc", "isonand", "isochain", "isolpk", "isolen", "isoclamp"]
     for name in every if which == "all" else which.split(","):
         print(f"\n### {name}\n")
         globals()[name]()

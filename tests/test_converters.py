@@ -1,15 +1,20 @@
 """Level-up converters: real ngspice runs with the kit's models (typ corner), plus the CDL conventions.
-About 40 s of simulation in total; the benches are tide_step.converters.bench / clamp_bench."""
+About 1 min of simulation in total; the benches are tide_step.converters.bench / en_bench / clamp_bench and the
+truth-table check (tide_step.truth) of the isolation cells, Y = A | !EN (EN=0 clamps Y=1)."""
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from tide_step import converters as cv
+from tide_step import truth
 from tide_step.netlist import MODELS, parse_cdl
+from tide_step.synth import cell_options
 
 ROOT = Path(__file__).resolve().parents[1]
 RAILS = {"VSS", "VDDL", "VDDH"}
+ISO_X1 = [f"{t}_iso_x1" for t in cv.TOPOLOGIES]
+ISO = [n for n in cv.cell_names() if "_iso_" in n]
 
 
 @pytest.mark.parametrize("name", cv.cell_names())
@@ -24,7 +29,16 @@ def test_cell_file_follows_conventions(name):
     iso = "_iso_" in name
     assert sub.pins == (["A", "EN", "Y", "VDDL", "VDDH", "VSS"] if iso else ["A", "Y", "VDDL", "VDDH", "VSS"])
     assert sub.pin_dirs["Y"] == "O" and sub.pin_dirs["VSS"] == "G"
-    assert not sub.instances and len(sub.devices) <= 14
+    # <= 14 for the plain cells; iso: CCLC 16 (NOR2 pull-up as two one-finger stacks), TG family 12-16 (X4: a
+    # 4-inverter chain after the NAND2), TGBLC-G X4 18 with its two tie devices: benches/README.md "isochain"
+    assert not sub.instances and len(sub.devices) <= (18 if iso else 14)
+    opts = cell_options(path, sub)
+    if iso:
+        assert (opts["function"], opts["enable"], opts["clamp"]) == ("Y=A|!EN", "EN", "1")
+        assert opts["supply_a"] == opts["supply_en"] == "VDDL"
+    else:
+        assert opts["function"] == "Y=A" and "enable" not in opts
+    assert (opts.get("probe") == "VX") == ("VX" in sub.nets()) == (not name.startswith("cclc"))
     for d in sub.devices:
         dom, pol = MODELS[d.model]
         assert d.b == ("VSS" if pol == "n" else "VDDL" if dom == "lv" else "VDDH"), d
@@ -51,7 +65,10 @@ def test_every_x1_converts_at_typ():
             assert r["ih_hi"] < 1e-9 and r["ih_lo"] < 1e-9, n          # no static path
         else:
             assert 1e-6 < r["ih_hi"] < 2e-5, (n, r["ih_hi"])            # the ratioed front: documented uA
-            assert r["ih_lo"] < 1e-9, n
+            if "_iso_" in n:                                             # the clamp pull-up MPK with A=0, EN=1
+                assert 1e-6 < r["ih_lo"] < 1e-5, (n, r["ih_lo"])
+            else:
+                assert r["ih_lo"] < 1e-9, n
             assert 2.0 < r["vx_hi"] < r["vddh"], n                       # VX stays far above VDDL
 
 
@@ -68,20 +85,93 @@ def test_broken_cclc_fails_the_check(tmp_path):
     assert good["converts"]
 
 
-def test_tgblc_iso_clamps_zero_even_with_vddl_off():
+@pytest.mark.parametrize("name", ISO)
+def test_iso_truth_table_en0_clamps_y1_for_both_a(name):
+    """Every isolation cell: EN=1 Y follows A, EN=0 gives Y=1 for A=0 and A=1 (each input toggled under every
+    state of the other, tide_step.truth on the schematic)."""
+    steps = cv.truth_steps(name)
+    assert truth.failures(steps) == []
+    en0 = [s for s in steps if s.inputs["EN"] == 0]
+    assert {s.inputs["A"] for s in en0} == {0, 1} and all(s.expect == 1 and s.got > 0.9 for s in en0)
+    assert all(s.got > 0.9 if s.inputs["A"] else s.got < 0.1 for s in steps if s.inputs["EN"] == 1)
+
+
+@pytest.mark.parametrize("name", ISO_X1)
+def test_swapped_a_en_wiring_fails_the_truth_check(name):
+    """A layout with the A and EN pins swapped computes Y = EN | !A: the truth-table check must fail for it
+    (Y = A & EN, the earlier function, is symmetric and would pass)."""
+    f = cv.truth_steps(name, swap=True)
+    bad = truth.failures(f)
+    assert len(bad) == 6 and len(f) == 12, bad           # (A=1, EN=0) and (A=0, EN=1), every visit
+    assert all(s.inputs["A"] != s.inputs["EN"] for s in f if (s.got > 0.5) != bool(s.expect))
+    # the check tells the functions apart, the symmetric one it could not
+    seq = truth.sequence(["A", "EN"])
+    flip = [{"A": e["EN"], "EN": e["A"]} for e in seq]
+    assert any(truth.evaluate("A|!EN", e) != truth.evaluate("A|!EN", g) for e, g in zip(seq, flip))
+    assert all(truth.evaluate("A&EN", e) == truth.evaluate("A&EN", g) for e, g in zip(seq, flip))
+
+
+@pytest.mark.parametrize("name", ISO_X1)
+def test_iso_enable_edges(name):
+    """EN falls with A=0: Y rises (clamp entry); EN rises: Y falls; with A=1 Y stays 1 while EN toggles."""
+    e = cv.en_bench(cv.spice_of_cell(name), name, "typ", 4 * cv.CIN_HV_X1)
+    assert e["en_ok"], e
+    assert e["t_clamp"] < 1.5e-9 and e["t_release"] < 1.5e-9, (e["t_clamp"], e["t_release"])
+    assert e["a1_ymin"] > 0.95 * e["vddh"]
+
+
+def test_tgblc_iso_clamps_one_even_with_vddl_off():
     name = "tgblc_iso_x1"
     c = cv.clamp_bench(cv.spice_of_cell(name), name, "typ", 4 * cv.CIN_HV_X1, cv.UNCLAMPED["tg"])
     vh = c["vddh"]
-    assert c["en1_y"] > 0.9 * vh                     # enabled, A=1: Y=1 before the clamp
-    assert c["clamps_vddl_on"] and c["en0_ymax"] < 0.05 * vh
+    assert c["en1_y"] < 0.1 * vh                     # enabled, A=0: Y=0 before the clamp
+    assert c["clamps_vddl_on"] and c["en0_ymin"] > 0.95 * vh
+    assert c["en0_dc_y_a0"] > 0.99 * vh and c["en0_dc_y_a1"] > 0.99 * vh
     assert c["clamps_vddl_off"] and c["clamp_forced_dc"]
-    assert all(c[f"{t}_dc_y"] < 0.01 * vh for t in ("a0", "amid", "a1"))
+    assert all(c[f"{t}_dc_y"] > 0.99 * vh for t in ("a0", "amid", "a1"))
 
 
 def test_cclc_iso_clamp_is_latched_not_forced():
-    """The documented CCLC isolation behaviour: EN=0 clamps Y=0 with VDDL on and keeps it after VDDL goes off;
-    from the unclamped state with VDDL off it does not clamp (the report says so)."""
+    """The documented CCLC isolation behaviour: EN=0 clamps Y=1 with VDDL on and keeps it after VDDL goes off;
+    from the unclamped state (Y=0) with VDDL off it does not clamp (the report says so)."""
     name = "cclc_iso_x1"
     c = cv.clamp_bench(cv.spice_of_cell(name), name, "typ", 4 * cv.CIN_HV_X1, cv.UNCLAMPED["cclc"])
+    vh = c["vddh"]
+    assert c["en1_y"] < 0.1 * vh
     assert c["clamps_vddl_on"] and c["clamps_vddl_off"]
+    assert c["en0_dc_y_a0"] > 0.99 * vh and c["en0_dc_y_a1"] > 0.99 * vh
     assert not c["clamp_forced_dc"]
+
+
+def _swap_pin_labels(gds: Path, out: Path) -> Path:
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.top_cell()
+    for lay in ((8, 25), (10, 25), (8, 2), (10, 2)):
+        li = ly.find_layer(*lay)
+        if li is None:
+            continue
+        for s in c.shapes(li).each():
+            if s.is_text() and s.text.string in ("A", "EN"):
+                t = s.text
+                t.string = "EN" if t.string == "A" else "A"
+                s.text = t
+    ly.write(str(out))
+    return out
+
+
+@pytest.mark.parametrize("name", ["cclc_iso_x1", "tgblc_iso_x1"])
+def test_extracted_layout_with_swapped_pins_fails_the_truth_check(tmp_path, kit, name):
+    """The case the asymmetric function is for: synthesise, extract (Magic), check the truth table; then swap the
+    A and EN pin labels in the GDS (a layout whose pins are swapped) and the same check must fail."""
+    from tide_step import check, synth
+    r, t, geo = synth.load_context(ROOT / "rules/sg13g2.yaml", ROOT / "tmpl/two_rail.yaml")
+    sub = parse_cdl(ROOT / f"cells/{name}.cir")[name]
+    c = synth.synth_cell(sub, r, t, geo, tmp_path, png=False)
+    good = check.magic_extract(c.gds, name, tmp_path / "x").read_text()
+    assert truth.failures(cv.truth_steps(name, spice=good)) == []
+    (tmp_path / "swapped").mkdir()
+    bad_gds = _swap_pin_labels(c.gds, tmp_path / "swapped" / f"{name}.gds")
+    bad = check.magic_extract(bad_gds, name, tmp_path / "xs").read_text()
+    assert len(truth.failures(cv.truth_steps(name, spice=bad))) == 6

@@ -13,6 +13,8 @@ from __future__ import annotations
 import argparse
 import dataclasses
 import json
+import math
+import re
 import sys
 import tempfile
 import time
@@ -20,7 +22,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import sim
+from . import sim, truth
 from .netlist import parse_cdl
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -62,11 +64,23 @@ OUT = {
     "tg": {1: [INV1], 2: [INV1, INV1, INV2], 4: [INV1, INV2, INV4]},
 }
 FRONT = {"cclc": {1: 1, 2: 2, 4: 3}, "tg": {1: 1, 2: 1, 4: 1}}  # CCLC: the whole latch (MN1/2 and MP1/2) scales
+# Isolation cells (Y = A | !EN, clamp 1):
+#   CCLC: lv ENB = !EN, lv NOR2 DN = !(A | ENB), lv inverter D = !DN in front of the unchanged latch (MN1 gate D,
+#         MN2 gate DN). wpn = each series PMOS of the NOR2 (as parallel stacks of <= 1.12). wpk > 0 adds the forced-clamp option (exploration only):
+#         an hv inverter of EN with a weak pull-up MPK (W wpk, L lpk) whose output E pulls B low through MNF.
+#   TG family: the plain front (AN = !A on VX) and an hv NAND2 Z1 = !(AN & EN) as the first stage of the output
+#         chain: MPB1 (gate AN), MNB1 (gate AN) in series with MNE (gate EN), and the clamp pull-up MPK (gate EN,
+#         W wpk, L lpk) VDDH -> Z1. wnn = each series NMOS of the NAND2 (2 x wnn/2 above 1.2 um).
+INV_MIN = (0.30, 0.30)
+ISO_OUT = {1: [INV_MIN, INV1], 2: [INV_MIN, INV2], 4: [INV_MIN, (0.50, 0.60), INV1, INV4]}  # inverters after the NAND2 (TG family)
 SIZES = {
-    "cclc": dict(wni=0.74, wpi=1.12, wn=1.90, wp=0.30, lp=0.40, wpk=0, lpk=10.0),
-    "tgblc": dict(wpt=0.30, lpt=2.0, lpt_iso=1.8, wnt=0.30, wp1=0.30, lp1=0.40, wn1=0.74, wn1i=1.48, wne=1.48),
-    "tgblcg": dict(wpt=0.30, lpt=2.5, lpt_iso=2.0, wnt=0.30, wp1=0.30, lp1=0.40, wn1=0.74, wn1i=1.48, wne=1.48),
-    "spblc": dict(wps=0.30, lps=1.0, lps_iso=0.9, wp1=0.30, lp1=0.40, wn1=0.74, wn1i=1.48, wne=1.48),
+    "cclc": dict(wni=0.74, wpi=1.12, wn=1.90, wp=0.30, lp=0.40, wpn=2.24, wnb=0.42, wpb=0.55, wpk=0, lpk=10.0),
+    "tgblc": dict(wpt=0.30, lpt=2.0, lpt_iso=2.2, wnt=0.30, wp1=0.30, lp1=0.40, wn1=0.74,
+                  wnn=0.74, wpn=0.30, wpk=0.30, lpk=2.8),
+    "tgblcg": dict(wpt=0.30, lpt=2.5, lpt_iso=3.4, wnt=0.30, wp1=0.30, lp1=0.40, wn1=0.74,
+                   wnn=0.74, wpn=0.30, wpk=0.30, lpk=2.8),
+    "spblc": dict(wps=0.30, lps=1.0, lps_iso=1.2, wp1=0.30, lp1=0.40, wn1=0.74,
+                  wnn=0.74, wpn=0.30, wpk=0.30, lpk=2.8),
 }
 
 
@@ -86,18 +100,48 @@ def _chain(inp: str, stages, nname: str, pname: str) -> list[str]:
     return out
 
 
+def _nand_chain(inp: str, en: str, p: dict, stages) -> list[str]:
+    """Isolation output chain of the TG family: hv NAND2 Z1 = !(inp & en) with the clamp pull-up MPK (gate en),
+    then the inverters `stages` (an even number) from Z1 to Y."""
+    if len(stages) % 2:
+        raise ValueError("the inverters after the NAND2 must not invert: an even number of stages")
+    # above the 1.2 um hv N finger: m=2 halves (the template folds every device on a gate net into the same
+    # number of fingers, and a 1.48 um single device would split the 0.3 um MNT on AN / MPK on EN into 0.15 um)
+    z = "Z1" if stages else "Y"  # no inverters (exploration only): the NAND2 drives Y
+    dev = [_m("MPB1", z, inp, "VDDH", "VDDH", HVP, p["wpn"], 0.40),
+           _m("MPK", z, en, "VDDH", "VDDH", HVP, p["wpk"], p["lpk"]),
+           *([_m("MNB1", z, inp, "NE", "VSS", HVN, p["wnn"] / 2, 0.45, m=2),
+              _m("MNE", "NE", en, "VSS", "VSS", HVN, p["wnn"] / 2, 0.45, m=2)] if p["wnn"] > 1.2 else
+             [_m("MNB1", z, inp, "NE", "VSS", HVN, p["wnn"], 0.45),
+              _m("MNE", "NE", en, "VSS", "VSS", HVN, p["wnn"], 0.45)])]
+    if p.get("wpf"):  # exploration: regenerative pull-up on Z1 from Z2 (half keeper), speeds the clamp entry
+        dev.append(_m("MPF", "Z1", "Z2", "VDDH", "VDDH", HVP, p["wpf"], p.get("lpf", 0.40)))
+    node = "Z1"
+    for i, (wn, wp) in enumerate(stages):
+        last = i == len(stages) - 1
+        nxt = "Y" if last else f"Z{i + 2}"
+        nn, pn = ("MN2", "MP2") if last else (f"MNB{i + 2}", f"MPB{i + 2}")
+        dev += [_m(pn, nxt, node, "VDDH", "VDDH", HVP, wp, 0.40), _m(nn, nxt, node, "VSS", "VSS", HVN, wn, 0.45)]
+        node = nxt
+    return dev
+
+
 def cdl(topo: str, drive: int, iso: bool = False, p: dict | None = None, out: tuple | None = None,
         front: float | None = None, name: str | None = None) -> str:
-    """CDL text of one converter. `p`, `out`, `front` override the chosen sizes (exploration)."""
+    """CDL text of one converter. `p`, `out`, `front` override the chosen sizes (exploration); for the TG-family
+    isolation cells `out` is the list of inverters after the NAND2 (ISO_OUT)."""
     given = p or {}
     p = dict(SIZES[topo], **given)
-    if iso:  # the isolation versions load AN more (MPE, series MNE): their own, shorter VX-path length
+    if iso:  # the isolation versions may have their own VX-path length
         for key in ("lpt", "lps"):
             if f"{key}_iso" in p and key not in given:
                 p[key] = p[f"{key}_iso"]
-    stages = list(out or OUT[_fam(topo)][drive])
-    if len(stages) % 2 == 0:
-        raise ValueError("the output chain must invert: an odd number of stages")
+    if iso and topo != "cclc":
+        stages = list(ISO_OUT[drive] if out is None else out)
+    else:
+        stages = list(out or OUT[_fam(topo)][drive])
+        if len(stages) % 2 == 0:
+            raise ValueError("the output chain must invert: an odd number of stages")
     k = front if front is not None else FRONT[_fam(topo)][drive]
     name = name or f"{topo}{'_iso' if iso else ''}_x{drive}"
     pins = "A EN Y VDDL VDDH VSS" if iso else "A Y VDDL VDDH VSS"
@@ -106,23 +150,36 @@ def cdl(topo: str, drive: int, iso: bool = False, p: dict | None = None, out: tu
     if topo == "cclc":
         title = "cross-coupled level converter (CCLC): lv input inverter on VDDL, hv latch, hv output inverter"
         if iso:
-            title += "; EN=0 clamps Y=0 (lv NAND2 + inverter in front of the latch"
-            title += ", weak EN-gated pull-up MPK on B)" if p.get("wpk") else ")"
-            dev += [_m("MNI", "NI", "A", "VSS", "VSS", LVN, p["wni"], 0.13),
-                    _m("MNJ", "AN", "EN", "NI", "VSS", LVN, p["wni"], 0.13),
-                    _m("MPI", "AN", "A", "VDDL", "VDDL", LVP, p["wpi"], 0.13),
-                    _m("MPJ", "AN", "EN", "VDDL", "VDDL", LVP, p["wpi"], 0.13),
-                    _m("MNA", "AE", "AN", "VSS", "VSS", LVN, p["wni"], 0.13),
-                    _m("MPA", "AE", "AN", "VDDL", "VDDL", LVP, p["wpi"], 0.13),
-                    _m("MN1", "B", "AE", "VSS", "VSS", HVN, p["wn"] * k, 0.45)]
+            title += ("; EN=0 clamps Y=1 (lv ENB = !EN, lv NOR2 DN = !(A|ENB) and inverter D = !DN in front of "
+                      "the latch")
+            title += ", forced by an hv EN inverter with weak pull-up MPK and MNF on B)" if p.get("wpk") else ")"
+            dev += [_m("MNEB", "ENB", "EN", "VSS", "VSS", LVN, p["wnb"], 0.13),
+                    _m("MPEB", "ENB", "EN", "VDDL", "VDDL", LVP, p["wpb"], 0.13),
+                    _m("MNI", "DN", "A", "VSS", "VSS", LVN, p["wni"], 0.13),
+                    _m("MNJ", "DN", "ENB", "VSS", "VSS", LVN, p["wni"], 0.13)]
+            # the NOR2's series PMOS pair: wider than one lv P finger (1.12) it is written as parallel stacks of
+            # one finger each, as the template lays them out (a folded stack gets one middle node per finger)
+            ns = math.ceil(round(p["wpn"] / 1.12, 6))
+            for i in range(1, ns + 1):
+                sfx = str(i) if ns > 1 else ""
+                dev += [_m(f"MPJ{sfx}", f"NP{sfx}", "ENB", "VDDL", "VDDL", LVP, p["wpn"] / ns, 0.13),
+                        _m(f"MPI{sfx}", "DN", "A", f"NP{sfx}", "VDDL", LVP, p["wpn"] / ns, 0.13)]
+            dev += [
+                    _m("MNA", "D", "DN", "VSS", "VSS", LVN, p["wni"], 0.13),
+                    _m("MPA", "D", "DN", "VDDL", "VDDL", LVP, p["wpi"], 0.13),
+                    _m("MN1", "B", "D", "VSS", "VSS", HVN, p["wn"] * k, 0.45)]
             if p.get("wpk"):
-                dev.append(_m("MPK", "B", "EN", "VDDH", "VDDH", HVP, p["wpk"], p["lpk"]))
+                dev += [_m("MPK", "E", "EN", "VDDH", "VDDH", HVP, p["wpk"], p["lpk"]),
+                        _m("MNK", "E", "EN", "VSS", "VSS", HVN, 0.30, 0.45),
+                        _m("MNF", "B", "E", "VSS", "VSS", HVN, 0.30, 0.45)]
+            an = "DN"
         else:
             dev += [_m("MNI", "AN", "A", "VSS", "VSS", LVN, p["wni"], 0.13),
                     _m("MPI", "AN", "A", "VDDL", "VDDL", LVP, p["wpi"], 0.13),
                     _m("MN1", "B", "A", "VSS", "VSS", HVN, p["wn"] * k, 0.45)]
+            an = "AN"
         c = "Y" if p.get("direct") else "C"  # direct: the paper's Fig. 1, output taken from the latch node
-        dev += [_m("MN2", c, "AN", "VSS", "VSS", HVN, p["wn"] * k, 0.45),
+        dev += [_m("MN2", c, an, "VSS", "VSS", HVN, p["wn"] * k, 0.45),
                 _m("MP1", "B", c, "VDDH", "VDDH", HVP, p["wp"] * k, p["lp"]),
                 _m("MP2", c, "B", "VDDH", "VDDH", HVP, p.get("wp2", p["wp"]) * k, p["lp"])]
         if not p.get("direct"):
@@ -156,22 +213,25 @@ def cdl(topo: str, drive: int, iso: bool = False, p: dict | None = None, out: tu
                 dev.append(_m(f"MPS{len(nodes) - 1 - i}", nodes[i + 1], g, nodes[i], "VDDH", HVP, p["wps"], p["lps"]))
         else:
             raise ValueError(topo)
-        dev.append(_m("MP1", "AN", "A", "VX", "VDDH", HVP, p["wp1"] * k, p["lp1"]))
+        dev += [_m("MP1", "AN", "A", "VX", "VDDH", HVP, p["wp1"] * k, p["lp1"]),
+                _m("MN1", "AN", "A", "VSS", "VSS", HVN, p["wn1"] * k, 0.45)]
         if iso:
-            title += "; EN=0 clamps Y=0 (front NAND2: MNE in series, MPE VX->AN)"
-            dev += [_m("MPE", "AN", "EN", "VX", "VDDH", HVP, p["wp1"] * k, p["lp1"]),
-                    # m=2 halves: the template folds every device on a gate net into the same number of
-                    # fingers, and a 1.48 um single device would split the 0.3 um PMOS on A / EN into 0.15 um
-                    _m("MN1", "AN", "A", "NE", "VSS", HVN, p.get("wn1i", p["wn1"]) * k / 2, 0.45, m=2),
-                    _m("MNE", "NE", "EN", "VSS", "VSS", HVN, p["wne"] * k / 2, 0.45, m=2)]
+            title += ("; EN=0 clamps Y=1 (hv NAND2 Z1 = !(AN&EN): MNE in series, clamp pull-up MPK (gate EN) "
+                      "VDDH->Z1; then an even inverter chain)")
+            dev += _nand_chain("AN", "EN", p, stages)
+            if p.get("lvc"):  # exploration: fast clamp entry with VDDL on (lv ENB pulls AN low), MPK only for VDDL off
+                dev += [_m("MNEB", "ENB", "EN", "VSS", "VSS", LVN, 0.42, 0.13),
+                        _m("MPEB", "ENB", "EN", "VDDL", "VDDL", LVP, 0.55, 0.13),
+                        _m("MNC", "AN", "ENB", "VSS", "VSS", HVN, p["lvc"], 0.45)]
         else:
-            dev.append(_m("MN1", "AN", "A", "VSS", "VSS", HVN, p["wn1"] * k, 0.45))
-        dev += _chain("AN", stages, "MN2", "MP2")
+            dev += _chain("AN", stages, "MN2", "MP2")
     # Liberty (tide_step.liberty): A and EN are VDDL-domain inputs even where they only drive hv gates
-    tide = ("*.TIDE function=Y=A&EN enable=EN clamp=0 supply_A=VDDL supply_EN=VDDL" if iso
-            else "*.TIDE function=Y=A supply_A=VDDL")
-    if any(" VX " in f" {d} " for d in dev):
-        tide += " probe=VX"  # synth keeps VX contacted and labelled, so extraction and MC can read it
+    if iso:
+        tide = "*.TIDE function=Y=A|!EN enable=EN clamp=1 supply_A=VDDL supply_EN=VDDL"
+    else:
+        tide = "*.TIDE function=Y=A supply_A=VDDL"
+    if topo != "cclc":
+        tide += " probe=VX"
     return "\n".join([f"* tide-step: {title}; drive {drive}", f".SUBCKT {name} {pins}", f"*.PININFO {info}", tide,
                       *dev, ".ENDS", ""])
 
@@ -201,6 +261,22 @@ def spice_of_cdl_text(text: str, cell: str) -> str:
 
 def spice_of_cell(cell: str, folder: Path = CELLS) -> str:
     return sim.spice_subckt(parse_cdl(folder / f"{cell}.cir")[cell])
+
+
+def truth_steps(cell: str, folder: Path = CELLS, swap: bool = False, corner: str = "typ",
+                spice: str | None = None) -> list:
+    """tide_step.truth check of a cell's `*.TIDE function` on its schematic (or on `spice`, e.g. an extraction).
+    swap=True instantiates the cell with its A and EN pins exchanged (a layout whose two input pins were swapped):
+    for Y = A | !EN the truth table then fails, for the old symmetric Y = A & EN it would not."""
+    sub = parse_cdl(folder / f"{cell}.cir")[cell]
+    text = spice if spice is not None else sim.spice_subckt(sub)
+    if swap:
+        core = f"{cell}_pinswap"
+        text = re.sub(rf"(?im)^(\.subckt\s+){re.escape(cell)}(?=\s)", rf"\g<1>{core}", text)
+        ports = re.search(rf"(?im)^\.subckt\s+{re.escape(core)}\s+(.*)$", text).group(1).split()
+        swapped = [{"A": "EN", "EN": "A"}.get(q.upper(), q) for q in ports]
+        text += f"\n.subckt {cell} {' '.join(ports)}\nXPS {' '.join(swapped)} {core}\n.ends\n"
+    return truth.check(text, sub, corner)
 
 
 def kit_levelup() -> str:
@@ -316,38 +392,39 @@ def lowest_vddl(spice: str, cell: str, load: float, iso: bool = False, lo: float
     return hi
 
 
-UNCLAMPED = {"cclc": {"b": 0.0, "c": "vh", "y": "vh"}, "tg": {"an": 0.0, "y": "vh"}}
+# The unclamped state (Y=0: what the cell holds with EN=1, A=0) each clamp DC point starts from.
+UNCLAMPED = {"cclc": {"b": "vh", "c": 0.0, "y": 0.0}, "tg": {"z1": 0.0, "z2": "vh", "y": 0.0}}
 
 
 def clamp_bench(spice: str, cell: str, corner: str = "typ", load: float = 4 * CIN_HV_X1,
                 unclamped: dict | None = None) -> dict[str, float]:
-    """Isolation cells (Y = A AND EN, clamp Y=0 when EN=0).
-    Transient (ns): 0-20 EN=1 A=1 (Y=1); EN->0 at 20; A=1 to 50, A=0 50-80, A=1 80-110 (VDDL on);
-    110-112 VDDL ramps to 0 and A goes to 0, VDDL/2 or VDDL nominal (a floating A anywhere in its old range);
-    end 160. Then the DC limit with VDDL=0, EN=0 (what leakage settles to after any time): an operating
-    point started from the unclamped state (`unclamped`: internal node -> V, "vh" = VDDH) tells whether the
-    clamp is forced by the circuit or only remembered by a latch."""
+    """Isolation cells (Y = A | !EN: EN=1 Y follows A, EN=0 clamps Y=1).
+    Transient (ns): 0-10 EN=1 A=1, A->0 at 10 (Y=0: the unclamped state); EN->0 at 20; A=0 to 50, A=1 50-80,
+    A=0 80-110 (VDDL on); 110-112 VDDL ramps to 0 and A goes to 0, VDDL/2 or VDDL nominal (a floating A anywhere
+    in its old range); end 160. Then the DC limit with VDDL=0, EN=0 (what leakage settles to after any time): an
+    operating point started from the unclamped state (`unclamped`: internal node -> V, "vh" = VDDH) tells
+    whether the clamp is forced by the circuit or only remembered by a latch."""
     _, _, vl, vh = sim.CORNERS[corner]
     out = {}
     for tag, afin in (("a0", 0.0), ("amid", vl / 2), ("a1", vl)):
         src = (f"VL vddl 0 pwl(0 {vl} 110n {vl} 112n 0)\n"
                f"Ven en 0 pwl(0 {vl} 20n {vl} 20.05n 0)\n"
-               f"Va a 0 pwl(0 {vl} 50n {vl} 50.05n 0 80n 0 80.05n {vl} 110n {vl} 112n {afin})\n")
+               f"Va a 0 pwl(0 {vl} 10n {vl} 10.05n 0 50n 0 50.05n {vl} 80n {vl} 80.05n 0 110n 0 112n {afin})\n")
         body = """
-meas tran en0_ymax max v(y) from=25n to=110n
-meas tran en0_ih_a1 avg i(VH) from=45n to=50n
-meas tran en0_ih_a0 avg i(VH) from=75n to=80n
-meas tran en0_il_a1 avg i(VL) from=45n to=50n
-meas tran en0_il_a0 avg i(VL) from=75n to=80n
+meas tran en0_ymin min v(y) from=25n to=110n
+meas tran en0_ih_a1 avg i(VH) from=75n to=80n
+meas tran en0_ih_a0 avg i(VH) from=105n to=110n
+meas tran en0_il_a1 avg i(VL) from=75n to=80n
+meas tran en0_il_a0 avg i(VL) from=105n to=110n
 meas tran en1_y avg v(y) from=17n to=19.9n
-meas tran off_ymax max v(y) from=112n to=160n
+meas tran off_ymin min v(y) from=112n to=160n
 meas tran off_ih avg i(VH) from=150n to=160n
 """
         r = sim.run(_deck(spice, cell, corner, load, None, body, src, 160e-9))
-        out[f"{tag}_off_ymax"] = r.get("off_ymax", float("nan"))
+        out[f"{tag}_off_ymin"] = r.get("off_ymin", float("nan"))
         out[f"{tag}_off_ih"] = -r.get("off_ih", float("nan"))
         if tag == "a0":
-            out["en0_ymax"] = r.get("en0_ymax", float("nan"))
+            out["en0_ymin"] = r.get("en0_ymin", float("nan"))
             out["en1_y"] = r.get("en1_y", float("nan"))
             for k in ("en0_ih_a1", "en0_ih_a0", "en0_il_a1", "en0_il_a0"):
                 out[k] = -r.get(k, float("nan"))
@@ -358,10 +435,41 @@ meas tran off_ih avg i(VH) from=150n to=160n
     for tag, a in (("a1", vl), ("a0", 0.0)):
         out[f"en0_dc_y_{tag}"], out[f"en0_dc_ih_{tag}"] = dc_point(spice, cell, corner, vl, 0.0, a, {})
     out["vddh"] = vh
-    out["clamps_vddl_on"] = out["en0_ymax"] < 0.1 * vh and out["en1_y"] > 0.9 * vh
-    out["clamps_vddl_off"] = all(out[f"{t}_off_ymax"] < 0.1 * vh for t in ("a0", "amid", "a1"))
+    out["clamps_vddl_on"] = out["en0_ymin"] > 0.9 * vh and out["en1_y"] < 0.1 * vh
+    out["clamps_vddl_off"] = all(out[f"{t}_off_ymin"] > 0.9 * vh for t in ("a0", "amid", "a1"))
     if unclamped is not None:
-        out["clamp_forced_dc"] = all(out[f"{t}_dc_y"] < 0.1 * vh for t in ("a0", "amid", "a1"))
+        out["clamp_forced_dc"] = all(out[f"{t}_dc_y"] > 0.9 * vh for t in ("a0", "amid", "a1"))
+    return out
+
+
+def en_bench(spice: str, cell: str, corner: str = "typ", load: float = 4 * CIN_HV_X1) -> dict[str, float]:
+    """The enable arcs of an isolation cell (VDDL on). Transient (ns): EN=1 A=1, A->0 at 10 (Y=0);
+    EN->0 at 30 (clamp: Y rises, t_clamp = EN 50 % -> Y 50 %), EN->1 at 50 (release: Y falls, t_release);
+    A->1 at 70; EN->0 at 90 and ->1 at 110 with A=1 (Y must stay 1: the lowest Y over 75-130 ns); end 130.
+    t_clamp90 / t_release10: EN 50 % -> Y past 90 % / 10 %."""
+    _, _, vl, vh = sim.CORNERS[corner]
+    e = SLEW * 1e9
+    src = (f"VL vddl 0 {vl}\n"
+           f"Ven en 0 pwl(0 {vl} 30n {vl} {30 + e}n 0 50n 0 {50 + e}n {vl} 90n {vl} {90 + e}n 0 110n 0 "
+           f"{110 + e}n {vl})\n"
+           f"Va a 0 pwl(0 {vl} 10n {vl} {10 + e}n 0 70n 0 {70 + e}n {vl})\n")
+    body = f"""
+meas tran t_clamp trig v(en) val={vl / 2} td=29n fall=1 targ v(y) val={vh / 2} td=29n rise=1
+meas tran t_clamp90 trig v(en) val={vl / 2} td=29n fall=1 targ v(y) val={0.9 * vh} td=29n rise=1
+meas tran t_release trig v(en) val={vl / 2} td=49n rise=1 targ v(y) val={vh / 2} td=49n fall=1
+meas tran t_release10 trig v(en) val={vl / 2} td=49n rise=1 targ v(y) val={0.1 * vh} td=49n fall=1
+meas tran y_unclamped avg v(y) from=27n to=29.9n
+meas tran y_clamped avg v(y) from=47n to=49.9n
+meas tran a1_ymin min v(y) from=75n to=130n
+meas tran qen integ i(Ven) from=49.8n to=51n
+"""
+    r = sim.run(_deck(spice, cell, corner, load, vl, body, src, 130e-9))
+    out = {k: r.get(k, float("nan")) for k in ("t_clamp", "t_clamp90", "t_release", "t_release10", "y_unclamped",
+                                                "y_clamped", "a1_ymin")}
+    out["cin_en"] = abs(r.get("qen", float("nan"))) / vl
+    out["vddh"] = vh
+    out["en_ok"] = (out["y_unclamped"] < 0.1 * vh and out["y_clamped"] > 0.9 * vh and out["a1_ymin"] > 0.9 * vh
+                    and out["t_clamp90"] <= T_MAX and out["t_release10"] <= T_MAX)
     return out
 
 
@@ -456,10 +564,15 @@ def run_job(j: Job, cin_x1: float) -> Job:
     spice = kit_levelup() if j.kit else spice_of_cell(j.cell)
     load = 4 * j.drive * cin_x1
     r = bench(spice, j.cell, j.corner, load, iso=j.iso, has_vx=j.has_vx)
+    if j.iso:
+        r.update({f"en_{k}": v for k, v in en_bench(spice, j.cell, j.corner, load).items() if k != "vddh"})
     if j.corner == "typ":
         r["vmin"] = lowest_vddl(spice, j.cell, load, iso=j.iso)
         if j.iso:
             r.update(clamp_bench(spice, j.cell, j.corner, load, UNCLAMPED[_fam(j.cell.split("_")[0])]))
+            r["truth_fail"] = len(truth.failures(steps := truth_steps(j.cell, corner=j.corner)))
+            r["truth_steps"] = len(steps)
+            r["swap_fail"] = len(truth.failures(truth_steps(j.cell, swap=True, corner=j.corner)))
     j.res = r
     return j
 
@@ -571,35 +684,56 @@ the lowest static current. The slow-corner numbers below are the deciding ones.
   tPHL 4.5 ns slow (fails). X2/X4 therefore use a 3-stage tapered output (INV1-INV1-INV2 / INV1-INV2-INV4) with the
   X1 front: same static current, slow worst edge 1.84/1.93 ns (TGBLC). CCLC: the latch scales (x2 for X2, x3 for
   X4, MN and MP together): slow worst edge 1.16 / 1.34 ns against X1's 1.11 ns.
-- **Isolation**: TG family: NAND2 front (MNE in series with MN1, MPE from VX to AN, both gate EN); series pull-down
-  MN1 = MNE = 1.48 (written as 2 x 0.74 so the 0.3 um PMOS on the same gate is not split into 0.15 um fingers);
-  0.74 gives slow tPLH 2.43-3.27 ns (fails the target), 1.48 gives 1.30-1.39 ns. The extra load on AN needs a
-  shorter VX path: TGBLC 1.8, TGBLC-G 2.0, SPBLC 0.9 um (X4 iso slow worst edge 1.99 / 1.92 / 1.91 ns), so the iso
-  cells draw 15-40 % more static current than their plain versions. CCLC: lv NAND2 + lv inverter in front of an
-  unchanged latch. A weak EN-gated PMOS pull-up on B (MPK 0.3/10) makes the CCLC clamp forced (DC from the
-  unclamped state: Y = 0) at 1.0 uA (typ) from VDDH with A=EN=1 (0.25 uA with L=40 um, tPLH 0.74 ns); not used,
-  see the clamp section.
+- **Isolation (Y = A | !EN, clamp 1)**: the function is asymmetric so that a layout with A and EN swapped
+  fails the truth-table check (Y = A & EN, the earlier cells, is symmetric). Sweeps `isocclc`, `isonand`,
+  `isochain`, `isolpk`, `isolen` in benches/README.md; the same 2.0 ns slow target now also covers the two
+  enable edges (EN fall -> Y rise = clamp entry, EN rise -> Y fall = release, A = 0).
+  CCLC: lv ENB inverter + lv NOR2 (DN = !(A | ENB)) + lv inverter (D) in front of the unchanged latch, 16 devices
+  (the NOR2 pull-up written as two one-finger series stacks, as the template lays a folded stack out: with one
+  2.24 um stack the layout had two middle nodes and LVS failed). NOR2 series PMOS 2.24 (2 x 1.12) instead of 1.12: slow tPHL 1.19 vs 1.30 ns (X1), 1.41 vs 1.65 ns (X4); ENB
+  inverter 0.42/0.55 instead of 0.74/1.12: enable edges 0.02-0.04 ns slower, Cin(EN) smaller. Forced variant
+  (hv inverter of EN with weak pull-up MPK, NMOS MNF on B, 19 devices): forced clamp, but 1.0 uA (MPK 0.3/10) or
+  0.25 uA (0.3/40, release 3.1 ns slow) whenever EN = 1; not used.
+  TG family: nothing lv may see EN (the family has no lv devices, and with VDDL off the clamp must still hold),
+  and an hv NMOS gated by EN cannot pull anything when EN = 0, so the clamp must come from a PMOS gated by EN:
+  MPK, the pull-up of an hv NAND2 Z1 = !(AN & EN) placed after the unchanged front, then an even inverter chain.
+  MPK conducts also with EN = 1 (Vsg = VDDH - VDDL) and then fights the NAND2 pull-down whenever A = 0:
+  clamp entry x that current = 3.9-4.4 fC (typ) over MPK 0.3/2 ... 0.3/40 (1.0 uA: 3.6 ns typ / 5.8 ns slow;
+  0.25 uA: 11 / 18 ns). MPK 0.3/2.8 is the longest meeting 2.0 ns at slow for every drive (X4 1.98 ns): 3.7 uA
+  typ with A = 0. Smallest NAND2 wins (N 0.74 each, P 0.3: less load on the slow-rising AN and on Z1); a minimum
+  inverter (0.3/0.3) after it keeps Z1 small for MPK (1.49 ns typ clamp against 2.32 with INV1). Chains after
+  the NAND2: X1 S-INV1, X2 S-INV2, X4 S-(0.5/0.6)-INV1-INV4 (16 devices; 18 for TGBLC-G); every 2-inverter X4
+  chain misses the target (slow tPHL 2.00-2.24 ns or clamp 3.0-4.6 ns at MPK 0.3/4). The front now drives the small
+  NAND2 instead of carrying MPE and a series MNE, so the VX path gets *longer* than the plain cells': TGBLC 2.2,
+  TGBLC-G 3.4, SPBLC 1.2 um (X2 slow tPHL 1.95 / 1.96 / 1.94 ns; next step up > 2.0). Rejected: the NAND2 driving
+  Y directly (8 devices: clamp entry 6.0 / 9.9 ns), a regenerative pull-up MPF on Z1 (breaks the data path),
+  an lv ENB inverter with an NMOS pulling AN low for a fast entry with a weak MPK 0.3/40 (15 devices, lv well in
+  the cell, slow tPHL 2.55 ns and release 2.95 ns).
 """
 
 
 VERDICT = """## What converts, what leaks (read this first)
 
 - All 24 cells convert at typ, slow and fast by the criterion above; so does sg13g2_LevelUp.
-- **The buffer-based converters (TGBLC, TGBLC-G, SPBLC and their iso versions) draw a static current from VDDH
-  whenever A = 1**, the same for every drive: 4.8 / 6.9 / 5.0 uA (typ; slow 2.5-3.7 uA, fast 8.3-11.5 uA);
-  iso versions 5.5 / 9.5 / 5.8 uA (slow up to 5.2, fast up to 16 uA), i.e. 16-31 uW per cell at 3.3 V typ,
-  against 0.5-1 pA for CCLC and sg13g2_LevelUp. VX with A = 1 sits at 2.5-2.7 V
+- **The buffer-based converters (TGBLC, TGBLC-G, SPBLC) draw a static current from VDDH whenever A = 1**, the
+  same for every drive: 4.8 / 6.9 / 5.0 uA (typ; slow 2.5-3.7 uA, fast 8.3-11.5 uA), i.e. 16-23 uW per cell at
+  3.3 V typ, against 0.5-1 pA for CCLC and sg13g2_LevelUp. VX with A = 1 sits at 2.5-2.7 V
   (typ), never near VDDL: the TG / stacked PMOS gated by a 1.2 V signal does not turn off (Vsg = 2.1 V). This is
   not a sizing defect: over every variant tried, static current x tPHL = 4-7 fC (X1), so less current means a
-  proportionally slower falling output. With A = 0 they are static CMOS (pA).
+  proportionally slower falling output. With A = 0 the plain cells are static CMOS (pA).
+- **Their isolation versions draw a static current in both states of A** while enabled: with A = 1 the front,
+  4.35 / 5.39 / 4.17 uA (TGBLC / TGBLC-G / SPBLC typ; slow 2.2-3.0, fast 7.4-9.0 uA), and with A = 0 the clamp
+  pull-up MPK, 3.7 uA (typ; slow 2.0, fast 6.4 uA), which is the cost of a clamp that is forced from the hv side
+  (it holds with VDDL off, in any power-down order) and enters within 2.0 ns at slow.
 - They buy little back at VDDH = 3.3 V: their tPHL (1.0-1.25 ns typ) is 1.5-2x that of CCLC and sg13g2_LevelUp,
-  tPLH is similar, energy per edge is similar. Their advantages: a lower VDDL min (0.85-0.94 V against
-  0.96-0.99 V), no lv devices, and an iso clamp that holds without sequencing.
+  tPLH is similar, energy per edge is similar. Their advantages: a lower VDDL min (0.82-0.88 V against
+  0.96-0.99 V), no lv devices, and an iso clamp (Y = 1) that holds without sequencing.
 - TGBLC-G is the worst of the three (highest current at equal delay, 2 extra tie devices).
-- Recommended for release 1: **cclc_x*/cclc_iso_x*** (zero static current, fastest, Cin 3.6-18.9 fF against the
-  kit LevelUp's 19.9 fF). The TG family is worth shipping only where a VDDL near 0.9 V must be converted and a
+- Recommended for release 1: **cclc_x*/cclc_iso_x*** (zero static current, fastest, Cin(A) 5.8-18.9 fF against
+  the kit LevelUp's 19.9 fF); cclc_iso's clamp holds with VDDL off only if EN went low first (see the clamp
+  section). The TG family is worth shipping only where a VDDL near 0.9 V must be converted and a
   few uA per converter are acceptable, and must be characterised in Liberty with the state-dependent leakage
-  (A=1: uA) so power analysis sees it.
+  (plain: A=1 uA; iso: uA in both states) so power analysis sees it.
 - Not converting in the exploration (not shipped): CCLC with MN 0.74 against MP 0.3/0.4 (typ), MN 1.0 (slow);
   the paper's CCLC with the output on the latch node; TG family with a single X4 output inverter (slow tPHL
   4.5 ns); TGBLC L(MPT)=10 (slow), TGBLC-G L=10 (slow) and 20 (typ), SPBLC L=5 (typ); diode-connected SPBLC
@@ -655,8 +789,9 @@ def write_report(path: Path, jobs: list[Job], corners, cin_x1, cin_inv1, secs, a
         L.append("")
     others = [c for c in corners if c != "typ"]
     if others:
-        L += ["## Other corners", "", "| cell | " + " | ".join(f"{c} tPLH/tPHL ns | {c} I(VDDH) A=1" for c in others)
-              + " |", "|---|" + "---|---|" * len(others)]
+        L += ["## Other corners", "", "| cell | " + " | ".join(f"{c} tPLH/tPHL ns | {c} I(VDDH) A=1 | {c} I(VDDH) A=0"
+                                                          for c in others)
+              + " |", "|---|" + "---|---|---|" * len(others)]
         for n in cell_names() + ["sg13g2_LevelUp"]:
             for d in (DRIVES if n == "sg13g2_LevelUp" else (int(n[-1]),)):
                 if (n, others[0], d) not in by:
@@ -665,36 +800,71 @@ def write_report(path: Path, jobs: list[Job], corners, cin_x1, cin_inv1, secs, a
                 for c in others:
                     r = by[(n, c, d)]
                     flag = "" if r.get("converts") else " **NO**"
-                    cells += [f"{_ns(r.get('tplh'))}/{_ns(r.get('tphl'))}{flag}", _cur(r["ih_hi"])]
+                    cells += [f"{_ns(r.get('tplh'))}/{_ns(r.get('tphl'))}{flag}", _cur(r["ih_hi"]), _cur(r["ih_lo"])]
                 lab = n if n != "sg13g2_LevelUp" else f"sg13g2_LevelUp @X{d}"
                 L.append(f"| {lab} | " + " | ".join(cells) + " |")
         L.append("")
-    iso = [(j.cell, j.res) for j in jobs if j.iso and j.corner == "typ" and "en0_ymax" in j.res]
+    iso = [(j.cell, j.res) for j in jobs if j.iso and j.corner == "typ" and "en0_ymin" in j.res]
     if iso:
-        L += ["## Isolation cells: clamp", "",
-              "Function: **Y = A AND EN** (non-inverting). **EN = 1: Y follows A; EN = 0: Y is clamped to 0 (VSS)** "
-              "whatever A is. EN and A are VDDL-domain inputs (0 / 1.2 V). Liberty: `is_isolation_cell : true`, "
-              "`isolation_cell_enable_pin : true` on EN, `isolation_cell_data_pin : true` on A, function "
-              "\"A&EN\", clamp value 0 (clamp_0 / AND-type isolation), Y related_power_pin VDDH, A and EN "
-              "related_power_pin VDDL, VDDL `std_cell_main_rail` false (switchable), VDDH always on.", "",
-              "Bench (`clamp_bench`, typ): EN=1 A=1 (Y=1), then EN->0 with VDDL on and A toggling, then VDDL ramps to "
-              "0 V with A left at 0, VDDL/2 or 1.2 V (a floating A anywhere in its old range); and the DC limit with "
-              "VDDL = 0, EN = 0 solved from the *unclamped* state (Y=1 internal nodes), which says whether the "
-              "circuit forces the clamp or only remembers it.", "",
-              "| cell | Y max EN=0, VDDL on V | I(VDDH) EN=0 A=1/A=0 (DC) | Y max VDDL off (A 0/mid/1.2) V | "
+        L += ["## Isolation cells: function, enable arcs, clamp", "",
+              "Function: **Y = A | !EN** (non-inverting in A). **EN = 1: Y follows A; EN = 0: Y is clamped to 1 "
+              "(VDDH)** whatever A is (an isolation-high cell, clamp value 1). EN is active-high enable; A and EN are "
+              "VDDL-domain inputs (0 / 1.2 V). The function is deliberately asymmetric in A and EN: a layout with the "
+              "A and EN pins swapped computes Y = EN | !A and fails the truth-table check (column *swapped A/EN* "
+              "below), which the earlier Y = A & EN (symmetric) could not detect. `*.TIDE function=Y=A|!EN enable=EN "
+              "clamp=1`: Liberty `is_isolation_cell : true`, `isolation_cell_enable_pin` on EN, "
+              "`isolation_cell_data_pin` on A, function \"A | !EN\", clamp 1 while EN = 0, Y related_power_pin VDDH, "
+              "A and EN related_power_pin VDDL (switchable), VDDH always on.", "",
+              "Structure. CCLC: lv ENB = !EN, lv NOR2 DN = !(A | ENB) and an lv inverter D = !DN drive the unchanged "
+              "latch (MN1 gate D, MN2 gate DN); with VDDL on, EN = 0 sets the latch to Y = 1. TG family: the plain "
+              "front (AN = !A on the virtual supply VX), then an hv NAND2 Z1 = !(AN & EN) (MNE gate EN in series) "
+              "whose pull-up MPK (gate EN, 0.3/2.8) is the clamp: with EN = 0 the pull-down is cut and MPK pulls Z1 "
+              "to VDDH, so Y = 1 by an even inverter chain. MPK is on (Vsg = VDDH - VDDL) also with EN = 1, so the "
+              "TG-family iso cells draw a static current with A = 0 as well (the I(VDDH) A=0 column above).", "",
+              "Enable arcs (`en_bench`, A = 0 unless stated, VDDL on): *clamp* = EN falls -> Y rises (50 % -> 50 %), "
+              "*release* = EN rises -> Y falls; *A=1 Ymin* = lowest Y while EN toggles with A = 1 (no glitch "
+              "expected: Y = 1 either way). Cin(EN) = charge from the EN source over its rising edge / VDDL. "
+              "Truth table: `tide_step.truth.check` of the `*.TIDE function` on the schematic (every input toggled "
+              "under every state of the other); *swapped A/EN*: the same check with the cell instantiated with its A "
+              "and EN pins exchanged (steps that fail; a non-zero count means a pin swap is caught).", "",
+              "| cell | clamp/release typ ns | slow ns | fast ns | A=1 Ymin typ V | Cin(EN) fF | truth table | "
+              "swapped A/EN |", "|---|---|---|---|---|---|---|---|"]
+        for n, c in iso:
+            arcs = []
+            for corner in ("typ", "slow", "fast"):
+                r = by.get((n, corner, int(n[-1])))
+                arcs.append("-" if not r or "en_t_clamp" not in r else
+                            f"{_ns(r['en_t_clamp'])}/{_ns(r['en_t_release'])}"
+                            + ("" if r.get("en_en_ok") else " **NO**"))
+            tt = (f"{c['truth_steps'] - c['truth_fail']}/{c['truth_steps']} pass" if "truth_steps" in c else "-")
+            sw = (f"{c['swap_fail']}/{c['truth_steps']} fail" if "swap_fail" in c else "-")
+            L.append(f"| {n} | {' | '.join(arcs)} | {c['en_a1_ymin']:.2f} | {c['en_cin_en'] * 1e15:.2f} | {tt} | {sw} |")
+        L += ["", "Clamp (`clamp_bench`, typ): EN=1, A->0 (Y=0, the unclamped state), then EN->0 with VDDL on and A "
+              "toggling 0/1/0, then VDDL ramps to 0 V with A left at 0, VDDL/2 or 1.2 V (a floating A anywhere in "
+              "its old range); and the DC limit with VDDL = 0, EN = 0 solved from the *unclamped* state (Y = 0 "
+              "internal nodes), which says whether the circuit forces the clamp or only remembers it.", "",
+              "| cell | Y min EN=0, VDDL on V | I(VDDH) EN=0 A=1/A=0 (DC) | Y min VDDL off (A 0/mid/1.2) V | "
               "I(VDDH) VDDL off | DC from unclamped: Y (A 0/mid/1.2) V, I(VDDH) | forced? |", "|---|---|---|---|---|---|---|"]
         for n, c in iso:
-            L.append(f"| {n} | {c['en0_ymax']:.3f} | {_cur(c['en0_dc_ih_a1'])} / {_cur(c['en0_dc_ih_a0'])} | "
-                     f"{c['a0_off_ymax']:.3f}/{c['amid_off_ymax']:.3f}/{c['a1_off_ymax']:.3f} | "
+            L.append(f"| {n} | {c['en0_ymin']:.3f} | {_cur(c['en0_dc_ih_a1'])} / {_cur(c['en0_dc_ih_a0'])} | "
+                     f"{c['a0_off_ymin']:.3f}/{c['amid_off_ymin']:.3f}/{c['a1_off_ymin']:.3f} | "
                      f"{_cur(c['a0_off_ih'])} | {c['a0_dc_y']:.2f}/{c['amid_dc_y']:.2f}/{c['a1_dc_y']:.2f}, "
                      f"{_cur(c['a0_dc_ih'])} | {'yes' if c.get('clamp_forced_dc') else '**no** (latch memory)'} |")
-        L += ["", "Reading: the TG-family clamp is forced by the circuit (with EN=0 there is no pull-down on AN at all, "
-              "and MPE/MPT pull AN to VDDH for any A <= VDDL), so it holds with VDDL off and A floating, in any "
-              "power-down order, provided EN is at 0 V. The CCLC clamp is held by its latch: it holds with VDDL off "
-              "and A floating *if EN went to 0 while VDDL was still on* (isolate before power-down, as a UPF isolation "
-              "strategy sequences it); if VDDL is lost with EN=1 and A=1 the DC state is not clamped (Y and I(VDDH) "
-              "in the table). A forced CCLC clamp costs a weak EN-gated pull-up: 1.0 uA with A=EN=1 (see "
-              "exploration); rejected for release 1 because zero static current is the reason to pick the CCLC.", ""]
+        L += ["", "Reading: **TG family: the clamp is forced from the hv side.** With EN = 0 V the NAND2 pull-down is "
+              "open and MPK (gate EN at 0 V, Vsg = VDDH) pulls Z1 to VDDH, so Y = 1 with VDDL on or off, A at any "
+              "level, in any power-down order, and from any previous state (DC column), provided EN is at 0 V. The "
+              "price is MPK's current with EN = 1 and A = 0 (Vsg = VDDH - VDDL, it fights the NAND2 pull-down): "
+              "clamp entry time x that current is constant (about 4 fC typ, benches/README.md `isolpk`), and MPK "
+              "0.3/2.8 is the longest that meets the 2.0 ns target on the clamp edge at slow. "
+              "**CCLC: the clamp is latched, not forced.** With VDDL on, EN = 0 drives the latch to Y = 1 through "
+              "the lv ENB/NOR2 path (fast, no static current). When VDDL then goes off the latch keeps Y = 1 "
+              "(VDDL-off columns) for A floating anywhere, *if EN went to 0 while VDDL was still on* (isolate "
+              "before power-down, as a UPF isolation strategy sequences it). If VDDL is lost with EN = 1 and A = 0 "
+              "the latch keeps Y = 0 (DC column): nothing on the hv side can see EN = 0 without a PMOS gated by "
+              "EN, and such a PMOS conducts also at EN = 1. The forced CCLC variant measured in "
+              "benches/README.md (`isocclc`: an hv inverter of EN with a weak pull-up MPK driving an NMOS on B, "
+              "3 devices) holds Y = 1 from any state but draws 0.25-1.0 uA whenever EN = 1; rejected for release 1 "
+              "because zero static current is the reason to pick the CCLC.", ""]
     L += [VERDICT, EXPLORATION]
     L += ["## Reproduce", "", "- every figure: `python -m tide_step.converters --corners typ,slow,fast -j 4` "
           "(`--cells cclc_x1,sg13g2_LevelUp` for a subset; `--json F` keeps every value, `--from-json F` rewrites "

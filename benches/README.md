@@ -5,13 +5,17 @@ Everything here is schematic-level ngspice with the kit's models through `tide_s
 Rows: one variant each, X1 load (4 x Cin(inv_hv_x1) = 19.6 fF) unless the label says X2/X4
 (8x / 16x). Currents: I(VDDH) A=1 in uA, A=0 in nA. E = dynamic energy per edge from VDDH, rise/fall.
 
-Reproduce: `.venv/bin/python benches/explore.py all -j 6` (about 7 min on 6 cores), or one sweep by name:
-`.venv/bin/python benches/explore.py tgblc,iso`. `results.json` is the raw output of the last full
+Reproduce: `.venv/bin/python benches/explore.py all -j 8` (about 15 min on 8 cores), or one sweep by name:
+`.venv/bin/python benches/explore.py tgblc,isolpk`. `results.json` is the raw output of the last full
 `python -m tide_step.converters --json benches/results.json` run (every measured value of every cell).
 
 **Design target used for every choice**: worst edge (max of tPLH, tPHL) <= 2.0 ns at the slow corner
 (ss, 125 C, 1.08 / 3.0 V) for every drive; among the variants meeting it, the lowest static current; for
-X2/X4 the option whose slow worst edge is closest to the X1 cell's with <= 14 devices in the iso version.
+X2/X4 the option whose slow worst edge is closest to the X1 cell's. **Isolation cells** (Y = A | !EN, EN=0 clamps
+Y=1; sweeps `iso*`): the same target on *every* edge, i.e. also the two enable edges measured with A = 0 by
+`tide_step.converters.en_bench` (clamp entry = EN falls -> Y rises, release = EN rises -> Y falls, 50 % -> 50 %);
+among the variants meeting it, the lowest static current summed over A = 0 and A = 1 (EN = 1); device count
+<= 16 (TGBLC-G X4: 18, its two tie devices on top of TGBLC's 16; CCLC 16). In the `iso*` tables both currents are in uA.
 
 | choice | deciding rows (below) | deciding number |
 |---|---|---|
@@ -25,9 +29,17 @@ X2/X4 the option whose slow worst edge is closest to the X1 cell's with <= 14 de
 | SPBLC both stack gates on A, L = 1.0 each | spblc, fine, drive | slow X1 1.64, X4 1.85 ns; 1.2 gives X1 1.90, X4 > 2.0; other gate connections: diode(s) leak with A=0 or fail, tie-low = shorter channel |
 | TG family X1 back inverter = inv_hv_x1 (0.74/1.5) | skew | skewing to N 1.1-1.48 changes tPHL by < 0.02 ns and slows tPLH |
 | TG family X2 / X4: 3-stage output INV1-INV1-INV2 / INV1-INV2-INV4 | drive, drive2 | one X4 inverter on AN: slow tPHL 4.5 ns (fails); 3-stage 1.84-1.97 ns; a 2x front does not help |
-| TG family iso: MN1 = MNE = 1.48 (as 2 x 0.74) | iso | 0.74: slow tPLH 2.43-3.27 ns (fails); 1.48: 1.30-1.39 ns |
-| iso VX-path length: TGBLC 1.8, TGBLC-G 2.0, SPBLC 0.9 | isolen | X4 iso slow worst edge 1.99 / 1.92 / 1.91 ns (next step up: > 2.0) |
-| CCLC iso without the MPK pull-up | iso (clamp table) | MPK 0.3/10 forces the clamp but costs 1.0 uA at A=EN=1 (0.25 uA at L=40); without: 0.5 pA, clamp held by the latch |
+| CCLC iso: lv ENB inverter + lv NOR2 (DN = !(A\|ENB)) + lv inverter (D), latch unchanged | isocclc | 16 devices; typ tPLH/tPHL 0.49/0.56 ns (AND version 0.52/0.55), slow worst 1.19 ns |
+| CCLC iso NOR2 series PMOS 2.24, as two parallel one-finger stacks (MPJ1/MPI1, MPJ2/MPI2) | isocclc | slow tPHL X1 1.19 / X4 1.41 ns; 1.12: 1.30 / 1.65 ns. Written as one 2.24 stack, the template folds it into two stacks with separate middle nodes and LVS fails |
+| CCLC iso ENB inverter 0.42/0.55 | isocclc | enable edges 0.02-0.04 ns slower than 0.74/1.12 (slow 1.28 ns), smaller EN load |
+| CCLC iso clamp latched, not forced | isocclc, isoclamp | forced variant (hv EN inverter with MPK 0.3/10 or 0.3/40, MNK, MNF on B; 19 devices) costs 1.0 / 0.25 uA whenever EN=1; chosen: 0.5 pA |
+| TG family iso: clamp = pull-up MPK (gate EN) of an hv NAND2 Z1 = !(AN&EN) after the unchanged front | isonand | only a PMOS gated by EN sees EN = 0 on the hv side with VDDL off; it conducts at EN = 1 too (static current with A = 0) |
+| TG iso NAND2 N 0.74 (each, in series) / P 0.3 | isonand | slow tPHL 1.65, clamp 2.44 ns (MPK 0.3/4); N 1.48 / P 1.5: 2.55 / 3.61 ns; N 0.5: tPHL 1.83, release 1.41 ns |
+| TG iso: minimum inverter 0.3/0.3 right after the NAND2 | isonand | clamp 2.44 ns slow; 0.5/0.6: 2.78; INV1: 3.79 (MPK 0.3/4) |
+| TG iso chains: X1 S-INV1, X2 S-INV2, X4 S-(0.5/0.6)-INV1-INV4 (S = 0.3/0.3) | isochain | X4: every 2-inverter chain fails (slow tPHL 2.00-2.24 or clamp 3.0-4.6 ns at MPK 0.3/4); S-(0.5/0.6)-INV1-INV4 tPHL 1.81, clamp 2.67 |
+| TG iso MPK 0.3/2.8 | isolpk | slow clamp X1 / X2 / X4 1.74 / 1.93 / 1.98 ns; 3.0 gives X2 2.05, X4 2.09; I(VDDH) A=0 3.7 uA typ (clamp time x current ~ 4 fC: 0.3/10 = 1.0 uA but 5.8-6.2 ns) |
+| TG iso VX path: TGBLC 2.2, TGBLC-G 3.4, SPBLC 1.2 | isolen | X2 slow tPHL 1.95 / 1.96 / 1.94 ns; next step 2.4 / 3.6 / 1.3: 2.03 / 2.00 / 2.02 ns |
+| TG iso: no lv ENB path, no regenerative pull-up, no NAND2 on Y | isonand | lv ENB + NMOS on AN (MPK 0.3/40): slow tPHL 2.55, release 2.95 ns, 15 devices; MPF on Z1: fails to convert at slow; NAND2 on Y: clamp 9.9 ns slow |
 
 ## Sweeps
 ### cclc
@@ -159,39 +171,165 @@ X2/X4 the option whose slow worst edge is closest to the X1 cell's with <= 14 de
 | spblc X2 front x1, 3-stage output [INV1, INV1, INV2] | 10 | yes | 0.626 | 1.1 | 4.95 | 0.00128 | 2.589 | 609/314 | yes | 1.18 | 1.77 | 2.63 | 0.101 | 2.367 | 511/244 |
 
 
-### iso
+### isocclc
 
-| variant | dev | typ conv | typ tPLH ns | typ tPHL ns | typ I(VDDH) A=1 uA | typ I(VDDH) A=0 nA | typ VX A=1 V | typ E(VDDH) r/f fJ | slow conv | slow tPLH ns | slow tPHL ns | slow I(VDDH) A=1 uA | slow I(VDDH) A=0 nA | slow VX A=1 V | slow E(VDDH) r/f fJ |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cclc_iso, no pull-up on B | 12 | yes | 0.521 | 0.554 | 4.76e-07 | 0.000771 | - | 358/135 | yes | 1.21 | 1.18 | 3.42e-05 | 0.0582 | - | 335/137 |
-| cclc_iso, MPK 0.3/10.0 | 13 | yes | 0.587 | 0.555 | 0.997 | 0.000771 | - | 367/151 | yes | 1.37 | 1.16 | 0.54 | 0.0582 | - | 346/147 |
-| cclc_iso, MPK 0.3/40.0 | 13 | yes | 0.742 | 0.564 | 0.246 | 0.000771 | - | 386/198 | yes | 1.76 | 1.19 | 0.134 | 0.0582 | - | 368/185 |
-| tgblc_iso, MN1 = MNE = 0.74 | 8 | yes | 1.11 | 0.982 | 5.55 | 0.000484 | 2.477 | 311/157 | yes | 2.49 | 1.58 | 2.96 | 0.0402 | 2.268 | 297/120 |
-| tgblc_iso, MN1 = MNE = 1.48 | 8 | yes | 0.612 | 1.09 | 5.55 | 0.000561 | 2.476 | 266/171 | yes | 1.33 | 1.78 | 2.97 | 0.0445 | 2.267 | 231/131 |
-| tgblcg_iso, MN1 = MNE = 0.74 | 10 | yes | 1.25 | 0.914 | 9.51 | 0.000485 | 2.582 | 350/161 | yes | 3.27 | 1.45 | 5.17 | 0.0402 | 2.366 | 405/122 |
-| tgblcg_iso, MN1 = MNE = 1.48 | 10 | yes | 0.617 | 1.05 | 9.52 | 0.000561 | 2.581 | 271/176 | yes | 1.39 | 1.71 | 5.18 | 0.0446 | 2.364 | 241/134 |
-| spblc_iso, MN1 = MNE = 0.74 | 8 | yes | 1.08 | 0.927 | 5.82 | 0.000481 | 2.486 | 307/148 | yes | 2.43 | 1.51 | 3.09 | 0.0401 | 2.274 | 293/114 |
-| spblc_iso, MN1 = MNE = 1.48 | 8 | yes | 0.597 | 1.04 | 5.82 | 0.000557 | 2.485 | 263/162 | yes | 1.3 | 1.7 | 3.09 | 0.0444 | 2.274 | 228/126 |
+| variant | dev | typ conv | typ tPLH/tPHL ns | typ clamp/release ns | typ I(VDDH) A=1/A=0 uA | typ worst edge ns | slow conv | slow tPLH/tPHL ns | slow clamp/release ns | slow I(VDDH) A=1/A=0 uA | slow worst edge ns |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| cclc_iso X1, NOR2 series P 1.12, ENB inverter 0.74/1.12 | 14 | yes | 0.488/0.628 | 0.522/0.66 | 4.76e-07/7.71e-07 | 0.66 | yes | 1.16/1.3 | 1.21/1.35 | 3.42e-05/5.82e-05 | 1.35 |
+| cclc_iso X1, NOR2 series P 1.12, ENB inverter 0.42/0.55 | 14 | yes | 0.488/0.629 | 0.539/0.668 | 4.76e-07/7.71e-07 | 0.67 | yes | 1.16/1.3 | 1.23/1.37 | 3.42e-05/5.82e-05 | 1.37 |
+| cclc_iso X1, NOR2 series P 2.24, ENB inverter 0.74/1.12 | 14 | yes | 0.493/0.56 | 0.542/0.597 | 4.76e-07/7.71e-07 | 0.60 | yes | 1.17/1.19 | 1.24/1.25 | 3.42e-05/5.82e-05 | 1.25 |
+| cclc_iso X1, NOR2 series P 2.24, ENB inverter 0.42/0.55 | 14 | yes | 0.493/0.56 | 0.568/0.61 | 4.76e-07/7.71e-07 | 0.61 | yes | 1.17/1.19 | 1.28/1.27 | 3.42e-05/5.82e-05 | 1.28 |
+| cclc_iso X4, NOR2 series P 1.12, ENB inverter 0.74/1.12 | 14 | yes | 0.653/0.828 | 0.687/0.859 | 1.08e-06/2.12e-06 | 0.86 | yes | 1.43/1.65 | 1.48/1.7 | 8.23e-05/0.000167 | 1.70 |
+| cclc_iso X4, NOR2 series P 1.12, ENB inverter 0.42/0.55 | 14 | yes | 0.653/0.828 | 0.705/0.867 | 1.08e-06/2.12e-06 | 0.87 | yes | 1.43/1.65 | 1.51/1.71 | 8.23e-05/0.000167 | 1.71 |
+| cclc_iso X4, NOR2 series P 2.24, ENB inverter 0.74/1.12 | 14 | yes | 0.658/0.693 | 0.708/0.729 | 1.08e-06/2.12e-06 | 0.73 | yes | 1.44/1.41 | 1.52/1.47 | 8.23e-05/0.000167 | 1.52 |
+| cclc_iso X4, NOR2 series P 2.24, ENB inverter 0.42/0.55 | 14 | yes | 0.658/0.693 | 0.735/0.743 | 1.08e-06/2.12e-06 | 0.74 | yes | 1.44/1.41 | 1.55/1.49 | 8.23e-05/0.000167 | 1.55 |
+| cclc_iso X1 forced: MPK 0.3/10.0 + MNK, MNF on B | 17 | yes | 0.499/0.566 | 0.576/0.999 | 0.997/0.997 | 1.00 | yes | 1.18/1.2 | 1.25/1.93 | 0.54/0.54 | 1.93 |
+| cclc_iso X1 forced: MPK 0.3/40.0 + MNK, MNF on B | 17 | yes | 0.499/0.566 | 0.554/1.77 | 0.246/0.246 | 1.77 | yes | 1.18/1.2 | 1.01/3.08 | 0.134/0.134 | 3.08 |
+| cclc_iso X1 chosen (latched clamp) | 14 | yes | 0.493/0.56 | 0.568/0.61 | 4.76e-07/7.71e-07 | 0.61 | yes | 1.17/1.19 | 1.28/1.27 | 3.42e-05/5.82e-05 | 1.28 |
 
-| variant | EN=0 Ymax V (VDDL on) | I(VDDH) EN=0 A=1/A=0 nA | VDDL off: Ymax A=0/mid/1 V | VDDL off I(VDDH) nA | DC limit from unclamped state, Y A=0/mid/1 V, I(VDDH) uA | enabled I(VDDH) A=1 uA |
+| variant | EN=0 Ymin V (VDDL on) | I(VDDH) EN=0 A=1/A=0 nA | VDDL off: Ymin A=0/mid/1 V | VDDL off I(VDDH) nA | DC limit from unclamped state (Y=0), Y A=0/mid/1 V, I(VDDH) uA | forced? |
 |---|---|---|---|---|---|---|
-| cclc_iso, no pull-up on B | 0.000 | 0.000771/0.00077 | 0.00/0.00/0.00 | -4.19e-05 | 3.14/3.14/3.14, 38.1 | 4.76e-07 |
-| cclc_iso, MPK 0.3/10.0 | 0.000 | 0.000771/0.000771 | 0.00/0.00/0.00 | -0.000126 | 0.00/0.00/0.00, 6.86e-07 | 0.997 |
-| cclc_iso, MPK 0.3/40.0 | 0.000 | 0.000771/0.000771 | 0.00/0.00/0.00 | -0.000291 | 0.00/0.00/0.00, 6.86e-07 | 0.246 |
-| tgblc_iso, MN1 = MNE = 0.74 | 0.009 | 0.000418/0.000405 | 0.00/0.00/0.00 | 0.000394 | 0.00/0.00/0.00, 4.05e-07 | 5.55 |
-| tgblc_iso, MN1 = MNE = 1.48 | 0.010 | 0.000442/0.000418 | 0.00/0.00/0.00 | 0.000396 | 0.00/0.00/0.00, 4.18e-07 | 5.55 |
-| tgblcg_iso, MN1 = MNE = 0.74 | 0.004 | 0.000418/0.000405 | 0.00/0.00/0.00 | 0.000394 | 0.00/0.00/0.00, 4.05e-07 | 9.51 |
-| tgblcg_iso, MN1 = MNE = 1.48 | 0.005 | 0.000442/0.000418 | 0.00/0.00/0.00 | 0.000396 | 0.00/0.00/0.00, 4.18e-07 | 9.52 |
-| spblc_iso, MN1 = MNE = 0.74 | 0.008 | 0.000414/0.000401 | 0.00/0.00/0.00 | 0.000391 | 0.00/0.00/0.00, 4.01e-07 | 5.82 |
-| spblc_iso, MN1 = MNE = 1.48 | 0.009 | 0.000438/0.000415 | 0.00/0.00/0.00 | 0.000392 | 0.00/0.00/0.00, 4.15e-07 | 5.82 |
+| cclc_iso X1 forced: MPK 0.3/10.0 + MNK, MNF on B | 3.300 | 0.000522/0.000522 | 3.30/3.30/3.30 | -0.193 | 3.30/3.30/3.30, 5.22e-07 | yes |
+| cclc_iso X1 forced: MPK 0.3/40.0 + MNK, MNF on B | 3.300 | 0.000522/0.000522 | 3.30/3.30/3.30 | 31.7 | 3.30/3.30/3.30, 5.22e-07 | yes |
+| cclc_iso X1 chosen (latched clamp) | 3.300 | 0.000476/0.000476 | 3.30/3.30/3.30 | 0.0146 | 0.00/0.00/0.00, 6.86e-07 | no (latch memory) |
+
+### isonand
+
+| variant | dev | typ conv | typ tPLH/tPHL ns | typ clamp/release ns | typ I(VDDH) A=1/A=0 uA | typ worst edge ns | slow conv | slow tPLH/tPHL ns | slow clamp/release ns | slow I(VDDH) A=1/A=0 uA | slow worst edge ns |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| NAND2 N 1.48 (each) / P 1.5, then (0.3, 0.3), INV1 | 12 | yes | 0.735/1.48 | 2.16/0.51 | 4.76/2.55 | 2.16 | yes | 1.4/2.55 | 3.61/0.932 | 2.54/1.38 | 3.61 |
+| NAND2 N 1.48 (each) / P 0.75, then (0.3, 0.3), INV1 | 12 | yes | 0.725/1.14 | 2.11/0.5 | 4.76/2.55 | 2.11 | yes | 1.39/1.97 | 3.51/0.907 | 2.54/1.38 | 3.51 |
+| NAND2 N 1.48 (each) / P 0.5, then (0.3, 0.3), INV1 | 12 | yes | 0.73/1.02 | 2.09/0.496 | 4.76/2.55 | 2.09 | yes | 1.4/1.76 | 3.48/0.899 | 2.54/1.38 | 3.48 |
+| NAND2 N 0.74 (each) / P 0.5, then (0.3, 0.3), INV1 | 12 | yes | 0.578/1.04 | 1.5/0.623 | 4.76/2.55 | 1.50 | yes | 1.08/1.84 | 2.47/1.18 | 2.54/1.38 | 2.47 |
+| NAND2 N 0.74 (each) / P 0.3, then (0.3, 0.3), INV1 | 12 | yes | 0.592/0.934 | 1.49/0.618 | 4.76/2.55 | 1.49 | yes | 1.1/1.65 | 2.44/1.17 | 2.54/1.38 | 2.44 |
+| NAND2 N 0.5 (each) / P 0.3, then (0.3, 0.3), INV1 | 12 | yes | 0.541/1.01 | 1.29/0.736 | 4.76/2.55 | 1.29 | yes | 0.998/1.83 | 2.1/1.41 | 2.54/1.38 | 2.10 |
+| NAND2 N 0.74 / P 0.3, then (0.74, 1.5), INV1 | 12 | yes | 0.648/0.966 | 2.32/0.655 | 4.76/2.55 | 2.32 | yes | 1.2/1.75 | 3.79/1.27 | 2.54/1.38 | 3.79 |
+| NAND2 N 0.74 / P 0.3, then (0.5, 0.6), INV1 | 12 | yes | 0.596/0.922 | 1.69/0.61 | 4.76/2.55 | 1.69 | yes | 1.12/1.65 | 2.78/1.17 | 2.54/1.38 | 2.78 |
+| NAND2 N 0.74 / P 0.3, then (0.74, 0.3), INV1 | 12 | yes | 0.568/1.03 | 1.44/0.719 | 4.76/2.55 | 1.44 | yes | 1.07/1.86 | 2.4/1.38 | 2.54/1.38 | 2.40 |
+| NAND2 N 1.48 / P 1.5 drives Y directly (8 devices) | 8 | EN: NO | 0.654/1.48 | 5.99/0.564 | 4.76/2.55 | 5.99 | EN: NO | 1.32/2.75 | 9.89/1.03 | 2.54/1.38 | 9.89 |
+| NAND2 N 0.74 / P 0.3, (0.3, 0.3), INV1 + regenerative MPF 0.3/0.4 (gate Z2) on Z1 | 13 | NO | fail/fail | fail/fail | 4.76/41.4 | fail | NO | fail/fail | fail/fail | 2.54/16.7 | fail |
+| NAND2 N 0.74 / P 0.3, (0.3, 0.3), INV1 + regenerative MPF 0.3/1.0 (gate Z2) on Z1 | 13 | yes | 0.62/1.52 | 1.56/1.11 | 4.76/2.55 | 1.56 | NO | fail/fail | fail/fail | 2.54/25 | fail |
+| NAND2 N 0.74 / P 0.3, S1, INV1, MPK 0.3/40 + lv ENB inverter and MNC 0.74 (gate ENB) on AN | 15 | yes | 0.633/1.34 | 0.793/1.53 | 4.76/0.246 | 1.53 | yes | 1.19/2.55 | 1.55/2.95 | 2.54/0.134 | 2.95 |
+
+### isochain
+
+| variant | dev | typ conv | typ tPLH/tPHL ns | typ clamp/release ns | typ I(VDDH) A=1/A=0 uA | typ worst edge ns | slow conv | slow tPLH/tPHL ns | slow clamp/release ns | slow I(VDDH) A=1/A=0 uA | slow worst edge ns |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tgblc_iso X2: NAND2, (0.3, 0.3), (1.48, 3.0) | 12 | yes | 0.661/1.06 | 1.63/0.746 | 4.76/2.55 | 1.63 | yes | 1.2/1.86 | 2.66/1.37 | 2.54/1.38 | 2.66 |
+| tgblc_iso X2: NAND2, (0.5, 0.6), (1.48, 3.0) | 12 | yes | 0.646/0.999 | 1.8/0.684 | 4.76/2.55 | 1.80 | yes | 1.19/1.78 | 2.95/1.29 | 2.54/1.38 | 2.95 |
+| tgblc_iso X2: NAND2, (0.74, 1.5), (1.48, 3.0) | 12 | yes | 0.686/1.01 | 2.41/0.697 | 4.76/2.55 | 2.41 | yes | 1.26/1.83 | 3.92/1.35 | 2.54/1.38 | 3.92 |
+| tgblc_iso X2: NAND2, (0.3, 0.3), (0.74, 1.5), (0.74, 1.5), (1.48, 3.0) | 16 | yes | 0.72/1.05 | 1.61/0.739 | 4.76/2.55 | 1.61 | yes | 1.29/1.83 | 2.62/1.34 | 2.54/1.38 | 2.62 |
+| tgblc_iso X4: NAND2, (0.3, 0.3), (2.96, 6.0) | 12 | yes | 0.786/1.3 | 1.86/0.984 | 4.76/2.55 | 1.86 | yes | 1.38/2.24 | 3/1.74 | 2.54/1.38 | 3.00 |
+| tgblc_iso X4: NAND2, (0.5, 0.6), (2.96, 6.0) | 12 | yes | 0.733/1.13 | 1.98/0.816 | 4.76/2.55 | 1.98 | yes | 1.31/2 | 3.21/1.51 | 2.54/1.38 | 3.21 |
+| tgblc_iso X4: NAND2, (1.0, 2.0), (2.96, 6.0) | 12 | yes | 0.761/1.13 | 2.85/0.82 | 4.76/2.55 | 2.85 | yes | 1.37/2.07 | 4.61/1.59 | 2.54/1.38 | 4.61 |
+| tgblc_iso X4: NAND2, (0.74, 1.5), (2.96, 6.0) | 12 | yes | 0.751/1.08 | 2.55/0.769 | 4.76/2.55 | 2.55 | yes | 1.35/1.95 | 4.12/1.47 | 2.54/1.38 | 4.12 |
+| tgblc_iso X4: NAND2, (0.3, 0.3), (0.74, 1.5), (1.48, 3.0), (2.96, 6.0) | 16 | yes | 0.753/1.09 | 1.65/0.773 | 4.76/2.55 | 1.65 | yes | 1.34/1.88 | 2.68/1.39 | 2.54/1.38 | 2.68 |
+| tgblc_iso X4: NAND2, (0.3, 0.3), (0.5, 0.6), (0.74, 1.5), (2.96, 6.0) | 16 | yes | 0.794/1.05 | 1.64/0.738 | 4.76/2.55 | 1.64 | yes | 1.4/1.81 | 2.67/1.33 | 2.54/1.38 | 2.67 |
+
+### isolpk
+
+| variant | dev | typ conv | typ tPLH/tPHL ns | typ clamp/release ns | typ I(VDDH) A=1/A=0 uA | typ worst edge ns | slow conv | slow tPLH/tPHL ns | slow clamp/release ns | slow I(VDDH) A=1/A=0 uA | slow worst edge ns |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tgblc_iso X1 MPK 0.3/2.0 | 12 | yes | 0.584/0.938 | 0.793/0.571 | 4.76/5.28 | 0.94 | yes | 1.09/1.67 | 1.29/1.08 | 2.54/2.83 | 1.67 |
+| tgblc_iso X1 MPK 0.3/2.5 | 12 | yes | 0.587/0.933 | 0.959/0.581 | 4.76/4.17 | 0.96 | yes | 1.09/1.66 | 1.57/1.09 | 2.54/2.24 | 1.66 |
+| tgblc_iso X1 MPK 0.3/2.8 | 12 | yes | 0.589/0.932 | 1.06/0.588 | 4.76/3.7 | 1.06 | yes | 1.1/1.65 | 1.74/1.11 | 2.54/1.99 | 1.74 |
+| tgblc_iso X1 MPK 0.3/3.0 | 12 | yes | 0.589/0.931 | 1.13/0.592 | 4.76/3.44 | 1.13 | yes | 1.1/1.65 | 1.85/1.11 | 2.54/1.85 | 1.85 |
+| tgblc_iso X1 MPK 0.3/3.2 | 12 | yes | 0.59/0.932 | 1.2/0.597 | 4.76/3.22 | 1.20 | yes | 1.1/1.65 | 1.97/1.12 | 2.54/1.73 | 1.97 |
+| tgblc_iso X1 MPK 0.3/3.5 | 12 | yes | 0.591/0.932 | 1.31/0.605 | 4.76/2.93 | 1.31 | yes | 1.1/1.65 | 2.15/1.14 | 2.54/1.58 | 2.15 |
+| tgblc_iso X1 MPK 0.3/4.0 | 12 | yes | 0.592/0.934 | 1.49/0.618 | 4.76/2.55 | 1.49 | yes | 1.1/1.65 | 2.44/1.17 | 2.54/1.38 | 2.44 |
+| tgblc_iso X1 MPK 0.3/6.0 | 12 | yes | 0.595/0.946 | 2.21/0.674 | 4.76/1.68 | 2.21 | yes | 1.11/1.68 | 3.66/1.27 | 2.54/0.908 | 3.66 |
+| tgblc_iso X1 MPK 0.3/10.0 | 12 | yes | 0.598/0.981 | 3.56/0.783 | 4.76/0.997 | 3.56 | EN: NO | 1.12/1.76 | 5.83/1.47 | 2.54/0.54 | 5.83 |
+| tgblc_iso X1 MPK 0.3/40.0 | 12 | EN: NO | 0.605/1.29 | 10.8/0.947 | 4.76/0.246 | 10.80 | EN: NO | 1.13/2.45 | 17.7/1.58 | 2.54/0.134 | 17.68 |
+| tgblc_iso X2 MPK 0.3/2.0 | 12 | yes | 0.652/1.07 | 0.903/0.7 | 4.76/5.28 | 1.07 | yes | 1.18/1.89 | 1.46/1.29 | 2.54/2.83 | 1.89 |
+| tgblc_iso X2 MPK 0.3/2.5 | 12 | yes | 0.655/1.06 | 1.08/0.709 | 4.76/4.17 | 1.08 | yes | 1.19/1.87 | 1.75/1.3 | 2.54/2.24 | 1.87 |
+| tgblc_iso X2 MPK 0.3/2.8 | 12 | yes | 0.657/1.06 | 1.19/0.716 | 4.76/3.7 | 1.19 | yes | 1.19/1.87 | 1.93/1.31 | 2.54/1.99 | 1.93 |
+| tgblc_iso X2 MPK 0.3/3.0 | 12 | yes | 0.658/1.06 | 1.26/0.721 | 4.76/3.44 | 1.26 | yes | 1.2/1.86 | 2.05/1.32 | 2.54/1.85 | 2.05 |
+| tgblc_iso X2 MPK 0.3/3.2 | 12 | yes | 0.658/1.06 | 1.33/0.725 | 4.76/3.22 | 1.33 | yes | 1.2/1.86 | 2.17/1.33 | 2.54/1.73 | 2.17 |
+| tgblc_iso X2 MPK 0.3/3.5 | 12 | yes | 0.659/1.06 | 1.44/0.733 | 4.76/2.93 | 1.44 | yes | 1.2/1.86 | 2.35/1.35 | 2.54/1.58 | 2.35 |
+| tgblc_iso X2 MPK 0.3/4.0 | 12 | yes | 0.661/1.06 | 1.63/0.746 | 4.76/2.55 | 1.63 | yes | 1.2/1.86 | 2.66/1.37 | 2.54/1.38 | 2.66 |
+| tgblc_iso X2 MPK 0.3/6.0 | 12 | yes | 0.666/1.08 | 2.38/0.801 | 4.76/1.68 | 2.38 | yes | 1.21/1.89 | 3.92/1.48 | 2.54/0.908 | 3.92 |
+| tgblc_iso X2 MPK 0.3/10.0 | 12 | yes | 0.671/1.11 | 3.77/0.91 | 4.76/0.997 | 3.77 | EN: NO | 1.22/1.96 | 6.15/1.68 | 2.54/0.54 | 6.15 |
+| tgblc_iso X2 MPK 0.3/40.0 | 12 | EN: NO | 0.687/1.42 | 11.2/1.07 | 4.76/0.246 | 11.17 | EN: NO | 1.25/2.66 | 18.2/1.78 | 2.54/0.134 | 18.24 |
+| tgblc_iso X4 MPK 0.3/2.0 | 16 | yes | 0.788/1.05 | 0.968/0.689 | 4.76/5.28 | 1.05 | yes | 1.39/1.83 | 1.55/1.24 | 2.54/2.83 | 1.83 |
+| tgblc_iso X4 MPK 0.3/2.5 | 16 | yes | 0.79/1.05 | 1.13/0.7 | 4.76/4.17 | 1.13 | yes | 1.39/1.81 | 1.82/1.25 | 2.54/2.24 | 1.82 |
+| tgblc_iso X4 MPK 0.3/2.8 | 16 | yes | 0.791/1.05 | 1.23/0.707 | 4.76/3.7 | 1.23 | yes | 1.4/1.81 | 1.98/1.27 | 2.54/1.99 | 1.98 |
+| tgblc_iso X4 MPK 0.3/3.0 | 16 | yes | 0.792/1.05 | 1.3/0.712 | 4.76/3.44 | 1.30 | yes | 1.4/1.81 | 2.09/1.28 | 2.54/1.85 | 2.09 |
+| tgblc_iso X4 MPK 0.3/3.2 | 16 | yes | 0.793/1.05 | 1.36/0.717 | 4.76/3.22 | 1.36 | yes | 1.4/1.81 | 2.21/1.29 | 2.54/1.73 | 2.21 |
+| tgblc_iso X4 MPK 0.3/3.5 | 16 | yes | 0.793/1.05 | 1.47/0.725 | 4.76/2.93 | 1.47 | yes | 1.4/1.81 | 2.38/1.3 | 2.54/1.58 | 2.38 |
+| tgblc_iso X4 MPK 0.3/4.0 | 16 | yes | 0.794/1.05 | 1.64/0.738 | 4.76/2.55 | 1.64 | yes | 1.4/1.81 | 2.67/1.33 | 2.54/1.38 | 2.67 |
+| tgblc_iso X4 MPK 0.3/6.0 | 16 | yes | 0.796/1.06 | 2.35/0.794 | 4.76/1.68 | 2.35 | yes | 1.41/1.84 | 3.87/1.44 | 2.54/0.908 | 3.87 |
+| tgblc_iso X4 MPK 0.3/10.0 | 16 | yes | 0.798/1.1 | 3.68/0.904 | 4.76/0.997 | 3.68 | EN: NO | 1.41/1.92 | 6.01/1.64 | 2.54/0.541 | 6.01 |
+| tgblc_iso X4 MPK 0.3/40.0 | 16 | EN: NO | 0.802/1.41 | 10.9/1.07 | 4.76/0.246 | 10.91 | EN: NO | 1.42/2.62 | 17.8/1.74 | 2.54/0.134 | 17.84 |
+
 ### isolen
 
-| variant | dev | typ conv | typ tPLH ns | typ tPHL ns | typ I(VDDH) A=1 uA | typ I(VDDH) A=0 nA | typ VX A=1 V | typ E(VDDH) r/f fJ | slow conv | slow tPLH ns | slow tPHL ns | slow I(VDDH) A=1 uA | slow I(VDDH) A=0 nA | slow VX A=1 V | slow E(VDDH) r/f fJ |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tgblc_iso X4 lpt=1.6 | 12 | yes | 0.768 | 1.15 | 6.22 | 0.00214 | 2.496 | 1169/440 | yes | 1.56 | 1.83 | 3.32 | 0.166 | 2.285 | 978/342 |
-| tgblc_iso X4 lpt=1.8 | 12 | yes | 0.769 | 1.25 | 5.55 | 0.00214 | 2.476 | 1169/458 | yes | 1.55 | 1.99 | 2.97 | 0.166 | 2.267 | 976/356 |
-| tgblcg_iso X4 lpt=2.0 | 14 | yes | 0.773 | 1.21 | 9.52 | 0.00214 | 2.581 | 1177/468 | yes | 1.62 | 1.92 | 5.18 | 0.166 | 2.364 | 992/361 |
-| tgblcg_iso X4 lpt=2.2 | 14 | yes | 0.769 | 1.28 | 8.8 | 0.00214 | 2.564 | 1176/485 | yes | 1.6 | 2.04 | 4.8 | 0.166 | 2.349 | 990/374 |
-| spblc_iso X4 lps=0.8 | 12 | yes | 0.753 | 1.1 | 6.54 | 0.00214 | 2.505 | 1166/430 | yes | 1.52 | 1.77 | 3.47 | 0.166 | 2.292 | 975/336 |
-| spblc_iso X4 lps=0.9 | 12 | yes | 0.754 | 1.19 | 5.82 | 0.00214 | 2.485 | 1166/447 | yes | 1.52 | 1.91 | 3.09 | 0.166 | 2.274 | 973/349 |
+| variant | dev | typ conv | typ tPLH/tPHL ns | typ clamp/release ns | typ I(VDDH) A=1/A=0 uA | typ worst edge ns | slow conv | slow tPLH/tPHL ns | slow clamp/release ns | slow I(VDDH) A=1/A=0 uA | slow worst edge ns |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tgblc_iso X1 lpt=1.8 | 12 | yes | 0.585/0.884 | 1.06/0.588 | 5.24/3.7 | 1.06 | yes | 1.09/1.57 | 1.74/1.11 | 2.8/1.99 | 1.74 |
+| tgblc_iso X2 lpt=1.8 | 12 | yes | 0.653/1.02 | 1.19/0.716 | 5.24/3.7 | 1.19 | yes | 1.19/1.79 | 1.93/1.31 | 2.8/1.99 | 1.93 |
+| tgblc_iso X4 lpt=1.8 | 16 | yes | 0.788/1 | 1.23/0.707 | 5.24/3.7 | 1.23 | yes | 1.39/1.73 | 1.98/1.27 | 2.8/1.99 | 1.98 |
+| tgblc_iso X1 lpt=2.0 | 12 | yes | 0.589/0.932 | 1.06/0.588 | 4.76/3.7 | 1.06 | yes | 1.1/1.65 | 1.74/1.11 | 2.54/1.99 | 1.74 |
+| tgblc_iso X2 lpt=2.0 | 12 | yes | 0.657/1.06 | 1.19/0.716 | 4.76/3.7 | 1.19 | yes | 1.19/1.87 | 1.93/1.31 | 2.54/1.99 | 1.93 |
+| tgblc_iso X4 lpt=2.0 | 16 | yes | 0.791/1.05 | 1.23/0.707 | 4.76/3.7 | 1.23 | yes | 1.4/1.81 | 1.98/1.27 | 2.54/1.99 | 1.98 |
+| tgblc_iso X1 lpt=2.2 | 12 | yes | 0.593/0.981 | 1.06/0.587 | 4.35/3.7 | 1.06 | yes | 1.1/1.74 | 1.74/1.11 | 2.33/1.99 | 1.74 |
+| tgblc_iso X2 lpt=2.2 | 12 | yes | 0.661/1.11 | 1.19/0.716 | 4.35/3.7 | 1.19 | yes | 1.2/1.95 | 1.92/1.31 | 2.33/1.99 | 1.95 |
+| tgblc_iso X4 lpt=2.2 | 16 | yes | 0.795/1.1 | 1.23/0.707 | 4.35/3.7 | 1.23 | yes | 1.4/1.89 | 1.98/1.27 | 2.33/1.99 | 1.98 |
+| tgblc_iso X1 lpt=2.4 | 12 | yes | 0.597/1.03 | 1.06/0.587 | 4.01/3.7 | 1.06 | yes | 1.11/1.82 | 1.73/1.11 | 2.15/1.99 | 1.82 |
+| tgblc_iso X2 lpt=2.4 | 12 | yes | 0.665/1.16 | 1.18/0.715 | 4.01/3.7 | 1.18 | yes | 1.21/2.03 | 1.92/1.31 | 2.15/1.99 | 2.03 |
+| tgblc_iso X4 lpt=2.4 | 16 | yes | 0.8/1.15 | 1.22/0.706 | 4.01/3.7 | 1.22 | yes | 1.41/1.98 | 1.98/1.27 | 2.15/1.99 | 1.98 |
+| tgblcg_iso X1 lpt=2.5 | 14 | yes | 0.571/0.867 | 1.06/0.587 | 6.86/3.7 | 1.06 | yes | 1.07/1.56 | 1.73/1.1 | 3.74/1.99 | 1.73 |
+| tgblcg_iso X2 lpt=2.5 | 14 | yes | 0.639/0.999 | 1.18/0.715 | 6.86/3.7 | 1.18 | yes | 1.17/1.77 | 1.92/1.31 | 3.74/1.99 | 1.92 |
+| tgblcg_iso X4 lpt=2.5 | 18 | yes | 0.774/0.982 | 1.22/0.706 | 6.86/3.7 | 1.22 | yes | 1.37/1.72 | 1.98/1.27 | 3.74/1.99 | 1.98 |
+| tgblcg_iso X1 lpt=3.0 | 14 | yes | 0.572/0.925 | 1.05/0.587 | 5.96/3.7 | 1.05 | yes | 1.07/1.67 | 1.73/1.1 | 3.26/1.99 | 1.73 |
+| tgblcg_iso X2 lpt=3.0 | 14 | yes | 0.64/1.06 | 1.18/0.715 | 5.96/3.7 | 1.18 | yes | 1.17/1.88 | 1.92/1.31 | 3.26/1.99 | 1.92 |
+| tgblcg_iso X4 lpt=3.0 | 18 | yes | 0.774/1.04 | 1.22/0.707 | 5.96/3.7 | 1.22 | yes | 1.37/1.82 | 1.97/1.27 | 3.26/1.99 | 1.97 |
+| tgblcg_iso X1 lpt=3.2 | 14 | yes | 0.572/0.946 | 1.05/0.587 | 5.66/3.7 | 1.05 | yes | 1.07/1.71 | 1.73/1.1 | 3.1/1.99 | 1.73 |
+| tgblcg_iso X2 lpt=3.2 | 14 | yes | 0.64/1.08 | 1.18/0.715 | 5.66/3.7 | 1.18 | yes | 1.17/1.92 | 1.91/1.31 | 3.1/1.99 | 1.92 |
+| tgblcg_iso X4 lpt=3.2 | 18 | yes | 0.775/1.06 | 1.22/0.707 | 5.66/3.7 | 1.22 | yes | 1.37/1.86 | 1.97/1.27 | 3.1/1.99 | 1.97 |
+| tgblcg_iso X1 lpt=3.4 | 14 | yes | 0.573/0.968 | 1.05/0.587 | 5.39/3.7 | 1.05 | yes | 1.07/1.75 | 1.73/1.11 | 2.96/1.99 | 1.75 |
+| tgblcg_iso X2 lpt=3.4 | 14 | yes | 0.641/1.1 | 1.18/0.715 | 5.39/3.7 | 1.18 | yes | 1.17/1.96 | 1.91/1.31 | 2.96/1.99 | 1.96 |
+| tgblcg_iso X4 lpt=3.4 | 18 | yes | 0.776/1.08 | 1.22/0.707 | 5.39/3.7 | 1.22 | yes | 1.37/1.9 | 1.97/1.27 | 2.96/1.99 | 1.97 |
+| tgblcg_iso X1 lpt=3.6 | 14 | yes | 0.574/0.988 | 1.05/0.588 | 5.15/3.7 | 1.05 | yes | 1.08/1.79 | 1.73/1.11 | 2.83/1.99 | 1.79 |
+| tgblcg_iso X2 lpt=3.6 | 14 | yes | 0.642/1.12 | 1.18/0.716 | 5.15/3.7 | 1.18 | yes | 1.17/2 | 1.91/1.31 | 2.83/1.99 | 2.00 |
+| tgblcg_iso X4 lpt=3.6 | 18 | yes | 0.777/1.1 | 1.22/0.707 | 5.15/3.7 | 1.22 | yes | 1.37/1.94 | 1.97/1.27 | 2.83/1.99 | 1.97 |
+| spblc_iso X1 lps=1.0 | 12 | yes | 0.57/0.883 | 1.06/0.587 | 4.95/3.7 | 1.06 | yes | 1.06/1.57 | 1.74/1.1 | 2.63/1.99 | 1.74 |
+| spblc_iso X2 lps=1.0 | 12 | yes | 0.638/1.01 | 1.19/0.715 | 4.95/3.7 | 1.19 | yes | 1.16/1.79 | 1.92/1.31 | 2.63/1.99 | 1.92 |
+| spblc_iso X4 lps=1.0 | 16 | yes | 0.773/0.999 | 1.23/0.706 | 4.95/3.7 | 1.23 | yes | 1.36/1.73 | 1.98/1.27 | 2.63/1.99 | 1.98 |
+| spblc_iso X1 lps=1.1 | 12 | yes | 0.573/0.927 | 1.06/0.586 | 4.53/3.7 | 1.06 | yes | 1.07/1.65 | 1.73/1.1 | 2.41/1.99 | 1.73 |
+| spblc_iso X2 lps=1.1 | 12 | yes | 0.641/1.06 | 1.18/0.715 | 4.53/3.7 | 1.18 | yes | 1.16/1.86 | 1.92/1.31 | 2.41/1.99 | 1.92 |
+| spblc_iso X4 lps=1.1 | 16 | yes | 0.776/1.04 | 1.22/0.706 | 4.53/3.7 | 1.22 | yes | 1.37/1.81 | 1.98/1.27 | 2.41/1.99 | 1.98 |
+| spblc_iso X1 lps=1.2 | 12 | yes | 0.577/0.974 | 1.06/0.586 | 4.17/3.7 | 1.06 | yes | 1.07/1.73 | 1.73/1.1 | 2.22/1.99 | 1.73 |
+| spblc_iso X2 lps=1.2 | 12 | yes | 0.645/1.11 | 1.18/0.715 | 4.17/3.7 | 1.18 | yes | 1.17/1.94 | 1.92/1.31 | 2.22/1.99 | 1.94 |
+| spblc_iso X4 lps=1.2 | 16 | yes | 0.78/1.09 | 1.22/0.705 | 4.17/3.7 | 1.22 | yes | 1.37/1.88 | 1.97/1.27 | 2.22/1.99 | 1.97 |
+| spblc_iso X1 lps=1.3 | 12 | yes | 0.58/1.02 | 1.06/0.586 | 3.86/3.7 | 1.06 | yes | 1.08/1.81 | 1.73/1.1 | 2.06/1.99 | 1.81 |
+| spblc_iso X2 lps=1.3 | 12 | yes | 0.648/1.15 | 1.18/0.715 | 3.86/3.7 | 1.18 | yes | 1.18/2.02 | 1.92/1.31 | 2.06/1.99 | 2.02 |
+| spblc_iso X4 lps=1.3 | 16 | yes | 0.783/1.14 | 1.22/0.705 | 3.86/3.7 | 1.22 | yes | 1.38/1.96 | 1.97/1.27 | 2.06/1.99 | 1.97 |
 
+### isoclamp
+
+| variant | EN=0 Ymin V (VDDL on) | I(VDDH) EN=0 A=1/A=0 nA | VDDL off: Ymin A=0/mid/1 V | VDDL off I(VDDH) nA | DC limit from unclamped state (Y=0), Y A=0/mid/1 V, I(VDDH) uA | forced? |
+|---|---|---|---|---|---|---|
+| cclc_iso X1 (chosen) | 3.300 | 0.000476/0.000476 | 3.30/3.30/3.30 | 0.0146 | 0.00/0.00/0.00, 6.86e-07 | no (latch memory) |
+| tgblc_iso X1 (chosen) | 3.300 | 4.35e+03/0.000407 | 3.30/3.30/3.30 | 0.131 | 3.30/3.30/3.30, 4.07e-07 | yes |
+| tgblcg_iso X1 (chosen) | 3.300 | 5.39e+03/0.000407 | 3.30/3.30/3.30 | 0.135 | 3.30/3.30/3.30, 4.07e-07 | yes |
+| spblc_iso X1 (chosen) | 3.300 | 4.17e+03/0.000403 | 3.30/3.30/3.30 | 0.136 | 3.30/3.30/3.30, 4.03e-07 | yes |
+
+### previous isolation cells (Y = A & EN, clamp 0) against the new ones (Y = A | !EN, clamp 1)
+
+From the last full run of each design (`results_and_clamp0.json`: the AND cells, kept for this table; `results.json`: now; areas from `tide-step synth`, reports/level_converters.md before / after).
+Typ unless stated; I(VDDH) with EN = 1. The AND cells had no enable-edge bench.
+
+| cell | devices AND/new | area um^2 AND/new | typ tPLH ns AND/new | typ tPHL ns AND/new | slow worst A edge ns AND/new | I(VDDH) A=1 AND/new | I(VDDH) A=0 AND/new | Cin(A) fF AND/new | VDDL min V AND/new | new: slow clamp/release ns |
+|---|---|---|---|---|---|---|---|---|---|---|
+| cclc_iso_x1 | 12/14 | 92.5/92.5 | 0.52/0.49 | 0.55/0.56 | 1.21/1.19 | 0.48 pA/0.48 pA | 0.77 pA/0.77 pA | 3.64/5.83 | 0.97/0.97 | 1.28/1.27 |
+| cclc_iso_x2 | 12/14 | 147.0/147.0 | 0.58/0.54 | 0.59/0.60 | 1.27/1.22 | 0.74 pA/0.74 pA | 1.3 pA/1.3 pA | 3.64/5.84 | 0.97/0.97 | 1.33/1.30 |
+| cclc_iso_x4 | 12/14 | 196.0/190.5 | 0.71/0.66 | 0.69/0.69 | 1.51/1.44 | 1.1 pA/1.1 pA | 2.1 pA/2.1 pA | 3.64/5.84 | 0.98/0.98 | 1.55/1.49 |
+| tgblc_iso_x1 | 8/12 | 92.5/141.5 | 0.61/0.59 | 1.09/0.98 | 1.78/1.74 | 5.55 uA/4.35 uA | 0.56 pA/3.7 uA | 8.60/7.29 | 0.90/0.83 | 1.74/1.11 |
+| tgblc_iso_x2 | 12/12 | 119.8/152.4 | 0.73/0.66 | 1.18/1.11 | 1.90/1.95 | 5.55 uA/4.35 uA | 1.4 pA/3.7 uA | 8.61/7.29 | 0.90/0.83 | 1.92/1.31 |
+| tgblc_iso_x4 | 12/16 | 147.0/196.0 | 0.77/0.80 | 1.25/1.10 | 1.99/1.89 | 5.55 uA/4.35 uA | 2.1 pA/3.7 uA | 8.61/7.29 | 0.90/0.82 | 1.98/1.27 |
+| tgblcg_iso_x1 | 10/14 | 119.8/179.6 | 0.62/0.57 | 1.05/0.97 | 1.71/1.75 | 9.52 uA/5.39 uA | 0.56 pA/3.7 uA | 5.11/3.20 | 0.94/0.83 | 1.73/1.11 |
+| tgblcg_iso_x2 | 14/14 | 147.0/190.5 | 0.73/0.64 | 1.14/1.10 | 1.82/1.96 | 9.52 uA/5.39 uA | 1.4 pA/3.7 uA | 5.13/3.20 | 0.93/0.83 | 1.91/1.31 |
+| tgblcg_iso_x4 | 14/18 | 179.6/234.1 | 0.77/0.78 | 1.21/1.08 | 1.92/1.90 | 9.52 uA/5.39 uA | 2.1 pA/3.7 uA | 5.13/3.20 | 0.93/0.82 | 1.97/1.27 |
+| spblc_iso_x1 | 8/12 | 76.2/141.5 | 0.60/0.58 | 1.04/0.97 | 1.70/1.73 | 5.82 uA/4.17 uA | 0.56 pA/3.7 uA | 8.69/7.76 | 0.90/0.83 | 1.73/1.10 |
+| spblc_iso_x2 | 12/12 | 108.9/141.5 | 0.71/0.64 | 1.13/1.11 | 1.82/1.94 | 5.82 uA/4.17 uA | 1.4 pA/3.7 uA | 8.70/7.76 | 0.90/0.83 | 1.92/1.31 |
+| spblc_iso_x4 | 12/16 | 136.1/196.0 | 0.75/0.78 | 1.19/1.09 | 1.91/1.88 | 5.82 uA/4.17 uA | 2.1 pA/3.7 uA | 8.70/7.76 | 0.90/0.82 | 1.97/1.27 |

@@ -1,12 +1,12 @@
 # Level-up converters 1.2 V -> 3.3 V (CCLC, TGBLC, TGBLC-G, SPBLC) against sg13g2_LevelUp
 
-Written by `python -m tide_step.converters --corners typ,slow,fast -j 6 --gds-dir /tmp/lcgds` (276 s of simulation). Schematic-level ngspice with the kit's models (tide_step.sim); corners: typ = mos_tt, 25 C, VDDL 1.2 V, VDDH 3.3 V, slow = mos_ss, 125 C, VDDL 1.08 V, VDDH 3.0 V, fast = mos_ff, -40 C, VDDL 1.32 V, VDDH 3.6 V.
+Written by `python -m tide_step.converters --corners typ,slow,fast -j 8 --gds-dir /tmp/iso_gds` (532 s of simulation). Schematic-level ngspice with the kit's models (tide_step.sim); corners: typ = mos_tt, 25 C, VDDL 1.2 V, VDDH 3.3 V, slow = mos_ss, 125 C, VDDL 1.08 V, VDDH 3.0 V, fast = mos_ff, -40 C, VDDL 1.32 V, VDDH 3.6 V.
 
 **Conversion criterion.** A: 0 <-> VDDL square wave, 50 ps edges, 25 MHz (A held 20 ns per state), one preconditioning cycle, second cycle measured. The cell converts if Y passes 0.9*VDDH within 5 ns of A's rising 50 % point and 0.1*VDDH within 5 ns of its falling 50 % point, and Y sits above 0.9*VDDH / below 0.1*VDDH over the last 2 ns of each state. Load: X1 4*Cin(inv_hv_x1), X2 8*, X4 16*.
 
 Cin(inv_hv_x1) = 4.91 fF (typ, 3.3 V), so loads are X1 19.6 fF, X2 39.3 fF, X4 78.6 fF; sg13g2_LevelUp is benched at each of them. Cin of A = charge drawn from the A source over its rising edge / VDDL; sg13g2_inv_1 for reference: 3.75 fF.
 
-Definitions: tPLH/tPHL A 50 % -> Y 50 %; tr/tf 10-90 % of Y; E = energy per edge drawn from the supply over the following 20 ns state minus that state's static current (static shown apart; a rising Y's E(VDDH) includes the load's C*VDDH^2, 214 fJ at X1; a small negative E(VDDL) is charge pushed back into VDDL through gate-drain coupling); I = static supply current averaged over the last 2 ns of the state; VX = virtual supply of the front inverter; VDDL min = lowest VDDL (A swing = VDDL, VDDH 3.3 V, typ, no mismatch) that still meets the criterion, bisection to 10 mV. Area from /tmp/lcgds/<cell>.gds (prBoundary 189/4; `tide-step synth`), n/a if not built; sg13g2_LevelUp: its cell bounding box in sg13g2_io.gds (it has no prBoundary), 4.75 x 20.04 um.
+Definitions: tPLH/tPHL A 50 % -> Y 50 %; tr/tf 10-90 % of Y; E = energy per edge drawn from the supply over the following 20 ns state minus that state's static current (static shown apart; a rising Y's E(VDDH) includes the load's C*VDDH^2, 214 fJ at X1; a small negative E(VDDL) is charge pushed back into VDDL through gate-drain coupling); I = static supply current averaged over the last 2 ns of the state; VX = virtual supply of the front inverter; VDDL min = lowest VDDL (A swing = VDDL, VDDH 3.3 V, typ, no mismatch) that still meets the criterion, bisection to 10 mV. Area from /tmp/iso_gds/<cell>.gds (prBoundary 189/4; `tide-step synth`), n/a if not built; sg13g2_LevelUp: its cell bounding box in sg13g2_io.gds (it has no prBoundary), 4.75 x 20.04 um.
 
 sg13g2_LevelUp pins (sg13g2_io.spi): `vdd iovdd vss i o` = VDDL VDDH VSS A Y; a cross-coupled shifter with a 2.75/4.75 lv input inverter, MN 1.9/0.45, MP 0.3/0.45 and a 1.9/3.9 output inverter.
 
@@ -19,9 +19,9 @@ sg13g2_LevelUp pins (sg13g2_io.spi): `vdd iovdd vss i o` = VDDL VDDH VSS A Y; a 
 | cclc_x1 | 92.53 | yes/yes/yes | 0.41 | 0.51 | 0.26/0.23 | 357/132 | -1/12 | 0.476 pA | 0.771 pA | 45.1 pA/33.9 pA | - | 0.97 | 8.84 |
 | cclc_x2 | 146.97 | yes/yes/yes | 0.41 | 0.55 | 0.26/0.23 | 707/266 | -1/19 | 0.742 pA | 1.29 pA | 45.1 pA/33.9 pA | - | 0.97 | 13.87 |
 | cclc_x4 | 195.96 | yes/yes/yes | 0.49 | 0.65 | 0.28/0.25 | 1372/490 | -1/26 | 1.08 pA | 2.12 pA | 45.1 pA/33.9 pA | - | 0.99 | 18.88 |
-| cclc_iso_x1 | 92.53 | yes/yes/yes | 0.52 | 0.55 | 0.26/0.23 | 358/135 | 11/19 | 0.476 pA | 0.771 pA | 124 pA/2.21e+03 pA | - | 0.97 | 3.64 |
-| cclc_iso_x2 | 146.97 | yes/yes/yes | 0.58 | 0.59 | 0.26/0.23 | 715/268 | 19/26 | 0.742 pA | 1.29 pA | 124 pA/2.21e+03 pA | - | 0.97 | 3.64 |
-| cclc_iso_x4 | 195.96 | yes/yes/yes | 0.71 | 0.69 | 0.28/0.25 | 1394/489 | 26/33 | 1.08 pA | 2.12 pA | 124 pA/2.22e+03 pA | - | 0.98 | 3.64 |
+| cclc_iso_x1 | 92.53 | yes/yes/yes | 0.49 | 0.56 | 0.26/0.23 | 360/135 | 10/20 | 0.476 pA | 0.771 pA | 176 pA/198 pA | - | 0.97 | 5.83 |
+| cclc_iso_x2 | 146.97 | yes/yes/yes | 0.54 | 0.60 | 0.26/0.23 | 718/269 | 17/27 | 0.742 pA | 1.29 pA | 176 pA/198 pA | - | 0.97 | 5.84 |
+| cclc_iso_x4 | 190.51 | yes/yes/yes | 0.66 | 0.69 | 0.28/0.25 | 1400/492 | 25/35 | 1.08 pA | 2.12 pA | 176 pA/198 pA | - | 0.98 | 5.84 |
 | sg13g2_LevelUp @X1 load | 95.19 | yes/yes/yes | 0.57 | 0.66 | 0.22/0.24 | 532/317 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
 | sg13g2_LevelUp @X2 load | 95.19 | yes/yes/yes | 0.62 | 0.72 | 0.29/0.31 | 729/294 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
 | sg13g2_LevelUp @X4 load | 95.19 | yes/yes/yes | 0.71 | 0.81 | 0.44/0.42 | 1138/272 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.84 |
@@ -33,9 +33,9 @@ sg13g2_LevelUp pins (sg13g2_io.spi): `vdd iovdd vss i o` = VDDL VDDH VSS A Y; a 
 | tgblc_x1 | 70.76 | yes/yes/yes | 0.53 | 1.06 | 0.29/0.52 | 260/164 | 0/0 | 4.76 uA | 0.476 pA | 0/0 | 2.58 | 0.86 | 6.91 |
 | tgblc_x2 | 97.98 | yes/yes/yes | 0.64 | 1.15 | 0.22/0.18 | 612/325 | 0/0 | 4.76 uA | 1.29 pA | 0/0 | 2.58 | 0.85 | 6.91 |
 | tgblc_x4 | 130.64 | yes/yes/yes | 0.68 | 1.22 | 0.23/0.18 | 1161/452 | 0/0 | 4.76 uA | 2.05 pA | 0/0 | 2.58 | 0.85 | 6.91 |
-| tgblc_iso_x1 | 92.53 | yes/yes/yes | 0.61 | 1.09 | 0.31/0.51 | 266/171 | 0/0 | 5.55 uA | 0.561 pA | 0/0 | 2.48 | 0.90 | 8.60 |
-| tgblc_iso_x2 | 119.75 | yes/yes/yes | 0.73 | 1.18 | 0.22/0.18 | 620/331 | 0/0 | 5.55 uA | 1.37 pA | 0/0 | 2.48 | 0.90 | 8.61 |
-| tgblc_iso_x4 | 146.97 | yes/yes/yes | 0.77 | 1.25 | 0.23/0.18 | 1169/458 | 0/0 | 5.55 uA | 2.14 pA | 0/0 | 2.48 | 0.90 | 8.61 |
+| tgblc_iso_x1 | 141.52 | yes/yes/yes | 0.59 | 0.98 | 0.22/0.22 | 292/124 | 0/0 | 4.35 uA | 3.7 uA | 0/0 | 2.56 | 0.83 | 7.29 |
+| tgblc_iso_x2 | 152.41 | yes/yes/yes | 0.66 | 1.11 | 0.24/0.27 | 551/186 | 0/0 | 4.35 uA | 3.7 uA | 0/0 | 2.56 | 0.83 | 7.29 |
+| tgblc_iso_x4 | 195.96 | yes/yes/yes | 0.80 | 1.10 | 0.24/0.20 | 1124/312 | 0/0 | 4.35 uA | 3.7 uA | 0/0 | 2.56 | 0.82 | 7.29 |
 | sg13g2_LevelUp @X1 load | 95.19 | yes/yes/yes | 0.57 | 0.66 | 0.22/0.24 | 532/317 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
 | sg13g2_LevelUp @X2 load | 95.19 | yes/yes/yes | 0.62 | 0.72 | 0.29/0.31 | 729/294 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
 | sg13g2_LevelUp @X4 load | 95.19 | yes/yes/yes | 0.71 | 0.81 | 0.44/0.42 | 1138/272 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.84 |
@@ -47,9 +47,9 @@ sg13g2_LevelUp pins (sg13g2_io.spi): `vdd iovdd vss i o` = VDDL VDDH VSS A Y; a 
 | tgblcg_x1 | 97.98 | yes/yes/yes | 0.51 | 1.08 | 0.30/0.60 | 266/185 | 0/0 | 6.86 uA | 0.476 pA | 0/0 | 2.67 | 0.88 | 3.18 |
 | tgblcg_x2 | 130.64 | yes/yes/yes | 0.63 | 1.17 | 0.22/0.19 | 620/352 | 0/0 | 6.86 uA | 1.29 pA | 0/0 | 2.67 | 0.87 | 3.18 |
 | tgblcg_x4 | 157.85 | yes/yes/yes | 0.67 | 1.24 | 0.23/0.18 | 1169/483 | 0/0 | 6.86 uA | 2.05 pA | 0/0 | 2.67 | 0.87 | 3.18 |
-| tgblcg_iso_x1 | 119.75 | yes/yes/yes | 0.62 | 1.05 | 0.32/0.55 | 271/176 | 0/0 | 9.52 uA | 0.561 pA | 0/0 | 2.58 | 0.94 | 5.11 |
-| tgblcg_iso_x2 | 146.97 | yes/yes/yes | 0.73 | 1.14 | 0.22/0.18 | 628/339 | 0/0 | 9.52 uA | 1.37 pA | 0/0 | 2.58 | 0.93 | 5.13 |
-| tgblcg_iso_x4 | 179.63 | yes/yes/yes | 0.77 | 1.21 | 0.23/0.18 | 1177/468 | 0/0 | 9.52 uA | 2.14 pA | 0/0 | 2.58 | 0.93 | 5.13 |
+| tgblcg_iso_x1 | 179.63 | yes/yes/yes | 0.57 | 0.97 | 0.22/0.22 | 298/131 | 0/0 | 5.39 uA | 3.7 uA | 0/0 | 2.61 | 0.83 | 3.20 |
+| tgblcg_iso_x2 | 190.51 | yes/yes/yes | 0.64 | 1.10 | 0.24/0.27 | 558/193 | 0/0 | 5.39 uA | 3.7 uA | 0/0 | 2.61 | 0.83 | 3.20 |
+| tgblcg_iso_x4 | 234.06 | yes/yes/yes | 0.78 | 1.08 | 0.24/0.20 | 1130/318 | 0/0 | 5.39 uA | 3.7 uA | 0/0 | 2.61 | 0.82 | 3.20 |
 | sg13g2_LevelUp @X1 load | 95.19 | yes/yes/yes | 0.57 | 0.66 | 0.22/0.24 | 532/317 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
 | sg13g2_LevelUp @X2 load | 95.19 | yes/yes/yes | 0.62 | 0.72 | 0.29/0.31 | 729/294 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
 | sg13g2_LevelUp @X4 load | 95.19 | yes/yes/yes | 0.71 | 0.81 | 0.44/0.42 | 1138/272 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.84 |
@@ -58,89 +58,112 @@ sg13g2_LevelUp pins (sg13g2_io.spi): `vdd iovdd vss i o` = VDDL VDDH VSS A Y; a 
 
 | cell | area um^2 | converts typ/slow/fast | tPLH ns | tPHL ns | tr/tf ns | E(VDDH) r/f fJ | E(VDDL) r/f fJ | I(VDDH) A=1 | I(VDDH) A=0 | I(VDDL) A=1/A=0 | VX A=1 V | VDDL min V | Cin fF |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| spblc_x1 | 59.88 | yes/yes/yes | 0.51 | 1.00 | 0.29/0.50 | 258/154 | 0/0 | 4.95 uA | 0.472 pA | 0/0 | 2.59 | 0.86 | 7.00 |
+| spblc_x1 | 65.32 | yes/yes/yes | 0.51 | 1.00 | 0.29/0.50 | 258/154 | 0/0 | 4.95 uA | 0.472 pA | 0/0 | 2.59 | 0.86 | 7.00 |
 | spblc_x2 | 92.53 | yes/yes/yes | 0.63 | 1.10 | 0.22/0.18 | 610/314 | 0/0 | 4.95 uA | 1.28 pA | 0/0 | 2.59 | 0.85 | 7.00 |
 | spblc_x4 | 119.75 | yes/yes/yes | 0.67 | 1.16 | 0.23/0.18 | 1158/440 | 0/0 | 4.95 uA | 2.05 pA | 0/0 | 2.59 | 0.86 | 7.00 |
-| spblc_iso_x1 | 76.20 | yes/yes/yes | 0.60 | 1.04 | 0.30/0.50 | 263/162 | 0/0 | 5.82 uA | 0.557 pA | 0/0 | 2.48 | 0.90 | 8.69 |
-| spblc_iso_x2 | 108.86 | yes/yes/yes | 0.71 | 1.13 | 0.22/0.18 | 617/321 | 0/0 | 5.82 uA | 1.37 pA | 0/0 | 2.48 | 0.90 | 8.70 |
-| spblc_iso_x4 | 136.08 | yes/yes/yes | 0.75 | 1.19 | 0.23/0.18 | 1166/447 | 0/0 | 5.82 uA | 2.14 pA | 0/0 | 2.48 | 0.90 | 8.70 |
+| spblc_iso_x1 | 141.52 | yes/yes/yes | 0.58 | 0.97 | 0.22/0.22 | 290/124 | 0/0 | 4.17 uA | 3.7 uA | 0/0 | 2.55 | 0.83 | 7.76 |
+| spblc_iso_x2 | 141.52 | yes/yes/yes | 0.64 | 1.11 | 0.24/0.27 | 549/185 | 0/0 | 4.17 uA | 3.7 uA | 0/0 | 2.55 | 0.83 | 7.76 |
+| spblc_iso_x4 | 195.96 | yes/yes/yes | 0.78 | 1.09 | 0.24/0.20 | 1122/311 | 0/0 | 4.17 uA | 3.7 uA | 0/0 | 2.55 | 0.82 | 7.76 |
 | sg13g2_LevelUp @X1 load | 95.19 | yes/yes/yes | 0.57 | 0.66 | 0.22/0.24 | 532/317 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
 | sg13g2_LevelUp @X2 load | 95.19 | yes/yes/yes | 0.62 | 0.72 | 0.29/0.31 | 729/294 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
 | sg13g2_LevelUp @X4 load | 95.19 | yes/yes/yes | 0.71 | 0.81 | 0.44/0.42 | 1138/272 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.84 |
 
 ## Other corners
 
-| cell | slow tPLH/tPHL ns | slow I(VDDH) A=1 | fast tPLH/tPHL ns | fast I(VDDH) A=1 |
-|---|---|---|---|---|
-| cclc_x1 | 1.03/1.11 | 34.2 pA | 0.21/0.33 | 0.559 pA |
-| cclc_x2 | 1.01/1.16 | 55.8 pA | 0.22/0.35 | 1.1 pA |
-| cclc_x4 | 1.17/1.34 | 82.3 pA | 0.26/0.41 | 1.64 pA |
-| tgblc_x1 | 1.05/1.72 | 2.54 uA | 0.31/0.73 | 8.32 uA |
-| tgblc_x2 | 1.21/1.84 | 2.54 uA | 0.40/0.81 | 8.32 uA |
-| tgblc_x4 | 1.28/1.93 | 2.54 uA | 0.43/0.86 | 8.32 uA |
-| tgblcg_x1 | 1.04/1.76 | 3.74 uA | 0.30/0.76 | 11.5 uA |
-| tgblcg_x2 | 1.19/1.88 | 3.74 uA | 0.39/0.83 | 11.5 uA |
-| tgblcg_x4 | 1.26/1.97 | 3.74 uA | 0.42/0.88 | 11.5 uA |
-| spblc_x1 | 1.02/1.64 | 2.63 uA | 0.30/0.68 | 8.76 uA |
-| spblc_x2 | 1.18/1.77 | 2.63 uA | 0.39/0.76 | 8.76 uA |
-| spblc_x4 | 1.25/1.85 | 2.63 uA | 0.42/0.81 | 8.76 uA |
-| cclc_iso_x1 | 1.21/1.18 | 34.2 pA | 0.29/0.35 | 0.559 pA |
-| cclc_iso_x2 | 1.27/1.21 | 55.8 pA | 0.33/0.37 | 1.1 pA |
-| cclc_iso_x4 | 1.51/1.39 | 82.3 pA | 0.41/0.43 | 1.64 pA |
-| tgblc_iso_x1 | 1.33/1.78 | 2.97 uA | 0.33/0.75 | 9.71 uA |
-| tgblc_iso_x2 | 1.48/1.90 | 2.97 uA | 0.42/0.83 | 9.71 uA |
-| tgblc_iso_x4 | 1.55/1.99 | 2.97 uA | 0.45/0.87 | 9.71 uA |
-| tgblcg_iso_x1 | 1.39/1.71 | 5.18 uA | 0.32/0.73 | 16 uA |
-| tgblcg_iso_x2 | 1.53/1.82 | 5.18 uA | 0.41/0.80 | 16 uA |
-| tgblcg_iso_x4 | 1.62/1.92 | 5.18 uA | 0.44/0.85 | 16 uA |
-| spblc_iso_x1 | 1.30/1.70 | 3.09 uA | 0.32/0.70 | 10.3 uA |
-| spblc_iso_x2 | 1.44/1.82 | 3.09 uA | 0.41/0.78 | 10.3 uA |
-| spblc_iso_x4 | 1.52/1.91 | 3.09 uA | 0.44/0.82 | 10.3 uA |
-| sg13g2_LevelUp @X1 | 1.38/1.30 | 41.2 pA | 0.30/0.44 | 0.565 pA |
-| sg13g2_LevelUp @X2 | 1.47/1.39 | 41.2 pA | 0.33/0.48 | 0.565 pA |
-| sg13g2_LevelUp @X4 | 1.61/1.53 | 41.2 pA | 0.39/0.55 | 0.565 pA |
-
-## Isolation cells: clamp
-
-Function: **Y = A AND EN** (non-inverting). **EN = 1: Y follows A; EN = 0: Y is clamped to 0 (VSS)** whatever A is. EN and A are VDDL-domain inputs (0 / 1.2 V). Liberty: `is_isolation_cell : true`, `isolation_cell_enable_pin : true` on EN, `isolation_cell_data_pin : true` on A, function "A&EN", clamp value 0 (clamp_0 / AND-type isolation), Y related_power_pin VDDH, A and EN related_power_pin VDDL, VDDL `std_cell_main_rail` false (switchable), VDDH always on.
-
-Bench (`clamp_bench`, typ): EN=1 A=1 (Y=1), then EN->0 with VDDL on and A toggling, then VDDL ramps to 0 V with A left at 0, VDDL/2 or 1.2 V (a floating A anywhere in its old range); and the DC limit with VDDL = 0, EN = 0 solved from the *unclamped* state (Y=1 internal nodes), which says whether the circuit forces the clamp or only remembers it.
-
-| cell | Y max EN=0, VDDL on V | I(VDDH) EN=0 A=1/A=0 (DC) | Y max VDDL off (A 0/mid/1.2) V | I(VDDH) VDDL off | DC from unclamped: Y (A 0/mid/1.2) V, I(VDDH) | forced? |
+| cell | slow tPLH/tPHL ns | slow I(VDDH) A=1 | slow I(VDDH) A=0 | fast tPLH/tPHL ns | fast I(VDDH) A=1 | fast I(VDDH) A=0 |
 |---|---|---|---|---|---|---|
-| cclc_iso_x1 | 0.000 | 0.771 pA / 0.77 pA | 0.000/0.000/0.000 | 0 | 3.14/3.14/3.14, 38.1 uA | **no** (latch memory) |
-| cclc_iso_x2 | 0.000 | 1.29 pA / 1.29 pA | 0.000/0.000/0.000 | 34.8 pA | 3.30/3.30/3.30, 1.63 uA | **no** (latch memory) |
-| cclc_iso_x4 | 0.000 | 2.12 pA / 2.12 pA | 0.000/0.000/0.000 | 85.8 pA | 3.30/3.30/3.30, 2.09 uA | **no** (latch memory) |
-| tgblc_iso_x1 | 0.010 | 0.442 pA / 0.418 pA | 0.000/0.000/0.000 | 0.396 pA | 0.00/0.00/0.00, 0.418 pA | yes |
-| tgblc_iso_x2 | 0.000 | 1.25 pA / 1.23 pA | 0.000/0.000/0.000 | 1.21 pA | 0.00/0.00/0.00, 1.23 pA | yes |
-| tgblc_iso_x4 | 0.000 | 2.02 pA / 2 pA | 0.000/0.000/0.000 | 1.97 pA | 0.00/0.00/0.00, 2 pA | yes |
-| tgblcg_iso_x1 | 0.005 | 0.442 pA / 0.418 pA | 0.000/0.000/0.000 | 0.396 pA | 0.00/0.00/0.00, 0.418 pA | yes |
-| tgblcg_iso_x2 | 0.000 | 1.25 pA / 1.23 pA | 0.000/0.000/0.000 | 1.21 pA | 0.00/0.00/0.00, 1.23 pA | yes |
-| tgblcg_iso_x4 | 0.000 | 2.02 pA / 2 pA | 0.000/0.000/0.000 | 1.97 pA | 0.00/0.00/0.00, 2 pA | yes |
-| spblc_iso_x1 | 0.009 | 0.438 pA / 0.415 pA | 0.000/0.000/0.000 | 0.392 pA | 0.00/0.00/0.00, 0.415 pA | yes |
-| spblc_iso_x2 | 0.000 | 1.25 pA / 1.22 pA | 0.000/0.000/0.000 | 1.2 pA | 0.00/0.00/0.00, 1.22 pA | yes |
-| spblc_iso_x4 | 0.000 | 2.02 pA / 1.99 pA | 0.000/0.000/0.000 | 1.97 pA | 0.00/0.00/0.00, 1.99 pA | yes |
+| cclc_x1 | 1.03/1.11 | 34.2 pA | 58.2 pA | 0.21/0.33 | 0.559 pA | 3.2 pA |
+| cclc_x2 | 1.01/1.16 | 55.8 pA | 100 pA | 0.22/0.35 | 1.1 pA | 6.37 pA |
+| cclc_x4 | 1.17/1.34 | 82.3 pA | 167 pA | 0.26/0.41 | 1.64 pA | 12.2 pA |
+| tgblc_x1 | 1.05/1.72 | 2.54 uA | 37.7 pA | 0.31/0.73 | 8.32 uA | 2.65 pA |
+| tgblc_x2 | 1.21/1.84 | 2.54 uA | 102 pA | 0.40/0.81 | 8.32 uA | 7.94 pA |
+| tgblc_x4 | 1.28/1.93 | 2.54 uA | 159 pA | 0.43/0.86 | 8.32 uA | 13.2 pA |
+| tgblcg_x1 | 1.04/1.76 | 3.74 uA | 38 pA | 0.30/0.76 | 11.5 uA | 2.65 pA |
+| tgblcg_x2 | 1.19/1.88 | 3.74 uA | 102 pA | 0.39/0.83 | 11.5 uA | 7.94 pA |
+| tgblcg_x4 | 1.26/1.97 | 3.74 uA | 159 pA | 0.42/0.88 | 11.5 uA | 13.2 pA |
+| spblc_x1 | 1.02/1.64 | 2.63 uA | 37.6 pA | 0.30/0.68 | 8.76 uA | 2.65 pA |
+| spblc_x2 | 1.18/1.77 | 2.63 uA | 101 pA | 0.39/0.76 | 8.76 uA | 7.94 pA |
+| spblc_x4 | 1.25/1.85 | 2.63 uA | 159 pA | 0.42/0.81 | 8.76 uA | 13.2 pA |
+| cclc_iso_x1 | 1.17/1.19 | 34.2 pA | 58.2 pA | 0.27/0.35 | 0.559 pA | 3.2 pA |
+| cclc_iso_x2 | 1.22/1.22 | 55.8 pA | 100 pA | 0.30/0.37 | 1.1 pA | 6.37 pA |
+| cclc_iso_x4 | 1.44/1.41 | 82.3 pA | 167 pA | 0.37/0.43 | 1.64 pA | 12.2 pA |
+| tgblc_iso_x1 | 1.10/1.74 | 2.33 uA | 1.99 uA | 0.37/0.64 | 7.61 uA | 6.43 uA |
+| tgblc_iso_x2 | 1.20/1.95 | 2.33 uA | 1.99 uA | 0.43/0.74 | 7.61 uA | 6.43 uA |
+| tgblc_iso_x4 | 1.40/1.89 | 2.33 uA | 1.99 uA | 0.53/0.73 | 7.61 uA | 6.43 uA |
+| tgblcg_iso_x1 | 1.07/1.75 | 2.96 uA | 1.99 uA | 0.36/0.63 | 8.98 uA | 6.43 uA |
+| tgblcg_iso_x2 | 1.17/1.96 | 2.96 uA | 1.99 uA | 0.41/0.73 | 8.98 uA | 6.43 uA |
+| tgblcg_iso_x4 | 1.37/1.90 | 2.96 uA | 1.99 uA | 0.51/0.71 | 8.98 uA | 6.43 uA |
+| spblc_iso_x1 | 1.07/1.73 | 2.22 uA | 1.99 uA | 0.36/0.63 | 7.35 uA | 6.43 uA |
+| spblc_iso_x2 | 1.17/1.94 | 2.22 uA | 1.99 uA | 0.42/0.73 | 7.35 uA | 6.43 uA |
+| spblc_iso_x4 | 1.37/1.88 | 2.22 uA | 1.99 uA | 0.52/0.72 | 7.35 uA | 6.43 uA |
+| sg13g2_LevelUp @X1 | 1.38/1.30 | 41.2 pA | 91.8 pA | 0.30/0.44 | 0.565 pA | 7.41 pA |
+| sg13g2_LevelUp @X2 | 1.47/1.39 | 41.2 pA | 91.8 pA | 0.33/0.48 | 0.565 pA | 7.41 pA |
+| sg13g2_LevelUp @X4 | 1.61/1.53 | 41.2 pA | 91.8 pA | 0.39/0.55 | 0.565 pA | 7.41 pA |
 
-Reading: the TG-family clamp is forced by the circuit (with EN=0 there is no pull-down on AN at all, and MPE/MPT pull AN to VDDH for any A <= VDDL), so it holds with VDDL off and A floating, in any power-down order, provided EN is at 0 V. The CCLC clamp is held by its latch: it holds with VDDL off and A floating *if EN went to 0 while VDDL was still on* (isolate before power-down, as a UPF isolation strategy sequences it); if VDDL is lost with EN=1 and A=1 the DC state is not clamped (Y and I(VDDH) in the table). A forced CCLC clamp costs a weak EN-gated pull-up: 1.0 uA with A=EN=1 (see exploration); rejected for release 1 because zero static current is the reason to pick the CCLC.
+## Isolation cells: function, enable arcs, clamp
+
+Function: **Y = A | !EN** (non-inverting in A). **EN = 1: Y follows A; EN = 0: Y is clamped to 1 (VDDH)** whatever A is (an isolation-high cell, clamp value 1). EN is active-high enable; A and EN are VDDL-domain inputs (0 / 1.2 V). The function is deliberately asymmetric in A and EN: a layout with the A and EN pins swapped computes Y = EN | !A and fails the truth-table check (column *swapped A/EN* below), which the earlier Y = A & EN (symmetric) could not detect. `*.TIDE function=Y=A|!EN enable=EN clamp=1`: Liberty `is_isolation_cell : true`, `isolation_cell_enable_pin` on EN, `isolation_cell_data_pin` on A, function "A | !EN", clamp 1 while EN = 0, Y related_power_pin VDDH, A and EN related_power_pin VDDL (switchable), VDDH always on.
+
+Structure. CCLC: lv ENB = !EN, lv NOR2 DN = !(A | ENB) and an lv inverter D = !DN drive the unchanged latch (MN1 gate D, MN2 gate DN); with VDDL on, EN = 0 sets the latch to Y = 1. TG family: the plain front (AN = !A on the virtual supply VX), then an hv NAND2 Z1 = !(AN & EN) (MNE gate EN in series) whose pull-up MPK (gate EN, 0.3/2.8) is the clamp: with EN = 0 the pull-down is cut and MPK pulls Z1 to VDDH, so Y = 1 by an even inverter chain. MPK is on (Vsg = VDDH - VDDL) also with EN = 1, so the TG-family iso cells draw a static current with A = 0 as well (the I(VDDH) A=0 column above).
+
+Enable arcs (`en_bench`, A = 0 unless stated, VDDL on): *clamp* = EN falls -> Y rises (50 % -> 50 %), *release* = EN rises -> Y falls; *A=1 Ymin* = lowest Y while EN toggles with A = 1 (no glitch expected: Y = 1 either way). Cin(EN) = charge from the EN source over its rising edge / VDDL. Truth table: `tide_step.truth.check` of the `*.TIDE function` on the schematic (every input toggled under every state of the other); *swapped A/EN*: the same check with the cell instantiated with its A and EN pins exchanged (steps that fail; a non-zero count means a pin swap is caught).
+
+| cell | clamp/release typ ns | slow ns | fast ns | A=1 Ymin typ V | Cin(EN) fF | truth table | swapped A/EN |
+|---|---|---|---|---|---|---|---|
+| cclc_iso_x1 | 0.57/0.61 | 1.28/1.27 | 0.32/0.39 | 3.30 | 1.95 | 12/12 pass | 6/12 fail |
+| cclc_iso_x2 | 0.62/0.65 | 1.33/1.30 | 0.35/0.41 | 3.30 | 1.95 | 12/12 pass | 6/12 fail |
+| cclc_iso_x4 | 0.73/0.74 | 1.55/1.49 | 0.42/0.47 | 3.30 | 1.95 | 12/12 pass | 6/12 fail |
+| tgblc_iso_x1 | 1.06/0.59 | 1.74/1.11 | 0.71/0.37 | 3.30 | 7.27 | 12/12 pass | 6/12 fail |
+| tgblc_iso_x2 | 1.19/0.72 | 1.92/1.31 | 0.81/0.47 | 3.30 | 7.27 | 12/12 pass | 6/12 fail |
+| tgblc_iso_x4 | 1.23/0.71 | 1.98/1.27 | 0.84/0.46 | 3.30 | 7.27 | 12/12 pass | 6/12 fail |
+| tgblcg_iso_x1 | 1.05/0.59 | 1.73/1.11 | 0.71/0.37 | 3.30 | 7.27 | 12/12 pass | 6/12 fail |
+| tgblcg_iso_x2 | 1.18/0.72 | 1.91/1.31 | 0.80/0.47 | 3.30 | 7.27 | 12/12 pass | 6/12 fail |
+| tgblcg_iso_x4 | 1.22/0.71 | 1.97/1.27 | 0.84/0.46 | 3.30 | 7.27 | 12/12 pass | 6/12 fail |
+| spblc_iso_x1 | 1.06/0.59 | 1.73/1.10 | 0.71/0.37 | 3.30 | 7.27 | 12/12 pass | 6/12 fail |
+| spblc_iso_x2 | 1.18/0.71 | 1.92/1.31 | 0.80/0.47 | 3.30 | 7.27 | 12/12 pass | 6/12 fail |
+| spblc_iso_x4 | 1.22/0.71 | 1.97/1.27 | 0.84/0.46 | 3.30 | 7.27 | 12/12 pass | 6/12 fail |
+
+Clamp (`clamp_bench`, typ): EN=1, A->0 (Y=0, the unclamped state), then EN->0 with VDDL on and A toggling 0/1/0, then VDDL ramps to 0 V with A left at 0, VDDL/2 or 1.2 V (a floating A anywhere in its old range); and the DC limit with VDDL = 0, EN = 0 solved from the *unclamped* state (Y = 0 internal nodes), which says whether the circuit forces the clamp or only remembers it.
+
+| cell | Y min EN=0, VDDL on V | I(VDDH) EN=0 A=1/A=0 (DC) | Y min VDDL off (A 0/mid/1.2) V | I(VDDH) VDDL off | DC from unclamped: Y (A 0/mid/1.2) V, I(VDDH) | forced? |
+|---|---|---|---|---|---|---|
+| cclc_iso_x1 | 3.300 | 0.476 pA / 0.476 pA | 3.300/3.300/3.300 | 14.6 pA | 0.00/0.00/0.00, 0.686 pA | **no** (latch memory) |
+| cclc_iso_x2 | 3.300 | 0.742 pA / 0.742 pA | 3.300/3.300/3.300 | 128 pA | 0.00/0.00/0.00, 1.19 pA | **no** (latch memory) |
+| cclc_iso_x4 | 3.300 | 1.08 pA / 1.08 pA | 3.300/3.300/3.300 | 419 pA | 0.00/0.00/0.00, 1.98 pA | **no** (latch memory) |
+| tgblc_iso_x1 | 3.300 | 4.35 uA / 0.407 pA | 3.300/3.300/3.300 | 131 pA | 3.30/3.30/3.30, 0.407 pA | yes |
+| tgblc_iso_x2 | 3.300 | 4.35 uA / 0.496 pA | 3.300/3.300/3.300 | 131 pA | 3.30/3.30/3.30, 0.496 pA | yes |
+| tgblc_iso_x4 | 3.300 | 4.35 uA / 1.12 pA | 3.300/3.300/3.300 | 131 pA | 3.30/3.30/3.30, 1.12 pA | yes |
+| tgblcg_iso_x1 | 3.300 | 5.39 uA / 0.407 pA | 3.300/3.300/3.300 | 135 pA | 3.30/3.30/3.30, 0.407 pA | yes |
+| tgblcg_iso_x2 | 3.300 | 5.39 uA / 0.496 pA | 3.300/3.300/3.300 | 136 pA | 3.30/3.30/3.30, 0.496 pA | yes |
+| tgblcg_iso_x4 | 3.300 | 5.39 uA / 1.12 pA | 3.300/3.300/3.300 | 135 pA | 3.30/3.30/3.30, 1.12 pA | yes |
+| spblc_iso_x1 | 3.300 | 4.17 uA / 0.403 pA | 3.300/3.300/3.300 | 136 pA | 3.30/3.30/3.30, 0.403 pA | yes |
+| spblc_iso_x2 | 3.300 | 4.17 uA / 0.492 pA | 3.300/3.300/3.300 | 137 pA | 3.30/3.30/3.30, 0.492 pA | yes |
+| spblc_iso_x4 | 3.300 | 4.17 uA / 1.12 pA | 3.300/3.300/3.300 | 137 pA | 3.30/3.30/3.30, 1.12 pA | yes |
+
+Reading: **TG family: the clamp is forced from the hv side.** With EN = 0 V the NAND2 pull-down is open and MPK (gate EN at 0 V, Vsg = VDDH) pulls Z1 to VDDH, so Y = 1 with VDDL on or off, A at any level, in any power-down order, and from any previous state (DC column), provided EN is at 0 V. The price is MPK's current with EN = 1 and A = 0 (Vsg = VDDH - VDDL, it fights the NAND2 pull-down): clamp entry time x that current is constant (about 4 fC typ, benches/README.md `isolpk`), and MPK 0.3/2.8 is the longest that meets the 2.0 ns target on the clamp edge at slow. **CCLC: the clamp is latched, not forced.** With VDDL on, EN = 0 drives the latch to Y = 1 through the lv ENB/NOR2 path (fast, no static current). When VDDL then goes off the latch keeps Y = 1 (VDDL-off columns) for A floating anywhere, *if EN went to 0 while VDDL was still on* (isolate before power-down, as a UPF isolation strategy sequences it). If VDDL is lost with EN = 1 and A = 0 the latch keeps Y = 0 (DC column): nothing on the hv side can see EN = 0 without a PMOS gated by EN, and such a PMOS conducts also at EN = 1. The forced CCLC variant measured in benches/README.md (`isocclc`: an hv inverter of EN with a weak pull-up MPK driving an NMOS on B, 3 devices) holds Y = 1 from any state but draws 0.25-1.0 uA whenever EN = 1; rejected for release 1 because zero static current is the reason to pick the CCLC.
 
 ## What converts, what leaks (read this first)
 
 - All 24 cells convert at typ, slow and fast by the criterion above; so does sg13g2_LevelUp.
-- **The buffer-based converters (TGBLC, TGBLC-G, SPBLC and their iso versions) draw a static current from VDDH
-  whenever A = 1**, the same for every drive: 4.8 / 6.9 / 5.0 uA (typ; slow 2.5-3.7 uA, fast 8.3-11.5 uA);
-  iso versions 5.5 / 9.5 / 5.8 uA (slow up to 5.2, fast up to 16 uA), i.e. 16-31 uW per cell at 3.3 V typ,
-  against 0.5-1 pA for CCLC and sg13g2_LevelUp. VX with A = 1 sits at 2.5-2.7 V
+- **The buffer-based converters (TGBLC, TGBLC-G, SPBLC) draw a static current from VDDH whenever A = 1**, the
+  same for every drive: 4.8 / 6.9 / 5.0 uA (typ; slow 2.5-3.7 uA, fast 8.3-11.5 uA), i.e. 16-23 uW per cell at
+  3.3 V typ, against 0.5-1 pA for CCLC and sg13g2_LevelUp. VX with A = 1 sits at 2.5-2.7 V
   (typ), never near VDDL: the TG / stacked PMOS gated by a 1.2 V signal does not turn off (Vsg = 2.1 V). This is
   not a sizing defect: over every variant tried, static current x tPHL = 4-7 fC (X1), so less current means a
-  proportionally slower falling output. With A = 0 they are static CMOS (pA).
+  proportionally slower falling output. With A = 0 the plain cells are static CMOS (pA).
+- **Their isolation versions draw a static current in both states of A** while enabled: with A = 1 the front,
+  4.35 / 5.39 / 4.17 uA (TGBLC / TGBLC-G / SPBLC typ; slow 2.2-3.0, fast 7.4-9.0 uA), and with A = 0 the clamp
+  pull-up MPK, 3.7 uA (typ; slow 2.0, fast 6.4 uA), which is the cost of a clamp that is forced from the hv side
+  (it holds with VDDL off, in any power-down order) and enters within 2.0 ns at slow.
 - They buy little back at VDDH = 3.3 V: their tPHL (1.0-1.25 ns typ) is 1.5-2x that of CCLC and sg13g2_LevelUp,
-  tPLH is similar, energy per edge is similar. Their advantages: a lower VDDL min (0.85-0.94 V against
-  0.96-0.99 V), no lv devices, and an iso clamp that holds without sequencing.
+  tPLH is similar, energy per edge is similar. Their advantages: a lower VDDL min (0.82-0.88 V against
+  0.96-0.99 V), no lv devices, and an iso clamp (Y = 1) that holds without sequencing.
 - TGBLC-G is the worst of the three (highest current at equal delay, 2 extra tie devices).
-- Recommended for release 1: **cclc_x*/cclc_iso_x*** (zero static current, fastest, Cin 3.6-18.9 fF against the
-  kit LevelUp's 19.9 fF). The TG family is worth shipping only where a VDDL near 0.9 V must be converted and a
+- Recommended for release 1: **cclc_x*/cclc_iso_x*** (zero static current, fastest, Cin(A) 5.8-18.9 fF against
+  the kit LevelUp's 19.9 fF); cclc_iso's clamp holds with VDDL off only if EN went low first (see the clamp
+  section). The TG family is worth shipping only where a VDDL near 0.9 V must be converted and a
   few uA per converter are acceptable, and must be characterised in Liberty with the state-dependent leakage
-  (A=1: uA) so power analysis sees it.
+  (plain: A=1 uA; iso: uA in both states) so power analysis sees it.
 - Not converting in the exploration (not shipped): CCLC with MN 0.74 against MP 0.3/0.4 (typ), MN 1.0 (slow);
   the paper's CCLC with the output on the latch node; TG family with a single X4 output inverter (slow tPHL
   4.5 ns); TGBLC L(MPT)=10 (slow), TGBLC-G L=10 (slow) and 20 (typ), SPBLC L=5 (typ); diode-connected SPBLC
@@ -183,14 +206,30 @@ the lowest static current. The slow-corner numbers below are the deciding ones.
   tPHL 4.5 ns slow (fails). X2/X4 therefore use a 3-stage tapered output (INV1-INV1-INV2 / INV1-INV2-INV4) with the
   X1 front: same static current, slow worst edge 1.84/1.93 ns (TGBLC). CCLC: the latch scales (x2 for X2, x3 for
   X4, MN and MP together): slow worst edge 1.16 / 1.34 ns against X1's 1.11 ns.
-- **Isolation**: TG family: NAND2 front (MNE in series with MN1, MPE from VX to AN, both gate EN); series pull-down
-  MN1 = MNE = 1.48 (written as 2 x 0.74 so the 0.3 um PMOS on the same gate is not split into 0.15 um fingers);
-  0.74 gives slow tPLH 2.43-3.27 ns (fails the target), 1.48 gives 1.30-1.39 ns. The extra load on AN needs a
-  shorter VX path: TGBLC 1.8, TGBLC-G 2.0, SPBLC 0.9 um (X4 iso slow worst edge 1.99 / 1.92 / 1.91 ns), so the iso
-  cells draw 15-40 % more static current than their plain versions. CCLC: lv NAND2 + lv inverter in front of an
-  unchanged latch. A weak EN-gated PMOS pull-up on B (MPK 0.3/10) makes the CCLC clamp forced (DC from the
-  unclamped state: Y = 0) at 1.0 uA (typ) from VDDH with A=EN=1 (0.25 uA with L=40 um, tPLH 0.74 ns); not used,
-  see the clamp section.
+- **Isolation (Y = A | !EN, clamp 1)**: the function is asymmetric so that a layout with A and EN swapped
+  fails the truth-table check (Y = A & EN, the earlier cells, is symmetric). Sweeps `isocclc`, `isonand`,
+  `isochain`, `isolpk`, `isolen` in benches/README.md; the same 2.0 ns slow target now also covers the two
+  enable edges (EN fall -> Y rise = clamp entry, EN rise -> Y fall = release, A = 0).
+  CCLC: lv ENB inverter + lv NOR2 (DN = !(A | ENB)) + lv inverter (D) in front of the unchanged latch, 14 devices.
+  NOR2 series PMOS 2.24 (2 x 1.12) instead of 1.12: slow tPHL 1.19 vs 1.30 ns (X1), 1.41 vs 1.65 ns (X4); ENB
+  inverter 0.42/0.55 instead of 0.74/1.12: enable edges 0.02-0.04 ns slower, Cin(EN) smaller. Forced variant
+  (hv inverter of EN with weak pull-up MPK, NMOS MNF on B, 17 devices): forced clamp, but 1.0 uA (MPK 0.3/10) or
+  0.25 uA (0.3/40, release 3.1 ns slow) whenever EN = 1; not used.
+  TG family: nothing lv may see EN (the family has no lv devices, and with VDDL off the clamp must still hold),
+  and an hv NMOS gated by EN cannot pull anything when EN = 0, so the clamp must come from a PMOS gated by EN:
+  MPK, the pull-up of an hv NAND2 Z1 = !(AN & EN) placed after the unchanged front, then an even inverter chain.
+  MPK conducts also with EN = 1 (Vsg = VDDH - VDDL) and then fights the NAND2 pull-down whenever A = 0:
+  clamp entry x that current = 3.9-4.4 fC (typ) over MPK 0.3/2 ... 0.3/40 (1.0 uA: 3.6 ns typ / 5.8 ns slow;
+  0.25 uA: 11 / 18 ns). MPK 0.3/2.8 is the longest meeting 2.0 ns at slow for every drive (X4 1.98 ns): 3.7 uA
+  typ with A = 0. Smallest NAND2 wins (N 0.74 each, P 0.3: less load on the slow-rising AN and on Z1); a minimum
+  inverter (0.3/0.3) after it keeps Z1 small for MPK (1.49 ns typ clamp against 2.32 with INV1). Chains after
+  the NAND2: X1 S-INV1, X2 S-INV2, X4 S-(0.5/0.6)-INV1-INV4 (16 devices; 18 for TGBLC-G); every 2-inverter X4
+  chain misses the target (slow tPHL 2.00-2.24 ns or clamp 3.0-4.6 ns at MPK 0.3/4). The front now drives the small
+  NAND2 instead of carrying MPE and a series MNE, so the VX path gets *longer* than the plain cells': TGBLC 2.2,
+  TGBLC-G 3.4, SPBLC 1.2 um (X2 slow tPHL 1.95 / 1.96 / 1.94 ns; next step up > 2.0). Rejected: the NAND2 driving
+  Y directly (8 devices: clamp entry 6.0 / 9.9 ns), a regenerative pull-up MPF on Z1 (breaks the data path),
+  an lv ENB inverter with an NMOS pulling AN low for a fast entry with a weak MPK 0.3/40 (15 devices, lv well in
+  the cell, slow tPHL 2.55 ns and release 2.95 ns).
 
 ## Reproduce
 
