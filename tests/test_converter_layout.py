@@ -95,3 +95,13 @@ def test_planted_vx_cut_caught_by_lvs(built, tmp_path):
     bad = _edit(c.gds, tmp_path / "spblc_x1.gds", _cut_vx)
     lvs = check.run_lvs(bad, c.cdl, "spblc_x1", tmp_path / "lvs")
     assert not lvs.match
+
+
+def test_planted_swapped_a_en_caught_by_truth_table(built, tmp_path):
+    """Isolation-high (Y = A | !EN) is asymmetric in A and EN: the swapped layout fails its truth table."""
+    sub, c = built[0]["spblc_iso_x1"]
+    good = check.magic_extract(c.gds, "spblc_iso_x1", tmp_path / "good").read_text()
+    assert truth.failures(truth.check(good, sub)) == []
+    bad = _edit(c.gds, tmp_path / "spblc_iso_x1.gds", _swap_labels)
+    text = check.magic_extract(bad, "spblc_iso_x1", tmp_path / "bad").read_text()
+    assert truth.failures(truth.check(text, sub))
