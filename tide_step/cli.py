@@ -53,12 +53,32 @@ def _mc(sub: argparse._SubParsersAction) -> None:
     p.add_argument("--build", type=Path, default=Path("build"), help="build folder (cells/ inside, mc/ written)")
 
 
+def _views(sub: argparse._SubParsersAction) -> None:
+    p = sub.add_parser("views", help="LEF, Liberty per corner (own ngspice characterisation) and Verilog",
+                       description="For every signed-off cell with a GDS in --cells: LEF (views/tide_step.lef), "
+                                   "Liberty per corner characterised with ngspice on the Magic-extracted netlist "
+                                   "(views/tide_step_<corner>.lib) and behavioural Verilog (views/tide_step.v).")
+    p.add_argument("--corner", default="typ", help="comma-separated corners from sim.CORNERS, e.g. typ,slow")
+    p.add_argument("-j", "--jobs", type=int, default=4, help="parallel ngspice processes")
+    p.add_argument("--cells", type=Path, default=Path("build/cells"), help="folder with the cells' GDS and CDL")
+    p.add_argument("-o", "--output", type=Path, default=Path("views"), help="output folder")
+    p.add_argument("--template", type=Path, default=Path("tmpl/two_rail.yaml"), help="row template (LEF SITE)")
+    p.add_argument("--netlists", type=Path, nargs="+", default=None,
+                   help="source CDLs with the *.TIDE function lines (default cells/*.cir)")
+    p.add_argument("--signoff", type=Path, default=Path("reports/signoff.md"),
+                   help="sign-off report: only cells with 0 DRC markers and an LVS match are taken "
+                        "('none': every GDS in --cells)")
+    p.add_argument("--table", type=int, default=7, help="NLDM table points per axis (slew x load)")
+    p.add_argument("--work", type=Path, default=Path("build/views"), help="scratch folder (extracted netlists)")
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="tide-step", description=
                                  "Generate IHP SG13G2 level-converter cells from CDL netlists and the kit's rule deck.")
     sub = ap.add_subparsers(dest="cmd", required=True)
     _rules(sub)
     _synth(sub)
+    _views(sub)
     _mc(sub)
     args = ap.parse_args(argv)
     try:
@@ -70,6 +90,12 @@ def main(argv: list[str] | None = None) -> int:
         if args.cmd == "synth":
             from . import synth
             return synth.main(args.netlists, args.rules, args.template, args.output, png=not args.no_png)
+        if args.cmd == "views":
+            from . import views
+            return views.main_views([c.strip() for c in args.corner.split(",") if c.strip()], args.cells,
+                                    args.output, args.jobs, args.template,
+                                    args.netlists or sorted(Path("cells").glob("*.cir")),
+                                    args.signoff, args.work, args.table)
         if args.cmd == "mc":
             from . import mc
             return mc.main(args.cell, args.samples, args.corner.split(","), args.seed, args.schematic, args.vddl,

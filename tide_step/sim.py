@@ -103,3 +103,23 @@ def subckt_text(path: Path, cell: str) -> str:
     if not m:
         raise UserError(f"{path}: subckt {cell} not found")
     return m.group(0) + "\n"
+
+
+def run_text(deck: str, keep: Path | None = None, timeout: int = 600) -> str:
+    """Run one ngspice batch session and return its whole output (for decks that `echo` their own lines,
+    e.g. one line per point of a .control loop). Raises when ngspice exits non-zero."""
+    if shutil.which("ngspice") is None:
+        raise UserError("ngspice not found on PATH")
+    with tempfile.TemporaryDirectory(prefix="tide_ng_") as d:
+        wd = Path(keep) if keep else Path(d)
+        wd.mkdir(parents=True, exist_ok=True)
+        shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", wd / ".spiceinit")
+        (wd / "bench.sp").write_text(deck)
+        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), OMP_NUM_THREADS="1")
+        p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=wd, capture_output=True, text=True, env=env,
+                           timeout=timeout)
+        text = p.stdout + p.stderr
+        if p.returncode != 0:
+            tail = "\n".join(text.splitlines()[-15:])
+            raise RuntimeError(f"ngspice failed (exit {p.returncode}):\n{tail}")
+        return text

@@ -1,6 +1,7 @@
 """views: LEF (abstract with our SITE) from the signed-off GDS; further views build on the same cell list."""
 from __future__ import annotations
 
+import json
 from pathlib import Path
 
 import klayout.db as db
@@ -89,3 +90,226 @@ def write_lef(cells: list[tuple[Path, Subckt]], t: Template, path: Path) -> None
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp.write_text("\n".join(body))
     tmp.replace(path)
+
+
+# ----------------------------------------------------------------------------------------------------------
+# `tide-step views`: LEF, Liberty per corner (own ngspice characterisation), Verilog
+# ----------------------------------------------------------------------------------------------------------
+def signed_off(report: Path) -> dict[str, bool] | None:
+    """cell -> DRC clean and LVS match, from the sign-off report table; None if there is no report."""
+    import re
+    if not report.is_file():
+        return None
+    out = {}
+    for m in re.finditer(r"^\|\s*(\w+)\s*\|\s*\d+\s*\|\s*[\d.]+\s*\|\s*(\d+)[^|]*\|\s*(\w+)\s*\|", report.read_text(), re.M):
+        out[m.group(1)] = m.group(2) == "0" and m.group(3) == "match"
+    return out
+
+
+def gds_area(gds: Path) -> float:
+    ly = db.Layout()
+    ly.read(str(gds))
+    b = ly.top_cell().bbox_per_layer(ly.find_layer(189, 4))
+    return b.width() * b.height() * ly.dbu * ly.dbu
+
+
+def find_source(name: str, netlists: list[Path], _cache: dict = {}):  # noqa: B006 (parse each file once)
+    """(path, Subckt) of the source CDL that defines `name` (it carries the *.TIDE lines)."""
+    from .netlist import parse_cdl
+    for p in netlists:
+        key = (str(p), p.stat().st_mtime_ns)
+        if key not in _cache:
+            _cache[key] = parse_cdl(p)
+        if name in _cache[key]:
+            return p, _cache[key][name]
+    return None, None
+
+
+def load_specs(cells_dir: Path, netlists: list[Path], report: Path | None, log=print):
+    """Signed-off cells with a GDS in cells_dir: [(gds, build Subckt, CellSpec)]."""
+    from . import liberty, synth
+    from .errors import UserError
+    from .netlist import parse_cdl
+    ok = signed_off(report) if report else None
+    if report and ok is None:
+        log(f"views: warning: no sign-off report {report}; taking every GDS in {cells_dir}")
+    out, newer = [], []
+    for gds in sorted(Path(cells_dir).glob("*.gds")):
+        name = gds.stem
+        if ok is not None and not ok.get(name, False):
+            log(f"views: skipping {name}: {'not signed off' if name in ok else 'not in'} {report}")
+            continue
+        if report and report.is_file() and gds.stat().st_mtime > report.stat().st_mtime:
+            newer.append(name)
+        cdl = gds.with_suffix(".cdl")
+        if not cdl.is_file():
+            raise UserError(f"{cdl} missing (synth writes it beside the GDS)")
+        sub = parse_cdl(cdl)[name]
+        src, ssub = find_source(name, netlists)
+        opts = synth.cell_options(src, ssub) if src else {}
+        if ssub is not None and ssub.pins != sub.pins:
+            raise UserError(f"{src}: cell {name} has pins {ssub.pins}, {cdl} has {sub.pins}: re-run synth/sign-off")
+        by_name = lambda devs: sorted(devs, key=lambda d: d.name)  # noqa: E731 (Device == ignores line numbers)
+        if ssub is not None and by_name(ssub.devices) != by_name(sub.devices):
+            log(f"views: skipping {name}: {src} has changed since the layout was built ({cdl} differs): "
+                "re-run synth and sign-off")
+            continue
+        if src is None:
+            log(f"views: warning: {name}: no source netlist with *.TIDE lines; using {cdl}")
+        out.append((gds, sub, liberty.cell_spec(ssub or sub, opts, gds_area(gds))))
+    if newer:
+        log(f"views: warning: {len(newer)} GDS newer than {report} (signed off after the last synth?): "
+            + ", ".join(newer))
+    if not out:
+        raise UserError(f"no signed-off cells with a GDS in {cells_dir}")
+    return out
+
+
+CACHE_VERSION = 1   # bump when the benches or the measurements change
+
+
+def _cache_key(spice: str, task) -> str:
+    """Everything a result depends on: the extracted netlist, corner, arc, indices, pin supplies."""
+    import hashlib
+    corner, spec, a, sl, ld = task
+    what = [CACHE_VERSION, spice, corner, spec.name, spec.pin_supply, spec.supplies_used, spec.inputs,
+            spec.outputs, spec.drive, a and [a.pin, a.out, a.sense, a.side], sl, ld]
+    return hashlib.sha256(json.dumps(what, sort_keys=True, default=str).encode()).hexdigest()[:24]
+
+
+def _to_json(r):
+    from dataclasses import asdict
+    if isinstance(r, list):   # leakage
+        return {"leak": [[st, x] for st, x in r]}
+    d = asdict(r)
+    d.pop("arc")
+    return d
+
+
+def _from_json(d, arc):
+    from .liberty import ArcData
+    if "leak" in d:
+        return [(st, x) for st, x in d["leak"]]
+    return ArcData(arc, d["slews"], d["loads"], d["tables"], d["energy"], d["cin"])
+
+
+def characterise(items, corners: list[str], work: Path, jobs: int = 4, table: int = 7,
+                 indices: dict[str, tuple[list[float], list[float]]] | None = None, progress: bool = True):
+    """{corner: [CellChar]}: Magic extraction once per cell, then one ngspice session per (cell, corner, arc)
+    and per (cell, corner) for leakage, run `jobs` at a time."""
+    import sys
+    import time
+    from concurrent.futures import ThreadPoolExecutor, as_completed
+
+    import subprocess
+
+    from . import check, liberty
+    from .errors import UserError
+    t0 = time.monotonic()
+    spice = {}
+    for gds, _, spec in items:
+        if spec.kind in ("logic", "tie"):
+            spice[spec.name] = liberty.prepare_netlist(
+                check.magic_extract(gds, spec.name, work / spec.name, mode="sim").read_text())
+    tasks = []
+    for corner in corners:
+        for _, _, spec in items:
+            if spec.name not in spice:
+                continue
+            sl, ld = (indices or {}).get(spec.name) or liberty.default_indices(spec, table)
+            for a in liberty.arcs(spec):
+                tasks.append((corner, spec, a, sl, ld))
+            tasks.append((corner, spec, None, None, None))
+    results: dict = {}
+
+    cache = work / "cache"
+    cache.mkdir(parents=True, exist_ok=True)
+
+    def run(t):
+        corner, spec, a, sl, ld = t
+        t1 = time.monotonic()
+        f = cache / f"{_cache_key(spice[spec.name], t)}.json"
+        if f.is_file():
+            return t, _from_json(json.loads(f.read_text()), a), 0.0
+        if a is None:
+            r = liberty.leakage(spec, spice[spec.name], corner)
+        else:
+            r = liberty.characterise_arc(spec, spice[spec.name], corner, a, sl, ld)
+        tmp = f.with_suffix(".tmp")
+        tmp.write_text(json.dumps(_to_json(r)))
+        tmp.replace(f)
+        return t, r, time.monotonic() - t1
+
+    tty = progress and sys.stderr.isatty()
+    done = cached = 0
+    secs: dict = {}
+    with ThreadPoolExecutor(max(1, jobs)) as ex:
+        futs = {ex.submit(run, t): t for t in tasks}
+        for f in as_completed(futs):
+            try:
+                t, r, s = f.result()
+            except (RuntimeError, subprocess.TimeoutExpired) as e:
+                for g in futs:
+                    g.cancel()
+                c, sp, a = futs[f][:3]
+                raise UserError(f"characterisation of {sp.name} {c} "
+                                f"{a.pin + '->' + a.out if a else 'leakage'} failed: {e}") from None
+            corner, spec, a = t[:3]
+            results[(corner, spec.name, a.pin + ">" + a.out if a else "leak")] = r
+            secs[(corner, spec.name)] = secs.get((corner, spec.name), 0.0) + s
+            cached += s == 0.0
+            done += 1
+            if tty:
+                what = f"{spec.name} {corner} {a.pin + '->' + a.out if a else 'leakage'}"
+                sys.stderr.write(f"\rviews: {done}/{len(tasks)} ngspice runs, {time.monotonic() - t0:5.1f} s  "
+                                 f"{what:<40}")
+                sys.stderr.flush()
+    if tty:
+        sys.stderr.write("\n")
+    out = {}
+    for corner in corners:
+        chars = []
+        for _, _, spec in items:
+            if spec.name in spice:
+                ads = [results[(corner, spec.name, a.pin + ">" + a.out)] for a in liberty.arcs(spec)]
+                chars.append(liberty.CellChar(spec, corner, ads, results[(corner, spec.name, "leak")],
+                                              secs.get((corner, spec.name), 0.0)))
+            else:
+                chars.append(liberty.CellChar(spec, corner, [], []))
+        out[corner] = chars
+    return out, time.monotonic() - t0, (cached, len(tasks))
+
+
+def main_views(corners: list[str], cells_dir: Path, out: Path, jobs: int, template_path: Path,
+               netlists: list[Path], report: Path | None, work: Path, table: int = 7) -> int:
+    import time
+
+    from . import liberty, sim, verilog
+    from . import template as tmpl_mod
+    from .errors import UserError
+    bad = [c for c in corners if c not in sim.CORNERS]
+    if bad:
+        raise UserError(f"unknown corner(s) {', '.join(bad)}; known: {', '.join(sim.CORNERS)}")
+    if table < 2:
+        raise UserError("--table needs at least 2 points per axis")
+    t = tmpl_mod.load(template_path)
+    if report is not None and str(report).lower() == "none":   # --signoff none: take every GDS
+        report = None
+    items = load_specs(cells_dir, netlists, report)
+    out.mkdir(parents=True, exist_ok=True)
+    lef = out / "tide_step.lef"
+    write_lef([(g, s) for g, s, _ in items], t, lef)
+    print(f"views: {lef} ({len(items)} macros, {lef.stat().st_size / 1024:.0f} KB)")
+    chars, secs, (cached, n_runs) = characterise(items, corners, work, jobs, table)
+    for corner, cs in chars.items():
+        p = out / f"tide_step_{corner}.lib"
+        verilog.write(p, liberty.library_text(cs, corner))
+        n_arcs = sum(len(c.arcs) for c in cs)
+        print(f"views: {p} ({len(cs)} cells, {n_arcs} arcs, {table}x{table} tables, {p.stat().st_size / 1024:.0f} KB)")
+    typ = out / "tide_step_typ.lib"
+    src = typ if typ.is_file() else out / f"tide_step_{corners[0]}.lib"
+    v = out / "tide_step.v"
+    verilog.write(v, verilog.library_text([s for _, _, s in items], liberty.mid_delays(src), src.name))
+    print(f"views: {v} (delays from {src.name}); characterisation {secs:.1f} s with -j {jobs} "
+          f"({n_runs - cached} ngspice sessions, {cached} results reused from {work / 'cache'})")
+    return 0

@@ -1,0 +1,748 @@
+"""Liberty views characterised from our own ngspice runs on the Magic-extracted netlists.
+
+Per cell: what it is (CellSpec: pins, supplies, function from `*.TIDE function=OUT=EXPR`, level shifter /
+isolation cell from its device models and `*.TIDE enable=EN clamp=0`), then per corner one ngspice session
+per timing arc (a loop over input slew x output load; each point drives one rising and one falling input
+edge) and one session for the leakage of every input state, then the Liberty text.
+
+Conventions (stated again in every .lib header):
+  time ns, capacitance pF, voltage V, leakage nW, internal energy pJ (= pF * V^2), current mA.
+  Delay: 50 % of the input swing to 50 % of the output swing. Transition: 20 %-80 % (slew_derate 1), the
+  table index_1 is the 20-80 % input transition; the input is a linear ramp of 0-100 % time = slew / 0.6.
+  Internal energy per output edge: supply energy drawn from edge start until the next edge, minus static
+  leakage over that window, minus C_load * V_out^2 on the output supply for a rising output (what the load
+  takes and the tool counts as switching energy); one internal_power group per supply the cell's devices use.
+  Input capacitance: charge drawn from the input source over the edge window / input swing, median over the
+  table points (the range over the points is given as rise/fall_capacitance_range).
+Transients use `.options method=gear` (trapezoidal integration rings in the supply currents and spoils the
+energy integrals) and a max time step from the expected output edge; each point checks that the output
+settled before the next edge and is re-run with a longer hold if not. Extracted netlists are simulated
+with the device models' pre_layout=0.
+"""
+from __future__ import annotations
+
+import itertools
+import re
+import statistics
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import sim
+from .errors import UserError
+from .netlist import Subckt
+
+DELAY_TH, SLEW_LO, SLEW_HI = 0.5, 0.2, 0.8
+SUPPLY_OF_DOMAIN = {"lv": "VDDL", "hv": "VDDH"}
+GROUND = "VSS"
+SUPPLY_NETS = ("VDDL", "VDDH", "VSS")
+
+
+# ----------------------------------------------------------------------------------------------------------
+# Liberty boolean expressions: ! and postfix ', & * and juxtaposition (AND), | + (OR), ^ (XOR), 0 1, ( )
+# ----------------------------------------------------------------------------------------------------------
+_TOK = re.compile(r"\s*(?:([A-Za-z_][\w\[\]]*)|([01])|(.))")
+
+
+def parse_expr(text: str):
+    """Expression -> AST: ('var', n) | ('const', 0/1) | ('not', x) | ('and'|'or'|'xor', a, b)."""
+    toks = []
+    for m in _TOK.finditer(text.strip()):
+        if m.group(1):
+            toks.append(("id", m.group(1)))
+        elif m.group(2):
+            toks.append(("c", int(m.group(2))))
+        elif m.group(3) and not m.group(3).isspace():
+            toks.append(("op", m.group(3)))
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else (None, None)
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return toks[pos - 1]
+
+    def p_or():
+        a = p_xor()
+        while peek() in (("op", "|"), ("op", "+")):
+            take()
+            a = ("or", a, p_xor())
+        return a
+
+    def p_xor():
+        a = p_and()
+        while peek() == ("op", "^"):
+            take()
+            a = ("xor", a, p_and())
+        return a
+
+    def p_and():
+        a = p_not()
+        while True:
+            k, v = peek()
+            if (k, v) in (("op", "&"), ("op", "*")):
+                take()
+                a = ("and", a, p_not())
+            elif k in ("id", "c") or (k, v) in (("op", "("), ("op", "!")):  # juxtaposition = AND
+                a = ("and", a, p_not())
+            else:
+                return a
+
+    def p_not():
+        if peek() == ("op", "!"):
+            take()
+            return ("not", p_not())
+        a = p_atom()
+        while peek() == ("op", "'"):
+            take()
+            a = ("not", a)
+        return a
+
+    def p_atom():
+        k, v = take() if pos < len(toks) else (None, None)
+        if k == "id":
+            return ("var", v)
+        if k == "c":
+            return ("const", v)
+        if (k, v) == ("op", "("):
+            a = p_or()
+            if take() != ("op", ")"):
+                raise ValueError("missing )")
+            return a
+        raise ValueError(f"unexpected {v!r}")
+
+    try:
+        ast = p_or()
+        if pos != len(toks):
+            raise ValueError(f"unexpected {toks[pos][1]!r}")
+    except (ValueError, IndexError) as e:
+        raise UserError(f"bad function expression {text!r}: {e}") from None
+    return ast
+
+
+def expr_vars(ast) -> set[str]:
+    if ast[0] == "var":
+        return {ast[1]}
+    if ast[0] == "const":
+        return set()
+    return set().union(*(expr_vars(a) for a in ast[1:]))
+
+
+def expr_eval(ast, env: dict[str, int]) -> int:
+    k = ast[0]
+    if k == "var":
+        return env[ast[1]]
+    if k == "const":
+        return ast[1]
+    if k == "not":
+        return 1 - expr_eval(ast[1], env)
+    a, b = expr_eval(ast[1], env), expr_eval(ast[2], env)
+    return {"and": a & b, "or": a | b, "xor": a ^ b}[k]
+
+
+def expr_text(ast, verilog: bool = False) -> str:
+    """Fully bracketed Liberty (`!A`, `&`, `|`, `^`) or Verilog (`~A`, 1'b1) text."""
+    k = ast[0]
+    if k == "var":
+        return ast[1]
+    if k == "const":
+        return f"1'b{ast[1]}" if verilog else str(ast[1])
+    if k == "not":
+        inner = expr_text(ast[1], verilog)
+        inner = inner if ast[1][0] in ("var", "const") else f"({inner})"
+        return ("~" if verilog else "!") + inner
+    op = {"and": "&", "or": "|", "xor": "^"}[k]
+    parts = []
+    for a in ast[1:]:
+        t = expr_text(a, verilog)
+        parts.append(t if a[0] in ("var", "const", "not") else f"({t})")
+    return f"{parts[0]} {op} {parts[1]}"
+
+
+# ----------------------------------------------------------------------------------------------------------
+# What a cell is
+# ----------------------------------------------------------------------------------------------------------
+@dataclass
+class CellSpec:
+    name: str
+    sub: Subckt
+    area: float                                   # um^2
+    inputs: list[str]
+    outputs: list[str]
+    functions: dict[str, tuple]                   # output -> AST
+    pin_supply: dict[str, str]                    # signal pin -> VDDL/VDDH
+    supplies_used: list[str]                      # supplies the devices draw from
+    kind: str                                     # logic | tie | fill | tap
+    level_shifter: str | None = None              # LH / HL
+    enable: str | None = None                     # isolation enable pin
+    clamp: int | None = None
+    enable_active: int | None = None              # EN value that isolates
+    opts: dict[str, str] = field(default_factory=dict)
+
+    @property
+    def drive(self) -> float:
+        """Output drive relative to a 0.74 um NMOS (sets the load index range)."""
+        ws = [d.w * d.m for d in self.sub.devices if d.polarity == "n" and self.outputs
+              and self.outputs[0] in (d.d, d.s)]
+        return max(1.0, sum(ws) / 0.74) if ws else 1.0
+
+
+def cell_spec(sub: Subckt, opts: dict[str, str], area: float) -> CellSpec:
+    """Classify a cell from its pins, devices and `*.TIDE` options (opts as synth.cell_options returns them)."""
+    inputs = [p for p in sub.pins if sub.pin_dirs.get(p) == "I"]
+    outputs = [p for p in sub.pins if sub.pin_dirs.get(p) == "O"]
+    functions: dict[str, tuple] = {}
+    for item in filter(None, opts.get("function", "").split(",")):
+        if "=" not in item:
+            raise UserError(f"{sub.path}: cell {sub.name}: *.TIDE function={item} (want function=OUT=EXPR)")
+        out, ex = item.split("=", 1)
+        if out not in outputs:
+            raise UserError(f"{sub.path}: cell {sub.name}: function for {out}, which is not an output pin (O)")
+        ast = parse_expr(ex)
+        bad = expr_vars(ast) - set(inputs)
+        if bad:
+            raise UserError(f"{sub.path}: cell {sub.name}: function of {out} uses {', '.join(sorted(bad))}, "
+                            "not input pins (I)")
+        functions[out] = ast
+    domains = {d.domain for d in sub.devices}
+    used = [SUPPLY_OF_DOMAIN[d] for d in ("lv", "hv") if d in domains]
+    pin_supply: dict[str, str] = {}
+    for p in inputs + outputs:
+        key = f"supply_{p.lower()}"
+        if key in opts:                      # explicit override: *.TIDE supply_EN=VDDH
+            if opts[key] not in ("VDDL", "VDDH"):
+                raise UserError(f"{sub.path}: cell {sub.name}: *.TIDE {key}={opts[key]} (want VDDL or VDDH)")
+            pin_supply[p] = opts[key]
+            continue
+        if p in inputs:   # the input swings to the supply of the lowest-voltage gate it drives
+            doms = {d.domain for d in sub.devices if d.g == p}
+            pin_supply[p] = "VDDL" if "lv" in doms or not doms and "lv" in domains else "VDDH"
+        else:             # the output swings to the supply of the devices that pull it up
+            doms = {d.domain for d in sub.devices if d.polarity == "p" and p in (d.d, d.s)}
+            doms = doms or {d.domain for d in sub.devices if p in (d.d, d.s)}
+            pin_supply[p] = "VDDH" if "hv" in doms else "VDDL"
+    if not inputs and not outputs:
+        kind = "tap" if opts.get("taps", "0") not in ("0", "") else "fill"
+    elif not inputs:
+        kind = "tie"
+    else:
+        kind = "logic"
+    missing = [o for o in outputs if o not in functions]
+    if missing:
+        raise UserError(f"{sub.path}: cell {sub.name}: no *.TIDE function=OUT=EXPR for {', '.join(missing)}")
+    spec = CellSpec(sub.name, sub, area, inputs, outputs, functions, pin_supply, used, kind, opts=opts)
+    # A level shifter: its data inputs swing to one supply and its outputs to the other. Pin supplies come
+    # from the devices (an lv gate on the input: VDDL) or from *.TIDE supply_<PIN>=, so single-domain
+    # converters (hv devices only, input declared supply_A=VDDL) count as well as lv+hv ones.
+    if kind == "logic":
+        ins = {pin_supply[p] for p in inputs if p != opts.get("enable")}
+        outs = {pin_supply[p] for p in outputs}
+        if ins == {"VDDL"} and outs == {"VDDH"}:
+            spec.level_shifter = "LH"
+        elif ins == {"VDDH"} and outs == {"VDDL"}:
+            spec.level_shifter = "HL"
+    if "enable" in opts:
+        en = opts["enable"]
+        if en not in inputs:
+            raise UserError(f"{sub.path}: cell {sub.name}: *.TIDE enable={en} is not an input pin")
+        if opts.get("clamp") not in ("0", "1"):
+            raise UserError(f"{sub.path}: cell {sub.name}: *.TIDE enable= needs clamp=0 or clamp=1")
+        clamp = int(opts["clamp"])
+        active = None
+        for v in (0, 1):  # the EN value that forces every output to the clamp value for all data inputs
+            others = [p for p in inputs if p != en]
+            if all(expr_eval(functions[o], {**dict(zip(others, bits)), en: v}) == clamp
+                   for o in outputs for bits in itertools.product((0, 1), repeat=len(others))):
+                active = v
+        if active is None:
+            raise UserError(f"{sub.path}: cell {sub.name}: no value of {en} clamps the output to {clamp} "
+                            f"in its function")
+        spec.enable, spec.clamp, spec.enable_active = en, clamp, active
+    return spec
+
+
+@dataclass
+class Arc:
+    pin: str
+    out: str
+    sense: str                  # positive_unate / negative_unate
+    side: dict[str, int]        # the other inputs, held so that `pin` controls `out`
+
+
+def arcs(spec: CellSpec) -> list[Arc]:
+    out = []
+    for o in spec.outputs:
+        f = spec.functions[o]
+        for p in spec.inputs:
+            if p not in expr_vars(f):
+                continue
+            others = [q for q in spec.inputs if q != p]
+            for bits in itertools.product((1, 0), repeat=len(others)):
+                env = dict(zip(others, bits))
+                lo, hi = expr_eval(f, {**env, p: 0}), expr_eval(f, {**env, p: 1})
+                if lo != hi:
+                    out.append(Arc(p, o, "positive_unate" if hi else "negative_unate", env))
+                    break
+    return out
+
+
+# ----------------------------------------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------------------------------------
+def prepare_netlist(spice_text: str, pre_layout: int = 0) -> str:
+    """Magic's extracted netlist for simulation: the kit's MOS subcircuits get pre_layout=0 (the extraction
+    already holds the layout's parasitic caps; pre_layout=1 would add the model's estimate on top)."""
+    lines = []
+    for ln in spice_text.splitlines():
+        if re.match(r"(?i)^X\S*\s.*\bsg13_(lv|hv)_(n|p)mos\b", ln) and "pre_layout" not in ln:
+            ln += f" pre_layout={pre_layout}"
+        lines.append(ln)
+    return "\n".join(lines) + "\n"
+
+
+def supply_volts(corner: str) -> dict[str, float]:
+    _, _, vl, vh = sim.CORNERS[corner]
+    return {"VDDL": vl, "VDDH": vh, "VSS": 0.0}
+
+
+def default_indices(spec: CellSpec, n: int = 7) -> tuple[list[float], list[float]]:
+    """index_1: input transition (ns) 0.01..1.5 geometric; index_2: load (pF) 0.5 fF .. 100 fF x drive."""
+    def geo(a, b):
+        return [float(f"{a * (b / a) ** (i / (n - 1)):.3g}") for i in range(n)] if n > 1 else [a]
+    return geo(0.01, 1.5), geo(0.0005, 0.1 * round(spec.drive))
+
+
+@dataclass
+class ArcData:
+    arc: Arc
+    slews: list[float]                         # ns (20-80 %)
+    loads: list[float]                         # pF
+    tables: dict[str, list[list[float]]]       # cell_rise, cell_fall, rise_transition, fall_transition (ns)
+    energy: dict[str, dict[str, list[list[float]]]]   # supply -> {rise_power, fall_power} pJ (output edge)
+    cin: dict[str, list[float]]                # rise/fall (input edge) -> pF per point
+
+
+def _bench_head(spec: CellSpec, spice: str, corner: str, side: dict[str, int],
+                drive: tuple[str, str] | None = None) -> str:
+    """Supplies, input sources (Vp_<pin>, DC at side[pin]) and the cell; `drive` = (input, output) puts a
+    PWL source Vin on node `in` and a load Cl on node `out`."""
+    v = supply_volts(corner)
+    nets = {"VDDL": "vddl", "VDDH": "vddh", "VSS": "0"}
+    nets.update({p: f"in_{p.lower()}" for p in spec.inputs})
+    nets.update({p: f"out_{p.lower()}" for p in spec.outputs})
+    if drive:
+        nets[drive[0]], nets[drive[1]] = "in", "out"
+    lines = [f"* tide-step characterisation: {spec.name} {corner}", sim.model_lines(corner).rstrip(), spice.rstrip(),
+             f"VL vddl 0 {v['VDDL']}", f"VH vddh 0 {v['VDDH']}"]
+    for p in spec.inputs:
+        vin = v[spec.pin_supply[p]]
+        if drive and p == drive[0]:
+            lines.append(f"Vin in 0 pwl(0 0 1n 0 1.1n {vin} 2n {vin} 2.1n 0)")
+        else:
+            lines.append(f"Vp_{p.lower()} {nets[p]} 0 {vin * side.get(p, 0)}")
+    lines.append(sim.instance(spice, spec.name, nets, "Xdut"))
+    if drive:
+        lines.append("Cl out 0 1f")
+    return "\n".join(lines) + "\n"
+
+
+def _windows(spec: CellSpec, corner: str, points, hold_scale: float = 1.0):
+    """Per point: input ramp (0-100 %, s), load (F), hold after each edge (s), max time step (s). The hold
+    is a generous guess from the drive; every point checks that the output settled before the next edge."""
+    slow = 2.0 if corner == "slow" else 1.0
+    r_est = 12e3 / spec.drive * slow
+    out = []
+    for slew_ns, load_pf in points:
+        ramp = slew_ns * 1e-9 / (SLEW_HI - SLEW_LO)
+        c = load_pf * 1e-12
+        hold = float(f"{hold_scale * (0.4e-9 * slow + 0.3 * ramp + 8 * r_est * c):.6g}")
+        tmax = float(f"{max(0.25e-12, (2.2 * r_est * c + 20e-12 * slow) / 80):.6g}")
+        out.append((float(f"{ramp:.6g}"), c, hold, tmax))
+    return out
+
+
+def arc_deck(spec: CellSpec, spice: str, corner: str, arc: Arc, windows) -> tuple[str, list[str]]:
+    """One ngspice session: a `foreach` over the table points (vectors in the const plot), each a transient
+    with a rising then a falling input edge; prints one `PT k ...` line per point."""
+    v = supply_volts(corner)
+    vi, vo = v[spec.pin_supply[arc.pin]], v[spec.pin_supply[arc.out]]
+    e1, e2 = ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+
+    def edge(i, e, trig_dir, t_from, t_to):
+        lo, hi = (SLEW_LO, SLEW_HI) if e == "rise" else (SLEW_HI, SLEW_LO)
+        m = [f"meas tran d{i} trig v(in) val={vi * DELAY_TH:.6g} {trig_dir}=1 targ v(out) val={vo * DELAY_TH:.6g} {e}=1",
+             f"meas tran s{i} trig v(out) val={vo * lo:.6g} {e}=1 targ v(out) val={vo * hi:.6g} {e}=1",
+             f"meas tran qi{i} integ i(Vin) from={t_from} to={t_to}",
+             f"meas tran v{i} find v(out) at={t_to}"]
+        for s in spec.supplies_used:
+            tag = s[-1].lower()
+            m += [f"meas tran q{tag}{i} integ i(V{s[-1]}) from={t_from} to={t_to}",
+                  f"meas tran i{tag}{i} find i(V{s[-1]}) at={t_to}"]
+        return m
+    names = []
+    for i in (1, 2):
+        names += [f"d{i}", f"s{i}", f"qi{i}", f"v{i}"] + [f"{k}{s[-1].lower()}{i}" for s in spec.supplies_used
+                                                          for k in "qi"]
+    padded = list(windows) * 2 if len(windows) == 1 else windows     # compose needs two or more values
+    vec = lambda name, k: f"compose {name} values " + " ".join(f"{w[k]:.6g}" for w in padded)  # noqa: E731
+    body = [".options method=gear", ".control", "set num_threads=1", "setplot const",
+            vec("p_ramp", 0), vec("p_load", 1), vec("p_hold", 2), vec("p_tmax", 3),
+            "foreach k " + " ".join(str(k) for k in range(len(windows))),
+            "  let r = p_ramp[$k]", "  let c = p_load[$k]", "  let h = p_hold[$k]", "  let tm = p_tmax[$k]",
+            "  alter Cl = $&c",
+            "  let t1 = 20e-12", "  let t2 = t1 + r", "  let t3 = t2 + h", "  let t4 = t3 + r", "  let t5 = t4 + h",
+            f"  alter @Vin[pwl] = [ 0 0 $&t1 0 $&t2 {vi} $&t3 {vi} $&t4 0 ]",
+            "  let tstop = t5 + 20e-12", "  tran 1p $&tstop 0 $&tm"]
+    body += [f"  let {n} = -1e30" for n in names]      # a failed meas must not leave an old value
+    body += ["  " + m for m in edge(1, e1, "rise", "$&t1", "$&t3") + edge(2, e2, "fall", "$&t3", "$&t5")]
+    body.append("  echo PT $k " + " ".join(f"$&{n}" for n in names))
+    body += ["end", ".endc", ".end"]
+    return _bench_head(spec, spice, corner, arc.side, (arc.pin, arc.out)) + "\n".join(body) + "\n", names
+
+
+def _pt_lines(text: str, names: list[str]) -> dict[int, dict[str, float]]:
+    out = {}
+    for m in re.finditer(r"^PT\s+(\d+)\s+(.*)$", text, re.M):
+        vals = m.group(2).split()
+        if len(vals) == len(names):
+            out[int(m.group(1))] = {n: float(x) for n, x in zip(names, vals)}
+    return out
+
+
+SETTLE_TOL = 0.03      # output within 3 % of its rail before the next edge (and at the end)
+
+
+def _run_points(spec, spice, corner, arc, points, scales, keep):
+    """One ngspice session over `points` (each with its own hold scale): {k: measured values}, plus the
+    indices whose output had not settled by the end of a window."""
+    windows = [_windows(spec, corner, [pt], sc)[0] for pt, sc in zip(points, scales)]
+    deck, names = arc_deck(spec, spice, corner, arc, windows)
+    text = sim.run_text(deck, keep=keep, timeout=3600)
+    pts = _pt_lines(text, names)
+    vo = supply_volts(corner)[spec.pin_supply[arc.out]]
+    e1 = "rise" if arc.sense == "positive_unate" else "fall"
+    unsettled = []
+    for k, pt in enumerate(points):
+        p = pts.get(k)
+        where = f"{spec.name} {arc.pin}->{arc.out} {corner} slew {pt[0]} ns load {pt[1]} pF"
+        if p is None:
+            raise RuntimeError(f"ngspice gave no result for {where}:\n" + "\n".join(text.splitlines()[-12:]))
+        for i, out_edge in ((1, e1), (2, "fall" if e1 == "rise" else "rise")):
+            if p[f"v{i}"] <= -1e29:
+                raise RuntimeError(f"measurement failed (no output voltage at the window end) for {where}")
+            if abs(p[f"v{i}"] - (vo if out_edge == "rise" else 0.0)) > SETTLE_TOL * vo:
+                unsettled.append((k, f"{where}: output {out_edge} not settled (v={p[f'v{i}']:.3f} V)"))
+                break
+            if any(p[n] <= -1e29 for n in (f"d{i}", f"s{i}")):
+                raise RuntimeError(f"measurement failed (no output {out_edge}) for {where}")
+        p["window"] = windows[k][0] + windows[k][2]
+    return pts, unsettled
+
+
+def characterise_arc(spec: CellSpec, spice: str, corner: str, arc: Arc, slews: list[float],
+                     loads: list[float], keep: Path | None = None) -> ArcData:
+    """All table points of one arc in one ngspice session; points whose output had not settled before the
+    next edge are run again (one more session) with 4x, then 16x the hold time."""
+    points = [(s, c) for s in slews for c in loads]
+    scales = [1.0] * len(points)
+    pts, bad = _run_points(spec, spice, corner, arc, points, scales, keep)
+    for grow in (4.0, 16.0):
+        if not bad:
+            break
+        idx = [k for k, _ in bad]
+        more, bad2 = _run_points(spec, spice, corner, arc, [points[k] for k in idx],
+                                 [scales[k] * grow for k in idx], keep)
+        for j, k in enumerate(idx):
+            pts[k], scales[k] = more[j], scales[k] * grow
+        bad = [(idx[j], msg) for j, msg in bad2]
+    if bad:
+        raise RuntimeError(bad[0][1] + f" even with {scales[bad[0][0]]:.0f}x the hold time")
+    v = supply_volts(corner)
+    vi, vo = v[spec.pin_supply[arc.pin]], v[spec.pin_supply[arc.out]]
+    e1 = "rise" if arc.sense == "positive_unate" else "fall"
+    edges = (("rise", e1), ("fall", "fall" if e1 == "rise" else "rise"))
+    tabs = {k: [[0.0] * len(loads) for _ in slews] for k in ("cell_rise", "cell_fall", "rise_transition",
+                                                                "fall_transition")}
+    energy = {s: {k: [[0.0] * len(loads) for _ in slews] for k in ("rise_power", "fall_power")}
+              for s in spec.supplies_used}
+    cin: dict[str, list[float]] = {"rise": [], "fall": []}
+    for k, (sl, cl) in enumerate(points):
+        p = pts[k]
+        i0, j0 = divmod(k, len(loads))
+        for i, (in_edge, out_edge) in enumerate(edges, 1):
+            tabs[f"cell_{out_edge}"][i0][j0] = p[f"d{i}"] * 1e9
+            tabs[f"{out_edge}_transition"][i0][j0] = p[f"s{i}"] * 1e9
+            cin[in_edge].append(abs(p[f"qi{i}"]) / vi * 1e12)
+            for s in spec.supplies_used:
+                tag = s[-1].lower()
+                e = -v[s] * (p[f"q{tag}{i}"] - p[f"i{tag}{i}"] * p["window"])   # J drawn from the supply
+                if out_edge == "rise" and s == spec.pin_supply[arc.out]:
+                    e -= cl * 1e-12 * vo * vo
+                energy[s][f"{out_edge}_power"][i0][j0] = e * 1e12               # pJ
+    return ArcData(arc, slews, loads, tabs, energy, cin)
+
+
+def leakage(spec: CellSpec, spice: str, corner: str) -> list[tuple[dict[str, int], float]]:
+    """Static power (nW, all supplies) for every input state, in one session."""
+    v = supply_volts(corner)
+    states = [dict(zip(spec.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(spec.inputs))]
+    deck = _bench_head(spec, spice, corner, {})
+    ctl = [".control", "set num_threads=1"]
+    for k, st in enumerate(states):
+        for p, b in st.items():
+            ctl.append(f"alter Vp_{p.lower()} = {v[spec.pin_supply[p]] * b}")
+        ctl += ["op", f"echo LK {k} $&i(VL) $&i(VH)"]
+    deck += "\n".join(ctl + [".endc", ".end"]) + "\n"
+    text = sim.run_text(deck)
+    got = {int(m.group(1)): (float(m.group(2)), float(m.group(3)))
+           for m in re.finditer(r"^LK\s+(\d+)\s+(\S+)\s+(\S+)", text, re.M)}
+    if len(got) != len(states):
+        raise RuntimeError(f"leakage of {spec.name} {corner}: {len(got)} of {len(states)} states measured:\n"
+                           + "\n".join(text.splitlines()[-10:]))
+    return [(st, (-got[k][0] * v["VDDL"] - got[k][1] * v["VDDH"]) * 1e9) for k, st in enumerate(states)]
+
+
+@dataclass
+class CellChar:
+    spec: CellSpec
+    corner: str
+    arcs: list[ArcData]
+    leak: list[tuple[dict[str, int], float]]
+    seconds: float = 0.0
+
+
+# ----------------------------------------------------------------------------------------------------------
+# Liberty text
+# ----------------------------------------------------------------------------------------------------------
+def _f(x: float) -> str:
+    return f"{x:.4g}"
+
+
+def _idx(xs) -> str:
+    return '"' + ", ".join(_f(x) for x in xs) + '"'
+
+
+def _table(name: str, tmpl: str, vals, ind: str) -> list[str]:
+    """A table on its template's indices (index_1/index_2 are not repeated: they are the template's)."""
+    rows = ['  "' + ", ".join(_f(x) for x in r) + '"' for r in vals]
+    return [f"{ind}{name} ({tmpl}) {{", f"{ind}  values ( \\"] + \
+           [r + (", \\" if i < len(rows) - 1 else " \\") for i, r in enumerate(rows)] + [f"{ind}  );", f"{ind}}}"]
+
+
+POWER_POINTS = 3   # internal power tables: first, middle and last delay index on each axis (size; power
+                   # needs less resolution than delay)
+
+
+def _power_rows(n: int) -> list[int]:
+    return list(range(n)) if n <= POWER_POINTS else [0, n // 2, n - 1]
+
+
+def _when(state: dict[str, int]) -> str:
+    return "&".join(p if b else f"!{p}" for p, b in state.items())
+
+
+def _voltage_ranges() -> dict[str, tuple[float, float]]:
+    vl = [c[2] for c in sim.CORNERS.values()]
+    vh = [c[3] for c in sim.CORNERS.values()]
+    return {"VDDL": (min(vl), max(vl)), "VDDH": (min(vh), max(vh))}
+
+
+def power_down(s: CellSpec, out: str) -> str:
+    """The output is undefined when its own supply is off, or any input's supply (for an isolation cell: only
+    the enable's, the clamp holds the output whatever the data side does), or VSS is not 0."""
+    need = {s.pin_supply[out]}
+    need |= {s.pin_supply[s.enable]} if s.enable else {s.pin_supply[p] for p in s.inputs}
+    return " + ".join([f"!{n}" for n in sorted(need, key=SUPPLY_NETS.index)] + [GROUND])
+
+
+def cell_text(ch: CellChar, tmpl_names: dict[tuple, str]) -> list[str]:
+    s, I = ch.spec, "    "
+    L = [f"  cell ({s.name}) {{", f"{I}area : {s.area:.4f};"]
+    if s.kind == "fill":
+        L += [f"{I}is_filler_cell : true;", f"{I}dont_use : true;", f"{I}dont_touch : true;"]
+    if s.kind == "tap":
+        L += [f'{I}/* well tap: VDDH/VDDL ntap and VSS ptap strips, no devices */', f"{I}dont_use : true;",
+              f"{I}dont_touch : true;"]
+    if s.kind == "tie":
+        L += [f"{I}dont_touch : true;"]
+    if s.level_shifter:
+        rng = _voltage_ranges()
+        src, dst = ("VDDL", "VDDH") if s.level_shifter == "LH" else ("VDDH", "VDDL")
+        L += [f"{I}is_level_shifter : true;", f"{I}level_shifter_type : {s.level_shifter};",
+              f"{I}input_voltage_range ({rng[src][0]}, {rng[src][1]});",
+              f"{I}output_voltage_range ({rng[dst][0]}, {rng[dst][1]});", f"{I}dont_use : true;"]
+    if s.enable:
+        L += [f"{I}is_isolation_cell : true;"]
+    for n in SUPPLY_NETS:
+        if n in s.sub.pins:
+            L += [f"{I}pg_pin ({n}) {{", f"{I}  voltage_name : {n};",
+                  f"{I}  pg_type : {'primary_ground' if n == GROUND else 'primary_power'};", f"{I}}}"]
+    if ch.leak:
+        L.append(f"{I}cell_leakage_power : {_f(sum(x for _, x in ch.leak) / len(ch.leak))};")
+        if s.inputs:
+            for st, x in ch.leak:
+                L += [f"{I}leakage_power () {{", f'{I}  when : "{_when(st)}";', f"{I}  value : {_f(x)};", f"{I}}}"]
+    for p in s.inputs:
+        my = [a for a in ch.arcs if a.arc.pin == p]
+        L += [f"{I}pin ({p}) {{", f"{I}  direction : input;", f"{I}  related_power_pin : {s.pin_supply[p]};",
+              f"{I}  related_ground_pin : {GROUND};"]
+        if s.level_shifter:
+            L.append(f"{I}  input_signal_level : {s.pin_supply[p]};")
+            if p == s.enable:
+                L.append(f"{I}  level_shifter_enable_pin : true;")
+            else:
+                L.append(f"{I}  level_shifter_data_pin : true;")
+        if s.enable:
+            L.append(f"{I}  isolation_cell_{'enable' if p == s.enable else 'data'}_pin : true;")
+        if my:
+            cr = [x for a in my for x in a.cin["rise"]]
+            cf = [x for a in my for x in a.cin["fall"]]
+            r, f = statistics.median(cr), statistics.median(cf)
+            L += [f"{I}  capacitance : {_f((r + f) / 2)};", f"{I}  rise_capacitance : {_f(r)};",
+                  f"{I}  rise_capacitance_range ({_f(min(cr))}, {_f(max(cr))});", f"{I}  fall_capacitance : {_f(f)};",
+                  f"{I}  fall_capacitance_range ({_f(min(cf))}, {_f(max(cf))});",
+                  f"{I}  max_transition : {_f(my[0].slews[-1])};"]
+        L.append(f"{I}}}")
+    for o in s.outputs:
+        sup = s.pin_supply[o]
+        my = [a for a in ch.arcs if a.arc.out == o]
+        L += [f"{I}pin ({o}) {{", f"{I}  direction : output;", f'{I}  function : "{expr_text(s.functions[o])}";',
+              f"{I}  related_power_pin : {sup};", f"{I}  related_ground_pin : {GROUND};",
+              f'{I}  power_down_function : "{power_down(s, o)}";']
+        if s.enable:
+            L.append(f"{I}  /* isolation: {o} = {s.clamp} while {s.enable} = {s.enable_active} */")
+        if my:
+            L.append(f"{I}  max_capacitance : {_f(my[0].loads[-1])};")
+        for a in my:
+            key = (tuple(a.slews), tuple(a.loads))
+            t = tmpl_names[key]
+            L += [f"{I}  timing () {{", f'{I}    related_pin : "{a.arc.pin}";',
+                  f"{I}    timing_sense : {a.arc.sense};", f"{I}    timing_type : combinational;"]
+            for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                L += _table(k, f"delay_{t}", a.tables[k], I + "    ")
+            L.append(f"{I}  }}")
+            for sp, tabs in a.energy.items():
+                L += [f"{I}  internal_power () {{", f'{I}    related_pin : "{a.arc.pin}";',
+                      f"{I}    related_pg_pin : {sp};"]
+                ri, ci = _power_rows(len(a.slews)), _power_rows(len(a.loads))
+                for k in ("rise_power", "fall_power"):
+                    L += _table(k, f"energy_{t}", [[tabs[k][i][j] for j in ci] for i in ri], I + "    ")
+                L.append(f"{I}  }}")
+        L.append(f"{I}}}")
+    L.append("  }")
+    return L
+
+
+def library_text(chars: list[CellChar], corner: str, lib_name: str = "tide_step") -> str:
+    sec, temp, vl, vh = sim.CORNERS[corner]
+    keys: dict[tuple, str] = {}
+    for ch in chars:
+        for a in ch.arcs:
+            k = (tuple(a.slews), tuple(a.loads))
+            keys.setdefault(k, f"{len(a.slews)}x{len(a.loads)}_{len(keys) + 1}")
+    L = [f"/* tide-step Liberty, corner {corner}: {sec} (cornerMOSlv/hv.lib), {temp} C, VDDL {vl} V, "
+         f"VDDH {vh} V, VSS 0 V.",
+         "   Characterised with ngspice and the kit's models on Magic-extracted netlists (extract style ngspice(),",
+         "   all coupling caps, device pre_layout=0), one session per timing arc looping over the table points.",
+         "   Units: time ns, capacitance pF, voltage V, current mA, leakage power nW, internal power pJ",
+         "   (energy per output transition = pF * V^2).",
+         "   Delay: 50 % input swing -> 50 % output swing. Transition: 20 %-80 % (slew_derate_from_library 1).",
+         "   index_1 = input transition (20-80 %, linear ramp), index_2 = total output load.",
+         "   Input swing = the pin's related_power_pin voltage; output swing = its related_power_pin voltage.",
+         "   Internal power: supply energy per output edge minus static leakage over the window, minus",
+         "   C_load * V^2 of a rising output on its own supply; one internal_power per supply used, on the",
+         "   first, middle and last delay index of each axis.",
+         "   Input capacitance: input charge per edge / swing, median over the table points. */",
+         f"library ({lib_name}_{corner}) {{", "  technology (cmos);", "  delay_model : table_lookup;",
+         '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
+         '  pulling_resistance_unit : "1kohm";', '  leakage_power_unit : "1nW";', "  capacitive_load_unit (1, pf);",
+         "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
+         "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
+         "  slew_lower_threshold_pct_rise : 20;", "  slew_lower_threshold_pct_fall : 20;",
+         "  slew_upper_threshold_pct_rise : 80;", "  slew_upper_threshold_pct_fall : 80;",
+         "  slew_derate_from_library : 1;", "  nom_process : 1;", f"  nom_temperature : {temp};",
+         f"  nom_voltage : {vl};", "  default_cell_leakage_power : 0;", "  default_fanout_load : 1;",
+         "  default_inout_pin_cap : 0.005;", "  default_input_pin_cap : 0.005;", "  default_output_pin_cap : 0;",
+         "  default_max_transition : 1.5;", "  default_leakage_power_density : 0;",
+         f"  operating_conditions ({corner}) {{", "    process : 1;", f"    temperature : {temp};",
+         f"    voltage : {vl};", "    tree_type : balanced_tree;", "  }",
+         f"  default_operating_conditions : {corner};",
+         f"  voltage_map (VDDH, {vh});", f"  voltage_map (VDDL, {vl});", "  voltage_map (VSS, 0);"]
+    for (sl, ld), name in keys.items():
+        for kind in ("lu_table_template", "power_lut_template"):
+            pre = "delay" if kind == "lu_table_template" else "energy"
+            var1 = "input_net_transition" if pre == "delay" else "input_transition_time"
+            i1, i2 = (sl, ld) if pre == "delay" else ([sl[i] for i in _power_rows(len(sl))],
+                                                       [ld[j] for j in _power_rows(len(ld))])
+            L += [f"  {kind} ({pre}_{name}) {{", f"    variable_1 : {var1};",
+                  "    variable_2 : total_output_net_capacitance;", f"    index_1 ({_idx(i1)});",
+                  f"    index_2 ({_idx(i2)});", "  }"]
+    for ch in sorted(chars, key=lambda c: c.spec.name):
+        L += cell_text(ch, keys)
+    L += ["}", ""]
+    return "\n".join(L)
+
+
+# ----------------------------------------------------------------------------------------------------------
+# Reading our own Liberty back (tables for the Verilog specify blocks and the interpolation check)
+# ----------------------------------------------------------------------------------------------------------
+def _nums(s: str) -> list[float]:
+    return [float(x) for x in re.findall(r"[-+0-9.eE]+", s)]
+
+
+def read_tables(path: Path) -> dict[str, dict[tuple[str, str], dict[str, tuple]]]:
+    """{cell: {(related_pin, out): {table: (index_1, index_2, rows)}}} from a Liberty written here."""
+    text = Path(path).read_text()
+    tmpl = {m.group(1): (_nums(m.group(2)), _nums(m.group(3))) for m in re.finditer(
+        r"(?:lu_table_template|power_lut_template) \((\w+)\) \{[^}]*?index_1 \(\"([^\"]*)\"\);\s*"
+        r"index_2 \(\"([^\"]*)\"\);", text)}
+    out: dict = {}
+    for cm in re.finditer(r"^  cell \((\w+)\) \{$(.*?)^  \}$", text, re.M | re.S):
+        cell, body = cm.group(1), cm.group(2)
+        arcs_: dict = {}
+        for pm in re.finditer(r"^    pin \((\w+)\) \{$(.*?)^    \}$", body, re.M | re.S):
+            pin, pbody = pm.group(1), pm.group(2)
+            for tm in re.finditer(r"^      timing \(\) \{$(.*?)^      \}$", pbody, re.M | re.S):
+                tb = tm.group(1)
+                rel = re.search(r'related_pin : "(\w+)"', tb).group(1)
+                d = {}
+                for xm in re.finditer(r"(\w+) \((\w+)\) \{\s*(?:index_1 \(\"([^\"]*)\"\);\s*"
+                                      r"index_2 \(\"([^\"]*)\"\);)?\s*values \((.*?)\);", tb, re.S):
+                    i1, i2 = ((_nums(xm.group(3)), _nums(xm.group(4))) if xm.group(3) is not None
+                              else tmpl[xm.group(2)])
+                    flat = _nums(xm.group(5).replace("\\", " "))
+                    d[xm.group(1)] = (i1, i2, [flat[k * len(i2):(k + 1) * len(i2)] for k in range(len(i1))])
+                arcs_[(rel, pin)] = d
+        out[cell] = arcs_
+    return out
+
+
+def interpolate(table: tuple, x: float, y: float) -> float:
+    """Bilinear interpolation (and linear extrapolation) in a Liberty table, as STA tools do."""
+    i1, i2, v = table
+
+    def seg(idx, z):
+        k = max(0, min(len(idx) - 2, next((n for n in range(len(idx) - 1) if z <= idx[n + 1]), len(idx) - 2)))
+        return k, (z - idx[k]) / (idx[k + 1] - idx[k])
+    if len(i1) == 1 or len(i2) == 1:
+        raise ValueError("table needs at least 2x2 points")
+    a, fa = seg(i1, x)
+    b, fb = seg(i2, y)
+    return ((1 - fa) * (1 - fb) * v[a][b] + fa * (1 - fb) * v[a + 1][b] + (1 - fa) * fb * v[a][b + 1]
+            + fa * fb * v[a + 1][b + 1])
+
+
+def mid_delays(path: Path) -> dict[str, dict[tuple[str, str], tuple[float, float]]]:
+    """(rise, fall) delay per arc at the middle slew and load index of each table (ns)."""
+    out = {}
+    for cell, arcs_ in read_tables(path).items():
+        out[cell] = {}
+        for k, d in arcs_.items():
+            if "cell_rise" in d and "cell_fall" in d:
+                vals = []
+                for t in ("cell_rise", "cell_fall"):
+                    i1, i2, v = d[t]
+                    vals.append(v[len(i1) // 2][len(i2) // 2])
+                out[cell][k] = (vals[0], vals[1])
+    return out
