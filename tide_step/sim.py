@@ -33,8 +33,8 @@ def model_lines(corner: str) -> str:
     return f".lib cornerMOSlv.lib {sec}\n.lib cornerMOShv.lib {sec}\n.temp {temp}\n"
 
 
-def run(deck: str, keep: Path | None = None, timeout: int = 600) -> dict[str, float]:
-    """Run one ngspice batch session; return every `name = value` the deck printed (meas/print)."""
+def _session(deck: str, keep: Path | None, timeout: int) -> tuple[int, str]:
+    """One ngspice batch session in a folder with the kit's .spiceinit; returns (exit code, whole output)."""
     if shutil.which("ngspice") is None:
         raise UserError("ngspice not found on PATH")
     with tempfile.TemporaryDirectory(prefix="tide_ng_") as d:
@@ -42,14 +42,23 @@ def run(deck: str, keep: Path | None = None, timeout: int = 600) -> dict[str, fl
         wd.mkdir(parents=True, exist_ok=True)
         shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", wd / ".spiceinit")
         (wd / "bench.sp").write_text(deck)
-        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
+        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), OMP_NUM_THREADS="1")
         p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=wd, capture_output=True, text=True, env=env,
                            timeout=timeout)
-        text = p.stdout + p.stderr
-        if p.returncode != 0 or "error" in text.lower() and "no error" not in text.lower() and not _values(text):
-            tail = "\n".join(text.splitlines()[-15:])
-            raise RuntimeError(f"ngspice failed (exit {p.returncode}):\n{tail}")
-        return _values(text)
+        return p.returncode, p.stdout + p.stderr
+
+
+def _fail(code: int, text: str) -> RuntimeError:
+    tail = "\n".join(text.splitlines()[-15:])
+    return RuntimeError(f"ngspice failed (exit {code}):\n{tail}")
+
+
+def run(deck: str, keep: Path | None = None, timeout: int = 600) -> dict[str, float]:
+    """Run one ngspice batch session; return every `name = value` the deck printed (meas/print)."""
+    code, text = _session(deck, keep, timeout)
+    if code != 0 or "error" in text.lower() and "no error" not in text.lower() and not _values(text):
+        raise _fail(code, text)
+    return _values(text)
 
 
 def _values(text: str) -> dict[str, float]:
@@ -108,18 +117,7 @@ def subckt_text(path: Path, cell: str) -> str:
 def run_text(deck: str, keep: Path | None = None, timeout: int = 600) -> str:
     """Run one ngspice batch session and return its whole output (for decks that `echo` their own lines,
     e.g. one line per point of a .control loop). Raises when ngspice exits non-zero."""
-    if shutil.which("ngspice") is None:
-        raise UserError("ngspice not found on PATH")
-    with tempfile.TemporaryDirectory(prefix="tide_ng_") as d:
-        wd = Path(keep) if keep else Path(d)
-        wd.mkdir(parents=True, exist_ok=True)
-        shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", wd / ".spiceinit")
-        (wd / "bench.sp").write_text(deck)
-        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), OMP_NUM_THREADS="1")
-        p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=wd, capture_output=True, text=True, env=env,
-                           timeout=timeout)
-        text = p.stdout + p.stderr
-        if p.returncode != 0:
-            tail = "\n".join(text.splitlines()[-15:])
-            raise RuntimeError(f"ngspice failed (exit {p.returncode}):\n{tail}")
-        return text
+    code, text = _session(deck, keep, timeout)
+    if code != 0:
+        raise _fail(code, text)
+    return text
