@@ -66,13 +66,14 @@ OUT = {
 FRONT = {"cclc": {1: 1, 2: 2, 4: 3}, "tg": {1: 1, 2: 1, 4: 1}}  # CCLC: the whole latch (MN1/2 and MP1/2) scales
 # Isolation cells (Y = A | !EN, clamp 1):
 #   CCLC: lv ENB = !EN, lv NOR2 DN = !(A | ENB), lv inverter D = !DN in front of the unchanged latch (MN1 gate D,
-#         MN2 gate DN). wpn = each series PMOS of the NOR2 (as parallel stacks of <= 1.12). wpk > 0 adds the forced-clamp option (exploration only):
-#         an hv inverter of EN with a weak pull-up MPK (W wpk, L lpk) whose output E pulls B low through MNF.
+#         MN2 gate DN). wpn = each series PMOS of the NOR2 (as parallel stacks of <= 1.12). wpk > 0 adds the
+#         forced-clamp option (exploration only): an hv inverter of EN with a weak pull-up MPK (W wpk, L lpk) whose output E pulls B low through MNF.
 #   TG family: the plain front (AN = !A on VX) and an hv NAND2 Z1 = !(AN & EN) as the first stage of the output
 #         chain: MPB1 (gate AN), MNB1 (gate AN) in series with MNE (gate EN), and the clamp pull-up MPK (gate EN,
 #         W wpk, L lpk) VDDH -> Z1. wnn = each series NMOS of the NAND2 (2 x wnn/2 above 1.2 um).
 INV_MIN = (0.30, 0.30)
-ISO_OUT = {1: [INV_MIN, INV1], 2: [INV_MIN, INV2], 4: [INV_MIN, (0.50, 0.60), INV1, INV4]}  # inverters after the NAND2 (TG family)
+# inverters after the NAND2 (TG family; benches/README.md "isochain")
+ISO_OUT = {1: [INV_MIN, INV1], 2: [INV_MIN, INV2], 4: [INV_MIN, (0.50, 0.60), INV1, INV4]}
 SIZES = {
     "cclc": dict(wni=0.74, wpi=1.12, wn=1.90, wp=0.30, lp=0.40, wpn=2.24, wnb=0.42, wpb=0.55, wpk=0, lpk=10.0),
     "tgblc": dict(wpt=0.30, lpt=2.0, lpt_iso=2.2, wnt=0.30, wp1=0.30, lp1=0.40, wn1=0.74,
@@ -690,7 +691,8 @@ the lowest static current. The slow-corner numbers below are the deciding ones.
   enable edges (EN fall -> Y rise = clamp entry, EN rise -> Y fall = release, A = 0).
   CCLC: lv ENB inverter + lv NOR2 (DN = !(A | ENB)) + lv inverter (D) in front of the unchanged latch, 16 devices
   (the NOR2 pull-up written as two one-finger series stacks, as the template lays a folded stack out: with one
-  2.24 um stack the layout had two middle nodes and LVS failed). NOR2 series PMOS 2.24 (2 x 1.12) instead of 1.12: slow tPHL 1.19 vs 1.30 ns (X1), 1.41 vs 1.65 ns (X4); ENB
+  2.24 um stack the layout had two middle nodes and LVS failed). NOR2 series PMOS 2.24 (2 x 1.12) instead of
+  1.12: slow tPHL 1.19 vs 1.30 ns (X1), 1.41 vs 1.65 ns (X4); ENB
   inverter 0.42/0.55 instead of 0.74/1.12: enable edges 0.02-0.04 ns slower, Cin(EN) smaller. Forced variant
   (hv inverter of EN with weak pull-up MPK, NMOS MNF on B, 19 devices): forced clamp, but 1.0 uA (MPK 0.3/10) or
   0.25 uA (0.3/40, release 3.1 ns slow) whenever EN = 1; not used.

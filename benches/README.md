@@ -177,21 +177,21 @@ among the variants meeting it, the lowest static current summed over A = 0 and A
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | cclc_iso X1, NOR2 series P 1.12, ENB inverter 0.74/1.12 | 14 | yes | 0.488/0.628 | 0.522/0.66 | 4.76e-07/7.71e-07 | 0.66 | yes | 1.16/1.3 | 1.21/1.35 | 3.42e-05/5.82e-05 | 1.35 |
 | cclc_iso X1, NOR2 series P 1.12, ENB inverter 0.42/0.55 | 14 | yes | 0.488/0.629 | 0.539/0.668 | 4.76e-07/7.71e-07 | 0.67 | yes | 1.16/1.3 | 1.23/1.37 | 3.42e-05/5.82e-05 | 1.37 |
-| cclc_iso X1, NOR2 series P 2.24, ENB inverter 0.74/1.12 | 14 | yes | 0.493/0.56 | 0.542/0.597 | 4.76e-07/7.71e-07 | 0.60 | yes | 1.17/1.19 | 1.24/1.25 | 3.42e-05/5.82e-05 | 1.25 |
-| cclc_iso X1, NOR2 series P 2.24, ENB inverter 0.42/0.55 | 14 | yes | 0.493/0.56 | 0.568/0.61 | 4.76e-07/7.71e-07 | 0.61 | yes | 1.17/1.19 | 1.28/1.27 | 3.42e-05/5.82e-05 | 1.28 |
+| cclc_iso X1, NOR2 series P 2.24, ENB inverter 0.74/1.12 | 16 | yes | 0.493/0.558 | 0.542/0.595 | 4.76e-07/7.71e-07 | 0.60 | yes | 1.17/1.19 | 1.24/1.24 | 3.42e-05/5.82e-05 | 1.24 |
+| cclc_iso X1, NOR2 series P 2.24, ENB inverter 0.42/0.55 | 16 | yes | 0.493/0.559 | 0.568/0.609 | 4.76e-07/7.71e-07 | 0.61 | yes | 1.17/1.19 | 1.27/1.27 | 3.42e-05/5.82e-05 | 1.27 |
 | cclc_iso X4, NOR2 series P 1.12, ENB inverter 0.74/1.12 | 14 | yes | 0.653/0.828 | 0.687/0.859 | 1.08e-06/2.12e-06 | 0.86 | yes | 1.43/1.65 | 1.48/1.7 | 8.23e-05/0.000167 | 1.70 |
 | cclc_iso X4, NOR2 series P 1.12, ENB inverter 0.42/0.55 | 14 | yes | 0.653/0.828 | 0.705/0.867 | 1.08e-06/2.12e-06 | 0.87 | yes | 1.43/1.65 | 1.51/1.71 | 8.23e-05/0.000167 | 1.71 |
-| cclc_iso X4, NOR2 series P 2.24, ENB inverter 0.74/1.12 | 14 | yes | 0.658/0.693 | 0.708/0.729 | 1.08e-06/2.12e-06 | 0.73 | yes | 1.44/1.41 | 1.52/1.47 | 8.23e-05/0.000167 | 1.52 |
-| cclc_iso X4, NOR2 series P 2.24, ENB inverter 0.42/0.55 | 14 | yes | 0.658/0.693 | 0.735/0.743 | 1.08e-06/2.12e-06 | 0.74 | yes | 1.44/1.41 | 1.55/1.49 | 8.23e-05/0.000167 | 1.55 |
-| cclc_iso X1 forced: MPK 0.3/10.0 + MNK, MNF on B | 17 | yes | 0.499/0.566 | 0.576/0.999 | 0.997/0.997 | 1.00 | yes | 1.18/1.2 | 1.25/1.93 | 0.54/0.54 | 1.93 |
-| cclc_iso X1 forced: MPK 0.3/40.0 + MNK, MNF on B | 17 | yes | 0.499/0.566 | 0.554/1.77 | 0.246/0.246 | 1.77 | yes | 1.18/1.2 | 1.01/3.08 | 0.134/0.134 | 3.08 |
-| cclc_iso X1 chosen (latched clamp) | 14 | yes | 0.493/0.56 | 0.568/0.61 | 4.76e-07/7.71e-07 | 0.61 | yes | 1.17/1.19 | 1.28/1.27 | 3.42e-05/5.82e-05 | 1.28 |
+| cclc_iso X4, NOR2 series P 2.24, ENB inverter 0.74/1.12 | 16 | yes | 0.658/0.689 | 0.708/0.726 | 1.08e-06/2.12e-06 | 0.73 | yes | 1.44/1.4 | 1.52/1.46 | 8.23e-05/0.000167 | 1.52 |
+| cclc_iso X4, NOR2 series P 2.24, ENB inverter 0.42/0.55 | 16 | yes | 0.658/0.69 | 0.735/0.739 | 1.08e-06/2.12e-06 | 0.74 | yes | 1.44/1.4 | 1.55/1.48 | 8.23e-05/0.000167 | 1.55 |
+| cclc_iso X1 forced: MPK 0.3/10.0 + MNK, MNF on B | 19 | yes | 0.499/0.565 | 0.576/0.999 | 0.997/0.997 | 1.00 | yes | 1.18/1.2 | 1.25/1.93 | 0.54/0.54 | 1.93 |
+| cclc_iso X1 forced: MPK 0.3/40.0 + MNK, MNF on B | 19 | yes | 0.499/0.565 | 0.553/1.77 | 0.246/0.246 | 1.77 | yes | 1.18/1.2 | 1.01/3.08 | 0.134/0.134 | 3.08 |
+| cclc_iso X1 chosen (latched clamp) | 16 | yes | 0.493/0.559 | 0.568/0.609 | 4.76e-07/7.71e-07 | 0.61 | yes | 1.17/1.19 | 1.27/1.27 | 3.42e-05/5.82e-05 | 1.27 |
 
 | variant | EN=0 Ymin V (VDDL on) | I(VDDH) EN=0 A=1/A=0 nA | VDDL off: Ymin A=0/mid/1 V | VDDL off I(VDDH) nA | DC limit from unclamped state (Y=0), Y A=0/mid/1 V, I(VDDH) uA | forced? |
 |---|---|---|---|---|---|---|
-| cclc_iso X1 forced: MPK 0.3/10.0 + MNK, MNF on B | 3.300 | 0.000522/0.000522 | 3.30/3.30/3.30 | -0.193 | 3.30/3.30/3.30, 5.22e-07 | yes |
+| cclc_iso X1 forced: MPK 0.3/10.0 + MNK, MNF on B | 3.300 | 0.000522/0.000522 | 3.30/3.30/3.30 | -0.195 | 3.30/3.30/3.30, 5.22e-07 | yes |
 | cclc_iso X1 forced: MPK 0.3/40.0 + MNK, MNF on B | 3.300 | 0.000522/0.000522 | 3.30/3.30/3.30 | 31.7 | 3.30/3.30/3.30, 5.22e-07 | yes |
-| cclc_iso X1 chosen (latched clamp) | 3.300 | 0.000476/0.000476 | 3.30/3.30/3.30 | 0.0146 | 0.00/0.00/0.00, 6.86e-07 | no (latch memory) |
+| cclc_iso X1 chosen (latched clamp) | 3.300 | 0.000476/0.000476 | 3.30/3.30/3.30 | 0.0121 | 0.00/0.00/0.00, 6.86e-07 | no (latch memory) |
 
 ### isonand
 
@@ -309,21 +309,21 @@ among the variants meeting it, the lowest static current summed over A = 0 and A
 
 | variant | EN=0 Ymin V (VDDL on) | I(VDDH) EN=0 A=1/A=0 nA | VDDL off: Ymin A=0/mid/1 V | VDDL off I(VDDH) nA | DC limit from unclamped state (Y=0), Y A=0/mid/1 V, I(VDDH) uA | forced? |
 |---|---|---|---|---|---|---|
-| cclc_iso X1 (chosen) | 3.300 | 0.000476/0.000476 | 3.30/3.30/3.30 | 0.0146 | 0.00/0.00/0.00, 6.86e-07 | no (latch memory) |
+| cclc_iso X1 (chosen) | 3.300 | 0.000476/0.000476 | 3.30/3.30/3.30 | 0.0121 | 0.00/0.00/0.00, 6.86e-07 | no (latch memory) |
 | tgblc_iso X1 (chosen) | 3.300 | 4.35e+03/0.000407 | 3.30/3.30/3.30 | 0.131 | 3.30/3.30/3.30, 4.07e-07 | yes |
 | tgblcg_iso X1 (chosen) | 3.300 | 5.39e+03/0.000407 | 3.30/3.30/3.30 | 0.135 | 3.30/3.30/3.30, 4.07e-07 | yes |
 | spblc_iso X1 (chosen) | 3.300 | 4.17e+03/0.000403 | 3.30/3.30/3.30 | 0.136 | 3.30/3.30/3.30, 4.03e-07 | yes |
 
 ### previous isolation cells (Y = A & EN, clamp 0) against the new ones (Y = A | !EN, clamp 1)
 
-From the last full run of each design (`results_and_clamp0.json`: the AND cells, kept for this table; `results.json`: now; areas from `tide-step synth`, reports/level_converters.md before / after).
+From the last full run of each design (`results_and_clamp0.json`: the AND cells, kept for this table; `results.json`: now; areas from `tide-step synth` as in reports/level_converters.md at commit 91ac9ec / now).
 Typ unless stated; I(VDDH) with EN = 1. The AND cells had no enable-edge bench.
 
 | cell | devices AND/new | area um^2 AND/new | typ tPLH ns AND/new | typ tPHL ns AND/new | slow worst A edge ns AND/new | I(VDDH) A=1 AND/new | I(VDDH) A=0 AND/new | Cin(A) fF AND/new | VDDL min V AND/new | new: slow clamp/release ns |
 |---|---|---|---|---|---|---|---|---|---|---|
-| cclc_iso_x1 | 12/14 | 92.5/92.5 | 0.52/0.49 | 0.55/0.56 | 1.21/1.19 | 0.48 pA/0.48 pA | 0.77 pA/0.77 pA | 3.64/5.83 | 0.97/0.97 | 1.28/1.27 |
-| cclc_iso_x2 | 12/14 | 147.0/147.0 | 0.58/0.54 | 0.59/0.60 | 1.27/1.22 | 0.74 pA/0.74 pA | 1.3 pA/1.3 pA | 3.64/5.84 | 0.97/0.97 | 1.33/1.30 |
-| cclc_iso_x4 | 12/14 | 196.0/190.5 | 0.71/0.66 | 0.69/0.69 | 1.51/1.44 | 1.1 pA/1.1 pA | 2.1 pA/2.1 pA | 3.64/5.84 | 0.98/0.98 | 1.55/1.49 |
+| cclc_iso_x1 | 12/16 | 92.5/92.5 | 0.52/0.49 | 0.55/0.56 | 1.21/1.19 | 0.48 pA/0.48 pA | 0.77 pA/0.77 pA | 3.64/5.81 | 0.97/0.97 | 1.28/1.27 |
+| cclc_iso_x2 | 12/16 | 147.0/147.0 | 0.58/0.54 | 0.59/0.60 | 1.27/1.22 | 0.74 pA/0.74 pA | 1.3 pA/1.3 pA | 3.64/5.82 | 0.97/0.97 | 1.33/1.30 |
+| cclc_iso_x4 | 12/16 | 196.0/190.5 | 0.71/0.66 | 0.69/0.69 | 1.51/1.44 | 1.1 pA/1.1 pA | 2.1 pA/2.1 pA | 3.64/5.82 | 0.98/0.98 | 1.55/1.48 |
 | tgblc_iso_x1 | 8/12 | 92.5/141.5 | 0.61/0.59 | 1.09/0.98 | 1.78/1.74 | 5.55 uA/4.35 uA | 0.56 pA/3.7 uA | 8.60/7.29 | 0.90/0.83 | 1.74/1.11 |
 | tgblc_iso_x2 | 12/12 | 119.8/152.4 | 0.73/0.66 | 1.18/1.11 | 1.90/1.95 | 5.55 uA/4.35 uA | 1.4 pA/3.7 uA | 8.61/7.29 | 0.90/0.83 | 1.92/1.31 |
 | tgblc_iso_x4 | 12/16 | 147.0/196.0 | 0.77/0.80 | 1.25/1.10 | 1.99/1.89 | 5.55 uA/4.35 uA | 2.1 pA/3.7 uA | 8.61/7.29 | 0.90/0.82 | 1.98/1.27 |

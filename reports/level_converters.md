@@ -1,6 +1,6 @@
 # Level-up converters 1.2 V -> 3.3 V (CCLC, TGBLC, TGBLC-G, SPBLC) against sg13g2_LevelUp
 
-Written by `python -m tide_step.converters --corners typ,slow,fast -j 8 --gds-dir /tmp/iso_gds` (532 s of simulation). Schematic-level ngspice with the kit's models (tide_step.sim); corners: typ = mos_tt, 25 C, VDDL 1.2 V, VDDH 3.3 V, slow = mos_ss, 125 C, VDDL 1.08 V, VDDH 3.0 V, fast = mos_ff, -40 C, VDDL 1.32 V, VDDH 3.6 V.
+Written by `python -m tide_step.converters --corners typ,slow,fast -j 8 --gds-dir /tmp/iso_gds` (330 s of simulation). Schematic-level ngspice with the kit's models (tide_step.sim); corners: typ = mos_tt, 25 C, VDDL 1.2 V, VDDH 3.3 V, slow = mos_ss, 125 C, VDDL 1.08 V, VDDH 3.0 V, fast = mos_ff, -40 C, VDDL 1.32 V, VDDH 3.6 V.
 
 **Conversion criterion.** A: 0 <-> VDDL square wave, 50 ps edges, 25 MHz (A held 20 ns per state), one preconditioning cycle, second cycle measured. The cell converts if Y passes 0.9*VDDH within 5 ns of A's rising 50 % point and 0.1*VDDH within 5 ns of its falling 50 % point, and Y sits above 0.9*VDDH / below 0.1*VDDH over the last 2 ns of each state. Load: X1 4*Cin(inv_hv_x1), X2 8*, X4 16*.
 
@@ -19,9 +19,9 @@ sg13g2_LevelUp pins (sg13g2_io.spi): `vdd iovdd vss i o` = VDDL VDDH VSS A Y; a 
 | cclc_x1 | 92.53 | yes/yes/yes | 0.41 | 0.51 | 0.26/0.23 | 357/132 | -1/12 | 0.476 pA | 0.771 pA | 45.1 pA/33.9 pA | - | 0.97 | 8.84 |
 | cclc_x2 | 146.97 | yes/yes/yes | 0.41 | 0.55 | 0.26/0.23 | 707/266 | -1/19 | 0.742 pA | 1.29 pA | 45.1 pA/33.9 pA | - | 0.97 | 13.87 |
 | cclc_x4 | 195.96 | yes/yes/yes | 0.49 | 0.65 | 0.28/0.25 | 1372/490 | -1/26 | 1.08 pA | 2.12 pA | 45.1 pA/33.9 pA | - | 0.99 | 18.88 |
-| cclc_iso_x1 | 92.53 | yes/yes/yes | 0.49 | 0.56 | 0.26/0.23 | 360/135 | 10/20 | 0.476 pA | 0.771 pA | 176 pA/198 pA | - | 0.97 | 5.83 |
-| cclc_iso_x2 | 146.97 | yes/yes/yes | 0.54 | 0.60 | 0.26/0.23 | 718/269 | 17/27 | 0.742 pA | 1.29 pA | 176 pA/198 pA | - | 0.97 | 5.84 |
-| cclc_iso_x4 | 190.51 | yes/yes/yes | 0.66 | 0.69 | 0.28/0.25 | 1400/492 | 25/35 | 1.08 pA | 2.12 pA | 176 pA/198 pA | - | 0.98 | 5.84 |
+| cclc_iso_x1 | 92.53 | yes/yes/yes | 0.49 | 0.56 | 0.26/0.23 | 360/135 | 10/20 | 0.476 pA | 0.771 pA | 185 pA/195 pA | - | 0.97 | 5.81 |
+| cclc_iso_x2 | 146.97 | yes/yes/yes | 0.54 | 0.60 | 0.26/0.23 | 718/269 | 17/27 | 0.742 pA | 1.29 pA | 185 pA/195 pA | - | 0.97 | 5.82 |
+| cclc_iso_x4 | 190.51 | yes/yes/yes | 0.66 | 0.69 | 0.28/0.25 | 1400/491 | 25/35 | 1.08 pA | 2.12 pA | 185 pA/195 pA | - | 0.98 | 5.82 |
 | sg13g2_LevelUp @X1 load | 95.19 | yes/yes/yes | 0.57 | 0.66 | 0.22/0.24 | 532/317 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
 | sg13g2_LevelUp @X2 load | 95.19 | yes/yes/yes | 0.62 | 0.72 | 0.29/0.31 | 729/294 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
 | sg13g2_LevelUp @X4 load | 95.19 | yes/yes/yes | 0.71 | 0.81 | 0.44/0.42 | 1138/272 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.84 |
@@ -86,7 +86,7 @@ sg13g2_LevelUp pins (sg13g2_io.spi): `vdd iovdd vss i o` = VDDL VDDH VSS A Y; a 
 | spblc_x4 | 1.25/1.85 | 2.63 uA | 159 pA | 0.42/0.81 | 8.76 uA | 13.2 pA |
 | cclc_iso_x1 | 1.17/1.19 | 34.2 pA | 58.2 pA | 0.27/0.35 | 0.559 pA | 3.2 pA |
 | cclc_iso_x2 | 1.22/1.22 | 55.8 pA | 100 pA | 0.30/0.37 | 1.1 pA | 6.37 pA |
-| cclc_iso_x4 | 1.44/1.41 | 82.3 pA | 167 pA | 0.37/0.43 | 1.64 pA | 12.2 pA |
+| cclc_iso_x4 | 1.44/1.40 | 82.3 pA | 167 pA | 0.37/0.43 | 1.64 pA | 12.2 pA |
 | tgblc_iso_x1 | 1.10/1.74 | 2.33 uA | 1.99 uA | 0.37/0.64 | 7.61 uA | 6.43 uA |
 | tgblc_iso_x2 | 1.20/1.95 | 2.33 uA | 1.99 uA | 0.43/0.74 | 7.61 uA | 6.43 uA |
 | tgblc_iso_x4 | 1.40/1.89 | 2.33 uA | 1.99 uA | 0.53/0.73 | 7.61 uA | 6.43 uA |
@@ -112,7 +112,7 @@ Enable arcs (`en_bench`, A = 0 unless stated, VDDL on): *clamp* = EN falls -> Y 
 |---|---|---|---|---|---|---|---|
 | cclc_iso_x1 | 0.57/0.61 | 1.28/1.27 | 0.32/0.39 | 3.30 | 1.95 | 12/12 pass | 6/12 fail |
 | cclc_iso_x2 | 0.62/0.65 | 1.33/1.30 | 0.35/0.41 | 3.30 | 1.95 | 12/12 pass | 6/12 fail |
-| cclc_iso_x4 | 0.73/0.74 | 1.55/1.49 | 0.42/0.47 | 3.30 | 1.95 | 12/12 pass | 6/12 fail |
+| cclc_iso_x4 | 0.73/0.74 | 1.55/1.48 | 0.42/0.46 | 3.30 | 1.95 | 12/12 pass | 6/12 fail |
 | tgblc_iso_x1 | 1.06/0.59 | 1.74/1.11 | 0.71/0.37 | 3.30 | 7.27 | 12/12 pass | 6/12 fail |
 | tgblc_iso_x2 | 1.19/0.72 | 1.92/1.31 | 0.81/0.47 | 3.30 | 7.27 | 12/12 pass | 6/12 fail |
 | tgblc_iso_x4 | 1.23/0.71 | 1.98/1.27 | 0.84/0.46 | 3.30 | 7.27 | 12/12 pass | 6/12 fail |
@@ -127,9 +127,9 @@ Clamp (`clamp_bench`, typ): EN=1, A->0 (Y=0, the unclamped state), then EN->0 wi
 
 | cell | Y min EN=0, VDDL on V | I(VDDH) EN=0 A=1/A=0 (DC) | Y min VDDL off (A 0/mid/1.2) V | I(VDDH) VDDL off | DC from unclamped: Y (A 0/mid/1.2) V, I(VDDH) | forced? |
 |---|---|---|---|---|---|---|
-| cclc_iso_x1 | 3.300 | 0.476 pA / 0.476 pA | 3.300/3.300/3.300 | 14.6 pA | 0.00/0.00/0.00, 0.686 pA | **no** (latch memory) |
-| cclc_iso_x2 | 3.300 | 0.742 pA / 0.742 pA | 3.300/3.300/3.300 | 128 pA | 0.00/0.00/0.00, 1.19 pA | **no** (latch memory) |
-| cclc_iso_x4 | 3.300 | 1.08 pA / 1.08 pA | 3.300/3.300/3.300 | 419 pA | 0.00/0.00/0.00, 1.98 pA | **no** (latch memory) |
+| cclc_iso_x1 | 3.300 | 0.476 pA / 0.476 pA | 3.300/3.300/3.300 | 12.1 pA | 0.00/0.00/0.00, 0.686 pA | **no** (latch memory) |
+| cclc_iso_x2 | 3.300 | 0.742 pA / 0.742 pA | 3.300/3.300/3.300 | 122 pA | 0.00/0.00/0.00, 1.19 pA | **no** (latch memory) |
+| cclc_iso_x4 | 3.300 | 1.08 pA / 1.08 pA | 3.300/3.300/3.300 | 411 pA | 0.00/0.00/0.00, 1.98 pA | **no** (latch memory) |
 | tgblc_iso_x1 | 3.300 | 4.35 uA / 0.407 pA | 3.300/3.300/3.300 | 131 pA | 3.30/3.30/3.30, 0.407 pA | yes |
 | tgblc_iso_x2 | 3.300 | 4.35 uA / 0.496 pA | 3.300/3.300/3.300 | 131 pA | 3.30/3.30/3.30, 0.496 pA | yes |
 | tgblc_iso_x4 | 3.300 | 4.35 uA / 1.12 pA | 3.300/3.300/3.300 | 131 pA | 3.30/3.30/3.30, 1.12 pA | yes |
@@ -210,10 +210,12 @@ the lowest static current. The slow-corner numbers below are the deciding ones.
   fails the truth-table check (Y = A & EN, the earlier cells, is symmetric). Sweeps `isocclc`, `isonand`,
   `isochain`, `isolpk`, `isolen` in benches/README.md; the same 2.0 ns slow target now also covers the two
   enable edges (EN fall -> Y rise = clamp entry, EN rise -> Y fall = release, A = 0).
-  CCLC: lv ENB inverter + lv NOR2 (DN = !(A | ENB)) + lv inverter (D) in front of the unchanged latch, 14 devices.
-  NOR2 series PMOS 2.24 (2 x 1.12) instead of 1.12: slow tPHL 1.19 vs 1.30 ns (X1), 1.41 vs 1.65 ns (X4); ENB
+  CCLC: lv ENB inverter + lv NOR2 (DN = !(A | ENB)) + lv inverter (D) in front of the unchanged latch, 16 devices
+  (the NOR2 pull-up written as two one-finger series stacks, as the template lays a folded stack out: with one
+  2.24 um stack the layout had two middle nodes and LVS failed). NOR2 series PMOS 2.24 (2 x 1.12) instead of
+  1.12: slow tPHL 1.19 vs 1.30 ns (X1), 1.41 vs 1.65 ns (X4); ENB
   inverter 0.42/0.55 instead of 0.74/1.12: enable edges 0.02-0.04 ns slower, Cin(EN) smaller. Forced variant
-  (hv inverter of EN with weak pull-up MPK, NMOS MNF on B, 17 devices): forced clamp, but 1.0 uA (MPK 0.3/10) or
+  (hv inverter of EN with weak pull-up MPK, NMOS MNF on B, 19 devices): forced clamp, but 1.0 uA (MPK 0.3/10) or
   0.25 uA (0.3/40, release 3.1 ns slow) whenever EN = 1; not used.
   TG family: nothing lv may see EN (the family has no lv devices, and with VDDL off the clamp must still hold),
   and an hv NMOS gated by EN cannot pull anything when EN = 0, so the clamp must come from a PMOS gated by EN:
