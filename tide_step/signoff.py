@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import check, sim, synth
+from . import check, sim, synth, truth
 from .netlist import parse_cdl
 
 
@@ -25,6 +25,7 @@ class CellSignoff:
     drc_markers: int = -1
     drc_rules: str = ""
     lvs: bool = False
+    truth: str = "n/a"   # truth table on the Magic-extracted netlist at typ
 
 
 def _load(gds: Path) -> db.Layout:
@@ -190,13 +191,25 @@ def main(argv: list[str] | None = None) -> int:
     with ThreadPoolExecutor(a.j) as ex:
         for n, ok in ex.map(lvs, sorted(res)):
             res[n].lvs = ok
+
+    def func(n):
+        sub = parse_cdl(out / f"{n}.cdl")[n]
+        src = parse_cdl(next(p for p in a.cells if n in parse_cdl(p)))[n]  # the CDL with its *.TIDE lines
+        if not sub.devices or "function" not in synth.cell_options(src.path, src):
+            return n, "n/a"
+        text = check.magic_extract(out / f"{n}.gds", n, sd / f"extract_{n}").read_text()
+        bad = truth.failures(truth.check(text, src))
+        return n, "pass" if not bad else "FAIL: " + bad[0]
+    with ThreadPoolExecutor(a.j) as ex:
+        for n, verdict in ex.map(func, sorted(res)):
+            res[n].truth = verdict
     tmpl_cells = {g.stem for g in gds if not _is_converter(parse_cdl(out / f"{g.stem}.cdl")[g.stem])}
     t1 = time.perf_counter()
     ab = abutment_drc(gds, sd, t.height, tmpl_cells, a.j)
     ab_s = time.perf_counter() - t1
     cmp_rows = compare_with_kit_inverter(out / "inv_lv_x1.gds", Path("cells/inv_lv_x1.cir"), sd / "cmp")
     write_report(a.report, res, drc, drc_s, ab, ab_s, t, cmp_rows)
-    bad = [n for n, c in res.items() if c.drc_markers or not c.lvs] + (["abutment"] if not ab.clean else [])
+    bad = [n for n, c in res.items() if c.drc_markers or not c.lvs or c.truth.startswith("FAIL")] + (["abutment"] if not ab.clean else [])
     print(f"signoff: {len(res)} cells, DRC markers {drc.total}, LVS fails "
           f"{sum(not c.lvs for c in res.values())}, abutment markers {ab.total}; report {a.report}")
     return 1 if bad else 0
@@ -232,16 +245,17 @@ def compare_with_kit_inverter(our_gds: Path, our_cdl: Path, work: Path) -> list[
 
 
 def write_report(path: Path, res, drc, drc_s, ab, ab_s, t, cmp_rows=()) -> None:
-    lines = ["# Sign-off of the template cells", "",
+    lines = ["# Sign-off of every cell", "",
              "Written by `make signoff` (`python -m tide_step.signoff --rules rules/sg13g2.yaml "
              "--template tmpl/two_rail.yaml`). DRC: the kit's run_drc.py, extra rules on, --no_density, all cells "
              f"in one GDS ({drc_s:.1f} s). LVS: the kit's run_lvs.py per cell. Row height {t.height / 1000:.2f} um, "
              f"site {t.site_w / 1000:.2f} um.", "",
-             "| cell | sites | area um^2 | DRC markers | LVS | synth s |", "|---|---|---|---|---|---|"]
+             "| cell | sites | area um^2 | DRC markers | LVS | truth table (extracted, typ) | synth s |",
+             "|---|---|---|---|---|---|---|"]
     for n in sorted(res):
         c = res[n]
         lines.append(f"| {n} | {c.sites} | {c.area:.2f} | {c.drc_markers}{' (' + c.drc_rules + ')' if c.drc_rules else ''} "
-                     f"| {'match' if c.lvs else 'MISMATCH'} | {c.synth_s:.3f} |")
+                     f"| {'match' if c.lvs else 'MISMATCH'} | {c.truth} | {c.synth_s:.3f} |")
     syn = sum(c.synth_s for c in res.values())
     lines += ["", f"Abutment rows (every template cell beside every template cell, every converter beside every "
               f"template cell on both sides and beside itself; R0 and MY; the row flipped above and below): {ab.total} DRC markers{' ' + str(ab.markers) if ab.markers else ''} ({ab_s:.1f} s).", "",
