@@ -53,3 +53,19 @@ def test_unknown_cell_is_a_clear_error(tmp_path):
     p = subprocess.run([str(ROOT / ".venv/bin/tide-step"), "mc", "nosuch_x1", "--samples", "2",
                         "--cells", str(ROOT / "cells"), "--build", str(tmp_path)], capture_output=True, text=True)
     assert p.returncode == 2 and "nosuch_x1" in p.stderr
+
+
+def test_search_step_stops_once_it_cannot_pass(kit):
+    """At 0.3 V nothing converts: a step allowed 2 failures ends after the third, marked so; a search with
+    early-stopped steps still ends on a step where every sample converts, within 10 mV of one that failed."""
+    text, info = mc.load_cell("spblc_x1", ROOT / "cells", ROOT / "build", extracted=False)
+    pt = mc.run_point(mc.Point("spblc_x1", "typ", 0.3, 3.3, 20, 1, "schematic"), text, info,
+                      mc.default_load(info), max_failures=2)
+    assert pt.stopped_early and len(pt.rows) == 3 and not any(pt.converted)
+    low, trail = mc.vddl_search(text, info, "typ", 8, 1, 0.99, "schematic", mc.default_load(info), False)
+    assert low is not None and 0.6 < low < 1.2
+    # every step at or above the answer simulated all samples and passed; the step just below failed
+    assert all(s["converts"] == 8 for s in trail if s["vddl"] >= low)
+    below = [s for s in trail if s["vddl"] < low]
+    assert below and max(below, key=lambda s: s["vddl"])["converts"] < 8
+    assert low - max(s["vddl"] for s in below) <= 0.01 + 1e-9

@@ -150,6 +150,17 @@ def _source_specs():
     return out
 
 
+def test_signed_off_cells_from_the_report(tmp_path):
+    r = tmp_path / "signoff.md"
+    r.write_text("# x\n\n| cell | sites | area um^2 | DRC markers | LVS | truth table (extracted, typ) | synth s |\n"
+                 "|---|---|---|---|---|---|---|\n| a | 3 | 1.0 | 0 | match | pass | 0.1 |\n"
+                 "| b | 3 | 1.0 | 2 (M1.b:2) | match | pass | 0.1 |\n| c | 3 | 1.0 | 0 | MISMATCH | pass | 0.1 |\n"
+                 "| d | 3 | 1.0 | 0 | match | FAIL (A=1) | 0.1 |\n| e | 3 | 1.0 | 0 | match | - | 0.1 |\n\n"
+                 "| level | cell | area um^2 |\n|---|---|---|\n| schematic | inv | 1 |\n")
+    assert views.signed_off(r) == {"a": True, "b": False, "c": False, "d": False, "e": True}
+    assert views.signed_off(tmp_path / "missing.md") is None
+
+
 def test_cell_kinds_from_the_netlists():
     kinds = {s.name: s for s in _source_specs()}
     for spec in kinds.values():

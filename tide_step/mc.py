@@ -25,6 +25,9 @@ from .netlist import Subckt, parse_cdl
 T_RISE, T_FALL, T_STOP = 2e-9, 12e-9, 22e-9
 SETTLE = 5e-9          # Y must be full swing this long after each input edge
 EDGE = 50e-12
+# Print step; it also caps ngspice's internal step. 20 ps instead of 5 ps halves the run time and moved the
+# spblc_x1 typ mean tPLH by 1 ps of 504 (measured side by side, 20 samples, same seed).
+TSTEP = 20e-12
 UNSET = 9.99e99       # a meas that fails leaves this; read back as NaN
 FIELDS = ["tplh", "tphl", "trise", "tfall", "yhi", "ylo", "ih_low", "il_low", "ih_high", "il_high",
           "e_rise", "e_fall", "vx", "tend"]
@@ -40,6 +43,7 @@ class Point:
     seed: int
     netlist: str            # "extracted" or "schematic"
     rows: list[dict] = field(default_factory=list)
+    stopped_early: bool = False   # ended on purpose after too many failures (a search step that cannot pass)
 
     @property
     def converted(self) -> list[bool]:
@@ -124,7 +128,7 @@ def deck(text: str, cell: Cell, corner: str, vddl: float, vddh: float, samples: 
     blocks = []
     for k in range(samples):
         blocks.append(f"""reset
-tran 5p {T_STOP}
+tran {TSTEP} {T_STOP}
 let tend = time[length(time) - 1]
 {chr(10).join(f'let {f} = {UNSET}' for f in FIELDS if f != 'tend')}
 meas tran tplh trig v(a) val={vddl / 2} {'rise' if noninv else 'fall'}=1 targ v(y) val={vddh / 2} rise=1
@@ -166,8 +170,11 @@ quit
 """
 
 
-def run_point(pt: Point, text: str, sub: Cell, load: float, progress: bool = False) -> Point:
-    """All samples of one point in one ngspice session, read as they arrive."""
+def run_point(pt: Point, text: str, sub: Cell, load: float, progress: bool = False,
+              max_failures: int | None = None) -> Point:
+    """All samples of one point in one ngspice session, read as they arrive. With `max_failures`, the session
+    is stopped as soon as more samples than that have failed (the point can no longer reach its target);
+    such a point is marked `stopped_early` and never written as a result."""
     import shutil
     import tempfile
     wd = Path(tempfile.mkdtemp(prefix="tide_mc_"))
@@ -189,6 +196,10 @@ def run_point(pt: Point, text: str, sub: Cell, load: float, progress: bool = Fal
             for f in ("ih_low", "il_low", "ih_high", "il_high"):
                 r[f] = -r[f]  # current delivered by the supply, positive
             pt.rows.append(judge(r, pt))
+            if max_failures is not None and sum(not x["converts"] for x in pt.rows) > max_failures:
+                p.kill()
+                pt.stopped_early = True
+                break
             if progress:
                 n = len(pt.rows)
                 rate = n / max(time.perf_counter() - t0, 1e-9)
@@ -198,6 +209,8 @@ def run_point(pt: Point, text: str, sub: Cell, load: float, progress: bool = Fal
         p.wait()
         if progress:
             print(file=sys.stderr)
+        if pt.stopped_early:
+            return pt
         if len(pt.rows) != pt.samples:
             text_tail = "".join(tail)
             if "could not find" in text_tail.lower() or "unknown subckt" in text_tail.lower():
@@ -288,19 +301,34 @@ def default_load(cell: Cell) -> float:
 
 
 def vddl_search(cell_text: str, sub: Cell, corner: str, samples: int, seed: int, target: float, netlist: str,
-                load: float, progress: bool, lo: float = 0.3, step: float = 0.01) -> tuple[float | None, list[dict]]:
-    """Lowest VDDL (to `step`) at which at least `target` of the samples convert; same seed at each step."""
+                load: float, progress: bool, lo: float = 0.3, step: float = 0.01,
+                nominal: dict | None = None) -> tuple[float | None, list[dict]]:
+    """Lowest VDDL (to `step`) at which at least `target` of the samples convert; same seed at each step.
+    `nominal` is the summary of this very point (same samples, seed, netlist) at nominal VDDL when the
+    caller already has it, so it is not simulated twice."""
     _, _, vddl_nom, vddh = sim.CORNERS[corner]
     trail = []
 
+    allowed = math.floor((1 - target) * samples + 1e-9)   # failures a passing step may have
+
     def frac(v: float) -> float:
         pt = run_point(Point(sub.name, corner, round(v, 3), vddh, samples, seed, netlist), cell_text, sub, load,
-                       progress)
+                       progress, max_failures=allowed)
+        if pt.stopped_early:   # more than `allowed` failed: cannot reach the target whatever the rest do
+            trail.append({"vddl": pt.vddl, "converts": sum(pt.converted), "samples": pt.samples,
+                          "simulated": len(pt.rows), "fraction": 0.0, "stopped_early": True})
+            return 0.0
         s = summary(pt)
+        s["simulated"] = len(pt.rows)
         trail.append(s)
         return s["fraction"]
 
-    if frac(vddl_nom) < target:
+    if nominal is not None and (nominal["samples"], nominal["seed"], nominal["vddl"]) == (samples, seed, vddl_nom):
+        trail.append(nominal)
+        ok_nom = nominal["fraction"] >= target
+    else:
+        ok_nom = frac(vddl_nom) >= target
+    if not ok_nom:
         return None, trail
     a, b = lo, vddl_nom           # a fails (assumed), b passes
     if frac(a) >= target:

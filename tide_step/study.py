@@ -40,8 +40,11 @@ def run(job, samples, search_samples, target, seed, build: Path) -> dict:
     pt = mc.run_point(mc.Point(cell, corner, vl, vh, samples, seed, netlist), text, info, load)
     mc.write_point(pt, build / "mc")
     res = {"cell": cell, "corner": corner, "netlist": netlist, "load": load, "nominal": mc.summary(pt)}
-    low, trail = mc.vddl_search(text, info, corner, search_samples, seed, target, netlist, load, False)
-    res.update(lowest_vddl=low, search=[{k: s[k] for k in ("vddl", "converts", "samples")} for s in trail])
+    low, trail = mc.vddl_search(text, info, corner, search_samples, seed, target, netlist, load, False,
+                                nominal=res["nominal"])
+    res.update(lowest_vddl=low, search=[{"vddl": s["vddl"], "converts": s["converts"], "samples": s["samples"],
+                                         "simulated": s.get("simulated", s["samples"]),
+                                         "stopped_early": s.get("stopped_early", False)} for s in trail])
     return res
 
 
@@ -64,7 +67,8 @@ def write_report(path: Path, results: list[dict], a, secs: float, plots: list[st
              "inv_hv_x1 per unit drive. Corners: typ = tt, 25 C, VDDL 1.2 V, VDDH 3.3 V; slow = ss, 125 C, "
              "1.08 V / 3.0 V. Static current = average supply current over the last 2 ns of each input state. "
              f"Lowest VDDL: bisection to 10 mV between 0.3 V and nominal, the same {a.search_samples} samples "
-             f"(same seed) at each step, target {a.target:.0%} converting. 'converts' gives the 95 % "
+             f"(same seed) at each step, target {a.target:.0%} converting; a step stops as soon as more samples have "
+             "failed than the target allows (it cannot pass any more). 'converts' gives the 95 % "
              "Clopper-Pearson interval. sg13g2_LevelUp runs through the same bench as a schematic (it has no "
              "standard-cell layout). Input loads against sg13g2_inv_1: see reports/level_converters.md.", ""]
     for corner in a.corners:

@@ -96,13 +96,27 @@ def write_lef(cells: list[tuple[Path, Subckt]], t: Template, path: Path) -> None
 # `tide-step views`: LEF, Liberty per corner (own ngspice characterisation), Verilog
 # ----------------------------------------------------------------------------------------------------------
 def signed_off(report: Path) -> dict[str, bool] | None:
-    """cell -> DRC clean and LVS match, from the sign-off report table; None if there is no report."""
-    import re
+    """cell -> signed off, from the sign-off report's table (columns found by their header): DRC markers 0,
+    LVS `match`, and a truth-table column, when the report has one, not failing. None if no report."""
     if not report.is_file():
         return None
-    out = {}
-    for m in re.finditer(r"^\|\s*(\w+)\s*\|\s*\d+\s*\|\s*[\d.]+\s*\|\s*(\d+)[^|]*\|\s*(\w+)\s*\|", report.read_text(), re.M):
-        out[m.group(1)] = m.group(2) == "0" and m.group(3) == "match"
+    out: dict[str, bool] = {}
+    cols: list[str] = []
+    for ln in report.read_text().splitlines():
+        if not ln.startswith("|"):
+            cols = []
+            continue
+        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if not cols:
+            cols = [c.lower() for c in cells]
+            continue
+        if set("".join(cells)) <= set("-: ") or "cell" not in cols or "lvs" not in cols:
+            continue
+        row = dict(zip(cols, cells))
+        drc = next((v for k, v in row.items() if k.startswith("drc")), "")
+        truth = next((v for k, v in row.items() if k.startswith("truth")), "pass")
+        out[row["cell"]] = (drc.split(" ")[0] == "0" and row["lvs"] == "match"
+                            and not truth.lower().startswith("fail"))
     return out
 
 
