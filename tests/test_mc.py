@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from tide_step import mc, synth
+from tide_step.errors import UserError
 from tide_step.netlist import parse_cdl
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -69,3 +70,19 @@ def test_search_step_stops_once_it_cannot_pass(kit):
     below = [s for s in trail if s["vddl"] < low]
     assert below and max(below, key=lambda s: s["vddl"])["converts"] < 8
     assert low - max(s["vddl"] for s in below) <= 0.01 + 1e-9
+
+
+def test_process_variation_widens_the_spread_and_is_typ_only(kit):
+    """--process adds the kit's global (mos_tt_stat) draws to mismatch: tPHL spreads clearly more than with
+    mismatch alone for the same seed; a corner without a *_stat section is a clear error."""
+    import statistics
+    text, info = mc.load_cell("spblc_x1", ROOT / "cells", ROOT / "build", extracted=False)
+    ld = mc.default_load(info)
+    sig = {}
+    for proc in (False, True):
+        pt = mc.run_point(mc.Point("spblc_x1", "typ", 1.2, 3.3, 20, 1, "schematic", proc), text, info, ld)
+        assert all(pt.converted)
+        sig[proc] = statistics.stdev(r["tphl"] for r in pt.rows)
+    assert sig[True] > 1.5 * sig[False], sig
+    with pytest.raises(UserError, match="mos_ss_stat"):
+        mc.deck(text, info, "slow", 1.08, 3.0, 2, 1, ld, process=True)

@@ -3,7 +3,8 @@
 A few cells are synthesised and characterised here (small 4x4 tables, typ and slow) into a folder shared
 by the xdist workers (built once, under a file lock); the committed views/ files are checked too when
 present. Level shifters: no layout exists yet, so two constructed ones (plain and isolation) are
-characterised from their schematic and their Liberty/Verilog checked the same way.
+characterised from their schematic and their Liberty/Verilog checked the same way (the real converters
+are characterised by `tide-step views` in the main job and their committed views checked here).
 """
 import fcntl
 import math
@@ -107,7 +108,9 @@ def built(tmp_path_factory, kit) -> Path:
     """Build once for all xdist workers (shared base temp + file lock)."""
     for t in ("ngspice", "magic"):
         _tool(t)
-    root = tmp_path_factory.getbasetemp().parent / "tide_views"
+    import os
+    base = tmp_path_factory.getbasetemp()   # under xdist: per worker; its parent is this run's, shared
+    root = (base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base) / "tide_views"
     root.mkdir(exist_ok=True)
     with open(root / ".lock", "w") as lk:
         fcntl.flock(lk, fcntl.LOCK_EX)
@@ -300,6 +303,48 @@ foreach lib [[ord::get_db] getLibs] {{
         assert want and want <= set(got), want - set(got)
         assert re.search(r"^SITE tide_step_2r 480 11340$", out, re.M), out
         assert all(h == "11340" for _w, h, _n in got.values())
+
+
+def _lef_rects(text: str, macro: str) -> dict[tuple[str, str], list[tuple[float, ...]]]:
+    """(pin or 'OBS', layer) -> rects of one MACRO."""
+    body = text.split(f"MACRO {macro}\n", 1)[1].split(f"END {macro}\n", 1)[0]
+    out, owner, layer = {}, None, None
+    for ln in body.splitlines():
+        w = ln.split()
+        if w[:1] == ["PIN"]:
+            owner = w[1]
+        elif w[:1] == ["OBS"]:
+            owner = "OBS"
+        elif w[:1] == ["LAYER"] and owner:
+            layer = w[1]
+        elif w[:1] == ["RECT"]:
+            out.setdefault((owner, layer), []).append(tuple(float(x) for x in w[1:5]))
+    return out
+
+
+def test_lef_ports_and_obs_cover_the_metal_exactly(built):
+    """Every Metal1/Metal2/Via1 shape of the GDS is in exactly one pin's PORT or in OBS, and a supply pin
+    carries all of its net's metal (VDDL: the Metal1 strap, the Via1 and the Metal2 track)."""
+    import klayout.db as db
+    text = (built / "views/tide_step.lef").read_text()
+    for cell in CELLS:
+        ly = db.Layout()
+        ly.read(str(built / f"cells/{cell}.gds"))
+        top = ly.top_cell()
+        rects = _lef_rects(text, cell)
+        for layer, ld in (("Metal1", (8, 0)), ("Metal2", (10, 0)), ("Via1", (19, 0))):
+            li = ly.find_layer(*ld)
+            drawn = db.Region(top.begin_shapes_rec(li)).merged() if li is not None else db.Region()
+            owners = {o: db.Region([db.Box(*(round(v * 1000) for v in r)) for r in rs])
+                      for (o, ln), rs in rects.items() if ln == layer}
+            union = db.Region()
+            for o, reg in owners.items():
+                for o2, reg2 in owners.items():
+                    if o < o2:
+                        assert (reg & reg2).is_empty(), (cell, layer, o, o2)
+                union += reg
+            assert (union.merged() ^ drawn).is_empty(), (cell, layer)
+        assert {"Metal1", "Metal2", "Via1"} <= {ln for (o, ln) in rects if o == "VDDL"}, cell
 
 
 # ---------------------------------------------------------------------------------------------- Icarus

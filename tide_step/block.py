@@ -1,10 +1,10 @@
 """Block views for the ORFS design under blocks/ (issue 7): everything the flow needs from our library,
 written under build/ only (never into views/ or cells/).
 
-- LEF: tide_step.views.write_lef over the GDS that signoff built (so LEF and GDS always match).
-- Liberty: views/tide_step_typ.lib when it exists; until then a *temporary* Liberty with placeholder
-  timing (stated in its header), written only so that Yosys keeps our cells and OpenSTA/OpenROAD can load
-  them. Functions come from the `*.TIDE function=` lines of cells/*.cir; supplies as pg_pins.
+- LEF: tide_step.views.write_lef over the GDS built here (so LEF and GDS always match).
+- Liberty: views/tide_step_typ.lib (and _slow), characterised by `tide-step views`; the block refuses to
+  run without it.
+- Verilog for the gate-level simulation: views/tide_step.v.
 - CDL: our cells' CDL (as signed off) plus the kit's stdcell CDL, for write_cdl -masters and run_lvs.py.
 
     python -m tide_step.block lib --cells build/block/lib/cells --out build/block/lib
@@ -25,123 +25,6 @@ _FUNC = re.compile(r"^\*\.TIDE\s+function=(\w+)=(\S+)", re.M)
 _OPT = re.compile(r"^\*\.TIDE\s+(.+)$", re.M)
 
 
-def tide_opts(cir: Path) -> dict[str, str]:
-    out: dict[str, str] = {}
-    for m in _OPT.finditer(cir.read_text()):
-        for tok in m.group(1).split():
-            k, _, v = tok.partition("=")
-            if k != "function" and v:
-                out[k] = v
-    return out
-
-
-def functions(cir: Path) -> dict[str, str]:
-    return {m.group(1): m.group(2).strip() for m in _FUNC.finditer(cir.read_text())}
-
-
-def default_function(sub) -> dict[str, str]:
-    """Level converters carry no `*.TIDE function` line yet: Y=A, and Y=A&EN for the isolation versions
-    (EN=0 clamps Y=0, as their netlist comments state)."""
-    if {"A", "Y"} <= set(sub.pins) and {d.domain for d in sub.devices} == {"lv", "hv"}:
-        return {"Y": "A&EN" if "EN" in sub.pins else "A"}
-    return {}
-
-
-def _cell_nets(gds: Path):
-    """Metal1/Metal2 connectivity of one cell GDS (labels on purpose 25): (l2n, {layer name: l2n layer})."""
-    import klayout.db as db
-    ly = db.Layout()
-    ly.read(str(gds))
-    c = ly.top_cell()
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, c, []))
-    m1 = l2n.make_layer(ly.layer(8, 0), "m1")
-    v1 = l2n.make_layer(ly.layer(19, 0), "v1")
-    m2 = l2n.make_layer(ly.layer(10, 0), "m2")
-    t1 = l2n.make_text_layer(ly.layer(8, 25), "t1")
-    t2 = l2n.make_text_layer(ly.layer(10, 25), "t2")
-    for a in (m1, v1, m2):
-        l2n.connect(a)
-    l2n.connect(m1, v1)
-    l2n.connect(v1, m2)
-    l2n.connect(m1, t1)
-    l2n.connect(m2, t2)
-    l2n.extract_netlist()
-    return l2n, {"Metal1": m1, "Metal2": m2}
-
-
-def _um(v: int) -> str:
-    return f"{v / 1000:.3f}".rstrip("0").rstrip(".")
-
-
-def _cuts(gds: Path):
-    import klayout.db as db
-    ly = db.Layout()
-    ly.read(str(gds))
-    c = ly.top_cell()
-    li = ly.find_layer(19, 0)
-    if li is None:
-        return []
-    return sorted((p.bbox() for p in db.Region(c.begin_shapes_rec(li)).merged().each()),
-                  key=lambda b: (b.bottom, b.left))
-
-
-def complete_pins(lef_text: str, gds_of: dict[str, Path]) -> tuple[str, list[str]]:
-    """Move every OBS rectangle that belongs to a pin's net (by the cell's own connectivity) into that pin:
-    views.write_lef takes only labelled pin-purpose shapes as pins, so e.g. the Metal2 strap that joins the
-    input's fingers, or the VDDL Metal1 strap, came out as obstruction. Geometry is unchanged."""
-    import klayout.db as db
-    out, moved = [], []
-    for block in re.split(r"(?=^MACRO )", lef_text, flags=re.M):
-        m = re.match(r"MACRO (\S+)", block)
-        if not m or m.group(1) not in gds_of:
-            out.append(block)
-            continue
-        name = m.group(1)
-        l2n, layers = _cell_nets(gds_of[name])
-        pins = re.findall(r"^  PIN (\S+)", block, re.M)
-        obs = re.search(r"^  OBS\n(.*?)^  END\n", block, re.M | re.S)
-        if not obs:
-            out.append(block)
-            continue
-        keep, add, cur = [], {}, None
-        for line in obs.group(1).splitlines():
-            t = line.split()
-            if t[:1] == ["LAYER"]:
-                cur = t[1]
-                keep.append(line)
-                continue
-            if t[:1] == ["RECT"] and cur in layers:
-                x0, y0, x1, y1 = (float(v) for v in t[1:5])
-                net = l2n.probe_net(layers[cur], db.DPoint((x0 + x1) / 2, (y0 + y1) / 2))
-                nn = net.expanded_name() if net else ""
-                if nn in pins:
-                    add.setdefault(nn, {}).setdefault(cur, []).append(line.strip())
-                    moved.append(f"{name}/{nn} {cur} {' '.join(t[1:5])}")
-                    continue
-            keep.append(line)
-        # drop LAYER lines left without rectangles
-        kept = []
-        for i, line in enumerate(keep):
-            if line.split()[:1] == ["LAYER"] and (i + 1 == len(keep) or keep[i + 1].split()[:1] == ["LAYER"]):
-                continue
-            kept.append(line)
-        # the cells' Via1 cuts as obstruction too (views.write_lef gives Metal1/Metal2 only), so that the
-        # router keeps its own Via1s V1.b away from them
-        cuts = _cuts(gds_of[name])
-        if cuts:
-            kept.append("    LAYER Via1 ;")
-            kept += [f"      RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;" for b in cuts]
-        block = block[:obs.start(1)] + "".join(l + "\n" for l in kept) + block[obs.end(1):]
-        for pin, bylayer in add.items():
-            extra = "".join(f"      LAYER {ly} ;\n" + "".join(f"        {r}\n" for r in rs)
-                            for ly, rs in bylayer.items())
-            pm = re.search(rf"^  PIN {re.escape(pin)}\n.*?^    END\n", block, re.M | re.S)
-            k = pm.end() - len("    END\n")
-            block = block[:k] + extra + block[k:]
-        out.append(block)
-    return "".join(out), moved
-
-
 def lef_sizes(lef: Path) -> dict[str, tuple[float, float]]:
     sizes, cur = {}, None
     for line in lef.read_text().splitlines():
@@ -151,80 +34,6 @@ def lef_sizes(lef: Path) -> dict[str, tuple[float, float]]:
         elif cur and s[:1] == ["SIZE"]:
             sizes[cur] = (float(s[1]), float(s[3]))
     return sizes
-
-
-def _lib_expr(e: str) -> str:
-    return e.replace("&", "*").replace("|", "+")
-
-
-def temp_liberty(cells: list[tuple[Path, object]], sizes: dict, out: Path) -> None:
-    """Placeholder Liberty (typ only, NLDM 2x2 with made-up numbers): NOT characterised."""
-    L = ["/* TEMPORARY placeholder Liberty written by tide_step.block for the ORFS block (issue 7).",
-         "   Timing and capacitance numbers are NOT characterised: they only let the flow load our cells",
-         "   until views/tide_step_typ.lib exists. Do not use for sign-off timing. */",
-         "library (tide_step_tmp) {", "  delay_model : table_lookup;", "  time_unit : \"1ns\";",
-         "  voltage_unit : \"1V\";", "  current_unit : \"1uA\";", "  capacitive_load_unit (1,pf);",
-         "  leakage_power_unit : \"1pW\";", "  pulling_resistance_unit : \"1kohm\";",
-         "  nom_process : 1;", "  nom_temperature : 25;", "  nom_voltage : 1.2;",
-         "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
-         "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
-         "  slew_lower_threshold_pct_rise : 20;", "  slew_lower_threshold_pct_fall : 20;",
-         "  slew_upper_threshold_pct_rise : 80;", "  slew_upper_threshold_pct_fall : 80;",
-         "  default_max_transition : 2.5;", "  default_max_capacitance : 0.3;",
-         "  operating_conditions (typ) { process : 1; temperature : 25; voltage : 1.2; }",
-         "  default_operating_conditions : typ;"]
-    L += [f"  voltage_map ({n}, {v});" for n, v in SUPPLY_V.items()]
-    L += ["  lu_table_template (t2) { variable_1 : input_net_transition; "
-          "variable_2 : total_output_net_capacitance; index_1 (\"0.01, 1.0\"); index_2 (\"0.001, 0.2\"); }"]
-    for cir, sub in cells:
-        fn = functions(cir) or default_function(sub)
-        opts = tide_opts(cir)
-        w, h = sizes[sub.name]
-        doms = {d.domain for d in sub.devices}
-        L += [f"  cell ({sub.name}) {{", f"    area : {w * h:.4f};"]
-        if not sub.devices:
-            L.append("    dont_touch : true;")
-        if doms == {"lv", "hv"}:
-            L += ["    is_level_shifter : true;", "    level_shifter_type : LH;"]
-        if "enable" in opts or "EN" in sub.pins:
-            L.append("    is_isolation_cell : true;")
-        for n in ("VDDL", "VDDH", "VSS"):
-            if n in sub.pins:
-                L.append(f"    pg_pin ({n}) {{ voltage_name : {n}; pg_type : "
-                         f"{'primary_ground' if n == 'VSS' else 'primary_power'}; }}")
-        outs = [p for p in sub.pins if sub.pin_dirs.get(p) == "O"]
-        ins = [p for p in sub.pins if sub.pin_dirs.get(p) == "I"]
-        # the supply a pin lives on: inputs of a level shifter on VDDL, its outputs on VDDH; else the domain's
-        def rail(pin, is_out):
-            if f"supply_{pin}" in opts:
-                return opts[f"supply_{pin}"]
-            if doms == {"hv"}:
-                return "VDDH"
-            if doms == {"lv"} or not doms:
-                return "VDDL"
-            return "VDDH" if is_out else "VDDL"
-        for p in ins:
-            L += [f"    pin ({p}) {{", "      direction : input;", "      capacitance : 0.003;",
-                  f"      related_power_pin : {rail(p, False)};", "      related_ground_pin : VSS;", "    }"]
-        for p in outs:
-            f = fn.get(p)
-            L += [f"    pin ({p}) {{", "      direction : output;",
-                  f"      related_power_pin : {rail(p, True)};", "      related_ground_pin : VSS;",
-                  "      max_capacitance : 0.2;"]
-            if f is not None:
-                L.append(f"      function : \"{_lib_expr(f)}\";")
-            for a in ins:
-                sense = "positive_unate" if f and "!" not in f else "negative_unate"
-                L += ["      timing () {", f"        related_pin : \"{a}\";", f"        timing_sense : {sense};"]
-                for g in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                    d = 0.05 if g.startswith("cell") else 0.03
-                    L.append(f"        {g} (t2) {{ values (\"{d:.3f}, {d + 2.0:.3f}\", "
-                             f"\"{d + 0.1:.3f}, {d + 2.1:.3f}\"); }}")
-                L.append("      }")
-            L.append("    }")
-        L.append("  }")
-    L.append("}")
-    out.write_text("\n".join(L) + "\n")
 
 
 def build_lib(cells_dir: Path, out: Path, cir_dir: Path = Path("cells")) -> None:
@@ -240,18 +49,14 @@ def build_lib(cells_dir: Path, out: Path, cir_dir: Path = Path("cells")) -> None
             cells.append((cir, gds, sub))
     _, t, _ = synth.load_context(Path("rules/sg13g2.yaml"), Path("tmpl/two_rail.yaml"))
     views.write_lef([(g, s) for _, g, s in cells], t, out / "tide_step.lef")
-    text, moved = complete_pins((out / "tide_step.lef").read_text(), {s.name: g for _, g, s in cells})
-    (out / "tide_step.lef").write_text(text)
-    (out / "lef_pins_completed.txt").write_text("\n".join(moved) + "\n")
-    print(f"block: LEF: {len(moved)} OBS rectangles moved into the pin of their own net")
-    sizes = lef_sizes(out / "tide_step.lef")
-    real = Path("views/tide_step_typ.lib")
-    if real.exists():
-        (out / "tide_step_typ.lib").write_text(real.read_text())
-        print(f"block: Liberty from {real}")
-    else:
-        temp_liberty([(c, s) for c, _, s in cells], sizes, out / "tide_step_typ.lib")
-        print("block: views/tide_step_typ.lib missing: wrote a TEMPORARY placeholder Liberty")
+    for corner in ("typ", "slow"):
+        real = Path(f"views/tide_step_{corner}.lib")
+        if not real.is_file():
+            from .errors import UserError
+            raise UserError(f"{real} is missing: run `tide-step views --corner typ,slow` first")
+        (out / real.name).write_text(real.read_text())
+    (out / "tide_step.v").write_text(Path("views/tide_step.v").read_text())
+    print("block: Liberty and Verilog from views/")
     # CDL: ours (what signoff checked) + the kit's stdcells, one file for write_cdl -masters and LVS
     parts = ["* tide_step block masters: tide_step cells (build) + sg13g2_stdcell (kit)"]
     for _, g, s in cells:
@@ -459,28 +264,11 @@ def signoff(results: Path, lib: Path, out: Path, top: str, cores: int, python_ex
 # ----------------------------------------------------------------------------------------------------------
 # gate-level simulation of the routed netlist
 # ----------------------------------------------------------------------------------------------------------
-def verilog_models(cir_dir: Path) -> str:
-    """Zero-delay Verilog models of our cells from the same `*.TIDE function` lines as the Liberty (supply
-    pins left out, as in the flow's netlist); cells without a function (fill, tap) are empty modules."""
-    L = ["// tide_step cell models for gate-level simulation of the block, written by tide_step.block", ""]
-    for cir in sorted(cir_dir.glob("*.cir")):
-        for sub in parse_cdl(cir).values():
-            fn = functions(cir) or default_function(sub)
-            sig = [p for p in sub.pins if sub.pin_dirs.get(p) in ("I", "O")]
-            L.append(f"module {sub.name} ({', '.join(sig)});")
-            for p in sig:
-                L.append(f"  {'output' if sub.pin_dirs[p] == 'O' else 'input'} {p};")
-            for o, e in fn.items():
-                L.append(f"  assign {o} = {e.replace('!', '~')};")
-            L += ["endmodule", ""]
-    return "\n".join(L)
-
-
-def simulate(results: Path, block: Path, out: Path, top: str = "tide_block") -> dict:
+def simulate(results: Path, block: Path, lib: Path, out: Path, top: str = "tide_block") -> dict:
+    """Icarus on the routed netlist with the kit's stdcell Verilog and our views/tide_step.v (copied to lib)."""
     import subprocess
     out.mkdir(parents=True, exist_ok=True)
-    models = out / "tide_step_models.v"
-    models.write_text(verilog_models(Path("cells")))
+    models = lib / "tide_step.v"
     kit_v = KIT / "libs.ref/sg13g2_stdcell/verilog"
     cmd = ["iverilog", "-g2012", "-gno-specify", "-o", str(out / "tb.vvp"), str(block / f"tb_{top}.v"),
            str(results / "6_final.v"), str(models), str(kit_v / "sg13g2_stdcell.v")]
@@ -521,15 +309,12 @@ def write_report(orfs: Path, so_dir: Path, lib: Path, block: Path, out: Path, to
     cells = json.loads((lib / "cells.json").read_text()) if (lib / "cells.json").exists() else {}
     lef = (lib / "tide_step.lef").read_text()
     blocked = pin_access(lef)
-    moved = (lib / "lef_pins_completed.txt").read_text().split("\n") if (lib / "lef_pins_completed.txt").exists() else []
     verilog = (block / "src" / f"{top}.v").read_text()
     ours = sorted(set(re.findall(r"^\s*((?:cclc|spblc|tgblc|tgblcg|inv|buf)_\w+)\s", verilog, re.M)))
     stages = [st for st in ORFS_STAGES if (logs / f"{st}.log").exists()]
     gds_ok = (res_dir / "6_final.gds").exists()
     drt_rpt = rep_dir / "5_route_drc.rpt"
     drt_n = len(re.findall(r"violation type", drt_rpt.read_text(), re.I)) if drt_rpt.exists() else None
-    tlib = (lib / "tide_step_typ.lib").read_text() if (lib / "tide_step_typ.lib").exists() else ""
-    temp_lib = "TEMPORARY placeholder" in tlib
     pic = block / f"{top}.png"
     src_pic = rep_dir / "final_routing.webp.png"
     if src_pic.exists():
@@ -543,10 +328,10 @@ def write_report(orfs: Path, so_dir: Path, lib: Path, block: Path, out: Path, to
          f"`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=blocks/{top}/config.mk`), the kit's filler.py, then the "
          "kit's run_drc.py (extra rules on, density on) and run_lvs.py (deep) on the final GDS.", "",
          "## What is in it", "",
-         "- 1.2 V core: an 8-bit counter with enable and a registered isolation enable, synthesised from "
+         "- 1.2 V core: a 16-bit counter with enable and a registered isolation enable, synthesised from "
          "sg13g2_stdcell (VDD of the kit cells = VDDL).",
          f"- Our cells (SITE tide_step_2r, {len(ours)} kinds): " + ", ".join(f"`{c}`" for c in ours) +
-         "; each counter bit crosses through one level converter into a 3.3 V inverter (inv_hv_x2) that "
+         "; each counter bit crosses through one level converter into a 3.3 V buffer (buf_hv_x2) that "
          "drives its output pin q_hv[i] (no kit buffer on these nets: dont_touch, BUFFER_PORTS_ARGS=-inputs).",
          "- Floorplan: rows of our SITE in their own region at the bottom of the core (bottom row MX, then R0, "
          "MX: rows share their VDDH edge and their VDDL edge), one empty kit row as gap, kit CoreSite rows above. "
@@ -587,13 +372,11 @@ def write_report(orfs: Path, so_dir: Path, lib: Path, block: Path, out: Path, to
     if simj.exists():
         sim = json.loads(simj.read_text())
         L += ["", f"Gate-level simulation (Icarus, routed netlist 6_final.v + kit sg13g2_stdcell Verilog + "
-              f"zero-delay models of our cells from their `*.TIDE function` lines; "
-              f"blocks/{top}/tb_{top}.v checks q_hv = !(cnt & mask) every cycle through a 12-bit wrap, "
+              f"our views/tide_step.v (functions with power-aware clamps; specify delays not used here); "
+              f"blocks/{top}/tb_{top}.v checks q_hv = cnt | (iso & !en_q) every cycle through a 16-bit wrap, "
               f"with and without isolation): **{sim['sim']}**."]
-    if temp_lib:
-        L += ["", "**Timing is not sign-off timing**: views/tide_step_typ.lib did not exist, so our cells ran on a "
-              "temporary placeholder Liberty (build/block/lib/tide_step_typ.lib, made-up delays). The slack "
-              "above is the kit cells' core timing with those placeholders."]
+    L += ["", "Timing: OpenSTA in the flow with the kit's typ Liberty and ours (views/tide_step_typ.lib, "
+          "characterised by `tide-step views` from ngspice on the extracted cells)."]
     L += ["", "## The known obstacles, and what the flow does about them", "",
           "- Liberty: only ADDITIONAL_TYP_LIBS is read for extra cells on this platform; our Liberty goes "
           "there (config.mk), and all our cells are in DONT_USE_CELLS (synthesis and the resizer never pick "
@@ -626,21 +409,17 @@ def write_report(orfs: Path, so_dir: Path, lib: Path, block: Path, out: Path, to
               "LEF: a Via1 with the kit's enclosures inside the pin, its Metal2 landing 0.21 from all other "
               "Metal2 of the cell):", ""]
         L += [f"- `{c}`: {', '.join(p)}" for c, p in sorted(blocked.items())]
-        L += ["", "In buf_* the cell's own AN Metal2 strap runs straight over the Metal1 input pin A "
-              "(e.g. buf_hv_x1: A Metal1 0.575-0.785 x 3.385-3.815, AN Metal2 0.12-1.655 x 3.6-3.8), so "
-              "no Via1 can land on A; these cells cannot be used in a routed block until the cell router "
-              "keeps Metal2 off input pins (or gives the pin Metal2). They are left out of this block; "
-              "inv_hv_x2 drives the pins instead."]
+        L += ["", "Such cells are left out of the block (see blocks/tide_block/src)."]
+    else:
+        L += ["Every signal pin of our cells offers a Via1 landing (checked on the LEF: a Via1 with the kit's "
+              "enclosures inside the pin, its Metal2 landing 0.21 from all other Metal2 of the cell)."]
     bad = {n: v for n, v in cells.items() if v.get("synth") != "ok" or v.get("lvs") != "match"}
     if bad:
         L += ["", "Cells not usable from this build (kit LVS per cell in build/block/lib/cell_lvs):", ""]
         L += [f"- `{n}`: " + (f"synthesis failed: {v['synth']}" if v.get("synth") != "ok" else "LVS mismatch")
               for n, v in sorted(bad.items())]
-    L += ["", f"LEF: views.write_lef makes pins of labelled pin shapes only; {len([m for m in moved if m])} "
-          "obstruction rectangles that belong to a pin's own net (the Metal2 that joins an input's fingers, "
-          "the VDDL Metal1 strap, source straps on the rails) are moved into that pin by tide_step.block "
-          "(geometry unchanged), and the cells' Via1 cuts are added as obstruction; without this inv_*_x2/x4 "
-          "inputs were unreachable and the router placed a Via1 0.03 um from a cell's own Via1 (V1.b)."]
+    L += ["", "LEF: views.write_lef gives each pin all Metal1/Metal2/Via1 of its net (grown from the labelled "
+          "pin shape through the cell's own connectivity) and the rest, Via1 cuts included, as obstruction."]
     L += ["", "## Picture", "", f"![{top}](../blocks/{top}/{top}.png)", ""]
     out.write_text("\n".join(L) + "\n")
     print(f"block: report {out}")
@@ -665,6 +444,7 @@ def main(argv=None) -> int:
     a4 = sp.add_parser("sim")
     a4.add_argument("--results", type=Path, required=True)
     a4.add_argument("--block", type=Path, default=Path("blocks/tide_block"))
+    a4.add_argument("--lib", type=Path, default=Path("build/block/lib"))
     a4.add_argument("--out", type=Path, default=Path("build/block/sim"))
     a3 = sp.add_parser("report")
     a3.add_argument("--orfs", type=Path, required=True, help="ORFS WORK_HOME")
@@ -681,7 +461,7 @@ def main(argv=None) -> int:
     elif a.cmd == "report":
         write_report(a.orfs, a.signoff, a.lib, a.block, a.o)
     elif a.cmd == "sim":
-        r = simulate(a.results, a.block, a.out)
+        r = simulate(a.results, a.block, a.lib, a.out)
         return 0 if r["sim"].startswith("PASS") else 1
     elif a.cmd == "cells":
         build_cells(Path("cells"), a.out, a.j)

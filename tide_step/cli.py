@@ -44,6 +44,8 @@ def _mc(sub: argparse._SubParsersAction) -> None:
     p.add_argument("--corner", default="typ", help="comma list of typ, slow, fast")
     p.add_argument("--seed", type=int, default=1, help="the same seed gives the same samples")
     p.add_argument("--schematic", action="store_true", help="simulate the CDL instead of the extracted layout")
+    p.add_argument("--process", action="store_true",
+                   help="add global process variation (the kit's mos_tt_stat; typ corner only) to mismatch")
     p.add_argument("--vddl", type=float, help="input supply (default: the corner's nominal)")
     p.add_argument("--vddl-search", action="store_true", help="bisect (10 mV) for the lowest VDDL that converts")
     p.add_argument("--yield", dest="target", type=float, default=0.99, help="fraction that must convert (search)")
@@ -54,10 +56,11 @@ def _mc(sub: argparse._SubParsersAction) -> None:
 
 
 def _views(sub: argparse._SubParsersAction) -> None:
-    p = sub.add_parser("views", help="LEF, Liberty per corner (own ngspice characterisation) and Verilog",
+    p = sub.add_parser("views", help="LEF, Liberty per corner (own ngspice characterisation), Verilog, datasheets",
                        description="For every signed-off cell with a GDS in --cells: LEF (views/tide_step.lef), "
                                    "Liberty per corner characterised with ngspice on the Magic-extracted netlist "
-                                   "(views/tide_step_<corner>.lib) and behavioural Verilog (views/tide_step.v).")
+                                   "(views/tide_step_<corner>.lib), behavioural Verilog (views/tide_step.v) and a "
+                                   "one-page datasheet per cell (build/datasheets/<cell>.png).")
     p.add_argument("--corner", default="typ", help="comma-separated corners from sim.CORNERS, e.g. typ,slow")
     p.add_argument("-j", "--jobs", type=int, default=4, help="parallel ngspice processes")
     p.add_argument("--cells", type=Path, default=Path("build/cells"), help="folder with the cells' GDS and CDL")
@@ -70,6 +73,10 @@ def _views(sub: argparse._SubParsersAction) -> None:
                         "('none': every GDS in --cells)")
     p.add_argument("--table", type=int, default=7, help="NLDM table points per axis (slew x load)")
     p.add_argument("--work", type=Path, default=Path("build/views"), help="scratch folder (extracted netlists)")
+    p.add_argument("--datasheets", type=Path, default=Path("build/datasheets"),
+                   help="folder for the one-page datasheets (PNG per cell); 'none' skips them")
+    p.add_argument("--study", type=Path, default=Path("build/mc/study.json"),
+                   help="Monte Carlo study results shown on the converters' datasheets")
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -95,11 +102,13 @@ def main(argv: list[str] | None = None) -> int:
             return views.main_views([c.strip() for c in args.corner.split(",") if c.strip()], args.cells,
                                     args.output, args.jobs, args.template,
                                     args.netlists or sorted(Path("cells").glob("*.cir")),
-                                    args.signoff, args.work, args.table)
+                                    args.signoff, args.work, args.table,
+                                    None if str(args.datasheets).lower() == "none" else args.datasheets, args.study)
         if args.cmd == "mc":
             from . import mc
             return mc.main(args.cell, args.samples, args.corner.split(","), args.seed, args.schematic, args.vddl,
-                           args.vddl_search, args.target, args.jobs, args.load, args.cells, args.build)
+                           args.vddl_search, args.target, args.jobs, args.load, args.cells, args.build,
+                           args.process)
     except UserError as e:
         print(f"tide-step: error: {e}", file=sys.stderr)
         return 2

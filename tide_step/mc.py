@@ -42,6 +42,7 @@ class Point:
     samples: int
     seed: int
     netlist: str            # "extracted" or "schematic"
+    process: bool = False   # global process variation (kit *_stat) on top of mismatch
     rows: list[dict] = field(default_factory=list)
     stopped_early: bool = False   # ended on purpose after too many failures (a search step that cannot pass)
 
@@ -116,10 +117,39 @@ def polarity(sub: Subckt) -> bool:
     return not expr.startswith("!")
 
 
+def process_sections(corner: str) -> str:
+    """Global process variation plus mismatch: the kit's mos_tt_stat sections (their *_norm parameters and
+    the *_stat.lib gauss draws) with the mismatch model files in place of the plain ones, read from the
+    kit's corner files at run time. The kit has *_stat sections for tt only."""
+    sec = sim.CORNERS[corner][0]
+    models = sim.KIT / "libs.tech/ngspice/models"
+    out = []
+    for kind in ("lv", "hv"):
+        path = models / f"cornerMOS{kind}.lib"
+        text = path.read_text()
+        start = text.find(f".LIB {sec}_stat")
+        if start < 0:
+            raise UserError(f"--process: {path} has no section {sec}_stat (the kit varies the process at tt only; "
+                            "use --corner typ)")
+        body = text[start:text.index(f".ENDL {sec}_stat", start)].splitlines()[1:]
+        for ln in body:
+            w = ln.split()
+            if w[:1] == [".include"]:
+                name = w[1].replace("_mod.lib", "_mod_mismatch.lib")
+                if name.startswith(f"sg13g2_mos{kind}_mod"):
+                    out.append(f".include {models / f'sg13g2_mos{kind}_mismatch.lib'}")
+                out.append(f".include {models / name}")
+            else:
+                out.append(ln)
+    return "\n".join(out)
+
+
 def deck(text: str, cell: Cell, corner: str, vddl: float, vddh: float, samples: int, seed: int,
-         load: float, mismatch: bool = True) -> str:
+         load: float, mismatch: bool = True, process: bool = False) -> str:
     sec, temp, _, _ = sim.CORNERS[corner]
     lib = f"{sec}_mismatch" if mismatch else sec
+    models = (process_sections(corner) if process else
+              f".lib cornerMOSlv.lib {lib}\n.lib cornerMOShv.lib {lib}")
     inst = sim.instance(text, cell.name, dict(cell.nets))
     noninv = cell.noninverting
     rise_out, fall_out = ("rise", "fall") if noninv else ("fall", "rise")
@@ -149,8 +179,7 @@ echo "SAMPLE {k} $&tplh $&tphl $&trise $&tfall $&yhi $&ylo $&ih_low $&il_low $&i
 destroy all""")
     del rise_out, fall_out
     return f"""* tide-step mc: {cell.name} {corner} VDDL={vddl} VDDH={vddh} samples={samples} seed={seed}
-.lib cornerMOSlv.lib {lib}
-.lib cornerMOShv.lib {lib}
+{models}
 .temp {temp}
 {text}
 Vh vddh 0 {vddh}
@@ -180,7 +209,8 @@ def run_point(pt: Point, text: str, sub: Cell, load: float, progress: bool = Fal
     wd = Path(tempfile.mkdtemp(prefix="tide_mc_"))
     try:
         shutil.copy(sim.KIT / "libs.tech/ngspice/.spiceinit", wd / ".spiceinit")
-        (wd / "mc.sp").write_text(deck(text, sub, pt.corner, pt.vddl, pt.vddh, pt.samples, pt.seed, load))
+        (wd / "mc.sp").write_text(deck(text, sub, pt.corner, pt.vddl, pt.vddh, pt.samples, pt.seed, load,
+                                                 process=pt.process))
         env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(sim.KIT.parent), OMP_NUM_THREADS="1")
         p = subprocess.Popen(["ngspice", "-b", "mc.sp"], cwd=wd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                              text=True, env=env)
@@ -260,7 +290,7 @@ def summary(pt: Point) -> dict:
     n = len(pt.rows)
     lo, hi = clopper_pearson(k, n)
     out = {"cell": pt.cell, "corner": pt.corner, "vddl": pt.vddl, "vddh": pt.vddh, "samples": n, "seed": pt.seed,
-           "netlist": pt.netlist, "converts": k, "fraction": k / n if n else math.nan, "ci95": [lo, hi], "stats": {}}
+           "netlist": pt.netlist, "variation": "process+mismatch" if pt.process else "mismatch", "converts": k, "fraction": k / n if n else math.nan, "ci95": [lo, hi], "stats": {}}
     ok = [r for r in pt.rows if r["converts"]]
     for f in FIELDS[:-1]:
         v = np.array([r[f] for r in (ok if f not in ("ih_low", "il_low", "ih_high", "il_high", "vx") else pt.rows)
@@ -276,7 +306,8 @@ def write_point(pt: Point, out: Path) -> Path:
     """CSV of every sample plus a JSON summary; written to temporary names and renamed, so an
     interrupted run leaves nothing that looks complete."""
     out.mkdir(parents=True, exist_ok=True)
-    stem = f"{pt.cell}_{pt.corner}_{pt.netlist}_vddl{pt.vddl:.3f}_n{pt.samples}_s{pt.seed}"
+    stem = (f"{pt.cell}_{pt.corner}_{pt.netlist}{'_process' if pt.process else ''}_vddl{pt.vddl:.3f}"
+            f"_n{pt.samples}_s{pt.seed}")
     csv_tmp, js_tmp = out / (stem + ".csv.part"), out / (stem + ".json.part")
     with csv_tmp.open("w", newline="") as f:
         w = csv.DictWriter(f, ["sample", *FIELDS, "converts", "reason"])
@@ -302,7 +333,7 @@ def default_load(cell: Cell) -> float:
 
 def vddl_search(cell_text: str, sub: Cell, corner: str, samples: int, seed: int, target: float, netlist: str,
                 load: float, progress: bool, lo: float = 0.3, step: float = 0.01,
-                nominal: dict | None = None) -> tuple[float | None, list[dict]]:
+                nominal: dict | None = None, process: bool = False) -> tuple[float | None, list[dict]]:
     """Lowest VDDL (to `step`) at which at least `target` of the samples convert; same seed at each step.
     `nominal` is the summary of this very point (same samples, seed, netlist) at nominal VDDL when the
     caller already has it, so it is not simulated twice."""
@@ -312,7 +343,7 @@ def vddl_search(cell_text: str, sub: Cell, corner: str, samples: int, seed: int,
     allowed = math.floor((1 - target) * samples + 1e-9)   # failures a passing step may have
 
     def frac(v: float) -> float:
-        pt = run_point(Point(sub.name, corner, round(v, 3), vddh, samples, seed, netlist), cell_text, sub, load,
+        pt = run_point(Point(sub.name, corner, round(v, 3), vddh, samples, seed, netlist, process), cell_text, sub, load,
                        progress, max_failures=allowed)
         if pt.stopped_early:   # more than `allowed` failed: cannot reach the target whatever the rest do
             trail.append({"vddl": pt.vddl, "converts": sum(pt.converted), "samples": pt.samples,
@@ -323,7 +354,8 @@ def vddl_search(cell_text: str, sub: Cell, corner: str, samples: int, seed: int,
         trail.append(s)
         return s["fraction"]
 
-    if nominal is not None and (nominal["samples"], nominal["seed"], nominal["vddl"]) == (samples, seed, vddl_nom):
+    if nominal is not None and (nominal["samples"], nominal["seed"], nominal["vddl"], nominal.get("variation")) == \
+            (samples, seed, vddl_nom, "process+mismatch" if process else "mismatch"):
         trail.append(nominal)
         ok_nom = nominal["fraction"] >= target
     else:
@@ -343,7 +375,8 @@ def vddl_search(cell_text: str, sub: Cell, corner: str, samples: int, seed: int,
 
 
 def main(cell: str, samples: int, corners: list[str], seed: int, schematic: bool, vddl: float | None,
-         search: bool, target: float, jobs: int, load: float | None, cells_dir: Path, build: Path) -> int:
+         search: bool, target: float, jobs: int, load: float | None, cells_dir: Path, build: Path,
+         process: bool = False) -> int:
     for c in corners:
         if c not in sim.CORNERS:
             raise UserError(f"unknown corner '{c}' (known: {', '.join(sim.CORNERS)})")
@@ -355,10 +388,10 @@ def main(cell: str, samples: int, corners: list[str], seed: int, schematic: bool
 
     def one(corner: str) -> str:
         if search:
-            v, trail = vddl_search(text, sub, corner, samples, seed, target, netlist, ld, progress)
+            v, trail = vddl_search(text, sub, corner, samples, seed, target, netlist, ld, progress, process=process)
             res = {"cell": cell, "corner": corner, "netlist": netlist, "samples": samples, "seed": seed,
                    "target": target, "lowest_vddl": v, "steps": trail, "load": ld}
-            path = out / f"{cell}_{corner}_{netlist}_search_n{samples}_s{seed}.json"
+            path = out / f"{cell}_{corner}_{netlist}{'_process' if process else ''}_search_n{samples}_s{seed}.json"
             out.mkdir(parents=True, exist_ok=True)
             tmp = path.with_suffix(".part")
             tmp.write_text(json.dumps(res, indent=1))
@@ -366,7 +399,7 @@ def main(cell: str, samples: int, corners: list[str], seed: int, schematic: bool
             return (f"{cell} {corner} ({netlist}): lowest VDDL with >= {target:.0%} of {samples} converting: "
                     f"{'none up to nominal' if v is None else f'{v:.3f} V'} -> {path}")
         _, _, vl, vh = sim.CORNERS[corner]
-        pt = run_point(Point(cell, corner, vddl if vddl is not None else vl, vh, samples, seed, netlist), text,
+        pt = run_point(Point(cell, corner, vddl if vddl is not None else vl, vh, samples, seed, netlist, process), text,
                        sub, ld, progress)
         path = write_point(pt, out)
         s = summary(pt)

@@ -10,6 +10,7 @@ from .netlist import Subckt
 from .template import Template
 
 PIN_LAYERS = {"Metal1": ((8, 0), (8, 2), (8, 25)), "Metal2": ((10, 0), (10, 2), (10, 25))}
+VIA1 = (19, 0)
 
 
 def _um(v: int) -> str:
@@ -28,26 +29,41 @@ def site_lef(t: Template) -> str:
 
 
 def macro_lef(gds: Path, sub: Subckt, t: Template, supplies: dict[str, str]) -> str:
-    """One MACRO: pins from the pin-purpose shapes named by their purpose-25 labels, OBS for the rest."""
+    """One MACRO: each pin is the metal connected to its labelled pin shape, OBS is the rest (Via1 included)."""
     ly = db.Layout()
     ly.read(str(gds))
     c = ly.top_cell()
     bnd = c.bbox_per_layer(ly.find_layer(189, 4))
-    pins: dict[str, list[tuple[str, db.Box]]] = {}
-    used: dict[str, db.Region] = {k: db.Region() for k in PIN_LAYERS}
+    metal = {ln: db.Region(c.begin_shapes_rec(ly.find_layer(*drw))).merged() if ly.find_layer(*drw) is not None
+             else db.Region() for ln, (drw, _, _) in PIN_LAYERS.items()}
+    li_via = ly.find_layer(*VIA1)
+    vias = db.Region(c.begin_shapes_rec(li_via)) if li_via is not None else db.Region()
+    seeds: dict[str, dict[str, db.Region]] = {}
     for lname, (drw, pin, txt) in PIN_LAYERS.items():
         li_pin, li_txt = ly.find_layer(*pin), ly.find_layer(*txt)
         if li_pin is None or li_txt is None:
             continue
         shapes = db.Region(c.begin_shapes_rec(li_pin))
         for s in c.shapes(li_txt).each():
-            if not s.is_text():
-                continue
-            p = s.text.trans.disp
-            hit = shapes.interacting(db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
-            for b in _rects(hit):
-                pins.setdefault(s.text.string, []).append((lname, b))
-            used[lname] += hit
+            if s.is_text():
+                p = s.text.trans.disp
+                hit = shapes.interacting(db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
+                seeds.setdefault(s.text.string, {}).setdefault(lname, db.Region()).insert(hit)
+    # A pin's PORT is all of its net's metal on Metal1/Metal2 (and the Via1 between them), found by growing
+    # from the labelled pin shape through touching metal and Via1; only what belongs to no pin is OBS.
+    pins: dict[str, dict[str, db.Region]] = {}
+    for name, sd in seeds.items():
+        net = {ln: metal[ln] & sd.get(ln, db.Region()) for ln in PIN_LAYERS}
+        net = {ln: metal[ln].interacting(r) if not r.is_empty() else db.Region() for ln, r in net.items()}
+        cut = db.Region()
+        while True:
+            cut2 = (vias.interacting(net["Metal1"]) + vias.interacting(net["Metal2"])).merged()
+            grown = {ln: net[ln] + metal[ln].interacting(cut2) for ln in PIN_LAYERS}
+            grown = {ln: r.merged() for ln, r in grown.items()}
+            if all(grown[ln].area() == net[ln].area() for ln in PIN_LAYERS) and cut2.area() == cut.area():
+                break
+            net, cut = grown, cut2
+        pins[name] = {**net, "Via1": cut}
     lines = [f"MACRO {sub.name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {sub.name} 0 0 ;",
              f"  SIZE {_um(bnd.width())} BY {_um(bnd.height())} ;", "  SYMMETRY X Y ;", f"  SITE {t.site_name} ;"]
     for name in sub.pins:
@@ -65,19 +81,25 @@ def macro_lef(gds: Path, sub: Subckt, t: Template, supplies: dict[str, str]) -> 
         if gate_area and name not in supplies:
             lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {gate_area:.4f} LAYER Metal1 ;"]
         lines.append("    PORT")
-        for lname in PIN_LAYERS:
-            rs = [b for ln, b in pins[name] if ln == lname]
+        for lname in (*PIN_LAYERS, "Via1"):
+            rs = _rects(pins[name][lname])
             if rs:
                 lines.append(f"      LAYER {lname} ;")
                 lines += [f"        RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;" for b in rs]
         lines += ["    END", f"  END {name}"]
-    lines.append("  OBS")
-    for lname, (drw, _, _) in PIN_LAYERS.items():
-        obs = db.Region(c.begin_shapes_rec(ly.find_layer(*drw))) - used[lname]
+    obs_lines = []
+    for lname, whole in (*metal.items(), ("Via1", vias)):
+        used = db.Region()
+        for name in sub.pins:
+            used += pins[name][lname]
+        obs = whole - used
         if not obs.is_empty():
-            lines.append(f"    LAYER {lname} ;")
-            lines += [f"      RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;" for b in _rects(obs)]
-    lines += ["  END", f"END {sub.name}", ""]
+            obs_lines.append(f"    LAYER {lname} ;")
+            obs_lines += [f"      RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;"
+                          for b in _rects(obs)]
+    if obs_lines:
+        lines += ["  OBS", *obs_lines, "  END"]
+    lines += [f"END {sub.name}", ""]
     return "\n".join(lines)
 
 
@@ -295,7 +317,8 @@ def characterise(items, corners: list[str], work: Path, jobs: int = 4, table: in
 
 
 def main_views(corners: list[str], cells_dir: Path, out: Path, jobs: int, template_path: Path,
-               netlists: list[Path], report: Path | None, work: Path, table: int = 7) -> int:
+               netlists: list[Path], report: Path | None, work: Path, table: int = 7,
+               datasheets: Path | None = None, study: Path | None = None) -> int:
     import time
 
     from . import liberty, sim, verilog
@@ -326,4 +349,9 @@ def main_views(corners: list[str], cells_dir: Path, out: Path, jobs: int, templa
     verilog.write(v, verilog.library_text([s for _, _, s in items], liberty.mid_delays(src), src.name))
     print(f"views: {v} (delays from {src.name}); characterisation {secs:.1f} s with -j {jobs} "
           f"({n_runs - cached} ngspice sessions, {cached} results reused from {work / 'cache'})")
+    if datasheets is not None:
+        from . import datasheet
+        pages = datasheet.write_all(items, out, corners, cells_dir, study or Path("build/mc/study.json"), datasheets)
+        print(f"views: {len(pages)} datasheets in {datasheets}"
+              + ("" if study and study.is_file() else " (no Monte Carlo study found: MC rows left out)"))
     return 0

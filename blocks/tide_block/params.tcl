@@ -2,7 +2,7 @@
 set ts(site)      tide_step_2r
 set ts(h)         11.34        ;# our row height (template site.height)
 set ts(w)         0.48         ;# our site width
-set ts(nrows)     4            ;# two-rail rows from the bottom: MX (VDDL edge down), R0, MX, ...; neighbours share an edge
+set ts(nrows)     6            ;# two-rail rows from the bottom: MX (VDDL edge down), R0, MX, ...; neighbours share an edge
 set ts(xmargin)   2.88         ;# from the core's left/right edge to our rows (> x_overhang 0.62)
 set ts(gap)       3.78         ;# one kit row left empty between our rows and the kit rows
 # rails of a R0 row, y from the row's bottom edge (tmpl/two_rail.yaml)
