@@ -443,3 +443,24 @@ def test_cli_views_end_to_end(built, tmp_path):
     bad = subprocess.run([str(CLI), "views", "--corner", "nominal", "--cells", cells, "-o", out, "--signoff", "none"],
                          capture_output=True, text=True, cwd=ROOT)
     assert bad.returncode == 2 and "unknown corner" in bad.stderr
+
+
+def test_datasheet_pages_from_the_built_views(built, tmp_path):
+    """One page per cell; the figures it shows are the Liberty's (read back here and compared)."""
+    from tide_step import datasheet
+    libs = {c: datasheet.read_liberty(built / f"views/tide_step_{c}.lib") for c in ("typ", "slow")}
+    mid = liberty.mid_delays(built / "views/tide_step_typ.lib")
+    inv = libs["typ"]["inv_lv_x1"]
+    assert inv.arcs[("A", "Y")]["cell_rise"] == pytest.approx(mid["inv_lv_x1"][("A", "Y")][0])
+    assert float(inv.pins["A"]["capacitance"]) > 0 and inv.leakage is not None and inv.area > 0
+    assert libs["slow"]["inv_lv_x1"].arcs[("A", "Y")]["cell_rise"] > inv.arcs[("A", "Y")]["cell_rise"]
+    items = [i for i in views.load_specs(built / "cells", sorted((ROOT / "cells").glob("*.cir")), None)
+             if i[1].name in ("inv_lv_x1", "tiehi_lv")]
+    pages = datasheet.write_all(items, built / "views", ["typ", "slow"], built / "cells", tmp_path / "none.json",
+                                tmp_path / "ds")
+    import matplotlib.image as mpimg
+    assert [p.name for p in pages] == [f"{i[1].name}.png" for i in items]
+    for p in pages:
+        h, w = mpimg.imread(str(p)).shape[:2]
+        assert h > w > 400                 # a portrait page
+    assert not list((tmp_path / "ds").glob("*.part*"))
