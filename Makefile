@@ -7,11 +7,11 @@ PY       := $(VENV)/bin/python
 TS       := $(VENV)/bin/tide-step
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: all venv tools rules signoff converters study test clean block
+.PHONY: all venv tools rules signoff converters study views test clean block
 
 # The main job: rule table, every cell synthesised and signed off with the kit's decks, the converter benches,
-# the Monte Carlo study, reports.
-all: tools rules signoff converters study
+# the Monte Carlo study, the views (LEF, Liberty, Verilog, datasheets), reports.
+all: tools rules signoff converters study views
 
 $(VENV)/.stamp: pyproject.toml
 	python3.11 -m venv $(VENV)
@@ -40,6 +40,10 @@ converters: signoff
 study: signoff
 	$(PY) -m tide_step.study --samples 200 --search-samples 200 -j $$(nproc)
 	$(PY) benchmarks/mc_session.py --cell spblc_x1 --samples 20
+
+# issue 6: LEF, Liberty typ/slow from our own ngspice runs, Verilog -> views/ (committed); datasheets -> build/datasheets
+views: signoff
+	$(TS) views --corner typ,slow -j $$(nproc)
 
 # issue 7: an ORFS block (blocks/tide_block) with our cells, kit DRC + LVS, reports/block.md
 block: venv

@@ -20,11 +20,15 @@ Both need Python 3.11, ngspice, magic, netgen, klayout and sta on PATH, the kit 
     tide-step synth cells/spblc_x1.cir --rules rules/sg13g2.yaml --template tmpl/two_rail.yaml -o build/cells
     tide-step mc spblc_x1 --samples 200 --corner typ       # Magic extraction + one-session ngspice Monte Carlo
     tide-step mc cclc_x1 --vddl-search --yield 0.99        # lowest VDDL at which 99 % still convert
+    tide-step mc spblc_x1 --process                        # global process variation (kit mos_tt_stat) + mismatch, typ only
+    tide-step views --corner typ,slow                      # LEF, Liberty per corner, Verilog (views/), datasheets (build/datasheets)
 
 `make` runs, in order: `rules` (extract + check the table), `signoff` (synth of every cell in cells/, one kit
 DRC run over all of them, kit LVS per cell, abutment rows, reports/signoff.md), `converters` (benches of
 the level converters against sg13g2_LevelUp, reports/level_converters.md), `study` (the 200-sample Monte
-Carlo study, reports/mc_study.md, and benchmarks/mc_session.md). `make block` runs the ORFS block.
+Carlo study, reports/mc_study.md, and benchmarks/mc_session.md), `views` (views/tide_step.lef,
+views/tide_step_typ.lib, views/tide_step_slow.lib, views/tide_step.v, one datasheet PNG per cell in
+build/datasheets). `make block` runs the ORFS block (needs views/), reports/block.md.
 
 ## Layout of the repository
 
@@ -38,7 +42,10 @@ Carlo study, reports/mc_study.md, and benchmarks/mc_session.md). `make block` ru
     tide_step/signoff.py   sign-off of every cell, abutment rows, reports/signoff.md
     tide_step/sim.py       ngspice with the kit's models; truth.py: truth tables on extracted netlists
     tide_step/converters.py  level-converter netlists and benches; mc.py, study.py: Monte Carlo
-    tide_step/views.py     LEF (+ Liberty, Verilog)
+    tide_step/views.py     LEF and the views command; liberty.py: characterisation and Liberty; verilog.py
+    tide_step/datasheet.py one-page datasheets
+    tide_step/block.py     the ORFS block (blocks/tide_block): cells, sign-off, gate-level sim, report
+    views/                 committed LEF, Liberty (typ, slow) and Verilog of every signed-off cell
     rules/sg13g2.yaml      the committed rule table
     cells/                 CDL sources of our cells (`*.TIDE function=... probe=...` lines carry the cell's function)
     benches/               how each converter size was chosen (README.md) and the raw bench results
