@@ -39,6 +39,7 @@ converters: signoff
 # issue 5: 200-sample Monte Carlo per topology and drive, typ and slow -> reports/mc_study.md
 study: signoff
 	$(PY) -m tide_step.study --samples 200 --search-samples 200 -j $$(nproc)
+	$(PY) -m tide_step.study --process-only --samples 200 -j $$(nproc)
 	$(PY) benchmarks/mc_session.py --cell spblc_x1 --samples 20
 
 # issue 6: LEF, Liberty typ/slow from our own ngspice runs, Verilog -> views/ (committed); datasheets -> build/datasheets

@@ -116,6 +116,41 @@ def plot(results: list[dict], out: Path) -> list[str]:
     return names
 
 
+def process_study(samples: int, seed: int, n_jobs: int, build: Path, report: Path) -> None:
+    """Global process variation on top of mismatch (the kit has it at tt only): each topology's X1 cell
+    (extracted) and sg13g2_LevelUp at typ, nominal supplies, mismatch alone and process+mismatch side by side,
+    same seed. Writes `report`."""
+    cells = [(f"{t}_x1", "extracted") for t in TOPOLOGIES] + [(mc.KIT_LEVELUP, "schematic")]
+
+    def one(job):
+        (cell, netlist), proc = job
+        text, info = mc.load_cell(cell, Path("cells"), build, extracted=netlist == "extracted")
+        _, _, vl, vh = sim.CORNERS["typ"]
+        pt = mc.run_point(mc.Point(cell, "typ", vl, vh, samples, seed, netlist, proc), text, info,
+                          mc.default_load(info))
+        mc.write_point(pt, build / "mc")
+        return cell, netlist, proc, mc.summary(pt)
+    t0 = time.perf_counter()
+    with ThreadPoolExecutor(n_jobs) as ex:
+        res = list(ex.map(one, [(c, p) for c in cells for p in (False, True)]))
+    secs = time.perf_counter() - t0
+    L = ["# Monte Carlo with global process variation (typ)", "",
+         f"Written by `python -m tide_step.study --process-only --samples {samples} --seed {seed}` in "
+         f"{secs / 60:.1f} min. Same bench and criterion as reports/mc_study.md, typ (tt, 25 C, 1.2 V / 3.3 V). "
+         "'mismatch': the kit's mos_tt_mismatch sections; 'process+mismatch': the kit's mos_tt_stat "
+         "sections (global gauss draws of sg13g2_mos*_stat.lib) with the mismatch model files "
+         "(`tide-step mc --process`). The kit has statistical sections for tt only, so there is no slow "
+         "process run.", "",
+         "| cell | netlist | variation | converts (95 % CI) | tPLH ps | tPHL ps | I(VDDH) A=1 nA | VX V |",
+         "|---|---|---|---|---|---|---|---|"]
+    for cell, netlist, proc, s in res:
+        L.append(f"| {cell} | {netlist} | {'process+mismatch' if proc else 'mismatch'} | "
+                 f"{s['converts']}/{s['samples']} ({s['ci95'][0]:.3f}-{s['ci95'][1]:.3f}) | {_stat(s, 'tplh', 1e12)} | "
+                 f"{_stat(s, 'tphl', 1e12)} | {_stat(s, 'ih_high', 1e9)} | {_stat(s, 'vx', 1)} |")
+    report.write_text("\n".join(L) + "\n")
+    print(f"study: process variation -> {report}")
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m tide_step.study", description=__doc__.splitlines()[0])
     ap.add_argument("--samples", type=int, default=200)
@@ -126,7 +161,12 @@ def main(argv=None) -> int:
     ap.add_argument("-j", type=int, default=4)
     ap.add_argument("--build", type=Path, default=Path("build"))
     ap.add_argument("--report", type=Path, default=Path("reports/mc_study.md"))
+    ap.add_argument("--process-only", action="store_true",
+                    help="only the global-process table (X1 cells and sg13g2_LevelUp at typ) -> reports/mc_process.md")
     a = ap.parse_args(argv)
+    if a.process_only:
+        process_study(a.samples, a.seed, a.j, a.build, a.report.parent / "mc_process.md")
+        return 0
     a.corners = a.corners.split(",")
     todo = jobs(a.corners)
     t0 = time.perf_counter()
