@@ -5,6 +5,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from faults import LABELS, swap_pin_labels
+
 from tide_step import check, signoff, synth, truth
 from tide_step.netlist import parse_cdl
 
@@ -58,21 +60,9 @@ def _edit(gds: Path, out: Path, fn) -> Path:
     return out
 
 
-def _swap_labels(ly, c):
-    for lay in ((8, 25), (10, 25)):
-        li = ly.find_layer(*lay)
-        if li is None:
-            continue
-        for s in c.shapes(li).each():
-            if s.is_text() and s.text.string in ("A", "EN"):
-                t = s.text
-                t.string = "EN" if t.string == "A" else "A"
-                s.text = t
-
-
 def test_planted_swapped_a_en_caught_by_lvs(built, tmp_path):
     _, c = built[0]["spblc_iso_x1"]
-    bad = _edit(c.gds, tmp_path / "spblc_iso_x1.gds", _swap_labels)
+    bad = swap_pin_labels(c.gds, tmp_path / "spblc_iso_x1.gds", LABELS)
     lvs = check.run_lvs(bad, c.cdl, "spblc_iso_x1", tmp_path / "lvs")
     assert not lvs.match
 
@@ -102,6 +92,6 @@ def test_planted_swapped_a_en_caught_by_truth_table(built, tmp_path):
     sub, c = built[0]["spblc_iso_x1"]
     good = check.magic_extract(c.gds, "spblc_iso_x1", tmp_path / "good").read_text()
     assert truth.failures(truth.check(good, sub)) == []
-    bad = _edit(c.gds, tmp_path / "spblc_iso_x1.gds", _swap_labels)
+    bad = swap_pin_labels(c.gds, tmp_path / "spblc_iso_x1.gds", LABELS)
     text = check.magic_extract(bad, "spblc_iso_x1", tmp_path / "bad").read_text()
     assert truth.failures(truth.check(text, sub))

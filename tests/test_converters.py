@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from faults import swap_pin_labels
+
 from tide_step import converters as cv
 from tide_step import truth
 from tide_step.netlist import MODELS, parse_cdl
@@ -143,24 +145,6 @@ def test_cclc_iso_clamp_is_latched_not_forced():
     assert not c["clamp_forced_dc"]
 
 
-def _swap_pin_labels(gds: Path, out: Path) -> Path:
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    c = ly.top_cell()
-    for lay in ((8, 25), (10, 25), (8, 2), (10, 2)):
-        li = ly.find_layer(*lay)
-        if li is None:
-            continue
-        for s in c.shapes(li).each():
-            if s.is_text() and s.text.string in ("A", "EN"):
-                t = s.text
-                t.string = "EN" if t.string == "A" else "A"
-                s.text = t
-    ly.write(str(out))
-    return out
-
-
 @pytest.mark.parametrize("name", ["cclc_iso_x1", "tgblc_iso_x1"])
 def test_extracted_layout_with_swapped_pins_fails_the_truth_check(tmp_path, kit, name):
     """The case the asymmetric function is for: synthesise, extract (Magic), check the truth table; then swap the
@@ -172,6 +156,6 @@ def test_extracted_layout_with_swapped_pins_fails_the_truth_check(tmp_path, kit,
     good = check.magic_extract(c.gds, name, tmp_path / "x").read_text()
     assert truth.failures(cv.truth_steps(name, spice=good)) == []
     (tmp_path / "swapped").mkdir()
-    bad_gds = _swap_pin_labels(c.gds, tmp_path / "swapped" / f"{name}.gds")
+    bad_gds = swap_pin_labels(c.gds, tmp_path / "swapped" / f"{name}.gds")
     bad = check.magic_extract(bad_gds, name, tmp_path / "xs").read_text()
     assert len(truth.failures(cv.truth_steps(name, spice=bad))) == 6
