@@ -71,6 +71,9 @@ def write_report(path: Path, results: list[dict], a, secs: float, plots: list[st
              "failed than the target allows (it cannot pass any more). 'converts' gives the 95 % "
              "Clopper-Pearson interval. sg13g2_LevelUp runs through the same bench as a schematic (it has no "
              "standard-cell layout). Input loads against sg13g2_inv_1: see reports/level_converters.md.", ""]
+    sim_n = sum(st.get("simulated", st["samples"]) for r in results for st in r["search"][1:])
+    all_n = sum(st["samples"] for r in results for st in r["search"][1:])
+    lines += [f"Search cost: {sim_n} samples simulated below nominal VDDL, against {all_n} without the early stop.", ""]
     for corner in a.corners:
         lines += [f"## {corner}", "",
                   "| cell | netlist | converts (95 % CI) | lowest VDDL | tPLH ps | tPHL ps | I(VDDH) A=1 nA | "
