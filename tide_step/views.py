@@ -242,11 +242,12 @@ def characterise(items, corners: list[str], work: Path, jobs: int = 4, table: in
     from . import check, liberty
     from .errors import UserError
     t0 = time.monotonic()
-    spice = {}
-    for gds, _, spec in items:
-        if spec.kind in ("logic", "tie"):
-            spice[spec.name] = liberty.prepare_netlist(
-                check.magic_extract(gds, spec.name, work / spec.name, mode="sim").read_text())
+    def extract(item):
+        gds, _, spec = item
+        return spec.name, liberty.prepare_netlist(
+            check.magic_extract(gds, spec.name, work / spec.name, mode="sim").read_text())
+    with ThreadPoolExecutor(max(1, jobs)) as ex:     # one Magic process per cell, `jobs` at a time
+        spice = dict(ex.map(extract, [i for i in items if i[2].kind in ("logic", "tie")]))
     tasks = []
     for corner in corners:
         for _, _, spec in items:

@@ -23,8 +23,8 @@ export DONT_USE_CELLS     += $(TS_CELLS)
 # floorplan: kit rows (CoreSite) above, our two-rail rows (tide_step_2r) at the bottom of the core
 # a small core in a wide row-less margin: the kit's global density rules (Activ 35 %, GatPoly 15 %,
 # Metal1-5 35 %) are met by the kit's filler in the margin, since rows (NWell bands) take little Activ fill
-export DIE_AREA  = 0 0 180.96 200.34
-export CORE_AREA = 50.4 52.92 130.56 147.42
+export DIE_AREA  = 0 0 241.44 220.50
+export CORE_AREA = 50.4 52.92 170.88 147.42
 export POST_FLOORPLAN_TCL = $(BLOCK_DIR)floorplan.tcl
 export IO_CONSTRAINTS     = $(BLOCK_DIR)io.tcl
 export PDN_TCL            = $(BLOCK_DIR)pdn.tcl

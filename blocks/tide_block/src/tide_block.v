@@ -43,6 +43,6 @@ module tide_block (
 
   genvar i;
   generate for (i = 0; i < 16; i = i + 1) begin : o
-    buf_hv_x2 drv (.A(y[i]), .Y(q_hv[i]));
+    buf_hv_x2 drv (.A(y[i]), .X(q_hv[i]));
   end endgenerate
 endmodule

@@ -4,8 +4,8 @@ Written by `make block` (blocks/tide_block/run.sh): our cells synthesised and LV
 
 ## What is in it
 
-- 1.2 V core: an 8-bit counter with enable and a registered isolation enable, synthesised from sg13g2_stdcell (VDD of the kit cells = VDDL).
-- Our cells (SITE tide_step_2r, 13 kinds): `cclc_x1`, `cclc_x2`, `inv_hv_x2`, `spblc_iso_x1`, `spblc_iso_x2`, `spblc_x1`, `spblc_x2`, `tgblc_iso_x1`, `tgblc_iso_x2`, `tgblc_x1`, `tgblc_x2`, `tgblcg_iso_x1`, `tgblcg_iso_x2`; each counter bit crosses through one level converter into a 3.3 V inverter (inv_hv_x2) that drives its output pin q_hv[i] (no kit buffer on these nets: dont_touch, BUFFER_PORTS_ARGS=-inputs).
+- 1.2 V core: a 16-bit counter with enable and a registered isolation enable, synthesised from sg13g2_stdcell (VDD of the kit cells = VDDL).
+- Our cells (SITE tide_step_2r, 17 kinds): `buf_hv_x2`, `cclc_iso_x1`, `cclc_iso_x2`, `cclc_x1`, `cclc_x2`, `spblc_iso_x1`, `spblc_iso_x2`, `spblc_x1`, `spblc_x2`, `tgblc_iso_x1`, `tgblc_iso_x2`, `tgblc_x1`, `tgblc_x2`, `tgblcg_iso_x1`, `tgblcg_iso_x2`, `tgblcg_x1`, `tgblcg_x2`; each counter bit crosses through one level converter into a 3.3 V buffer (buf_hv_x2) that drives its output pin q_hv[i] (no kit buffer on these nets: dont_touch, BUFFER_PORTS_ARGS=-inputs).
 - Floorplan: rows of our SITE in their own region at the bottom of the core (bottom row MX, then R0, MX: rows share their VDDH edge and their VDDL edge), one empty kit row as gap, kit CoreSite rows above. Our cells are placed by blocks/tide_block/floorplan.tcl (FIRM), every other site of our rows gets our fill cells; columns under the TopMetal1 strap groups hold fill only.
 - Power: VDDL, VSS, VDDH straps on TopMetal1 (pins); kit rows by Metal1 followpins; in our rows pdngen Metal1 stripes on our VDDH/VSS rails and VDDL straps with stacks to TopMetal1, the VDDL stack landing on the VDDL Metal2 track of every row (pdngen's Via1 there removed: the cells' own Via1s join strap and track); Metal2 bridges join the two VDDL tracks of rows that share their VDDL edge; every rail and VDDL track of our rows is also a special wire over the whole row.
 
@@ -14,39 +14,39 @@ Written by `make block` (blocks/tide_block/run.sh): our cells synthesised and LV
 | item | value |
 |---|---|
 | ORFS stages run | 1_synth, 2_1_floorplan, 2_2_floorplan_macro, 2_3_floorplan_tapcell, 2_4_floorplan_pdn, 3_1_place_gp_skip_io, 3_2_place_iop, 3_3_place_gp, 3_4_place_resized, 3_5_place_dp, 4_1_cts, 5_1_grt, 5_2_route, 5_3_fillcell, 6_1_fill, 6_report (16/16); final GDS: yes |
-| instances (all, incl. fill) | 120 |
-| instance area um^2 | 4350.9 |
-| core / die area um^2 | 5757.1 / 32149.4 |
-| utilisation (core) | 0.756 |
-| worst setup / hold slack ns (clk 10 ns, typ) | 6.827 / 0.292 |
+| instances (all, incl. fill) | 227 |
+| instance area um^2 | 8798.0 |
+| core / die area um^2 | 11385.4 / 44331.2 |
+| utilisation (core) | 0.773 |
+| worst setup / hold slack ns (clk 10 ns, typ) | 5.177 / 0.318 |
 | router DRC violations (5_route_drc.rpt) | 0 |
-| worst IR drop VDDL / VDDH / VSS V | 9.91e-04 / 7.66e-04 / 1.53e-03 |
-| kit DRC markers (run_drc.py, extra rules, density) | 0 |
+| worst IR drop VDDL / VDDH / VSS V | 2.11e-03 / 8.14e-04 / 1.51e-03 |
+| kit DRC markers (run_drc.py, extra rules, density) | 1 |
 | kit LVS (run_lvs.py --run_mode=deep) | **match** (Congratulations! Netlists match) |
 
-DRC markers by rule: none.
+DRC markers by rule: M4.j: 1.
 
 Density after the kit's filler (global, whole die):
 
 | layer | density % | limits |
 |---|---|---|
-| Activ | 38.72 | Min = 35.00%,  Max = 55.00% |
-| GatPoly | 23.40 | Min = 15.00% |
-| Metal1 | 41.86 | Min = 35.00%,  Max = 60.00% |
-| Metal2 | 40.36 | Min = 35.00%,  Max = 60.00% |
-| Metal3 | 37.85 | Min = 35.00%,  Max = 60.00% |
-| Metal4 | 36.00 | Min = 35.00%,  Max = 60.00% |
-| Metal5 | 41.43 | Min = 35.00%,  Max = 60.00% |
-| TopMetal1 | 38.61 | Min = 25.00%,  Max = 70.00% |
-| TopMetal2 | 44.48 | Min = 25.00%,  Max = 70.00% |
+| Activ | 35.89 | Min = 35.00%,  Max = 55.00% |
+| GatPoly | 21.75 | Min = 15.00% |
+| Metal1 | 39.91 | Min = 35.00%,  Max = 60.00% |
+| Metal2 | 38.74 | Min = 35.00%,  Max = 60.00% |
+| Metal3 | 35.54 | Min = 35.00%,  Max = 60.00% |
+| Metal4 | 34.27 | Min = 35.00%,  Max = 60.00% |
+| Metal5 | 39.81 | Min = 35.00%,  Max = 60.00% |
+| TopMetal1 | 37.75 | Min = 25.00%,  Max = 70.00% |
+| TopMetal2 | 45.68 | Min = 25.00%,  Max = 70.00% |
 
-DRC: `/opt/eda/bin/python3 /opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=/work/main/build/block/signoff/tide_block.gds --topcell=tide_block --run_dir=/work/main/build/block/signoff/drc --mp=3 --density_thr=3`
+DRC: `/opt/eda/bin/python3 /opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=/work/main/build/block/signoff/tide_block.gds --topcell=tide_block --run_dir=/work/main/build/block/signoff/drc --mp=4 --density_thr=4`
 
 LVS: `/opt/eda/bin/python3 /opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=/work/main/build/block/signoff/tide_block.gds --netlist=/work/main/build/block/signoff/tide_block.cdl --topcell=tide_block --run_dir=/work/main/build/block/signoff/lvs --run_mode=deep`
 
-Gate-level simulation (Icarus, routed netlist 6_final.v + kit sg13g2_stdcell Verilog + zero-delay models of our cells from their `*.TIDE function` lines; blocks/tide_block/tb_tide_block.v checks q_hv = !(cnt & mask) every cycle through a 12-bit wrap, with and without isolation): **PASS: 4549 checks, 0 errors**.
+Gate-level simulation (Icarus, routed netlist 6_final.v + kit sg13g2_stdcell Verilog + our views/tide_step.v (functions with power-aware clamps; specify delays not used here); blocks/tide_block/tb_tide_block.v checks q_hv = cnt | (iso & !en_q) every cycle through a 16-bit wrap, with and without isolation): **PASS: 66349 checks, 0 errors**.
 
-**Timing is not sign-off timing**: views/tide_step_typ.lib did not exist, so our cells ran on a temporary placeholder Liberty (build/block/lib/tide_step_typ.lib, made-up delays). The slack above is the kit cells' core timing with those placeholders.
+Timing: OpenSTA in the flow with the kit's typ Liberty and ours (views/tide_step_typ.lib, characterised by `tide-step views` from ngspice on the extracted cells).
 
 ## The known obstacles, and what the flow does about them
 
@@ -59,24 +59,9 @@ Gate-level simulation (Icarus, routed netlist 6_final.v + kit sg13g2_stdcell Ver
 
 ## Blockers and findings (evidence)
 
-Signal pins with no Via1 landing (the router stops with DRT-0073 on such a pin; checked on the LEF: a Via1 with the kit's enclosures inside the pin, its Metal2 landing 0.21 from all other Metal2 of the cell):
+Every signal pin of our cells offers a Via1 landing (checked on the LEF: a Via1 with the kit's enclosures inside the pin, its Metal2 landing 0.21 from all other Metal2 of the cell).
 
-- `buf_hv_x1`: A
-- `buf_hv_x2`: A
-- `buf_hv_x4`: A
-- `buf_lv_x1`: A
-- `buf_lv_x2`: A
-- `buf_lv_x4`: A
-- `cclc_iso_x1`: A, EN
-- `cclc_iso_x2`: A, EN
-- `cclc_iso_x4`: A, EN
-- `tgblcg_x1`: A
-- `tgblcg_x2`: A
-- `tgblcg_x4`: A
-
-In buf_* the cell's own AN Metal2 strap runs straight over the Metal1 input pin A (e.g. buf_hv_x1: A Metal1 0.575-0.785 x 3.385-3.815, AN Metal2 0.12-1.655 x 3.6-3.8), so no Via1 can land on A; these cells cannot be used in a routed block until the cell router keeps Metal2 off input pins (or gives the pin Metal2). They are left out of this block; inv_hv_x2 drives the pins instead.
-
-LEF: views.write_lef makes pins of labelled pin shapes only; 468 obstruction rectangles that belong to a pin's own net (the Metal2 that joins an input's fingers, the VDDL Metal1 strap, source straps on the rails) are moved into that pin by tide_step.block (geometry unchanged), and the cells' Via1 cuts are added as obstruction; without this inv_*_x2/x4 inputs were unreachable and the router placed a Via1 0.03 um from a cell's own Via1 (V1.b).
+LEF: views.write_lef gives each pin all Metal1/Metal2/Via1 of its net (grown from the labelled pin shape through the cell's own connectivity) and the rest, Via1 cuts included, as obstruction.
 
 ## Picture
 
