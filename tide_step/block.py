@@ -262,6 +262,42 @@ def signoff(results: Path, lib: Path, out: Path, top: str, cores: int, python_ex
 
 
 # ----------------------------------------------------------------------------------------------------------
+# OpenSTA on the routed netlist and its parasitics, per corner, with the kit's Liberty and ours
+# ----------------------------------------------------------------------------------------------------------
+KIT_LIBS = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib"}
+
+
+def sta(results: Path, lib: Path, out: Path, top: str = "tide_block") -> dict:
+    import json
+    import subprocess
+    out.mkdir(parents=True, exist_ok=True)
+    res = {}
+    for corner, kit_lib in KIT_LIBS.items():
+        tcl = out / f"sta_{corner}.tcl"
+        tcl.write_text(f"""read_liberty {KIT / 'libs.ref/sg13g2_stdcell/lib' / kit_lib}
+read_liberty {lib / f'tide_step_{corner}.lib'}
+read_verilog {results / '6_final.v'}
+link_design {top}
+read_sdc {results / '6_final.sdc'}
+read_spef {results / '6_final.spef'}
+puts "WNS_SETUP [sta::format_time [sta::worst_slack_cmd max] 4]"
+puts "WNS_HOLD [sta::format_time [sta::worst_slack_cmd min] 4]"
+report_checks -path_delay max -through [get_pins c15/Y] -format full -digits 3
+report_checks -path_delay max -digits 3
+""")
+        p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=300)
+        (out / f"sta_{corner}.log").write_text(p.stdout + p.stderr)
+        get = lambda k: (float(m.group(1)) if (m := re.search(rf"^{k} (\S+)", p.stdout, re.M)) else None)  # noqa: E731
+        # the level shifter's own delay on the path through c15 (spblc_iso_x2), from the full report
+        m = re.search(r"^\s*([\d.]+)\s+[\d.]+ ([\^v]) c15/Y \(spblc_iso_x2\)", p.stdout, re.M)
+        res[corner] = {"setup": get("WNS_SETUP"), "hold": get("WNS_HOLD"), "c15_delay": float(m.group(1)) if m else None,
+                       "ok": p.returncode == 0 and "Error" not in p.stdout + p.stderr}
+    (out / "sta.json").write_text(json.dumps(res, indent=1))
+    print("block: OpenSTA " + ", ".join(f"{c}: WNS setup {r['setup']} ns, hold {r['hold']} ns" for c, r in res.items()))
+    return res
+
+
+# ----------------------------------------------------------------------------------------------------------
 # gate-level simulation of the routed netlist
 # ----------------------------------------------------------------------------------------------------------
 def simulate(results: Path, block: Path, lib: Path, out: Path, top: str = "tide_block") -> dict:
@@ -375,8 +411,17 @@ def write_report(orfs: Path, so_dir: Path, lib: Path, block: Path, out: Path, to
               f"our views/tide_step.v (functions with power-aware clamps; specify delays not used here); "
               f"blocks/{top}/tb_{top}.v checks q_hv = cnt | (iso & !en_q) every cycle through a 16-bit wrap, "
               f"with and without isolation): **{sim['sim']}**."]
-    L += ["", "Timing: OpenSTA in the flow with the kit's typ Liberty and ours (views/tide_step_typ.lib, "
-          "characterised by `tide-step views` from ngspice on the extracted cells)."]
+    staj = so_dir.parent / "sta" / "sta.json"
+    if staj.exists():
+        st = json.loads(staj.read_text())
+        L += ["", "OpenSTA on the routed netlist with its SPEF (6_final.v/.sdc/.spef), the kit's sg13g2_stdcell "
+              "Liberty and ours (views/tide_step_<corner>.lib, characterised by `tide-step views` from ngspice on "
+              "the extracted cells); clock 10 ns, 2 ns input/output delays, 50 fF on the outputs "
+              "(`python -m tide_step.block sta`, logs in build/block/sta):", "",
+              "| corner (kit lib / ours) | worst setup slack ns | worst hold slack ns | spblc_iso_x2 (c15) EN->Y delay on the worst path through it ns |",
+              "|---|---|---|---|"]
+        for c, r in st.items():
+            L.append(f"| {c} ({KIT_LIBS[c]} / tide_step_{c}.lib) | {r['setup']} | {r['hold']} | {r['c15_delay']} |")
     L += ["", "## The known obstacles, and what the flow does about them", "",
           "- Liberty: only ADDITIONAL_TYP_LIBS is read for extra cells on this platform; our Liberty goes "
           "there (config.mk), and all our cells are in DONT_USE_CELLS (synthesis and the resizer never pick "
@@ -446,6 +491,10 @@ def main(argv=None) -> int:
     a4.add_argument("--block", type=Path, default=Path("blocks/tide_block"))
     a4.add_argument("--lib", type=Path, default=Path("build/block/lib"))
     a4.add_argument("--out", type=Path, default=Path("build/block/sim"))
+    a5 = sp.add_parser("sta")
+    a5.add_argument("--results", type=Path, required=True)
+    a5.add_argument("--lib", type=Path, default=Path("build/block/lib"))
+    a5.add_argument("--out", type=Path, default=Path("build/block/sta"))
     a3 = sp.add_parser("report")
     a3.add_argument("--orfs", type=Path, required=True, help="ORFS WORK_HOME")
     a3.add_argument("--signoff", type=Path, default=Path("build/block/signoff"))
@@ -463,6 +512,9 @@ def main(argv=None) -> int:
     elif a.cmd == "sim":
         r = simulate(a.results, a.block, a.lib, a.out)
         return 0 if r["sim"].startswith("PASS") else 1
+    elif a.cmd == "sta":
+        r = sta(a.results, a.lib, a.out)
+        return 0 if all(v["ok"] and v["setup"] is not None for v in r.values()) else 1
     elif a.cmd == "cells":
         build_cells(Path("cells"), a.out, a.j)
     return 0

@@ -25,6 +25,7 @@ rm -rf "$B/orfs"
 rc=0
 "$PY" -m tide_step.block signoff --results "$RES" --lib "$B/lib" --out "$B/signoff" -j "$NUM_CORES" \
   --python-exe "${PYTHON_EXE:-/opt/eda/bin/python3}" || rc=$?
+"$PY" -m tide_step.block sta --results "$RES" --lib "$B/lib" --out "$B/sta" || rc=$?
 "$PY" -m tide_step.block sim --results "$RES" --lib "$B/lib" --out "$B/sim" || rc=$?
 "$PY" -m tide_step.block report --orfs "$B/orfs" --signoff "$B/signoff" --lib "$B/lib" -o reports/block.md
 exit $rc

@@ -16,29 +16,29 @@ Written by `make block` (blocks/tide_block/run.sh): our cells synthesised and LV
 | ORFS stages run | 1_synth, 2_1_floorplan, 2_2_floorplan_macro, 2_3_floorplan_tapcell, 2_4_floorplan_pdn, 3_1_place_gp_skip_io, 3_2_place_iop, 3_3_place_gp, 3_4_place_resized, 3_5_place_dp, 4_1_cts, 5_1_grt, 5_2_route, 5_3_fillcell, 6_1_fill, 6_report (16/16); final GDS: yes |
 | instances (all, incl. fill) | 227 |
 | instance area um^2 | 8798.0 |
-| core / die area um^2 | 11385.4 / 44331.2 |
+| core / die area um^2 | 11385.4 / 53237.5 |
 | utilisation (core) | 0.773 |
-| worst setup / hold slack ns (clk 10 ns, typ) | 5.177 / 0.318 |
+| worst setup / hold slack ns (clk 10 ns, typ) | 5.181 / 0.306 |
 | router DRC violations (5_route_drc.rpt) | 0 |
 | worst IR drop VDDL / VDDH / VSS V | 2.11e-03 / 8.14e-04 / 1.51e-03 |
-| kit DRC markers (run_drc.py, extra rules, density) | 1 |
+| kit DRC markers (run_drc.py, extra rules, density) | 0 |
 | kit LVS (run_lvs.py --run_mode=deep) | **match** (Congratulations! Netlists match) |
 
-DRC markers by rule: M4.j: 1.
+DRC markers by rule: none.
 
 Density after the kit's filler (global, whole die):
 
 | layer | density % | limits |
 |---|---|---|
-| Activ | 35.89 | Min = 35.00%,  Max = 55.00% |
-| GatPoly | 21.75 | Min = 15.00% |
-| Metal1 | 39.91 | Min = 35.00%,  Max = 60.00% |
-| Metal2 | 38.74 | Min = 35.00%,  Max = 60.00% |
-| Metal3 | 35.54 | Min = 35.00%,  Max = 60.00% |
-| Metal4 | 34.27 | Min = 35.00%,  Max = 60.00% |
-| Metal5 | 39.81 | Min = 35.00%,  Max = 60.00% |
-| TopMetal1 | 37.75 | Min = 25.00%,  Max = 70.00% |
-| TopMetal2 | 45.68 | Min = 25.00%,  Max = 70.00% |
+| Activ | 37.49 | Min = 35.00%,  Max = 55.00% |
+| GatPoly | 22.71 | Min = 15.00% |
+| Metal1 | 41.33 | Min = 35.00%,  Max = 60.00% |
+| Metal2 | 39.68 | Min = 35.00%,  Max = 60.00% |
+| Metal3 | 36.89 | Min = 35.00%,  Max = 60.00% |
+| Metal4 | 35.81 | Min = 35.00%,  Max = 60.00% |
+| Metal5 | 40.73 | Min = 35.00%,  Max = 60.00% |
+| TopMetal1 | 36.97 | Min = 25.00%,  Max = 70.00% |
+| TopMetal2 | 43.58 | Min = 25.00%,  Max = 70.00% |
 
 DRC: `/opt/eda/bin/python3 /opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=/work/main/build/block/signoff/tide_block.gds --topcell=tide_block --run_dir=/work/main/build/block/signoff/drc --mp=4 --density_thr=4`
 
@@ -46,7 +46,12 @@ LVS: `/opt/eda/bin/python3 /opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lv
 
 Gate-level simulation (Icarus, routed netlist 6_final.v + kit sg13g2_stdcell Verilog + our views/tide_step.v (functions with power-aware clamps; specify delays not used here); blocks/tide_block/tb_tide_block.v checks q_hv = cnt | (iso & !en_q) every cycle through a 16-bit wrap, with and without isolation): **PASS: 66349 checks, 0 errors**.
 
-Timing: OpenSTA in the flow with the kit's typ Liberty and ours (views/tide_step_typ.lib, characterised by `tide-step views` from ngspice on the extracted cells).
+OpenSTA on the routed netlist with its SPEF (6_final.v/.sdc/.spef), the kit's sg13g2_stdcell Liberty and ours (views/tide_step_<corner>.lib, characterised by `tide-step views` from ngspice on the extracted cells); clock 10 ns, 2 ns input/output delays, 50 fF on the outputs (`python -m tide_step.block sta`, logs in build/block/sta):
+
+| corner (kit lib / ours) | worst setup slack ns | worst hold slack ns | spblc_iso_x2 (c15) EN->Y delay on the worst path through it ns |
+|---|---|---|---|
+| typ (sg13g2_stdcell_typ_1p20V_25C.lib / tide_step_typ.lib) | 5.1786 | 0.302 | 1.454 |
+| slow (sg13g2_stdcell_slow_1p08V_125C.lib / tide_step_slow.lib) | 3.3699 | 0.4832 | 2.695 |
 
 ## The known obstacles, and what the flow does about them
 
