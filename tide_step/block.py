@@ -351,7 +351,7 @@ def write_report(orfs: Path, so_dir: Path, lib: Path, block: Path, out: Path, to
     gds_ok = (res_dir / "6_final.gds").exists()
     drt_rpt = rep_dir / "5_route_drc.rpt"
     drt_n = len(re.findall(r"violation type", drt_rpt.read_text(), re.I)) if drt_rpt.exists() else None
-    pic = block / f"{top}.png"
+    pic = out.parent / "block.png"           # next to the report
     src_pic = rep_dir / "final_routing.webp.png"
     if src_pic.exists():
         shutil.copyfile(src_pic, pic)
@@ -465,7 +465,7 @@ def write_report(orfs: Path, so_dir: Path, lib: Path, block: Path, out: Path, to
               for n, v in sorted(bad.items())]
     L += ["", "LEF: views.write_lef gives each pin all Metal1/Metal2/Via1 of its net (grown from the labelled "
           "pin shape through the cell's own connectivity) and the rest, Via1 cuts included, as obstruction."]
-    L += ["", "## Picture", "", f"![{top}](../blocks/{top}/{top}.png)", ""]
+    L += ["", "## Picture", "", f"![{top}](block.png)", ""]
     out.write_text("\n".join(L) + "\n")
     print(f"block: report {out}")
 

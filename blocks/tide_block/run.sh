@@ -6,7 +6,9 @@
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 ROOT=$PWD
-B=$ROOT/build/block
+B=${TS_BLOCK_BUILD:-$ROOT/build/block}          # the tests build elsewhere
+REPORT=${TS_BLOCK_REPORT:-reports/block.md}
+export TS_LIB=$B/lib
 NUM_CORES=${NUM_CORES:-4}
 PY=$ROOT/.venv/bin/python
 : "${FLOW_HOME:?FLOW_HOME (OpenROAD-flow-scripts/flow) must be set}"
@@ -27,5 +29,5 @@ rc=0
   --python-exe "${PYTHON_EXE:-/opt/eda/bin/python3}" || rc=$?
 "$PY" -m tide_step.block sta --results "$RES" --lib "$B/lib" --out "$B/sta" || rc=$?
 "$PY" -m tide_step.block sim --results "$RES" --lib "$B/lib" --out "$B/sim" || rc=$?
-"$PY" -m tide_step.block report --orfs "$B/orfs" --signoff "$B/signoff" --lib "$B/lib" -o reports/block.md
+"$PY" -m tide_step.block report --orfs "$B/orfs" --signoff "$B/signoff" --lib "$B/lib" -o "$REPORT"
 exit $rc

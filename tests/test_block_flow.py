@@ -1,0 +1,34 @@
+"""The ORFS block end to end (issue 7), as `make block` runs it but built under tmp: our cells, the flow,
+the kit's filler, kit DRC (extra rules, density) and LVS, OpenSTA typ/slow, gate-level simulation."""
+import json
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_block_routes_clean_and_matches(tmp_path, kit):
+    if not os.environ.get("FLOW_HOME") or not Path(os.environ["FLOW_HOME"], "Makefile").is_file():
+        pytest.fail("FLOW_HOME (OpenROAD-flow-scripts/flow) is not set: the block test needs the real flow")
+    if not (ROOT / "views/tide_step_typ.lib").is_file():
+        pytest.fail("views/tide_step_typ.lib missing: the block runs on the committed views")
+    b = tmp_path / "block"
+    env = dict(os.environ, TS_BLOCK_BUILD=str(b), TS_BLOCK_REPORT=str(tmp_path / "block.md"), NUM_CORES="2")
+    p = subprocess.run(["bash", str(ROOT / "blocks/tide_block/run.sh")], cwd=ROOT, env=env, capture_output=True,
+                       text=True, timeout=3600)
+    log = (p.stdout + p.stderr)[-3000:]
+    so = json.loads((b / "signoff/signoff.json").read_text())
+    assert so["lvs_match"], log
+    assert so["drc_markers"] == {}, so["drc_markers"]
+    assert json.loads((b / "sim/sim.json").read_text())["sim"].startswith("PASS"), log
+    sta = json.loads((b / "sta/sta.json").read_text())
+    assert all(r["ok"] and r["setup"] > 0 and r["hold"] >= 0 for r in sta.values()), sta
+    # the level shifter is timed from our Liberty, and slower at the slow corner
+    assert 0.2 < sta["typ"]["c15_delay"] < sta["slow"]["c15_delay"] < 10, sta
+    assert p.returncode == 0, log
+    report = (tmp_path / "block.md").read_text()
+    for cell in ("cclc_iso_x2", "tgblc_x1", "tgblcg_iso_x1", "spblc_x2"):
+        assert f"`{cell}`" in report

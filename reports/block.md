@@ -70,5 +70,5 @@ LEF: views.write_lef gives each pin all Metal1/Metal2/Via1 of its net (grown fro
 
 ## Picture
 
-![tide_block](../blocks/tide_block/tide_block.png)
+![tide_block](block.png)
 
