@@ -464,3 +464,13 @@ def test_datasheet_pages_from_the_built_views(built, tmp_path):
         h, w = mpimg.imread(str(p)).shape[:2]
         assert h > w > 400                 # a portrait page
     assert not list((tmp_path / "ds").glob("*.part*"))
+
+
+def test_cache_key_ignores_magic_capacitor_order():
+    """Magic numbers and orders its coupling caps differently on each run; the cache must still hit, and a
+    changed value must still miss."""
+    head = ".subckt x A Y VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n"
+    a = head + "C0 A Y 0.1f\nC1 Y VSS 0.2f\n.ends\n"
+    b = head + "C0 VSS Y 0.2f\nC1 Y A 0.1f\n.ends\n"
+    c = head + "C0 A Y 0.1f\nC1 Y VSS 0.3f\n.ends\n"
+    assert views._canonical(a) == views._canonical(b) != views._canonical(c)

@@ -204,11 +204,24 @@ def load_specs(cells_dir: Path, netlists: list[Path], report: Path | None, log=p
 CACHE_VERSION = 1   # bump when the benches or the measurements change
 
 
+def _canonical(spice: str) -> str:
+    """Magic writes the coupling capacitors in a different order (and numbering) on each run: the key uses
+    them as a sorted list of (nodes, value), the rest of the netlist as it is."""
+    caps, rest = [], []
+    for ln in spice.splitlines():
+        w = ln.split()
+        if len(w) == 4 and w[0][:1] in "Cc":
+            caps.append(" ".join(sorted(w[1:3]) + [w[3]]))
+        else:
+            rest.append(ln)
+    return "\n".join(rest + sorted(caps))
+
+
 def _cache_key(spice: str, task) -> str:
     """Everything a result depends on: the extracted netlist, corner, arc, indices, pin supplies."""
     import hashlib
     corner, spec, a, sl, ld = task
-    what = [CACHE_VERSION, spice, corner, spec.name, spec.pin_supply, spec.supplies_used, spec.inputs,
+    what = [CACHE_VERSION, _canonical(spice), corner, spec.name, spec.pin_supply, spec.supplies_used, spec.inputs,
             spec.outputs, spec.drive, a and [a.pin, a.out, a.sense, a.side], sl, ld]
     return hashlib.sha256(json.dumps(what, sort_keys=True, default=str).encode()).hexdigest()[:24]
 
