@@ -139,6 +139,9 @@ def page(cell: str, spec, libs: dict[str, dict[str, LibCell]], layout_png: Path 
               ["corner", "netlist", "converts", "lowest VDDL (99 %)", "tPLH ps", "tPHL ps", "I(VDDH) A=1 nA", "VX V"],
               "Monte Carlo (mismatch, reports/mc_study.md): converts at nominal supplies, lowest VDDL at which "
               "99 % convert")
+    elif spec.level_shifter:
+        fig.text(0.05, 0.34, "Monte Carlo: no study rows for this cell (the study of reports/mc_study.md covers the "
+                 "plain converters; run `tide-step mc " + cell + "`).", fontsize=8)
     fig.text(0.05, 0.03, "tide-step datasheet: figures read from views/tide_step_<corner>.lib and build/mc/study.json; "
              "`tide-step views --corner " + ",".join(corners) + "` rebuilds it.", fontsize=6, color="#555")
     out.parent.mkdir(parents=True, exist_ok=True)
