@@ -42,9 +42,9 @@ study: signoff
 	$(PY) -m tide_step.study --process-only --samples 200 -j $$(nproc)
 	$(PY) benchmarks/mc_session.py --cell spblc_x1 --samples 20
 
-# issue 6: LEF, Liberty typ/slow from our own ngspice runs, Verilog -> views/ (committed); datasheets -> build/datasheets
+# issue 6: LEF, Liberty typ/slow/fast from our own ngspice runs, Verilog -> views/ (committed); datasheets -> build/datasheets
 views: signoff
-	$(TS) views --corner typ,slow -j $$(nproc)
+	$(TS) views --corner typ,slow,fast -j $$(nproc)
 
 # issue 7: an ORFS block (blocks/tide_block) with our cells, kit DRC + LVS, reports/block.md
 block: venv

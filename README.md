@@ -21,13 +21,13 @@ Both need Python 3.11, ngspice, magic, netgen, klayout and sta on PATH, the kit 
     tide-step mc spblc_x1 --samples 200 --corner typ       # Magic extraction + one-session ngspice Monte Carlo
     tide-step mc cclc_x1 --vddl-search --yield 0.99        # lowest VDDL at which 99 % still convert
     tide-step mc spblc_x1 --process                        # global process variation (kit mos_tt_stat) + mismatch, typ only
-    tide-step views --corner typ,slow                      # LEF, Liberty per corner, Verilog (views/), datasheets (build/datasheets)
+    tide-step views --corner typ,slow,fast                 # LEF, Liberty per corner, Verilog (views/), datasheets (build/datasheets)
 
 `make` runs, in order: `rules` (extract + check the table), `signoff` (synth of every cell in cells/, one kit
 DRC run over all of them, kit LVS per cell, abutment rows, reports/signoff.md), `converters` (benches of
 the level converters against sg13g2_LevelUp, reports/level_converters.md), `study` (the 200-sample Monte
 Carlo study, reports/mc_study.md, and benchmarks/mc_session.md), `views` (views/tide_step.lef,
-views/tide_step_typ.lib, views/tide_step_slow.lib, views/tide_step.v, one datasheet PNG per cell in
+views/tide_step_{typ,slow,fast}.lib, views/tide_step.v, one datasheet PNG per cell in
 build/datasheets). `make block` runs the ORFS block (needs views/), reports/block.md.
 
 ## Layout of the repository
