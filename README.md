@@ -45,7 +45,7 @@ build/datasheets). `make block` runs the ORFS block (needs views/), reports/bloc
     tide_step/views.py     LEF and the views command; liberty.py: characterisation and Liberty; verilog.py
     tide_step/datasheet.py one-page datasheets
     tide_step/block.py     the ORFS block (blocks/tide_block): cells, sign-off, gate-level sim, report
-    views/                 committed LEF, Liberty (typ, slow) and Verilog of every signed-off cell
+    views/                 committed LEF, Liberty (typ, slow, fast) and Verilog of every signed-off cell
     rules/sg13g2.yaml      the committed rule table
     cells/                 CDL sources of our cells (`*.TIDE function=... probe=...` lines carry the cell's function)
     benches/               how each converter size was chosen (README.md) and the raw bench results
