@@ -305,23 +305,6 @@ foreach lib [[ord::get_db] getLibs] {{
         assert all(h == "11340" for _w, h, _n in got.values())
 
 
-def _lef_rects(text: str, macro: str) -> dict[tuple[str, str], list[tuple[float, ...]]]:
-    """(pin or 'OBS', layer) -> rects of one MACRO."""
-    body = text.split(f"MACRO {macro}\n", 1)[1].split(f"END {macro}\n", 1)[0]
-    out, owner, layer = {}, None, None
-    for ln in body.splitlines():
-        w = ln.split()
-        if w[:1] == ["PIN"]:
-            owner = w[1]
-        elif w[:1] == ["OBS"]:
-            owner = "OBS"
-        elif w[:1] == ["LAYER"] and owner:
-            layer = w[1]
-        elif w[:1] == ["RECT"]:
-            out.setdefault((owner, layer), []).append(tuple(float(x) for x in w[1:5]))
-    return out
-
-
 def test_lef_ports_and_obs_cover_the_metal_exactly(built):
     """Every Metal1/Metal2/Via1 shape of the GDS is in exactly one pin's PORT or in OBS, and a supply pin
     carries all of its net's metal (VDDL: the Metal1 strap, the Via1 and the Metal2 track)."""
@@ -331,7 +314,7 @@ def test_lef_ports_and_obs_cover_the_metal_exactly(built):
         ly = db.Layout()
         ly.read(str(built / f"cells/{cell}.gds"))
         top = ly.top_cell()
-        rects = _lef_rects(text, cell)
+        rects = views.read_lef(text)[cell].rects
         for layer, ld in (("Metal1", (8, 0)), ("Metal2", (10, 0)), ("Via1", (19, 0))):
             li = ly.find_layer(*ld)
             drawn = db.Region(top.begin_shapes_rec(li)).merged() if li is not None else db.Region()

@@ -25,17 +25,6 @@ _FUNC = re.compile(r"^\*\.TIDE\s+function=(\w+)=(\S+)", re.M)
 _OPT = re.compile(r"^\*\.TIDE\s+(.+)$", re.M)
 
 
-def lef_sizes(lef: Path) -> dict[str, tuple[float, float]]:
-    sizes, cur = {}, None
-    for line in lef.read_text().splitlines():
-        s = line.split()
-        if s[:1] == ["MACRO"]:
-            cur = s[1]
-        elif cur and s[:1] == ["SIZE"]:
-            sizes[cur] = (float(s[1]), float(s[3]))
-    return sizes
-
-
 def build_lib(cells_dir: Path, out: Path, cir_dir: Path = Path("cells")) -> None:
     from . import synth, views
     out.mkdir(parents=True, exist_ok=True)
@@ -113,33 +102,18 @@ def pin_access(lef_text: str) -> dict[str, list[str]]:
     with the kit's Via1 enclosure (0.01 / 0.05 endcap) whose Metal2 landing (0.19 + 0.005 / 0.05) stays
     Mn.b 0.21 from every other Metal2 of the macro; pins that have Metal2 of their own count as reachable.
     Returns {macro: [pin, ...]} (same verdict as the router's DRT-0073 for buf_hv_x1/A)."""
-    def um(v):
-        return int(round(float(v) * 1000))
+    from .views import read_lef
+
+    def um(r):
+        return tuple(int(round(v * 1000)) for v in r)
     out: dict[str, list[str]] = {}
-    for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1", lef_text, re.S | re.M):
-        name, body = m.group(1), m.group(2)
-        pins, use = {}, {}
-        for p in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1", body, re.S | re.M):
-            cur, rs = None, []
-            use[p.group(1)] = "SIGNAL" if "USE SIGNAL" in p.group(2) else "SUPPLY"
-            for line in p.group(2).splitlines():
-                tk = line.split()
-                if tk[:1] == ["LAYER"]:
-                    cur = tk[1]
-                elif tk[:1] == ["RECT"]:
-                    rs.append((cur, *map(um, tk[1:5])))
-            pins[p.group(1)] = rs
-        obs, cur = [], None
-        o = re.search(r"^  OBS\n(.*?)^  END", body, re.S | re.M)
-        if o:
-            for line in o.group(1).splitlines():
-                tk = line.split()
-                if tk[:1] == ["LAYER"]:
-                    cur = tk[1]
-                elif tk[:1] == ["RECT"]:
-                    obs.append((cur, *map(um, tk[1:5])))
+    for name, mac in read_lef(lef_text).items():
+        pins = {pn: [] for pn in mac.use}
+        obs = []
+        for (owner, layer), rs in mac.rects.items():
+            (obs if owner == "OBS" else pins[owner]).extend((layer, *um(r)) for r in rs)
         for pn, rs in pins.items():
-            if use[pn] != "SIGNAL" or any(r[0] == "Metal2" for r in rs):
+            if mac.use[pn] != "SIGNAL" or any(r[0] == "Metal2" for r in rs):
                 continue
             m1 = [r[1:] for r in rs if r[0] == "Metal1"]
             m2 = [r[1:] for r in obs if r[0] == "Metal2"] + \
@@ -203,17 +177,6 @@ def kit_fill(src: Path, out: Path, top: str) -> None:
     filled.unlink()
 
 
-def rdb_counts(lyrdb: Path) -> dict[str, int]:
-    import klayout.rdb as rdb
-    r = rdb.ReportDatabase("")
-    r.load(str(lyrdb))
-    out: dict[str, int] = {}
-    for it in r.each_item():
-        n = r.category_by_id(it.category_id()).name()
-        out[n] = out.get(n, 0) + 1
-    return dict(sorted(out.items()))
-
-
 def signoff(results: Path, lib: Path, out: Path, top: str, cores: int, python_exe: str) -> dict:
     import json
     import subprocess
@@ -246,7 +209,8 @@ def signoff(results: Path, lib: Path, out: Path, top: str, cores: int, python_ex
         res["drc_s"] = round(time.perf_counter() - t1, 1)
     res["lvs_match"] = "Congratulations! Netlists match" in (out / "lvs.log").read_text()
     full = sorted(drc_dir.glob("*_full.lyrdb"))
-    res["drc_markers"] = rdb_counts(full[0]) if full else None
+    from .check import count_markers
+    res["drc_markers"] = dict(sorted(count_markers(full[0]).items())) if full else None
     dens = {}
     for f in drc_dir.glob("*density.log"):
         for m in re.finditer(r"(\w+)\s+Density % = ([\d.]+)%\s+\[(.*?)\]", f.read_text()):

@@ -215,6 +215,7 @@ def run_point(pt: Point, text: str, sub: Cell, load: float, progress: bool = Fal
         p = subprocess.Popen(["ngspice", "-b", "mc.sp"], cwd=wd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                              text=True, env=env)
         t0 = time.perf_counter()
+        failures = 0
         tail: list[str] = []
         for line in p.stdout:
             tail = (tail + [line])[-20:]
@@ -226,7 +227,8 @@ def run_point(pt: Point, text: str, sub: Cell, load: float, progress: bool = Fal
             for f in ("ih_low", "il_low", "ih_high", "il_high"):
                 r[f] = -r[f]  # current delivered by the supply, positive
             pt.rows.append(judge(r, pt))
-            if max_failures is not None and sum(not x["converts"] for x in pt.rows) > max_failures:
+            failures += not pt.rows[-1]["converts"]
+            if max_failures is not None and failures > max_failures:
                 p.kill()
                 pt.stopped_early = True
                 break

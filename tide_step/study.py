@@ -32,14 +32,22 @@ def jobs(corners: list[str]) -> list[tuple[str, str, str]]:
     return out
 
 
-def run(job, samples, search_samples, target, seed, build: Path) -> dict:
-    cell, corner, netlist = job
+def nominal_point(cell: str, corner: str, netlist: str, samples: int, seed: int, build: Path,
+                  process: bool = False):
+    """One point at the corner's nominal supplies with the release-1 load, written to build/mc:
+    (cell text, cell info, load, summary)."""
     text, info = mc.load_cell(cell, Path("cells"), build, extracted=netlist == "extracted")
     load = mc.default_load(info)
     _, _, vl, vh = sim.CORNERS[corner]
-    pt = mc.run_point(mc.Point(cell, corner, vl, vh, samples, seed, netlist), text, info, load)
+    pt = mc.run_point(mc.Point(cell, corner, vl, vh, samples, seed, netlist, process), text, info, load)
     mc.write_point(pt, build / "mc")
-    res = {"cell": cell, "corner": corner, "netlist": netlist, "load": load, "nominal": mc.summary(pt)}
+    return text, info, load, mc.summary(pt)
+
+
+def run(job, samples, search_samples, target, seed, build: Path) -> dict:
+    cell, corner, netlist = job
+    text, info, load, nominal = nominal_point(cell, corner, netlist, samples, seed, build)
+    res = {"cell": cell, "corner": corner, "netlist": netlist, "load": load, "nominal": nominal}
     low, trail = mc.vddl_search(text, info, corner, search_samples, seed, target, netlist, load, False,
                                 nominal=res["nominal"])
     res.update(lowest_vddl=low, search=[{"vddl": s["vddl"], "converts": s["converts"], "samples": s["samples"],
@@ -127,12 +135,7 @@ def process_study(samples: int, seed: int, n_jobs: int, build: Path, report: Pat
 
     def one(job):
         (cell, netlist), proc = job
-        text, info = mc.load_cell(cell, Path("cells"), build, extracted=netlist == "extracted")
-        _, _, vl, vh = sim.CORNERS["typ"]
-        pt = mc.run_point(mc.Point(cell, "typ", vl, vh, samples, seed, netlist, proc), text, info,
-                          mc.default_load(info))
-        mc.write_point(pt, build / "mc")
-        return cell, netlist, proc, mc.summary(pt)
+        return cell, netlist, proc, nominal_point(cell, "typ", netlist, samples, seed, build, proc)[3]
     t0 = time.perf_counter()
     with ThreadPoolExecutor(n_jobs) as ex:
         res = list(ex.map(one, [(c, p) for c in cells for p in (False, True)]))

@@ -2,6 +2,8 @@
 from __future__ import annotations
 
 import json
+import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -101,6 +103,35 @@ def macro_lef(gds: Path, sub: Subckt, t: Template, supplies: dict[str, str]) -> 
         lines += ["  OBS", *obs_lines, "  END"]
     lines += [f"END {sub.name}", ""]
     return "\n".join(lines)
+
+
+@dataclass
+class LefMacro:
+    rects: dict[tuple[str, str], list[tuple[float, ...]]]   # (pin name or 'OBS', layer) -> rects in um
+    use: dict[str, str]                                      # pin -> USE (SIGNAL, POWER, GROUND)
+
+
+def read_lef(text: str) -> dict[str, LefMacro]:
+    """The macros of a LEF written by write_lef, as their pin/OBS rectangles and pin USE."""
+    out: dict[str, LefMacro] = {}
+    for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1", text, re.S | re.M):
+        mac = LefMacro({}, {})
+        owner = layer = None
+        for ln in m.group(2).splitlines():
+            w = ln.split()
+            if w[:1] == ["PIN"]:
+                owner = w[1]
+                mac.use.setdefault(owner, "")
+            elif w[:1] == ["OBS"]:
+                owner = "OBS"
+            elif w[:1] == ["USE"] and owner:
+                mac.use[owner] = w[1]
+            elif w[:1] == ["LAYER"] and owner:
+                layer = w[1]
+            elif w[:1] == ["RECT"]:
+                mac.rects.setdefault((owner, layer), []).append(tuple(float(x) for x in w[1:5]))
+        out[m.group(1)] = mac
+    return out
 
 
 def write_lef(cells: list[tuple[Path, Subckt]], t: Template, path: Path) -> None:
