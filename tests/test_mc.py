@@ -143,3 +143,20 @@ def test_process_variation_widens_the_spread_and_is_typ_only(kit):
     assert sig[True] > 1.5 * sig[False], sig
     with pytest.raises(UserError, match="mos_ss_stat"):
         mc.deck(text, info, "slow", 1.08, 3.0, 2, 1, ld, process=True)
+
+
+def test_static_current_is_the_dc_point_of_each_sample(kit):
+    """Static current is each sample's DC operating point (its own mismatch draw), not the transient's tail:
+    cmlc_x1's floating mirror gates still settle 8 ns after an edge (nA in the window) while its DC current
+    is pA; the TG-family tgblc_x1 leaks microamps through its pass gate with A high in DC as well. Every
+    sample's two DC points hold Y at opposite rails."""
+    cm = _point("cmlc_x1", 5, n=4)
+    s = mc.summary(cm)
+    st = s["stats"]
+    assert s["dc_state_ok"] == 4
+    for k in ("ih_high", "ih_low", "il_high", "il_low"):
+        assert st[k]["n"] == 4 and abs(st[k]["mean"]) < 0.1e-9, (k, st[k])
+    assert abs(st["ihw_low"]["mean"]) > 1e-9, "the window 8 ns after A falls still carries the settling tail"
+    tg = mc.summary(_point("tgblc_x1", 5, n=4))
+    assert tg["dc_state_ok"] == 4
+    assert tg["stats"]["ih_high"]["mean"] > 1e-6 and tg["stats"]["ih_low"]["mean"] < 1e-9

@@ -30,8 +30,17 @@ EDGE = 50e-12
 # spblc_x1 typ mean tPLH by 1 ps of 504 (measured side by side, 20 samples, same seed).
 TSTEP = 20e-12
 UNSET = 9.99e99       # a meas that fails leaves this; read back as NaN
-FIELDS = ["tplh", "tphl", "trise", "tfall", "yhi", "ylo", "ih_low", "il_low", "ih_high", "il_high",
-          "e_rise", "e_fall", "vx", "tend"]
+TRAN_FIELDS = ["tplh", "tphl", "trise", "tfall", "yhi", "ylo", "ihw_low", "ilw_low", "ihw_high", "ilw_high",
+               "e_rise", "e_fall", "vx", "tend"]
+DC_FIELDS = ["ih_low", "il_low", "ih_high", "il_high", "ydc_low", "ydc_high"]
+FIELDS = TRAN_FIELDS[:-1] + DC_FIELDS + ["tend"]
+# Static current (ih_*/il_*: from VDDH / VDDL with A held low / high) is the DC operating point of the sample's own
+# mismatch draw: `dc Va 0 VDDL VDDL` after the transient, two points, the second continued from the first as a
+# slow input would. ydc_* is Y at those points (the state the solver settled in). ihw_*/ilw_* are the transient's
+# currents 0.1-2 ns before the next input edge (8 ns after the last one), kept as the settling current: in cells
+# with floating nodes (CMLC: M, M2, X, X2) the input edge's coupling kick decays there in subthreshold for
+# hundreds of ns, so that window measures a settling tail, not the static current.
+CURRENTS = ("ih_low", "il_low", "ih_high", "il_high", "ihw_low", "ilw_low", "ihw_high", "ilw_high")
 
 
 @dataclass
@@ -179,22 +188,31 @@ def deck(text: str, cell: Cell, corner: str, vddl: float, vddh: float, samples: 
         blocks.append(f"""reset
 tran {TSTEP} {T_STOP}
 let tend = time[length(time) - 1]
-{chr(10).join(f'let {f} = {UNSET}' for f in FIELDS if f != 'tend')}
+{chr(10).join(f'let {f} = {UNSET}' for f in TRAN_FIELDS if f != 'tend')}
 meas tran tplh trig v(a) val={vddl / 2} {'rise' if noninv else 'fall'}=1 targ v(y) val={vddh / 2} rise=1
 meas tran tphl trig v(a) val={vddl / 2} {'fall' if noninv else 'rise'}=1 targ v(y) val={vddh / 2} fall=1
 meas tran trise trig v(y) val={0.1 * vddh} rise=1 targ v(y) val={0.9 * vddh} rise=1
 meas tran tfall trig v(y) val={0.9 * vddh} fall=1 targ v(y) val={0.1 * vddh} fall=1
 meas tran yhi find v(y) at={t_hi + SETTLE}
 meas tran ylo find v(y) at={t_lo + SETTLE}
-meas tran ih_high avg i(vh) from={T_FALL - 2e-9} to={T_FALL - 0.1e-9}
-meas tran il_high avg i(vl) from={T_FALL - 2e-9} to={T_FALL - 0.1e-9}
-meas tran ih_low avg i(vh) from={T_STOP - 2e-9} to={T_STOP - 0.1e-9}
-meas tran il_low avg i(vl) from={T_STOP - 2e-9} to={T_STOP - 0.1e-9}
+meas tran ihw_high avg i(vh) from={T_FALL - 2e-9} to={T_FALL - 0.1e-9}
+meas tran ilw_high avg i(vl) from={T_FALL - 2e-9} to={T_FALL - 0.1e-9}
+meas tran ihw_low avg i(vh) from={T_STOP - 2e-9} to={T_STOP - 0.1e-9}
+meas tran ilw_low avg i(vl) from={T_STOP - 2e-9} to={T_STOP - 0.1e-9}
 let pw = -({vddh} * i(vh) + {vddl} * i(vl))
 meas tran e_rise integ pw from={T_RISE - 0.1e-9} to={T_RISE + SETTLE}
 meas tran e_fall integ pw from={T_FALL - 0.1e-9} to={T_FALL + SETTLE}
 {'meas tran vx find v(x1.vx) at=' + repr(T_FALL - 0.2e-9) if has_vx else ''}
-echo "SAMPLE {k} $&tplh $&tphl $&trise $&tfall $&yhi $&ylo $&ih_low $&il_low $&ih_high $&il_high $&e_rise $&e_fall $&vx $&tend"
+echo "SAMPLE {k} {' '.join('$&' + f for f in TRAN_FIELDS)}"
+dc va 0 {vddl} {vddl}
+{chr(10).join(f'let {f} = {UNSET}' for f in DC_FIELDS)}
+meas dc ih_low find i(vh) at=0
+meas dc il_low find i(vl) at=0
+meas dc ydc_low find v(y) at=0
+meas dc ih_high find i(vh) at={vddl}
+meas dc il_high find i(vl) at={vddl}
+meas dc ydc_high find v(y) at={vddl}
+echo "DCPOINT {k} {' '.join('$&' + f for f in DC_FIELDS)}"
 destroy all""")
     del rise_out, fall_out
     return f"""* tide-step mc: {cell.name} {corner} VDDL={vddl} VDDH={vddh} samples={samples} seed={seed}
@@ -236,14 +254,20 @@ def run_point(pt: Point, text: str, sub: Cell, load: float, progress: bool = Fal
         t0 = time.perf_counter()
         failures = 0
         tail: list[str] = []
+        part: dict = {}
         for line in p.stdout:
             tail = (tail + [line])[-20:]
-            m = re.match(r"^SAMPLE (\d+) (.*)$", line.strip())
+            m = re.match(r"^(SAMPLE|DCPOINT) (\d+) (.*)$", line.strip())
             if not m:
                 continue
-            vals = [float(v) if _num(v) and float(v) < UNSET / 2 else math.nan for v in m.group(2).split()]
-            r = dict(zip(FIELDS, vals))
-            for f in ("ih_low", "il_low", "ih_high", "il_high"):
+            vals = [float(v) if _num(v) and float(v) < UNSET / 2 else math.nan for v in m.group(3).split()]
+            if m.group(1) == "SAMPLE":   # the transient's figures; the sample is complete with its DC point
+                part = {"k": int(m.group(2)), **dict(zip(TRAN_FIELDS, vals))}
+                continue
+            if part.pop("k", None) != int(m.group(2)):
+                raise RuntimeError(f"ngspice: DC point {m.group(2)} without its transient:\n{''.join(tail)}")
+            r = {**part, **dict(zip(DC_FIELDS, vals))}
+            for f in CURRENTS:
                 r[f] = -r[f]  # current delivered by the supply, positive
             pt.rows.append(judge(r, pt))
             failures += not pt.rows[-1]["converts"]
@@ -314,13 +338,22 @@ def summary(pt: Point) -> dict:
            "netlist": pt.netlist, "pre_layout": _pre_layout(pt.netlist), "variation": "process+mismatch" if pt.process else "mismatch", "converts": k, "fraction": k / n if n else math.nan, "ci95": [lo, hi], "stats": {}}
     ok = [r for r in pt.rows if r["converts"]]
     for f in FIELDS[:-1]:
-        v = np.array([r[f] for r in (ok if f not in ("ih_low", "il_low", "ih_high", "il_high", "vx") else pt.rows)
+        v = np.array([r[f] for r in (ok if f not in (*CURRENTS, "vx", "ydc_low", "ydc_high") else pt.rows)
                       if not math.isnan(r[f])])
         if v.size:
             out["stats"][f] = {"mean": float(v.mean()), "sigma": float(v.std(ddof=1)) if v.size > 1 else 0.0,
                                "min": float(v.min()), "max": float(v.max()), "n": int(v.size)}
     out["failures"] = sorted({r["reason"] for r in pt.rows if not r["converts"]})[:5]
+    out["dc_state_ok"] = sum(dc_state_ok(r, pt.vddh) for r in pt.rows)   # samples whose DC points hold Y at the rails
     return out
+
+
+def dc_state_ok(r: dict, vddh: float) -> bool:
+    """The two DC points of a sample settle in opposite full-swing states of Y (their currents are static ones)."""
+    lo, hi = r.get("ydc_low", math.nan), r.get("ydc_high", math.nan)
+    return bool((lo < 0.1 * vddh and hi > 0.9 * vddh) or (lo > 0.9 * vddh and hi < 0.1 * vddh))
+
+
 
 
 def _pre_layout(netlist: str) -> str:

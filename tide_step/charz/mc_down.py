@@ -33,7 +33,11 @@ SETTLE = 5e-9
 EDGE = 50e-12
 TSTEP = 20e-12
 UNSET = 9.99e99
-FIELDS = ["tplh", "tphl", "yhi", "ylo", "vt_up", "vt_dn", "il_hi", "il_lo", "tend"]
+TRAN_FIELDS = ["tplh", "tphl", "yhi", "ylo", "vt_up", "vt_dn", "ilw_hi", "ilw_lo", "tend"]
+DC_FIELDS = ["il_hi", "il_lo", "ih_hi", "ih_lo"]
+# il_*/ih_*: static current from VDDL / VDDH, the DC operating point of the sample's own mismatch draw with A held
+# at VDDH (hi) and 0 (lo), as tide_step.charz.mc; ilw_*: the transient's average 0.1-2 ns before the next edge.
+FIELDS = TRAN_FIELDS[:-1] + DC_FIELDS + ["tend"]
 CRITERION = (f"A 0 -> VDDH at {T_RISE * 1e9:.0f} ns and back at {T_FALL * 1e9:.0f} ns (50 ps edges); converts if Y "
              f"> 0.9 VDDL and < 0.1 VDDL {SETTLE * 1e9:.0f} ns after the edges, with both 50 % delays inside that "
              f"time. Thresholds: A ramps 0 -> VDDH -> 0 over {T_RAMP * 1e9:.0f} ns each way; VT+ / VT- = A where Y "
@@ -52,16 +56,23 @@ def deck(text: str, cell: str, corner: str, vddl: float, vddh: float, samples: i
         blocks.append(f"""reset
 tran {TSTEP} {t_stop}
 let tend = time[length(time) - 1]
-{chr(10).join(f'let {f} = {UNSET}' for f in FIELDS if f != 'tend')}
+{chr(10).join(f'let {f} = {UNSET}' for f in TRAN_FIELDS if f != 'tend')}
 meas tran tplh trig v(a) val={vddh / 2} rise=1 targ v(y) val={vddl / 2} rise=1
 meas tran tphl trig v(a) val={vddh / 2} fall=1 targ v(y) val={vddl / 2} fall=1
 meas tran yhi find v(y) at={T_RISE + SETTLE}
 meas tran ylo find v(y) at={T_FALL + SETTLE}
 meas tran vt_up find v(a) when v(y)={vddl / 2} rise=2
 meas tran vt_dn find v(a) when v(y)={vddl / 2} fall=2
-meas tran il_hi avg i(vl) from={T_FALL - 2e-9} to={T_FALL - 0.1e-9}
-meas tran il_lo avg i(vl) from={r0 - 2e-9} to={r0 - 0.1e-9}
-echo "SAMPLE {k} $&tplh $&tphl $&yhi $&ylo $&vt_up $&vt_dn $&il_hi $&il_lo $&tend"
+meas tran ilw_hi avg i(vl) from={T_FALL - 2e-9} to={T_FALL - 0.1e-9}
+meas tran ilw_lo avg i(vl) from={r0 - 2e-9} to={r0 - 0.1e-9}
+echo "SAMPLE {k} {' '.join('$&' + f for f in TRAN_FIELDS)}"
+dc va 0 {vddh} {vddh}
+{chr(10).join(f'let {f} = {UNSET}' for f in DC_FIELDS)}
+meas dc il_lo find i(vl) at=0
+meas dc ih_lo find i(vh) at=0
+meas dc il_hi find i(vl) at={vddh}
+meas dc ih_hi find i(vh) at={vddh}
+echo "DCPOINT {k} {' '.join('$&' + f for f in DC_FIELDS)}"
 destroy all""")
     return f"""* tide-step mc_down: {cell} {corner} VDDL={vddl} VDDH={vddh} samples={samples} seed={seed}
 .lib cornerMOSlv.lib {sec}_mismatch
@@ -111,21 +122,27 @@ def run_point(pt: Point, text: str, load: float, max_failures: int | None = None
         env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(sim.KIT.parent), OMP_NUM_THREADS="1")
         p = subprocess.Popen(["ngspice", "-b", "mc.sp"], cwd=wd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                              text=True, env=env)
-        failures, tail = 0, []
+        failures, tail, part = 0, [], {}
         for line in p.stdout:
             tail = (tail + [line])[-20:]
-            m = re.match(r"^SAMPLE (\d+) (.*)$", line.strip())
+            m = re.match(r"^(SAMPLE|DCPOINT) (\d+) (.*)$", line.strip())
             if not m:
                 continue
             vals = []
-            for v in m.group(2).split():
+            for v in m.group(3).split():
                 try:
                     f = float(v)
                 except ValueError:
                     f = math.nan
                 vals.append(f if f < UNSET / 2 else math.nan)
-            r = dict(zip(FIELDS, vals))
-            r["il_hi"], r["il_lo"] = -r["il_hi"], -r["il_lo"]   # delivered by VDDL, positive
+            if m.group(1) == "SAMPLE":   # the transient's figures; the sample is complete with its DC point
+                part = {"k": int(m.group(2)), **dict(zip(TRAN_FIELDS, vals))}
+                continue
+            if part.pop("k", None) != int(m.group(2)):
+                raise RuntimeError(f"ngspice: DC point {m.group(2)} without its transient:\n{''.join(tail)}")
+            r = {**part, **dict(zip(DC_FIELDS, vals))}
+            for f in ("il_hi", "il_lo", "ih_hi", "ih_lo", "ilw_hi", "ilw_lo"):
+                r[f] = -r[f]   # delivered by the supply, positive
             pt.rows.append(judge(r, pt.vddl, T_STOP if ramp else T_RAMP0))
             failures += not pt.rows[-1]["converts"]
             if max_failures is not None and failures > max_failures:
@@ -148,7 +165,7 @@ def summary(pt: Point) -> dict:
            "netlist": pt.netlist, "converts": k, "fraction": k / n if n else math.nan, "ci95": [lo, hi], "stats": {}}
     ok = [r for r in pt.rows if r["converts"]]
     for f in FIELDS[:-1]:
-        v = np.array([r[f] for r in (ok if f not in ("il_hi", "il_lo") else pt.rows) if not math.isnan(r[f])])
+        v = np.array([r[f] for r in (ok if f not in ("il_hi", "il_lo", "ih_hi", "ih_lo", "ilw_hi", "ilw_lo") else pt.rows) if not math.isnan(r[f])])
         if v.size:
             out["stats"][f] = {"mean": float(v.mean()), "sigma": float(v.std(ddof=1)) if v.size > 1 else 0.0,
                                "min": float(v.min()), "max": float(v.max()), "n": int(v.size)}

@@ -137,7 +137,8 @@ def write_report(a, bench_rows: list[dict], mc_rows: list[dict], areas: dict, lo
           "(min-max) over the converting samples. Lowest VDDL: bisection to 0.01 V between 0.3 V and nominal at the "
           f"corner's nominal VDDH, the same {a.search_samples} samples (same seed) at each step, >= "
           f"{a.target:.0%} converting; a step stops once more samples failed than that allows; the threshold ramp "
-          "is left out of the search decks.", ""]
+          "is left out of the search decks. Static current I(VDDL): each sample's DC operating point (its own "
+          "mismatch draw) with A held at VDDH (A=1) and at 0 (A=0).", ""]
     L += mc_table(mc_rows)
     return "\n".join(L) + "\n"
 

@@ -766,8 +766,8 @@ def render(rows: list[dict], sweeps: list[dict], args_line: str, minutes: float)
            "5 ns after each edge, both delays < 5 ns). Yield is the fraction of the extracted samples that convert "
            "(converting/samples). 'before' is the nominal cell, 'after' the sized variant, both re-run with the "
            "confirming sample count and the same seed; the sizing iterations ran with the sample count named "
-           "in the table. Static current: average supply current, last 2 ns of each input state, typ, at the "
-           "target VDDL; energy per output transition (both supplies) at the target VDDL, typ.", "",
+           "in the table. Static current: DC operating point of each sample with A held low / high (tide_step.charz.mc), "
+           "typ, at the target VDDL; energy per output transition (both supplies) at the target VDDL, typ.", "",
            "## Per topology", "",
            "| topology | cell | variant | target VDDL typ | target VDDL slow | yield before typ | yield before slow "
            "| yield after typ | yield after slow | area before um^2 | area after um^2 | tPLH/tPHL before ps | "

@@ -146,6 +146,10 @@ def _stat(s: dict, key: str, scale: float, fmt: str = "{:.3g}") -> str:
     return f"{fmt.format(st['mean'] * scale)} ± {fmt.format(st['sigma'] * scale)}"
 
 
+def _dc_state(s: dict) -> str:
+    return f"{s['dc_state_ok']}/{s['samples']}" if "dc_state_ok" in s else "n/a"
+
+
 def write_report(path: Path, results: list[dict], a, secs: float, plots: list[str]) -> None:
     lines = ["# Monte Carlo study of the release-1 level converters", "",
              f"Written by `python -m tide_step.studies.study --samples {a.samples} --search-samples {a.search_samples} "
@@ -159,7 +163,11 @@ def write_report(path: Path, results: list[dict], a, secs: float, plots: list[st
              "(50 ps edges); EN at VDDL. A sample converts if Y is beyond 90 % / within 10 % of VDDH 5 ns after each "
              "edge, both 50 % delays are under 5 ns and the transient completes. Load: 4x the input cap of our "
              "inv_hv_x1 per unit drive. Corners: typ = tt, 25 C, VDDL 1.2 V, VDDH 3.3 V; slow = ss, 125 C, "
-             "1.08 V / 3.0 V. Static current = average supply current over the last 2 ns of each input state. "
+             "1.08 V / 3.0 V. Static current = the DC operating point of each sample, on its own mismatch draw: after the "
+             "transient a two-point DC sweep holds A at 0 and then at VDDL ('DC state': samples whose two points "
+             "settle with Y at opposite rails). Settling current = the transient's average supply current 0.1-2 ns "
+             "before the next input edge, 8 ns after the last one (cells with floating nodes, such as the CMLC's "
+             "mirror gates, are still settling there). "
              f"Lowest VDDL: bisection to 10 mV between 0.3 V and nominal, the same {a.search_samples} samples "
              f"(same seed) at each step, target {a.target:.0%} converting; a step stops as soon as more samples have "
              "failed than the target allows (it cannot pass any more). 'converts' gives the 95 % "
@@ -179,8 +187,9 @@ def write_report(path: Path, results: list[dict], a, secs: float, plots: list[st
     for corner in a.corners:
         lines += [f"## {corner}", "",
                   "| cell | netlist | converts (95 % CI) | lowest VDDL | tPLH ps | tPHL ps | I(VDDH) A=1 nA | "
-                  "I(VDDH) A=0 nA | I(VDDL) A=1 nA | I(VDDL) A=0 nA | VX V |",
-                  "|---|---|---|---|---|---|---|---|---|---|---|"]
+                  "I(VDDH) A=0 nA | I(VDDL) A=1 nA | I(VDDL) A=0 nA | DC state | settling I(VDDH) A=1 nA | "
+                  "settling I(VDDH) A=0 nA | VX V |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for r in results:
             if r["corner"] != corner:
                 continue
@@ -190,7 +199,8 @@ def write_report(path: Path, results: list[dict], a, secs: float, plots: list[st
                          f"({s['ci95'][0]:.3f}-{s['ci95'][1]:.3f}) | {low} | {_stat(s, 'tplh', 1e12)} | "
                          f"{_stat(s, 'tphl', 1e12)} | {_stat(s, 'ih_high', 1e9)} | {_stat(s, 'ih_low', 1e9)} | "
                          f"{_stat(s, 'il_high' if 'il_high' in s['stats'] else 'il_hi', 1e9)} | "
-                         f"{_stat(s, 'il_low' if 'il_low' in s['stats'] else 'il_lo', 1e9)} | {_stat(s, 'vx', 1)} |")
+                         f"{_stat(s, 'il_low' if 'il_low' in s['stats'] else 'il_lo', 1e9)} | {_dc_state(s)} | "
+                         f"{_stat(s, 'ihw_high', 1e9)} | {_stat(s, 'ihw_low', 1e9)} | {_stat(s, 'vx', 1)} |")
         lines.append("")
     for p in plots:
         lines.append(f"![{p}]({p})")
