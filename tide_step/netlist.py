@@ -120,6 +120,19 @@ def _lines(path: Path):
         yield no, cur
 
 
+def cell_in(cdl: Path, cell: str, who: str, missing: str = "no netlist") -> Subckt:
+    """Subcircuit `cell` of the CDL file `cdl`, or a UserError that names the file and the cells it holds
+    (`who` starts the message; `missing` says what a missing file means)."""
+    cdl = Path(cdl)
+    if not cdl.is_file():
+        raise UserError(f"{who}: {missing} {cell} (no {cdl})")
+    subs = parse_cdl(cdl)
+    if cell not in subs:
+        raise UserError(f"{who}: {cdl} defines {', '.join(subs) or 'no cell'}, not {cell} "
+                        f"(the file must hold .SUBCKT {cell})")
+    return subs[cell]
+
+
 def parse_cdl(path: Path) -> dict[str, Subckt]:
     """Parse a CDL file; returns subcircuits by name in file order. Raises UserError."""
     path = Path(path)

@@ -20,7 +20,7 @@ from pathlib import Path
 
 from tide_step.charz import sim
 from tide_step.errors import UserError
-from tide_step.netlist import Subckt, parse_cdl
+from tide_step.netlist import Subckt, cell_in
 from tide_step.signoff import check
 
 T_RISE, T_FALL, T_STOP = 2e-9, 12e-9, 22e-9
@@ -111,12 +111,7 @@ def cell_netlist(cell: str, cells_dir: Path, build: Path, extracted: bool,
     or older than cells/<cell>.cir), or the schematic from cells/<cell>.cir. The extracted netlist is
     canonicalised (check.canonical_spice): the same layout gives the same deck and the same numbers."""
     cdl = cells_dir / f"{cell}.cir"
-    if not cdl.is_file():
-        raise UserError(f"cell {cell}: no netlist {cdl}")
-    subs = parse_cdl(cdl)
-    if cell not in subs:
-        raise UserError(f"{cdl}: defines {', '.join(subs) or 'no cell'}, not {cell} (the file must hold .SUBCKT {cell})")
-    sub = subs[cell]
+    sub = cell_in(cdl, cell, f"cell {cell}", "no netlist for")
     if not extracted:
         return sim.spice_subckt(sub), sub
     gds = build / "cells" / f"{cell}.gds"
@@ -225,7 +220,12 @@ Va a 0 pwl(0 0 {T_RISE} 0 {T_RISE + EDGE} {vddl} {T_FALL} {vddl} {T_FALL + EDGE}
 Ven en 0 {vddl}
 {inst}
 Cl y 0 {load}
-.options reltol=1e-3
+{control(seed, blocks)}"""
+
+
+def control(seed: int, blocks: list[str]) -> str:
+    """The control section of a Monte Carlo deck: one ngspice thread, the seed, one block per sample."""
+    return f""".options reltol=1e-3
 .control
 set num_threads=1
 setseed {seed}
@@ -234,6 +234,28 @@ quit
 .endc
 .end
 """
+
+
+def read_samples(stream, tran_fields: list[str], dc_fields: list[str], currents, tail: list[str]):
+    """One dict per sample from a deck's `SAMPLE k <transient figures>` and `DCPOINT k <DC figures>` lines (a
+    meas that failed, printed as its UNSET value or as text, reads NaN); the named supply currents are turned
+    into the current the supply delivers (positive). `tail` keeps ngspice's last 20 lines for error messages."""
+    part: dict = {}
+    for line in stream:
+        tail[:] = (tail + [line])[-20:]
+        m = re.match(r"^(SAMPLE|DCPOINT) (\d+) (.*)$", line.strip())
+        if not m:
+            continue
+        vals = [float(v) if _num(v) and float(v) < UNSET / 2 else math.nan for v in m.group(3).split()]
+        if m.group(1) == "SAMPLE":   # the transient's figures; the sample is complete with its DC point
+            part = {"k": int(m.group(2)), **dict(zip(tran_fields, vals))}
+            continue
+        if part.pop("k", None) != int(m.group(2)):
+            raise RuntimeError(f"ngspice: DC point {m.group(2)} without its transient:\n{''.join(tail)}")
+        r = {**part, **dict(zip(dc_fields, vals))}
+        for f in currents:
+            r[f] = -r[f]
+        yield r
 
 
 def run_point(pt: Point, text: str, sub: Cell, load: float, progress: bool = False,
@@ -254,21 +276,7 @@ def run_point(pt: Point, text: str, sub: Cell, load: float, progress: bool = Fal
         t0 = time.perf_counter()
         failures = 0
         tail: list[str] = []
-        part: dict = {}
-        for line in p.stdout:
-            tail = (tail + [line])[-20:]
-            m = re.match(r"^(SAMPLE|DCPOINT) (\d+) (.*)$", line.strip())
-            if not m:
-                continue
-            vals = [float(v) if _num(v) and float(v) < UNSET / 2 else math.nan for v in m.group(3).split()]
-            if m.group(1) == "SAMPLE":   # the transient's figures; the sample is complete with its DC point
-                part = {"k": int(m.group(2)), **dict(zip(TRAN_FIELDS, vals))}
-                continue
-            if part.pop("k", None) != int(m.group(2)):
-                raise RuntimeError(f"ngspice: DC point {m.group(2)} without its transient:\n{''.join(tail)}")
-            r = {**part, **dict(zip(DC_FIELDS, vals))}
-            for f in CURRENTS:
-                r[f] = -r[f]  # current delivered by the supply, positive
+        for r in read_samples(p.stdout, TRAN_FIELDS, DC_FIELDS, CURRENTS, tail):
             pt.rows.append(judge(r, pt))
             failures += not pt.rows[-1]["converts"]
             if max_failures is not None and failures > max_failures:

@@ -24,7 +24,7 @@ import tempfile
 from pathlib import Path
 
 from tide_step.charz import dnlc, sim
-from tide_step.charz.mc import Point, clopper_pearson
+from tide_step.charz.mc import Point, clopper_pearson, control, read_samples
 from tide_step.errors import UserError
 
 T_RISE, T_FALL, T_RAMP0, T_RAMP = 2e-9, 12e-9, 22e-9, 50e-9
@@ -86,15 +86,7 @@ Vl vddl 0 {vddl}
 Va a 0 pwl(0 0 {T_RISE} 0 {T_RISE + EDGE} {vddh} {T_FALL} {vddh} {T_FALL + EDGE} 0 {r0} 0 {r1} {vddh} {r1 + T_RAMP} 0)
 {inst}
 Cl y 0 {load}
-.options reltol=1e-3
-.control
-set num_threads=1
-setseed {seed}
-{chr(10).join(blocks)}
-quit
-.endc
-.end
-"""
+{control(seed, blocks)}"""
 
 
 def judge(r: dict, vddl: float, t_stop: float = T_STOP) -> dict:
@@ -122,27 +114,9 @@ def run_point(pt: Point, text: str, load: float, max_failures: int | None = None
         env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(sim.KIT.parent), OMP_NUM_THREADS="1")
         p = subprocess.Popen(["ngspice", "-b", "mc.sp"], cwd=wd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                              text=True, env=env)
-        failures, tail, part = 0, [], {}
-        for line in p.stdout:
-            tail = (tail + [line])[-20:]
-            m = re.match(r"^(SAMPLE|DCPOINT) (\d+) (.*)$", line.strip())
-            if not m:
-                continue
-            vals = []
-            for v in m.group(3).split():
-                try:
-                    f = float(v)
-                except ValueError:
-                    f = math.nan
-                vals.append(f if f < UNSET / 2 else math.nan)
-            if m.group(1) == "SAMPLE":   # the transient's figures; the sample is complete with its DC point
-                part = {"k": int(m.group(2)), **dict(zip(TRAN_FIELDS, vals))}
-                continue
-            if part.pop("k", None) != int(m.group(2)):
-                raise RuntimeError(f"ngspice: DC point {m.group(2)} without its transient:\n{''.join(tail)}")
-            r = {**part, **dict(zip(DC_FIELDS, vals))}
-            for f in ("il_hi", "il_lo", "ih_hi", "ih_lo", "ilw_hi", "ilw_lo"):
-                r[f] = -r[f]   # delivered by the supply, positive
+        failures, tail = 0, []
+        for r in read_samples(p.stdout, TRAN_FIELDS, DC_FIELDS, ("il_hi", "il_lo", "ih_hi", "ih_lo", "ilw_hi", "ilw_lo"),
+                              tail):
             pt.rows.append(judge(r, pt.vddl, T_STOP if ramp else T_RAMP0))
             failures += not pt.rows[-1]["converts"]
             if max_failures is not None and failures > max_failures:

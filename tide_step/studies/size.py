@@ -63,7 +63,7 @@ from pathlib import Path
 
 from tide_step.charz import mc, sim
 from tide_step.errors import UserError
-from tide_step.netlist import MODELS, Device, Subckt, parse_cdl
+from tide_step.netlist import MODELS, Device, Subckt, cell_in, parse_cdl
 
 TOPOLOGIES = {"tgblc_x1": "TGBLC", "spblc_x1": "SPBLC", "tgblcg_x1": "TGBLC-G", "cmlc_x1": "CMLC", "cclc_x1": "CCLC"}
 DEFAULT_TARGETS = {"typ": 0.85, "slow": 0.90}
@@ -499,12 +499,7 @@ def size_cell(cell: str, targets: dict[str, float], target_yield: float, samples
     from tide_step.layout import synth
     t0 = time.perf_counter()
     cdl = cells_dir / f"{cell}.cir"
-    if not cdl.is_file():
-        raise UserError(f"size: unknown cell {cell} (no {cdl})")
-    subs = parse_cdl(cdl)
-    if cell not in subs:
-        raise UserError(f"size: {cdl} does not define {cell}")
-    src = subs[cell]
+    src = cell_in(cdl, cell, "size", "unknown cell")
     if not src.devices:
         raise UserError(f"size: cell {cell} has no devices")
     opts = synth.cell_options(cdl, src)

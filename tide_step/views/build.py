@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from tide_step.netlist import Subckt
+from tide_step.netlist import Subckt, cell_in
 from tide_step.template import Template
 
 PIN_LAYERS = {"Metal1": ((8, 0), (8, 2), (8, 25)), "Metal2": ((10, 0), (10, 2), (10, 25))}
@@ -230,7 +230,6 @@ def load_specs(cells_dir: Path, netlists: list[Path], report: Path | None, log=p
     cell's layout is compared with it (abut.check_gds) and a cell that differs is refused."""
     from tide_step.errors import UserError
     from tide_step.layout import synth
-    from tide_step.netlist import parse_cdl
     from tide_step.signoff import abut
     from tide_step.views import liberty
     ok = signed_off(report) if report else None
@@ -245,12 +244,7 @@ def load_specs(cells_dir: Path, netlists: list[Path], report: Path | None, log=p
         if report and report.is_file() and gds.stat().st_mtime > report.stat().st_mtime:
             newer.append(name)
         cdl = gds.with_suffix(".cdl")
-        if not cdl.is_file():
-            raise UserError(f"{cdl} missing (synth writes it beside the GDS)")
-        subs = parse_cdl(cdl)
-        if name not in subs:
-            raise UserError(f"{cdl}: holds {', '.join(subs) or 'no cell'}, not {name} (re-run synth)")
-        sub = subs[name]
+        sub = cell_in(cdl, name, "views", "no layout netlist (synth writes it beside the GDS) for")
         src, ssub = find_source(name, netlists)
         opts = synth.cell_options(src, ssub) if src else {}
         if ssub is not None and ssub.pins != sub.pins:
