@@ -160,3 +160,17 @@ def test_static_current_is_the_dc_point_of_each_sample(kit):
     tg = mc.summary(_point("tgblc_x1", 5, n=4))
     assert tg["dc_state_ok"] == 4
     assert tg["stats"]["ih_high"]["mean"] > 1e-6 and tg["stats"]["ih_low"]["mean"] < 1e-9
+
+
+def test_study_fingerprint_sees_the_deck_and_the_settings(kit, monkeypatch):
+    """--reuse takes an earlier point only when its fingerprint matches: the same job gives the same one; another
+    cell, sample count, corner or search setting gives another."""
+    from tide_step.studies import study
+    monkeypatch.chdir(ROOT)
+    f = lambda job, n=20, sn=20, t=0.99: study.fingerprint(job, n, sn, t, 1, ROOT / "build")  # noqa: E731
+    a = f(("cclc_x1", "typ", "schematic"))
+    assert a == f(("cclc_x1", "typ", "schematic"))
+    others = {f(("spblc_x1", "typ", "schematic")), f(("cclc_x1", "slow", "schematic")),
+              f(("cclc_x1", "typ", "schematic"), n=21), f(("cclc_x1", "typ", "schematic"), sn=30),
+              f(("cclc_x1", "typ", "schematic"), t=0.9), f(("dnlc_x1", "typ", "schematic"))}
+    assert a not in others and len(others) == 6

@@ -92,7 +92,41 @@ def run_down(job, samples, search_samples, target, seed) -> dict:
             "tplh_ps": tplh, "tphl_ps": tphl}
 
 
+BENCH_CODE = ("charz/mc.py", "charz/mc_down.py", "charz/sim.py", "studies/study.py")
+
+
+def fingerprint(job, samples: int, search_samples: int, target: float, seed: int, build: Path) -> str:
+    """What a point's result depends on: the deck of its nominal point (netlist as simulated, extracted or
+    schematic; models, corner, supplies, load, bench), the search settings and the bench code. A point of an
+    earlier run (--reuse) is taken only when its fingerprint is this one."""
+    import hashlib
+    cell, corner, netlist = job
+    _, _, vl, vh = sim.CORNERS[corner]
+    if is_down(cell):
+        import re
+
+        from tide_step.charz import dnlc, mc_down
+        m = re.search(r"_x(\d+)$", cell)
+        text = dnlc.netlist(cell, netlist)
+        deck = mc_down.deck(text, cell, corner, vl, vh, samples, seed, dnlc.load_for(int(m.group(1)) if m else 1, corner))
+    else:
+        text, info = mc.load_cell(cell, Path("cells"), build, extracted=netlist == "extracted")
+        deck = mc.deck(text, info, corner, vl, vh, samples, seed, mc.default_load(info))
+    h = hashlib.sha256(deck.encode())
+    h.update(f"{search_samples} {target}".encode())
+    root = Path(__file__).resolve().parents[1]
+    for f in BENCH_CODE:
+        h.update((root / f).read_bytes())
+    return h.hexdigest()[:16]
+
+
 def run(job, samples, search_samples, target, seed, build: Path) -> dict:
+    res = _run(job, samples, search_samples, target, seed, build)
+    res["fingerprint"] = fingerprint(job, samples, search_samples, target, seed, build)
+    return res
+
+
+def _run(job, samples, search_samples, target, seed, build: Path) -> dict:
     cell, corner, netlist = job
     if is_down(cell):
         return run_down(job, samples, search_samples, target, seed)
@@ -156,7 +190,8 @@ def write_report(path: Path, results: list[dict], a, secs: float, plots: list[st
              f"--yield {a.target} --seed {a.seed} --corners {','.join(a.corners)}` in {secs / 60:.1f} min "
              "(every figure below is from that run" + (
                  f"; {a.reused} of {len(results)} points were taken from {shown(a.reuse)}, the full results of an earlier "
-                 "run of the same command, seed and cells, and the others run now" if getattr(a, "reused", 0) else "")
+                 "run whose deck (netlist as simulated, models, supplies, load), search settings and bench code "
+                 "were the very same (study.fingerprint), and the others run now" if getattr(a, "reused", 0) else "")
              + ").", "",
              "Bench (tide_step/charz/mc.py): the kit's mismatch sections (mos_<corner>_mismatch, per-device agauss), all "
              "samples of a point in one ngspice session, seeded. A steps 0 -> VDDL at 2 ns and back at 12 ns "
@@ -281,8 +316,8 @@ def main(argv=None) -> int:
                     help="comma-separated subset of the study's cells (default: all of them)")
     ap.add_argument("--extracted-only", action="store_true", help="leave out the schematic rows")
     ap.add_argument("--reuse", type=Path, default=None,
-                    help="full results of an earlier run (build/mc/study.json): its points with the same cell, "
-                         "corner, netlist, samples and seed are taken as they are, only the others run")
+                    help="full results of an earlier run (build/mc/study.json): a point whose deck, search settings "
+                         "and bench code are the very same (study.fingerprint) is taken as it is, only the others run")
     ap.add_argument("--process-only", action="store_true",
                     help="only the global-process table (X1 cells and sg13g2_LevelUp at typ) -> reports/mc_process.md")
     a = ap.parse_args(argv)
@@ -307,10 +342,14 @@ def main(argv=None) -> int:
             print(f"study: --reuse {a.reuse}: no such file", file=sys.stderr)
             return 2
         for r in json.loads(a.reuse.read_text()):
-            n = r.get("nominal", {})
-            if n.get("samples") == a.samples and n.get("seed") == a.seed and len(r.get("search", [])) and \
-                    all(s.get("samples") == a.search_samples for s in r["search"]):
+            if r.get("fingerprint"):
                 old[(r["cell"], r["corner"], r["netlist"])] = r
+        # a point is taken over only when its deck, search settings and bench code are the very same
+        with ThreadPoolExecutor(a.j) as ex:
+            now = dict(zip(map(tuple, todo), ex.map(
+                lambda j: fingerprint(j, a.samples, a.search_samples, a.target, a.seed, a.build)
+                if tuple(j) in old else None, todo)))
+        old = {k: r for k, r in old.items() if now.get(k) == r["fingerprint"]}
     a.reused = sum(1 for j in todo if tuple(j) in old)
     results = []
     with ThreadPoolExecutor(a.j) as ex:
