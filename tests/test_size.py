@@ -42,6 +42,50 @@ def test_ranking_cclc_weak_side(kit):
     assert s.share()["MN2"] > 0.5
     for n in ("MPO", "MNO"):
         assert s.share()[n] < 0.05
+    # per edge of A: the A-rise edge is MN1 pulling B down (against MP1), the A-fall edge MN2 pulling C down;
+    # the cell's Vmin is the worse of the two and that is the Sens returned
+    assert set(s.edges) == {"rise", "fall"}
+    assert next(iter(s.edges["rise"].share())) == "MN1" and s.edges["rise"].g["MN2"] == 0
+    assert next(iter(s.edges["fall"].share())) == "MN2" and s.edges["fall"].g["MN1"] == 0
+    assert s.vmin0 == max(e.vmin0 for e in s.edges.values()) and s.edge == "fall"
+
+
+def test_vmin_is_the_worse_edge(kit):
+    # both edges judged together (the Monte Carlo's criterion) give the max of the two one-edge bisections
+    text, info = mc.load_cell("cclc_x1", ROOT / "cells", ROOT / "build", extracted=False)
+    load = mc.default_load(info)
+    both, rise, fall = (size.vmin(text, info, "typ", load, e) for e in (None, "rise", "fall"))
+    assert 0.5 < both < 1.2
+    assert abs(both - max(rise, fall)) <= 0.002, (both, rise, fall)
+    assert abs(rise - fall) > 0.002   # the two edges are limited by different devices, at different VDDL
+
+
+def _model_two_edges(devices):
+    """A Model of a symmetric latch: MP1 longer helps the rise edge and hurts the fall edge, MP2 the mirror."""
+    sig = {d.name: 0.01 for d in devices}
+    zero = {d.name: 0.0 for d in devices}
+    rise = size.Sens("typ", 0.92, {**zero, "MN1": 1.0}, dict(zero), sig, {**zero, "MP1": -0.15, "MP2": 0.06}, "rise")
+    fall = size.Sens("typ", 0.92, {**zero, "MN2": 1.0}, dict(zero), sig, {**zero, "MP1": 0.06, "MP2": -0.15}, "fall")
+    from dataclasses import replace
+    top = replace(fall, edges={"rise": rise, "fall": fall})
+    return size.Model({"typ": top}, {"typ": 1.0}, {"typ": 0.85}, 2.33)
+
+
+def test_pair_step_when_single_moves_trade_edges():
+    # each PMOS alone trades one edge for the other (the max does not move), the pair helps both: the greedy
+    # step must find the pair, and MP1/MP2 at the contacted minimum width (0.3 um) may still get longer
+    sub = parse_cdl(ROOT / "cells" / "cclc_x1.cir")["cclc_x1"]
+    lim = size.legal_limits(ROOT / "rules" / "sg13g2.yaml")
+    mp1 = next(d for d in sub.devices if d.name == "MP1")
+    assert mp1.w / mp1.ng >= lim["Wc"]
+    m = _model_two_edges(sub.devices)
+    assert m.f({"MP1": (1.0, 1.25)}) >= m.f({}) - 1e-12
+    assert m.f({"MP1": (1.0, 1.25), "MP2": (1.0, 1.25)}) < m.f({}) - 0.015
+    frozen = {d.name for d in sub.devices if d.name not in ("MP1", "MP2")}
+    sc, notes = size.choose_step(m, sub.devices, lim, frozen, 0.08, {d.name: 2.0 for d in sub.devices})
+    assert set(sc) == {"MP1", "MP2"} and all(sw == 1.0 and sl > 1.0 for sw, sl in sc.values())
+    assert notes and all(n.startswith("MP1 + MP2 L") for n in notes)
+    assert m.f(sc) < m.f({}) - 0.05
 
 
 def test_bad_input_exits_2(tmp_path):

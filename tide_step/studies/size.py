@@ -11,9 +11,13 @@ improving; the message names the limiting device (and the rule or limit that hol
 
 ## Method (why the step is mismatch-aware)
 
-A sample fails at VDDL = V when its own lowest converting VDDL, Vmin, is above V. On the extracted netlist of the
-current sizes, with the kit's NOMINAL models of the corner, `vmin()` bisects (1 mV, one ngspice session) for
-Vmin0 under exactly the Monte Carlo's criterion, and again with one device perturbed at a time:
+A sample fails at VDDL = V when its own lowest converting VDDL, Vmin, is above V. A sample converts when both
+edges of A do, so Vmin = max(Vmin_rise, Vmin_fall), and the two edges are usually limited by different devices
+(in a cross-coupled latch the A-rise edge is MN1 pulling B down against MP1, the A-fall edge MN2 against MP2).
+On the extracted netlist of the current sizes, with the kit's NOMINAL models of the corner, `vmin()` bisects
+(1 mV, one ngspice session) for each edge's Vmin0 under the Monte Carlo's criterion restricted to that edge
+(vmin_deck: for the A-fall edge VDDL is high until the A-rise edge has settled), and again with one device
+perturbed at a time:
 
 * threshold: a DC source in series with the device's gate (all its extracted fingers) makes it weaker by
   delta = max(2 sigma_i, 10 mV), the same effect as a delvto draw; g_i = dVmin/d|Vth_i|;
@@ -24,20 +28,34 @@ Vmin0 under exactly the Monte Carlo's criterion, and again with one device pertu
 sigma_i is the kit's own mismatch sigma of that device, read from the kit's mismatch libraries
 (`sg13g2_{lv,hv}_{n,p}mos_delvto_mm` / sqrt(W L m), W and L in um: Pelgrom). To first order
 Vmin = Vmin0 + sum_i g_i dVth_i, so sigma(Vmin) = sqrt(sum_i (g_i sigma_i)^2) and the share
-(g_i sigma_i)^2 / sum says which device's mismatch draw decides failure (the "deciding device" of the report).
+(g_i sigma_i)^2 / sum says which device's mismatch draw decides failure (the "deciding device" of the report;
+all of this per edge, g, h, hl and sigma(Vmin) being the edge's own).
 The failing samples of the Monte Carlo calibrate this model: when a fraction p in (0, 1) of the samples converts
 at VDDL_t, the measured spread is (VDDL_t - Vmin0) / Phi^-1(p); the linear sigma is scaled to it (factor k_c
 clamped to [0.5, 3]; it carries the kit's factuo/dW/dL terms and the non-linearity the gate-source model misses).
 The predicted yield quantile per corner, for a step that scales device i's width by sw_i and length by sl_i, is
 
-    q_c = Vmin0_c + sum_i (h_ic ln sw_i + hl_ic ln sl_i) + z k_c sqrt(sum_i (g_ic sigma_i)^2 / (sw_i sl_i)),
-    z = Phi^-1(yield).
+    q_c = max_e [Vmin0_ce + sum_i (h_ice ln sw_i + hl_ice ln sl_i) + z k_c sqrt(sum_i (g_ice sigma_i)^2 / (sw_i sl_i))],
+    z = Phi^-1(yield), e in {A rise, A fall}.
 
-Moves per device: W x r, L x r (weaker, less mismatch), W and L x r (the pure Pelgrom move: ratio kept,
-sigma / r) and W / r, r in {1.1, 1.25, 1.6, 2}. The step is chosen greedily: the move with the best predicted
-reduction of max_c (q_c - VDDL_t,c) per added footprint (fingers x (L + contact column) x diffusion band, plus
-gate area: size.footprint), repeated until the prediction meets the target with 5 mV to spare or the predicted
-gain reaches the trust region (80 mV; no device changes by more than x2 per iteration). When the next
+Why per edge: a first-order model of the max of the two edges is wrong wherever they are close, and a latch that
+was sized once sits there. Measured on cclc_x1 (extracted, typ): Vmin0 rise 0.915 V / fall 0.923 V; MN2 W
+dVmin/dlnW = -188 mV on the fall edge, 0 on the rise edge, so the old single-Vmin model saw -29 mV (the max
+moved only until the rise edge took over) and predicted -24 mV for MN2 W x2; the re-synthesised cell then measured
+0.928 V (the rise edge, now limiting). A longer MP1 helps the rise edge (-154 mV per ln L) and hurts the fall
+edge (+58), MP2 the mirror image (-164 fall, +63 rise): on each edge one PMOS fights the pulling NMOS and the
+other has to lift the opposite node, which the input edge kicks below 0 V through the NMOS gate-drain
+capacitance (C at -0.4 V after A rises at VDDL 0.9 V, in the waveforms). So one-device L steps were measured
+as harmful on the single Vmin although MP1 and MP2 L x2.5 together take typ Vmin0 from 0.923 to 0.832 V (measured on synthesised layouts). (Before,
+no L move of MP1/MP2 was even considered: the contacted minimum width was 0.30000000000000004 um in floats, so
+a device at 0.3 um failed the legality test for every move; legal_limits now rounds it.)
+
+Moves: W x r, L x r (weaker, less mismatch), W and L x r (the pure Pelgrom move: ratio kept, sigma / r) and
+W / r, r in {1.1, 1.25, 1.6, 2}, applied to one device or to any two devices together (the same move and ratio on
+both: a matched pair such as MP1/MP2 or MN1/MN2, whose two halves each help one edge and hurt the other). The
+step is chosen greedily: the move with the best predicted reduction of max_c (q_c - VDDL_t,c) per added
+footprint (fingers x (L + contact column) x diffusion band, plus gate area: size.footprint), repeated until
+the prediction meets the target with 5 mV to spare or the predicted gain reaches the trust region (80 mV; no device changes by more than x2 per iteration). When the next
 iteration's measured prediction is not better, the step is rejected: back to the last accepted sizes with half
 the trust region (a smaller step from the same model); below 5 mV the pass stops. Sizes are snapped to the
 template grid and kept at or above the rule table's Gat.a1-a4 (gate length) and the contacted finger width
@@ -152,23 +170,44 @@ def perturbed(text: str, d: Device, dvth: float = 0.0, wscale: float = 1.0, nets
 
 
 # ------------------------------------------------------------------------------------------------ nominal Vmin
+EDGES = ("rise", "fall")   # the two edges of A in the bench (T_RISE, then T_FALL)
+
+
 def vmin_deck(text: str, cell: mc.Cell, corner: str, load: float, lo: float = 0.35, hi: float = 1.45,
-              steps: int = 10) -> str:
+              steps: int = 10, edge: str | None = None) -> str:
     """Bisection for the lowest converting VDDL with the corner's nominal models, inside one ngspice session;
     the criterion is mc.judge's (levels 90 %/10 % of VDDH SETTLE after each edge, both delays in (0, SETTLE),
-    transient complete). A is a unit PWL times VDDL, so only Vl changes between steps."""
+    transient complete). A is a unit PWL times VDDL, so only the VDDL level changes between steps.
+
+    edge None: both edges of A at the bisected VDDL (mc.judge's criterion as is). edge "rise": only the A-rise
+    edge's level and delay are judged. edge "fall": only the A-fall edge's; VDDL is `hi` (where the cell
+    converts, checked by TOP) until the A-rise edge has settled, then ramps to the bisected level 1 ns later, so
+    the A-fall edge starts from the state a converting A-rise edge leaves (the latch holds it on VDDH). A sample
+    converts when both edges do, so Vmin = max(Vmin_rise, Vmin_fall)."""
+    if edge not in (None, *EDGES):
+        raise ValueError(f"vmin_deck: edge {edge!r}")
     sec, temp, _, vddh = sim.CORNERS[corner]
     inst = sim.instance(text, cell.name, dict(cell.nets))
     ni = cell.noninverting
     t_hi, t_lo = (mc.T_RISE, mc.T_FALL) if ni else (mc.T_FALL, mc.T_RISE)
     r, f = ("rise", "fall") if ni else ("fall", "rise")
+    ok_hi = f"(yhi gt {0.9 * vddh}) & (tplh gt 0) & (tplh lt {mc.SETTLE})"
+    ok_lo = f"(ylo lt {0.1 * vddh}) & (tphl gt 0) & (tphl lt {mc.SETTLE})"
+    first, second = (ok_hi, ok_lo) if ni else (ok_lo, ok_hi)
+    crit = {None: f"{first} & {second}", "rise": first, "fall": second}[edge]
+    if edge == "fall":
+        t0 = mc.T_RISE + mc.SETTLE
+        supply = (f"Vl vlset 0 1.0\nVw vlw 0 pwl(0 1 {t0} 1 {t0 + 1e-9} 0)\n"
+                  f"Bl vddl 0 v=v(vlset)+({hi}-v(vlset))*v(vlw)")
+    else:
+        supply = "Vl vddl 0 1.0"
     return f"""* tide-step size: nominal Vmin of {cell.name} {corner}
 .lib cornerMOSlv.lib {sec}
 .lib cornerMOShv.lib {sec}
 .temp {temp}
 {text}
 Vh vddh 0 {vddh}
-Vl vddl 0 1.0
+{supply}
 Vain ain 0 pwl(0 0 {mc.T_RISE} 0 {mc.T_RISE + mc.EDGE} 1 {mc.T_FALL} 1 {mc.T_FALL + mc.EDGE} 0)
 Ba a 0 v=v(ain)*v(vddl)
 Ben en 0 v=v(vddl)
@@ -197,7 +236,7 @@ while k lt {steps + 1}
   meas tran tphl trig v(ain) val=0.5 {f}=1 targ v(y) val={vddh / 2} fall=1
   meas tran yhi find v(y) at={t_hi + mc.SETTLE}
   meas tran ylo find v(y) at={t_lo + mc.SETTLE}
-  let ok = (tend ge {mc.T_STOP * 0.999}) & (yhi gt {0.9 * vddh}) & (ylo lt {0.1 * vddh}) & (tplh gt 0) & (tplh lt {mc.SETTLE}) & (tphl gt 0) & (tphl lt {mc.SETTLE})
+  let ok = (tend ge {mc.T_STOP * 0.999}) & {crit}
   if k eq 0
     echo "TOP $&ok"
   end
@@ -215,9 +254,10 @@ quit
 """
 
 
-def vmin(text: str, cell: mc.Cell, corner: str, load: float) -> float:
-    """Nominal lowest converting VDDL (V, ~1 mV); inf when it does not convert even at 1.45 V."""
-    out = sim.run_text(vmin_deck(text, cell, corner, load), timeout=900)
+def vmin(text: str, cell: mc.Cell, corner: str, load: float, edge: str | None = None) -> float:
+    """Nominal lowest converting VDDL (V, ~1 mV) for both edges of A or one (vmin_deck); inf when it does not
+    convert even at 1.45 V."""
+    out = sim.run_text(vmin_deck(text, cell, corner, load, edge=edge), timeout=900)
     top = re.search(r"^TOP (\S+)", out, re.M)
     v = re.search(r"^VMIN (\S+)", out, re.M)
     if not top or not v:
@@ -233,6 +273,8 @@ class Sens:
     h: dict[str, float]       # dVmin / d ln W per device (V)
     sigma: dict[str, float]   # kit Pelgrom sigma of each device's Vth (V)
     hl: dict[str, float] = field(default_factory=dict)   # dVmin / d ln L per device (V)
+    edge: str = ""            # the edge of A these numbers are of ("" = both edges judged together)
+    edges: dict[str, "Sens"] = field(default_factory=dict)   # per edge of A (this object is the worst one)
 
     def share(self) -> dict[str, float]:
         c = {n: (self.g[n] * self.sigma[n]) ** 2 for n in self.g}
@@ -244,32 +286,43 @@ class Sens:
 
 
 def sensitivities(text: str, cell: mc.Cell, devices: list[Device], corner: str, load: float, jobs: int,
-                  coef: dict[str, float] | None = None, strength: bool = True) -> Sens:
-    """Vmin0 and, per device, dVmin/d|Vth| (gate-series source of max(2 sigma, 10 mV)) and dVmin/d ln W."""
+                  coef: dict[str, float] | None = None, strength: bool = True,
+                  edges: tuple[str | None, ...] = EDGES) -> Sens:
+    """Vmin0 and, per device, dVmin/d|Vth| (gate-series source of max(2 sigma, 10 mV)), dVmin/d ln W and
+    dVmin/d ln L, for each edge of A in `edges` (vmin_deck). Returns the Sens of the edge with the highest
+    Vmin0 with every edge's Sens in .edges (edges=(None,): one Sens of both edges judged together)."""
     coef = coef or pelgrom_coefficients()
     sig = {d.name: sigma_vth(d, coef) for d in devices}
     delta = {d.name: max(2 * sig[d.name], 0.010) for d in devices}
     nets = {n for d in devices for n in (d.d, d.g, d.s, d.b)}
-    tasks = [("0", text)]
+    texts = [("0", text)]
     for d in devices:
-        tasks.append((f"v:{d.name}", perturbed(text, d, dvth=delta[d.name], nets=nets)))
+        texts.append((f"v:{d.name}", perturbed(text, d, dvth=delta[d.name], nets=nets)))
         if strength:
-            tasks.append((f"w:{d.name}", perturbed(text, d, wscale=W_STEP, nets=nets)))
+            texts.append((f"w:{d.name}", perturbed(text, d, wscale=W_STEP, nets=nets)))
             if d.l * W_STEP <= MAX_L:
-                tasks.append((f"l:{d.name}", perturbed(text, d, lscale=W_STEP, nets=nets)))
+                texts.append((f"l:{d.name}", perturbed(text, d, lscale=W_STEP, nets=nets)))
+    tasks = [(e, k, t) for e in edges for k, t in texts]
     with ThreadPoolExecutor(max(1, jobs)) as ex:
-        res = dict(zip([k for k, _ in tasks], ex.map(lambda kt: vmin(kt[1], cell, corner, load), tasks)))
-    v0 = res["0"]
+        vals = list(ex.map(lambda ekt: vmin(ekt[2], cell, corner, load, ekt[0]), tasks))
+    out = {}
     big = 1.0   # a perturbation that stops conversion altogether: a steep, finite stand-in
-    def dv(k: str) -> float:
-        v = res[k]
-        if not (math.isfinite(v) and math.isfinite(v0)):
-            return big
-        return 0.0 if abs(v - v0) <= NOISE else v - v0   # within the bisection's resolution: no measured effect
-    g = {d.name: dv(f"v:{d.name}") / delta[d.name] for d in devices}
-    h = {d.name: dv(f"w:{d.name}") / math.log(W_STEP) for d in devices} if strength else {d.name: 0.0 for d in devices}
-    hl = {d.name: dv(f"l:{d.name}") / math.log(W_STEP) if f"l:{d.name}" in res else 0.0 for d in devices}
-    return Sens(corner, v0, g, h, sig, hl)
+    for e in edges:
+        res = {k: v for (ee, k, _), v in zip(tasks, vals) if ee == e}
+        v0 = res["0"]
+
+        def dv(k: str) -> float:
+            v = res[k]
+            if not (math.isfinite(v) and math.isfinite(v0)):
+                return big
+            return 0.0 if abs(v - v0) <= NOISE else v - v0   # within the bisection's resolution: no measured effect
+        g = {d.name: dv(f"v:{d.name}") / delta[d.name] for d in devices}
+        h = {d.name: dv(f"w:{d.name}") / math.log(W_STEP) for d in devices} if strength else \
+            {d.name: 0.0 for d in devices}
+        hl = {d.name: dv(f"l:{d.name}") / math.log(W_STEP) if f"l:{d.name}" in res else 0.0 for d in devices}
+        out[e or ""] = Sens(corner, v0, g, h, sig, hl, e or "")
+    worst = max(out.values(), key=lambda x: x.vmin0)
+    return replace(worst, edges=out if len(out) > 1 else {})
 
 
 # ------------------------------------------------------------------------------------------------ the step
@@ -291,7 +344,11 @@ class Model:
     z: float
 
     def q(self, corner: str, sc: dict[str, tuple[float, float]]) -> float:
+        """Predicted yield quantile of Vmin: the worst edge of A's (a sample converts when both edges do)."""
         s = self.sens[corner]
+        return max(self.q_edge(e, corner, sc) for e in (s.edges.values() or [s]))
+
+    def q_edge(self, s: Sens, corner: str, sc: dict[str, tuple[float, float]]) -> float:
         shift = sum(s.h[n] * math.log(sw) + s.hl.get(n, 0.0) * math.log(sl) for n, (sw, sl) in sc.items())
         var = sum((s.g[n] * s.sigma[n]) ** 2 / (sc.get(n, (1, 1))[0] * sc.get(n, (1, 1))[1]) for n in s.g)
         return s.vmin0 + shift + self.z * self.k[corner] * math.sqrt(var)
@@ -313,7 +370,9 @@ def legal_limits(rules_path: Path) -> dict[str, float]:
     for model, kind in MODELS.items():
         out[f"L:{model}"] = max(r.value(x) for x in GATE_RULES[kind] if x in r)
     out["W"] = r.value(WIDTH_RULE)
-    out["Wc"] = r.value("Cnt.a") + 2 * r.value("Cnt.c")
+    # rounded to the database unit: 0.16 + 2 * 0.07 is 0.30000000000000004 in floats, which made every device at
+    # the contacted minimum width (0.3 um) fail the `w / ng < Wc` test, so no move (not even an L move) was legal
+    out["Wc"] = round(r.value("Cnt.a") + 2 * r.value("Cnt.c"), 6)
     return out
 
 
@@ -351,35 +410,38 @@ def choose_step(model: Model, devices: list[Device], lim: dict[str, float], froz
     notes = []
     f = model.f(sc)
     f_start = f
+    live = [d for d in devices if d.name not in frozen]
+    groups = [(d,) for d in live] + [(a, b) for i, a in enumerate(live) for b in live[i + 1:]]
     for _ in range(40):
         if f <= -MARGIN or f_start - f >= trust:
             break
         best = None
-        for d in devices:
-            if d.name in frozen:
-                continue
-            sw0, sl0 = sc.get(d.name, (1.0, 1.0))
+        for grp in groups:
             for mv, (ew, el) in MOVES.items():
                 for r in (1.1, 1.25, 1.6, 2.0):
-                    sw, sl = sw0 * r ** ew, sl0 * r ** el
-                    if max(sw, sl, sw * sl) > fmax + 1e-9 or min(sw, sl) < 1 / fmax - 1e-9:
-                        continue
-                    w, l_ = d.w * sw, d.l * sl
-                    if w / d.ng < lim["Wc"] or l_ < lim[f"L:{d.model}"] or l_ > MAX_L or w > MAX_W:
-                        continue
                     trial = dict(sc)
-                    trial[d.name] = (sw, sl)
-                    df = model.f(trial) - f
-                    da = footprint(d, sw, sl, band) - footprint(d, sw0, sl0, band)
-                    score = df / (max(da, 0.0) + 0.05)
-                    if -trust <= df < -MIN_GAIN and (best is None or score < best[0]):
-                        best = (score, d.name, (sw, sl), df, mv, r)
+                    da = 0.0
+                    for d in grp:
+                        sw0, sl0 = sc.get(d.name, (1.0, 1.0))
+                        sw, sl = sw0 * r ** ew, sl0 * r ** el
+                        if max(sw, sl, sw * sl) > fmax + 1e-9 or min(sw, sl) < 1 / fmax - 1e-9:
+                            break
+                        w, l_ = d.w * sw, d.l * sl
+                        if w / d.ng < lim["Wc"] - 1e-9 or l_ < lim[f"L:{d.model}"] - 1e-9 or l_ > MAX_L + 1e-9 \
+                                or w > MAX_W + 1e-9:
+                            break
+                        trial[d.name] = (sw, sl)
+                        da += footprint(d, sw, sl, band) - footprint(d, sw0, sl0, band)
+                    else:
+                        df = model.f(trial) - f
+                        score = df / (max(da, 0.0) + 0.05)
+                        if -trust <= df < -MIN_GAIN and (best is None or score < best[0]):
+                            best = (score, grp, trial, df, mv, r)
         if best is None:
             break
-        _, n, s, df, mv, r = best
-        sc[n] = s
+        _, grp, sc, df, mv, r = best
         f += df
-        notes.append(f"{n} {mv} x{r:g} (predicted {df * 1e3:+.1f} mV)")
+        notes.append(f"{' + '.join(d.name for d in grp)} {mv} x{r:g} (predicted {df * 1e3:+.1f} mV)")
     del by
     return sc, notes
 
@@ -584,12 +646,17 @@ def size_cell(cell: str, targets: dict[str, float], target_yield: float, samples
         model = Model(sens, k, targets, z)
         f_now = model.f({})
         rec["sens"] = {c: {"vmin0": s.vmin0, "sigma_vmin": s.sigma_vmin(), "k": k[c], "share": s.share(),
-                           "g": s.g, "h": s.h} for c, s in sens.items()}
+                           "edge": s.edge, "g": s.g, "h": s.h, "hl": s.hl,
+                           "edges": {e: {"vmin0": x.vmin0, "sigma_vmin": x.sigma_vmin(), "share": x.share(),
+                                         "g": x.g, "h": x.h, "hl": x.hl} for e, x in s.edges.items()}}
+                       for c, s in sens.items()}
         rec["predicted_margin"] = f_now
         worst = max(sens, key=lambda c: model.q(c, {}) - targets[c])
-        decide = next(iter(sens[worst].share()))
+        wedge = max(sens[worst].edges.values() or [sens[worst]], key=lambda x: model.q_edge(x, worst, {}))
+        decide = f"{next(iter(wedge.share()))}" + (f", A-{wedge.edge} edge" if wedge.edge else "")
         head = (f"{cell} [{method}] it {it}: yield {ystr}  area {b.area:.1f} um^2  Vmin0 "
-                + " ".join(f"{c} {s.vmin0:.3f}" for c, s in sens.items())
+                + " ".join(f"{c} " + "/".join(f"{x.edge}{' ' if x.edge else ''}{x.vmin0:.3f}"
+                                              for x in (s.edges.values() or [s])) for c, s in sens.items())
                 + f"  predicted q-target {f_now * 1e3:+.0f} mV (deciding mismatch: {decide})")
         if accepted is not None and not f_now < accepted["f"] - 0.001:
             # the step made the prediction worse (the linear model was trusted too far): back to the last
@@ -795,8 +862,11 @@ def render(rows: list[dict], sweeps: list[dict], args_line: str, minutes: float)
                    + ", ".join(f"{n} {w:g}/{l:g}" for n, w, l, _ in r["devices"]) + ".")
         for it in r["iterations"]:
             sens = it.get("sens", {})
+            def edges(s):
+                return "".join(f" (A-{e} edge {x['vmin0']:.3f} V, deciding {next(iter(x['share']))})"
+                               for e, x in s.get("edges", {}).items())
             dec = "; ".join(f"{c}: Vmin0 {s['vmin0']:.3f} V, sigma(Vmin) {s['sigma_vmin'] * 1e3:.1f} mV x {s['k']:.2f}, "
-                            f"deciding {next(iter(s['share']))} ({next(iter(s['share'].values())):.0%})"
+                            f"deciding {next(iter(s['share']))} ({next(iter(s['share'].values())):.0%})" + edges(s)
                             for c, s in sens.items())
             ys = ", ".join(f"{c} {m['fraction']:.2f}" if not m["stopped_early"] else
                            f"{c} stopped early ({m['simulated'] - m['converts']} failed of the first {m['simulated']})"
