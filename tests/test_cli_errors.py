@@ -54,6 +54,7 @@ def synth_cli(files, out):
     ("hv", None, "0.30u", "Gat.a4", 6),    # hv pmos below 0.40
     ("lv", "0.10u", None, "Gat.a", 5),     # lv nmos below 0.13
     ("lv", None, "0.132u", "off the", 6),  # off the 5 nm grid
+    ("hv", None, "0.755u", "odd multiple", 6),  # centred gate: L/2 would be off the grid (kit 3.1 Offgrid)
 ])
 def test_gate_length_against_the_rule_table(tmp_path, dom, ln, lp, rule, line):
     f = tmp_path / "bad.cir"

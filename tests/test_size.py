@@ -111,3 +111,13 @@ def test_variant_name_and_cdl(tmp_path):
     back = parse_cdl(tmp_path / "c.cir")["cclc_lv_x1"]
     assert [(d.name, d.w, d.l) for d in back.devices] == [(d.name, d.w, d.l) for d in sub.devices]
     assert "*.TIDE function=Y=A supply_A=VDDL vddl_min=0.85" in text
+
+
+def test_step_lengths_are_drawable():
+    # a gate is drawn centred on its column: a step's L is a multiple of twice the 5 nm grid (0.755 um was drawn
+    # off the grid and extracted as 0.75 um)
+    sub = parse_cdl(ROOT / "cells" / "cclc_x1.cir")["cclc_x1"]
+    lim = size.legal_limits(ROOT / "rules" / "sg13g2.yaml")
+    for sl in (1.25, 1.5625, 1.8875, 1.953125, 2.0):
+        mp1 = next(d for d in size.apply(sub.devices, {"MP1": (1.0, sl)}, lim) if d.name == "MP1")
+        assert round(mp1.l * 1000) % 10 == 0 and abs(mp1.l - 0.4 * sl) <= 0.005 + 1e-9, (sl, mp1.l)

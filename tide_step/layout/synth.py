@@ -66,6 +66,10 @@ def check_sizes(sub: Subckt, r: rules.RuleTable, t: template.Template) -> None:
         ln = template.nm(d.l)
         if abs(d.l * 1000 - ln) > 1e-6 or ln % grid:
             raise UserError(f"{where}: L={d.l:g}u is off the {grid / 1000:g} um grid (template grid)")
+        if ln % (2 * grid):   # route draws the gate centred on its column, gx -/+ L/2: both edges on the grid
+            raise UserError(f"{where}: L={d.l:g}u is an odd multiple of the {grid / 1000:g} um grid; the gate is "
+                            f"drawn centred on its column, so its edges would be off the grid (kit rule 3.1 Offgrid): "
+                            f"L must be a multiple of {2 * grid / 1000:g} um")
         for rule in GATE_RULES[MODELS[d.model]]:
             if rule in r and ln < template.nm(r.value(rule)):
                 raise UserError(f"{where}: L={d.l:g}u is below {rule} = {r.value(rule):g} um "

@@ -33,36 +33,41 @@ all of this per edge, g, h, hl and sigma(Vmin) being the edge's own).
 The failing samples of the Monte Carlo calibrate this model: when a fraction p in (0, 1) of the samples converts
 at VDDL_t, the measured spread is (VDDL_t - Vmin0) / Phi^-1(p); the linear sigma is scaled to it (factor k_c
 clamped to [0.5, 3]; it carries the kit's factuo/dW/dL terms and the non-linearity the gate-source model misses).
+An iteration's Monte Carlo stops at its first failure beyond the allowed count; its p is then the upper bound
+(samples - failures) / samples, which bounds the spread from below, so it can only raise k above 1. (Measured on
+cclc_x1: Vmin0 0.831 V against 0.85 V predicted the target met with 5 mV to spare at k = 1, while the 7th
+sample failed: without this the pass stopped there with no step.)
 The predicted yield quantile per corner, for a step that scales device i's width by sw_i and length by sl_i, is
 
     q_c = max_e [Vmin0_ce + sum_i (h_ice ln sw_i + hl_ice ln sl_i) + z k_c sqrt(sum_i (g_ice sigma_i)^2 / (sw_i sl_i))],
     z = Phi^-1(yield), e in {A rise, A fall}.
 
-Why per edge: a first-order model of the max of the two edges is wrong wherever they are close, and a latch that
-was sized once sits there. Measured on cclc_x1 (extracted, typ): Vmin0 rise 0.915 V / fall 0.923 V; MN2 W
-dVmin/dlnW = -188 mV on the fall edge, 0 on the rise edge, so the old single-Vmin model saw -29 mV (the max
-moved only until the rise edge took over) and predicted -24 mV for MN2 W x2; the re-synthesised cell then measured
-0.928 V (the rise edge, now limiting). A longer MP1 helps the rise edge (-154 mV per ln L) and hurts the fall
-edge (+58), MP2 the mirror image (-164 fall, +63 rise): on each edge one PMOS fights the pulling NMOS and the
-other has to lift the opposite node, which the input edge kicks below 0 V through the NMOS gate-drain
-capacitance (C at -0.4 V after A rises at VDDL 0.9 V, in the waveforms). So one-device L steps were measured
-as harmful on the single Vmin although MP1 and MP2 L x2.5 together take typ Vmin0 from 0.923 to 0.832 V (measured on synthesised layouts). (Before,
-no L move of MP1/MP2 was even considered: the contacted minimum width was 0.30000000000000004 um in floats, so
-a device at 0.3 um failed the legality test for every move; legal_limits now rounds it.)
+Why per edge: a first-order model of the max of the two edges is wrong wherever they are close, and a latch that was
+sized once sits there. Measured on cclc_x1 (extracted, typ): Vmin0 rise 0.915 V / fall 0.923 V; MN2 W dVmin/dlnW =
+-188 mV on the fall edge, 0 on the rise edge, so the old single-Vmin model saw -29 mV (the max moved only until the
+rise edge took over) and predicted -24 mV for MN2 W x2; the re-synthesised cell then measured 0.928 V (the rise
+edge, now limiting). A longer MP1 helps the rise edge (-154 mV per ln L) and hurts the fall edge (+58), MP2 the
+mirror image (-164 fall, +63 rise): on each edge one PMOS fights the pulling NMOS and the other has to lift the
+opposite node, which the input edge kicks below 0 V through the NMOS gate-drain capacitance (C at -0.4 V after A
+rises at VDDL 0.9 V, in the waveforms). So one-device L steps were measured as harmful on the single Vmin although
+MP1 and MP2 L x2.5 together take typ Vmin0 from 0.923 to 0.832 V (measured on synthesised layouts). (Before, no L
+move of MP1/MP2 was even considered: the contacted minimum width was 0.30000000000000004 um in floats, so a device
+at 0.3 um failed the legality test for every move; legal_limits now rounds it.)
 
-Moves: W x r, L x r (weaker, less mismatch), W and L x r (the pure Pelgrom move: ratio kept, sigma / r) and
-W / r, r in {1.1, 1.25, 1.6, 2}, applied to one device or to any two devices together (the same move and ratio on
-both: a matched pair such as MP1/MP2 or MN1/MN2, whose two halves each help one edge and hurt the other). The
-step is chosen greedily: the move with the best predicted reduction of max_c (q_c - VDDL_t,c) per added
-footprint (fingers x (L + contact column) x diffusion band, plus gate area: size.footprint), repeated until
-the prediction meets the target with 5 mV to spare or the predicted gain reaches the trust region (80 mV; no device changes by more than x2 per iteration). When the next
-iteration's measured prediction is not better, the step is rejected: back to the last accepted sizes with half
-the trust region (a smaller step from the same model); below 5 mV the pass stops. Sizes are snapped to the
-template grid and kept at or above the rule table's Gat.a1-a4 (gate length) and the contacted finger width
-(a narrow device that shares its gate net with a widened one is widened to it, see fit_fingers); a step the
-synthesiser refuses ends the pass with its rule named. So the step is sized by what the failing samples need
-and by where the mismatch comes from, not by a blind search. `--method sweep` is the plain comparison: every
-width x1.25 per iteration, same loop, same Monte Carlo.
+Moves: W x r, L x r (weaker, less mismatch), W and L x r (the pure Pelgrom move: ratio kept, sigma / r) and W / r, r
+in {1.1, 1.25, 1.6, 2}, applied to one device or to any two devices together (the same move and ratio on both: a
+matched pair such as MP1/MP2 or MN1/MN2, whose two halves each help one edge and hurt the other). The step is chosen
+greedily: the move with the best predicted reduction of max_c (q_c - VDDL_t,c) per added footprint (fingers x (L +
+contact column) x diffusion band, plus gate area: size.footprint), repeated until the prediction meets the target
+with 5 mV to spare or the predicted gain reaches the trust region (80 mV; no device changes by more than x2 per
+iteration). When the next iteration's measured prediction is not better, the step is rejected: back to the last
+accepted sizes with half the trust region (a smaller step from the same model); below 5 mV the pass stops. Sizes are
+snapped to the template grid (gate lengths to twice it: the gate is drawn centred on its column, and an L of 0.755
+um gave off-grid poly and an extracted L of 0.75 um) and kept at or above the rule table's Gat.a1-a4 (gate length)
+and the contacted finger width (a narrow device that shares its gate net with a widened one is widened to it, see
+fit_fingers); a step the synthesiser refuses ends the pass with its rule named. So the step is sized by what the
+failing samples need and by where the mismatch comes from, not by a blind search. `--method sweep` is the plain
+comparison: every width x1.25 per iteration, same loop, same Monte Carlo.
 """
 from __future__ import annotations
 
@@ -89,6 +94,7 @@ W_STEP = 1.25          # strength perturbation for h_i
 MARGIN = 0.005         # V: the greedy step aims this far below the target
 MAX_ITER = 10
 GRID = 0.005           # um (template grid; checked again by synth)
+LGRID = 2 * GRID       # um: gate lengths; the gate is drawn centred on its column (L/2 each side on the grid)
 MAX_L = 4.0            # um: a gate longer than this is not a sizing step any more (stated limit, not a kit rule)
 MAX_W = 20.0           # um total per device
 NOISE = 0.0025         # V: a Vmin change this small is within the 1.1 mV bisection resolution (twice)
@@ -357,8 +363,8 @@ class Model:
         return max(self.q(c, sc) - self.targets[c] for c in self.sens)
 
 
-def snap(x: float, lo: float) -> float:
-    return max(lo, round(round(x / GRID) * GRID, 4))
+def snap(x: float, lo: float, grid: float = GRID) -> float:
+    return max(lo, round(round(x / grid) * grid, 4))
 
 
 def legal_limits(rules_path: Path) -> dict[str, float]:
@@ -451,7 +457,7 @@ def apply(devices: list[Device], sc: dict[str, tuple[float, float]], lim: dict[s
     for d in devices:
         if d.name in sc:
             sw, sl = sc[d.name]
-            d = replace(d, w=snap(d.w * sw, max(lim["Wc"], lim["W"]) * d.ng), l=snap(d.l * sl, lim[f"L:{d.model}"]))
+            d = replace(d, w=snap(d.w * sw, max(lim["Wc"], lim["W"]) * d.ng), l=snap(d.l * sl, lim[f"L:{d.model}"], LGRID))
         out.append(d)
     return out
 
@@ -640,9 +646,11 @@ def size_cell(cell: str, targets: dict[str, float], target_yield: float, samples
             p = mcs[c]["fraction"]
             k[c] = 1.0
             sl = s.sigma_vmin()
-            if 0 < p < 1 and not mcs[c]["stopped_early"] and sl > 0 and math.isfinite(s.vmin0) \
-                    and targets[c] > s.vmin0:
-                k[c] = min(3.0, max(0.5, (targets[c] - s.vmin0) / _phi_inv(p) / sl))
+            if 0 < p < 1 and sl > 0 and math.isfinite(s.vmin0) and targets[c] > s.vmin0:
+                kc = (targets[c] - s.vmin0) / _phi_inv(p) / sl
+                if mcs[c]["stopped_early"]:   # p is an upper bound (run_mc): the spread is at least this wide
+                    kc = max(1.0, kc)
+                k[c] = min(3.0, max(0.5, kc))
         model = Model(sens, k, targets, z)
         f_now = model.f({})
         rec["sens"] = {c: {"vmin0": s.vmin0, "sigma_vmin": s.sigma_vmin(), "k": k[c], "share": s.share(),
@@ -676,8 +684,12 @@ def size_cell(cell: str, targets: dict[str, float], target_yield: float, samples
         log(head + " -> " + ("; ".join(notes) or "no step"))
         if not sc:
             lims = limiting(devices, sens, lim)
-            res.reason = (f"no legal step is predicted to improve the {worst} margin ({f_now * 1e3:+.0f} mV"
-                          f"{', trust region exhausted' if trust < 0.005 else ''}); deciding device {decide}; {lims}")
+            if f_now <= -MARGIN:
+                res.reason = (f"the model predicts the {worst} target met ({f_now * 1e3:+.0f} mV, spread calibration "
+                              f"k {model.k[worst]:.2f}) but the Monte Carlo fails it; deciding device {decide}; {lims}")
+            else:
+                res.reason = (f"no legal step is predicted to improve the {worst} margin ({f_now * 1e3:+.0f} mV"
+                              f"{', trust region exhausted' if trust < 0.005 else ''}); deciding device {decide}; {lims}")
             break
         devices = fit_fingers(apply(devices, sc, lim), ctx[1], lim)
     res.devices = devices
