@@ -4,10 +4,10 @@
 *.TIDE function=Y=A supply_A=VDDL vddl_min=0.85 vddl_min_slow=0.90
 MNI AN A VSS VSS sg13_lv_nmos W=0.740u L=0.130u m=1
 MPI AN A VDDL VDDL sg13_lv_pmos W=1.120u L=0.130u m=1
-MN1 B A VSS VSS sg13_hv_nmos W=4.760u L=0.450u m=1
-MN2 C AN VSS VSS sg13_hv_nmos W=7.595u L=0.450u m=1
-MP1 B C VDDH VDDH sg13_hv_pmos W=0.300u L=0.400u m=1
-MP2 C B VDDH VDDH sg13_hv_pmos W=0.310u L=0.400u m=1
-MPO Y B VDDH VDDH sg13_hv_pmos W=1.500u L=0.400u m=1
-MNO Y B VSS VSS sg13_hv_nmos W=0.740u L=0.450u m=1
+MN1 B A VSS VSS sg13_hv_nmos W=3.300u L=0.450u m=1
+MN2 C AN VSS VSS sg13_hv_nmos W=3.300u L=0.450u m=1
+MP1 B C VDDH VDDH sg13_hv_pmos W=0.300u L=0.760u m=1
+MP2 C B VDDH VDDH sg13_hv_pmos W=0.300u L=0.760u m=1
+MPO Y B VDDH VDDH sg13_hv_pmos W=1.300u L=0.400u m=1
+MNO Y B VSS VSS sg13_hv_nmos W=1.000u L=0.450u m=1
 .ENDS
