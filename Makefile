@@ -49,10 +49,11 @@ converters: signoff
 	$(PY) -m tide_step.studies.converters -j $$(nproc)
 
 # issue 5: 200-sample Monte Carlo per topology and drive, typ and slow -> reports/mc_study.md
-# A point of the previous run whose deck and bench code are unchanged (study.fingerprint) is taken over, not re-run.
+# A point of the previous run (or of one cut short) whose deck and bench code are unchanged (study.fingerprint) is
+# taken over, not re-run.
 study: signoff
 	$(PY) -m tide_step.studies.study --samples 200 --search-samples 200 -j $$(nproc) \
-		$$(test -f build/mc/study.json && echo --reuse build/mc/study.json)
+		$$(f=$$(ls build/mc/study.json build/mc/study.partial.json 2>/dev/null); test -z "$$f" || echo --reuse $$f)
 	$(PY) -m tide_step.studies.study --process-only --samples 200 -j $$(nproc)
 	$(PY) benchmarks/mc_session.py --cell spblc_x1 --samples 20
 

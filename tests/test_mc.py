@@ -174,3 +174,24 @@ def test_study_fingerprint_sees_the_deck_and_the_settings(kit, monkeypatch):
               f(("cclc_x1", "typ", "schematic"), n=21), f(("cclc_x1", "typ", "schematic"), sn=30),
               f(("cclc_x1", "typ", "schematic"), t=0.9), f(("dnlc_x1", "typ", "schematic"))}
     assert a not in others and len(others) == 6
+
+
+def test_study_reuses_only_identical_points(tmp_path, kit, monkeypatch):
+    """A second run with --reuse takes over the points of the first (same fingerprint) and simulates none;
+    with another sample count nothing is taken. A finished run leaves no partial checkpoint behind."""
+    from tide_step.studies import study
+    monkeypatch.chdir(ROOT)
+    b, rep = tmp_path / "build", tmp_path / "r.md"
+    args = ["--cells", "cclc_x1", "--samples", "3", "--search-samples", "3", "--corners", "typ", "--build", str(b),
+            "--report", str(rep), "--json", str(tmp_path / "r.json"), "-j", "2"]
+    assert study.main(args) == 0
+    assert not (b / "mc/study.partial.json").exists()
+    first = json.loads((b / "mc/study.json").read_text())
+    assert all(r["fingerprint"] for r in first)
+    shutil.copy(b / "mc/study.json", tmp_path / "old.json")
+    assert study.main(args + ["--reuse", str(tmp_path / "old.json")]) == 0
+    assert "2 of 2 points were taken" in rep.read_text()
+    assert json.loads((b / "mc/study.json").read_text()) == first
+    args[3] = "4"
+    assert study.main(args + ["--reuse", str(tmp_path / "old.json")]) == 0
+    assert "points were taken" not in rep.read_text()

@@ -11,6 +11,7 @@ from __future__ import annotations
 import argparse
 import json
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -189,8 +190,8 @@ def write_report(path: Path, results: list[dict], a, secs: float, plots: list[st
              f"Written by `python -m tide_step.studies.study --samples {a.samples} --search-samples {a.search_samples} "
              f"--yield {a.target} --seed {a.seed} --corners {','.join(a.corners)}` in {secs / 60:.1f} min "
              "(every figure below is from that run" + (
-                 f"; {a.reused} of {len(results)} points were taken from {shown(a.reuse)}, the full results of an earlier "
-                 "run whose deck (netlist as simulated, models, supplies, load), search settings and bench code "
+                 f"; {a.reused} of {len(results)} points were taken from {', '.join(shown(f) for f in a.reuse)}, the "
+                 "results of an earlier run whose deck (netlist as simulated, models, supplies, load), search settings and bench code "
                  "were the very same (study.fingerprint), and the others run now" if getattr(a, "reused", 0) else "")
              + ").", "",
              "Bench (tide_step/charz/mc.py): the kit's mismatch sections (mos_<corner>_mismatch, per-device agauss), all "
@@ -315,9 +316,10 @@ def main(argv=None) -> int:
     ap.add_argument("--cells", default=None,
                     help="comma-separated subset of the study's cells (default: all of them)")
     ap.add_argument("--extracted-only", action="store_true", help="leave out the schematic rows")
-    ap.add_argument("--reuse", type=Path, default=None,
-                    help="full results of an earlier run (build/mc/study.json): a point whose deck, search settings "
-                         "and bench code are the very same (study.fingerprint) is taken as it is, only the others run")
+    ap.add_argument("--reuse", type=Path, nargs="+", default=[],
+                    help="results of earlier runs (build/mc/study.json, or build/mc/study.partial.json of a run that "
+                         "did not finish): a point whose deck, search settings and bench code are the very same "
+                         "(study.fingerprint) is taken as it is, only the others run")
     ap.add_argument("--process-only", action="store_true",
                     help="only the global-process table (X1 cells and sg13g2_LevelUp at typ) -> reports/mc_process.md")
     a = ap.parse_args(argv)
@@ -337,13 +339,14 @@ def main(argv=None) -> int:
         todo = [j for j in todo if j[2] == "extracted"]
     t0 = time.perf_counter()
     old = {}
-    if a.reuse:
-        if not a.reuse.is_file():
-            print(f"study: --reuse {a.reuse}: no such file", file=sys.stderr)
+    for f in a.reuse:
+        if not f.is_file():
+            print(f"study: --reuse {f}: no such file", file=sys.stderr)
             return 2
-        for r in json.loads(a.reuse.read_text()):
+        for r in json.loads(f.read_text()):
             if r.get("fingerprint"):
                 old[(r["cell"], r["corner"], r["netlist"])] = r
+    if old:
         # a point is taken over only when its deck, search settings and bench code are the very same
         with ThreadPoolExecutor(a.j) as ex:
             now = dict(zip(map(tuple, todo), ex.map(
@@ -352,17 +355,32 @@ def main(argv=None) -> int:
         old = {k: r for k, r in old.items() if now.get(k) == r["fingerprint"]}
     a.reused = sum(1 for j in todo if tuple(j) in old)
     results = []
+    (a.build / "mc").mkdir(parents=True, exist_ok=True)
+    partial = a.build / "mc" / "study.partial.json"   # every point as it completes: a run cut short keeps them
+    done: list[dict] = []
+
+    lock = threading.Lock()
+
+    def checkpoint(r: dict) -> None:
+        with lock:   # the callbacks run in the worker threads
+            done.append(r)
+            tmp = partial.with_suffix(".part")
+            tmp.write_text(json.dumps(done))
+            tmp.replace(partial)
     with ThreadPoolExecutor(a.j) as ex:
         futs = [None if tuple(j) in old else ex.submit(run, j, a.samples, a.search_samples, a.target, a.seed, a.build)
                 for j in todo]
+        for f in futs:
+            if f is not None:
+                f.add_done_callback(lambda f: f.exception() is None and checkpoint(f.result()))
         for k, (j, f) in enumerate(zip(todo, futs)):
             results.append(old[tuple(j)] if f is None else f.result())
             print(f"\r[{k + 1}/{len(todo)}] {results[-1]['cell']} {results[-1]['corner']} "
                   f"{results[-1]['netlist']}", end="", file=sys.stderr, flush=True)
     print(file=sys.stderr)
     secs = time.perf_counter() - t0
-    (a.build / "mc").mkdir(parents=True, exist_ok=True)
     (a.build / "mc" / "study.json").write_text(json.dumps(results, indent=1))
+    partial.unlink(missing_ok=True)
     write_json(a.json, results, a)
     plots = plot(results, a.report.parent)
     write_report(a.report, results, a, secs, plots)
