@@ -38,14 +38,29 @@ def test_noaux_netlist_really_lacks_the_auxiliary_devices():
     assert {"MP1", "MN1", "MN4", "MP2", "MN2", "MP4", "MP5", "MN5"} <= names
 
 
-def test_static_current_dc_both_states():
-    """True static current (operating point) from VDDH with A = 0 and A = 1: pA, far below 1 nA."""
-    name = "cmlc_x1"
+@pytest.mark.parametrize("name", ["cmlc_x1", "cmlc_x2", "cmlc_x4", "cmlc_iso_x2", "cmlc_iso_x4"])
+def test_static_current_dc_both_states(name):
+    """True static current (operating point) from VDDH with A = 0 and A = 1 (iso cells EN = 1): pA, far below
+    1 nA, also for the 3-stage X2/X4 output chains (2-4 pA measured, benches/cmlc/README.md)."""
     sp = benches.spice_of_cell(name)
     for a, ns in ((0.0, {"q": 3.3, "qc": 0.0, "y": 0.0}), (1.2, {"q": 0.0, "qc": 3.3, "y": 3.3})):
         y, ih = benches.dc_point(sp, name, "typ", 1.2, 1.2, a, ns)
         assert abs(ih) < 1e-9, (a, ih)
         assert (y > 3.2) == (a > 0.6), (a, y)
+
+
+def test_iso_x2_core_is_its_own_and_the_plain_cells_keep_theirs():
+    """SIZES' *_iso_x2 values reach only cmlc_iso_x2 (MN2 3.6, MN6/MN7 1.2, MP2 2.4); cmlc_x2 keeps the X1 core
+    (MN2 2.4, MP2 1.8), the X4 cells their MP2 1.2; an explicit override still wins."""
+    def w(text, dev):
+        return next(float(ln.split("W=")[1].split("u")[0]) for ln in text.splitlines() if ln.startswith(dev + " "))
+    iso2, x2 = upconv.cdl("cmlc", 2, True), upconv.cdl("cmlc", 2)
+    assert (w(iso2, "MN2"), w(iso2, "MN7"), w(iso2, "MN6"), w(iso2, "MP2")) == (3.6, 1.2, 1.2, 2.4)
+    assert (w(x2, "MN2"), w(x2, "MN7"), w(x2, "MP2")) == (2.4, 1.0, 1.8)
+    for iso in (False, True):
+        assert (w(upconv.cdl("cmlc", 4, iso), "MN2"), w(upconv.cdl("cmlc", 4, iso), "MP2")) == (2.4, 1.2)
+        assert w(upconv.cdl("cmlc", 1, iso), "MN2") == 2.4
+    assert w(upconv.cdl("cmlc", 2, True, p={"wn2": 2.4}), "MN2") == 2.4
 
 
 @pytest.fixture(scope="module")

@@ -106,7 +106,9 @@ def test_cmlc_x4_synthesises_within_the_node_budget(tmp_path):
     n0 = route.NODES[0]
     res = synth.synth_cell(sub, r, t, geo, tmp_path, png=False)
     used = route.NODES[0] - n0
-    assert res.gds.is_file() and res.sites == 43   # MP2 1.2, MN2 2.4 (f77556f); 39 sites with the old sizes before the weighted placer
+    # MP2 1.2, MN2 2.4, output chain 1.2/1.5-INV2-INV4 (43 sites with one INV4 on Q, f77556f; 39 with the old
+    # sizes before the weighted placer)
+    assert res.gds.is_file() and res.sites == 36
     assert used < 100000, used   # 407020 before backjumping (refused at the 400000 cap)
 
 

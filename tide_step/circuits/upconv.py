@@ -36,7 +36,8 @@ def _m(name, d, g, s, b, model, w, l, m=1):
 INV1, INV2, INV4 = (0.74, 1.50), (1.48, 3.00), (2.96, 6.00)  # = inv_hv_x1 / x2 / x4
 OUT = {
     "cclc": {1: [(1.00, 1.30)], 2: [INV2], 4: [INV4]},   # x1: benches/README.md "layout-aware resize"
-    "cmlc": {1: [(1.20, 1.50)], 2: [(1.20, 1.50), INV1, INV2], 4: [INV4]},
+    # cmlc X2/X4: Q sees the X1 output inverter, then INV2-INV4 (benches/cmlc/README.md "Output chains X2/X4")
+    "cmlc": {1: [(1.20, 1.50)], 2: [(1.20, 1.50), INV2, INV4], 4: [(1.20, 1.50), INV2, INV4]},
     "tg": {1: [INV1], 2: [INV1, INV1, INV2], 4: [INV1, INV2, INV4]},
 }
 FRONT = {"cclc": {1: 1, 2: 2, 4: 3}, "cmlc": {1: 1, 2: 1, 4: 1}, "tg": {1: 1, 2: 1, 4: 1}}  # CCLC: the whole latch (MN1/2 and MP1/2) scales
@@ -59,8 +60,12 @@ SIZES = {
     # CMLC (issue 13): benches/cmlc/README.md has the sweeps behind every value
     # wpi_iso: the iso front's lv inverter MPA (D = !DN, gate of MN2/MN7), 2 fingers: iso tPLH (benches/cmlc/README.md)
     # wp2_x4: the X4 cells keep the mirror MP2 at 1.2 (with 1.8 no placement of cmlc_x4/cmlc_iso_x4 routes)
+    # *_iso_x2: cmlc_iso_x2 needs a stronger core than cmlc_x2 to meet LevelUp's delays at the X2 load (its iso
+    #   front costs ~80 ps on tPLH): MN2 3.6 (3 fingers; MN7/MN6 1.2 so the D-gated MN7 folds into 0.4 um
+    #   fingers), mirror MP2 2.4
     "cmlc": dict(wni=0.74, wpi=1.12, wpi_iso=2.24, wn1=1.2, wp1=0.30, wp2=1.80, wp2_x4=1.20, wn2=2.4, wp4=0.30, lp4=0.80, wp5=0.30,
                  wn5=0.50, wa=1.0, wp6=0.30, wp7=1.20, wr=0.30, lp=0.40, aux=1, xreset=0,
+                 wn2_iso_x2=3.6, wa_iso_x2=1.2, wp2_iso_x2=2.4,
                  wpn=2.24, wnb=0.42, wpb=0.55),
     "spblc": dict(wps=0.30, lps=1.0, lps_iso=1.2, wp1=0.30, lp1=0.40, wn1=0.74,
                   wnn=0.74, wpn=0.30, wpk=0.30, lpk=2.8),
@@ -200,9 +205,13 @@ def cdl(topo: str, drive: int, iso: bool = False, p: dict | None = None, out: tu
         for key in ("lpt", "lps", "wpi"):
             if f"{key}_iso" in p and key not in given:
                 p[key] = p[f"{key}_iso"]
-    for key in list(p):   # a drive's own value (wp2_x4): where the larger size does not route at that drive
-        if key.endswith(f"_x{drive}") and key[:-len(f"_x{drive}")] not in given:
-            p[key[:-len(f"_x{drive}")]] = p[key]
+    # a drive's own value (wp2_x4: where the larger size does not route at that drive), then an isolation cell's
+    # own value at a drive (wn2_iso_x2: where the iso front's delay needs a stronger core)
+    for sfx in (f"_x{drive}", *((f"_iso_x{drive}",) if iso else ())):
+        for key in list(p):
+            base = key[:-len(sfx)]
+            if key.endswith(sfx) and not (sfx == f"_x{drive}" and base.endswith("_iso")) and base not in given:
+                p[base] = p[key]
     if iso and _fam(topo) == "tg":
         stages = list(ISO_OUT[drive] if out is None else out)
     else:
