@@ -22,6 +22,6 @@ MPB1 Z1 Q VDDH VDDH sg13_hv_pmos W=1.500u L=0.400u m=1
 MNB1 Z1 Q VSS VSS sg13_hv_nmos W=1.200u L=0.450u m=1
 MPB2 Z2 Z1 VDDH VDDH sg13_hv_pmos W=3.000u L=0.400u m=1
 MNB2 Z2 Z1 VSS VSS sg13_hv_nmos W=1.480u L=0.450u m=1
-MPO Y Z2 VDDH VDDH sg13_hv_pmos W=6.000u L=0.400u m=1
-MNO Y Z2 VSS VSS sg13_hv_nmos W=2.960u L=0.450u m=1
+MPO Y Z2 VDDH VDDH sg13_hv_pmos W=3.000u L=0.400u m=1
+MNO Y Z2 VSS VSS sg13_hv_nmos W=1.480u L=0.450u m=1
 .ENDS

@@ -50,13 +50,15 @@ def test_static_current_dc_both_states(name):
 
 
 def test_iso_x2_core_is_its_own_and_the_plain_cells_keep_theirs():
-    """SIZES' *_iso_x2 values reach only cmlc_iso_x2 (MN2 3.6, MN6/MN7 1.2, MP2 2.4); cmlc_x2 keeps the X1 core
-    (MN2 2.4, MP2 1.8), the X4 cells their MP2 1.2; an explicit override still wins."""
+    """SIZES' *_iso_x2 values reach only cmlc_iso_x2 (MN2 3.6, MN6/MN7 1.2, MP2 2.4) and so does its chain
+    (CMLC_ISO_OUT: last stage INV4, cmlc_x2 INV2); cmlc_x2 keeps the X1 core (MN2 2.4, MP2 1.8), the X4 cells
+    their MP2 1.2; an explicit override still wins."""
     def w(text, dev):
         return next(float(ln.split("W=")[1].split("u")[0]) for ln in text.splitlines() if ln.startswith(dev + " "))
     iso2, x2 = upconv.cdl("cmlc", 2, True), upconv.cdl("cmlc", 2)
     assert (w(iso2, "MN2"), w(iso2, "MN7"), w(iso2, "MN6"), w(iso2, "MP2")) == (3.6, 1.2, 1.2, 2.4)
     assert (w(x2, "MN2"), w(x2, "MN7"), w(x2, "MP2")) == (2.4, 1.0, 1.8)
+    assert (w(iso2, "MPO"), w(x2, "MPO"), w(upconv.cdl("cmlc", 4, True), "MPO")) == (6.0, 3.0, 6.0)
     for iso in (False, True):
         assert (w(upconv.cdl("cmlc", 4, iso), "MN2"), w(upconv.cdl("cmlc", 4, iso), "MP2")) == (2.4, 1.2)
         assert w(upconv.cdl("cmlc", 1, iso), "MN2") == 2.4

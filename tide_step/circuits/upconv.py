@@ -36,10 +36,14 @@ def _m(name, d, g, s, b, model, w, l, m=1):
 INV1, INV2, INV4 = (0.74, 1.50), (1.48, 3.00), (2.96, 6.00)  # = inv_hv_x1 / x2 / x4
 OUT = {
     "cclc": {1: [(1.00, 1.30)], 2: [INV2], 4: [INV4]},   # x1: benches/README.md "layout-aware resize"
-    # cmlc X2/X4: Q sees the X1 output inverter, then INV2-INV4 (benches/cmlc/README.md "Output chains X2/X4")
-    "cmlc": {1: [(1.20, 1.50)], 2: [(1.20, 1.50), INV2, INV4], 4: [(1.20, 1.50), INV2, INV4]},
+    # cmlc X2/X4: Q sees the X1 output inverter, then INV2-INV2 / INV2-INV4 (benches/cmlc/README.md "Output
+    # chains X2/X4"); cmlc_iso_x2 has its own chain (CMLC_ISO_OUT)
+    "cmlc": {1: [(1.20, 1.50)], 2: [(1.20, 1.50), INV2, INV2], 4: [(1.20, 1.50), INV2, INV4]},
     "tg": {1: [INV1], 2: [INV1, INV1, INV2], 4: [INV1, INV2, INV4]},
 }
+# CMLC isolation cells whose chain differs from OUT["cmlc"]: iso_x2 with 1.2/1.5-INV2-INV2 places at 649/811 ps,
+# with the X4 chain at 551/640 (benches/cmlc/README.md)
+CMLC_ISO_OUT = {2: [(1.20, 1.50), INV2, INV4]}
 FRONT = {"cclc": {1: 1, 2: 2, 4: 3}, "cmlc": {1: 1, 2: 1, 4: 1}, "tg": {1: 1, 2: 1, 4: 1}}  # CCLC: the whole latch (MN1/2 and MP1/2) scales
 # Isolation cells (Y = A | !EN, clamp 1):
 #   CCLC: lv ENB = !EN, lv NOR2 DN = !(A | ENB), lv inverter D = !DN in front of the unchanged latch (MN1 gate D,
@@ -215,7 +219,8 @@ def cdl(topo: str, drive: int, iso: bool = False, p: dict | None = None, out: tu
     if iso and _fam(topo) == "tg":
         stages = list(ISO_OUT[drive] if out is None else out)
     else:
-        stages = list(out or OUT[_fam(topo)][drive])
+        own = CMLC_ISO_OUT.get(drive) if iso and topo == "cmlc" else None
+        stages = list(out or own or OUT[_fam(topo)][drive])
         if len(stages) % 2 == 0:
             raise ValueError("the output chain must invert: an odd number of stages")
     k = front if front is not None else FRONT[_fam(topo)][drive]
