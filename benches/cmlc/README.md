@@ -30,10 +30,13 @@ Choices where the paper is ambiguous or does not work as written in this kit, wi
   bench-window current to 0.8/1.2 pA, but the cell then does not route on the template
   (`tide-step synth`: "nets A, AN, M, M2, Q, QC, X, X2, Y cannot be routed ... (hv: 11, lv: 7) (tried 60
   placements)", 8 min). Not used: the cells have 18 devices (X1), 22 (X2/X4), 26/30 iso.
-- **Y from an inverter on Q** (as CCLC). X2: INV1-INV1-INV2 after Q; X4: one INV4 on Q (the X4 3-stage chain
-  INV1-INV2-INV4 did not route within 25 min; with INV4 on Q the template folds every Q-gated device into 4
-  fingers, so MP5/MPR2 are 4 x 0.3 and MN6 4 x 0.3, and X2 is marked `probe=X2` so its fingers are contacted:
-  without it, the placer treats X2 as a two-terminal shared diffusion and three MN6 fingers float: LVS failed).
+- **Y from an inverter on Q** (as CCLC). X1: one 1.2/1.5 inverter. X2/X4 (since the session of 2026-12-16,
+  "Output chains X2/X4" below): 1.2/1.5 on Q, then cmlc_x2 INV2-INV2, cmlc_x4 / cmlc_iso_x4 / cmlc_iso_x2
+  INV2-INV4 (`OUT["cmlc"]`, `CMLC_ISO_OUT`). Earlier: X2 INV1-INV1-INV2, X4 one INV4 on Q (the X4 3-stage chain
+  INV1-INV2-INV4 did not route within 25 min then; with INV4 on Q the template folded every Q-gated device into
+  4 fingers, so MP5/MPR2 were 4 x 0.3 and MN6 4 x 0.3, and X2 was marked `probe=X2` so its fingers are contacted:
+  without it, the placer treats X2 as a two-terminal shared diffusion and three MN6 fingers float: LVS failed;
+  `probe=X2` is still written whenever the first stage's N is wider than 1.2 um).
 
 ## Benches
 
@@ -141,7 +144,7 @@ aux-mirror gate M2 next to A, A's fall kicks it down and MP7 leaks into QC (same
 above); first stage 1.2/1.5: 640/819 ps.
 
 Results with the chosen sizing (reproduce: `python -m tide_step.studies.study --cells cmlc_x1 --corners typ,slow
---samples 200 --search-samples 200 -j 3 --extracted-only` and `--cells cmlc_x2`; iso cells are not in the study:
+--samples 200 --search-samples 200 -j 3 --extracted-only` and `--cells cmlc_x2`; iso cells were not in the study then (they are since f03a730):
 `python -m tide_step.cli mc cmlc_iso_x1 --samples 200 --corner typ,slow --vddl-search`):
 
 | cell | area um^2 (was) | lowest VDDL typ / slow, 200 samples (was) | tPLH/tPHL ps typ (was) | LevelUp ext same load | I(VDDH) A=1/A=0 nA, 20 ns window | I(VDDL) A=1/A=0 nA | DRC / LVS |
@@ -150,8 +153,11 @@ Results with the chosen sizing (reproduce: `python -m tide_step.studies.study --
 | cmlc_x2 | 195.96 (179.63) | 200/200 convert at 0.80 typ and at 0.85 V slow (fixed points; search not re-run; with the INV1 first stage the search gave 0.79 / 0.84 V) | 640/819 (558/859) | 612/702 | 2.84/-2.46 | -0.064/-0.389 | 0 markers / match |
 | cmlc_iso_x1 | **136.08** (141.52) | **0.771 / 0.811 V** | **556/631** (769/714) | 559/646 | 3.57/1.95 | -0.68/-0.26 | 0 markers / match |
 | cmlc_iso_x2 | 195.96 (179.63) | 200/200 convert at 0.80 typ and at 0.85 V slow (fixed points, search not finished; with the INV1 first stage the search gave 0.806 / 0.855 V; old sizing 0.806 / 0.861) | 759/868 (982/894) | 612/702 | 2.86/-2.46 | -0.39/-0.20 | 0 markers / match |
-| cmlc_x4 | does not synthesise (router search limit, as before) | - | schematic 598/594 | 696/793 | - | - | - |
-| cmlc_iso_x4 | does not synthesise (router search limit; it did before the resize) | - | schematic 690/629 | 696/793 | - | - | - |
+| cmlc_x4 | did not synthesise then (router search limit); synthesises since the net-weighted placer: see "X4" and "Output chains X2/X4" below | - | schematic 598/594 | 696/793 | - | - | - |
+| cmlc_iso_x4 | as cmlc_x4 | - | schematic 690/629 | 696/793 | - | - | - |
+
+**The X2 and X4 rows of this table are superseded** by "Output chains X2/X4 (adopted)" at the end (new chains,
+iso_x2 core; all four cells measured there on the current generator).
 
 (Was: the committed reports/layout_quality.md and level_converters.md rows, same bench and convention; the old
 lowest VDDL of x2/iso_x1 was not measured.) Mismatch-study nominal rows: cmlc_x1 typ 200/200, tPLH 456 +- 7.5,
@@ -164,7 +170,7 @@ in the MC window 8-10 ns after the edge old 4.3 nA, new 4.4 nA for A=0, A=1 old 
 The 1 nA target holds for the operating point and for I(VDDL); in the 20 ns bench window it does not for
 I(VDDH), as before the resize.
 
-Unmet: X2 (and iso_x2) delays: the 3-stage output chain after Q (INV1-INV1-INV2) costs ~200 ps over X1; the
+Unmet then (met since, "Output chains X2/X4" below): X2 (and iso_x2) delays: the 3-stage output chain after Q (INV1-INV1-INV2) costs ~200 ps over X1; the
 one-stage chains that beat LevelUp leak 76-88 nA (above), tapered 3-stage chains 1.2/1.5-1.2/2.4-1.48/3.0 and
 1.2/1.5-1.48/3.0-2.96/6.0 do not route (router search limit). iso_x1 meets tPLH by 3 ps only.
 X2 output chain first stage INV1 -> 1.2/1.5 (as X1; `OUT["cmlc"][2]`): with INV1 first, cmlc_iso_x2 missed the
@@ -177,11 +183,12 @@ was not re-run in the time box: still to do (`tide-step mc cmlc_iso_x2 --samples
 
 ### X4: the mirror stays at 1.2 um (after the merge with the net-weighted placer)
 
-With MN2 2.4 and MP2 1.8 no placement of cmlc_x4 or cmlc_iso_x4 routes (99 placements tried, 480k router
-nodes with the budget raised to 2M: every one exhausted, not cut off). Measured on the same generator:
-MN2 2.4 with MP2 1.2 synthesises both at 43 sites; MN2 1.2 with MP2 1.8 at 36 sites. MN2 decides the lowest
-VDDL (above), MP2 only the mirror's tPHL, so the X4 cells keep MN2 2.4 and MP2 1.2 (`wp2_x4` in
-tide_step/circuits/upconv.py SIZES); their measured figures are in reports/mc_study.md and reports/layout_quality.md.
+With one INV4 on Q (the X4 chain then), MN2 2.4 and MP2 1.8, no placement of cmlc_x4 or cmlc_iso_x4 routed (99
+placements tried, 480k router nodes with the budget raised to 2M: every one exhausted, not cut off). Measured on
+that generator: MN2 2.4 with MP2 1.2 synthesised both at 43 sites; MN2 1.2 with MP2 1.8 at 36 sites. MN2 decides
+the lowest VDDL (above), MP2 only the mirror's tPHL, so the X4 cells keep MN2 2.4 and MP2 1.2 (`wp2_x4` in
+tide_step/circuits/upconv.py SIZES). With the 3-stage chain adopted since ("Output chains X2/X4") they synthesise
+at 36 sites; MP2 1.8 at X4 was not re-tried with that chain (the X4 cells meet their delay targets with 1.2).
 
 ## Measured against the issue's targets (cmlc_x1, before the low-VDDL resize)
 
@@ -211,27 +218,87 @@ What limits them:
 
 ## Sign-off (build/cells, kit DRC with extra rules, kit LVS, extracted truth table)
 
-All six (cmlc_x1/x2/x4, cmlc_iso_x1/x2/x4): kit DRC (extra rules on, one gallery run) 0 markers, kit LVS
-match, extracted truth table pass. Widths: X1 28 sites (13.44 um), X2 35 (16.80 um), X4 41 (19.68 um); iso
-the same. Abutment rows and the full `python -m tide_step.signoff` run are left to the integration.
+At the low-VDDL resize, all six (cmlc_x1/x2/x4, cmlc_iso_x1/x2/x4): kit DRC (extra rules on, one gallery run)
+0 markers, kit LVS match, extracted truth table pass. Current widths: X1 24 sites (130.64 um^2), iso_x1 25
+(136.08); X2/X4 and iso: "Output chains X2/X4" below (signed off with `python -m tide_step.signoff`, abutment
+rows included).
 
-## Next step measured, not yet adopted: the X4 output chain (session of 2026-12-16)
+## Output chains X2/X4 (adopted, session of 2026-12-16, branch hcm)
 
-The X4 cells drive Y from the latch node Q through one INV4 (2.96/6.0): Q, pulled up only by the mirror,
-carries the whole INV4 gate. With the chain of X1/X2 in front, `OUT["cmlc"][4] = [(1.20, 1.50), INV2, INV4]`
-(Q sees the same 1.2/1.5 inverter as in X1/X2), measured on this project's benches:
+The X4 cells used to drive Y from the latch node Q through one INV4 (2.96/6.0): Q, pulled up only by the mirror,
+carried the whole INV4 gate. The X2 cells had 1.2/1.5-INV1-INV2 and missed LevelUp at the X2 load (642/781,
+iso 762/830 ps). Now (`OUT["cmlc"]`, `CMLC_ISO_OUT`, `SIZES["cmlc"]` keys `*_iso_x2` in
+tide_step/circuits/upconv.py; X1 cells unchanged):
 
-| cmlc_x4 | [INV4] (committed) | [(1.2,1.5), INV2, INV4] |
+| cell | output chain after Q | core (differs from X1) |
 |---|---|---|
-| schematic tPLH / tPHL, X4 load (tide_step.charz.benches.bench, typ) | 594 / 669 ps | 521 / 587 ps |
-| extracted tPLH / tPHL (python -m tide_step.studies.quality) | 685 / 975 ps | 581 / 706 ps |
-| cmlc_iso_x4 extracted tPLH / tPHL | 810 / 1000 ps | 675 / 750 ps |
-| sg13g2_LevelUp extracted at the X4 load | 697 / 793 ps | 697 / 793 ps |
-| layout (synth, same placer) | 43 sites, 234.06 um^2 | 36 sites, 195.96 um^2 |
-| extracted / schematic, worse edge | 1.46 | 1.20 (iso 1.18) |
-| 200 mismatch samples, extracted, VDDL 0.80 V typ / 0.85 V slow (`tide-step mc cmlc_x4 --vddl 0.80 --corner typ --samples 200 --load 7.86e-14`) | 200/200 (study) | 200/200 / 200/200 |
+| cmlc_x2 | 1.2/1.5 - INV2 - INV2 | - |
+| cmlc_iso_x2 | 1.2/1.5 - INV2 - INV4 (`CMLC_ISO_OUT[2]`) | MN2 3.6 (3 fingers), MN6/MN7 1.2 (MN7 folds with MN2 into 0.4 um fingers), MP2 2.4 |
+| cmlc_x4, cmlc_iso_x4 | 1.2/1.5 - INV2 - INV4 | MP2 1.2 (`wp2_x4`, as before) |
 
-The X2 chain was tried the same way (middle stage INV1 / INV2 / 1.0/2.0, first stage 1.2/1.8): every variant
-within 1 % of the committed one on the schematic bench (491/544 ps); the X2 gap to LevelUp at its load is the
-layout (extracted/schematic 1.31/1.43), not the chain. Not adopted in this session because the change needs
-the whole main job (sign-off, quality, converters, study, views, block) to run again on the new cells.
+Screening (`benches/cmlc/vddl.py VARIANT --drive 2 [--iso] --corners ""`: synth, Magic extraction, pre_layout=0,
+typ, X2 load 8 x Cin(inv_hv_x1); I(VDDH) in the bench window 20 ns after the edge):
+
+| cell | variant | area um^2 | tPLH/tPHL ps | I(VDDH) A=1/A=0 nA |
+|---|---|---|---|---|
+| cmlc_x2 | 1.2/1.5-INV1-INV2 (was) | 195.96 | 642/781 | 2.87/1.03 |
+| cmlc_x2 | 1.2/1.5-INV2-INV4 | 201.40 | 581/612 | 2.83/1.75 |
+| cmlc_x2 | **1.2/1.5-INV2-INV2** | **174.18** | **577/631** | 0.00/1.76 |
+| cmlc_x2 | 1.2/1.5-1.0/2.0-INV2, 1.2/1.5-INV2-2.22/4.5, 1.2/1.5-INV1-INV4 | - | synth fails (router search limit) | - |
+| cmlc_x2 | one stage INV2 (1.48/3.0) | 195.96 | 536/**728** | 0.03/1.81 |
+| cmlc_x2 | one stage 2.4/3.0 | 190.51 | 582/690 | -0.02/1.85 |
+| cmlc_iso_x2 | 1.2/1.5-INV2-INV4 | 195.96 | **660**/680 | 1.90/1.26 |
+| cmlc_iso_x2 | same, wni 1.12 / wpi_iso 3.36 / wpn 3.36 | 201.40 | 671/681, 669/666, 685/637 | |
+| cmlc_iso_x2 | same, first stage INV1 | 201.40 | 631/677 | 3.22/1.73 |
+| cmlc_iso_x2 | same, MN2 3.6, MN6/MN7 1.2 | 212.28 | 586/698 | 3.75/1.77 |
+| cmlc_iso_x2 | same, first stage INV1, MN2 3.6, MN6/MN7 1.2 | 212.28 | 557/750 | 2.99/1.27 |
+| cmlc_iso_x2 | **1.2/1.5-INV2-INV4, MN2 3.6, MN6/MN7 1.2, MP2 2.4** | **212.28** | **551/640** | 0.84/1.79 |
+| cmlc_iso_x2 | 1.2/1.5-INV2-INV2, MN2 3.6, MN6/MN7 1.2, MP2 2.4 | 206.84 | 649/811 | 0.00/5.27 |
+
+The one-stage chains no longer show the 76-88 nA tail of the older layout (above): on the current placer their
+bench-window I(VDDH) is 1.8 nA like the 3-stage chains; they are not taken because INV2 misses tPHL and 2.4/3.0
+is larger than the INV2-INV2 chain. The iso front costs cmlc_iso_x2 ~80 ps of tPLH over cmlc_x2 with the same
+chain (A -> NOR2 -> inverter -> D, against A directly on MN2); the front sizes do not move it (placement noise
++- 15 ps), MN2 3.6 does (as at X1, "Low-VDDL resize"), and MP2 2.4 pays back the tPHL that the larger Q
+costs.
+
+**Measured on the adopted cells** (all extracted, Magic, pre_layout=0, typ; delays by
+`python -m tide_step.studies.quality --cells cmlc_x2,cmlc_iso_x2,cmlc_x4,cmlc_iso_x4` on the build of
+`python -m tide_step.signoff ... --cells cells/cmlc_x2.cir cells/cmlc_iso_x2.cir cells/cmlc_x4.cir
+cells/cmlc_iso_x4.cir cells/inv_lv_x1.cir`; lowest VDDL by `python -m tide_step.studies.study --cells CELLS
+--corners typ,slow --samples 200 --search-samples 200 --extracted-only`, >= 99 % of 200 mismatch samples, seed 1,
+10 mV; sg13g2_LevelUp extracted on the same bench at the same load):
+
+| cell | sites / area um^2 (was) | tPLH/tPHL ps (was) | LevelUp same load | ext/sch worse edge (was) | lowest VDDL typ / slow (was) | sign-off |
+|---|---|---|---|---|---|---|
+| cmlc_x2 | 32 / 174.18 (36 / 195.96) | **577/631** (642/781) | 612/702 | 1.17 (1.43) | **0.75 / 0.79 V** | DRC 0, LVS match, truth pass |
+| cmlc_iso_x2 | 39 / 212.28 (36 / 195.96) | **551/640** (762/830) | 612/702 | 1.10 (1.40) | **0.73 / 0.76 V** | DRC 0, LVS match, truth pass |
+| cmlc_x4 | 36 / 195.96 (43 / 234.06) | **581/706** (685/975) | 697/793 | 1.20 (1.46) | **0.74 / 0.79 V** (0.81 typ) | DRC 0, LVS match, truth pass |
+| cmlc_iso_x4 | 36 / 195.96 (43 / 234.06) | **675/750** (810/1000) | 697/793 | 1.18 (1.40) | **0.75 / 0.79 V** (0.81 / 0.87) | DRC 0, LVS match, truth pass |
+
+Template check ok and abutment rows 0 DRC markers for all four (with inv_lv_x1 in the rows). Study nominal rows
+(200 samples, typ): cmlc_x2 575 +- 8 / 632 +- 8 ps, cmlc_iso_x2 552 +- 5 / 642 +- 8, cmlc_x4 576 +- 7 /
+707 +- 9, cmlc_iso_x4 672 +- 7 / 751 +- 9; slow: 1.09/1.10, 1.01/1.12, 1.08/1.25, 1.24/1.32 ns.
+
+Static current. Operating point (`benches.dc_point` deck with I(VDDL) added, typ, both states, iso EN = 1):
+I(VDDH) 1.7-2.5 pA extracted (2.2-3.3 pA schematic) for all four; I(VDDL) 31-45 pA (plain) and 189-224 pA (iso:
+the lv NOR2/inverters) extracted: far below 1 nA (tests/test_cmlc.py `test_static_current_dc_both_states`
+covers X1, X2, X4, iso X2/X4). The study's window 8-10 ns after the edge (mean of 200 samples, typ, the issue-13
+rows of reports/open_figures.md) still shows the settling tail of the floating nodes (bench-window section
+above), unmet as before:
+
+| cell | I(VDDH) A=1 / A=0 nA (was) | I(VDDL) A=1 / A=0 nA (was) |
+|---|---|---|
+| cmlc_x2 | -0.007 / 4.19 (6.48 / 3.62) | 0.046 / -1.12 (- / -1.17) |
+| cmlc_iso_x2 | 1.06 / 4.24 (6.56 / 3.68) | -0.25 / -0.92 (-1.13 / -) |
+| cmlc_x4 | **9.79** / 3.86 (-1.29 / 2.82) | -0.033 / -1.11 |
+| cmlc_iso_x4 | -0.15 / 3.87 (- / 4.65) | 0.18 / -0.90 (- / -1.01) |
+
+(was: reports/open_figures.md, only the rows listed there as unmet.) Against the 1 nA (magnitude) target in that
+window: met now for cmlc_x2 I(VDDH) A=1, cmlc_iso_x2 I(VDDL) A=1, cmlc_iso_x4 I(VDDL) A=0; still missed: I(VDDH)
+A=0 of all four (3.9-4.2 nA), cmlc_iso_x2 I(VDDH) A=1 (1.06), I(VDDL) A=0 of cmlc_x2 and cmlc_x4 (-1.1; cmlc_x4's
+was not listed before); newly missed: cmlc_x4 I(VDDH) A=1, 9.8 nA against -1.3 before. Not investigated in the
+time box.
+
+Not done here: the main job's reports (reports/mc_study.md, layout_quality.md, signoff.md, level_converters.md,
+views, block) still hold the old X2/X4 cells until `make` runs again on these cells.
