@@ -215,14 +215,22 @@ def pairings(fingers: list[list[Finger]], limit: int = 6, quiet: frozenset[str] 
     return out + extra
 
 
-def _junction(geo: Geo, dom: str, a: Column | None, b: Column | None, internal: set[str]) -> tuple[int, list[dict]]:
+def _shares(fl: Finger, fr: Finger, internal: set[str], stepped: bool = False) -> bool:
+    """Neighbouring fingers on one strip share their diffusion when they meet on the same net with the same
+    width; with `stepped`, fingers of different widths share it too when the net is contacted there (a
+    stepped Activ, the step under the shared contact column, whose contacts fit the narrower finger)."""
+    return fl.right == fr.left and (fl.w == fr.w or (stepped and fl.right not in internal))
+
+
+def _junction(geo: Geo, dom: str, a: Column | None, b: Column | None, internal: set[str],
+              stepped: bool = False) -> tuple[int, list[dict]]:
     """Distance between the gate centres of a and b, and the lanes between them as offsets from a's centre.
     Each lane: {"dx": offset, "n": net|None, "p": net|None}."""
     kinds = {}
     for pol in ("n", "p"):
         fl = getattr(a, pol) if a else None
         fr = getattr(b, pol) if b else None
-        if fl and fr and fl.right == fr.left and fl.w == fr.w:
+        if fl and fr and _shares(fl, fr, internal, stepped):
             kinds[pol] = ("shared", fl.right, fl.right not in internal)
         else:
             kinds[pol] = ("break", fl.right if fl else None, fr.left if fr else None)
@@ -273,7 +281,8 @@ def _variants(c: Column) -> list[Column]:
 
 def order(geo: Geo, dom: str, cols: list[Column], internal: set[str], beam: int = 400, keep: int = 40,
           quiet: frozenset[str] = frozenset(), wl_weight: float = 0.5,
-          weights: dict[str, float] | None = None, lookahead: bool = False) -> list[list[Column]]:
+          weights: dict[str, float] | None = None, lookahead: bool = False,
+          stepped: bool = False) -> list[list[Column]]:
     """Beam search over column order and finger orientation. Cost: the row's width (diffusion sharing) plus
     wl_weight times the x span of every signal net so far (nets in `quiet`, the supplies, are left out), each
     net's span scaled by its weight (net_weights; 1 when not given), so that among equally narrow orders the
@@ -288,7 +297,7 @@ def order(geo: Geo, dom: str, cols: list[Column], internal: set[str], beam: int 
         k = (prev, i, vi)
         if k not in jcache:
             a = var[prev[0]][prev[1]] if prev else None
-            jcache[k] = _junction(geo, dom, a, var[i][vi], internal)[0]
+            jcache[k] = _junction(geo, dom, a, var[i][vi], internal, stepped)[0]
         return jcache[k]
 
     def grow(spans, x, nets) -> int:
@@ -351,7 +360,7 @@ def order(geo: Geo, dom: str, cols: list[Column], internal: set[str], beam: int 
     final = []
     for _c, x, path, _u, sp, w2, key in states:
         seq = [var[i][vi] for i, vi in path]
-        w = x + _junction(geo, dom, seq[-1], None, internal)[0]
+        w = x + _junction(geo, dom, seq[-1], None, internal, stepped)[0]
         final.append((w + wl_weight * w2, key, seq))
     final.sort(key=lambda s: (s[0], s[1]))
     out, seen = [], set()
@@ -402,6 +411,36 @@ def net_weights(sub: Subckt, supplies: set[str]) -> dict[str, float]:
     return out
 
 
+def net_phases(sub: Subckt, supplies: set[str], static: set[str] = frozenset()) -> dict[str, int]:
+    """The direction each signal net moves when the cell's switching inputs (input pins other than the
+    supplies and `static`, e.g. an enable held during a transition) all rise: 0 with them, 1 against them.
+    A device inverts: its source and drain nets take the opposite of its gate's phase (walked breadth first
+    from the inputs). Nets reached with both phases, and nets no input reaches (ties, nets behind a static
+    input only), are left out (unknown)."""
+    inputs = sorted(p for p, d in sub.pin_dirs.items() if d.upper().startswith("I")
+                    and p not in supplies and p not in static)
+    phase: dict[str, int | None] = {p: 0 for p in inputs}
+    todo = list(inputs)
+    while todo:
+        g = todo.pop(0)
+        if phase[g] is None:
+            continue
+        for d in sub.devices:
+            if d.g != g:
+                continue
+            for n in (d.d, d.s):
+                if n in supplies or n in inputs or n == g or phase[g] is None:
+                    continue
+                want = 1 - phase[g]
+                if n not in phase:
+                    phase[n] = want
+                    todo.append(n)
+                elif phase[n] is not None and phase[n] != want:
+                    phase[n] = None
+                    todo.append(n)
+    return {n: v for n, v in phase.items() if v is not None}
+
+
 def internal_nets(sub: Subckt, probes: set[str] = frozenset(), fingers: dict[str, int] | None = None) -> set[str]:
     """Nets that join exactly two source/drain terminals and nothing else: shared diffusion needs no contact.
     A device folded into fingers has one terminal per finger (`fingers`: device -> finger count, from fold;
@@ -419,11 +458,12 @@ def internal_nets(sub: Subckt, probes: set[str] = frozenset(), fingers: dict[str
 
 def candidates(sub: Subckt, dom: Domain, devs: list[Device], geo: Geo, keep: int = 40,
                probes: set[str] = frozenset(), site: int = 480, tracks: int = 4,
-               weights: dict[str, float] | None = None) -> list[Placed]:
+               weights: dict[str, float] | None = None, stepped: bool = False) -> list[Placed]:
     """Placements of one domain whose columns can be wired with one track per net: fewest sites first, then
     the shortest wires (a few nm of width that do not change the site count never beat a shorter net).
     Placements whose channel density exceeds `tracks` (the Metal2 tracks in the domain's channel) come last:
-    they rarely route. Orders are searched twice, for width and for short wires."""
+    they rarely route. Orders are searched twice, for width and for short wires. `stepped`: fingers of
+    different widths share a contacted diffusion (_shares)."""
     folded = fold(devs, dom, geo, sub.name)
     internal = internal_nets(sub, probes, {fs[0].dev: len(fs) for fs in folded if fs})
     supplies = {"VSS", dom.supply}
@@ -432,18 +472,18 @@ def candidates(sub: Subckt, dom: Domain, devs: list[Device], geo: Geo, keep: int
     seen = set()
     for k, cols0 in enumerate(pairings(folded, quiet=frozenset(supplies))):
         base = (order(geo, dom.name, cols0, internal, keep=keep, beam=400 if k == 0 else 100,
-                      quiet=frozenset(supplies), wl_weight=0.0 if k == 0 else 0.5)
+                      quiet=frozenset(supplies), wl_weight=0.0 if k == 0 else 0.5, stepped=stepped)
                 + order(geo, dom.name, cols0, internal, keep=keep // 2, beam=100,
-                        quiet=frozenset(supplies), wl_weight=3.0))   # unweighted: the width search's own list
+                        quiet=frozenset(supplies), wl_weight=3.0, stepped=stepped))   # unweighted: the width search's own list
         # short weak nets: the wire-length search that charges a partial order for its open nets
         short = order(geo, dom.name, cols0, internal, keep=keep // 2, beam=100, quiet=frozenset(supplies),
-                      wl_weight=3.0, weights=weights, lookahead=True)
+                      wl_weight=3.0, weights=weights, lookahead=True, stepped=stepped)
         for j, cols in enumerate(base + short):
             sig = tuple(_key(cols))
             if sig in seen:
                 continue
             seen.add(sig)
-            pl = place_order(dom, cols, geo, internal, 0)
+            pl = place_order(dom, cols, geo, internal, 0, stepped)
             routed = _routed_nets(pl, supplies, others | set(sub.pins))
             if nx.is_directed_acyclic_graph(nx.DiGraph(stack_edges(pl, routed))):
                 pl.stats.update(density=density(pl, routed), wirelength=wirelength(pl), weighted=wirelength(pl, weights))
@@ -537,12 +577,13 @@ def place_domain(sub: Subckt, dom: Domain, devs: list[Device], geo: Geo, x0: int
     return candidates(sub, dom, devs, geo, keep=1)[0]
 
 
-def place_order(dom: Domain, cols: list[Column], geo: Geo, internal: set[str], x0: int) -> Placed:
+def place_order(dom: Domain, cols: list[Column], geo: Geo, internal: set[str], x0: int,
+                stepped: bool = False) -> Placed:
     gate_x, lanes, activ = [], [], []
     x = x0
     seq = [None] + cols + [None]
     for i, (a, b) in enumerate(zip(seq, seq[1:])):
-        d, ls = _junction(geo, dom.name, a, b, internal)
+        d, ls = _junction(geo, dom.name, a, b, internal, stepped)
         if a is None:
             lanes.append(Lane(x, ls[0]["n"], ls[0]["p"]))
             x += d
@@ -563,20 +604,22 @@ def place_order(dom: Domain, cols: list[Column], geo: Geo, internal: set[str], x
             if not f:
                 continue
             gx = gate_x[i]
-            left = _edge(geo, dom.name, cols, gate_x, i, pol, -1, internal)
-            right = _edge(geo, dom.name, cols, gate_x, i, pol, +1, internal)
+            left = _edge(geo, dom.name, cols, gate_x, i, pol, -1, internal, stepped)
+            right = _edge(geo, dom.name, cols, gate_x, i, pol, +1, internal, stepped)
             activ.append((pol, left, right, f.w))
             del gx
     return Placed(dom, cols, gate_x, lanes, activ, x, {"columns": len(cols)})
 
 
-def _edge(geo, dom, cols, gate_x, i, pol, side, internal) -> int:
+def _edge(geo, dom, cols, gate_x, i, pol, side, internal, stepped: bool = False) -> int:
     """x of the Activ edge of finger i on side -1 (left) / +1 (right)."""
     c = cols[i]
     j = i + side
     nb = cols[j] if 0 <= j < len(cols) else None
     a, b = (nb, c) if side < 0 else (c, nb)
     fl, fr = (getattr(a, pol) if a else None), (getattr(b, pol) if b else None)
-    if fl and fr and fl.right == fr.left and fl.w == fr.w:
+    if fl and fr and _shares(fl, fr, internal, stepped):
+        if fl.w != fr.w:   # stepped Activ: the step under the shared contact column
+            return gate_x[min(i, j)] + geo.d_gs(a.l)
         return (gate_x[i] + gate_x[j]) // 2  # shared diffusion: meet the neighbour half-way
     return gate_x[i] + side * (geo.d_gs(c.l) + geo.end_ext)

@@ -11,7 +11,7 @@ from pathlib import Path
 from tide_step import rules, template
 from tide_step.errors import UserError
 from tide_step.layout import draw
-from tide_step.layout.place import Geo, candidates, net_weights, shifted
+from tide_step.layout.place import Geo, candidates, net_phases, net_weights, shifted
 from tide_step.layout.route import route
 from tide_step.netlist import MODELS, Subckt, parse_cdl, write_cdl
 
@@ -195,7 +195,7 @@ def _drawn_sites(pls, rt, t) -> int:
 
 
 def _cheapest(combos, per_dom, s_, first, t, geo, cell, pins, quick, weights, pick: int = 12,
-              extra: int = 15000):
+              extra: int = 15000, phases: dict[str, int] | None = None):
     """The first routed placement of the narrowest width (`first`) against up to `pick` more placements of
     the same width in the search's order and `pick` of the short-wire ones, taking turns (each lined up as
     _alignments ranks it, small search budget `quick`), until `extra` router search nodes are spent (a count: the result does not depend on the machine): the one with
@@ -210,7 +210,7 @@ def _cheapest(combos, per_dom, s_, first, t, geo, cell, pins, quick, weights, pi
 
     def cost(pls, rt):
         """(sites the drawn cell takes, wiring estimate)."""
-        return (_drawn_sites(pls, rt, t), estimate(rt.m1, rt.m2, weights, sup))
+        return (_drawn_sites(pls, rt, t), estimate(rt.m1, rt.m2, weights, sup, phases))
 
     def better(c, b) -> bool:
         """Area times wiring (sites x estimate, an area-delay product: the estimate is the weak nets' wire
@@ -254,9 +254,55 @@ def _cheapest(combos, per_dom, s_, first, t, geo, cell, pins, quick, weights, pi
     return best
 
 
+def _has_step(pl) -> bool:
+    """A placement with a stepped Activ: two fingers of different widths sharing one diffusion."""
+    ends = {(p, x1): w for p, x0, x1, w in pl.activ}
+    return any(ends.get((p, x0), w) != w for p, x0, x1, w in pl.activ)
+
+
+def _stepped(sub, t, geo, probes, weights, pins, pls, rt, pick: int = 12, extra: int = 15000,
+             phases: dict[str, int] | None = None):
+    """A one-domain cell (the other half of the row is empty): the picked placement (pls, rt) against
+    placements in which neighbouring fingers of different widths share their contacted diffusion (a
+    stepped Activ, place._shares), searched afresh for short weighted wire: such a row is narrower than
+    the same order with a break, so an order with shorter weak nets may fit in the sites the pick draws.
+    Up to `pick` of them (lightest weighted wire first), routed with a small budget until `extra` router
+    search nodes are spent (a count: the result does not depend on the machine); one replaces the pick
+    only when it draws no more sites and its wiring estimate (wirecap.estimate) is lower. Two-domain cells
+    keep the pick: their placement search is the expensive one, and a second one would double it."""
+    from tide_step.layout import route as _route
+    from tide_step.layout.wirecap import estimate
+    if len(pls) != 1:
+        return pls, rt
+    sup = set(t.rails)
+    cap = _drawn_sites(pls, rt, t)
+    best, best_e = (pls, rt), estimate(rt.m1, rt.m2, weights, sup, phases)
+    dom = pls[0].domain
+    cands = candidates(sub, dom, [d for d in sub.devices if t.domain_of_model(d.model) is dom], geo,
+                       probes=probes, site=t.site_w, weights=weights, stepped=True,
+                       tracks=(dom.channel[1] - dom.channel[0] - geo.m2_w) // t.m2_pitch + 1)
+    cands = [pl for pl in cands if _has_step(pl) and -(-pl.width // t.site_w) <= cap]
+    cands.sort(key=lambda pl: pl.stats.get("weighted", 0))
+    start = _route.NODES[0]
+    for pl in cands[:pick]:
+        if _route.NODES[0] - start > extra:
+            break
+        try:
+            r2 = route([pl], t, geo, sub.name, pins, budget=3000, weights=weights)
+        except UserError:
+            continue
+        if _drawn_sites([pl], r2, t) > cap:
+            continue
+        e = estimate(r2.m1, r2.m2, weights, sup, phases)
+        if e < best_e - 1e-6 * best_e:
+            best, best_e = ([pl], r2), e
+    return best
+
+
 def _first_routable(per_dom, t, geo, cell: str, pins: tuple[str, ...], per_width: int = 6, quick: int = 3000,
                     tries: int = 60, plain_per_width: int = 3, early: int = 60000,
-                    total: int = 400000, weights: dict[str, float] | None = None):
+                    total: int = 400000, weights: dict[str, float] | None = None,
+                    phases: dict[str, int] | None = None):
     """Site count by site count, fewest first: the placements of that width (a crowded one, whose channel
     density exceeds its tracks, after the others), each with the narrower domain lined up under the nets it
     shares with the wider one, at most `per_width` attempts with a small search budget (`quick`); then the
@@ -285,7 +331,7 @@ def _first_routable(per_dom, t, geo, cell: str, pins: tuple[str, ...], per_width
         nonlocal spill
         d = _drawn_sites(pls, rt, t)
         if d <= s_:
-            return _cheapest(combos, per_dom, s_, (pls, rt), t, geo, cell, pins, quick, weights)
+            return _cheapest(combos, per_dom, s_, (pls, rt), t, geo, cell, pins, quick, weights, phases=phases)
         if spill is None or d < spill[0]:
             spill = (d, s_, (pls, rt))
         return None
@@ -326,7 +372,7 @@ def _first_routable(per_dom, t, geo, cell: str, pins: tuple[str, ...], per_width
             if got:
                 return got
     if spill is not None:
-        return _cheapest(combos, per_dom, spill[1], spill[2], t, geo, cell, pins, quick, weights)
+        return _cheapest(combos, per_dom, spill[1], spill[2], t, geo, cell, pins, quick, weights, phases=phases)
     # last resort: the straight-gate placements narrowest first, every order of the cross nets beside the cell
     # (domains not lined up: both start at the cell's left edge)
     for ix in sorted(plain, key=lambda ix: (max(per_dom[k][i].width for k, i in enumerate(ix)),
@@ -357,6 +403,9 @@ def synth_cell(sub: Subckt, r: rules.RuleTable, t: template.Template, geo: Geo, 
 
 def _synth(sub, r, t, geo, out, png, opts, probes, t0) -> CellResult:
     weights = net_weights(sub, set(t.rails))
+    # which way each net moves when the data inputs switch (enable inputs held): opposite-moving neighbours
+    # cost twice in the wiring estimate
+    phases = net_phases(sub, set(t.rails), {n for n in opts.get("enable", "").split(",") if n})
     per_dom = [candidates(sub, dom, [d for d in sub.devices if t.domain_of_model(d.model) is dom], geo,
                           probes=probes, site=t.site_w, weights=weights,
                           tracks=(dom.channel[1] - dom.channel[0] - geo.m2_w) // t.m2_pitch + 1)
@@ -367,7 +416,8 @@ def _synth(sub, r, t, geo, out, png, opts, probes, t0) -> CellResult:
     pls, rt = [], None
     if per_dom:
         signal_pins = tuple(p for p in sub.pins if p not in t.rails)
-        pls, rt = _first_routable(per_dom, t, geo, sub.name, signal_pins, weights=weights)
+        pls, rt = _first_routable(per_dom, t, geo, sub.name, signal_pins, weights=weights, phases=phases)
+        pls, rt = _stepped(sub, t, geo, probes, weights, signal_pins, pls, rt, phases=phases)
         for pl in pls:
             draw.devices(cv, pl)
         draw.wiring(cv, rt)

@@ -34,9 +34,13 @@ def _couple(a: Rect, b: Rect, layer: str) -> float:
 
 
 def estimate(m1: list[tuple[str, Rect]], m2: list[tuple[str, Rect]], weights: dict[str, float],
-             supplies: set[str]) -> float:
-    """Weighted wiring cap (aF) of one cell's Metal1 and Metal2 (net, rect) lists; lower is better."""
+             supplies: set[str], phases: dict[str, int] | None = None) -> float:
+    """Weighted wiring cap (aF) of one cell's Metal1 and Metal2 (net, rect) lists; lower is better. With
+    `phases` (place.net_phases), a coupling cap between two nets known to move in opposite directions counts
+    twice (the Miller effect: each net sees the other's full swing across it)."""
     w = lambda n: 0.0 if n in supplies else weights.get(n, 1.0)   # noqa: E731
+    ph = phases or {}
+    m = lambda a, b: 2.0 if a in ph and b in ph and ph[a] != ph[b] else 1.0   # noqa: E731
     cost = 0.0
     layers = {"m1": m1, "m2": m2}
     for lay, rects in layers.items():
@@ -52,7 +56,7 @@ def estimate(m1: list[tuple[str, Rect]], m2: list[tuple[str, Rect]], weights: di
                     continue
                 c = _couple(ra, rb, lay)
                 if c:
-                    cost += (w(na) + w(nb)) * c
+                    cost += (w(na) + w(nb)) * c * m(na, nb)
     for na, a in m2:
         for nb, b in m1:
             if na == nb or (na in supplies and nb in supplies):
@@ -60,5 +64,5 @@ def estimate(m1: list[tuple[str, Rect]], m2: list[tuple[str, Rect]], weights: di
             ox = min(a[2], b[2]) - max(a[0], b[0])
             oy = min(a[3], b[3]) - max(a[1], b[1])
             if ox > 0 and oy > 0:
-                cost += (w(na) + w(nb)) * M1_M2 * ox * oy / 1e6
+                cost += (w(na) + w(nb)) * M1_M2 * ox * oy / 1e6 * m(na, nb)
     return cost
