@@ -39,6 +39,8 @@ class Geo:
     m2_area: int       # M2.d in nm^2
     gate_space: dict   # domain -> Gat.b (lv) / max(Gat.b, Gat.b1) (hv)
     grid: int
+    act_ext: int = 0   # Act.c: Activ extension beyond a gate (source/drain), up to a stepped Activ's step
+    gate_act: int = 0  # Gat.d: GatPoly space to Activ (a narrower finger's gate end cap to the step)
 
     @staticmethod
     def from_rules(r: RuleTable, t: Template) -> "Geo":
@@ -47,7 +49,8 @@ class Geo:
         return Geo(v("Cnt.a"), v("Cnt.a") + v("Cnt.b"), v("Cnt.c"), v("Cnt.d"), v("Cnt.f"), v("Cnt.e"), v("Gat.c"), v("Act.b"),
                    lane_w, lane_w + v("M1.b"), v("V1.b"), v("M1.b"), v("M1.e"), max(v("M1.c1"), v("V1.c1")),
                    v("V1.a"), v("M2.a"), v("M2.b"), v("M2.c1"), int(round(r.value("M1.d") * 1e6)),
-                   int(round(r.value("M2.d") * 1e6)), {"lv": v("Gat.b"), "hv": max(v("Gat.b"), v("Gat.b1"))}, t.grid)
+                   int(round(r.value("M2.d") * 1e6)), {"lv": v("Gat.b"), "hv": max(v("Gat.b"), v("Gat.b1"))}, t.grid,
+                   v("Act.c"), v("Gat.d"))
 
     def up(self, x: int) -> int:
         return -(-x // self.grid) * self.grid
@@ -218,8 +221,19 @@ def pairings(fingers: list[list[Finger]], limit: int = 6, quiet: frozenset[str] 
 def _shares(fl: Finger, fr: Finger, internal: set[str], stepped: bool = False) -> bool:
     """Neighbouring fingers on one strip share their diffusion when they meet on the same net with the same
     width; with `stepped`, fingers of different widths share it too when the net is contacted there (a
-    stepped Activ, the step under the shared contact column, whose contacts fit the narrower finger)."""
+    stepped Activ, _step_x; the contacts fit the narrower finger)."""
     return fl.right == fr.left and (fl.w == fr.w or (stepped and fl.right not in internal))
+
+
+def _step_x(geo: Geo, xl: int, fl: Finger, xr: int, fr: Finger) -> int:
+    """x of the step of a stepped Activ between fingers fl (gate centre xl) and fr (xr): Act.c from the wider
+    finger's gate, whose drain/source it ends; the narrower finger's gate end cap then stays Gat.d from it
+    (checked: a contacted junction leaves at least 2 (Cnt.f + Cnt.a / 2) between the gates)."""
+    x = xr - fr.l // 2 - geo.act_ext if fr.w > fl.w else xl + fl.l // 2 + geo.act_ext
+    near = (x - xl - fl.l // 2) if fr.w > fl.w else (xr - fr.l // 2 - x)
+    if near < geo.gate_act:
+        raise AssertionError(f"stepped Activ between {fl.dev} and {fr.dev}: {near} nm from a gate end cap")
+    return x
 
 
 def _junction(geo: Geo, dom: str, a: Column | None, b: Column | None, internal: set[str],
@@ -619,7 +633,8 @@ def _edge(geo, dom, cols, gate_x, i, pol, side, internal, stepped: bool = False)
     a, b = (nb, c) if side < 0 else (c, nb)
     fl, fr = (getattr(a, pol) if a else None), (getattr(b, pol) if b else None)
     if fl and fr and _shares(fl, fr, internal, stepped):
-        if fl.w != fr.w:   # stepped Activ: the step under the shared contact column
-            return gate_x[min(i, j)] + geo.d_gs(a.l)
+        if fl.w != fr.w:   # stepped Activ
+            lo = min(i, j)
+            return _step_x(geo, gate_x[lo], fl, gate_x[lo + 1], fr)
         return (gate_x[i] + gate_x[j]) // 2  # shared diffusion: meet the neighbour half-way
     return gate_x[i] + side * (geo.d_gs(c.l) + geo.end_ext)

@@ -42,8 +42,10 @@ def strip_y(pl: Placed, pol: str, w: int) -> tuple[int, int]:
     return (hi - w, hi) if toward_channel_is_top else (lo, lo + w)
 
 
-def _activ_w(pl: Placed, pol: str, x: int) -> int:
-    ws = [w for p, x0, x1, w in pl.activ if p == pol and x0 <= x <= x1]
+def _activ_w(pl: Placed, pol: str, x: int, reach: int = 0) -> int:
+    """Width of the Activ under a contact column at x: the narrowest piece within `reach` of x (a stepped
+    Activ's step may pass beside the column: its contacts keep to the narrower part)."""
+    ws = [w for p, x0, x1, w in pl.activ if p == pol and x0 <= x + reach and x - reach <= x1]
     if not ws:
         raise AssertionError(f"no {pol} Activ under contact column at x={x}")
     return min(ws)
@@ -70,7 +72,7 @@ def _terminals(pl: Placed, t: Template, geo: Geo, supplies: dict[str, str], cell
             net = getattr(ln, pol)
             if net is None:
                 continue
-            y0, y1 = strip_y(pl, pol, _activ_w(pl, pol, ln.x))
+            y0, y1 = strip_y(pl, pol, _activ_w(pl, pol, ln.x, geo.cont // 2 + geo.act_enc))
             cs = contact_column(geo, ln.x, y0, y1)
             out.cont += cs
             s0, s1 = cs[0][1] - geo.m1_endcap, cs[-1][3] + geo.m1_endcap
