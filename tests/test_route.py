@@ -124,3 +124,54 @@ def test_pairing_by_shared_net_puts_the_nand_pull_up_beside_its_pull_down():
     sets = place.pairings(folded, quiet=frozenset({"VSS", "VDDH"}))
     assert an_column(sets[0]) == ("MNT", "MPB1")            # netlist order
     assert ("MNB1", "MPB1") in [an_column(s) for s in sets]  # by the shared net Z1
+
+
+def test_stepped_diffusion_is_narrower_and_keeps_act_c_from_the_wider_gate():
+    """place._shares with stepped=True: in buf_hv_x4 the inverter's PMOS MP0 (W 1.5) and the fingers of MP1
+    (W 2.0) meet on VDDH with different widths; the stepped row shares that diffusion, so it is narrower
+    than the row that breaks it, the step lies Act.c from the wider finger's gate edge and at least Gat.d
+    from the narrower finger's, and the contact column there fits the narrower finger."""
+    r, t, geo = synth.load_context(RULES, TMPL)
+    sub = parse_cdl(ROOT / "cells/buf_hv_x4.cir")["buf_hv_x4"]
+    hv = t.domains["hv"]
+    folded = place.fold(sub.devices, hv, geo, sub.name)
+    internal = place.internal_nets(sub, set(), {fs[0].dev: len(fs) for fs in folded if fs})
+    cols = place.pairings(folded, quiet=frozenset({"VSS", "VDDH"}))[0]
+    orders = place.order(geo, "hv", cols, internal, keep=10, quiet=frozenset({"VSS", "VDDH"}))
+    steps = 0
+    for seq in orders:
+        plain = place.place_order(hv, seq, geo, internal, 0)
+        step = place.place_order(hv, seq, geo, internal, 0, stepped=True)
+        assert step.width <= plain.width
+        ends = {(p, x1): (w, x1) for p, x0, x1, w in step.activ}
+        for p, x0, x1, w in step.activ:
+            if (p, x0) not in ends or ends[(p, x0)][0] == w:
+                continue
+            steps += 1
+            assert plain.width > step.width
+            i = next(k for k, gx in enumerate(step.gate_x) if gx > x0)   # the finger right of the step
+            fl, fr = getattr(seq[i - 1], p), getattr(seq[i], p)
+            wide_gap = (step.gate_x[i] - fr.l // 2 - x0) if fr.w > fl.w else (x0 - step.gate_x[i - 1] - fl.l // 2)
+            narrow_gap = (x0 - step.gate_x[i - 1] - fl.l // 2) if fr.w > fl.w else (step.gate_x[i] - fr.l // 2 - x0)
+            assert wide_gap == geo.act_ext == 230
+            assert narrow_gap >= geo.gate_act == 70
+            lane = next(ln.x for ln in step.lanes if step.gate_x[i - 1] < ln.x < step.gate_x[i])
+            assert route._activ_w(step, p, lane, geo.cont // 2 + geo.act_enc) == min(fl.w, fr.w)
+    assert steps >= 1
+
+
+def test_net_phases_and_miller_weighted_coupling():
+    """place.net_phases walks the inverting stages from the data input (the enable held): in tgblcg_iso_x1
+    AN and Z2 move against A, Z1 and Y with it; VX (fed from A through MP1 and from AN through MNT) and the
+    tie nets TL/NB have no phase. wirecap.estimate counts a coupling between opposite-moving nets twice."""
+    from tide_step.layout import wirecap
+    sub = parse_cdl(ROOT / "cells/tgblcg_iso_x1.cir")["tgblcg_iso_x1"]
+    ph = place.net_phases(sub, {"VDDH", "VDDL", "VSS"}, {"EN"})
+    assert {n: ph[n] for n in ("A", "AN", "Z1", "Z2", "Y")} == {"A": 0, "AN": 1, "Z1": 0, "Z2": 1, "Y": 0}
+    assert not {"VX", "TL", "NB", "EN"} & set(ph)
+    a, b = ("AN", (0, 0, 10000, 200)), ("Z1", (0, 500, 10000, 700))
+    w = {"AN": 1.0, "Z1": 1.0, "Y": 1.0}
+    base = wirecap.estimate([], [a], w, set()) + wirecap.estimate([], [b], w, set())
+    same = wirecap.estimate([], [a, b], w, set(), {"AN": 0, "Z1": 0}) - base
+    opposite = wirecap.estimate([], [a, b], w, set(), ph) - base
+    assert same > 0 and abs(opposite - 2 * same) < 1e-6 * same
