@@ -177,3 +177,41 @@ def test_net_phases_and_miller_weighted_coupling():
     same = wirecap.estimate([], [a, b], w, set(), {"AN": 0, "Z1": 0}) - base
     opposite = wirecap.estimate([], [a, b], w, set(), ph) - base
     assert same > 0 and abs(opposite - 2 * same) < 1e-6 * same
+
+
+def test_one_half_cell_moves_the_long_clamp_off_the_row_end():
+    """synth._stepped, second pass (_lighter with _ends_inward): in tgblc_iso_x1 the first pick puts the
+    clamp MPK (L 2.8 um) at the row's end with Z1 on its outer side, so Z1 crosses the row to it. The
+    second pass moves that end column into the row: MPK then sits beside the Z1 inverter with Z1 facing
+    it, MNE shares its diffusion NE with MNB1 (the NAND's series pair), no more sites are drawn and the
+    wiring estimate drops. Turned end columns keep every finger (same device, gate and source/drain nets)
+    and put their supply side at the row's end."""
+    from tide_step.layout.wirecap import estimate
+    r, t, geo = synth.load_context(RULES, TMPL)
+    sub = parse_cdl(ROOT / "cells/tgblc_iso_x1.cir")["tgblc_iso_x1"]
+    hv = t.domains["hv"]
+    sup, probes = set(t.rails), {"VX"}
+    weights = place.net_weights(sub, sup)
+    phases = place.net_phases(sub, sup, {"EN"})
+    pins = tuple(p for p in sub.pins if p not in t.rails)
+    devs = [d for d in sub.devices if t.domain_of_model(d.model) is hv]
+    per_dom = [place.candidates(sub, hv, devs, geo, probes=probes, site=t.site_w, weights=weights,
+                                tracks=(hv.channel[1] - hv.channel[0] - geo.m2_w) // t.m2_pitch + 1)]
+    pls, rt = synth._first_routable(per_dom, t, geo, sub.name, pins, weights=weights, phases=phases)
+    last = pls[0].columns[-1]
+    assert last.p.dev == "MPK" and last.p.right == "Z1"      # the first pick: Z1 at the row's end
+
+    def fingers(pl):
+        return sorted((f.dev, f.gate, frozenset((f.left, f.right))) for c in pl.columns for f in (c.n, c.p) if f)
+    turned = synth._ends_inward(pls[0], sub, devs, geo, probes, {"VSS", "VDDH"})
+    assert turned and all(fingers(q) == fingers(pls[0]) for q in turned)
+    assert any(q.columns[-1].p.right == "VDDH" for q in turned)
+
+    got, rt2 = synth._stepped(sub, t, geo, probes, weights, pins, pls, rt, phases=phases)
+    cols = got[0].columns
+    k = next(i for i, c in enumerate(cols) if c.p and c.p.dev == "MPK")
+    assert 0 < k < len(cols) - 1
+    assert cols[k].p.left == "Z1" and cols[k - 1].p.right == "Z2" and cols[k - 1].p.dev == "MPB2"
+    assert cols[k].n.dev == "MNE" and cols[k + 1].n.dev == "MNB1" and cols[k].n.right == cols[k + 1].n.left == "NE"
+    assert synth._drawn_sites(got, rt2, t) <= synth._drawn_sites(pls, rt, t)
+    assert estimate(rt2.m1, rt2.m2, weights, sup, phases) < 0.85 * estimate(rt.m1, rt.m2, weights, sup, phases)

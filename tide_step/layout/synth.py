@@ -264,6 +264,60 @@ def _has_step(pl) -> bool:
     return any(ends.get((p, x0), w) != w for p, x0, x1, w in pl.activ)
 
 
+def _ends_inward(pl, sub, devs, geo, probes, sup, moves: bool = False):
+    """Variants of a one-domain placement in which a finger of the first or the last column is turned round
+    so that its signal source/drain faces the rest of the row and its supply side the row's end (a long
+    device at the end then no longer takes its signal net across its own gate and out to the edge), each
+    end alone and both; with `moves`, also each end column moved to every inner position in each
+    orientation of its fingers (a long device at the row's end pulls its signal net across the row: in
+    tgblc_iso_x1, Z1 to the clamp MPK). Re-placed as place.place_order draws any order (stepped sharing on);
+    orders the channel router cannot wire with one track per net (a cycle in place.stack_edges) are left
+    out."""
+    import networkx as nx
+    from tide_step.layout.place import (Column, _routed_nets, fold, internal_nets, place_order,
+                                        stack_edges)
+    cols = pl.columns
+    if len(cols) < 2:
+        return []
+    folded = fold(devs, pl.domain, geo, sub.name)
+    internal = internal_nets(sub, probes, {fs[0].dev: len(fs) for fs in folded if fs})
+
+    def turned(c: Column, outer: str) -> Column | None:
+        fs = {}
+        for pol in ("n", "p"):
+            f = getattr(c, pol)
+            out_net = f and (f.left if outer == "l" else f.right)
+            in_net = f and (f.right if outer == "l" else f.left)
+            fs[pol] = f.flipped() if f and out_net not in sup and in_net in sup else f
+        if fs["n"] is c.n and fs["p"] is c.p:
+            return None
+        return Column(c.gate, fs["n"], fs["p"])
+    first, last = turned(cols[0], "l"), turned(cols[-1], "r")
+    seqs = []
+    if moves:   # an end column moved into the row, in each orientation of its fingers
+        from tide_step.layout.place import _variants
+        for k in (0, len(cols) - 1):
+            rest = cols[:k] + cols[k + 1:]
+            for i in range(1, len(rest)):
+                for v in _variants(cols[k]):
+                    seqs.append(rest[:i] + [v] + rest[i:])
+    if first:
+        seqs.append([first] + cols[1:])
+    if last:
+        seqs.append(cols[:-1] + [last])
+    if first and last:
+        seqs.append([first] + cols[1:-1] + [last])
+    others = {n for d in sub.devices if d not in devs for n in (d.d, d.g, d.s)}
+    out = []
+    for seq in seqs:
+        q = place_order(pl.domain, seq, geo, internal, 0, True)
+        routed = _routed_nets(q, sup, others | set(sub.pins))
+        if nx.is_directed_acyclic_graph(nx.DiGraph(stack_edges(q, routed))):
+            q.stats.update(pl.stats)
+            out.append(q)
+    return out
+
+
 def _stepped(sub, t, geo, probes, weights, pins, pls, rt, pick: int = 12, extra: int = 15000,
              phases: dict[str, int] | None = None):
     """A one-domain cell (the other half of the row is empty): the picked placement (pls, rt) against
@@ -272,8 +326,9 @@ def _stepped(sub, t, geo, probes, weights, pins, pls, rt, pick: int = 12, extra:
     the same order with a break, so an order with shorter weak nets may fit in the sites the pick draws.
     Up to `pick` of them (lightest weighted wire first), routed with a small budget until `extra` router
     search nodes are spent (a count: the result does not depend on the machine); one replaces the pick
-    only when it draws no more sites and its wiring estimate (wirecap.estimate) is lower. Two-domain cells
-    keep the pick: their placement search is the expensive one, and a second one would double it."""
+    only when it draws no more sites and its wiring estimate (wirecap.estimate) is lower. Then _lighter
+    on the winner's sites. Two-domain cells keep the pick: their placement search is the expensive one,
+    and a second one would double it."""
     from tide_step.layout import route as _route
     from tide_step.layout.wirecap import estimate
     if len(pls) != 1:
@@ -282,15 +337,52 @@ def _stepped(sub, t, geo, probes, weights, pins, pls, rt, pick: int = 12, extra:
     cap = _drawn_sites(pls, rt, t)
     best, best_e = (pls, rt), estimate(rt.m1, rt.m2, weights, sup, phases)
     dom = pls[0].domain
-    cands = candidates(sub, dom, [d for d in sub.devices if t.domain_of_model(d.model) is dom], geo,
-                       probes=probes, site=t.site_w, weights=weights, stepped=True,
+    devs = [d for d in sub.devices if t.domain_of_model(d.model) is dom]
+    every = candidates(sub, dom, devs, geo, probes=probes, site=t.site_w, weights=weights, stepped=True,
                        tracks=(dom.channel[1] - dom.channel[0] - geo.m2_w) // t.m2_pitch + 1)
-    cands = [pl for pl in cands if _has_step(pl) and -(-pl.width // t.site_w) <= cap]
+    cands = [pl for pl in every if _has_step(pl) and -(-pl.width // t.site_w) <= cap]
     cands.sort(key=lambda pl: pl.stats.get("weighted", 0))
     start = _route.NODES[0]
     for pl in cands[:pick]:
         if _route.NODES[0] - start > extra:
             break
+        try:
+            r2 = route([pl], t, geo, sub.name, pins, budget=3000, weights=weights)
+        except UserError:
+            continue
+        if _drawn_sites([pl], r2, t) > cap:
+            continue
+        e = estimate(r2.m1, r2.m2, weights, sup, phases)
+        if e < best_e - 1e-6 * best_e:
+            best, best_e = ([pl], r2), e
+    return _lighter(sub, t, geo, probes, weights, pins, best, best_e, every, devs, phases)
+
+
+def _lighter(sub, t, geo, probes, weights, pins, best, best_e, every, devs, phases, pick: int = 40,
+             extra: int = 100000):
+    """Second pass of _stepped, within the sites `best` draws (so never wider): every placement of the
+    stepped search (with a step or without: the first pass takes only stepped rows, which leaves out orders
+    such as a NAND's series pair beside its parallel pair when no widths differ there), lightest weighted
+    wire first, and each of these and `best` with its end columns turned so that their signal side faces
+    the row (_ends_inward); up to `pick` of the search's placements, routed with a small budget until
+    `extra` router search nodes are spent (a count: the result does not depend on the machine). One
+    replaces `best` only when it draws no more sites and its wiring estimate is lower."""
+    from tide_step.layout import route as _route
+    from tide_step.layout.wirecap import estimate
+    sup = set(t.rails)
+    pls = best[0]
+    cap = _drawn_sites(pls, best[1], t)
+    dsup = {"VSS", pls[0].domain.supply}
+    cands = sorted((pl for pl in every if -(-pl.width // t.site_w) <= cap), key=lambda pl: pl.stats.get("weighted", 0))
+    tries = list(_ends_inward(pls[0], sub, devs, geo, probes, dsup, moves=True))
+    for pl in cands[:pick]:
+        tries += [pl] + _ends_inward(pl, sub, devs, geo, probes, dsup)
+    start = _route.NODES[0]
+    for pl in tries:
+        if _route.NODES[0] - start > extra:
+            break
+        if -(-pl.width // t.site_w) > cap or pl is pls[0]:
+            continue
         try:
             r2 = route([pl], t, geo, sub.name, pins, budget=3000, weights=weights)
         except UserError:
