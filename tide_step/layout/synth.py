@@ -359,12 +359,13 @@ def _stepped(sub, t, geo, probes, weights, pins, pls, rt, pick: int = 12, extra:
 
 
 def _lighter(sub, t, geo, probes, weights, pins, best, best_e, every, devs, phases, pick: int = 40,
-             extra: int = 100000):
+             extra: int = 120000):
     """Second pass of _stepped, within the sites `best` draws (so never wider): every placement of the
     stepped search (with a step or without: the first pass takes only stepped rows, which leaves out orders
     such as a NAND's series pair beside its parallel pair when no widths differ there), lightest weighted
     wire first, and each of these and `best` with its end columns turned so that their signal side faces
-    the row (_ends_inward); up to `pick` of the search's placements, routed with a small budget until
+    the row (_ends_inward; `best` and the two lightest also with an end column moved into the row); up to
+    `pick` of the search's placements, routed with a small budget until
     `extra` router search nodes are spent (a count: the result does not depend on the machine). One
     replaces `best` only when it draws no more sites and its wiring estimate is lower."""
     from tide_step.layout import route as _route
@@ -375,8 +376,8 @@ def _lighter(sub, t, geo, probes, weights, pins, best, best_e, every, devs, phas
     dsup = {"VSS", pls[0].domain.supply}
     cands = sorted((pl for pl in every if -(-pl.width // t.site_w) <= cap), key=lambda pl: pl.stats.get("weighted", 0))
     tries = list(_ends_inward(pls[0], sub, devs, geo, probes, dsup, moves=True))
-    for pl in cands[:pick]:
-        tries += [pl] + _ends_inward(pl, sub, devs, geo, probes, dsup)
+    for i, pl in enumerate(cands[:pick]):
+        tries += [pl] + _ends_inward(pl, sub, devs, geo, probes, dsup, moves=i < 2)
     start = _route.NODES[0]
     for pl in tries:
         if _route.NODES[0] - start > extra:
