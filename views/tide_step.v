@@ -243,7 +243,7 @@ module cclc_lv_x1 (
 `endif
     assign Y = pwr_VDDH && pwr_VDDL ? (A) : 1'bx;
     specify
-        (A => Y) = (0.380, 0.740);
+        (A => Y) = (0.416, 0.823);
     endspecify
 endmodule
 `endcelldefine
@@ -375,8 +375,8 @@ module cmlc_iso_x2 (
     end
     assign Y = Y_q;
     specify
-        (A => Y) = (0.837, 0.888);
-        (EN => Y) = (0.917, 0.933);
+        (A => Y) = (0.655, 0.725);
+        (EN => Y) = (0.733, 0.784);
     endspecify
 endmodule
 `endcelldefine
@@ -407,8 +407,8 @@ module cmlc_iso_x4 (
     end
     assign Y = Y_q;
     specify
-        (A => Y) = (0.860, 1.029);
-        (EN => Y) = (0.934, 1.065);
+        (A => Y) = (0.725, 0.790);
+        (EN => Y) = (0.807, 0.832);
     endspecify
 endmodule
 `endcelldefine
@@ -477,7 +477,7 @@ module cmlc_x2 (
 `endif
     assign Y = pwr_VDDH && pwr_VDDL ? (A) : 1'bx;
     specify
-        (A => Y) = (0.748, 0.845);
+        (A => Y) = (0.680, 0.687);
     endspecify
 endmodule
 `endcelldefine
@@ -500,7 +500,7 @@ module cmlc_x4 (
 `endif
     assign Y = pwr_VDDH && pwr_VDDL ? (A) : 1'bx;
     specify
-        (A => Y) = (0.749, 1.006);
+        (A => Y) = (0.672, 0.737);
     endspecify
 endmodule
 `endcelldefine
@@ -759,8 +759,8 @@ module spblc_iso_x1 (
 `endif
     assign Y = !pwr_VDDH ? 1'bx : (!pwr_VDDL || EN === 1'b0) ? 1'b1 : (pwr_VDDL) ? (A | ~EN) : 1'bx;
     specify
-        (A => Y) = (0.789, 1.150);
-        (EN => Y) = (1.500, 0.894);
+        (A => Y) = (0.762, 1.109);
+        (EN => Y) = (1.263, 0.801);
     endspecify
 endmodule
 `endcelldefine
@@ -784,8 +784,8 @@ module spblc_iso_x2 (
 `endif
     assign Y = !pwr_VDDH ? 1'bx : (!pwr_VDDL || EN === 1'b0) ? 1'b1 : (pwr_VDDL) ? (A | ~EN) : 1'bx;
     specify
-        (A => Y) = (0.856, 1.331);
-        (EN => Y) = (1.408, 0.914);
+        (A => Y) = (0.809, 1.214);
+        (EN => Y) = (1.388, 0.904);
     endspecify
 endmodule
 `endcelldefine
@@ -809,8 +809,8 @@ module spblc_iso_x4 (
 `endif
     assign Y = !pwr_VDDH ? 1'bx : (!pwr_VDDL || EN === 1'b0) ? 1'b1 : (pwr_VDDL) ? (A | ~EN) : 1'bx;
     specify
-        (A => Y) = (0.957, 1.246);
-        (EN => Y) = (1.646, 0.991);
+        (A => Y) = (0.939, 1.214);
+        (EN => Y) = (1.372, 0.883);
     endspecify
 endmodule
 `endcelldefine
@@ -936,8 +936,8 @@ module tgblc_iso_x1 (
 `endif
     assign Y = !pwr_VDDH ? 1'bx : (!pwr_VDDL || EN === 1'b0) ? 1'b1 : (pwr_VDDL) ? (A | ~EN) : 1'bx;
     specify
-        (A => Y) = (0.836, 1.196);
-        (EN => Y) = (1.517, 0.900);
+        (A => Y) = (0.806, 1.151);
+        (EN => Y) = (1.289, 0.813);
     endspecify
 endmodule
 `endcelldefine
@@ -961,8 +961,8 @@ module tgblc_iso_x2 (
 `endif
     assign Y = !pwr_VDDH ? 1'bx : (!pwr_VDDL || EN === 1'b0) ? 1'b1 : (pwr_VDDL) ? (A | ~EN) : 1'bx;
     specify
-        (A => Y) = (1.013, 1.531);
-        (EN => Y) = (1.748, 1.050);
+        (A => Y) = (0.889, 1.328);
+        (EN => Y) = (1.414, 0.917);
     endspecify
 endmodule
 `endcelldefine
@@ -986,8 +986,8 @@ module tgblc_iso_x4 (
 `endif
     assign Y = !pwr_VDDH ? 1'bx : (!pwr_VDDL || EN === 1'b0) ? 1'b1 : (pwr_VDDL) ? (A | ~EN) : 1'bx;
     specify
-        (A => Y) = (1.004, 1.291);
-        (EN => Y) = (1.659, 0.998);
+        (A => Y) = (0.977, 1.250);
+        (EN => Y) = (1.436, 0.914);
     endspecify
 endmodule
 `endcelldefine
@@ -1056,7 +1056,7 @@ module tgblc_x2 (
 `endif
     assign Y = pwr_VDDH && pwr_VDDL ? (A) : 1'bx;
     specify
-        (A => Y) = (0.801, 1.218);
+        (A => Y) = (0.788, 1.180);
     endspecify
 endmodule
 `endcelldefine
@@ -1103,8 +1103,8 @@ module tgblcg_iso_x1 (
 `endif
     assign Y = !pwr_VDDH ? 1'bx : (!pwr_VDDL || EN === 1'b0) ? 1'b1 : (pwr_VDDL) ? (A | ~EN) : 1'bx;
     specify
-        (A => Y) = (0.953, 1.389);
-        (EN => Y) = (1.684, 0.955);
+        (A => Y) = (0.799, 1.177);
+        (EN => Y) = (1.295, 0.820);
     endspecify
 endmodule
 `endcelldefine
@@ -1128,8 +1128,8 @@ module tgblcg_iso_x2 (
 `endif
     assign Y = !pwr_VDDH ? 1'bx : (!pwr_VDDL || EN === 1'b0) ? 1'b1 : (pwr_VDDL) ? (A | ~EN) : 1'bx;
     specify
-        (A => Y) = (0.966, 1.550);
-        (EN => Y) = (1.386, 0.912);
+        (A => Y) = (0.840, 1.270);
+        (EN => Y) = (1.389, 0.909);
     endspecify
 endmodule
 `endcelldefine
@@ -1153,8 +1153,8 @@ module tgblcg_iso_x4 (
 `endif
     assign Y = !pwr_VDDH ? 1'bx : (!pwr_VDDL || EN === 1'b0) ? 1'b1 : (pwr_VDDL) ? (A | ~EN) : 1'bx;
     specify
-        (A => Y) = (1.024, 1.389);
-        (EN => Y) = (1.762, 1.032);
+        (A => Y) = (0.969, 1.274);
+        (EN => Y) = (1.441, 0.920);
     endspecify
 endmodule
 `endcelldefine
@@ -1177,7 +1177,7 @@ module tgblcg_lv_x1 (
 `endif
     assign Y = pwr_VDDH && pwr_VDDL ? (A) : 1'bx;
     specify
-        (A => Y) = (0.520, 1.116);
+        (A => Y) = (0.505, 1.081);
     endspecify
 endmodule
 `endcelldefine
@@ -1200,7 +1200,7 @@ module tgblcg_x1 (
 `endif
     assign Y = pwr_VDDH && pwr_VDDL ? (A) : 1'bx;
     specify
-        (A => Y) = (0.682, 1.071);
+        (A => Y) = (0.682, 1.070);
     endspecify
 endmodule
 `endcelldefine
@@ -1223,7 +1223,7 @@ module tgblcg_x2 (
 `endif
     assign Y = pwr_VDDH && pwr_VDDL ? (A) : 1'bx;
     specify
-        (A => Y) = (0.785, 1.182);
+        (A => Y) = (0.785, 1.168);
     endspecify
 endmodule
 `endcelldefine
@@ -1246,7 +1246,7 @@ module tgblcg_x4 (
 `endif
     assign Y = pwr_VDDH && pwr_VDDL ? (A) : 1'bx;
     specify
-        (A => Y) = (0.817, 1.268);
+        (A => Y) = (0.793, 1.155);
     endspecify
 endmodule
 `endcelldefine

@@ -14,7 +14,10 @@ NUM_CORES=${NUM_CORES:-4}
 PY=$ROOT/.venv/bin/python
 : "${FLOW_HOME:?FLOW_HOME (OpenROAD-flow-scripts/flow) must be set}"
 export TMPDIR=/tmp PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-ORFS=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/blocks/tide_block/config.mk" WORK_HOME="$B/orfs"
+# ORFS's Makefile is run serially (NUM_CORES sets the tools' threads): a parent make's jobserver (`make -j3` of the
+# main job) reaching it in MAKEFLAGS lets it ask for 2_1_floorplan.sdc, a side product of the 2_1_floorplan step
+# that has no rule of its own, before that step has run ("No rule to make target ... 2_1_floorplan.sdc", seen).
+ORFS=(env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/blocks/tide_block/config.mk" WORK_HOME="$B/orfs"
       NUM_CORES="$NUM_CORES")
 RES=$B/orfs/results/ihp-sg13g2/tide_block/base
 if [ "${TS_SKIP_CELLS:-0}" != 1 ]; then

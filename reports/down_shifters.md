@@ -1,6 +1,6 @@
 # Down-shifters 3.3 V -> 1.2 V (dnlc) against sg13g2_LevelDown
 
-Written by `python -m tide_step.studies.downstudy -j 8 --cells dnlc_x1,dnlc_x2,dnlc_x4 --corners typ,slow --samples 200 --search-samples 200 --yield 0.99 --seed 1` in 32.3 min; every figure below is from that run (raw values: reports/down_shifters.json). Issue 14; the size choices behind the cells: benches/dnlc/README.md.
+Written by `python -m tide_step.studies.downstudy -j 8 --cells dnlc_x1,dnlc_x2,dnlc_x4 --corners typ,slow --samples 200 --search-samples 200 --yield 0.99 --seed 1` in 15.7 min; every figure below is from that run (raw values: reports/down_shifters.json). Issue 14; the size choices behind the cells: benches/dnlc/README.md.
 
 Corners: typ = mos_tt, 25 C, VDDL 1.2 V, VDDH 3.3 V, slow = mos_ss, 125 C, VDDL 1.08 V, VDDH 3.0 V. Load: 4 x Cin(inv_lv_x1) per unit drive (typ: X1 15.0 fF / X2 30.0 fF / X4 60.0 fF, slow: X1 14.2 fF / X2 28.5 fF / X4 56.9 fF); sg13g2_LevelDown is benched at the load of each dnlc cell it is compared with (column 'bench load of'). Extraction convention: extracted netlists (Magic ngspice(), all caps) simulate with the kit MOS models' pre_layout=0; schematics with the kit default pre_layout=1. sg13g2_LevelDown is a measurement reference only: schematic from the kit's sg13g2_io.spi, layout cut from sg13g2_io.gds and Magic-extracted by the same recipe as our cells (tide_step.charz.dnlc); its dantenna is replaced by its zero-bias junction capacitance (tide_step.charz.dnlc.tame_dantenna: ngspice stops on it; always reverse biased on these benches). Areas: prBoundary of build/cells/<cell>.gds; sg13g2_LevelDown its bounding box 7.97 x 27.78 um (no prBoundary; it also holds the pad-side ESD resistor and diodes).
 
@@ -37,15 +37,15 @@ Decks benches/dnlc/tran.sp, ramp.sp, off.sp (definitions in benches/dnlc/README.
 
 ## Monte Carlo
 
-200 mismatch samples per point (kit sections mos_<corner>_mismatch, MOS only; the kit cell's rppd and diodes keep their nominal models), seed 1, one ngspice session per point (tide_step.charz.mc_down), extracted netlists, nominal supplies, each dnlc at its drive's load and sg13g2_LevelDown at the X1 load. Criterion: A 0 -> VDDH at 2 ns and back at 12 ns (50 ps edges); converts if Y > 0.9 VDDL and < 0.1 VDDL 5 ns after the edges, with both 50 % delays inside that time. Thresholds: A ramps 0 -> VDDH -> 0 over 50 ns each way; VT+ / VT- = A where Y passes VDDL/2. 'fraction' = converting / samples; 'converts' with the 95 % Clopper-Pearson interval; delays and thresholds: mean ± sigma (min-max) over the converting samples. Lowest VDDL: bisection to 0.01 V between 0.3 V and nominal at the corner's nominal VDDH, the same 200 samples (same seed) at each step, >= 99% converting; a step stops once more samples failed than that allows; the threshold ramp is left out of the search decks.
+200 mismatch samples per point (kit sections mos_<corner>_mismatch, MOS only; the kit cell's rppd and diodes keep their nominal models), seed 1, one ngspice session per point (tide_step.charz.mc_down), extracted netlists, nominal supplies, each dnlc at its drive's load and sg13g2_LevelDown at the X1 load. Criterion: A 0 -> VDDH at 2 ns and back at 12 ns (50 ps edges); converts if Y > 0.9 VDDL and < 0.1 VDDL 5 ns after the edges, with both 50 % delays inside that time. Thresholds: A ramps 0 -> VDDH -> 0 over 50 ns each way; VT+ / VT- = A where Y passes VDDL/2. 'fraction' = converting / samples; 'converts' with the 95 % Clopper-Pearson interval; delays and thresholds: mean ± sigma (min-max) over the converting samples. Lowest VDDL: bisection to 0.01 V between 0.3 V and nominal at the corner's nominal VDDH, the same 200 samples (same seed) at each step, >= 99% converting; a step stops once more samples failed than that allows; the threshold ramp is left out of the search decks. Static current I(VDDL): each sample's DC operating point (its own mismatch draw) with A held at VDDH (A=1) and at 0 (A=0).
 
 | corner | netlist | cell | bench load of | load fF | converts (95 % CI) | fraction | tPLH ps | tPHL ps | VT+ mV | VT- mV | I(VDDL) A=1 pA | I(VDDL) A=0 pA | lowest VDDL |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | extracted | dnlc_x1 | dnlc_x1 | 15.0 | 200/200 (0.982-1.000) | 1.000 | 51.2 ± 0.6 (50-53) | 133.5 ± 1.9 (129-139) | 1252 ± 9 (1226-1273) | 1185 ± 9 (1160-1206) | 95 ± 7 (81-125) | 182 ± 14 (148-229) | 0.497 V |
-| typ | extracted | dnlc_x2 | dnlc_x2 | 30.0 | 200/200 (0.982-1.000) | 1.000 | 62.8 ± 0.5 (62-65) | 148.6 ± 1.6 (145-152) | 1273 ± 8 (1256-1299) | 1198 ± 8 (1180-1222) | 149 ± 12 (118-195) | 279 ± 16 (240-335) | 0.497 V |
-| typ | extracted | dnlc_x4 | dnlc_x4 | 60.0 | 200/200 (0.982-1.000) | 1.000 | 76.3 ± 0.5 (75-78) | 210.5 ± 2.1 (205-216) | 1282 ± 8 (1256-1301) | 1190 ± 8 (1163-1211) | 271 ± 16 (229-336) | 542 ± 21 (488-607) | 0.511 V |
-| typ | extracted | sg13g2_LevelDown | dnlc_x1 | 15.0 | 200/200 (0.982-1.000) | 1.000 | 60.2 ± 0.6 (59-62) | 347.4 ± 4.0 (336-357) | 747 ± 7 (729-766) | 387 ± 3 (379-397) | 167 ± 16 (125-228) | 260 ± 19 (214-322) | 0.715 V |
-| slow | extracted | dnlc_x1 | dnlc_x1 | 14.2 | 200/200 (0.982-1.000) | 1.000 | 75.8 ± 0.8 (73-78) | 217.5 ± 3.4 (210-227) | 1246 ± 8 (1223-1263) | 1155 ± 8 (1132-1174) | 218 ± 42 (124-372) | 1338 ± 69 (1171-1569) | 0.502 V |
-| slow | extracted | dnlc_x2 | dnlc_x2 | 28.5 | 200/200 (0.982-1.000) | 1.000 | 92.5 ± 0.7 (91-95) | 236.3 ± 2.7 (229-244) | 1268 ± 7 (1253-1290) | 1171 ± 8 (1153-1193) | 526 ± 76 (326-765) | 1787 ± 82 (1583-2054) | 0.489 V |
-| slow | extracted | dnlc_x4 | dnlc_x4 | 56.9 | 200/200 (0.982-1.000) | 1.000 | 111.9 ± 0.7 (110-114) | 328.2 ± 3.1 (320-337) | 1278 ± 7 (1256-1294) | 1162 ± 8 (1140-1181) | 1044 ± 98 (790-1455) | 3549 ± 102 (3296-3832) | 0.508 V |
-| slow | extracted | sg13g2_LevelDown | dnlc_x1 | 14.2 | 200/200 (0.982-1.000) | 1.000 | 86.3 ± 0.8 (84-89) | 542.2 ± 7.2 (522-561) | 757 ± 7 (740-776) | 328 ± 3 (320-337) | 744 ± 116 (466-1145) | 1807 ± 89 (1590-2073) | 0.671 V |
+| typ | extracted | dnlc_x1 | dnlc_x1 | 15.0 | 200/200 (0.982-1.000) | 1.000 | 51.2 ± 0.6 (50-53) | 133.5 ± 1.9 (129-139) | 1252 ± 9 (1226-1273) | 1185 ± 9 (1160-1206) | 88 ± 7 (73-119) | 181 ± 14 (148-228) | 0.497 V |
+| typ | extracted | dnlc_x2 | dnlc_x2 | 30.0 | 200/200 (0.982-1.000) | 1.000 | 62.8 ± 0.5 (62-65) | 148.6 ± 1.6 (145-152) | 1273 ± 8 (1256-1299) | 1198 ± 8 (1180-1222) | 143 ± 12 (113-189) | 278 ± 16 (239-334) | 0.497 V |
+| typ | extracted | dnlc_x4 | dnlc_x4 | 60.0 | 200/200 (0.982-1.000) | 1.000 | 76.3 ± 0.5 (75-78) | 210.5 ± 2.1 (205-216) | 1282 ± 8 (1256-1301) | 1190 ± 8 (1163-1211) | 273 ± 16 (230-339) | 542 ± 21 (488-606) | 0.511 V |
+| typ | extracted | sg13g2_LevelDown | dnlc_x1 | 15.0 | 200/200 (0.982-1.000) | 1.000 | 60.2 ± 0.6 (59-62) | 347.4 ± 4.0 (336-357) | 747 ± 7 (729-766) | 387 ± 3 (379-397) | 167 ± 16 (125-228) | 259 ± 19 (212-321) | 0.715 V |
+| slow | extracted | dnlc_x1 | dnlc_x1 | 14.2 | 200/200 (0.982-1.000) | 1.000 | 75.8 ± 0.8 (73-78) | 217.5 ± 3.4 (210-227) | 1246 ± 8 (1223-1263) | 1155 ± 8 (1132-1174) | 222 ± 42 (127-375) | 1338 ± 69 (1171-1568) | 0.502 V |
+| slow | extracted | dnlc_x2 | dnlc_x2 | 28.5 | 200/200 (0.982-1.000) | 1.000 | 92.5 ± 0.7 (91-95) | 236.3 ± 2.7 (229-244) | 1268 ± 7 (1253-1290) | 1171 ± 8 (1153-1193) | 529 ± 76 (329-768) | 1786 ± 82 (1582-2054) | 0.489 V |
+| slow | extracted | dnlc_x4 | dnlc_x4 | 56.9 | 200/200 (0.982-1.000) | 1.000 | 111.9 ± 0.7 (110-114) | 328.2 ± 3.1 (320-337) | 1278 ± 7 (1256-1294) | 1162 ± 8 (1140-1181) | 1043 ± 98 (789-1453) | 3547 ± 102 (3295-3830) | 0.508 V |
+| slow | extracted | sg13g2_LevelDown | dnlc_x1 | 14.2 | 200/200 (0.982-1.000) | 1.000 | 86.3 ± 0.8 (84-89) | 542.2 ± 7.2 (522-561) | 757 ± 7 (740-776) | 328 ± 3 (320-337) | 744 ± 116 (467-1145) | 1819 ± 89 (1602-2085) | 0.671 V |

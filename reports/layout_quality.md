@@ -1,6 +1,6 @@
 # Layout quality of the level converters against sg13g2_LevelUp
 
-Written by `python -m tide_step.studies.quality -j 8` in 33 s; every figure is from that run (machine-readable: reports/layout_quality.json).
+Written by `python -m tide_step.studies.quality -j 8` in 94 s; every figure is from that run (machine-readable: reports/layout_quality.json).
 
 **Extraction convention:** extracted netlists (Magic ngspice(), all caps) simulate with the kit MOS models' pre_layout=0; schematics with the kit default pre_layout=1. Extraction: Magic `extract style ngspice()`, all coupling caps (tide_step.signoff.check.magic_extract, mode sim). sg13g2_LevelUp: cut from the kit's libs.ref/sg13g2_io/gds/sg13g2_io.gds and extracted by the same recipe (tide_step.charz.kitref); a measurement reference only, never shipped.
 
@@ -24,32 +24,32 @@ Written by `python -m tide_step.studies.quality -j 8` in 33 s; every figure is f
 | cclc_x2 | 108.86 | 9.60 x 11.41 = 109.5 | 344 / 329 | 552 / 577 | 0.96 / 1.05 | 1.05 | 0.54 / 0.82 | B-Y 1.01 |
 | cclc_x4 | 168.74 | 14.88 x 11.41 = 169.8 | 395 / 377 | 647 / 717 | 0.95 / 1.11 | 1.11 | 0.54 / 0.90 | AN-C 1.76 |
 | cmlc_iso_x1 | 136.08 | 12.00 x 11.41 = 136.9 | 440 / 556 | 452 / 582 | **1.27** / **1.29** | 1.29 | 0.99 / 0.90 | M2-Q 1.90 |
-| cmlc_iso_x2 | 195.96 | 17.28 x 11.41 = 197.2 | 567 / 762 | 592 / 830 | **1.34** / **1.40** | 1.40 | 1.24 / 1.18 | Q-QC 2.49 |
-| cmlc_iso_x4 | 234.06 | 20.64 x 11.41 = 235.5 | 670 / 810 | 717 / 1000 | **1.21** / **1.40** | 1.40 | 1.16 / 1.26 | DN-Q 2.61 |
+| cmlc_iso_x2 | 212.28 | 18.72 x 11.41 = 213.6 | 506 / 551 | 584 / 640 | 1.09 / 1.10 | 1.10 | 0.90 / 0.91 | M-Q 0.91 |
+| cmlc_iso_x4 | 195.96 | 17.28 x 11.41 = 197.2 | 598 / 675 | 634 / 750 | 1.13 / 1.18 | 1.18 | 0.97 / 0.94 | M2-Q 1.07 |
 | cmlc_lv_x1 | 130.64 | 11.52 x 11.41 = 131.4 | 363 / 459 | 405 / 540 | **1.26** / **1.33** | 1.33 | 0.82 / 0.84 | M2-Q 1.90 |
 | cmlc_x1 | 130.64 | 11.52 x 11.41 = 131.4 | 363 / 459 | 405 / 540 | **1.26** / **1.33** | 1.33 | 0.82 / 0.84 | M2-Q 1.90 |
-| cmlc_x2 | 195.96 | 17.28 x 11.41 = 197.2 | 491 / 642 | 544 / 781 | **1.31** / **1.43** | 1.43 | 1.05 / 1.11 | Q-QC 2.49 |
-| cmlc_x4 | 234.06 | 20.64 x 11.41 = 235.5 | 594 / 685 | 669 / 975 | 1.15 / **1.46** | 1.46 | 0.98 / 1.23 | M2-Q 2.33 |
-| spblc_iso_x1 | 136.08 | 12.00 x 11.41 = 136.9 | 577 / 678 | 974 / 1193 | 1.17 / **1.23** | 1.23 | 1.21 / 1.85 | Z1-Z2 0.68 |
-| spblc_iso_x2 | 141.52 | 12.48 x 11.41 = 142.4 | 645 / 764 | 1105 / 1401 | 1.18 / **1.27** | 1.27 | 1.25 / 1.99 | A-AN 0.42 |
-| spblc_iso_x4 | 185.07 | 16.32 x 11.41 = 186.2 | 780 / 878 | 1089 / 1319 | 1.13 / **1.21** | 1.21 | 1.26 / 1.66 | Y-Z4 0.77 |
+| cmlc_x2 | 174.18 | 15.36 x 11.41 = 175.3 | 494 / 577 | 538 / 631 | 1.17 / 1.17 | 1.17 | 0.94 / 0.90 | Q-Z1 1.69 |
+| cmlc_x4 | 195.96 | 17.28 x 11.41 = 197.2 | 521 / 585 | 587 / 703 | 1.12 / 1.20 | 1.20 | 0.84 / 0.89 | M2-Q 1.07 |
+| spblc_iso_x1 | 130.64 | 11.52 x 11.41 = 131.4 | 577 / 651 | 974 / 1152 | 1.13 / 1.18 | 1.18 | 1.16 / 1.78 | Z1-Z2 0.46 |
+| spblc_iso_x2 | 130.64 | 11.52 x 11.41 = 131.4 | 645 / 716 | 1105 / 1280 | 1.11 / 1.16 | 1.16 | 1.17 / 1.82 | Z1-Z2 0.53 |
+| spblc_iso_x4 | 179.63 | 15.84 x 11.41 = 180.7 | 780 / 860 | 1089 / 1288 | 1.10 / 1.18 | 1.18 | 1.23 / 1.62 | Y-Z4 0.78 |
 | spblc_x1 | 65.32 | 5.76 x 11.41 = 65.7 | 509 / 492 | 1001 / 945 | 0.97 / 0.94 | 0.97 | 0.88 / 1.46 | AN-Y 0.24 |
 | spblc_x2 | 97.98 | 8.64 x 11.41 = 98.6 | 626 / 610 | 1097 / 1049 | 0.97 / 0.96 | 0.97 | 1.00 / 1.49 | Z1-Z2 0.93 |
 | spblc_x4 | 119.75 | 10.56 x 11.41 = 120.5 | 668 / 671 | 1157 / 1185 | 1.01 / 1.02 | 1.02 | 0.96 / 1.49 | Y-Z2 0.78 |
-| tgblc_iso_x1 | 141.52 | 12.48 x 11.41 = 142.4 | 593 / 725 | 981 / 1241 | **1.22** / **1.27** | 1.27 | 1.30 / 1.92 | Z1-Z2 0.42 |
-| tgblc_iso_x2 | 141.52 | 12.48 x 11.41 = 142.4 | 661 / 920 | 1112 / 1597 | **1.39** / **1.44** | 1.44 | 1.50 / 2.27 | AN-VX 0.65 |
-| tgblc_iso_x4 | 195.96 | 17.28 x 11.41 = 197.2 | 796 / 925 | 1097 / 1368 | 1.16 / **1.25** | 1.25 | 1.33 / 1.72 | Y-Z4 0.77 |
+| tgblc_iso_x1 | 136.08 | 12.00 x 11.41 = 136.9 | 593 / 695 | 981 / 1196 | 1.17 / **1.22** | 1.22 | 1.24 / 1.85 | AN-VX 0.48 |
+| tgblc_iso_x2 | 141.52 | 12.48 x 11.41 = 142.4 | 661 / 797 | 1112 / 1397 | **1.21** / **1.26** | 1.26 | 1.30 / 1.99 | Z1-Z2 0.49 |
+| tgblc_iso_x4 | 190.51 | 16.80 x 11.41 = 191.7 | 796 / 897 | 1097 / 1326 | 1.13 / **1.21** | 1.21 | 1.29 / 1.67 | Y-Z4 0.78 |
 | tgblc_x1 | 76.20 | 6.72 x 11.41 = 76.7 | 526 / 530 | 1061 / 1033 | 1.01 / 0.97 | 1.01 | 0.95 / 1.60 | AN-VX 0.48 |
-| tgblc_x2 | 97.98 | 8.64 x 11.41 = 98.6 | 641 / 706 | 1155 / 1281 | 1.10 / 1.11 | 1.11 | 1.15 / 1.82 | Z1-Z2 0.59 |
+| tgblc_x2 | 97.98 | 8.64 x 11.41 = 98.6 | 641 / 694 | 1155 / 1243 | 1.08 / 1.08 | 1.08 | 1.13 / 1.77 | Z1-Z2 0.59 |
 | tgblc_x4 | 130.64 | 11.52 x 11.41 = 131.4 | 684 / 682 | 1216 / 1203 | 1.00 / 0.99 | 1.00 | 0.98 / 1.52 | Y-Z2 0.77 |
-| tgblcg_iso_x1 | 168.74 | 14.88 x 11.41 = 169.8 | 573 / 835 | 968 / 1455 | **1.46** / **1.50** | 1.50 | 1.49 / 2.25 | NE-Z1 0.84 |
-| tgblcg_iso_x2 | 179.63 | 15.84 x 11.41 = 180.7 | 641 / 866 | 1101 / 1641 | **1.35** / **1.49** | 1.49 | 1.42 / 2.34 | Y-Z2 0.45 |
-| tgblcg_iso_x4 | 223.17 | 19.68 x 11.41 = 224.5 | 776 / 938 | 1082 / 1488 | **1.21** / **1.37** | 1.37 | 1.35 / 1.87 | NE-TL 0.92 |
-| tgblcg_x1 | 81.65 | 7.20 x 11.41 = 82.2 | 512 / 569 | 1084 / 1158 | 1.11 / 1.07 | 1.11 | 1.02 / 1.79 | TL-Y 0.53 |
-| tgblcg_x2 | 114.31 | 10.08 x 11.41 = 115.0 | 626 / 685 | 1175 / 1273 | 1.09 / 1.08 | 1.09 | 1.12 / 1.81 | TL-Z1 0.85 |
-| tgblcg_x4 | 141.52 | 12.48 x 11.41 = 142.4 | 669 / 731 | 1241 / 1372 | 1.09 / 1.11 | 1.11 | 1.05 / 1.73 | Y-Z2 0.95 |
+| tgblcg_iso_x1 | 168.74 | 14.88 x 11.41 = 169.8 | 573 / 681 | 968 / 1244 | 1.19 / **1.29** | 1.29 | 1.22 / 1.93 | Z1-Z2 0.48 |
+| tgblcg_iso_x2 | 168.74 | 14.88 x 11.41 = 169.8 | 641 / 740 | 1101 / 1361 | 1.15 / **1.24** | 1.24 | 1.21 / 1.94 | Z1-Z2 0.48 |
+| tgblcg_iso_x4 | 217.73 | 19.20 x 11.41 = 219.1 | 776 / 883 | 1082 / 1372 | 1.14 / **1.27** | 1.27 | 1.27 / 1.73 | Y-Z4 0.75 |
+| tgblcg_x1 | 81.65 | 7.20 x 11.41 = 82.2 | 512 / 568 | 1084 / 1157 | 1.11 / 1.07 | 1.11 | 1.02 / 1.79 | TL-Y 0.53 |
+| tgblcg_x2 | 108.86 | 9.60 x 11.41 = 109.5 | 626 / 685 | 1175 / 1259 | 1.09 / 1.07 | 1.09 | 1.12 / 1.79 | TL-Z1 0.81 |
+| tgblcg_x4 | 141.52 | 12.48 x 11.41 = 142.4 | 669 / 706 | 1241 / 1254 | 1.06 / 1.01 | 1.06 | 1.01 / 1.58 | Y-Z2 0.78 |
 
-## Targets: 38 of 65 met
+## Targets: 52 of 65 met
 
 | target | cell | value | limit | met |
 |---|---|---|---|---|
@@ -58,33 +58,19 @@ Written by `python -m tide_step.studies.quality -j 8` in 33 s; every figure is f
 | area <= 66 um^2 | cclc_x1 | 65.3 um^2 | 66.0 um^2 | yes |
 | tplh extracted/schematic <= 1.20 | cmlc_iso_x1 | 1.27 | 1.20 | **no** |
 | tphl extracted/schematic <= 1.20 | cmlc_iso_x1 | 1.29 | 1.20 | **no** |
-| tplh extracted/schematic <= 1.20 | cmlc_iso_x2 | 1.34 | 1.20 | **no** |
-| tphl extracted/schematic <= 1.20 | cmlc_iso_x2 | 1.40 | 1.20 | **no** |
-| tplh extracted/schematic <= 1.20 | cmlc_iso_x4 | 1.21 | 1.20 | **no** |
-| tphl extracted/schematic <= 1.20 | cmlc_iso_x4 | 1.40 | 1.20 | **no** |
 | tplh extracted/schematic <= 1.20 | cmlc_lv_x1 | 1.26 | 1.20 | **no** |
 | tphl extracted/schematic <= 1.20 | cmlc_lv_x1 | 1.33 | 1.20 | **no** |
 | tplh extracted/schematic <= 1.20 | cmlc_x1 | 1.26 | 1.20 | **no** |
 | tphl extracted/schematic <= 1.20 | cmlc_x1 | 1.33 | 1.20 | **no** |
-| tplh extracted/schematic <= 1.20 | cmlc_x2 | 1.31 | 1.20 | **no** |
-| tphl extracted/schematic <= 1.20 | cmlc_x2 | 1.43 | 1.20 | **no** |
-| tphl extracted/schematic <= 1.20 | cmlc_x4 | 1.46 | 1.20 | **no** |
-| tphl extracted/schematic <= 1.20 | spblc_iso_x1 | 1.23 | 1.20 | **no** |
-| tphl extracted/schematic <= 1.20 | spblc_iso_x2 | 1.27 | 1.20 | **no** |
-| tphl extracted/schematic <= 1.20 | spblc_iso_x4 | 1.21 | 1.20 | **no** |
-| tplh extracted/schematic <= 1.20 | tgblc_iso_x1 | 1.22 | 1.20 | **no** |
-| tphl extracted/schematic <= 1.20 | tgblc_iso_x1 | 1.27 | 1.20 | **no** |
-| tplh extracted/schematic <= 1.20 | tgblc_iso_x2 | 1.39 | 1.20 | **no** |
-| tphl extracted/schematic <= 1.20 | tgblc_iso_x2 | 1.44 | 1.20 | **no** |
-| tphl extracted/schematic <= 1.20 | tgblc_iso_x4 | 1.25 | 1.20 | **no** |
-| tplh extracted/schematic <= 1.20 | tgblcg_iso_x1 | 1.46 | 1.20 | **no** |
-| tphl extracted/schematic <= 1.20 | tgblcg_iso_x1 | 1.50 | 1.20 | **no** |
-| tplh extracted/schematic <= 1.20 | tgblcg_iso_x2 | 1.35 | 1.20 | **no** |
-| tphl extracted/schematic <= 1.20 | tgblcg_iso_x2 | 1.49 | 1.20 | **no** |
-| tplh extracted/schematic <= 1.20 | tgblcg_iso_x4 | 1.21 | 1.20 | **no** |
-| tphl extracted/schematic <= 1.20 | tgblcg_iso_x4 | 1.37 | 1.20 | **no** |
+| tphl extracted/schematic <= 1.20 | tgblc_iso_x1 | 1.22 | 1.20 | **no** |
+| tplh extracted/schematic <= 1.20 | tgblc_iso_x2 | 1.21 | 1.20 | **no** |
+| tphl extracted/schematic <= 1.20 | tgblc_iso_x2 | 1.26 | 1.20 | **no** |
+| tphl extracted/schematic <= 1.20 | tgblc_iso_x4 | 1.21 | 1.20 | **no** |
+| tphl extracted/schematic <= 1.20 | tgblcg_iso_x1 | 1.29 | 1.20 | **no** |
+| tphl extracted/schematic <= 1.20 | tgblcg_iso_x2 | 1.24 | 1.20 | **no** |
+| tphl extracted/schematic <= 1.20 | tgblcg_iso_x4 | 1.27 | 1.20 | **no** |
 
-The 1.20x penalty rows are listed above only where missed; converters that meet it on both edges: cclc_iso_x1, cclc_iso_x2, cclc_iso_x4, cclc_x1, cclc_x2, cclc_x4, spblc_x1, spblc_x2, spblc_x4, tgblc_x1, tgblc_x2, tgblc_x4, tgblcg_x1, tgblcg_x2, tgblcg_x4.
+The 1.20x penalty rows are listed above only where missed; converters that meet it on both edges: cclc_iso_x1, cclc_iso_x2, cclc_iso_x4, cclc_x1, cclc_x2, cclc_x4, cmlc_iso_x2, cmlc_iso_x4, cmlc_x2, cmlc_x4, spblc_iso_x1, spblc_iso_x2, spblc_iso_x4, spblc_x1, spblc_x2, spblc_x4, tgblc_x1, tgblc_x2, tgblc_x4, tgblcg_x1, tgblcg_x2, tgblcg_x4.
 
 ## Per cell
 
@@ -156,19 +142,19 @@ Total C-card cap per signal net fF: Q 6.17, D 6.12, M2 5.09, DN 4.38, Y 4.06, M 
 
 ### cmlc_iso_x2
 
-Wire length um (Metal1 / Metal2): VDDL 23.1 / 17.6, VDDH 36.2 / 0.0, VSS 34.5 / 0.0, M2 17.4 / 13.7, D 10.9 / 16.0, DN 9.8 / 16.9, Q 12.2 / 14.3, QC 7.2 / 15.0, M 8.2 / 12.4, Z1 6.3 / 9.3, Z2 10.0 / 2.6, X2 2.8 / 6.0, ENB 5.2 / 3.4, A 4.0 / 1.3, Y 4.3 / 0.0, EN 0.8 / 0.0, X 0.0 / 0.0, NP1 0.0 / 0.0, NP2 0.0 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 44.6 / 0.0, VDDL 24.6 / 19.0, VSS 40.5 / 0.0, D 14.7 / 11.3, Q 14.3 / 10.4, DN 6.3 / 17.6, QC 10.9 / 8.9, Z1 7.3 / 6.9, M2 7.9 / 6.1, Y 9.7 / 2.1, Z2 6.9 / 4.2, M 6.2 / 4.0, ENB 5.2 / 3.4, X2 2.6 / 2.7, A 2.5 / 1.3, EN 1.0 / 0.0, X 0.0 / 0.0, NP1 0.0 / 0.0, NP2 0.0 / 0.0.
 
-Largest signal couplings fF: Q-QC 2.488, D-DN 2.141, QC-Z1 1.423, M-Q 1.139, M-M2 1.049.
+Largest signal couplings fF: M-Q 0.912, Q-QC 0.831, Y-Z2 0.774, D-Q 0.717, Z1-Z2 0.682.
 
-Total C-card cap per signal net fF: DN 7.28, Q 6.94, D 6.76, QC 6.67, M2 5.73, Z1 4.43, M 4.12, Z2 3.92, ENB 2.17, A 1.80, X2 1.16, Y 1.13, EN 0.40, NP2 0.07, X 0.05, NP1 0.04.
+Total C-card cap per signal net fF: Q 5.54, D 5.17, DN 3.91, QC 3.81, Z1 3.53, Z2 3.44, M2 2.63, M 2.26, ENB 1.78, Y 1.67, A 1.23, X2 1.07, EN 0.46, NP2 0.06, X 0.04, NP1 0.03.
 
 ### cmlc_iso_x4
 
-Wire length um (Metal1 / Metal2): VDDL 26.5 / 20.9, VDDH 46.7 / 0.0, VSS 41.3 / 0.0, Q 18.7 / 17.7, DN 8.8 / 22.9, M 14.2 / 15.4, QC 9.4 / 17.1, Y 11.6 / 14.1, M2 9.7 / 12.5, D 7.2 / 13.9, ENB 5.2 / 3.4, X2 4.1 / 4.3, A 4.0 / 1.3, EN 0.8 / 0.0, X 0.0 / 0.0, NP1 0.0 / 0.0, NP2 0.0 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 43.2 / 0.0, VDDL 23.1 / 17.6, VSS 39.2 / 0.0, Q 9.2 / 9.2, D 10.3 / 7.5, DN 7.6 / 8.7, Z1 7.3 / 7.9, M2 8.0 / 7.1, X2 2.5 / 9.7, M 6.8 / 5.4, Y 9.7 / 2.1, Z2 6.9 / 4.2, QC 6.4 / 4.4, ENB 4.1 / 3.4, A 3.3 / 1.3, EN 0.8 / 0.0, X 0.0 / 0.0, NP1 0.0 / 0.0, NP2 0.0 / 0.0.
 
-Largest signal couplings fF: DN-Q 2.613, DN-Y 1.907, D-M2 1.344, D-Q 1.297, Q-Y 0.898.
+Largest signal couplings fF: M2-Q 1.068, Q-Z1 0.959, X2-Z1 0.892, A-DN 0.778, Y-Z2 0.774.
 
-Total C-card cap per signal net fF: Q 10.48, DN 9.20, D 5.44, Y 5.20, M 5.12, M2 4.25, QC 4.21, ENB 2.17, A 1.80, X2 1.51, EN 0.40, NP2 0.07, X 0.05, NP1 0.04.
+Total C-card cap per signal net fF: Q 4.98, Z1 4.47, DN 3.86, D 3.68, Z2 3.44, M2 3.02, QC 2.69, X2 2.45, M 2.38, ENB 1.71, Y 1.67, A 1.64, EN 0.40, NP2 0.06, X 0.05, NP1 0.03.
 
 ### cmlc_lv_x1
 
@@ -188,43 +174,43 @@ Total C-card cap per signal net fF: Q 6.25, M2 5.09, A 4.86, Y 3.69, M 2.90, AN 
 
 ### cmlc_x2
 
-Wire length um (Metal1 / Metal2): VDDL 19.0 / 17.6, VDDH 36.2 / 0.0, M2 17.4 / 13.7, VSS 30.9 / 0.0, Q 12.2 / 14.3, AN 7.9 / 16.8, A 7.4 / 15.0, QC 7.2 / 15.0, M 8.2 / 12.4, Z1 6.3 / 9.3, Z2 10.0 / 2.6, X2 2.8 / 6.0, Y 4.3 / 0.0, X 0.0 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 38.9 / 0.0, VDDL 17.1 / 15.7, VSS 30.7 / 0.0, Q 11.7 / 9.2, Z1 7.3 / 11.0, A 7.9 / 9.8, AN 5.8 / 11.1, QC 8.9 / 7.9, X2 2.5 / 10.5, M2 6.3 / 4.1, M 5.6 / 4.4, Z2 5.6 / 2.6, Y 4.4 / 0.0, X 0.0 / 0.0.
 
-Largest signal couplings fF: Q-QC 2.488, A-AN 2.087, QC-Z1 1.423, M-Q 1.139, M-M2 1.049.
+Largest signal couplings fF: Q-Z1 1.688, X2-Z1 1.297, AN-X2 1.001, A-AN 0.953, Z1-Z2 0.701.
 
-Total C-card cap per signal net fF: Q 6.94, QC 6.68, A 6.46, M2 5.74, AN 5.61, Z1 4.43, M 4.12, Z2 3.92, X2 1.16, Y 1.13, X 0.05.
+Total C-card cap per signal net fF: Q 5.56, Z1 5.45, A 4.21, AN 3.64, X2 3.27, QC 3.26, Z2 2.29, M2 1.97, M 1.89, Y 0.71, X 0.05.
 
 ### cmlc_x4
 
-Wire length um (Metal1 / Metal2): VDDH 46.7 / 0.0, VDDL 22.3 / 20.9, VSS 37.6 / 0.0, Q 14.7 / 17.7, AN 6.0 / 23.8, M 14.2 / 15.4, QC 11.9 / 17.1, Y 11.1 / 14.1, A 11.0 / 11.5, M2 9.7 / 12.5, X2 2.6 / 4.3, X 0.0 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 43.2 / 0.0, VDDL 19.0 / 17.6, VSS 34.3 / 0.0, Q 9.2 / 9.2, A 7.9 / 9.4, Z1 7.3 / 7.9, M2 8.0 / 7.1, X2 2.5 / 9.7, M 6.8 / 5.4, Y 9.7 / 2.1, Z2 6.9 / 4.2, QC 6.4 / 4.4, AN 5.8 / 4.4, X 0.0 / 0.0.
 
-Largest signal couplings fF: M2-Q 2.330, AN-M2 1.946, Q-Y 1.305, AN-QC 1.296, M-QC 1.196.
+Largest signal couplings fF: M2-Q 1.068, Q-Z1 0.959, X2-Z1 0.892, Y-Z2 0.774, Z1-Z2 0.682.
 
-Total C-card cap per signal net fF: Q 9.86, M2 6.23, AN 6.02, M 5.47, QC 5.14, A 5.13, Y 3.79, X2 1.50, X 0.04.
+Total C-card cap per signal net fF: Q 4.98, Z1 4.47, A 3.63, Z2 3.44, M2 3.02, QC 2.69, X2 2.45, M 2.38, AN 1.98, Y 1.67, X 0.05.
 
 ### spblc_iso_x1
 
-Wire length um (Metal1 / Metal2): VDDH 21.8 / 0.0, VSS 19.4 / 0.0, Z1 6.0 / 9.8, NE 1.8 / 4.9, Z2 3.4 / 2.2, AN 4.0 / 1.4, A 2.3 / 3.1, Y 4.4 / 0.0, EN 0.8 / 0.0, VX 0.6 / 0.0, S1 0.0 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 21.4 / 0.0, VSS 17.2 / 0.0, Z1 5.2 / 6.6, A 2.7 / 3.1, AN 3.8 / 1.4, Z2 3.4 / 1.7, Y 4.4 / 0.0, EN 0.8 / 0.0, VX 0.6 / 0.0, S1 0.0 / 0.0, NE 0.0 / 0.0.
 
-Largest signal couplings fF: Z1-Z2 0.675, AN-Z1 0.327, Y-Z2 0.202, A-AN 0.185, A-Z1 0.152.
+Largest signal couplings fF: Z1-Z2 0.457, AN-Z1 0.361, A-AN 0.218, Y-Z2 0.173, A-Z1 0.146.
 
-Total C-card cap per signal net fF: Z1 2.46, A 1.64, Z2 1.54, AN 1.19, EN 1.07, Y 0.76, NE 0.62, VX 0.08, S1 0.00.
+Total C-card cap per signal net fF: Z1 1.88, A 1.62, Z2 1.34, AN 1.19, EN 1.04, Y 0.54, VX 0.07, NE 0.04, S1 0.00.
 
 ### spblc_iso_x2
 
-Wire length um (Metal1 / Metal2): VDDH 24.5 / 0.0, VSS 21.6 / 0.0, Z1 6.2 / 8.9, AN 5.0 / 5.4, Z2 4.1 / 2.2, A 2.3 / 3.2, Y 4.4 / 0.0, EN 0.8 / 0.0, VX 0.6 / 0.0, S1 0.0 / 0.0, NE 0.0 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 21.4 / 0.0, VSS 18.9 / 0.0, Z1 5.2 / 7.8, Z2 4.1 / 2.6, A 2.7 / 3.1, AN 3.8 / 1.4, Y 4.4 / 0.0, EN 0.8 / 0.0, VX 0.6 / 0.0, S1 0.0 / 0.0, NE 0.0 / 0.0.
 
-Largest signal couplings fF: A-AN 0.424, Z1-Z2 0.418, Y-Z2 0.377, AN-Z1 0.361, A-Z1 0.116.
+Largest signal couplings fF: Z1-Z2 0.530, AN-Z1 0.361, Y-Z2 0.345, A-AN 0.218, A-Z1 0.126.
 
-Total C-card cap per signal net fF: Z1 2.26, Z2 1.87, A 1.74, AN 1.64, EN 1.04, Y 0.73, VX 0.08, NE 0.05, S1 0.01.
+Total C-card cap per signal net fF: Z1 2.03, Z2 1.96, A 1.62, AN 1.19, EN 1.04, Y 0.73, VX 0.07, NE 0.04, S1 0.00.
 
 ### spblc_iso_x4
 
-Wire length um (Metal1 / Metal2): VDDH 33.0 / 0.0, VSS 28.9 / 0.0, Z1 6.0 / 9.8, Y 9.7 / 2.1, Z4 6.9 / 4.2, Z3 4.4 / 2.2, NE 1.8 / 4.9, Z2 3.4 / 2.2, AN 4.0 / 1.4, A 2.3 / 3.1, EN 0.8 / 0.0, VX 0.6 / 0.0, S1 0.0 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 30.4 / 0.0, VSS 26.7 / 0.0, Y 9.7 / 2.1, Z4 6.9 / 4.2, AN 3.8 / 4.6, Z1 5.2 / 2.2, A 2.7 / 3.1, Z3 3.9 / 1.4, Z2 3.4 / 1.7, EN 0.9 / 0.0, VX 0.6 / 0.0, S1 0.0 / 0.0, NE 0.0 / 0.0.
 
-Largest signal couplings fF: Y-Z4 0.765, Z1-Z2 0.675, Z3-Z4 0.481, AN-Z1 0.327, Z2-Z3 0.250.
+Largest signal couplings fF: Y-Z4 0.775, Z3-Z4 0.753, Z1-Z2 0.532, AN-Z1 0.248, A-AN 0.188.
 
-Total C-card cap per signal net fF: Z4 3.35, Z1 2.46, Y 1.67, A 1.64, Z3 1.56, Z2 1.50, AN 1.19, EN 1.07, NE 0.62, VX 0.08, S1 0.00.
+Total C-card cap per signal net fF: Z4 3.42, Y 1.62, A 1.55, Z3 1.54, Z1 1.48, AN 1.47, Z2 1.30, EN 1.11, VX 0.07, NE 0.05, S1 0.00.
 
 ### spblc_x1
 
@@ -244,35 +230,35 @@ Total C-card cap per signal net fF: Z2 2.38, Z1 1.87, A 1.40, AN 1.21, Y 0.72, V
 
 ### spblc_x4
 
-Wire length um (Metal1 / Metal2): VDDH 22.6 / 0.0, VSS 19.7 / 0.0, Y 9.7 / 2.1, Z2 6.9 / 4.2, Z1 6.0 / 2.6, AN 4.2 / 1.4, A 2.3 / 2.8, VX 0.6 / 0.0, S1 0.0 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 20.3 / 0.0, VSS 19.7 / 0.0, Y 9.7 / 2.1, Z2 6.9 / 4.2, Z1 6.0 / 2.6, AN 4.2 / 1.4, A 2.3 / 2.8, VX 0.6 / 0.0, S1 0.0 / 0.0.
 
-Largest signal couplings fF: Y-Z2 0.775, AN-Z1 0.741, Z1-Z2 0.619, A-AN 0.230, AN-Z2 0.026.
+Largest signal couplings fF: Y-Z2 0.775, AN-Z1 0.741, Z1-Z2 0.638, A-AN 0.230, AN-Z2 0.026.
 
-Total C-card cap per signal net fF: Z2 3.36, Z1 2.45, Y 1.67, AN 1.59, A 1.45, VX 0.07, S1 0.00.
+Total C-card cap per signal net fF: Z2 3.36, Z1 2.45, Y 1.62, AN 1.59, A 1.45, VX 0.07, S1 0.00.
 
 ### tgblc_iso_x1
 
-Wire length um (Metal1 / Metal2): VDDH 26.8 / 1.8, VSS 19.9 / 0.0, Z1 6.0 / 10.7, NE 2.8 / 6.6, AN 4.5 / 2.8, Z2 3.4 / 2.2, VX 3.3 / 1.8, Y 4.4 / 0.0, A 1.8 / 2.2, EN 0.8 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 23.2 / 1.8, VSS 17.7 / 0.0, Z1 5.3 / 5.4, AN 4.5 / 2.8, Z2 3.4 / 1.7, VX 3.3 / 1.8, A 2.3 / 2.2, Y 4.4 / 0.0, EN 0.8 / 0.0, NE 0.0 / 0.0.
 
-Largest signal couplings fF: Z1-Z2 0.422, AN-VX 0.325, A-VX 0.303, AN-Z1 0.300, A-AN 0.203.
+Largest signal couplings fF: AN-VX 0.479, Z1-Z2 0.473, A-AN 0.249, AN-Z1 0.235, Y-Z2 0.170.
 
-Total C-card cap per signal net fF: Z1 2.60, AN 1.82, A 1.74, Z2 1.39, EN 1.06, VX 0.88, NE 0.84, Y 0.76.
+Total C-card cap per signal net fF: AN 1.95, Z1 1.85, A 1.50, Z2 1.33, EN 1.10, VX 0.78, Y 0.54, NE 0.06.
 
 ### tgblc_iso_x2
 
-Wire length um (Metal1 / Metal2): VDDH 26.8 / 0.0, VSS 19.9 / 0.0, Z1 8.8 / 10.8, AN 5.4 / 12.0, VX 3.3 / 10.3, NE 2.8 / 7.6, Z2 4.1 / 2.2, A 2.1 / 2.7, Y 4.4 / 0.0, EN 0.6 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 26.9 / 1.8, VSS 19.9 / 0.0, Z1 6.2 / 8.7, AN 4.9 / 2.8, Z2 4.1 / 2.6, VX 3.3 / 2.7, A 2.8 / 2.2, Y 4.4 / 0.0, EN 0.8 / 0.0, NE 0.0 / 0.0.
 
-Largest signal couplings fF: AN-VX 0.646, VX-Z1 0.455, VX-Z2 0.384, AN-Z2 0.383, Y-Z2 0.363.
+Largest signal couplings fF: Z1-Z2 0.494, A-VX 0.381, Y-Z2 0.347, A-AN 0.292, AN-Z1 0.256.
 
-Total C-card cap per signal net fF: Z1 3.20, AN 3.09, Z2 2.44, VX 2.21, A 1.79, EN 1.12, NE 1.07, Y 0.77.
+Total C-card cap per signal net fF: Z1 2.23, AN 2.02, Z2 1.92, A 1.86, EN 1.04, VX 0.95, Y 0.73, NE 0.05.
 
 ### tgblc_iso_x4
 
-Wire length um (Metal1 / Metal2): VDDH 38.5 / 1.8, VSS 29.8 / 0.0, Z1 6.0 / 10.7, Y 9.7 / 2.1, Z4 6.9 / 4.2, NE 2.8 / 6.6, AN 4.5 / 2.8, Z3 4.4 / 2.2, Z2 3.4 / 2.2, VX 3.3 / 1.8, A 1.8 / 2.2, EN 0.8 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 32.6 / 1.8, VSS 27.7 / 0.0, Y 9.7 / 2.1, Z4 6.9 / 4.2, Z1 5.3 / 5.4, AN 4.5 / 2.8, Z3 3.9 / 1.4, Z2 3.4 / 1.7, VX 3.3 / 1.8, A 2.3 / 2.2, EN 0.8 / 0.0, NE 0.0 / 0.0.
 
-Largest signal couplings fF: Y-Z4 0.765, Z3-Z4 0.481, Z1-Z2 0.422, AN-VX 0.325, A-VX 0.303.
+Largest signal couplings fF: Y-Z4 0.775, Z3-Z4 0.753, AN-VX 0.479, Z1-Z2 0.473, A-AN 0.249.
 
-Total C-card cap per signal net fF: Z4 3.35, Z1 2.60, AN 1.82, A 1.74, Y 1.67, Z3 1.56, Z2 1.36, EN 1.06, VX 0.88, NE 0.84.
+Total C-card cap per signal net fF: Z4 3.41, AN 1.95, Z1 1.85, Y 1.62, Z3 1.54, A 1.50, Z2 1.25, EN 1.10, VX 0.78, NE 0.06.
 
 ### tgblc_x1
 
@@ -284,11 +270,11 @@ Total C-card cap per signal net fF: AN 1.86, A 1.52, VX 0.78, Y 0.53.
 
 ### tgblc_x2
 
-Wire length um (Metal1 / Metal2): VDDH 18.3 / 0.0, VSS 14.3 / 0.0, Z1 6.2 / 3.4, AN 4.5 / 5.0, Z2 5.6 / 2.6, VX 3.8 / 3.7, A 4.2 / 2.1, Y 4.4 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 19.5 / 1.3, VSS 14.3 / 0.0, AN 5.3 / 5.5, Z1 6.2 / 3.4, Z2 5.6 / 2.6, A 4.8 / 2.1, VX 3.3 / 2.9, Y 4.4 / 0.0.
 
-Largest signal couplings fF: Z1-Z2 0.590, A-AN 0.572, AN-Z1 0.551, Y-Z2 0.344, AN-VX 0.226.
+Largest signal couplings fF: Z1-Z2 0.589, A-VX 0.420, A-AN 0.365, AN-VX 0.356, Y-Z2 0.344.
 
-Total C-card cap per signal net fF: AN 2.42, Z2 2.15, Z1 2.14, A 2.00, VX 0.80, Y 0.74.
+Total C-card cap per signal net fF: AN 2.38, Z1 2.22, Z2 2.14, A 1.96, VX 0.99, Y 0.74.
 
 ### tgblc_x4
 
@@ -300,51 +286,51 @@ Total C-card cap per signal net fF: Z2 3.44, Z1 2.35, AN 1.97, Y 1.67, A 1.52, V
 
 ### tgblcg_iso_x1
 
-Wire length um (Metal1 / Metal2): VDDH 31.6 / 0.0, VSS 24.0 / 0.0, AN 8.1 / 12.8, VX 6.0 / 10.1, TL 3.0 / 11.4, Z1 4.7 / 6.4, NE 1.9 / 9.3, Z2 3.4 / 2.2, Y 4.4 / 0.0, NB 2.2 / 0.9, A 0.8 / 0.0, EN 0.6 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 29.2 / 1.8, VSS 22.2 / 0.0, TL 2.9 / 12.6, Z1 5.3 / 5.4, AN 4.5 / 2.8, Z2 3.4 / 1.7, VX 3.3 / 1.8, Y 4.4 / 0.0, NB 2.2 / 0.9, A 0.9 / 0.0, EN 0.8 / 0.0, NE 0.0 / 0.0.
 
-Largest signal couplings fF: NE-Z1 0.844, AN-NE 0.469, Z1-Z2 0.379, TL-Z2 0.350, TL-Z1 0.329.
+Largest signal couplings fF: Z1-Z2 0.481, AN-VX 0.479, AN-Z1 0.212, A-AN 0.206, Y-Z2 0.170.
 
-Total C-card cap per signal net fF: AN 3.22, Z1 2.75, TL 2.65, VX 2.11, NE 1.78, Z2 1.70, EN 1.14, NB 0.95, Y 0.80, A 0.63.
+Total C-card cap per signal net fF: TL 2.34, AN 1.93, Z1 1.92, Z2 1.36, EN 1.10, VX 0.81, Y 0.74, A 0.67, NB 0.66, NE 0.05.
 
 ### tgblcg_iso_x2
 
-Wire length um (Metal1 / Metal2): VDDH 33.0 / 1.8, VSS 26.7 / 0.0, AN 8.9 / 11.6, VX 5.8 / 11.2, TL 2.2 / 12.6, Z1 5.3 / 5.4, Z2 4.5 / 2.2, Y 4.3 / 0.0, NB 2.2 / 0.9, A 0.8 / 0.0, EN 0.8 / 0.0, NE 0.0 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 29.2 / 1.8, VSS 22.2 / 0.0, TL 2.9 / 12.9, Z1 5.3 / 5.4, AN 4.5 / 2.8, Z2 4.1 / 2.6, VX 3.3 / 1.8, Y 4.4 / 0.0, NB 2.2 / 0.9, A 0.9 / 0.0, EN 0.8 / 0.0, NE 0.0 / 0.0.
 
-Largest signal couplings fF: Y-Z2 0.446, AN-Z1 0.417, AN-TL 0.411, AN-VX 0.301, Z1-Z2 0.287.
+Largest signal couplings fF: Z1-Z2 0.482, AN-VX 0.479, Y-Z2 0.345, AN-Z1 0.212, A-AN 0.206.
 
-Total C-card cap per signal net fF: AN 3.44, TL 2.67, Z1 2.06, Z2 2.03, VX 1.84, EN 1.14, Y 0.81, NB 0.70, A 0.62, NE 0.06.
+Total C-card cap per signal net fF: TL 2.37, Z2 2.00, AN 1.93, Z1 1.92, EN 1.10, VX 0.81, Y 0.74, A 0.67, NB 0.65, NE 0.05.
 
 ### tgblcg_iso_x4
 
-Wire length um (Metal1 / Metal2): VDDH 41.0 / 0.0, VSS 33.9 / 0.0, Z1 6.8 / 13.2, TL 3.9 / 9.9, NE 1.8 / 11.0, Y 9.7 / 2.1, Z4 6.9 / 4.2, Z3 4.1 / 4.9, AN 4.9 / 2.8, VX 3.3 / 2.7, Z2 3.7 / 1.4, NB 2.2 / 0.9, EN 0.8 / 0.0, A 0.6 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 38.1 / 1.8, VSS 31.8 / 0.0, TL 2.9 / 13.1, Z4 6.9 / 5.6, Y 9.7 / 2.1, Z1 5.3 / 5.4, AN 4.5 / 2.8, Z3 3.9 / 1.4, Z2 3.4 / 1.7, VX 3.3 / 1.8, NB 2.2 / 0.9, A 0.9 / 0.0, EN 0.8 / 0.0, NE 0.0 / 0.0.
 
-Largest signal couplings fF: NE-TL 0.917, Y-Z4 0.774, Z3-Z4 0.456, Z1-Z2 0.406, AN-Z1 0.394.
+Largest signal couplings fF: Y-Z4 0.755, Z3-Z4 0.668, Z1-Z2 0.481, AN-VX 0.479, AN-Z1 0.212.
 
-Total C-card cap per signal net fF: Z4 3.34, TL 3.12, Z1 2.71, AN 2.09, Z3 1.84, NE 1.82, Y 1.67, Z2 1.29, EN 1.08, VX 0.89, NB 0.73, A 0.70.
+Total C-card cap per signal net fF: Z4 3.59, TL 2.45, AN 1.93, Z1 1.92, Y 1.62, Z3 1.54, Z2 1.28, EN 1.10, VX 0.81, NB 0.71, A 0.67, NE 0.05.
 
 ### tgblcg_x1
 
-Wire length um (Metal1 / Metal2): VDDH 16.9 / 0.0, VSS 11.1 / 0.0, AN 6.6 / 3.7, Y 4.8 / 4.7, TL 3.0 / 5.4, VX 3.3 / 1.8, NB 2.2 / 0.9, A 1.4 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 15.3 / 1.0, VSS 11.1 / 0.0, AN 6.6 / 3.7, Y 4.8 / 4.7, TL 3.0 / 5.4, VX 3.3 / 1.8, NB 2.2 / 0.9, A 1.4 / 0.0.
 
 Largest signal couplings fF: TL-Y 0.531, AN-VX 0.412, TL-VX 0.314, A-AN 0.309, A-VX 0.262.
 
-Total C-card cap per signal net fF: AN 2.29, TL 1.94, Y 1.35, VX 1.14, A 0.98, NB 0.74.
+Total C-card cap per signal net fF: AN 2.28, TL 1.95, Y 1.34, VX 1.14, A 0.99, NB 0.74.
 
 ### tgblcg_x2
 
-Wire length um (Metal1 / Metal2): VDDH 24.9 / 1.0, VSS 17.4 / 0.0, Z1 5.4 / 7.8, AN 6.6 / 3.7, Z2 6.4 / 2.6, TL 3.0 / 5.4, VX 3.3 / 1.8, Y 4.4 / 0.0, NB 2.5 / 0.9, A 1.4 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 21.6 / 0.0, VSS 15.2 / 0.0, Z1 5.7 / 6.5, TL 3.0 / 7.9, AN 6.6 / 3.7, Z2 7.4 / 2.6, VX 3.3 / 1.8, Y 4.4 / 0.0, NB 2.2 / 0.9, A 1.4 / 0.0.
 
-Largest signal couplings fF: TL-Z1 0.848, Y-Z2 0.509, AN-VX 0.412, Z1-Z2 0.388, A-AN 0.309.
+Largest signal couplings fF: TL-Z1 0.812, Y-Z2 0.662, AN-VX 0.412, Z1-Z2 0.320, TL-VX 0.314.
 
-Total C-card cap per signal net fF: Z1 3.17, Z2 2.38, TL 2.22, AN 2.17, VX 1.15, NB 1.13, A 0.98, Y 0.84.
+Total C-card cap per signal net fF: Z2 2.83, Z1 2.47, TL 2.45, AN 2.29, VX 1.14, Y 0.99, A 0.98, NB 0.73.
 
 ### tgblcg_x4
 
-Wire length um (Metal1 / Metal2): VDDH 31.5 / 0.0, VSS 23.2 / 0.0, Z1 6.1 / 8.6, Z2 7.8 / 4.2, Y 9.7 / 2.1, AN 6.6 / 3.7, TL 3.0 / 5.4, VX 3.3 / 1.8, NB 2.5 / 0.9, A 1.4 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 27.3 / 1.3, VSS 23.2 / 0.0, Z1 6.5 / 6.5, Y 9.7 / 2.1, Z2 6.9 / 4.2, AN 6.6 / 3.8, VX 5.5 / 3.2, TL 3.0 / 2.4, NB 2.5 / 0.9, A 0.8 / 0.0.
 
-Largest signal couplings fF: Y-Z2 0.946, TL-Z1 0.880, Z1-Z2 0.517, AN-Z1 0.434, AN-VX 0.412.
+Largest signal couplings fF: Y-Z2 0.775, Z1-Z2 0.619, TL-Z1 0.604, AN-VX 0.500, NB-Z1 0.203.
 
-Total C-card cap per signal net fF: Z1 3.59, Z2 3.48, AN 2.40, TL 2.10, Y 1.81, VX 1.17, A 0.99, NB 0.94.
+Total C-card cap per signal net fF: Z2 3.36, Z1 3.09, AN 2.33, Y 1.62, VX 1.53, TL 1.45, NB 0.87, A 0.73.
 
 ## Reproduce
 

@@ -1,6 +1,6 @@
 # Level-up converters 1.2 V -> 3.3 V (CCLC, TGBLC, TGBLC-G, SPBLC, CMLC) against sg13g2_LevelUp
 
-Written by `python -m tide_step.studies.converters --corners typ,slow,fast -j 8` (973 s of simulation). Schematic-level ngspice with the kit's models (tide_step.charz.sim), except the rows *sg13g2_LevelUp extracted*: the kit's layout cut from sg13g2_io.gds and Magic-extracted by our own recipe (tide_step.charz.kitref; a measurement reference, never shipped). Extraction convention: extracted netlists (Magic ngspice(), all caps) simulate with the kit MOS models' pre_layout=0; schematics with the kit default pre_layout=1. Our cells extracted against their schematics: reports/layout_quality.md. Corners: typ = mos_tt, 25 C, VDDL 1.2 V, VDDH 3.3 V, slow = mos_ss, 125 C, VDDL 1.08 V, VDDH 3.0 V, fast = mos_ff, -40 C, VDDL 1.32 V, VDDH 3.6 V.
+Written by `python -m tide_step.studies.converters --corners typ,slow,fast -j 8` (547 s of simulation). Schematic-level ngspice with the kit's models (tide_step.charz.sim), except the rows *sg13g2_LevelUp extracted*: the kit's layout cut from sg13g2_io.gds and Magic-extracted by our own recipe (tide_step.charz.kitref; a measurement reference, never shipped). Extraction convention: extracted netlists (Magic ngspice(), all caps) simulate with the kit MOS models' pre_layout=0; schematics with the kit default pre_layout=1. Our cells extracted against their schematics: reports/layout_quality.md. Corners: typ = mos_tt, 25 C, VDDL 1.2 V, VDDH 3.3 V, slow = mos_ss, 125 C, VDDL 1.08 V, VDDH 3.0 V, fast = mos_ff, -40 C, VDDL 1.32 V, VDDH 3.6 V.
 
 **Conversion criterion.** A: 0 <-> VDDL square wave, 50 ps edges, 25 MHz (A held 20 ns per state), one preconditioning cycle, second cycle measured. The cell converts if Y passes 0.9*VDDH within 5 ns of A's rising 50 % point and 0.1*VDDH within 5 ns of its falling 50 % point, and Y sits above 0.9*VDDH / below 0.1*VDDH over the last 2 ns of each state. Load: X1 4*Cin(inv_hv_x1), X2 8*, X4 16*.
 
@@ -38,9 +38,9 @@ Down-shifters 3.3 V -> 1.2 V (dnlc_x1/x2/x4) against sg13g2_LevelDown: reports/d
 | tgblc_x1 | 76.20 | yes/yes/yes | 0.53 | 1.06 | 0.29/0.52 | 260/164 | 0/0 | 4.76 uA | 0.476 pA | 0/0 | 2.58 | 0.86 | 6.91 |
 | tgblc_x2 | 97.98 | yes/yes/yes | 0.64 | 1.15 | 0.22/0.18 | 612/325 | 0/0 | 4.76 uA | 1.29 pA | 0/0 | 2.58 | 0.85 | 6.91 |
 | tgblc_x4 | 130.64 | yes/yes/yes | 0.68 | 1.22 | 0.23/0.18 | 1161/452 | 0/0 | 4.76 uA | 2.05 pA | 0/0 | 2.58 | 0.85 | 6.91 |
-| tgblc_iso_x1 | 141.52 | yes/yes/yes | 0.59 | 0.98 | 0.22/0.22 | 292/124 | 0/0 | 4.35 uA | 3.7 uA | 0/0 | 2.56 | 0.83 | 7.29 |
+| tgblc_iso_x1 | 136.08 | yes/yes/yes | 0.59 | 0.98 | 0.22/0.22 | 292/124 | 0/0 | 4.35 uA | 3.7 uA | 0/0 | 2.56 | 0.83 | 7.29 |
 | tgblc_iso_x2 | 141.52 | yes/yes/yes | 0.66 | 1.11 | 0.24/0.27 | 551/186 | 0/0 | 4.35 uA | 3.7 uA | 0/0 | 2.56 | 0.83 | 7.29 |
-| tgblc_iso_x4 | 195.96 | yes/yes/yes | 0.80 | 1.10 | 0.24/0.20 | 1124/312 | 0/0 | 4.35 uA | 3.7 uA | 0/0 | 2.56 | 0.82 | 7.29 |
+| tgblc_iso_x4 | 190.51 | yes/yes/yes | 0.80 | 1.10 | 0.24/0.20 | 1124/312 | 0/0 | 4.35 uA | 3.7 uA | 0/0 | 2.56 | 0.82 | 7.29 |
 | sg13g2_LevelUp @X1 load | 95.19 | yes/yes/yes | 0.57 | 0.66 | 0.22/0.24 | 532/317 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
 | sg13g2_LevelUp extracted @X1 load | 95.19 | yes/yes/yes | 0.56 | 0.65 | 0.23/0.22 | 539/295 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.96 | 19.02 |
 | sg13g2_LevelUp @X2 load | 95.19 | yes/yes/yes | 0.62 | 0.72 | 0.29/0.31 | 729/294 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
@@ -53,11 +53,11 @@ Down-shifters 3.3 V -> 1.2 V (dnlc_x1/x2/x4) against sg13g2_LevelDown: reports/d
 | cell | area um^2 | converts typ/slow/fast | tPLH ns | tPHL ns | tr/tf ns | E(VDDH) r/f fJ | E(VDDL) r/f fJ | I(VDDH) A=1 | I(VDDH) A=0 | I(VDDL) A=1/A=0 | VX A=1 V | VDDL min V | Cin fF |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tgblcg_x1 | 81.65 | yes/yes/yes | 0.51 | 1.08 | 0.30/0.60 | 266/185 | 0/0 | 6.86 uA | 0.476 pA | 0/0 | 2.67 | 0.88 | 3.18 |
-| tgblcg_x2 | 114.31 | yes/yes/yes | 0.63 | 1.17 | 0.22/0.19 | 620/352 | 0/0 | 6.86 uA | 1.29 pA | 0/0 | 2.67 | 0.87 | 3.18 |
+| tgblcg_x2 | 108.86 | yes/yes/yes | 0.63 | 1.17 | 0.22/0.19 | 620/352 | 0/0 | 6.86 uA | 1.29 pA | 0/0 | 2.67 | 0.87 | 3.18 |
 | tgblcg_x4 | 141.52 | yes/yes/yes | 0.67 | 1.24 | 0.23/0.18 | 1169/483 | 0/0 | 6.86 uA | 2.05 pA | 0/0 | 2.67 | 0.87 | 3.18 |
 | tgblcg_iso_x1 | 168.74 | yes/yes/yes | 0.57 | 0.97 | 0.22/0.22 | 298/131 | 0/0 | 5.39 uA | 3.7 uA | 0/0 | 2.61 | 0.83 | 3.20 |
-| tgblcg_iso_x2 | 179.63 | yes/yes/yes | 0.64 | 1.10 | 0.24/0.27 | 558/193 | 0/0 | 5.39 uA | 3.7 uA | 0/0 | 2.61 | 0.83 | 3.20 |
-| tgblcg_iso_x4 | 223.17 | yes/yes/yes | 0.78 | 1.08 | 0.24/0.20 | 1130/318 | 0/0 | 5.39 uA | 3.7 uA | 0/0 | 2.61 | 0.82 | 3.20 |
+| tgblcg_iso_x2 | 168.74 | yes/yes/yes | 0.64 | 1.10 | 0.24/0.27 | 558/193 | 0/0 | 5.39 uA | 3.7 uA | 0/0 | 2.61 | 0.83 | 3.20 |
+| tgblcg_iso_x4 | 217.73 | yes/yes/yes | 0.78 | 1.08 | 0.24/0.20 | 1130/318 | 0/0 | 5.39 uA | 3.7 uA | 0/0 | 2.61 | 0.82 | 3.20 |
 | sg13g2_LevelUp @X1 load | 95.19 | yes/yes/yes | 0.57 | 0.66 | 0.22/0.24 | 532/317 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
 | sg13g2_LevelUp extracted @X1 load | 95.19 | yes/yes/yes | 0.56 | 0.65 | 0.23/0.22 | 539/295 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.96 | 19.02 |
 | sg13g2_LevelUp @X2 load | 95.19 | yes/yes/yes | 0.62 | 0.72 | 0.29/0.31 | 729/294 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
@@ -72,9 +72,9 @@ Down-shifters 3.3 V -> 1.2 V (dnlc_x1/x2/x4) against sg13g2_LevelDown: reports/d
 | spblc_x1 | 65.32 | yes/yes/yes | 0.51 | 1.00 | 0.29/0.50 | 258/154 | 0/0 | 4.95 uA | 0.472 pA | 0/0 | 2.59 | 0.86 | 7.00 |
 | spblc_x2 | 97.98 | yes/yes/yes | 0.63 | 1.10 | 0.22/0.18 | 610/314 | 0/0 | 4.95 uA | 1.28 pA | 0/0 | 2.59 | 0.85 | 7.00 |
 | spblc_x4 | 119.75 | yes/yes/yes | 0.67 | 1.16 | 0.23/0.18 | 1158/440 | 0/0 | 4.95 uA | 2.05 pA | 0/0 | 2.59 | 0.86 | 7.00 |
-| spblc_iso_x1 | 136.08 | yes/yes/yes | 0.58 | 0.97 | 0.22/0.22 | 290/124 | 0/0 | 4.17 uA | 3.7 uA | 0/0 | 2.55 | 0.83 | 7.76 |
-| spblc_iso_x2 | 141.52 | yes/yes/yes | 0.64 | 1.11 | 0.24/0.27 | 549/185 | 0/0 | 4.17 uA | 3.7 uA | 0/0 | 2.55 | 0.83 | 7.76 |
-| spblc_iso_x4 | 185.07 | yes/yes/yes | 0.78 | 1.09 | 0.24/0.20 | 1122/311 | 0/0 | 4.17 uA | 3.7 uA | 0/0 | 2.55 | 0.82 | 7.76 |
+| spblc_iso_x1 | 130.64 | yes/yes/yes | 0.58 | 0.97 | 0.22/0.22 | 290/124 | 0/0 | 4.17 uA | 3.7 uA | 0/0 | 2.55 | 0.83 | 7.76 |
+| spblc_iso_x2 | 130.64 | yes/yes/yes | 0.64 | 1.11 | 0.24/0.27 | 549/185 | 0/0 | 4.17 uA | 3.7 uA | 0/0 | 2.55 | 0.83 | 7.76 |
+| spblc_iso_x4 | 179.63 | yes/yes/yes | 0.78 | 1.09 | 0.24/0.20 | 1122/311 | 0/0 | 4.17 uA | 3.7 uA | 0/0 | 2.55 | 0.82 | 7.76 |
 | sg13g2_LevelUp @X1 load | 95.19 | yes/yes/yes | 0.57 | 0.66 | 0.22/0.24 | 532/317 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
 | sg13g2_LevelUp extracted @X1 load | 95.19 | yes/yes/yes | 0.56 | 0.65 | 0.23/0.22 | 539/295 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.96 | 19.02 |
 | sg13g2_LevelUp @X2 load | 95.19 | yes/yes/yes | 0.62 | 0.72 | 0.29/0.31 | 729/294 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
@@ -87,11 +87,11 @@ Down-shifters 3.3 V -> 1.2 V (dnlc_x1/x2/x4) against sg13g2_LevelDown: reports/d
 | cell | area um^2 | converts typ/slow/fast | tPLH ns | tPHL ns | tr/tf ns | E(VDDH) r/f fJ | E(VDDL) r/f fJ | I(VDDH) A=1 | I(VDDH) A=0 | I(VDDL) A=1/A=0 | VX A=1 V | VDDL min V | Cin fF |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | cmlc_x1 | 130.64 | yes/yes/yes | 0.36 | 0.40 | 0.24/0.14 | 389/263 | -1/8 | 2.05e+03 pA | 2.54e+03 pA | 45.1 pA/-718 pA | - | 0.71 | 11.09 |
-| cmlc_x2 | 195.96 | yes/yes/yes | 0.49 | 0.54 | 0.22/0.18 | 734/388 | -1/8 | 2.05e+03 pA | 2.54e+03 pA | 45.1 pA/-718 pA | - | 0.70 | 11.09 |
-| cmlc_x4 | 234.06 | yes/yes/yes | 0.59 | 0.67 | 0.33/0.28 | 1301/535 | -1/8 | 2.3e+03 pA | 2.59e+03 pA | 45.1 pA/-734 pA | - | 0.75 | 11.11 |
+| cmlc_x2 | 174.18 | yes/yes/yes | 0.49 | 0.54 | 0.22/0.17 | 772/426 | -1/8 | 2.05e+03 pA | 2.54e+03 pA | 45.1 pA/-718 pA | - | 0.70 | 11.09 |
+| cmlc_x4 | 195.96 | yes/yes/yes | 0.52 | 0.59 | 0.23/0.18 | 1280/512 | -1/8 | 2.05e+03 pA | 2.54e+03 pA | 45.1 pA/-718 pA | - | 0.70 | 11.09 |
 | cmlc_iso_x1 | 136.08 | yes/yes/yes | 0.44 | 0.45 | 0.24/0.14 | 390/263 | 16/18 | 2.06e+03 pA | 2.54e+03 pA | -404 pA/-524 pA | - | 0.72 | 5.81 |
-| cmlc_iso_x2 | 195.96 | yes/yes/yes | 0.57 | 0.59 | 0.22/0.18 | 735/388 | 16/18 | 2.06e+03 pA | 2.55e+03 pA | -404 pA/-524 pA | - | 0.71 | 5.81 |
-| cmlc_iso_x4 | 234.06 | yes/yes/yes | 0.67 | 0.72 | 0.33/0.28 | 1301/535 | 16/18 | 2.31e+03 pA | 2.6e+03 pA | -418 pA/-540 pA | - | 0.76 | 5.81 |
+| cmlc_iso_x2 | 212.28 | yes/yes/yes | 0.51 | 0.58 | 0.13/0.11 | 848/522 | 21/18 | 2.46e+03 pA | 2.55e+03 pA | -526 pA/-524 pA | - | 0.69 | 5.81 |
+| cmlc_iso_x4 | 195.96 | yes/yes/yes | 0.60 | 0.63 | 0.23/0.18 | 1281/512 | 16/18 | 2.06e+03 pA | 2.55e+03 pA | -404 pA/-524 pA | - | 0.71 | 5.81 |
 | sg13g2_LevelUp @X1 load | 95.19 | yes/yes/yes | 0.57 | 0.66 | 0.22/0.24 | 532/317 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
 | sg13g2_LevelUp extracted @X1 load | 95.19 | yes/yes/yes | 0.56 | 0.65 | 0.23/0.22 | 539/295 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.96 | 19.02 |
 | sg13g2_LevelUp @X2 load | 95.19 | yes/yes/yes | 0.62 | 0.72 | 0.29/0.31 | 729/294 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
@@ -116,8 +116,8 @@ Down-shifters 3.3 V -> 1.2 V (dnlc_x1/x2/x4) against sg13g2_LevelDown: reports/d
 | spblc_x2 | 1.18/1.77 | 2.63 uA | 101 pA | 0.39/0.76 | 8.76 uA | 7.94 pA |
 | spblc_x4 | 1.25/1.85 | 2.63 uA | 159 pA | 0.42/0.81 | 8.76 uA | 13.2 pA |
 | cmlc_x1 | 0.71/0.72 | 2.97e+03 pA | 3.88e+03 pA | 0.22/0.26 | 1.56e+03 pA | 1.9e+03 pA |
-| cmlc_x2 | 0.89/0.93 | 3.02e+03 pA | 3.95e+03 pA | 0.32/0.36 | 1.56e+03 pA | 1.91e+03 pA |
-| cmlc_x4 | 1.17/1.21 | 3.42e+03 pA | 4.09e+03 pA | 0.35/0.42 | 1.73e+03 pA | 1.94e+03 pA |
+| cmlc_x2 | 0.90/0.91 | 3.04e+03 pA | 3.95e+03 pA | 0.31/0.36 | 1.57e+03 pA | 1.91e+03 pA |
+| cmlc_x4 | 0.94/1.00 | 3.02e+03 pA | 4.03e+03 pA | 0.34/0.39 | 1.57e+03 pA | 1.91e+03 pA |
 | cclc_iso_x1 | 0.96/0.96 | 40.2 pA | 58.7 pA | 0.26/0.33 | 0.564 pA | 2.85 pA |
 | cclc_iso_x2 | 1.01/1.08 | 60.8 pA | 105 pA | 0.29/0.38 | 1.1 pA | 6.37 pA |
 | cclc_iso_x4 | 1.20/1.24 | 90.4 pA | 175 pA | 0.35/0.43 | 1.64 pA | 12.2 pA |
@@ -131,8 +131,8 @@ Down-shifters 3.3 V -> 1.2 V (dnlc_x1/x2/x4) against sg13g2_LevelDown: reports/d
 | spblc_iso_x2 | 1.17/1.94 | 2.22 uA | 1.99 uA | 0.42/0.73 | 7.35 uA | 6.43 uA |
 | spblc_iso_x4 | 1.37/1.88 | 2.22 uA | 1.99 uA | 0.52/0.72 | 7.35 uA | 6.43 uA |
 | cmlc_iso_x1 | 0.84/0.80 | 2.99e+03 pA | 3.89e+03 pA | 0.27/0.28 | 1.57e+03 pA | 1.91e+03 pA |
-| cmlc_iso_x2 | 1.01/1.00 | 3.04e+03 pA | 3.97e+03 pA | 0.37/0.39 | 1.57e+03 pA | 1.91e+03 pA |
-| cmlc_iso_x4 | 1.30/1.28 | 3.44e+03 pA | 4.11e+03 pA | 0.40/0.45 | 1.74e+03 pA | 1.94e+03 pA |
+| cmlc_iso_x2 | 0.89/1.00 | 3.64e+03 pA | 4.02e+03 pA | 0.33/0.38 | 1.88e+03 pA | 1.92e+03 pA |
+| cmlc_iso_x4 | 1.06/1.07 | 3.04e+03 pA | 4.05e+03 pA | 0.39/0.42 | 1.57e+03 pA | 1.92e+03 pA |
 | sg13g2_LevelUp @X1 | 1.38/1.30 | 41.2 pA | 91.8 pA | 0.30/0.44 | 0.565 pA | 7.41 pA |
 | sg13g2_LevelUp @X2 | 1.47/1.39 | 41.2 pA | 91.8 pA | 0.33/0.48 | 0.565 pA | 7.41 pA |
 | sg13g2_LevelUp @X4 | 1.61/1.53 | 41.2 pA | 91.8 pA | 0.39/0.55 | 0.565 pA | 7.41 pA |
@@ -163,8 +163,8 @@ Enable arcs (`en_bench`, A = 0 unless stated, VDDL on): *clamp* = EN falls -> Y 
 | spblc_iso_x2 | 1.18/0.71 | 1.92/1.31 | 0.80/0.47 | 3.30 | 7.27 | 12/12 pass | 6/12 fail |
 | spblc_iso_x4 | 1.22/0.71 | 1.97/1.27 | 0.84/0.46 | 3.30 | 7.27 | 12/12 pass | 6/12 fail |
 | cmlc_iso_x1 | 0.52/0.50 | 0.96/0.88 | 0.32/0.32 | 3.30 | 1.95 | 12/12 pass | 6/12 fail |
-| cmlc_iso_x2 | 0.64/0.64 | 1.13/1.08 | 0.42/0.42 | 3.30 | 1.95 | 12/12 pass | 6/12 fail |
-| cmlc_iso_x4 | 0.75/0.77 | 1.42/1.36 | 0.45/0.48 | 3.30 | 1.95 | 12/12 pass | 6/12 fail |
+| cmlc_iso_x2 | 0.58/0.63 | 1.01/1.08 | 0.38/0.42 | 3.30 | 1.95 | 12/12 pass | 6/12 fail |
+| cmlc_iso_x4 | 0.68/0.68 | 1.18/1.15 | 0.44/0.45 | 3.30 | 1.95 | 12/12 pass | 6/12 fail |
 
 Clamp (`clamp_bench`, typ): EN=1, A->0 (Y=0, the unclamped state), then EN->0 with VDDL on and A toggling 0/1/0, then VDDL ramps to 0 V with A left at 0, VDDL/2 or 1.2 V (a floating A anywhere in its old range); and the DC limit with VDDL = 0, EN = 0 solved from the *unclamped* state (Y = 0 internal nodes), which says whether the circuit forces the clamp or only remembers it.
 
@@ -183,8 +183,8 @@ Clamp (`clamp_bench`, typ): EN=1, A->0 (Y=0, the unclamped state), then EN->0 wi
 | spblc_iso_x2 | 3.300 | 4.17 uA / 0.492 pA | 3.300/3.300/3.300 | 137 pA | 3.30/3.30/3.30, 0.492 pA | yes |
 | spblc_iso_x4 | 3.300 | 4.17 uA / 1.12 pA | 3.300/3.300/3.300 | 137 pA | 3.30/3.30/3.30, 1.12 pA | yes |
 | cmlc_iso_x1 | 3.300 | 1.3 pA / 1.3 pA | 3.300/3.300/3.300 | 182 pA | 0.00/0.00/0.00, 1.4 pA | **no** (latch memory) |
-| cmlc_iso_x2 | 3.300 | 1.86 pA / 1.86 pA | 3.300/3.300/3.300 | 182 pA | 0.00/0.00/0.00, 2.21 pA | **no** (latch memory) |
-| cmlc_iso_x4 | 3.300 | 1.29 pA / 1.29 pA | 3.300/3.300/3.300 | 268 pA | 0.00/0.00/0.00, 477 pA | **no** (latch memory) |
+| cmlc_iso_x2 | 3.300 | 2.61 pA / 2.61 pA | 3.300/3.300/3.300 | 269 pA | 0.00/0.00/0.00, 3.01 pA | **no** (latch memory) |
+| cmlc_iso_x4 | 3.300 | 2.15 pA / 2.15 pA | 3.300/3.300/3.300 | 185 pA | 0.00/0.00/0.00, 156 pA | **no** (latch memory) |
 
 Reading: **TG family: the clamp is forced from the hv side.** With EN = 0 V the NAND2 pull-down is open and MPK (gate EN at 0 V, Vsg = VDDH) pulls Z1 to VDDH, so Y = 1 with VDDL on or off, A at any level, in any power-down order, and from any previous state (DC column), provided EN is at 0 V. The price is MPK's current with EN = 1 and A = 0 (Vsg = VDDH - VDDL, it fights the NAND2 pull-down): clamp entry time x that current is constant (about 4 fC typ, benches/README.md `isolpk`), and MPK 0.3/2.8 is the longest that meets the 2.0 ns target on the clamp edge at slow. **CCLC: the clamp is latched, not forced.** With VDDL on, EN = 0 drives the latch to Y = 1 through the lv ENB/NOR2 path (fast, no static current). When VDDL then goes off the latch keeps Y = 1 (VDDL-off columns) for A floating anywhere, *if EN went to 0 while VDDL was still on* (isolate before power-down, as a UPF isolation strategy sequences it). If VDDL is lost with EN = 1 and A = 0 the latch keeps Y = 0 (DC column): nothing on the hv side can see EN = 0 without a PMOS gated by EN, and such a PMOS conducts also at EN = 1. The forced CCLC variant measured in benches/README.md (`isocclc`: an hv inverter of EN with a weak pull-up MPK driving an NMOS on B, 3 devices) holds Y = 1 from any state but draws 0.25-1.0 uA whenever EN = 1; rejected for release 1 because zero static current is the reason to pick the CCLC.
 

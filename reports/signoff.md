@@ -1,74 +1,74 @@
 # Sign-off of every cell
 
-Written by `make signoff` (`python -m tide_step.signoff --rules rules/sg13g2.yaml --template tmpl/two_rail.yaml`). DRC: the kit's run_drc.py, extra rules on, --no_density, all cells in one GDS (58.5 s). LVS: the kit's run_lvs.py per cell. Row height 11.34 um, site 0.48 um. Truth tables and the inverter comparison: extracted netlists (Magic ngspice(), all caps) simulate with the kit MOS models' pre_layout=0; schematics with the kit default pre_layout=1.
+Written by `make signoff` (`python -m tide_step.signoff --rules rules/sg13g2.yaml --template tmpl/two_rail.yaml`). DRC: the kit's run_drc.py, extra rules on, --no_density, all cells in one GDS (67.7 s). LVS: the kit's run_lvs.py per cell. Row height 11.34 um, site 0.48 um. Truth tables and the inverter comparison: extracted netlists (Magic ngspice(), all caps) simulate with the kit MOS models' pre_layout=0; schematics with the kit default pre_layout=1.
 
 Template: every rail, tap strip, the VDDL Metal2 track and the NWell, pSD and ThickGateOx bands of the cell compared with the template geometrically (tide_step/signoff/abut.py: prBoundary, full-width coverage, exact match at the cell edges and outside the row).
 
 | cell | sites | area um^2 | DRC markers | LVS | template | truth table (extracted, typ) | synth s |
 |---|---|---|---|---|---|---|---|
-| buf_hv_x1 | 5 | 27.22 | 0 | match | ok | pass | 0.032 |
-| buf_hv_x2 | 7 | 38.10 | 0 | match | ok | pass | 0.077 |
-| buf_hv_x4 | 10 | 54.43 | 0 | match | ok | pass | 0.122 |
-| buf_lv_x1 | 5 | 27.22 | 0 | match | ok | pass | 0.031 |
-| buf_lv_x2 | 6 | 32.66 | 0 | match | ok | pass | 0.049 |
-| buf_lv_x4 | 10 | 54.43 | 0 | match | ok | pass | 0.089 |
-| cclc_iso_x1 | 12 | 65.32 | 0 | match | ok | pass | 1.886 |
-| cclc_iso_x2 | 20 | 108.86 | 0 | match | ok | pass | 4.114 |
-| cclc_iso_x4 | 31 | 168.74 | 0 | match | ok | pass | 6.707 |
-| cclc_lv_x1 | 26 | 141.52 | 0 | match | ok | pass | 4.812 |
-| cclc_x1 | 12 | 65.32 | 0 | match | ok | pass | 1.236 |
-| cclc_x2 | 20 | 108.86 | 0 | match | ok | pass | 4.537 |
-| cclc_x4 | 31 | 168.74 | 0 | match | ok | pass | 5.679 |
-| cmlc_iso_x1 | 25 | 136.08 | 0 | match | ok | pass | 5.918 |
-| cmlc_iso_x2 | 36 | 195.96 | 0 | match | ok | pass | 11.747 |
-| cmlc_iso_x4 | 43 | 234.06 | 0 | match | ok | pass | 16.714 |
-| cmlc_lv_x1 | 24 | 130.64 | 0 | match | ok | pass | 6.538 |
-| cmlc_x1 | 24 | 130.64 | 0 | match | ok | pass | 5.892 |
-| cmlc_x2 | 36 | 195.96 | 0 | match | ok | pass | 13.814 |
-| cmlc_x4 | 43 | 234.06 | 0 | match | ok | pass | 16.136 |
-| dnlc_x1 | 12 | 65.32 | 0 | match | ok | pass | 2.031 |
-| dnlc_x2 | 12 | 65.32 | 0 | match | ok | pass | 1.606 |
-| dnlc_x4 | 17 | 92.53 | 0 | match | ok | pass | 1.053 |
-| fill_1 | 1 | 5.44 | 0 | match | ok | n/a | 0.003 |
-| fill_2 | 2 | 10.89 | 0 | match | ok | n/a | 0.003 |
-| fill_4 | 4 | 21.77 | 0 | match | ok | n/a | 0.003 |
-| fill_8 | 8 | 43.55 | 0 | match | ok | n/a | 0.002 |
-| inv_hv_x1 | 3 | 16.33 | 0 | match | ok | pass | 0.011 |
-| inv_hv_x2 | 5 | 27.22 | 0 | match | ok | pass | 0.032 |
-| inv_hv_x4 | 8 | 43.55 | 0 | match | ok | pass | 0.081 |
-| inv_lv_x1 | 3 | 16.33 | 0 | match | ok | pass | 0.009 |
-| inv_lv_x2 | 5 | 27.22 | 0 | match | ok | pass | 0.027 |
-| inv_lv_x4 | 8 | 43.55 | 0 | match | ok | pass | 0.110 |
-| spblc_iso_x1 | 25 | 136.08 | 0 | match | ok | pass | 0.642 |
-| spblc_iso_x2 | 26 | 141.52 | 0 | match | ok | pass | 0.589 |
-| spblc_iso_x4 | 34 | 185.07 | 0 | match | ok | pass | 3.061 |
-| spblc_lv_x1 | 12 | 65.32 | 0 | match | ok | pass | 0.140 |
-| spblc_x1 | 12 | 65.32 | 0 | match | ok | pass | 0.109 |
-| spblc_x2 | 18 | 97.98 | 0 | match | ok | pass | 0.487 |
-| spblc_x4 | 22 | 119.75 | 0 | match | ok | pass | 1.418 |
-| tap | 2 | 10.89 | 0 | match | ok | n/a | 0.003 |
-| tgblc_iso_x1 | 26 | 141.52 | 0 | match | ok | pass | 0.834 |
-| tgblc_iso_x2 | 26 | 141.52 | 0 | match | ok | pass | 1.136 |
-| tgblc_iso_x4 | 36 | 195.96 | 0 | match | ok | pass | 6.783 |
-| tgblc_lv_x1 | 14 | 76.20 | 0 | match | ok | pass | 0.268 |
-| tgblc_x1 | 14 | 76.20 | 0 | match | ok | pass | 0.307 |
-| tgblc_x2 | 18 | 97.98 | 0 | match | ok | pass | 0.763 |
-| tgblc_x4 | 24 | 130.64 | 0 | match | ok | pass | 2.717 |
-| tgblcg_iso_x1 | 31 | 168.74 | 0 | match | ok | pass | 0.934 |
-| tgblcg_iso_x2 | 33 | 179.63 | 0 | match | ok | pass | 1.208 |
-| tgblcg_iso_x4 | 41 | 223.17 | 0 | match | ok | pass | 4.346 |
-| tgblcg_lv_x1 | 16 | 87.09 | 0 | match | ok | pass | 0.328 |
-| tgblcg_x1 | 15 | 81.65 | 0 | match | ok | pass | 0.335 |
-| tgblcg_x2 | 21 | 114.31 | 0 | match | ok | pass | 1.004 |
-| tgblcg_x4 | 26 | 141.52 | 0 | match | ok | pass | 2.209 |
-| tiehi_hv | 3 | 16.33 | 0 | match | ok | pass | 0.015 |
-| tiehi_lv | 3 | 16.33 | 0 | match | ok | pass | 0.011 |
-| tielo_hv | 3 | 16.33 | 0 | match | ok | pass | 0.014 |
-| tielo_lv | 3 | 16.33 | 0 | match | ok | pass | 0.013 |
+| buf_hv_x1 | 5 | 27.22 | 0 | match | ok | pass | 0.185 |
+| buf_hv_x2 | 7 | 38.10 | 0 | match | ok | pass | 0.414 |
+| buf_hv_x4 | 10 | 54.43 | 0 | match | ok | pass | 0.933 |
+| buf_lv_x1 | 5 | 27.22 | 0 | match | ok | pass | 0.339 |
+| buf_lv_x2 | 6 | 32.66 | 0 | match | ok | pass | 0.307 |
+| buf_lv_x4 | 10 | 54.43 | 0 | match | ok | pass | 0.577 |
+| cclc_iso_x1 | 12 | 65.32 | 0 | match | ok | pass | 3.641 |
+| cclc_iso_x2 | 20 | 108.86 | 0 | match | ok | pass | 6.159 |
+| cclc_iso_x4 | 31 | 168.74 | 0 | match | ok | pass | 11.203 |
+| cclc_lv_x1 | 16 | 87.09 | 0 | match | ok | pass | 6.167 |
+| cclc_x1 | 12 | 65.32 | 0 | match | ok | pass | 1.168 |
+| cclc_x2 | 20 | 108.86 | 0 | match | ok | pass | 6.965 |
+| cclc_x4 | 31 | 168.74 | 0 | match | ok | pass | 8.928 |
+| cmlc_iso_x1 | 25 | 136.08 | 0 | match | ok | pass | 8.295 |
+| cmlc_iso_x2 | 39 | 212.28 | 0 | match | ok | pass | 20.067 |
+| cmlc_iso_x4 | 36 | 195.96 | 0 | match | ok | pass | 22.351 |
+| cmlc_lv_x1 | 24 | 130.64 | 0 | match | ok | pass | 8.113 |
+| cmlc_x1 | 24 | 130.64 | 0 | match | ok | pass | 8.682 |
+| cmlc_x2 | 32 | 174.18 | 0 | match | ok | pass | 18.977 |
+| cmlc_x4 | 36 | 195.96 | 0 | match | ok | pass | 21.793 |
+| dnlc_x1 | 12 | 65.32 | 0 | match | ok | pass | 2.148 |
+| dnlc_x2 | 12 | 65.32 | 0 | match | ok | pass | 1.586 |
+| dnlc_x4 | 17 | 92.53 | 0 | match | ok | pass | 1.823 |
+| fill_1 | 1 | 5.44 | 0 | match | ok | n/a | 0.006 |
+| fill_2 | 2 | 10.89 | 0 | match | ok | n/a | 0.005 |
+| fill_4 | 4 | 21.77 | 0 | match | ok | n/a | 0.004 |
+| fill_8 | 8 | 43.55 | 0 | match | ok | n/a | 0.005 |
+| inv_hv_x1 | 3 | 16.33 | 0 | match | ok | pass | 0.052 |
+| inv_hv_x2 | 5 | 27.22 | 0 | match | ok | pass | 0.123 |
+| inv_hv_x4 | 8 | 43.55 | 0 | match | ok | pass | 0.706 |
+| inv_lv_x1 | 3 | 16.33 | 0 | match | ok | pass | 0.024 |
+| inv_lv_x2 | 5 | 27.22 | 0 | match | ok | pass | 0.193 |
+| inv_lv_x4 | 8 | 43.55 | 0 | match | ok | pass | 0.348 |
+| spblc_iso_x1 | 24 | 130.64 | 0 | match | ok | pass | 1.900 |
+| spblc_iso_x2 | 24 | 130.64 | 0 | match | ok | pass | 3.034 |
+| spblc_iso_x4 | 33 | 179.63 | 0 | match | ok | pass | 12.487 |
+| spblc_lv_x1 | 12 | 65.32 | 0 | match | ok | pass | 0.533 |
+| spblc_x1 | 12 | 65.32 | 0 | match | ok | pass | 0.389 |
+| spblc_x2 | 18 | 97.98 | 0 | match | ok | pass | 2.968 |
+| spblc_x4 | 22 | 119.75 | 0 | match | ok | pass | 5.441 |
+| tap | 2 | 10.89 | 0 | match | ok | n/a | 0.005 |
+| tgblc_iso_x1 | 25 | 136.08 | 0 | match | ok | pass | 7.832 |
+| tgblc_iso_x2 | 26 | 141.52 | 0 | match | ok | pass | 6.146 |
+| tgblc_iso_x4 | 35 | 190.51 | 0 | match | ok | pass | 22.767 |
+| tgblc_lv_x1 | 14 | 76.20 | 0 | match | ok | pass | 1.034 |
+| tgblc_x1 | 14 | 76.20 | 0 | match | ok | pass | 1.696 |
+| tgblc_x2 | 18 | 97.98 | 0 | match | ok | pass | 4.095 |
+| tgblc_x4 | 24 | 130.64 | 0 | match | ok | pass | 12.403 |
+| tgblcg_iso_x1 | 31 | 168.74 | 0 | match | ok | pass | 6.289 |
+| tgblcg_iso_x2 | 31 | 168.74 | 0 | match | ok | pass | 7.405 |
+| tgblcg_iso_x4 | 40 | 217.73 | 0 | match | ok | pass | 16.223 |
+| tgblcg_lv_x1 | 16 | 87.09 | 0 | match | ok | pass | 1.745 |
+| tgblcg_x1 | 15 | 81.65 | 0 | match | ok | pass | 1.713 |
+| tgblcg_x2 | 20 | 108.86 | 0 | match | ok | pass | 4.006 |
+| tgblcg_x4 | 26 | 141.52 | 0 | match | ok | pass | 8.489 |
+| tiehi_hv | 3 | 16.33 | 0 | match | ok | pass | 0.011 |
+| tiehi_lv | 3 | 16.33 | 0 | match | ok | pass | 0.014 |
+| tielo_hv | 3 | 16.33 | 0 | match | ok | pass | 0.020 |
+| tielo_lv | 3 | 16.33 | 0 | match | ok | pass | 0.014 |
 
-Abutment rows (every template cell beside every template cell, every converter beside every template cell on both sides and beside itself; R0 and MY; the row flipped above and below): 0 DRC markers (185.4 s).
+Abutment rows (every template cell beside every template cell, every converter beside every template cell on both sides and beside itself; R0 and MY; the row flipped above and below): 0 DRC markers (223.1 s).
 
-Synth of all 59 cells: 22.3 s wall time in 8 processes (140.8 s summed over the cells) against 58.5 s for one kit DRC run over them with 8 threads (ratio 2.6x, measured in this run).
+Synth of all 59 cells: 45.1 s wall time in 8 processes (290.9 s summed over the cells) against 67.7 s for one kit DRC run over them with 8 threads (ratio 1.5x, measured in this run).
 
 ## inv_lv_x1 against the kit's sg13g2_inv_1 (typ: tt, 25 C, 1.2 V)
 
