@@ -329,7 +329,6 @@ def _stepped(sub, t, geo, probes, weights, pins, pls, rt, pick: int = 12, extra:
     only when it draws no more sites and its wiring estimate (wirecap.estimate) is lower. Then _lighter
     on the winner's sites. Two-domain cells keep the pick: their placement search is the expensive one,
     and a second one would double it."""
-    from tide_step.layout import route as _route
     from tide_step.layout.wirecap import estimate
     if len(pls) != 1:
         return pls, rt
@@ -342,19 +341,7 @@ def _stepped(sub, t, geo, probes, weights, pins, pls, rt, pick: int = 12, extra:
                        tracks=(dom.channel[1] - dom.channel[0] - geo.m2_w) // t.m2_pitch + 1)
     cands = [pl for pl in every if _has_step(pl) and -(-pl.width // t.site_w) <= cap]
     cands.sort(key=lambda pl: pl.stats.get("weighted", 0))
-    start = _route.NODES[0]
-    for pl in cands[:pick]:
-        if _route.NODES[0] - start > extra:
-            break
-        try:
-            r2 = route([pl], t, geo, sub.name, pins, budget=3000, weights=weights)
-        except UserError:
-            continue
-        if _drawn_sites([pl], r2, t) > cap:
-            continue
-        e = estimate(r2.m1, r2.m2, weights, sup, phases)
-        if e < best_e - 1e-6 * best_e:
-            best, best_e = ([pl], r2), e
+    best, best_e = _lightest(cands[:pick], sub, t, geo, pins, weights, phases, cap, best, best_e, extra)
     return _lighter(sub, t, geo, probes, weights, pins, best, best_e, every, devs, phases)
 
 
@@ -368,9 +355,6 @@ def _lighter(sub, t, geo, probes, weights, pins, best, best_e, every, devs, phas
     `pick` of the search's placements, routed with a small budget until
     `extra` router search nodes are spent (a count: the result does not depend on the machine). One
     replaces `best` only when it draws no more sites and its wiring estimate is lower."""
-    from tide_step.layout import route as _route
-    from tide_step.layout.wirecap import estimate
-    sup = set(t.rails)
     pls = best[0]
     cap = _drawn_sites(pls, best[1], t)
     dsup = {"VSS", pls[0].domain.supply}
@@ -378,11 +362,21 @@ def _lighter(sub, t, geo, probes, weights, pins, best, best_e, every, devs, phas
     tries = list(_ends_inward(pls[0], sub, devs, geo, probes, dsup, moves=True))
     for i, pl in enumerate(cands[:pick]):
         tries += [pl] + _ends_inward(pl, sub, devs, geo, probes, dsup, moves=i < 2)
+    return _lightest(tries, sub, t, geo, pins, weights, phases, cap, best, best_e, extra, skip=pls[0])[0]
+
+
+def _lightest(tries, sub, t, geo, pins, weights, phases, cap: int, best, best_e: float, extra: int, skip=None):
+    """The placements `tries` in turn, each routed with a small budget until `extra` router search nodes are
+    spent (a count: the result does not depend on the machine); one replaces (best, best_e) when it draws no
+    more than `cap` sites and its wiring estimate (wirecap.estimate) is lower."""
+    from tide_step.layout import route as _route
+    from tide_step.layout.wirecap import estimate
+    sup = set(t.rails)
     start = _route.NODES[0]
     for pl in tries:
         if _route.NODES[0] - start > extra:
             break
-        if -(-pl.width // t.site_w) > cap or pl is pls[0]:
+        if -(-pl.width // t.site_w) > cap or pl is skip:
             continue
         try:
             r2 = route([pl], t, geo, sub.name, pins, budget=3000, weights=weights)
@@ -393,7 +387,7 @@ def _lighter(sub, t, geo, probes, weights, pins, best, best_e, every, devs, phas
         e = estimate(r2.m1, r2.m2, weights, sup, phases)
         if e < best_e - 1e-6 * best_e:
             best, best_e = ([pl], r2), e
-    return best
+    return best, best_e
 
 
 def _first_routable(per_dom, t, geo, cell: str, pins: tuple[str, ...], per_width: int = 6, quick: int = 3000,
