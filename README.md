@@ -53,7 +53,7 @@ DRC run over all of them, kit LVS per cell, abutment rows, reports/signoff.md), 
 Metal1/Metal2 wire length per net, largest coupling caps, extracted vs schematic delay, against the kit's
 sg13g2_LevelUp extracted; reports/layout_quality.md and .json with every target of issue 11 met or not), `converters` (benches of
 the level converters against sg13g2_LevelUp, reports/level_converters.md), `study` (the 200-sample Monte
-Carlo study, reports/mc_study.md with reports/mc_study.json, and benchmarks/mc_session.md), `downstudy` (the down-shifters dnlc_x1/x2/x4
+Carlo study, reports/mc_study.md with reports/mc_study.json, and benchmarks/mc_session.md; every finished point is checkpointed to build/mc/study.partial.json, and a point of an earlier run or of one cut short is taken over only when its fingerprint, the deck with the netlist as simulated, the search settings and the bench code, is the same; the report says how many were), `downstudy` (the down-shifters dnlc_x1/x2/x4
 against sg13g2_LevelDown: benches and 200-sample Monte Carlo, typ and slow, reports/down_shifters.md and .json), `sizing` (issue 15: the mismatch-aware
 sizing pass on every up-converter topology, cells/<topo>_lv_x1.cir and reports/sizing.md), `views` (views/tide_step.lef,
 views/tide_step_{typ,slow,fast}.lib, views/tide_step.v), `datasheets` (reports/datasheets/kitref.json, one page
