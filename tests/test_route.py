@@ -203,7 +203,10 @@ def test_one_half_cell_moves_the_long_clamp_off_the_row_end():
 
     def fingers(pl):
         return sorted((f.dev, f.gate, frozenset((f.left, f.right))) for c in pl.columns for f in (c.n, c.p) if f)
-    turned = synth._ends_inward(pls[0], sub, devs, geo, probes, {"VSS", "VDDH"})
+    folded = place.fold(devs, hv, geo, sub.name)
+    internal = place.internal_nets(sub, probes, {fs[0].dev: len(fs) for fs in folded if fs})
+    outside = {n for d in sub.devices if d not in devs for n in (d.d, d.g, d.s)} | set(sub.pins)
+    turned = synth._ends_inward(pls[0], geo, internal, {"VSS", "VDDH"}, outside)
     assert turned and all(fingers(q) == fingers(pls[0]) for q in turned)
     assert any(q.columns[-1].p.right == "VDDH" for q in turned)
 

@@ -498,8 +498,8 @@ def candidates(sub: Subckt, dom: Domain, devs: list[Device], geo: Geo, keep: int
                 continue
             seen.add(sig)
             pl = place_order(dom, cols, geo, internal, 0, stepped)
-            routed = _routed_nets(pl, supplies, others | set(sub.pins))
-            if nx.is_directed_acyclic_graph(nx.DiGraph(stack_edges(pl, routed))):
+            routed = wireable(pl, supplies, others | set(sub.pins))
+            if routed is not None:
                 pl.stats.update(density=density(pl, routed), wirelength=wirelength(pl), weighted=wirelength(pl, weights))
                 pl.stats["crowded"] = pl.stats["density"] > tracks
                 pl.stats["short"] = j >= len(base)
@@ -525,6 +525,13 @@ def density(pl: Placed, routed: set[str]) -> int:
     pos = net_positions(pl)
     spans = [(min(xs), max(xs)) for n, xs in pos.items() if n in routed and max(xs) > min(xs)]
     return max((sum(1 for a, b in spans if a <= x <= b) for x in {a for a, _ in spans}), default=0)
+
+
+def wireable(pl: Placed, supplies: set[str], outside: set[str]) -> set[str] | None:
+    """The nets `pl` routes on Metal2 (_routed_nets) when one track per net can wire it (no cycle in
+    stack_edges), else None."""
+    routed = _routed_nets(pl, supplies, outside)
+    return routed if nx.is_directed_acyclic_graph(nx.DiGraph(stack_edges(pl, routed))) else None
 
 
 def _routed_nets(pl: Placed, supplies: set[str], outside: set[str]) -> set[str]:

@@ -11,7 +11,7 @@ from pathlib import Path
 from tide_step import rules, template
 from tide_step.errors import UserError
 from tide_step.layout import draw
-from tide_step.layout.place import Geo, candidates, net_phases, net_weights, shifted
+from tide_step.layout.place import Geo, candidates, fold, internal_nets, net_phases, net_weights, shifted
 from tide_step.layout.route import route
 from tide_step.netlist import MODELS, Subckt, parse_cdl, write_cdl
 
@@ -264,23 +264,20 @@ def _has_step(pl) -> bool:
     return any(ends.get((p, x0), w) != w for p, x0, x1, w in pl.activ)
 
 
-def _ends_inward(pl, sub, devs, geo, probes, sup, moves: bool = False):
+def _ends_inward(pl, geo, internal, sup, outside, moves: bool = False):
     """Variants of a one-domain placement in which a finger of the first or the last column is turned round
     so that its signal source/drain faces the rest of the row and its supply side the row's end (a long
     device at the end then no longer takes its signal net across its own gate and out to the edge), each
     end alone and both; with `moves`, also each end column moved to every inner position in each
     orientation of its fingers (a long device at the row's end pulls its signal net across the row: in
-    tgblc_iso_x1, Z1 to the clamp MPK). Re-placed as place.place_order draws any order (stepped sharing on);
-    orders the channel router cannot wire with one track per net (a cycle in place.stack_edges) are left
+    tgblc_iso_x1, Z1 to the clamp MPK). Re-placed as place.place_order draws any order (stepped sharing on,
+    `internal`: the domain's unshared-contact nets, place.internal_nets); orders the channel router cannot
+    wire with one track per net (place.wireable; `outside`: nets with terminals outside the domain) are left
     out."""
-    import networkx as nx
-    from tide_step.layout.place import (Column, _routed_nets, fold, internal_nets, place_order,
-                                        stack_edges)
+    from tide_step.layout.place import Column, _variants, place_order, wireable
     cols = pl.columns
     if len(cols) < 2:
         return []
-    folded = fold(devs, pl.domain, geo, sub.name)
-    internal = internal_nets(sub, probes, {fs[0].dev: len(fs) for fs in folded if fs})
 
     def turned(c: Column, outer: str) -> Column | None:
         fs = {}
@@ -295,7 +292,6 @@ def _ends_inward(pl, sub, devs, geo, probes, sup, moves: bool = False):
     first, last = turned(cols[0], "l"), turned(cols[-1], "r")
     seqs = []
     if moves:   # an end column moved into the row, in each orientation of its fingers
-        from tide_step.layout.place import _variants
         for k in (0, len(cols) - 1):
             rest = cols[:k] + cols[k + 1:]
             for i in range(1, len(rest)):
@@ -307,12 +303,10 @@ def _ends_inward(pl, sub, devs, geo, probes, sup, moves: bool = False):
         seqs.append(cols[:-1] + [last])
     if first and last:
         seqs.append([first] + cols[1:-1] + [last])
-    others = {n for d in sub.devices if d not in devs for n in (d.d, d.g, d.s)}
     out = []
     for seq in seqs:
         q = place_order(pl.domain, seq, geo, internal, 0, True)
-        routed = _routed_nets(q, sup, others | set(sub.pins))
-        if nx.is_directed_acyclic_graph(nx.DiGraph(stack_edges(q, routed))):
+        if wireable(q, sup, outside) is not None:
             q.stats.update(pl.stats)
             out.append(q)
     return out
@@ -357,11 +351,15 @@ def _lighter(sub, t, geo, probes, weights, pins, best, best_e, every, devs, phas
     replaces `best` only when it draws no more sites and its wiring estimate is lower."""
     pls = best[0]
     cap = _drawn_sites(pls, best[1], t)
-    dsup = {"VSS", pls[0].domain.supply}
+    dom = pls[0].domain
+    dsup = {"VSS", dom.supply}
+    folded = fold(devs, dom, geo, sub.name)     # the domain's nets as place.candidates sees them
+    internal = internal_nets(sub, probes, {fs[0].dev: len(fs) for fs in folded if fs})
+    outside = {n for d in sub.devices if d not in devs for n in (d.d, d.g, d.s)} | set(sub.pins)
     cands = sorted((pl for pl in every if -(-pl.width // t.site_w) <= cap), key=lambda pl: pl.stats.get("weighted", 0))
-    tries = list(_ends_inward(pls[0], sub, devs, geo, probes, dsup, moves=True))
+    tries = list(_ends_inward(pls[0], geo, internal, dsup, outside, moves=True))
     for i, pl in enumerate(cands[:pick]):
-        tries += [pl] + _ends_inward(pl, sub, devs, geo, probes, dsup, moves=i < 2)
+        tries += [pl] + _ends_inward(pl, geo, internal, dsup, outside, moves=i < 2)
     return _lightest(tries, sub, t, geo, pins, weights, phases, cap, best, best_e, extra, skip=pls[0])[0]
 
 
