@@ -362,8 +362,6 @@ def dc_state_ok(r: dict, vddh: float) -> bool:
     return bool((lo < 0.1 * vddh and hi > 0.9 * vddh) or (lo > 0.9 * vddh and hi < 0.1 * vddh))
 
 
-
-
 def _pre_layout(netlist: str) -> str:
     """The MOS model pre_layout a netlist kind is simulated with (sim.CONVENTION)."""
     return f"{sim.PRE_LAYOUT_EXTRACTED}" if netlist == "extracted" else "kit default (1)"

@@ -72,16 +72,21 @@ def nominal_point(cell: str, corner: str, netlist: str, samples: int, seed: int,
     return text, info, load, mc.summary(pt)
 
 
+def _down_load(cell: str, corner: str) -> float:
+    """A down-shifter's bench load: that of its drive (_xN), sg13g2_LevelDown at the X1 load."""
+    import re
+
+    from tide_step.charz import dnlc
+    m = re.search(r"_x(\d+)$", cell)
+    return dnlc.load_for(int(m.group(1)) if m else 1, corner)
+
+
 def run_down(job, samples, search_samples, target, seed) -> dict:
     """A down-shifter (or sg13g2_LevelDown, at the X1 load) through tide_step.charz.mc_down: nominal point and the
     lowest VDDL (of the output supply) at which `target` still convert."""
-    import re
-
     from tide_step.charz import dnlc, mc_down
     cell, corner, netlist = job
-    text = dnlc.netlist(cell, netlist)
-    m = re.search(r"_x(\d+)$", cell)
-    load = dnlc.load_for(int(m.group(1)) if m else 1, corner)
+    text, load = dnlc.netlist(cell, netlist), _down_load(cell, corner)
     _, _, vl, vh = sim.CORNERS[corner]
     pt = mc_down.run_point(mc.Point(cell, corner, vl, vh, samples, seed, netlist), text, load)
     low, trail = mc_down.vddl_search(text, cell, corner, search_samples, seed, netlist, load, target)
@@ -104,12 +109,8 @@ def fingerprint(job, samples: int, search_samples: int, target: float, seed: int
     cell, corner, netlist = job
     _, _, vl, vh = sim.CORNERS[corner]
     if is_down(cell):
-        import re
-
         from tide_step.charz import dnlc, mc_down
-        m = re.search(r"_x(\d+)$", cell)
-        text = dnlc.netlist(cell, netlist)
-        deck = mc_down.deck(text, cell, corner, vl, vh, samples, seed, dnlc.load_for(int(m.group(1)) if m else 1, corner))
+        deck = mc_down.deck(dnlc.netlist(cell, netlist), cell, corner, vl, vh, samples, seed, _down_load(cell, corner))
     else:
         text, info = mc.load_cell(cell, Path("cells"), build, extracted=netlist == "extracted")
         deck = mc.deck(text, info, corner, vl, vh, samples, seed, mc.default_load(info))
