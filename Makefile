@@ -7,7 +7,7 @@ PY       := $(VENV)/bin/python
 TS       := $(VENV)/bin/tide-step
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: reportdiff reports all venv tools rules signoff quality converters study downstudy sizing views datasheets figures release test clean block
+.PHONY: reportdiff reports all venv tools rules signoff quality converters study downstudy sizing sequencing views datasheets figures release test clean block
 
 # The main job: rule table, every cell synthesised and signed off with the kit's decks, the converter benches,
 # the Monte Carlo study, the views (LEF, Liberty, Verilog, datasheets), reports.
@@ -19,7 +19,7 @@ all:
 	$(MAKE) figures
 	$(MAKE) reportdiff
 
-reports: tools rules signoff quality converters study downstudy sizing views datasheets block
+reports: tools rules signoff quality converters study downstudy sizing sequencing views datasheets block
 
 $(VENV)/.stamp: pyproject.toml
 	python3.11 -m venv $(VENV)
@@ -40,15 +40,15 @@ rules: tools
 signoff: rules sizing
 	$(PY) -m tide_step.signoff --rules rules/sg13g2.yaml --template tmpl/two_rail.yaml --build build --report reports/signoff.md -j $$(nproc)
 
-# issue 11: per-cell layout quality of the converters against the kit's sg13g2_LevelUp (extracted) -> reports/layout_quality.{md,json}
+# Per-cell layout quality of the converters against the kit's sg13g2_LevelUp (extracted) -> reports/layout_quality.{md,json}
 quality: signoff
 	$(PY) -m tide_step.studies.quality -j $$(nproc)
 
-# issue 4: converter benches against sg13g2_LevelUp -> reports/level_converters.md (reads build/cells for areas)
+# Converter benches against sg13g2_LevelUp -> reports/level_converters.md (reads build/cells for areas)
 converters: signoff
 	$(PY) -m tide_step.studies.converters -j $$(nproc)
 
-# issue 5: 200-sample Monte Carlo per topology and drive, typ and slow -> reports/mc_study.md
+# 200-sample Monte Carlo per topology and drive, typ and slow -> reports/mc_study.md
 # A point of the previous run (or of one cut short) whose deck and bench code are unchanged (study.fingerprint) is
 # taken over, not re-run.
 study: signoff
@@ -57,33 +57,38 @@ study: signoff
 	$(PY) -m tide_step.studies.study --process-only --samples 200 -j $$(nproc)
 	$(PY) benchmarks/mc_session.py --cell spblc_x1 --samples 20
 
-# issue 15: mismatch-aware sizing of every up-converter topology -> cells/<topo>_lv_x1.cir, reports/sizing.md
+# Mismatch-aware sizing of every up-converter topology -> cells/<topo>_lv_x1.cir, reports/sizing.md
 # (sizing iterations with 50 samples, before/after confirmed with 200; 3 ngspice processes). It synthesises and
 # extracts its own layouts (build/size) and writes cells/, so it runs before `signoff`, which signs off what it wrote.
 sizing: rules
 	$(PY) -m tide_step.studies.size --report reports/sizing.md --samples 50 --confirm 200 --max-iter 8 -j 3
 
-# issue 14: down-shifters dnlc_x1/x2/x4 against sg13g2_LevelDown, benches + 200-sample Monte Carlo, typ and slow
+# Down-shifters dnlc_x1/x2/x4 against sg13g2_LevelDown, benches + 200-sample Monte Carlo, typ and slow
 # -> reports/down_shifters.{md,json}
 downstudy: signoff
 	$(PY) -m tide_step.studies.downstudy -j $$(nproc)
 
-# issue 6: LEF, Liberty typ/slow/fast from our own ngspice runs, Verilog -> views/ (committed)
+# Every converter (and the kit's LevelUp/LevelDown) with one supply off or ramping, extracted, typ/slow/fast
+# -> reports/power_sequencing.{md,json} and one PNG of the worst case per family (reports/power_sequencing_*.png)
+sequencing: signoff
+	$(PY) -m tide_step.studies.sequencing -j $$(nproc)
+
+# LEF, Liberty typ/slow/fast from our own ngspice runs, Verilog -> views/ (committed)
 views: signoff study
 	$(TS) views --corner typ,slow,fast -j $$(nproc) --datasheets none
 
-# issue 18: the kit's LevelUp/LevelDown characterised like our cells (reports/datasheets/kitref.json), one page per
+# The kit's LevelUp/LevelDown characterised like our cells (reports/datasheets/kitref.json), one page per
 # cell (PDF + PNG) and the databook from views/ + reports/mc_study.json -> build/datasheets; examples -> reports/datasheets
-datasheets: views study
+datasheets: views study sequencing
 	$(PY) -m tide_step.charz.kitchar --corner typ,slow,fast -j $$(nproc)
 	$(PY) -m tide_step.views.datasheet --views views --corner typ,slow,fast --cells build/cells --study reports/mc_study.json \
-		--kitref reports/datasheets/kitref.json -o build/datasheets --examples reports/datasheets
+		--kitref reports/datasheets/kitref.json --sequencing reports/power_sequencing.json -o build/datasheets --examples reports/datasheets
 
-# issue 7: an ORFS block (blocks/tide_block) with our cells, kit DRC + LVS, reports/block.md
+# An ORFS block (blocks/tide_block) with our cells, kit DRC + LVS, reports/block.md
 block: views
 	NUM_CORES=$${NUM_CORES:-4} bash blocks/tide_block/run.sh
 
-# issue 12: the promised figures not yet met (reports/targets.yaml + the measured reports) -> reports/open_figures.md
+# The promised figures not yet met (reports/targets.yaml + the measured reports) -> reports/open_figures.md
 figures: venv
 	$(PY) -m tide_step.figures
 
@@ -98,6 +103,6 @@ test: tools
 clean:
 	rm -rf build
 
-# issue 12: which committed reports this run changed (run times masked); `make` on a fresh clone names them
+# Which committed reports this run changed (run times masked); `make` on a fresh clone names them
 reportdiff: venv
 	$(PY) -m tide_step.reportdiff

@@ -328,7 +328,8 @@ def _hist(ax, key: str, cell: str, mc: dict, kit: str | None, corners: list[str]
 
 # ------------------------------------------------------------------------------------------------ pages
 def draw_page(name: str, libs: dict[str, dict[str, dd.CellView]], lay: dd.Layout | None, mc: dict,
-              kitref: dict[str, dict[str, dd.CellView]], size: tuple[float, float] | None = None):
+              kitref: dict[str, dict[str, dd.CellView]], size: tuple[float, float] | None = None,
+              seq: dict | None = None):
     """The page of one cell as a matplotlib Figure (not saved)."""
     plt = _mpl()
     cvs = {c: lb[name] for c, lb in libs.items() if name in lb}
@@ -343,9 +344,13 @@ def draw_page(name: str, libs: dict[str, dict[str, dd.CellView]], lay: dd.Layout
              + ("   isolation cell" if cv.isolation else ""),
              f"area {cv.area:.2f} um^2" + (f" = {w:.2f} x {h:.2f} um (LEF)" if w else "")
              + (f"; compared with the kit's {kit} (extracted from the kit GDS, same benches)" if kit else "")]
+    ps = dd.sequencing_line(seq or {}, name)
+    if ps:
+        lines.append(ps)
     import textwrap
     for k, s in enumerate(lines):
-        fig.text(0.05, 0.945 - 0.016 * k, textwrap.shorten(s, 150), fontsize=FS + 0.5, va="top")
+        fig.text(0.05, 0.945 - 0.016 * k, textwrap.shorten(s, 150 if k < 2 else 190),
+                 fontsize=FS + 0.5 if k < 2 else FS - 0.5, va="top")
     _tables(fig, [0.05, 0.795, 0.90, 0.1], cv, cvs)
 
     _layout(fig.add_axes([0.05, 0.515, 0.40, 0.255]), lay)
@@ -471,7 +476,8 @@ def page_cells(libs: dict[str, dict[str, dd.CellView]], cells: list[str] | None)
 
 
 def write_all(cells: list[str] | None, views_dir: Path, corners: list[str], cells_dir: Path, study: Path,
-              out: Path, kitref: Path = Path("reports/datasheets/kitref.json")) -> list[Path]:
+              out: Path, kitref: Path = Path("reports/datasheets/kitref.json"),
+              sequencing: Path | None = None) -> list[Path]:
     """One page per cell (PDF + PNG) for the cells of the Liberty files (only `cells`, when given), the summary
     page, and the databook (summary first, then every page) as out/tide_step_databook.pdf. Returns the pages'
     PNG paths, cells first, summary last."""
@@ -484,6 +490,7 @@ def write_all(cells: list[str] | None, views_dir: Path, corners: list[str], cell
     sizes = dd.lef_sizes(Path(views_dir) / "tide_step.lef")
     mc = dd.read_mc(study)
     kr = dd.read_kitref(kitref)
+    seq = dd.read_sequencing(sequencing) if sequencing else {}
     lyp = sim.KIT / "libs.tech/klayout/tech/sg13g2.lyp"
     names = page_cells(libs, cells)
     out = Path(out)
@@ -497,7 +504,7 @@ def write_all(cells: list[str] | None, views_dir: Path, corners: list[str], cell
         for n in names:
             gds = Path(cells_dir) / f"{n}.gds"
             lay = dd.read_layout(gds, n, lyp) if gds.is_file() else None
-            fig = draw_page(n, libs, lay, mc, kr, sizes.get(n))
+            fig = draw_page(n, libs, lay, mc, kr, sizes.get(n), seq)
             pngs.append(_save(fig, out / n, pdf)[-1])
             plt.close(fig)
     os.replace(book_tmp, out / "tide_step_databook.pdf")
@@ -530,6 +537,8 @@ def main(argv=None) -> int:
     ap.add_argument("--cells", type=Path, default=Path("build/cells"), help="signed-off GDS (layout pictures)")
     ap.add_argument("--study", type=Path, default=Path("reports/mc_study.json"))
     ap.add_argument("--kitref", type=Path, default=Path("reports/datasheets/kitref.json"))
+    ap.add_argument("--sequencing", type=Path, default=Path("reports/power_sequencing.json"),
+                    help="power-sequencing figures (a row per converter; none when the file is missing)")
     ap.add_argument("-o", "--out", type=Path, default=Path("build/datasheets"))
     ap.add_argument("--only", default=None, help="comma-separated cells (default: every cell of the Liberty)")
     ap.add_argument("--examples", type=Path, default=None,
@@ -538,7 +547,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     study = a.study if a.study.is_file() else Path("build/mc/study.json")
     pages = write_all(a.only.split(",") if a.only else None, a.views, a.corner.split(","), a.cells, study, a.out,
-                      a.kitref)
+                      a.kitref, a.sequencing)
     if a.examples is not None:
         done = write_examples(pages, a.example_cells.split(","), a.examples)
         print(f"datasheets: examples {', '.join(p.name for p in done)} -> {a.examples}")

@@ -422,3 +422,34 @@ def summarise(cv: CellView, mc: dict, kit: bool = False, area: float | None = No
 
 def finite(x) -> bool:
     return x is not None and isinstance(x, (int, float)) and math.isfinite(x)
+
+
+# ------------------------------------------------------------------------------------------------ power sequencing
+def read_sequencing(path: Path) -> dict:
+    """reports/power_sequencing.json's cells (tide_step.studies.sequencing), or {} when not written."""
+    import json
+    p = Path(path)
+    return json.loads(p.read_text()).get("cells", {}) if p.is_file() else {}
+
+
+def _amps(x: float) -> str:
+    for scale, unit in ((1e-6, "uA"), (1e-9, "nA"), (1e-12, "pA")):
+        if abs(x) >= scale:
+            return f"{x / scale:.3g} {unit}"
+    return f"{x * 1e15:.3g} fA"
+
+
+def sequencing_line(seq: dict, cell: str) -> str | None:
+    """The datasheet's power-sequencing row: what the benches measured with one supply off or ramping."""
+    r = seq.get(cell)
+    if not r:
+        return None
+    w = r["worst"]
+    s = (f"power sequencing (worst of {', '.join(r['corners'])}, extracted): half-powered {_amps(w['i_half'])} max "
+         f"from either supply, Y within {w['rail'] * 100:.1f} % of a rail")
+    if r.get("iso"):
+        s += (f"; clamp {w.get('clamp_class', '?')} (Y >= {(1 - w['clamp']) * 100:.0f} % of VDDH with VDDL off, EN low), "
+              f"{_amps(w['en_current'])} from EN = 1")
+    if w.get("designed") is not None:
+        s += f"; designed static current {_amps(w['designed'])}"
+    return s + f": {r.get('verdict', '?')} (reports/power_sequencing.md)"

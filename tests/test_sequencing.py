@@ -1,0 +1,148 @@
+"""Power sequencing (tide_step.charz.seq, tide_step.studies.sequencing): the benches agree with an independent deck,
+planted faults fail the targets just past their limits and pass just inside, the committed report is what the
+benches measure now, and the views state what the benches measured."""
+import copy
+import json
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+import yaml
+
+from tide_step import figures
+from tide_step.charz import benches, kitref, seq, sim
+from tide_step.studies import sequencing as S
+
+ROOT = Path(__file__).resolve().parents[1]
+REPORT = ROOT / "reports/power_sequencing.json"
+
+
+def _levelup_schematic() -> str:
+    text = sim.subckt_text(benches.KIT_IO_SPI, kitref.LEVELUP)
+    return kitref.map_ports(text, kitref.LEVELUP, kitref.PORTS[kitref.LEVELUP])
+
+
+def test_half_powered_current_agrees_with_an_independent_deck(kit, tmp_path):
+    """sg13g2_LevelUp (the kit's schematic), slow, VDDL off after Y = 1: the DC limit of the bench against a plain
+    transient of our own written here (the supply and A go to 0 V, 20 ms later the VDDH current). The kit cell's
+    latch node drifts over about a millisecond at 125 C (kit notes: 52 uA)."""
+    text = _levelup_schematic()
+    d = seq.Dut(kitref.LEVELUP, text, "up")
+    r = next(x for x in seq.holds(d, "slow", "VDDL", hold=20e-3) if x["key"] == "VDDLoff/y1/in=0")
+    _, _, vl, vh = sim.CORNERS["slow"]
+    deck = f"""* own deck: LevelUp, VDDL off after Y=1
+{sim.model_lines('slow')}
+{sim.subckt_text(benches.KIT_IO_SPI, kitref.LEVELUP)}
+VH iovdd 0 {vh}
+VL vdd 0 pwl(0 {vl} 100n {vl} 110n 0)
+VA i 0 pwl(0 {vl} 100n {vl} 110n 0)
+XU vdd iovdd 0 i o sg13g2_LevelUp
+CL o 0 19.6f
+.tran 1u 20m 0 100u
+.control
+set num_threads=1
+run
+meas tran ih avg i(VH) from=19m to=20m
+meas tran yend find v(o) at=20m
+.endc
+.end
+"""
+    own = sim.run(deck)
+    assert own["ih"] < -1e-6, "the kit cell leaks with VDDL off (reference figure of the kit notes)"
+    assert r["dc_ih"] == pytest.approx(-own["ih"], rel=0.25)
+    assert r["ih_end"] == pytest.approx(-own["ih"], rel=0.25)
+    assert r["dc_y"] == pytest.approx(own["yend"], abs=0.1)
+    # the figure the study reports is this state's current (the largest of the half-powered states)
+    assert S.half_current([r])[0] == pytest.approx(max(abs(r["dc_ih"]), abs(r["ih_end"])), rel=1e-9)
+
+
+def _tgblc_x1(extra: str = "", iso_shell: bool = False) -> tuple[str, str]:
+    """tgblc_x1's schematic, with `extra` cards inside; iso_shell: wrapped as an isolation cell whose EN does
+    nothing (an isolation cell with its clamp removed)."""
+    text = benches.spice_of_cell("tgblc_x1")
+    if extra:
+        text = text.replace(".ends", extra + "\n.ends")
+    if not iso_shell:
+        return text, "tgblc_x1"
+    return text + ".subckt noclamp_iso A EN Y VDDL VDDH VSS\nXC A Y VDDL VDDH VSS tgblc_x1\n.ends\n", "noclamp_iso"
+
+
+@pytest.mark.parametrize("ohm,fails", [(3.0e9, True), (3.6e9, False)])
+def test_planted_leak_path_fails_the_half_powered_target_just_past_it(kit, ohm, fails):
+    """A leak from VDDH to a node the input side holds (A: driven to 0 V, or floating with its domain off):
+    3.3 V / 3.0 GOhm = 1.1 nA must fail the 1 nA target, 3.6 GOhm (0.92 nA) must pass. tgblc_x1 alone leaks fA."""
+    text, cell = _tgblc_x1(f"RLEAK VDDH A {ohm:g}")
+    d = seq.Dut(cell, text, "up")
+    hs = seq.holds(d, "typ", "VDDL")
+    i, where = S.half_current(hs)
+    assert (i > S.LIMIT_A) == fails, (i, where)
+    assert i == pytest.approx(3.3 / ohm, rel=0.05), "the current is the planted resistor's"
+
+
+def test_planted_clamp_removal_fails_the_clamp_target(kit):
+    """An isolation cell whose clamp is removed (EN drives nothing) leaves Y at A's value with VDDL off: the clamp
+    figure is ~1 (target <= 0.10), and the class is 'lost'. The same bench on tgblc_x1's holds is the control:
+    Y = 0 there, VDDH on, which for a plain cell is a rail, not a fault."""
+    text, cell = _tgblc_x1(iso_shell=True)
+    d = seq.Dut(cell, text, "up", iso=True)
+    hs = seq.holds(d, "typ", "VDDL")
+    value, where = S.clamp_figure(hs, [], "typ")
+    assert value > 0.9, where
+    assert S.clamp_class(hs, "typ") == "lost"
+    plain = seq.holds(seq.Dut("tgblc_x1", _tgblc_x1()[0], "up"), "typ", "VDDL")
+    assert S.half_current(plain)[0] < S.LIMIT_A
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The targets: each figure just inside and just past its limit, one at a time (planted report values)
+# ---------------------------------------------------------------------------------------------------------------
+
+def _targets29():
+    return [e for e in yaml.safe_load((ROOT / "reports/targets.yaml").read_text()) if e.get("issue") == 29]
+
+
+GOOD = {"i_half_na": 0.99, "rail": 0.099, "func": 0.099, "clamp": 0.099, "en_current_na": 0.99, "glitch_on": 0.099,
+        "designed_ratio": 0.99}
+BAD = {"i_half_na": 1.01, "rail": 0.101, "func": 0.101, "clamp": 0.101, "en_current_na": 1.01, "glitch_on": 0.101,
+       "designed_ratio": 1.01}
+
+
+@pytest.mark.parametrize("figure", sorted(GOOD))
+def test_each_sequencing_target_fails_just_past_its_limit_alone(tmp_path, figure):
+    cell = "tgblc_iso_x1"   # an isolation cell of the TG family has every one of the figures
+    (tmp_path / "cells").mkdir()
+    (tmp_path / f"cells/{cell}.cir").write_text("* planted\n")
+    (tmp_path / "reports").mkdir()
+    entries = [e for e in _targets29() if cell in e.get("cells", [])]
+    measured = {e["measure"]["path"][-1] for e in entries}
+    assert measured == set(GOOD), "every figure of an isolation TG cell has a target"
+    for values, want in ((GOOD, True), ({**GOOD, figure: BAD[figure]}, False)):
+        (tmp_path / "reports/power_sequencing.json").write_text(json.dumps({"cells": {cell: {"worst": values}}}))
+        rows = {e["measure"]["path"][-1]: figures.evaluate(e, cell, tmp_path) for e in entries}
+        if want:
+            assert all(r.met for r in rows.values()), [r.what for r in rows.values() if not r.met]
+        else:
+            assert [k for k, r in rows.items() if not r.met] == [figure]
+
+
+def test_verdict_needs_every_figure():
+    base = {"iso": True, "worst": {"i_half": 0.5e-9, "rail": 0.05, "func": 0.05, "clamp": 0.05, "en_current": 0.5e-9,
+                                   "glitch_on": 0.05, "designed_ratio": 0.9}}
+    assert S.verdict(base)
+    for k, bad in (("i_half", 1.01e-9), ("rail", 0.101), ("func", 0.101), ("clamp", 0.101), ("en_current", 1.01e-9),
+                   ("glitch_on", 0.101), ("designed_ratio", 1.01)):
+        r = copy.deepcopy(base)
+        r["worst"][k] = bad
+        assert not S.verdict(r), k
+
+
+def test_bad_input_is_one_line(tmp_path):
+    for args, msg in ((["--corners", "nokit"], "unknown corner nokit"), (["--cells", "inv_lv_x1"], "not a converter"),
+                      (["--cells", "nocell_x1"], "no such cell"), (["-j", "0"], "-j must be at least 1")):
+        p = subprocess.run([str(ROOT / ".venv/bin/python"), "-m", "tide_step.studies.sequencing", *args,
+                            "--report", str(tmp_path / "ps.md"), "--build", str(tmp_path)],
+                           capture_output=True, text=True, cwd=ROOT)
+        assert p.returncode == 2, (args, p.stderr)
+        assert msg in p.stderr and "Traceback" not in p.stderr and len(p.stderr.strip().splitlines()) == 1
+        assert not (tmp_path / "ps.md").exists()

@@ -33,6 +33,9 @@ Both need Python 3.11, ngspice, magic, netgen, klayout and sta on PATH, the kit 
     python -m tide_step.charz.mc_down dnlc_x1 --corner typ,slow [--vddl-search]   # the same for the 3.3 V -> 1.2 V down-shifters
     .venv/bin/python benches/dnlc/run.py                   # down-shifter benches against the kit's sg13g2_LevelDown
     python -m tide_step.studies.downstudy -j 3             # reports/down_shifters.{md,json}: dnlc benches + 200-sample MC vs LevelDown
+    python -m tide_step.studies.sequencing -j 8            # reports/power_sequencing.{md,json}: every converter and the kit's
+                                                           # LevelUp/LevelDown with one supply off or ramping (holds of 1 s
+                                                           # and their DC limit, 10 ns / 10 us ramps in every order), typ/slow/fast
     tide-step views --corner typ,slow,fast                 # LEF, Liberty per corner, Verilog (views/), datasheets (build/datasheets)
     python -m tide_step.charz.kitchar -j 2                 # the kit's LevelUp/LevelDown characterised like our cells
                                                            # -> reports/datasheets/kitref.json (a reference, not a view)
@@ -51,10 +54,12 @@ GDS, LEF or result that looks valid.
 `make` runs `rules`, `sizing` (it writes cells/<topo>_lv_x1.cir) and `signoff` first, then the studies that only read the signed-off cells side by side (up to MAIN_JOBS=3 at once; `views` after `study`, `datasheets` and `block` after `views`), and `figures` last: `rules` (extract + check the table), `signoff` (synth of every cell in cells/, one kit
 DRC run over all of them, kit LVS per cell, abutment rows, reports/signoff.md), `quality` (per converter: area,
 Metal1/Metal2 wire length per net, largest coupling caps, extracted vs schematic delay, against the kit's
-sg13g2_LevelUp extracted; reports/layout_quality.md and .json with every target of issue 11 met or not), `converters` (benches of
+sg13g2_LevelUp extracted; reports/layout_quality.md and .json with every layout-quality target met or not), `converters` (benches of
 the level converters against sg13g2_LevelUp, reports/level_converters.md), `study` (the 200-sample Monte
-Carlo study, reports/mc_study.md with reports/mc_study.json, and benchmarks/mc_session.md; every finished point is checkpointed to build/mc/study.partial.json, and a point of an earlier run or of one cut short is taken over only when its fingerprint, the deck with the netlist as simulated, the search settings and the bench code, is the same; the report says how many were), `downstudy` (the down-shifters dnlc_x1/x2/x4
-against sg13g2_LevelDown: benches and 200-sample Monte Carlo, typ and slow, reports/down_shifters.md and .json), `sizing` (issue 15: the mismatch-aware
+Carlo study, reports/mc_study.md with reports/mc_study.json, and benchmarks/mc_session.md; every finished point is checkpointed to build/mc/study.partial.json, and a point of an earlier run or of one cut short is taken over only when its fingerprint, the deck with the netlist as simulated, the search settings and the bench code, is the same; the report says how many were), `sequencing` (every converter, extracted, at typ, slow and fast with one supply off or ramping: half-powered currents and
+states, isolation clamps, glitches, against the kit's LevelUp/LevelDown; reports/power_sequencing.md and .json, one PNG of
+the worst case per family), `downstudy` (the down-shifters dnlc_x1/x2/x4
+against sg13g2_LevelDown: benches and 200-sample Monte Carlo, typ and slow, reports/down_shifters.md and .json), `sizing` (the mismatch-aware
 sizing pass on every up-converter topology, cells/<topo>_lv_x1.cir and reports/sizing.md), `views` (views/tide_step.lef,
 views/tide_step_{typ,slow,fast}.lib, views/tide_step.v), `datasheets` (reports/datasheets/kitref.json, one page
 per cell as PDF and PNG plus the databook in build/datasheets, example pages and the summary as PNGs in
@@ -103,7 +108,7 @@ there) and `tide_step.v`. Tables: 4x4 (slew x load) at typ, 3x3 at slow, fast an
     tide_step/layout/     CDL + rule table + template in -> placed, routed cell GDS out (place, route, wirecap, draw, synth)
     tide_step/signoff/    GDS + CDL + kit in -> DRC/LVS/template/truth-table verdicts and reports/signoff.md out
     tide_step/charz/      SPICE (schematic or extracted) + kit models in -> measured figures out (sim, benches, tables,
-                          mc, mc_down, dnlc, kitref, kitchar)
+                          mc, mc_down, dnlc, kitref, kitchar, seq)
     tide_step/views/      signed-off cells + figures in -> LEF, Liberty, Verilog, datasheets out (build: `tide-step views`)
     tide_step/studies/    measurements in -> the main job's reports out (converters, study, downstudy, quality, size)
     tide_step/flow/       views + template in -> ORFS integration (orfs: flow/orfs/site.tcl) and the ORFS block (block)
@@ -135,11 +140,14 @@ there) and `tide_step.v`. Tables: 4x4 (slew x load) at typ, 3x3 at slow, fast an
                                    (measurement references only: never copied into cells/ or views/, never shipped)
     tide_step/charz/dnlc.py        down-shifter (dnlc) benches and the kit's sg13g2_LevelDown
     tide_step/charz/kitchar.py     the kit's LevelUp/LevelDown characterised with liberty.py's benches (datasheet reference)
+    tide_step/charz/seq.py         power sequencing benches: holds with one supply off and their DC limit, both-on states,
+                                   supply ramps in every order (scenarios as instances of one ngspice session)
     tide_step/views/build.py       LEF and the views command; liberty.py: what a cell is and the Liberty text; verilog.py
     tide_step/views/datasheet_data.py what a datasheet shows, read from views/, the GDS, the study and kitref.json
     tide_step/views/datasheet.py   one-page datasheets and the databook (matplotlib; drawing only)
     tide_step/studies/converters.py the converters against sg13g2_LevelUp, reports/level_converters.md
     tide_step/studies/study.py     the Monte Carlo study, reports/mc_study.md
+    tide_step/studies/sequencing.py the power-sequencing study, reports/power_sequencing.md (figures and targets in its docstring)
     tide_step/studies/size.py      mismatch-aware sizing (method in its docstring), reports/sizing.md
     tide_step/studies/quality.py   per-cell layout quality report (reports/layout_quality.md, .json)
                                    tide_step/studies/downstudy.py the down-shifter report (reports/down_shifters.md) from dnlc.py and mc_down.py
