@@ -194,3 +194,72 @@ All 200 samples convert at nominal supplies for every cell and corner (95 % Clop
 The slowest of 200 dnlc_x1 samples (typ tPLH 58 ps) is still faster than the kit cell's fastest (59 ps); at slow,
 85 vs 84 ps overlap by one sample-pair, the means are 83.3 vs 86.3 ps. The dnlc keep converting down to a VDDL of
 0.49-0.51 V (0.2 V lower than the kit cell); which stage gives out first below that was not analysed. Raw files: build/mc_down/*.json (not committed).
+
+## 5. Node B keeper: the cells with VDDH off (h30)
+
+**Defect**: with VDDH off and VDDL on, A = AN = 0, so MNU and MND are both off and node B floated on the lv output
+inverter's gate leakage (MPO's from VDDL against MNO's to VSS; net pull-up into B at B = 0: 58 pA typ, 23 pA slow,
+168 pA fast) to 0.68 V typ / 0.25 V slow / 0.74 V fast: 26.1 uA typ, 99.5 nA slow, 71.9 uA fast from VDDL, Y at
+0.066 / 1.08 / 0.124 V (dnlc_x1 schematic, one DC operating point whatever state it is seeded in).
+
+**Fix** (all three drives): `MNK B Y VSS VSS sg13_lv_nmos W=0.300u L=0.800u`, a half latch that pulls B to VSS
+while Y is high, and MNU widened 0.90 -> 1.50 um so that it overpowers MNK on A's falling edge. With VDDH off the
+cell now has exactly one DC state, B = 0 / Y = 1 (the state the cell was always meant to hold with its input domain
+off); with VDDH on, MND (A high) pulls B the same way as MNK, and MNU (A low) overpowers it, so no state needs an
+input edge once both supplies are up (DC with both on, seeded in the wrong state: always Y = A).
+Rejected on the way (measured in /work/explore/dnlc): an hv NMOS keeper (W 0.30 L 0.45) is weak enough for delay
+but too weak at Y ~ 0.1-0.3 V to leave the floating state (typ 34 uA, fast 83 uA remain) and costs 15 sites /
+is not generable in X4 (Y must cross into the hv domain); lv keepers with L <= 0.5 um or W 0.15 um cost 15-45 %
+tPHL or are not generable (finger below the contacted 0.30 um); a PMOS keeper (B held high) leaves a B ~ 0.25 V
+state at slow.
+
+Independent decks: /work/explore/dnlc (dn.py, measure.py; schematic, kit models, pre_layout=1 default, X1 load
+15.0 / 14.2 / 15.8 fF typ / slow / fast). Half-powered DC: VDDH off with A = 0 or floating, VDDL off with A = 0,
+VDDH or floating, each seeded (.nodeset) in B = 0, B = VDDL, B = mid, VH/NB forced:
+
+| dnlc_x1, worst half-powered state | typ before / after | slow before / after | fast before / after |
+|---|---|---|---|
+| VDDH off: I(VDDL), Y | 26.1 uA, 0.066 V / 267 pA, 1.200 V | 99.5 nA, 1.080 V / 370 pA, 1.080 V | 71.9 uA, 0.124 V / 774 pA, 1.320 V |
+| VDDL off: I(VDDH), I into VDDL, Y | 0.38 pA, < 1 fA, 0 / same | 30.8 pA, < 1 fA, 0 / same | 2.6 pA, < 1 fA, 0 / same |
+| X2 / X4 after, VDDH off, I(VDDL) | 345 pA / 586 pA | 838 pA / **2.10 nA** | 847 pA / **1.12 nA** |
+
+X4 above 1 nA at slow/fast is its output stage's own leakage in the Y = 1 state (MNO 5.92 um; the same cell with
+both supplies on and A = 1 draws 2.06 nA at slow), not a float: B sits at 0.000 V.
+
+Supply ramps (dnlc_x1, linear 0 -> nominal, starting from the half-powered DC state; Y max during and after):
+
+| ramp | typ before / after | slow before / after | fast before / after |
+|---|---|---|---|
+| VDDH 10 ns or 10 us, VDDL on, A = 0 (after: Y 1 -> 0 as VDDH comes up; before it sat at the float value) | Y end 0 / 0, peak I(VDDL) 26 / 65 uA | 14-17 / 31 uA | 72 / 130 uA |
+| VDDH 10 ns or 10 us, A = VDDH or A following VDDH | Y stays at VDDL (after; before, A following VDDH took Y from 0.07 to VDDL, peak I(VDDL) 90 uA) | same (0.40 uA peak after) | same |
+| **VDDL 10 ns, VDDH on, A = 0** (Y should stay 0) | **0.570 / 1.134 V** | **0.493 / 1.051 V** | **0.574 / 1.126 V** |
+| **VDDL 10 us, VDDH on, A = 0** | **0.140 / 0.770 V** | **0.088 / 0.603 V** | **0.176 / 0.818 V** |
+| VDDL 10 ns / 10 us, VDDH off, A = 0 | ends 0.855 / 0.832 V, now ends at VDDL | 0.811 / 0.927 V, now VDDL | 0.910 / 0.831 V, now VDDL |
+
+**Cost**: the VDDL-ramp glitch with VDDH on and A = 0 gets worse: while VDDL is below the lv threshold VH (MPT) lags,
+Y follows VDDL up, MNK turns on and holds B low against MNU until MPT conducts; Y always returns to 0 (no wrong state
+left), but the glitch is 64-94 % of VDDL (10 us / 10 ns ramps) instead of 7-48 %, with up to 90 uA of crowbar.
+
+Delays and energy (tide_step.charz.dnlc.tran bench, schematic; before / after):
+
+| cell | corner | tPLH ps | tPHL ps | E/cycle fJ | converts |
+|---|---|---|---|---|---|
+| dnlc_x1 | typ | 50.6 / 54.2 (+7.1 %) | 131.8 / 141.3 (+7.2 %) | 89.6 / 110.1 | yes / yes |
+| dnlc_x1 | slow | 73.3 / 78.2 (+6.7 %) | 204.7 / 215.3 (+5.2 %) | 71.8 / 87.0 | yes / yes |
+| dnlc_x1 | fast | 36.3 / 39.6 (+9.1 %) | 91.6 / 98.1 (+7.1 %) | 113.4 / 140.7 | yes / yes |
+| dnlc_x2 | typ | 64.3 / 66.9 | 152.4 / 155.9 | 124.3 / 144.9 | yes / yes |
+| dnlc_x2 | slow | 94.3 / 97.8 | 233.6 / 233.7 | 98.9 / 114.2 | yes / yes |
+| dnlc_x2 | fast | 46.1 / 48.6 | 106.3 / 108.9 | 156.9 / 184.5 | yes / yes |
+| dnlc_x4 | typ | 78.2 / 79.3 | 213.6 / 211.8 | 203.7 / 225.4 | yes / yes |
+| dnlc_x4 | slow | 115.8 / 117.2 | 320.9 / 308.5 | 160.6 / 176.3 | yes / yes |
+| dnlc_x4 | fast | 56.5 / 57.8 | 150.2 / 149.6 | 260.9 / 290.2 | yes / yes |
+
+Lowest VDDL (nominal, no mismatch, schematic, the mc_down criterion, bisection to 2.5 mV): dnlc_x1 typ 0.464 ->
+0.479 V, slow 0.458 -> 0.487 V, fast 0.447 -> 0.390 V. Area (synth): X1 12 -> 14 sites, X2 12 -> 14, X4 17 -> 21
+(+16.7 / +16.7 / +23.5 %, above the 10 % budget: the stated reason is the long-L keeper, the only generable weak
+device found on B; see the rejected options above).
+
+Sign-off (`python -m tide_step.signoff ... --cells cells/dnlc_x1.cir cells/dnlc_x2.cir cells/dnlc_x4.cir
+cells/inv_lv_x1.cir -j 2`; the run needs inv_lv_x1 in the list for its kit-inverter comparison): DRC 0 markers, LVS
+match, template ok, abutment 0, extracted truth table pass for all three; dnlc_x1 / x2 / x4 14 / 14 / 21 sites,
+76.20 / 76.20 / 114.31 um^2 (reports/signoff.md before: 12 / 12 / 17 sites, 65.32 / 65.32 / 92.53 um^2).
