@@ -30,7 +30,8 @@ def one(label, topo, iso=False, p=None, drive=1, front=None, out=None, corners=(
         row["vmin"] = benches.lowest_vddl(sp, name, load, iso=iso)
     if clamp:
         row["clamp"] = benches.clamp_bench(sp, name, "typ", load,
-                                           benches.UNCLAMPED["cclc" if topo == "cclc" else "tg"])
+                                           benches.UNCLAMPED["cclc" if topo == "cclc" else
+                                                            "tg_mpk" if (p or {}).get("iso") == "mpk" else "tg"])
     return row
 
 
@@ -185,7 +186,7 @@ def isocclc():
 
 def isonand():
     """TG family (TGBLC X1, MPK 0.3/4, VX path L 2.0): the NAND2 and the first inverter after it."""
-    base = dict(lpk=4.0, lpt=2.0)
+    base = dict(lpk=4.0, lpt=2.0, iso="mpk")
     specs = []
     for wnn, wpn in ((1.48, 1.5), (1.48, 0.75), (1.48, 0.5), (0.74, 0.5), (0.74, 0.3), (0.5, 0.3)):
         specs.append((f"NAND2 N {wnn} (each) / P {wpn}, then {S1}, INV1", "tgblc",
@@ -199,13 +200,13 @@ def isonand():
         specs.append((f"NAND2 N 0.74 / P 0.3, {S1}, INV1 + regenerative MPF 0.3/{lpf} (gate Z2) on Z1", "tgblc",
                       {"iso": True, "p": dict(base, wnn=0.74, wpn=0.3, wpf=0.3, lpf=lpf), "out": [S1, upconv.INV1]}))
     specs.append(("NAND2 N 0.74 / P 0.3, S1, INV1, MPK 0.3/40 + lv ENB inverter and MNC 0.74 (gate ENB) on AN",
-                  "tgblc", {"iso": True, "p": dict(wnn=0.74, wpn=0.3, lpk=40.0, lpt=2.0, lvc=0.74), "out": [S1, upconv.INV1]}))
+                  "tgblc", {"iso": True, "p": dict(wnn=0.74, wpn=0.3, lpk=40.0, lpt=2.0, lvc=0.74, iso="mpk"), "out": [S1, upconv.INV1]}))
     print(iso_table(sweep(specs)))
 
 
 def isochain():
     """TG family X2 / X4 (TGBLC L(MPT) 2.0, NAND2 N 0.74 / P 0.3, MPK 0.3/4): the inverters after the NAND2."""
-    p = dict(lpk=4.0, lpt=2.0)
+    p = dict(lpk=4.0, lpt=2.0, iso="mpk")
     chains = {2: ([S1, upconv.INV2], [S2, upconv.INV2], [upconv.INV1, upconv.INV2], [S1, upconv.INV1, upconv.INV1, upconv.INV2]),
               4: ([S1, upconv.INV4], [S2, upconv.INV4], [(1.0, 2.0), upconv.INV4], [upconv.INV1, upconv.INV4],
                   [S1, upconv.INV1, upconv.INV2, upconv.INV4], [S1, S2, upconv.INV1, upconv.INV4])}
@@ -217,17 +218,17 @@ def isochain():
 def isolpk():
     """The clamp pull-up MPK (W 0.3): length -> clamp entry time against the static current with A=0, EN=1
     (TGBLC L(MPT) 2.0, chosen NAND2 and chains)."""
-    specs = [(f"tgblc_iso X{d} MPK 0.3/{l}", "tgblc", {"iso": True, "drive": d, "p": dict(lpk=l, lpt=2.0)})
+    specs = [(f"tgblc_iso X{d} MPK 0.3/{l}", "tgblc", {"iso": True, "drive": d, "p": dict(lpk=l, lpt=2.0, iso="mpk")})
              for d in (1, 2, 4) for l in (2.0, 2.5, 2.8, 3.0, 3.2, 3.5, 4.0, 6.0, 10.0, 40.0)]
     print(iso_table(sweep(specs)))
 
 
 def isolen():
-    """VX-path length of the isolation cells (chosen NAND2, chains and MPK), every drive."""
+    """VX-path length of the isolation cells (chosen NAND2, chains and MPK: the release-2 iso="mpk" cells), every drive."""
     specs = []
     for topo, key, vals in (("tgblc", "lpt", (1.8, 2.0, 2.2, 2.4)), ("tgblcg", "lpt", (2.5, 3.0, 3.2, 3.4, 3.6)),
                             ("spblc", "lps", (1.0, 1.1, 1.2, 1.3))):
-        specs += [(f"{topo}_iso X{d} {key}={v}", topo, {"iso": True, "drive": d, "p": {key: v}})
+        specs += [(f"{topo}_iso X{d} {key}={v}", topo, {"iso": True, "drive": d, "p": {key: v, "iso": "mpk"}})
                   for v in vals for d in (1, 2, 4)]
     print(iso_table(sweep(specs)))
 

@@ -32,12 +32,13 @@ def test_cell_file_follows_conventions(name):
     iso = "_iso_" in name
     assert sub.pins == (["A", "EN", "Y", "VDDL", "VDDH", "VSS"] if iso else ["A", "Y", "VDDL", "VDDH", "VSS"])
     assert sub.pin_dirs["Y"] == "O" and sub.pin_dirs["VSS"] == "G"
-    # <= 14 for the plain cells; iso: CCLC 16 (NOR2 pull-up as two one-finger stacks), TG family 12-16 (X4: a
-    # 4-inverter chain after the NAND2), TGBLC-G X4 18 with its two tie devices: benches/README.md "isochain"
+    # <= 14 for the plain cells; iso: CCLC 16 (NOR2 pull-up as two one-finger stacks), TG family 14-18 (6 lv devices
+    # ENB + NOR2 in front, X4: a 4-inverter chain after the front), TGBLC-G X4 20 with its two tie devices:
+    # benches/README.md "isochain", "TG iso h30" (a 2-inverter X4 chain saves 4 devices but costs 0.23 ns slow)
     # CMLC (issue 13): X1 18 (mirror, auxiliary mirror, their two idle resets), X2/X4 22 (3-stage output),
     # iso + 8 (the CCLC iso front)
     cmlc = name.startswith("cmlc")
-    assert not sub.instances and len(sub.devices) <= ((30 if iso else 22) if cmlc else (18 if iso else 14))
+    assert not sub.instances and len(sub.devices) <= ((30 if iso else 22) if cmlc else (20 if iso else 14))
     opts = cell_options(path, sub)
     if iso:
         assert (opts["function"], opts["enable"], opts["clamp"]) == ("Y=A|!EN", "EN", "1")
@@ -74,12 +75,12 @@ def test_every_x1_converts_at_typ():
             # stack nodes are still settling: 2-2.5 nA measured (benches/cmlc/README.md, target not met there)
             assert r["ih_hi"] < 5e-9 and r["ih_lo"] < 5e-9, (n, r["ih_hi"], r["ih_lo"])
         else:
-            assert 1e-6 < r["ih_hi"] < 2e-5, (n, r["ih_hi"])            # the ratioed front: documented uA
-            if "_iso_" in n:                                             # the clamp pull-up MPK with A=0, EN=1
-                assert 1e-6 < r["ih_lo"] < 1e-5, (n, r["ih_lo"])
-            else:
-                assert r["ih_lo"] < 1e-9, n
-            assert 2.0 < r["vx_hi"] < r["vddh"], n                       # VX stays far above VDDL
+            # the ratioed front's documented uA while its input is high: A = 1 (plain), DN = !A & EN = 1 (iso: the
+            # lv NOR2 feeds the front, so enabled with A = 0; with A = 1 nothing but leakage)
+            on, off, vx = ("ih_lo", "ih_hi", "vx_lo") if "_iso_" in n else ("ih_hi", "ih_lo", "vx_hi")
+            assert 1e-6 < r[on] < 2e-5, (n, r[on])
+            assert r[off] < 1e-9, (n, r[off])
+            assert 2.0 < r[vx] < r["vddh"], n                            # VX stays far above VDDL
 
 
 def test_broken_cclc_fails_the_check(tmp_path):

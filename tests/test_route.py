@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from tide_step.circuits import upconv
 from tide_step.layout import place, route, synth
 from tide_step.netlist import parse_cdl
 
@@ -112,12 +113,21 @@ def test_cmlc_x4_synthesises_within_the_node_budget(tmp_path):
     assert used < 100000, used   # 407020 before backjumping (refused at the 400000 cap)
 
 
-def test_pairing_by_shared_net_puts_the_nand_pull_up_beside_its_pull_down():
+def _mpk_cell(tmp_path, topo):
+    """The release-2 TG-family isolation netlist (hv NAND2 + clamp MPK, upconv iso="mpk") these layout tests were
+    written on; the committed cells compute the clamp in the VDDL domain since h30."""
+    name = f"{topo}_iso_x1"
+    f = tmp_path / f"{name}.cir"
+    f.write_text(upconv.cdl(topo, 1, True, p={"iso": "mpk"}))
+    return parse_cdl(f)[name]
+
+
+def test_pairing_by_shared_net_puts_the_nand_pull_up_beside_its_pull_down(tmp_path):
     """place.pairings offers, besides the netlist-order pairing, the one where a gate's N and P fingers that
     share a signal net stand on one column: in tgblc_iso_x1 gate AN drives MNT, MNB1 (N) and MPB1 (P); the
-    NAND2's MPB1 and MNB1 share the output Z1, MNT and MPB1 only the supply."""
+    NAND2's MPB1 and MNB1 share the output Z1, MNT and MPB1 only the supply (the iso="mpk" netlist)."""
     r, t, geo = synth.load_context(RULES, TMPL)
-    sub = parse_cdl(ROOT / "cells/tgblc_iso_x1.cir")["tgblc_iso_x1"]
+    sub = _mpk_cell(tmp_path, "tgblc")
     hv = t.domains["hv"]
     folded = place.fold([d for d in sub.devices if t.domain_of_model(d.model) is hv], hv, geo, sub.name)
 
@@ -162,12 +172,12 @@ def test_stepped_diffusion_is_narrower_and_keeps_act_c_from_the_wider_gate():
     assert steps >= 1
 
 
-def test_net_phases_and_miller_weighted_coupling():
+def test_net_phases_and_miller_weighted_coupling(tmp_path):
     """place.net_phases walks the inverting stages from the data input (the enable held): in tgblcg_iso_x1
     AN and Z2 move against A, Z1 and Y with it; VX (fed from A through MP1 and from AN through MNT) and the
     tie nets TL/NB have no phase. wirecap.estimate counts a coupling between opposite-moving nets twice."""
     from tide_step.layout import wirecap
-    sub = parse_cdl(ROOT / "cells/tgblcg_iso_x1.cir")["tgblcg_iso_x1"]
+    sub = _mpk_cell(tmp_path, "tgblcg")  # the iso="mpk" netlist
     ph = place.net_phases(sub, {"VDDH", "VDDL", "VSS"}, {"EN"})
     assert {n: ph[n] for n in ("A", "AN", "Z1", "Z2", "Y")} == {"A": 0, "AN": 1, "Z1": 0, "Z2": 1, "Y": 0}
     assert not {"VX", "TL", "NB", "EN"} & set(ph)
@@ -179,7 +189,7 @@ def test_net_phases_and_miller_weighted_coupling():
     assert same > 0 and abs(opposite - 2 * same) < 1e-6 * same
 
 
-def test_one_half_cell_moves_the_long_clamp_off_the_row_end():
+def test_one_half_cell_moves_the_long_clamp_off_the_row_end(tmp_path):
     """synth._stepped, second pass (_lighter with _ends_inward): in tgblc_iso_x1 the first pick puts the
     clamp MPK (L 2.8 um) at the row's end with Z1 on its outer side, so Z1 crosses the row to it. The
     second pass moves that end column into the row: MPK then sits beside the Z1 inverter with Z1 facing
@@ -188,7 +198,7 @@ def test_one_half_cell_moves_the_long_clamp_off_the_row_end():
     and put their supply side at the row's end."""
     from tide_step.layout.wirecap import estimate
     r, t, geo = synth.load_context(RULES, TMPL)
-    sub = parse_cdl(ROOT / "cells/tgblc_iso_x1.cir")["tgblc_iso_x1"]
+    sub = _mpk_cell(tmp_path, "tgblc")  # the iso="mpk" netlist (the clamp MPK)
     hv = t.domains["hv"]
     sup, probes = set(t.rails), {"VX"}
     weights = place.net_weights(sub, sup)

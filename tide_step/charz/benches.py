@@ -174,8 +174,10 @@ def lowest_vddl(spice: str, cell: str, load: float, iso: bool = False, lo: float
     return hi
 
 
-# The unclamped state (Y=0: what the cell holds with EN=1, A=0) each clamp DC point starts from.
-UNCLAMPED = {"cclc": {"b": "vh", "c": 0.0, "y": 0.0}, "cmlc": {"q": "vh", "qc": 0.0, "y": 0.0}, "tg": {"z1": 0.0, "z2": "vh", "y": 0.0}}
+# The unclamped state (Y=0: what the cell holds with EN=1, A=0) each clamp DC point starts from. TG family (X1/X2
+# chain F -> Z1 -> Y): the front's output F = A | !EN low; "tg_mpk": the earlier hv-NAND2/MPK cells (upconv iso="mpk").
+UNCLAMPED = {"cclc": {"b": "vh", "c": 0.0, "y": 0.0}, "cmlc": {"q": "vh", "qc": 0.0, "y": 0.0},
+             "tg": {"f": 0.0, "z1": "vh", "y": 0.0}, "tg_mpk": {"z1": 0.0, "z2": "vh", "y": 0.0}}
 
 
 def clamp_bench(spice: str, cell: str, corner: str = "typ", load: float = 4 * CIN_HV_X1,

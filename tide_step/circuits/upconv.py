@@ -49,18 +49,32 @@ FRONT = {"cclc": {1: 1, 2: 2, 4: 3}, "cmlc": {1: 1, 2: 1, 4: 1}, "tg": {1: 1, 2:
 #   CCLC: lv ENB = !EN, lv NOR2 DN = !(A | ENB), lv inverter D = !DN in front of the unchanged latch (MN1 gate D,
 #         MN2 gate DN). wpn = each series PMOS of the NOR2 (as parallel stacks of <= 1.12). wpk > 0 adds the
 #         forced-clamp option (exploration only): an hv inverter of EN with a weak pull-up MPK (W wpk, L lpk) whose output E pulls B low through MNF.
-#   TG family: the plain front (AN = !A on VX) and an hv NAND2 Z1 = !(AN & EN) as the first stage of the output
-#         chain: MPB1 (gate AN), MNB1 (gate AN) in series with MNE (gate EN), and the clamp pull-up MPK (gate EN,
-#         W wpk, L lpk) VDDH -> Z1. wnn = each series NMOS of the NAND2 (2 x wnn/2 above 1.2 um).
+#   TG family (TG_ISO below): iso="lv" (chosen): lv ENB + lv NOR2 DN = !A & EN into the unchanged front, F = A | !EN,
+#         then the even chain ISO_OUT to Y. iso="mpk" (release 2): the plain front (AN = !A on VX) and an hv NAND2
+#         Z1 = !(AN & EN) as the first stage of the output chain: MPB1 (gate AN), MNB1 (gate AN) in series with MNE
+#         (gate EN), and the clamp pull-up MPK (gate EN, W wpk, L lpk) VDDH -> Z1. wnn = each series NMOS of the
+#         NAND2 (2 x wnn/2 above 1.2 um).
 INV_MIN = (0.30, 0.30)
-# inverters after the NAND2 (TG family; benches/README.md "isochain")
+# TG-family isolation sizes. iso="lv" (chosen, h30): the clamp is computed in the VDDL domain, DN = !A & EN
+#   (lv ENB inverter MNEB/MPEB wnb/wpb, lv NOR2 DN = !(A | ENB): MNI/MNJ wlni each, series MPJ/MPI wlpn each) and
+#   DN drives the unchanged TG/SP front in place of A, so the front's output F = !DN = A | !EN and an even
+#   inverter chain (ISO_OUT) drives Y. No hv device sees EN: with VDDL off every lv node is 0 V, the front's input
+#   is a hard 0 and Y = VDDH is forced from any state; enabled, no current flows from VDDH but the front's
+#   designed TG/SP current while its input (DN) is high (EN = 1, A = 0), the same magnitude as the plain cell's
+#   with A = 1. iso="mpk" (the release-2 cells, exploration/history): hv NAND2 Z1 = !(AN & EN) with the clamp
+#   pull-up MPK (gate EN, wpk/lpk), whose gate at EN = 1.2 V with its source at 3.3 V draws 3.7 uA typ from VDDH
+#   whenever enabled with A = 0, and a 10 ns VDDH ramp with A = 0, EN = 1 throws Y to 53-59 % of VDDH
+#   (/work/explore/tgiso). wnn/wpn: the NAND2's series NMOS / PMOS of that option.
+TG_ISO = dict(iso="lv", wnb=0.42, wpb=0.55, wlni=0.74, wlpn=1.12, wnn=0.74, wpn=0.30, wpk=0.30, lpk=2.8)
+# the TG family's isolation chains, even: iso="lv" from the front's output F, iso="mpk" after the NAND2 (benches/README.md
+# "isochain"). iso="lv" keeps them: the minimum inverter keeps the load on the slow-rising F small (tPLH / clamp entry);
+# a weak first pull-up (0.3/1.0, 0.3/2.0 PMOS) makes Y follow a 10 ns VDDH ramp from 1.96 / 1.77 V instead of 2.16 V
+# (typ) but costs typ tPHL 0.63 -> 0.90 / 1.48 ns (benches/README.md "TG iso h30")
 ISO_OUT = {1: [INV_MIN, INV1], 2: [INV_MIN, INV2], 4: [INV_MIN, (0.50, 0.60), INV1, INV4]}
 SIZES = {
     "cclc": dict(wni=0.74, wpi=1.12, wn=2.40, wp=0.30, lp=0.40, wpn=2.24, wnb=0.42, wpb=0.55, wpk=0, lpk=10.0),
-    "tgblc": dict(wpt=0.30, lpt=2.0, lpt_iso=2.2, wnt=0.30, wp1=0.30, lp1=0.40, wn1=0.74,
-                  wnn=0.74, wpn=0.30, wpk=0.30, lpk=2.8),
-    "tgblcg": dict(wpt=0.30, lpt=2.5, lpt_iso=3.4, wnt=0.30, wp1=0.30, lp1=0.40, wn1=0.74,
-                   wnn=0.74, wpn=0.30, wpk=0.30, lpk=2.8),
+    "tgblc": dict(wpt=0.30, lpt=2.0, lpt_iso=2.2, wnt=0.30, wp1=0.30, lp1=0.40, wn1=0.74, **TG_ISO),
+    "tgblcg": dict(wpt=0.30, lpt=2.5, lpt_iso=3.4, wnt=0.30, wp1=0.30, lp1=0.40, wn1=0.74, **TG_ISO),
     # CMLC (issue 13): benches/cmlc/README.md has the sweeps behind every value
     # wpi_iso: the iso front's lv inverter MPA (D = !DN, gate of MN2/MN7), 2 fingers: iso tPLH (benches/cmlc/README.md)
     # wp2_x4: the X4 cells keep the mirror MP2 at 1.2 (with 1.8 no placement of cmlc_x4/cmlc_iso_x4 routes)
@@ -71,8 +85,7 @@ SIZES = {
                  wn5=0.50, wa=1.0, wp6=0.30, wp7=1.20, wr=0.30, lp=0.40, aux=1, xreset=0,
                  wn2_iso_x2=3.6, wa_iso_x2=1.2, wp2_iso_x2=2.4,
                  wpn=2.24, wnb=0.42, wpb=0.55),
-    "spblc": dict(wps=0.30, lps=1.0, lps_iso=1.2, wp1=0.30, lp1=0.40, wn1=0.74,
-                  wnn=0.74, wpn=0.30, wpk=0.30, lpk=2.8),
+    "spblc": dict(wps=0.30, lps=1.0, lps_iso=1.2, wp1=0.30, lp1=0.40, wn1=0.74, **TG_ISO),
 }
 
 
@@ -114,6 +127,34 @@ def _nand_chain(inp: str, en: str, p: dict, stages) -> list[str]:
         nxt = "Y" if last else f"Z{i + 2}"
         nn, pn = ("MN2", "MP2") if last else (f"MNB{i + 2}", f"MPB{i + 2}")
         dev += [_m(pn, nxt, node, "VDDH", "VDDH", HVP, wp, 0.40), _m(nn, nxt, node, "VSS", "VSS", HVN, wn, 0.45)]
+        node = nxt
+    return dev
+
+
+def _tg_lv_gate(p: dict) -> list[str]:
+    """TG-family isolation (iso="lv"): lv ENB = !EN and lv NOR2 DN = !(A | ENB) = !A & EN, the front's input.
+    Every device on VDDL: with VDDL off, DN = 0 V whatever A and EN do (floating included)."""
+    return [_m("MNEB", "ENB", "EN", "VSS", "VSS", LVN, p["wnb"], 0.13),
+            _m("MPEB", "ENB", "EN", "VDDL", "VDDL", LVP, p["wpb"], 0.13),
+            _m("MNI", "DN", "A", "VSS", "VSS", LVN, p["wlni"], 0.13),
+            _m("MNJ", "DN", "ENB", "VSS", "VSS", LVN, p["wlni"], 0.13),
+            _m("MPJ", "NP", "ENB", "VDDL", "VDDL", LVP, p["wlpn"], 0.13),
+            _m("MPI", "DN", "A", "NP", "VDDL", LVP, p["wlpn"], 0.13)]
+
+
+def _even_chain(inp: str, stages) -> list[str]:
+    """The non-inverting chain of an iso="lv" TG-family cell from the front's output F to Y (stages (wn, wp) or
+    (wn, wp, L of the PMOS)): inverters MPBi/MNBi
+    onto Zi, the last one MP2/MN2 onto Y."""
+    if not stages or len(stages) % 2:
+        raise ValueError("the inverters after the front of an iso TG cell must not invert: an even number")
+    dev, node = [], inp
+    for i, (wn, wp, *lp) in enumerate(stages):
+        last = i == len(stages) - 1
+        nxt = "Y" if last else f"Z{i + 1}"
+        nn, pn = ("MN2", "MP2") if last else (f"MNB{i + 1}", f"MPB{i + 1}")
+        dev += [_m(pn, nxt, node, "VDDH", "VDDH", HVP, wp, lp[0] if lp else 0.40),
+                _m(nn, nxt, node, "VSS", "VSS", HVN, wn, 0.45)]
         node = nxt
     return dev
 
@@ -268,20 +309,25 @@ def cdl(topo: str, drive: int, iso: bool = False, p: dict | None = None, out: tu
         if not p.get("direct"):
             dev += _chain("B", stages, "MNO", "MPO")
     else:
-        # front inverter MP1/MN1 on the virtual supply VX; back inverter MP2/MN2 on VDDH
+        # front inverter MP1/MN1 on the virtual supply VX; back inverter MP2/MN2 on VDDH. An iso="lv" cell feeds
+        # the front with the lv DN = !A & EN instead of A; its output is then F = A | !EN (else AN = !A)
+        lvi = iso and p["iso"] == "lv"
+        a, an = ("DN", "F") if lvi else ("A", "AN")
+        if lvi:
+            dev += _tg_lv_gate(p)
         if topo == "tgblc":
-            title = "transmission-gate buffer level converter (TGBLC): TG MPT(gate A)/MNT(gate AN) VDDH->VX"
-            dev.append(_m("MPT", "VX", "A", "VDDH", "VDDH", HVP, p["wpt"], p["lpt"]))
+            title = f"transmission-gate buffer level converter (TGBLC): TG MPT(gate {a})/MNT(gate {an}) VDDH->VX"
+            dev.append(_m("MPT", "VX", a, "VDDH", "VDDH", HVP, p["wpt"], p["lpt"]))
             if p["wnt"]:
-                dev.append(_m("MNT", "VDDH", "AN", "VX", "VSS", HVN, p["wnt"], 0.45))
+                dev.append(_m("MNT", "VDDH", an, "VX", "VSS", HVN, p["wnt"], 0.45))
         elif topo == "tgblcg":
             title = ("TGBLC-G: TG PMOS gate held at VSS by an internal tie (MPD diode, MNL), long channel; "
-                     "TG NMOS gate AN")
+                     f"TG NMOS gate {an}")
             dev += [_m("MPD", "NB", "NB", "VDDH", "VDDH", HVP, 0.50, 0.40),
                     _m("MNL", "TL", "NB", "VSS", "VSS", HVN, 0.50, 0.45),
                     _m("MPT", "VX", "TL", "VDDH", "VDDH", HVP, p["wpt"], p["lpt"])]
             if p["wnt"]:
-                dev.append(_m("MNT", "VDDH", "AN", "VX", "VSS", HVN, p["wnt"], 0.45))
+                dev.append(_m("MNT", "VDDH", an, "VX", "VSS", HVN, p["wnt"], 0.45))
         elif topo == "spblc":
             gates = p.get("sp_gates", ("A", "A"))  # (MPS2 at VDDH, MPS1 at VX); "TL" = internal tie-low, "D" = diode
             title = (f"stacked-PMOS buffer level converter (SPBLC): MPS2 VDDH->S (gate {gates[0]}), "
@@ -292,13 +338,17 @@ def cdl(topo: str, drive: int, iso: bool = False, p: dict | None = None, out: tu
             nodes = ["VDDH"] + [f"S{i}" for i in range(1, p.get("nstack", 2))] + ["VX"]
             for i in range(len(nodes) - 1):
                 g = gates[min(i, len(gates) - 1)]
-                g = nodes[i + 1] if g == "D" else g
+                g = nodes[i + 1] if g == "D" else a if g == "A" else g
                 dev.append(_m(f"MPS{len(nodes) - 1 - i}", nodes[i + 1], g, nodes[i], "VDDH", HVP, p["wps"], p["lps"]))
         else:
             raise ValueError(topo)
-        dev += [_m("MP1", "AN", "A", "VX", "VDDH", HVP, p["wp1"] * k, p["lp1"]),
-                _m("MN1", "AN", "A", "VSS", "VSS", HVN, p["wn1"] * k, 0.45)]
-        if iso:
+        dev += [_m("MP1", an, a, "VX", "VDDH", HVP, p["wp1"] * k, p["lp1"]),
+                _m("MN1", an, a, "VSS", "VSS", HVN, p["wn1"] * k, 0.45)]
+        if lvi:
+            title += ("; EN=0 clamps Y=1 from the VDDL side: lv ENB = !EN and lv NOR2 DN = !(A|ENB) feed the front "
+                      "in place of A (F = A|!EN), then an even inverter chain; no hv device sees EN")
+            dev += _even_chain("F", stages)
+        elif iso:
             title += ("; EN=0 clamps Y=1 (hv NAND2 Z1 = !(AN&EN): MNE in series, clamp pull-up MPK (gate EN) "
                       "VDDH->Z1; then an even inverter chain)")
             dev += _nand_chain("AN", "EN", p, stages)
@@ -310,8 +360,9 @@ def cdl(topo: str, drive: int, iso: bool = False, p: dict | None = None, out: tu
             dev += _chain("AN", stages, "MN2", "MP2")
     # Liberty (tide_step.views.liberty): A and EN are VDDL-domain inputs even where they only drive hv gates
     if iso:
-        # clamp_hold (tide_step.views.liberty.clamp_hold): the TG family's MPK forces the clamp from the hv side;
-        # the CCLC/CMLC iso front sets a latch through lv logic (clamp_bench, reports/level_converters.md)
+        # clamp_hold (tide_step.views.liberty.clamp_hold): the TG family's clamp is forced: with VDDL off its lv
+        # NOR2 output DN is 0 V, a hard 0 into the front, so Y = VDDH from any state (iso="mpk": MPK forced it from
+        # the hv side); the CCLC/CMLC iso front sets a latch through lv logic (clamp_bench, reports/level_converters.md)
         hold = "forced" if _fam(topo) == "tg" else "latched"
         tide = f"*.TIDE function=Y=A|!EN enable=EN clamp=1 clamp_hold={hold} supply_A=VDDL supply_EN=VDDL"
     else:

@@ -33,7 +33,10 @@ among the variants meeting it, the lowest static current summed over A = 0 and A
 | CCLC iso NOR2 series PMOS 2.24, as two parallel one-finger stacks (MPJ1/MPI1, MPJ2/MPI2) | isocclc | slow tPHL X1 1.19 / X4 1.41 ns; 1.12: 1.30 / 1.65 ns. Written as one 2.24 stack, the template folds it into two stacks with separate middle nodes and LVS fails |
 | CCLC iso ENB inverter 0.42/0.55 | isocclc | enable edges 0.02-0.04 ns slower than 0.74/1.12 (slow 1.28 ns), smaller EN load |
 | CCLC iso clamp latched, not forced | isocclc, isoclamp | forced variant (hv EN inverter with MPK 0.3/10 or 0.3/40, MNK, MNF on B; 19 devices) costs 1.0 / 0.25 uA whenever EN=1; chosen: 0.5 pA |
-| TG family iso: clamp = pull-up MPK (gate EN) of an hv NAND2 Z1 = !(AN&EN) after the unchanged front | isonand | only a PMOS gated by EN sees EN = 0 on the hv side with VDDL off; it conducts at EN = 1 too (static current with A = 0) |
+| TG family iso (h30, chosen): lv ENB + lv NOR2 DN = !A & EN feed the unchanged front in place of A (F = A \| !EN), then the even chains below; no hv device sees EN (upconv iso="lv") | TG iso h30 | enabled: I(VDDH) A=1 0.34 pA, A=0 4.35 uA typ = the front's designed current (was 4.35 uA at A=1 plus 3.7 uA MPK at A=0); VDDL off: Y = VDDH from every state, A/EN held anywhere 0-1.2 V included (was Y = 0, 24 uA typ with EN held >= 0.8 V); 10 ns VDDH ramp A=0 EN=1: Y <= 0.04 V (was 1.66-1.80 V); slow worst edge X1/X2/X4 1.24/1.41/1.51 ns (was 1.74/1.95/1.98) |
+| TG iso h30: NOR2 series PMOS 1.12 (one stack), no A inverter in the data path (NOR2 on A and ENB) | TG iso h30 | 2.24: slow tPHL 1.07 vs 1.15 ns, tPLH unchanged, 2 more lv devices |
+| TG iso h30: chains kept (S first), X4 4 stages | TG iso h30 | S 0.3/1.0 or 0.3/2.0 PMOS (Y follows a 10 ns VDDH ramp from 1.96 / 1.77 V instead of 2.16 V typ): typ tPHL 0.90 / 1.48 ns vs 0.63; X4 (0.5/0.6)-INV4: slow 1.74 ns vs 1.51, INV1-INV4 2.19 ns |
+| TG family iso (release 2, iso="mpk"): clamp = pull-up MPK (gate EN) of an hv NAND2 Z1 = !(AN&EN) after the unchanged front | isonand | only a PMOS gated by EN sees EN = 0 on the hv side with VDDL off; it conducts at EN = 1 too (static current with A = 0) |
 | TG iso NAND2 N 0.74 (each, in series) / P 0.3 | isonand | slow tPHL 1.65, clamp 2.44 ns (MPK 0.3/4); N 1.48 / P 1.5: 2.55 / 3.61 ns; N 0.5: tPHL 1.83, release 1.41 ns |
 | TG iso: minimum inverter 0.3/0.3 right after the NAND2 | isonand | clamp 2.44 ns slow; 0.5/0.6: 2.78; INV1: 3.79 (MPK 0.3/4) |
 | TG iso chains: X1 S-INV1, X2 S-INV2, X4 S-(0.5/0.6)-INV1-INV4 (S = 0.3/0.3) | isochain | X4: every 2-inverter chain fails (slow tPHL 2.00-2.24 or clamp 3.0-4.6 ns at MPK 0.3/4); S-(0.5/0.6)-INV1-INV4 tPHL 1.81, clamp 2.67 |
@@ -357,3 +360,155 @@ output PMOS takes load off B. The wider NMOS against the same PMOS (8:1 instead 
 lowest VDDL. The kit's sg13g2_LevelUp extracted on the same bench: 559/646 ps. (Reproduce: write the variant
 with `upconv.cdl("cclc", 1, p=dict(wn=..., wp=...), out=[(n, p)], name=...)`, `tide-step synth`,
 `sim.extract`, `benches.bench`.)
+
+### TG iso h30
+
+The TG-family isolation clamp moved to the VDDL domain (upconv TG_ISO iso="lv"): lv ENB = !EN, lv NOR2 DN = !(A | ENB) = !A & EN drives the unchanged TG/SP front in place of A, whose output F = A | !EN feeds the even chain ISO_OUT. Independent decks, schematic (kit default pre_layout=1), BEFORE = the iso="mpk" cells of release 2: /work/explore/tgiso (tgdeck.py: DC with .nodeset from every front/output state, VDDH / VDDL ramps of 10 ns and 10 us; benchcmp.py: benches.bench / en_bench / clamp_bench / lowest_vddl). Currents in uA unless stated.
+
+Delays (benches.bench at the cell's load, en_bench; worst edge = max of tPLH, tPHL, clamp, release). The TG front's slow edge (F rising through MPT) now lands on Y rising: tPLH and release are slower, tPHL and the clamp entry much faster, the worst edge 25-29 % faster at every corner and drive; Cin(A) 3.7 fF (was 7.3), Cin(EN) 1.95 fF (was 7.3).
+
+| cell | ver | corner | converts | tPLH ns | tPHL ns | clamp ns | release ns | worst edge ns | I(VDDH) EN=1 A=1 / A=0 uA | Cin A fF | Cin EN fF |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tgblc_iso_x1 | before | typ | yes | 0.593 | 0.981 | 1.059 | 0.587 | 1.059 | 4.35 / 3.7 | 7.29 | 7.27 |
+| tgblc_iso_x1 | after | typ | yes | 0.741 | 0.633 | 0.782 | 0.673 | 0.782 | 3.38e-07 / 4.35 | 3.73 | 1.95 |
+| tgblc_iso_x1 | before | slow | yes | 1.104 | 1.736 | 1.736 | 1.105 | 1.736 | 2.33 / 1.99 | 6.90 | 6.84 |
+| tgblc_iso_x1 | after | slow | yes | 1.180 | 1.145 | 1.244 | 1.207 | 1.244 | 2.51e-05 / 2.33 | 3.54 | 1.86 |
+| tgblc_iso_x1 | before | fast | yes | 0.373 | 0.641 | 0.713 | 0.374 | 0.713 | 7.61 / 6.43 | 7.70 | 7.71 |
+| tgblc_iso_x1 | after | fast | yes | 0.513 | 0.403 | 0.541 | 0.431 | 0.541 | 5.51e-07 / 7.61 | 3.91 | 2.06 |
+| spblc_iso_x1 | before | typ | yes | 0.577 | 0.974 | 1.057 | 0.586 | 1.057 | 4.17 / 3.7 | 7.76 | 7.27 |
+| spblc_iso_x1 | after | typ | yes | 0.728 | 0.618 | 0.770 | 0.657 | 0.770 | 3.34e-07 / 4.17 | 3.73 | 1.95 |
+| spblc_iso_x1 | before | slow | yes | 1.073 | 1.726 | 1.731 | 1.103 | 1.731 | 2.22 / 1.99 | 7.34 | 6.84 |
+| spblc_iso_x1 | after | slow | yes | 1.162 | 1.112 | 1.226 | 1.175 | 1.226 | 2.5e-05 / 2.22 | 3.54 | 1.86 |
+| spblc_iso_x1 | before | fast | yes | 0.364 | 0.635 | 0.711 | 0.373 | 0.711 | 7.35 / 6.43 | 8.20 | 7.70 |
+| spblc_iso_x1 | after | fast | yes | 0.501 | 0.394 | 0.530 | 0.421 | 0.530 | 5.51e-07 / 7.35 | 3.91 | 2.06 |
+| tgblcg_iso_x1 | before | typ | yes | 0.573 | 0.968 | 1.053 | 0.587 | 1.053 | 5.39 / 3.7 | 3.20 | 7.27 |
+| tgblcg_iso_x1 | after | typ | yes | 0.700 | 0.566 | 0.739 | 0.606 | 0.739 | 3.38e-07 / 5.39 | 3.71 | 1.95 |
+| tgblcg_iso_x1 | before | slow | yes | 1.074 | 1.746 | 1.726 | 1.105 | 1.746 | 2.96 / 1.99 | 3.00 | 6.84 |
+| tgblcg_iso_x1 | after | slow | yes | 1.120 | 1.038 | 1.177 | 1.101 | 1.177 | 2.52e-05 / 2.96 | 3.54 | 1.86 |
+| tgblcg_iso_x1 | before | fast | yes | 0.360 | 0.627 | 0.709 | 0.374 | 0.709 | 8.98 / 6.43 | 3.41 | 7.71 |
+| tgblcg_iso_x1 | after | fast | yes | 0.487 | 0.362 | 0.515 | 0.390 | 0.515 | 5.51e-07 / 8.98 | 3.89 | 2.06 |
+| tgblc_iso_x2 | before | typ | yes | 0.661 | 1.112 | 1.185 | 0.716 | 1.185 | 4.35 / 3.7 | 7.29 | 7.27 |
+| tgblc_iso_x2 | after | typ | yes | 0.845 | 0.759 | 0.887 | 0.799 | 0.887 | 4.27e-07 / 4.35 | 3.73 | 1.95 |
+| tgblc_iso_x2 | before | slow | yes | 1.201 | 1.948 | 1.923 | 1.313 | 1.948 | 2.33 / 1.99 | 6.89 | 6.85 |
+| tgblc_iso_x2 | after | slow | yes | 1.335 | 1.343 | 1.398 | 1.405 | 1.405 | 3.09e-05 / 2.33 | 3.54 | 1.86 |
+| tgblc_iso_x2 | before | fast | yes | 0.425 | 0.738 | 0.806 | 0.468 | 0.806 | 7.61 / 6.43 | 7.70 | 7.71 |
+| tgblc_iso_x2 | after | fast | yes | 0.590 | 0.497 | 0.618 | 0.525 | 0.618 | 5.56e-07 / 7.61 | 3.91 | 2.06 |
+| spblc_iso_x2 | before | typ | yes | 0.645 | 1.105 | 1.182 | 0.715 | 1.182 | 4.17 / 3.7 | 7.76 | 7.27 |
+| spblc_iso_x2 | after | typ | yes | 0.832 | 0.744 | 0.873 | 0.783 | 0.873 | 4.24e-07 / 4.17 | 3.73 | 1.95 |
+| spblc_iso_x2 | before | slow | yes | 1.170 | 1.939 | 1.918 | 1.311 | 1.939 | 2.22 / 1.99 | 7.34 | 6.85 |
+| spblc_iso_x2 | after | slow | yes | 1.316 | 1.310 | 1.380 | 1.373 | 1.380 | 3.08e-05 / 2.22 | 3.54 | 1.86 |
+| spblc_iso_x2 | before | fast | yes | 0.416 | 0.732 | 0.804 | 0.468 | 0.804 | 7.35 / 6.43 | 8.20 | 7.70 |
+| spblc_iso_x2 | after | fast | yes | 0.578 | 0.487 | 0.607 | 0.515 | 0.607 | 5.56e-07 / 7.35 | 3.91 | 2.06 |
+| tgblcg_iso_x2 | before | typ | yes | 0.641 | 1.101 | 1.178 | 0.715 | 1.178 | 5.39 / 3.7 | 3.20 | 7.27 |
+| tgblcg_iso_x2 | after | typ | yes | 0.822 | 0.692 | 0.861 | 0.732 | 0.861 | 4.27e-07 / 5.39 | 3.71 | 1.95 |
+| tgblcg_iso_x2 | before | slow | yes | 1.171 | 1.962 | 1.913 | 1.312 | 1.962 | 2.96 / 1.99 | 3.00 | 6.86 |
+| tgblcg_iso_x2 | after | slow | yes | 1.301 | 1.237 | 1.359 | 1.300 | 1.359 | 3.1e-05 / 2.96 | 3.54 | 1.86 |
+| tgblcg_iso_x2 | before | fast | yes | 0.412 | 0.726 | 0.801 | 0.468 | 0.801 | 8.98 / 6.43 | 3.41 | 7.71 |
+| tgblcg_iso_x2 | after | fast | yes | 0.578 | 0.456 | 0.606 | 0.484 | 0.606 | 5.56e-07 / 8.98 | 3.89 | 2.06 |
+| tgblc_iso_x4 | before | typ | yes | 0.795 | 1.097 | 1.226 | 0.707 | 1.226 | 4.35 / 3.7 | 7.29 | 7.27 |
+| tgblc_iso_x4 | after | typ | yes | 0.921 | 0.757 | 0.962 | 0.797 | 0.962 | 1.05e-06 / 4.35 | 3.73 | 1.95 |
+| tgblc_iso_x4 | before | slow | yes | 1.404 | 1.894 | 1.978 | 1.267 | 1.978 | 2.33 / 1.99 | 6.89 | 6.83 |
+| tgblc_iso_x4 | after | slow | yes | 1.444 | 1.320 | 1.507 | 1.383 | 1.507 | 7.89e-05 / 2.33 | 3.54 | 1.86 |
+| tgblc_iso_x4 | before | fast | yes | 0.526 | 0.729 | 0.840 | 0.463 | 0.840 | 7.61 / 6.43 | 7.70 | 7.71 |
+| tgblc_iso_x4 | after | fast | yes | 0.649 | 0.495 | 0.678 | 0.522 | 0.678 | 3.22e-06 / 7.61 | 3.91 | 2.06 |
+| spblc_iso_x4 | before | typ | yes | 0.780 | 1.089 | 1.223 | 0.705 | 1.223 | 4.17 / 3.7 | 7.76 | 7.27 |
+| spblc_iso_x4 | after | typ | yes | 0.909 | 0.741 | 0.951 | 0.781 | 0.951 | 1.05e-06 / 4.17 | 3.73 | 1.95 |
+| spblc_iso_x4 | before | slow | yes | 1.372 | 1.884 | 1.973 | 1.266 | 1.973 | 2.22 / 1.99 | 7.34 | 6.83 |
+| spblc_iso_x4 | after | slow | yes | 1.427 | 1.290 | 1.490 | 1.353 | 1.490 | 7.88e-05 / 2.22 | 3.54 | 1.86 |
+| spblc_iso_x4 | before | fast | yes | 0.517 | 0.722 | 0.838 | 0.463 | 0.838 | 7.35 / 6.43 | 8.20 | 7.70 |
+| spblc_iso_x4 | after | fast | yes | 0.639 | 0.485 | 0.667 | 0.513 | 0.667 | 3.22e-06 / 7.35 | 3.91 | 2.06 |
+| tgblcg_iso_x4 | before | typ | yes | 0.776 | 1.082 | 1.220 | 0.707 | 1.220 | 5.39 / 3.7 | 3.20 | 7.27 |
+| tgblcg_iso_x4 | after | typ | yes | 0.870 | 0.689 | 0.909 | 0.729 | 0.909 | 1.05e-06 / 5.39 | 3.71 | 1.95 |
+| tgblcg_iso_x4 | before | slow | yes | 1.373 | 1.903 | 1.970 | 1.267 | 1.970 | 2.96 / 1.99 | 2.99 | 6.83 |
+| tgblcg_iso_x4 | after | slow | yes | 1.368 | 1.212 | 1.425 | 1.276 | 1.425 | 7.9e-05 / 2.96 | 3.54 | 1.86 |
+| tgblcg_iso_x4 | before | fast | yes | 0.513 | 0.714 | 0.836 | 0.464 | 0.836 | 8.98 / 6.43 | 3.41 | 7.71 |
+| tgblcg_iso_x4 | after | fast | yes | 0.616 | 0.453 | 0.644 | 0.481 | 0.644 | 3.22e-06 / 8.98 | 3.89 | 2.06 |
+
+DC states (X1; VDDL = 0 rows: A, EN at 0 or held at 0.4 / 0.8 / 1.2 V, every start state):
+
+| cell | ver | corner | EN=1 A=0 I(VDDH) | EN=1 A=1 I(VDDH) | EN=0 A=0 / A=1 I(VDDH) | EN=1 I(VDDL) max | VDDL=0, inputs 0: I(VDDH) max, Y min | VDDL=0, EN=0, A held 0.4-1.2 V: I(VDDH) max, Y min | VDDL=0, EN held 0.4-1.2 V, A 0-1.2: I(VDDH) max, Y min | VDDH=0, VDDL on: I(VDDL) max, I(VDDH) max, Y max | forced: all VDDL=0 states Y>0.9VH, EN=0 / any EN |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tgblc_iso_x1 | before | typ | 3.7 uA (Y 7.7e-10) | 4.35 uA | 4.07e-07 / 4.35 uA | 0 nA | 0.000407 nA, 3.300 | 6.44e+03 nA, 3.300 | 2.39e+04 nA, 0.000 (worst at A=0.4, EN=0.8) | 0 nA, 0 nA, 0.000 | yes / NO |
+| tgblc_iso_x1 | before | slow | 1.99 uA (Y 9.7e-08) | 2.33 uA | 3.07e-05 / 2.33 uA | 0 nA | 0.0307 nA, 3.000 | 3.29e+03 nA, 3.000 | 1.52e+04 nA, 0.000 (worst at A=0.8, EN=1.2) | 0 nA, 0 nA, 0.000 | yes / NO |
+| tgblc_iso_x1 | before | fast | 6.43 uA (Y 3.8e-09) | 7.61 uA | 5.57e-07 / 7.61 uA | 0 nA | 0.000557 nA, 3.600 | 1.21e+04 nA, 3.600 | 5.4e+04 nA, 0.000 (worst at A=0.8, EN=1.2) | 0 nA, 0 nA, 0.000 | yes / NO |
+| tgblc_iso_x1 | after | typ | 4.35 uA (Y 7.7e-10) | 3.38e-07 uA | 3.38e-07 / 3.38e-07 uA | 0.0931 nA | 0.000338 nA, 3.300 | 0.000338 nA, 3.300 | 0.000338 nA, 3.300 (worst at A=0.0, EN=0.8) | 0.0931 nA, 0 nA, 0.000 | yes / yes |
+| tgblc_iso_x1 | after | slow | 2.33 uA (Y 9.7e-08) | 2.51e-05 uA | 2.51e-05 / 2.51e-05 uA | 0.652 nA | 0.0251 nA, 3.000 | 0.0251 nA, 3.000 | 0.0251 nA, 3.000 (worst at A=0.0, EN=0.4) | 0.652 nA, 0 nA, 0.000 | yes / yes |
+| tgblc_iso_x1 | after | fast | 7.61 uA (Y 3.8e-09) | 5.51e-07 uA | 5.51e-07 / 5.51e-07 uA | 0.13 nA | 0.000551 nA, 3.600 | 0.000551 nA, 3.600 | 0.000551 nA, 3.600 (worst at A=1.2, EN=0.4) | 0.137 nA, 0 nA, 0.000 | yes / yes |
+| spblc_iso_x1 | before | typ | 3.7 uA (Y 7.7e-10) | 4.17 uA | 4.03e-07 / 4.17 uA | 0 nA | 0.000403 nA, 3.300 | 6.25e+03 nA, 3.300 | 2.39e+04 nA, 0.000 (worst at A=0.4, EN=0.8) | 0 nA, 0 nA, 0.000 | yes / NO |
+| spblc_iso_x1 | before | slow | 1.99 uA (Y 9.7e-08) | 2.22 uA | 3.06e-05 / 2.22 uA | 0 nA | 0.0306 nA, 3.000 | 3.13e+03 nA, 3.000 | 9.48e+03 nA, 0.000 (worst at A=0.8, EN=1.2) | 0 nA, 0 nA, 0.000 | yes / NO |
+| spblc_iso_x1 | before | fast | 6.43 uA (Y 3.8e-09) | 7.35 uA | 5.57e-07 / 7.35 uA | 0 nA | 0.000557 nA, 3.600 | 1.17e+04 nA, 3.600 | 9.94e+04 nA, 0.000 (worst at A=0.8, EN=1.2) | 0 nA, 0 nA, 0.000 | yes / NO |
+| spblc_iso_x1 | after | typ | 4.17 uA (Y 7.7e-10) | 3.34e-07 uA | 3.34e-07 / 3.34e-07 uA | 0.0931 nA | 0.000334 nA, 3.300 | 0.000334 nA, 3.300 | 0.000334 nA, 3.300 (worst at A=0.4, EN=0.4) | 0.0931 nA, 0 nA, 0.000 | yes / yes |
+| spblc_iso_x1 | after | slow | 2.22 uA (Y 9.7e-08) | 2.5e-05 uA | 2.5e-05 / 2.5e-05 uA | 0.652 nA | 0.025 nA, 3.000 | 0.025 nA, 3.000 | 0.025 nA, 3.000 (worst at A=0.0, EN=0.4) | 0.652 nA, 0 nA, 0.000 | yes / yes |
+| spblc_iso_x1 | after | fast | 7.35 uA (Y 3.8e-09) | 5.51e-07 uA | 5.51e-07 / 5.51e-07 uA | 0.13 nA | 0.000551 nA, 3.600 | 0.000551 nA, 3.600 | 0.000551 nA, 3.600 (worst at A=0.4, EN=0.4) | 0.137 nA, 0 nA, 0.000 | yes / yes |
+| tgblcg_iso_x1 | before | typ | 3.7 uA (Y 7.7e-10) | 5.39 uA | 4.07e-07 / 5.39 uA | 0 nA | 0.000407 nA, 3.300 | 6.34e+03 nA, 3.300 | 2.39e+04 nA, 0.000 (worst at A=0.4, EN=0.8) | 0 nA, 0 nA, 0.000 | yes / NO |
+| tgblcg_iso_x1 | before | slow | 1.99 uA (Y 9.7e-08) | 2.96 uA | 3.07e-05 / 2.96 uA | 0 nA | 0.0307 nA, 3.000 | 3.45e+03 nA, 3.000 | 1.63e+04 nA, 0.000 (worst at A=0.8, EN=1.2) | 0 nA, 0 nA, 0.000 | yes / NO |
+| tgblcg_iso_x1 | before | fast | 6.43 uA (Y 3.8e-09) | 8.98 uA | 5.57e-07 / 8.98 uA | 0 nA | 0.000557 nA, 3.600 | 1.13e+04 nA, 3.600 | 5.5e+04 nA, 0.000 (worst at A=0.8, EN=1.2) | 0 nA, 0 nA, 0.000 | yes / NO |
+| tgblcg_iso_x1 | after | typ | 5.39 uA (Y 7.7e-10) | 3.38e-07 uA | 3.38e-07 / 3.38e-07 uA | 0.0931 nA | 0.000338 nA, 3.300 | 0.000338 nA, 3.300 | 0.000338 nA, 3.300 (worst at A=0.8, EN=0.4) | 0.0931 nA, 0 nA, 0.000 | yes / yes |
+| tgblcg_iso_x1 | after | slow | 2.96 uA (Y 9.7e-08) | 2.51e-05 uA | 2.51e-05 / 2.51e-05 uA | 0.652 nA | 0.0251 nA, 3.000 | 0.0251 nA, 3.000 | 0.0251 nA, 3.000 (worst at A=0.0, EN=0.4) | 0.652 nA, 0 nA, 0.000 | yes / yes |
+| tgblcg_iso_x1 | after | fast | 8.98 uA (Y 3.8e-09) | 5.51e-07 uA | 5.51e-07 / 5.51e-07 uA | 0.13 nA | 0.000551 nA, 3.600 | 0.000551 nA, 3.600 | 0.000551 nA, 3.600 (worst at A=1.2, EN=0.8) | 0.137 nA, 0 nA, 0.000 | yes / yes |
+
+Supply ramps (X1): VDDH 0 -> nominal with VDDL off (A = EN = 0, or held at 0.6 V) and with VDDL on (4 input states); VDDL up / down with VDDH on (A, EN at 0 or tied to VDDL). Every run ends in the right state. The false 1 on a 10 ns VDDH ramp with A = 0, EN = 1 (VDDL on) is gone (max Y 0.034-0.041 V, was 1.49-2.29 V). Y expected 1 while VDDH rises (VDDL off, or A = 1 / EN = 0): the VDDH level from which Y stays above 0.9 VDDH(t) is 1.98-2.41 V on 10 ns ramps (was 1.49-1.67 V) and 0.57-0.91 V on 10 us ramps (was 0.50-0.63 V; TGBLC-G with inputs held at 0.6 V 1.58-1.71 V): F charges through the long MPT while the first chain inverter's PMOS pulls Z1 up; a weak first pull-up (0.3/1.0, 0.3/2.0) lowers it to 1.96 / 1.77 V typ but costs typ tPHL 0.63 -> 0.90 / 1.48 ns (not taken).
+
+| cell | ver | corner | ramp | VDDH up, VDDL off (A=EN=0 / held 0.6 V): max VDDH-Y, VDDH-Y once VDDH>1V | VDDH up, VDDL on: worst exp-0 glitch (max Y) / worst exp-1 VDDH-Y once >1V | VDDL up/down: worst exp-1 VDDH-Y / transitions (crossings) | all ends ok |
+|---|---|---|---|---|---|---|---|
+| tgblc_iso_x1 | before | typ | 10 ns | 1.240 / 1.102, 1.240 | 1.658 / 1.240 | 0.000 / [1, 1] | yes |
+| tgblc_iso_x1 | before | typ | 10 us | 0.559 / 0.486, 0.000 | 0.025 / 0.000 | 0.000 / [1, 1] | yes |
+| tgblc_iso_x1 | before | slow | 10 ns | 1.236 / 1.083, 1.236 | 1.796 / 1.236 | 0.000 / [1, 1] | yes |
+| tgblc_iso_x1 | before | slow | 10 us | 0.407 / 0.375, 0.000 | 0.045 / 0.000 | 0.000 / [1, 1] | yes |
+| tgblc_iso_x1 | before | fast | 10 ns | 1.178 / 0.985, 1.178 | 1.516 / 1.178 | 0.000 / [1, 1] | yes |
+| tgblc_iso_x1 | before | fast | 10 us | 0.594 / 0.499, 0.000 | 0.024 / 0.000 | 0.000 / [1, 1] | yes |
+| tgblc_iso_x1 | after | typ | 10 ns | 1.930 / 1.591, 1.930 | 0.038 / 1.585 | 0.000 / [1, 1] | yes |
+| tgblc_iso_x1 | after | typ | 10 us | 0.731 / 0.577, 0.000 | 0.020 / 0.000 | 0.000 / [1, 1] | yes |
+| tgblc_iso_x1 | after | slow | 10 ns | 1.998 / 1.677, 1.998 | 0.041 / 1.669 | 0.000 / [1, 1] | yes |
+| tgblc_iso_x1 | after | slow | 10 us | 0.534 / 0.456, 0.000 | 0.020 / 0.000 | 0.000 / [1, 1] | yes |
+| tgblc_iso_x1 | after | fast | 10 ns | 1.821 / 1.487, 1.821 | 0.034 / 1.484 | 0.000 / [1, 1] | yes |
+| tgblc_iso_x1 | after | fast | 10 us | 0.786 / 0.601, 0.000 | 0.020 / 0.000 | 0.000 / [1, 1] | yes |
+| spblc_iso_x1 | before | typ | 10 ns | 1.237 / 1.084, 1.237 | 1.610 / 1.237 | 0.000 / [1, 1] | yes |
+| spblc_iso_x1 | before | typ | 10 us | 0.557 / 0.486, 0.000 | 0.024 / 0.000 | 0.000 / [1, 1] | yes |
+| spblc_iso_x1 | before | slow | 10 ns | 1.241 / 1.072, 1.241 | 1.742 / 1.241 | 0.000 / [1, 1] | yes |
+| spblc_iso_x1 | before | slow | 10 us | 0.410 / 0.375, 0.000 | 0.039 / 0.000 | 0.000 / [1, 1] | yes |
+| spblc_iso_x1 | before | fast | 10 ns | 1.173 / 0.981, 1.173 | 1.486 / 1.173 | 0.000 / [1, 1] | yes |
+| spblc_iso_x1 | before | fast | 10 us | 0.586 / 0.499, 0.000 | 0.024 / 0.000 | 0.000 / [1, 1] | yes |
+| spblc_iso_x1 | after | typ | 10 ns | 1.859 / 1.544, 1.859 | 0.038 / 1.536 | 0.000 / [1, 1] | yes |
+| spblc_iso_x1 | after | typ | 10 us | 0.708 / 0.566, 0.000 | 0.020 / 0.000 | 0.000 / [1, 1] | yes |
+| spblc_iso_x1 | after | slow | 10 ns | 1.897 / 1.609, 1.897 | 0.041 / 1.602 | 0.000 / [1, 1] | yes |
+| spblc_iso_x1 | after | slow | 10 us | 0.507 / 0.434, 0.000 | 0.020 / 0.000 | 0.000 / [1, 1] | yes |
+| spblc_iso_x1 | after | fast | 10 ns | 1.765 / 1.450, 1.765 | 0.034 / 1.448 | 0.000 / [1, 1] | yes |
+| spblc_iso_x1 | after | fast | 10 us | 0.776 / 0.585, 0.000 | 0.020 / 0.000 | 0.000 / [1, 1] | yes |
+| tgblcg_iso_x1 | before | typ | 10 ns | 1.244 / 1.104, 1.244 | 2.120 / 1.244 | 0.000 / [1, 1] | yes |
+| tgblcg_iso_x1 | before | typ | 10 us | 0.557 / 1.584, 1.584 | 0.868 / 0.000 | 0.000 / [1, 1] | yes |
+| tgblcg_iso_x1 | before | slow | 10 ns | 1.244 / 1.084, 1.244 | 2.288 / 1.244 | 0.000 / [1, 1] | yes |
+| tgblcg_iso_x1 | before | slow | 10 us | 0.399 / 1.644, 1.644 | 0.654 / 0.000 | 0.000 / [1, 1] | yes |
+| tgblcg_iso_x1 | before | fast | 10 ns | 1.186 / 0.985, 1.186 | 1.942 / 1.186 | 0.000 / [1, 1] | yes |
+| tgblcg_iso_x1 | before | fast | 10 us | 0.587 / 1.708, 1.708 | 0.908 / 0.000 | 0.000 / [1, 1] | yes |
+| tgblcg_iso_x1 | after | typ | 10 ns | 2.077 / 2.063, 2.077 | 0.038 / 2.063 | 0.000 / [1, 1] | yes |
+| tgblcg_iso_x1 | after | typ | 10 us | 0.871 / 0.870, 0.000 | 0.020 / 0.000 | 0.000 / [1, 1] | yes |
+| tgblcg_iso_x1 | after | slow | 10 ns | 2.196 / 2.173, 2.196 | 0.041 / 2.173 | 0.000 / [1, 1] | yes |
+| tgblcg_iso_x1 | after | slow | 10 us | 0.655 / 0.654, 0.000 | 0.020 / 0.000 | 0.000 / [1, 1] | yes |
+| tgblcg_iso_x1 | after | fast | 10 ns | 1.926 / 1.907, 1.926 | 0.034 / 1.907 | 0.000 / [1, 1] | yes |
+| tgblcg_iso_x1 | after | fast | 10 us | 0.905 / 0.905, 0.000 | 0.020 / 0.000 | 0.000 / [1, 1] | yes |
+
+Clamp bench and lowest VDDL (nominal, no mismatch; bisection to 0.01 V):
+
+| cell | ver | corner | clamps VDDL on | clamps VDDL off (A 0/mid/1) | forced DC from Y=0 | off_ymin a0/amid/a1 V | I(VDDH) VDDL off nA | EN=0 DC I(VDDH) A=1/A=0 uA | lowest VDDL V |
+|---|---|---|---|---|---|---|---|---|---|
+| tgblc_iso_x1 | before | typ | True | True | True | 3.300/3.300/3.300 | 4.35e+03 | 4.35 / 4.07e-07 | 0.8328 |
+| tgblc_iso_x1 | after | typ | True | True | True | 3.300/3.300/3.300 | 0.000308 | 3.38e-07 / 3.38e-07 | 0.8328 |
+| tgblc_iso_x1 | before | slow | True | True | True | 3.000/3.000/3.000 | 2.33e+03 | 2.33 / 3.07e-05 | 0.8328 |
+| tgblc_iso_x1 | after | slow | True | True | True | 3.000/3.000/3.000 | 0.0251 | 2.51e-05 / 2.51e-05 | 0.8328 |
+| tgblc_iso_x1 | before | fast | True | True | True | 3.600/3.600/3.600 | 7.61e+03 | 7.61 / 5.57e-07 | - |
+| tgblc_iso_x1 | after | fast | True | True | True | 3.600/3.600/3.600 | 0.000528 | 5.51e-07 / 5.51e-07 | - |
+| spblc_iso_x1 | before | typ | True | True | True | 3.300/3.300/3.300 | 4.17e+03 | 4.17 / 4.03e-07 | 0.8328 |
+| spblc_iso_x1 | after | typ | True | True | True | 3.300/3.300/3.300 | 0.000301 | 3.34e-07 / 3.34e-07 | 0.8328 |
+| spblc_iso_x1 | before | slow | True | True | True | 3.000/3.000/3.000 | 2.22e+03 | 2.22 / 3.06e-05 | 0.8328 |
+| spblc_iso_x1 | after | slow | True | True | True | 3.000/3.000/3.000 | 0.025 | 2.5e-05 / 2.5e-05 | 0.825 |
+| spblc_iso_x1 | before | fast | True | True | True | 3.600/3.600/3.600 | 7.35e+03 | 7.35 / 5.57e-07 | - |
+| spblc_iso_x1 | after | fast | True | True | True | 3.600/3.600/3.600 | 0.000526 | 5.51e-07 / 5.51e-07 | - |
+| tgblcg_iso_x1 | before | typ | True | True | True | 3.300/3.300/3.300 | 5.39e+03 | 5.39 / 4.07e-07 | 0.8328 |
+| tgblcg_iso_x1 | after | typ | True | True | True | 3.300/3.300/3.300 | 0.000332 | 3.38e-07 / 3.38e-07 | 0.8328 |
+| tgblcg_iso_x1 | before | slow | True | True | True | 3.000/3.000/3.000 | 2.96e+03 | 2.96 / 3.07e-05 | 0.8406 |
+| tgblcg_iso_x1 | after | slow | True | True | True | 3.000/3.000/3.000 | 0.0251 | 2.51e-05 / 2.51e-05 | 0.8328 |
+| tgblcg_iso_x1 | before | fast | True | True | True | 3.600/3.600/3.600 | 8.98e+03 | 8.98 / 5.57e-07 | - |
+| tgblcg_iso_x1 | after | fast | True | True | True | 3.600/3.600/3.600 | 0.000546 | 5.51e-07 / 5.51e-07 | - |
+
+Layout (tide_step.signoff on the 9 cells, /work/explore/tgiso/signoff.md): DRC 0, LVS match, template ok, truth table pass (extracted, typ) for all; sites BEFORE -> AFTER (area um^2): tgblc_iso x1 25 -> 17 (136.08 -> 92.53), x2 26 -> 19 (141.52 -> 103.42), x4 35 -> 27 (190.51 -> 146.97); tgblcg_iso 31 -> 22 (168.74 -> 119.75), 31 -> 24 (168.74 -> 130.64), 40 -> 32 (217.73 -> 174.18); spblc_iso 24 -> 15 (130.64 -> 81.65), 24 -> 17 (130.64 -> 92.53), 33 -> 25 (179.63 -> 136.08): the six lv devices sit in the row's otherwise empty lv half and the 2.8 um MPK is gone.
