@@ -56,7 +56,21 @@ INV_MIN = (0.30, 0.30)
 # inverters after the NAND2 (TG family; benches/README.md "isochain")
 ISO_OUT = {1: [INV_MIN, INV1], 2: [INV_MIN, INV2], 4: [INV_MIN, (0.50, 0.60), INV1, INV4]}
 SIZES = {
-    "cclc": dict(wni=0.74, wpi=1.12, wn=2.40, wp=0.30, lp=0.40, wpn=2.24, wnb=0.42, wpb=0.55, wpk=0, lpk=10.0),
+    # wk/lk: the B keeper MKB (B -> AN, or DN in the iso cells; gate Y). With VDDL off both input NMOS are off and
+    #   nothing held the latch's low node B: it drifted up to ~0.9 V (typ, 30-90 ms) and opened the output NMOS
+    #   (18 uA typ / 7.7 uA slow / 129 uA fast from VDDH, schematic DC); MKB holds B at AN/DN (= 0 V with VDDL off)
+    #   while Y = 1 and is off while Y = 0. Its source on the complementary input (not VSS) turns the A-fall edge's
+    #   fight into help: AN rises first and charges B towards VDDL through MKB (schematic typ: tPHL 465 -> 421 ps,
+    #   lowest VDDL 0.915 -> 0.907 V; a VSS-sourced keeper gated by C cost 0.915 -> 0.99 V).
+    # wpd: MPD, a gate-only hv PMOS (gate C, drain = source = VDDH): coupling capacitance from C to VDDH so that a
+    #   VDDH ramp with VDDL off lifts C before B (the output PMOS's gate couples B up): the latch powers up into
+    #   B = 0, C = 1, Y = 1 (the iso cells' clamp value) instead of Y = 0 / B mid-rail (before: iso powered up to
+    #   Y = 0 at every corner). Per drive (the output PMOS on B grows with the drive): x1 wpd 1.0 (10 ns ramp: Y >
+    #   0.9 VDDH within 1 ns of the ramp's end, 10 us ramp: Y within 10 % of VDDH after half the ramp, 3 corners;
+    #   MPD 2.0 / MP2 0.6 changed nothing measurable), x2 wpd 3.0 + wk 0.6 (10 ns: within 0.7/-/3.9 ns typ/slow/
+    #   fast), x4 wpd 6.0 + wk 1.2 (10 ns: Y lags 27/-/67 ns before it reaches the clamp; 10 us tracks).
+    "cclc": dict(wni=0.74, wpi=1.12, wn=2.40, wp=0.30, lp=0.40, wpn=2.24, wnb=0.42, wpb=0.55, wpk=0, lpk=10.0,
+                 wk=0.30, lk=0.45, wk_x2=0.60, wk_x4=1.20, wpd=1.00, wpd_x2=3.00, wpd_x4=6.00),
     "tgblc": dict(wpt=0.30, lpt=2.0, lpt_iso=2.2, wnt=0.30, wp1=0.30, lp1=0.40, wn1=0.74,
                   wnn=0.74, wpn=0.30, wpk=0.30, lpk=2.8),
     "tgblcg": dict(wpt=0.30, lpt=2.5, lpt_iso=3.4, wnt=0.30, wp1=0.30, lp1=0.40, wn1=0.74,
@@ -232,6 +246,9 @@ def cdl(topo: str, drive: int, iso: bool = False, p: dict | None = None, out: tu
         title, dev = _cmlc(p, k, iso, stages)
     elif topo == "cclc":
         title = "cross-coupled level converter (CCLC): lv input inverter on VDDL, hv latch, hv output inverter"
+        if p.get("wk") and not p.get("direct"):
+            title += ("; B keeper MKB (gate Y, source on the complementary input) and power-up capacitor MPD on C "
+                      "(VDDL off: static, powers up to Y=1)")
         if iso:
             title += ("; EN=0 clamps Y=1 (lv ENB = !EN, lv NOR2 DN = !(A|ENB) and inverter D = !DN in front of "
                       "the latch")
@@ -267,6 +284,12 @@ def cdl(topo: str, drive: int, iso: bool = False, p: dict | None = None, out: tu
                 _m("MP2", c, "B", "VDDH", "VDDH", HVP, p.get("wp2", p["wp"]) * k, p["lp"])]
         if not p.get("direct"):
             dev += _chain("B", stages, "MNO", "MPO")
+            # power sequencing (SIZES["cclc"] wk, wpd): keeper of B gated by Y, sourced on the complementary input;
+            # the power-up capacitor MPD on C
+            if p.get("wk"):
+                dev.append(_m("MKB", "B", "Y", an, "VSS", HVN, p["wk"], p["lk"]))
+            if p.get("wpd"):
+                dev.append(_m("MPD", "VDDH", c, "VDDH", "VDDH", HVP, p["wpd"], p["lp"]))
     else:
         # front inverter MP1/MN1 on the virtual supply VX; back inverter MP2/MN2 on VDDH
         if topo == "tgblc":
