@@ -50,29 +50,43 @@ FRONT = {"cclc": {1: 1, 2: 2, 4: 3}, "cmlc": {1: 1, 2: 1, 4: 1}, "tg": {1: 1, 2:
 #         MN2 gate DN). wpn = each series PMOS of the NOR2 (as parallel stacks of <= 1.12). wpk > 0 adds the
 #         forced-clamp option (exploration only): an hv inverter of EN with a weak pull-up MPK (W wpk, L lpk) whose output E pulls B low through MNF.
 #   TG family (TG_ISO below): iso="lv" (chosen): lv ENB + lv NOR2 DN = !A & EN into the unchanged front, F = A | !EN,
-#         then the even chain ISO_OUT to Y. iso="mpk" (release 2): the plain front (AN = !A on VX) and an hv NAND2
+#         then the even chain ISO_OUT to Y. iso="mpk" (the earlier cells): the plain front (AN = !A on VX) and an hv NAND2
 #         Z1 = !(AN & EN) as the first stage of the output chain: MPB1 (gate AN), MNB1 (gate AN) in series with MNE
 #         (gate EN), and the clamp pull-up MPK (gate EN, W wpk, L lpk) VDDH -> Z1. wnn = each series NMOS of the
 #         NAND2 (2 x wnn/2 above 1.2 um).
 INV_MIN = (0.30, 0.30)
-# TG-family isolation sizes. iso="lv" (chosen, h30): the clamp is computed in the VDDL domain, DN = !A & EN
+# TG-family isolation sizes. iso="lv" (chosen): the clamp is computed in the VDDL domain, DN = !A & EN
 #   (lv ENB inverter MNEB/MPEB wnb/wpb, lv NOR2 DN = !(A | ENB): MNI/MNJ wlni each, series MPJ/MPI wlpn each) and
 #   DN drives the unchanged TG/SP front in place of A, so the front's output F = !DN = A | !EN and an even
 #   inverter chain (ISO_OUT) drives Y. No hv device sees EN: with VDDL off every lv node is 0 V, the front's input
 #   is a hard 0 and Y = VDDH is forced from any state; enabled, no current flows from VDDH but the front's
 #   designed TG/SP current while its input (DN) is high (EN = 1, A = 0), the same magnitude as the plain cell's
-#   with A = 1. iso="mpk" (the release-2 cells, exploration/history): hv NAND2 Z1 = !(AN & EN) with the clamp
+#   with A = 1. iso="mpk" (the earlier cells, kept for exploration): hv NAND2 Z1 = !(AN & EN) with the clamp
 #   pull-up MPK (gate EN, wpk/lpk), whose gate at EN = 1.2 V with its source at 3.3 V draws 3.7 uA typ from VDDH
 #   whenever enabled with A = 0, and a 10 ns VDDH ramp with A = 0, EN = 1 throws Y to 53-59 % of VDDH
-#   (/work/explore/tgiso). wnn/wpn: the NAND2's series NMOS / PMOS of that option.
+#   (benches/README.md "TG isolation from the VDDL side"). wnn/wpn: the NAND2's series NMOS / PMOS of that option.
 TG_ISO = dict(iso="lv", wnb=0.42, wpb=0.55, wlni=0.74, wlpn=1.12, wnn=0.74, wpn=0.30, wpk=0.30, lpk=2.8)
 # the TG family's isolation chains, even: iso="lv" from the front's output F, iso="mpk" after the NAND2 (benches/README.md
 # "isochain"). iso="lv" keeps them: the minimum inverter keeps the load on the slow-rising F small (tPLH / clamp entry);
 # a weak first pull-up (0.3/1.0, 0.3/2.0 PMOS) makes Y follow a 10 ns VDDH ramp from 1.96 / 1.77 V instead of 2.16 V
-# (typ) but costs typ tPHL 0.63 -> 0.90 / 1.48 ns (benches/README.md "TG iso h30")
+# (typ) but costs typ tPHL 0.63 -> 0.90 / 1.48 ns (benches/README.md "TG isolation from the VDDL side")
 ISO_OUT = {1: [INV_MIN, INV1], 2: [INV_MIN, INV2], 4: [INV_MIN, (0.50, 0.60), INV1, INV4]}
 SIZES = {
-    "cclc": dict(wni=0.74, wpi=1.12, wn=2.40, wp=0.30, lp=0.40, wpn=2.24, wnb=0.42, wpb=0.55, wpk=0, lpk=10.0),
+    # wk/lk: the B keeper MKB (B -> AN, or DN in the iso cells; gate Y). With VDDL off both input NMOS are off and
+    #   nothing held the latch's low node B: it drifted up to ~0.9 V (typ, 30-90 ms) and opened the output NMOS
+    #   (18 uA typ / 7.7 uA slow / 129 uA fast from VDDH, schematic DC); MKB holds B at AN/DN (= 0 V with VDDL off)
+    #   while Y = 1 and is off while Y = 0. Its source on the complementary input (not VSS) turns the A-fall edge's
+    #   fight into help: AN rises first and charges B towards VDDL through MKB (schematic typ: tPHL 465 -> 421 ps,
+    #   lowest VDDL 0.915 -> 0.907 V; a VSS-sourced keeper gated by C cost 0.915 -> 0.99 V).
+    # wpd: MPD, a gate-only hv PMOS (gate C, drain = source = VDDH): coupling capacitance from C to VDDH so that a
+    #   VDDH ramp with VDDL off lifts C before B (the output PMOS's gate couples B up): the latch powers up into
+    #   B = 0, C = 1, Y = 1 (the iso cells' clamp value) instead of Y = 0 / B mid-rail (before: iso powered up to
+    #   Y = 0 at every corner). Per drive (the output PMOS on B grows with the drive): x1 wpd 1.0 (10 ns ramp: Y >
+    #   0.9 VDDH within 1 ns of the ramp's end, 10 us ramp: Y within 10 % of VDDH after half the ramp, 3 corners;
+    #   MPD 2.0 / MP2 0.6 changed nothing measurable), x2 wpd 3.0 + wk 0.6 (10 ns: within 0.7/-/3.9 ns typ/slow/
+    #   fast), x4 wpd 6.0 + wk 1.2 (10 ns: Y lags 27/-/67 ns before it reaches the clamp; 10 us tracks).
+    "cclc": dict(wni=0.74, wpi=1.12, wn=2.40, wp=0.30, lp=0.40, wpn=2.24, wnb=0.42, wpb=0.55, wpk=0, lpk=10.0,
+                 wk=0.30, lk=0.45, wk_x2=0.60, wk_x4=1.20, wpd=1.00, wpd_x2=3.00, wpd_x4=6.00),
     "tgblc": dict(wpt=0.30, lpt=2.0, lpt_iso=2.2, wnt=0.30, wp1=0.30, lp1=0.40, wn1=0.74, **TG_ISO),
     "tgblcg": dict(wpt=0.30, lpt=2.5, lpt_iso=3.4, wnt=0.30, wp1=0.30, lp1=0.40, wn1=0.74, **TG_ISO),
     # CMLC (issue 13): benches/cmlc/README.md has the sweeps behind every value
@@ -273,6 +287,9 @@ def cdl(topo: str, drive: int, iso: bool = False, p: dict | None = None, out: tu
         title, dev = _cmlc(p, k, iso, stages)
     elif topo == "cclc":
         title = "cross-coupled level converter (CCLC): lv input inverter on VDDL, hv latch, hv output inverter"
+        if p.get("wk") and not p.get("direct"):
+            title += ("; B keeper MKB (gate Y, source on the complementary input) and power-up capacitor MPD on C "
+                      "(VDDL off: static, powers up to Y=1)")
         if iso:
             title += ("; EN=0 clamps Y=1 (lv ENB = !EN, lv NOR2 DN = !(A|ENB) and inverter D = !DN in front of "
                       "the latch")
@@ -308,6 +325,12 @@ def cdl(topo: str, drive: int, iso: bool = False, p: dict | None = None, out: tu
                 _m("MP2", c, "B", "VDDH", "VDDH", HVP, p.get("wp2", p["wp"]) * k, p["lp"])]
         if not p.get("direct"):
             dev += _chain("B", stages, "MNO", "MPO")
+            # power sequencing (SIZES["cclc"] wk, wpd): keeper of B gated by Y, sourced on the complementary input;
+            # the power-up capacitor MPD on C
+            if p.get("wk"):
+                dev.append(_m("MKB", "B", "Y", an, "VSS", HVN, p["wk"], p["lk"]))
+            if p.get("wpd"):
+                dev.append(_m("MPD", "VDDH", c, "VDDH", "VDDH", HVP, p["wpd"], p["lp"]))
     else:
         # front inverter MP1/MN1 on the virtual supply VX; back inverter MP2/MN2 on VDDH. An iso="lv" cell feeds
         # the front with the lv DN = !A & EN instead of A; its output is then F = A | !EN (else AN = !A)

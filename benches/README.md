@@ -33,9 +33,9 @@ among the variants meeting it, the lowest static current summed over A = 0 and A
 | CCLC iso NOR2 series PMOS 2.24, as two parallel one-finger stacks (MPJ1/MPI1, MPJ2/MPI2) | isocclc | slow tPHL X1 1.19 / X4 1.41 ns; 1.12: 1.30 / 1.65 ns. Written as one 2.24 stack, the template folds it into two stacks with separate middle nodes and LVS fails |
 | CCLC iso ENB inverter 0.42/0.55 | isocclc | enable edges 0.02-0.04 ns slower than 0.74/1.12 (slow 1.28 ns), smaller EN load |
 | CCLC iso clamp latched, not forced | isocclc, isoclamp | forced variant (hv EN inverter with MPK 0.3/10 or 0.3/40, MNK, MNF on B; 19 devices) costs 1.0 / 0.25 uA whenever EN=1; chosen: 0.5 pA |
-| TG family iso (h30, chosen): lv ENB + lv NOR2 DN = !A & EN feed the unchanged front in place of A (F = A \| !EN), then the even chains below; no hv device sees EN (upconv iso="lv") | TG iso h30 | enabled: I(VDDH) A=1 0.34 pA, A=0 4.35 uA typ = the front's designed current (was 4.35 uA at A=1 plus 3.7 uA MPK at A=0); VDDL off: Y = VDDH from every state, A/EN held anywhere 0-1.2 V included (was Y = 0, 24 uA typ with EN held >= 0.8 V); 10 ns VDDH ramp A=0 EN=1: Y <= 0.04 V (was 1.66-1.80 V); slow worst edge X1/X2/X4 1.24/1.41/1.51 ns (was 1.74/1.95/1.98) |
-| TG iso h30: NOR2 series PMOS 1.12 (one stack), no A inverter in the data path (NOR2 on A and ENB) | TG iso h30 | 2.24: slow tPHL 1.07 vs 1.15 ns, tPLH unchanged, 2 more lv devices |
-| TG iso h30: chains kept (S first), X4 4 stages | TG iso h30 | S 0.3/1.0 or 0.3/2.0 PMOS (Y follows a 10 ns VDDH ramp from 1.96 / 1.77 V instead of 2.16 V typ): typ tPHL 0.90 / 1.48 ns vs 0.63; X4 (0.5/0.6)-INV4: slow 1.74 ns vs 1.51, INV1-INV4 2.19 ns |
+| TG family iso (chosen): lv ENB + lv NOR2 DN = !A & EN feed the unchanged front in place of A (F = A \| !EN), then the even chains below; no hv device sees EN (upconv iso="lv") | TG isolation from the VDDL side | enabled: I(VDDH) A=1 0.34 pA, A=0 4.35 uA typ = the front's designed current (was 4.35 uA at A=1 plus 3.7 uA MPK at A=0); VDDL off: Y = VDDH from every state, A/EN held anywhere 0-1.2 V included (was Y = 0, 24 uA typ with EN held >= 0.8 V); 10 ns VDDH ramp A=0 EN=1: Y <= 0.04 V (was 1.66-1.80 V); slow worst edge X1/X2/X4 1.24/1.41/1.51 ns (was 1.74/1.95/1.98) |
+| TG isolation: NOR2 series PMOS 1.12 (one stack), no A inverter in the data path (NOR2 on A and ENB) | TG isolation from the VDDL side | 2.24: slow tPHL 1.07 vs 1.15 ns, tPLH unchanged, 2 more lv devices |
+| TG isolation: chains kept (S first), X4 4 stages | TG isolation from the VDDL side | S 0.3/1.0 or 0.3/2.0 PMOS (Y follows a 10 ns VDDH ramp from 1.96 / 1.77 V instead of 2.16 V typ): typ tPHL 0.90 / 1.48 ns vs 0.63; X4 (0.5/0.6)-INV4: slow 1.74 ns vs 1.51, INV1-INV4 2.19 ns |
 | TG family iso (release 2, iso="mpk"): clamp = pull-up MPK (gate EN) of an hv NAND2 Z1 = !(AN&EN) after the unchanged front | isonand | only a PMOS gated by EN sees EN = 0 on the hv side with VDDL off; it conducts at EN = 1 too (static current with A = 0) |
 | TG iso NAND2 N 0.74 (each, in series) / P 0.3 | isonand | slow tPHL 1.65, clamp 2.44 ns (MPK 0.3/4); N 1.48 / P 1.5: 2.55 / 3.61 ns; N 0.5: tPHL 1.83, release 1.41 ns |
 | TG iso: minimum inverter 0.3/0.3 right after the NAND2 | isonand | clamp 2.44 ns slow; 0.5/0.6: 2.78; INV1: 3.79 (MPK 0.3/4) |
@@ -361,9 +361,9 @@ lowest VDDL. The kit's sg13g2_LevelUp extracted on the same bench: 559/646 ps. (
 with `upconv.cdl("cclc", 1, p=dict(wn=..., wp=...), out=[(n, p)], name=...)`, `tide-step synth`,
 `sim.extract`, `benches.bench`.)
 
-### TG iso h30
+### TG isolation from the VDDL side
 
-The TG-family isolation clamp moved to the VDDL domain (upconv TG_ISO iso="lv"): lv ENB = !EN, lv NOR2 DN = !(A | ENB) = !A & EN drives the unchanged TG/SP front in place of A, whose output F = A | !EN feeds the even chain ISO_OUT. Independent decks, schematic (kit default pre_layout=1), BEFORE = the iso="mpk" cells of release 2: /work/explore/tgiso (tgdeck.py: DC with .nodeset from every front/output state, VDDH / VDDL ramps of 10 ns and 10 us; benchcmp.py: benches.bench / en_bench / clamp_bench / lowest_vddl). Currents in uA unless stated.
+The TG-family isolation clamp moved to the VDDL domain (upconv TG_ISO iso="lv"): lv ENB = !EN, lv NOR2 DN = !(A | ENB) = !A & EN drives the unchanged TG/SP front in place of A, whose output F = A | !EN feeds the even chain ISO_OUT. Independent decks, schematic (kit default pre_layout=1), BEFORE = the earlier iso="mpk" cells (own decks: DC with .nodeset from every front/output state, VDDH / VDDL ramps of 10 ns and 10 us; benches.bench / en_bench / clamp_bench / lowest_vddl). Currents in uA unless stated.
 
 Delays (benches.bench at the cell's load, en_bench; worst edge = max of tPLH, tPHL, clamp, release). The TG front's slow edge (F rising through MPT) now lands on Y rising: tPLH and release are slower, tPHL and the clamp entry much faster, the worst edge 25-29 % faster at every corner and drive; Cin(A) 3.7 fF (was 7.3), Cin(EN) 1.95 fF (was 7.3).
 
@@ -511,4 +511,4 @@ Clamp bench and lowest VDDL (nominal, no mismatch; bisection to 0.01 V):
 | tgblcg_iso_x1 | before | fast | True | True | True | 3.600/3.600/3.600 | 8.98e+03 | 8.98 / 5.57e-07 | - |
 | tgblcg_iso_x1 | after | fast | True | True | True | 3.600/3.600/3.600 | 0.000546 | 5.51e-07 / 5.51e-07 | - |
 
-Layout (tide_step.signoff on the 9 cells, /work/explore/tgiso/signoff.md): DRC 0, LVS match, template ok, truth table pass (extracted, typ) for all; sites BEFORE -> AFTER (area um^2): tgblc_iso x1 25 -> 17 (136.08 -> 92.53), x2 26 -> 19 (141.52 -> 103.42), x4 35 -> 27 (190.51 -> 146.97); tgblcg_iso 31 -> 22 (168.74 -> 119.75), 31 -> 24 (168.74 -> 130.64), 40 -> 32 (217.73 -> 174.18); spblc_iso 24 -> 15 (130.64 -> 81.65), 24 -> 17 (130.64 -> 92.53), 33 -> 25 (179.63 -> 136.08): the six lv devices sit in the row's otherwise empty lv half and the 2.8 um MPK is gone.
+Layout (tide_step.signoff on the 9 cells): DRC 0, LVS match, template ok, truth table pass (extracted, typ) for all; sites BEFORE -> AFTER (area um^2): tgblc_iso x1 25 -> 17 (136.08 -> 92.53), x2 26 -> 19 (141.52 -> 103.42), x4 35 -> 27 (190.51 -> 146.97); tgblcg_iso 31 -> 22 (168.74 -> 119.75), 31 -> 24 (168.74 -> 130.64), 40 -> 32 (217.73 -> 174.18); spblc_iso 24 -> 15 (130.64 -> 81.65), 24 -> 17 (130.64 -> 92.53), 33 -> 25 (179.63 -> 136.08): the six lv devices sit in the row's otherwise empty lv half and the 2.8 um MPK is gone.
