@@ -61,14 +61,20 @@ SIZES = {
                   wnn=0.74, wpn=0.30, wpk=0.30, lpk=2.8),
     "tgblcg": dict(wpt=0.30, lpt=2.5, lpt_iso=3.4, wnt=0.30, wp1=0.30, lp1=0.40, wn1=0.74,
                    wnn=0.74, wpn=0.30, wpk=0.30, lpk=2.8),
-    # CMLC (issue 13): benches/cmlc/README.md has the sweeps behind every value
+    # CMLC: benches/cmlc/README.md has the sweeps behind every value
     # wpi_iso: the iso front's lv inverter MPA (D = !DN, gate of MN2/MN7), 2 fingers: iso tPLH (benches/cmlc/README.md)
     # wp2_x4: the X4 cells keep the mirror MP2 at 1.2 (with 1.8 no placement of cmlc_x4/cmlc_iso_x4 routes)
+    # wk/lk: the keeper MNK of Q = 0 (gate QC, source DN/AN; _keeper): without it Q is held only by MN2 (gate D, 0
+    #   with VDDL off), so cmlc_iso_x1 left its clamp 9-14 ms (typ) after VDDL dropped and came up with Q mid-rail
+    #   (1.8-2.2 V, Y 0.01-0.2 V, 4-136 uA from VDDH) when VDDH rose first; cmlc_x1 at fast held Q at 3.19 V by
+    #   leakage only (1.8 nA through MPO). With MNK 0.3/0.45: Y = VDDH after both VDDH ramps at typ/slow/fast
+    #   (VDDL off), every half-powered DC state <= pA-level, schematic delays within -3/+2 %, lowest VDDL
+    #   unchanged or lower (benches/cmlc/README.md "Half-powered states").
     # *_iso_x2: cmlc_iso_x2 needs a stronger core than cmlc_x2 to meet LevelUp's delays at the X2 load (its iso
     #   front costs ~80 ps on tPLH): MN2 3.6 (3 fingers; MN7/MN6 1.2 so the D-gated MN7 folds into 0.4 um
     #   fingers), mirror MP2 2.4
     "cmlc": dict(wni=0.74, wpi=1.12, wpi_iso=2.24, wn1=1.2, wp1=0.30, wp2=1.80, wp2_x4=1.20, wn2=2.4, wp4=0.30, lp4=0.80, wp5=0.30,
-                 wn5=0.50, wa=1.0, wp6=0.30, wp7=1.20, wr=0.30, lp=0.40, aux=1, xreset=0,
+                 wn5=0.50, wa=1.0, wp6=0.30, wp7=1.20, wr=0.30, lp=0.40, aux=1, xreset=0, wk=0.30, lk=0.45,
                  wn2_iso_x2=3.6, wa_iso_x2=1.2, wp2_iso_x2=2.4,
                  wpn=2.24, wnb=0.42, wpb=0.55),
     "spblc": dict(wps=0.30, lps=1.0, lps_iso=1.2, wp1=0.30, lp1=0.40, wn1=0.74,
@@ -135,8 +141,23 @@ def _iso_front(p: dict) -> list[str]:
                   _m("MPA", "D", "DN", "VDDL", "VDDL", LVP, p["wpi"], 0.13)]
 
 
+def _keeper(p: dict, dn: str) -> list[str]:
+    """MNK, the NMOS keeper of Q = 0 (power sequencing, benches/cmlc/README.md "Half-powered states"): gate QC,
+    source DN (the lv complement input, plain AN). It makes Q/QC a full latch that needs no lv input: with VDDL
+    off (D = DN = 0) QC has only pull-ups, so QC = 1 and MNK holds Q = 0 (Y = 1) for as long as VDDL stays off,
+    and a VDDH power-up with VDDL off resolves to Q = 0. Its source on DN instead of VSS keeps it out of the
+    conversion: when A falls DN rises to VDDL first, so MNK pulls Q up to DN instead of fighting the mirror,
+    and above DN it fights with Vgs = QC - VDDL only (to VSS, 0.3/0.45 stalls Q at 0.88 V at typ VDDL 0.75 V and
+    even 0.3/2.0 fails there). Exploration switches: p["wk"] = 0 drops it; p["ksrc"] = "VSS", p["kgate"] = "Y"
+    are the measured alternatives."""
+    if not p.get("wk"):
+        return []
+    src = "VSS" if p.get("ksrc") == "VSS" else dn
+    return [_m("MNK", "Q", p.get("kgate", "QC"), src, "VSS", HVN, p["wk"], p["lk"])]
+
+
 def _cmlc(p: dict, k: float, iso: bool, stages) -> tuple[str, list[str]]:
-    """Current-mirror level converter with the transition-only auxiliary pull-down (issue 13; second seed paper,
+    """Current-mirror level converter with the transition-only auxiliary pull-down (second seed paper,
     ported to SG13G2, benches/cmlc/README.md). In-phase input D (plain: A) and its complement DN (plain: AN, lv
     inverter), both VDDL-level; everything else hv on VDDH. Q = !Y is the converter node, QC = !Q its latch
     partner, Y = inverter(Q).
@@ -180,6 +201,7 @@ def _cmlc(p: dict, k: float, iso: bool, stages) -> tuple[str, list[str]]:
             _m("MP2", "Q", "M", "VDDH", "VDDH", HVP, p["wp2"] * k, lp),
             _m("MN2", "Q", d, "VSS", "VSS", HVN, p["wn2"] * k, 0.45),
             _m("MP4", "Q", "QC", "VDDH", "VDDH", HVP, p["wp4"], p["lp4"]),
+            *_keeper(p, dn),
             _m("MP5", "QC", "Q", "VDDH", "VDDH", HVP, p["wp5"] * nf, lp),
             _m("MN5", "QC", dn, "VSS", "VSS", HVN, p["wn5"], 0.45),
             _m("MPR1", "M", "QC", "VDDH", "VDDH", HVP, p["wr"], lp)]

@@ -1,4 +1,4 @@
-# CMLC: current-mirror level converter with a transition-only auxiliary pull-down (issue 13)
+# CMLC: current-mirror level converter with a transition-only auxiliary pull-down
 
 Ported from the second seed paper (../shared/seeds/001_*.txt) to SG13G2: input domain VDDL (1.2 V, sg13_lv
 input inverter), everything else sg13_hv on VDDH (3.3 V). Netlist generator: `tide_step/circuits/upconv.py`
@@ -30,8 +30,8 @@ Choices where the paper is ambiguous or does not work as written in this kit, wi
   bench-window current to 0.8/1.2 pA, but the cell then does not route on the template
   (`tide-step synth`: "nets A, AN, M, M2, Q, QC, X, X2, Y cannot be routed ... (hv: 11, lv: 7) (tried 60
   placements)", 8 min). Not used: the cells have 18 devices (X1), 22 (X2/X4), 26/30 iso.
-- **Y from an inverter on Q** (as CCLC). X1: one 1.2/1.5 inverter. X2/X4 (since the session of 2026-12-16,
-  "Output chains X2/X4" below): 1.2/1.5 on Q, then cmlc_x2 INV2-INV2, cmlc_x4 / cmlc_iso_x4 / cmlc_iso_x2
+- **Y from an inverter on Q** (as CCLC). X1: one 1.2/1.5 inverter. X2/X4 ("Output chains X2/X4"
+  below): 1.2/1.5 on Q, then cmlc_x2 INV2-INV2, cmlc_x4 / cmlc_iso_x4 / cmlc_iso_x2
   INV2-INV4 (`OUT["cmlc"]`, `CMLC_ISO_OUT`). Earlier: X2 INV1-INV1-INV2, X4 one INV4 on Q (the X4 3-stage chain
   INV1-INV2-INV4 did not route within 25 min then; with INV4 on Q the template folded every Q-gated device into
   4 fingers, so MP5/MPR2 were 4 x 0.3 and MN6 4 x 0.3, and X2 was marked `probe=X2` so its fingers are contacted:
@@ -83,7 +83,7 @@ MP5 0.3/0.4; MN5 0.5/0.45; MN6 = MN7 1.0/0.45; MP6 0.3/0.4, MP7 1.2/0.4; MPR1/MP
 E(VDDH) rise/fall 552/420 fJ, E(VDDL) -1/22 fJ, Cin(A) 16.4 fF (pre_layout=0); sg13g2_inv_1: see
 reports/level_converters.md.
 
-## Low-VDDL resize (issue 13, branch cmlc-vddl)
+## Low-VDDL resize
 
 All numbers extracted (our layout, Magic, device models pre_layout=0 as `tide_step.charz.sim.extracted_netlist`),
 typ delays and currents on `tide_step.charz.benches.bench` (X1 load 19.6 fF, I = average over 2 ns, 20 ns after
@@ -136,7 +136,7 @@ not taken).
 MPA 1.12, 556/631 with 2.24; on the plain cell the same change on MPI gives 453/560 but +5.4 um^2 and 3.6 nA in
 the A=1 window, so the plain cells keep 1.12). All else unchanged. `SIZES["cmlc"]`, `OUT["cmlc"]` in
 tide_step/circuits/upconv.py; cells rewritten by `python -m tide_step.circuits.upconv --write-cells` (cmlc_lv_x1, the
-tide_step.studies.size output of issue 15, is not touched).
+tide_step.studies.size output, is not touched).
 
 Rejected for X2 (3-stage chain kept, first stage see below): one stage on Q, INV2 (1.48/3.0) 536/734 ps, 2.4/3.0 584/679,
 1.8/3.0 554/717 ps, but each draws 76-88 nA from VDDH 20 ns after A falls (A=0): the layout puts the floating
@@ -190,7 +190,7 @@ the lowest VDDL (above), MP2 only the mirror's tPHL, so the X4 cells keep MN2 2.
 tide_step/circuits/upconv.py SIZES). With the 3-stage chain adopted since ("Output chains X2/X4") they synthesise
 at 36 sites; MP2 1.8 at X4 was not re-tried with that chain (the X4 cells meet their delay targets with 1.2).
 
-## Measured against the issue's targets (cmlc_x1, before the low-VDDL resize)
+## Measured against the specification's targets (cmlc_x1, before the low-VDDL resize)
 
 | target | measured | met? |
 |---|---|---|
@@ -223,7 +223,7 @@ At the low-VDDL resize, all six (cmlc_x1/x2/x4, cmlc_iso_x1/x2/x4): kit DRC (ext
 (136.08); X2/X4 and iso: "Output chains X2/X4" below (signed off with `python -m tide_step.signoff`, abutment
 rows included).
 
-## Output chains X2/X4 (adopted, session of 2026-12-16, branch hcm)
+## Output chains X2/X4 (adopted)
 
 The X4 cells used to drive Y from the latch node Q through one INV4 (2.96/6.0): Q, pulled up only by the mirror,
 carried the whole INV4 gate. The X2 cells had 1.2/1.5-INV1-INV2 and missed LevelUp at the X2 load (642/781,
@@ -286,7 +286,7 @@ the lv NOR2/inverters) extracted: far below 1 nA (tests/test_cmlc.py `test_stati
 covers X1, X2, X4, iso X2/X4).
 
 The Monte Carlo study now measures static current the same way, per sample: after each sample's transient a
-two-point DC sweep of A (0, then VDDL) on that sample's own mismatch draw (tide_step/charz/mc.py); the issue-13
+two-point DC sweep of A (0, then VDDL) on that sample's own mismatch draw (tide_step/charz/mc.py); the CMLC
 rows of reports/open_figures.md read these. reports/mc_study.md (`make study`, 200 samples, typ, extracted, mean):
 I(VDDH) 1.1-2.6 pA and I(VDDL) 32-46 pA (plain) / 193-230 pA (iso) for all six cells in both states, with every
 sample's two DC points at opposite rails ('DC state' 200/200): all 24 rows met. The transient's average 0.1-2 ns
@@ -295,3 +295,17 @@ before the next edge, which these rows used to read, is kept there as 'settling 
 bench-window section above); it is a settling figure, not a static one. (A helper's earlier run of this section on
 an older layout measured 9.8 nA for cmlc_x4 A=1 in that window; on the signed-off cell of the main job it is
 -0.15 nA.)
+
+## Half-powered states: the keeper MNK of Q = 0
+
+Without a keeper, Q = 0 is held only by MN2 (gate D), which is off whenever VDDL is off: cmlc_iso_x1 left its
+clamp (Y = 1) 9-14 ms (typ) / 46-118 us (slow) after VDDL dropped, and with VDDH coming up while VDDL stayed off Q
+settled mid-rail (1.8-2.2 V; Y 0.01-0.2 V; 4-136 uA from VDDH). MNK (hv NMOS 0.30/0.45, drain Q, gate QC, source
+DN in the iso cells, AN in the plain ones; `_keeper` in tide_step/circuits/upconv.py) makes Q/QC a full latch that
+needs no lv input: with VDDL off QC has only pull-ups, so QC = 1 and MNK holds Q = 0, and a VDDH power-up with
+VDDL off resolves to Q = 0 (Y = 1, the clamp value). Its source on the lv complement input instead of VSS keeps
+it out of the conversion: when A falls, DN rises to VDDL first and MNK pulls Q up towards it instead of fighting
+the mirror (a VSS-sourced 0.30/0.45 keeper stalls Q at 0.88 V at typ with VDDL 0.75 V; even 0.30/2.0 fails
+there). Schematic, kit models, typ/slow/fast: Y = VDDH after both VDDH ramps with VDDL off, every half-powered
+DC state at pA level, delays within -3/+2 %, lowest VDDL unchanged or lower. The extracted figures are those of
+reports/power_sequencing.md (`make sequencing`).
