@@ -18,7 +18,6 @@ MN4 X QC VSS VSS sg13_hv_nmos W=1.200u L=0.450u m=1
 MP2 Q M VDDH VDDH sg13_hv_pmos W=2.400u L=0.400u m=1
 MN2 Q D VSS VSS sg13_hv_nmos W=3.600u L=0.450u m=1
 MP4 Q QC VDDH VDDH sg13_hv_pmos W=0.300u L=0.800u m=1
-MNK Q QC DN VSS sg13_hv_nmos W=0.300u L=0.450u m=1
 MP5 QC Q VDDH VDDH sg13_hv_pmos W=0.300u L=0.400u m=1
 MN5 QC DN VSS VSS sg13_hv_nmos W=0.500u L=0.450u m=1
 MPR1 M QC VDDH VDDH sg13_hv_pmos W=0.300u L=0.400u m=1

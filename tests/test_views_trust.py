@@ -292,6 +292,42 @@ endmodule
     assert got == {"ON_FOLLOW": "0 0", "OFF_UNISOLATED": "1 0", "ON_CLAMP": "1 1", "OFF_ISOLATED": "1 1"}, out
 
 
+def test_verilog_latched_clamp_powers_up_clamped(tmp_path):
+    """VDDH powering up with VDDL off: a latched clamp declared `clamp_powerup=1` (cclc_iso_x1) comes up at the
+    clamp value; the forced one (tgblc_iso_x1) is clamped anyway; once VDDL is on both follow A again, and VDDL
+    going off after that (not isolated) keeps the last value in the latched model."""
+    specs = _source_specs()
+    assert liberty.clamp_powerup(specs["cclc_iso_x1"]) and not liberty.clamp_powerup(specs["tgblc_iso_x1"])
+    tb = tmp_path / "tb.v"
+    tb.write_text("""`timescale 1ns/1ps
+module tb;
+  reg a, en, vddl_r, vddh_r; wire yf, yl;
+  wire vddl = vddl_r, vddh = vddh_r;
+  supply0 VSS;
+  tgblc_iso_x1 f (.A(a), .EN(en), .Y(yf), .VDDL(vddl), .VDDH(vddh), .VSS(VSS));
+  cclc_iso_x1 l (.A(a), .EN(en), .Y(yl), .VDDL(vddl), .VDDH(vddh), .VSS(VSS));
+  initial begin
+    vddl_r = 0; vddh_r = 0; a = 1'bx; en = 1'bx; #5;
+    $display("BOTH_OFF %b %b", yf, yl);
+    vddh_r = 1; #5;
+    $display("VDDH_UP %b %b", yf, yl);
+    vddl_r = 1; en = 1; a = 0; #5;
+    $display("ON_FOLLOW %b %b", yf, yl);
+    vddl_r = 0; a = 1'bx; en = 1'bx; #5;
+    $display("OFF_UNISOLATED %b %b", yf, yl);
+    $finish;
+  end
+endmodule
+""")
+    exe = tmp_path / "sim"
+    c = subprocess.run([_tool("iverilog"), "-g2012", "-DUSE_POWER_PINS", "-o", str(exe), str(tb),
+                        str(VIEWS / "tide_step.v")], capture_output=True, text=True)
+    assert c.returncode == 0, c.stderr
+    out = subprocess.run([_tool("vvp"), "-n", str(exe)], capture_output=True, text=True, timeout=60).stdout
+    got = dict(ln.split(" ", 1) for ln in out.splitlines() if ln[:1].isupper())
+    assert got == {"BOTH_OFF": "x x", "VDDH_UP": "1 1", "ON_FOLLOW": "0 0", "OFF_UNISOLATED": "1 0"}, out
+
+
 def test_level_shifter_voltage_ranges_from_the_monte_carlo():
     specs = _source_specs()
     mc = {c: views.mc_lowest_vddl(ROOT / "reports/mc_study.md", c) for c in ("typ", "slow")}

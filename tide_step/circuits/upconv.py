@@ -84,9 +84,11 @@ SIZES = {
     #   Y = 0 at every corner). Per drive (the output PMOS on B grows with the drive): x1 wpd 1.0 (10 ns ramp: Y >
     #   0.9 VDDH within 1 ns of the ramp's end, 10 us ramp: Y within 10 % of VDDH after half the ramp, 3 corners;
     #   MPD 2.0 / MP2 0.6 changed nothing measurable), x2 wpd 3.0 + wk 0.6 (10 ns: within 0.7/-/3.9 ns typ/slow/
-    #   fast), x4 wpd 6.0 + wk 1.2 (10 ns: Y lags 27/-/67 ns before it reaches the clamp; 10 us tracks).
+    #   fast), x4 wpd 6.0 (10 ns: Y lags 27/-/67 ns before it reaches the clamp; 10 us tracks).
+    #   wk stays 0.30 at every drive: MKB (gate Y = 1) fights the latch's PMOS pulling B up from DN while Y is still
+    #   high; at X4 a 1.2 um keeper held B near VDDL in the extracted layout (Y stuck at 1 on A falling).
     "cclc": dict(wni=0.74, wpi=1.12, wn=2.40, wp=0.30, lp=0.40, wpn=2.24, wnb=0.42, wpb=0.55, wpk=0, lpk=10.0,
-                 wk=0.30, lk=0.45, wk_x2=0.60, wk_x4=1.20, wpd=1.00, wpd_x2=3.00, wpd_x4=6.00),
+                 wk=0.30, lk=0.45, wpd=1.00, wpd_x2=3.00, wpd_x4=6.00),
     "tgblc": dict(wpt=0.30, lpt=2.0, lpt_iso=2.2, wnt=0.30, wp1=0.30, lp1=0.40, wn1=0.74, **TG_ISO),
     "tgblcg": dict(wpt=0.30, lpt=2.5, lpt_iso=3.4, wnt=0.30, wp1=0.30, lp1=0.40, wn1=0.74, **TG_ISO),
     # CMLC: benches/cmlc/README.md has the sweeps behind every value
@@ -97,12 +99,15 @@ SIZES = {
     #   (1.8-2.2 V, Y 0.01-0.2 V, 4-136 uA from VDDH) when VDDH rose first; cmlc_x1 at fast held Q at 3.19 V by
     #   leakage only (1.8 nA through MPO). With MNK 0.3/0.45: Y = VDDH after both VDDH ramps at typ/slow/fast
     #   (VDDL off), every half-powered DC state <= pA-level, schematic delays within -3/+2 %, lowest VDDL
-    #   unchanged or lower (benches/cmlc/README.md "Half-powered states").
+    #   unchanged or lower (benches/cmlc/README.md "Half-powered states"). Not in the cells (wk = 0): with MNK's
+    #   source on AN/DN no placement of cmlc_x1, cmlc_x2, cmlc_iso_x1/x4 or cmlc_lv_x1 routes on the template
+    #   (cmlc_x1: 175 placements, 1.09 M router search nodes); a VSS-sourced keeper routes (cmlc_x1 27 sites) but
+    #   fights the mirror on the A-falling edge at low VDDL.
     # *_iso_x2: cmlc_iso_x2 needs a stronger core than cmlc_x2 to meet LevelUp's delays at the X2 load (its iso
     #   front costs ~80 ps on tPLH): MN2 3.6 (3 fingers; MN7/MN6 1.2 so the D-gated MN7 folds into 0.4 um
     #   fingers), mirror MP2 2.4
     "cmlc": dict(wni=0.74, wpi=1.12, wpi_iso=2.24, wn1=1.2, wp1=0.30, wp2=1.80, wp2_x4=1.20, wn2=2.4, wp4=0.30, lp4=0.80, wp5=0.30,
-                 wn5=0.50, wa=1.0, wp6=0.30, wp7=1.20, wr=0.30, lp=0.40, aux=1, xreset=0, wk=0.30, lk=0.45,
+                 wn5=0.50, wa=1.0, wp6=0.30, wp7=1.20, wr=0.30, lp=0.40, aux=1, xreset=0, wk=0, lk=0.45,
                  wn2_iso_x2=3.6, wa_iso_x2=1.2, wp2_iso_x2=2.4,
                  wpn=2.24, wnb=0.42, wpb=0.55),
     "spblc": dict(wps=0.30, lps=1.0, lps_iso=1.2, wp1=0.30, lp1=0.40, wn1=0.74, **TG_ISO),
@@ -408,8 +413,12 @@ def cdl(topo: str, drive: int, iso: bool = False, p: dict | None = None, out: tu
         # clamp_hold (tide_step.views.liberty.clamp_hold): the TG family's clamp is forced: with VDDL off its lv
         # NOR2 output DN is 0 V, a hard 0 into the front, so Y = VDDH from any state (iso="mpk": MPK forced it from
         # the hv side); the CCLC/CMLC iso front sets a latch through lv logic (clamp_bench, reports/level_converters.md)
+        # clamp_powerup=1: the latch comes up at the clamp value when VDDH powers up with VDDL off (CCLC: MPD on C,
+        # CMLC: the keeper MNK; reports/power_sequencing.md measures it, extracted, at every corner)
         hold = "forced" if _fam(topo) == "tg" else "latched"
         tide = f"*.TIDE function=Y=A|!EN enable=EN clamp=1 clamp_hold={hold} supply_A=VDDL supply_EN=VDDL"
+        if hold == "latched" and (p.get("wpd") if topo == "cclc" else p.get("wk")):
+            tide += " clamp_powerup=1"
     else:
         tide = "*.TIDE function=Y=A supply_A=VDDL"
     if _fam(topo) == "tg":

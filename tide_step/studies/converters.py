@@ -201,61 +201,74 @@ the lowest static current. The slow-corner numbers below are the deciding ones.
   chosen MN 1.9, MP 0.3/0.4: slow 1.03/1.11 ns (fastest), VDDL min 0.97 V; L(P)=0.8 gives VDDL min 0.88 V but
   slow tPHL 1.28 ns. The paper's Fig. 1 (output taken from the latch node, MP2 sized to drive the load) does not
   convert: the wide MP2 cannot be overpowered by MN2. Output buffered by an hv inverter instead (as sg13g2_LevelUp).
+  The layout-aware resize later moved MN1/MN2 to 2.4 and the output inverter to N/P 1.0/1.3 (benches/README.md
+  "Layout-aware resize of CCLC").
+- **CCLC with VDDL off**: both input NMOS are off and nothing held the latch's low node B, which drifted up and
+  opened the output NMOS (a static current from VDDH). The keeper MKB (hv NMOS, drain B, gate Y, source on the
+  complementary input AN, or DN in the iso cells: 0 V with VDDL off) holds B while Y = 1 and is off while Y = 0;
+  sourced on AN rather than VSS it helps the A-fall edge (AN rises first) and does not raise the lowest VDDL, where
+  a VSS-sourced keeper gated by C did. MPD, a gate-only hv PMOS (gate C, drain = source = VDDH), couples C up on a
+  VDDH ramp with VDDL off, so the latch powers up at B = 0, Y = 1 (the iso cells' clamp value) instead of Y = 0 or
+  B mid-rail. Sizes per drive and what decided them: the comment above SIZES["cclc"] in
+  tide_step/circuits/upconv.py; extracted, at every corner: reports/power_sequencing.md.
 - **Drives**: TG family: a wider front stage does not help (the VX path limits); one X4 inverter on AN makes
   tPHL 4.5 ns slow (fails). X2/X4 therefore use a 3-stage tapered output (INV1-INV1-INV2 / INV1-INV2-INV4) with the
   X1 front: same static current, slow worst edge 1.84/1.93 ns (TGBLC). CCLC: the latch scales (x2 for X2, x3 for
   X4, MN and MP together): slow worst edge 1.16 / 1.34 ns against X1's 1.11 ns.
 - **Isolation (Y = A | !EN, clamp 1)**: the function is asymmetric so that a layout with A and EN swapped
   fails the truth-table check (Y = A & EN, the earlier cells, is symmetric). Sweeps `isocclc`, `isonand`,
-  `isochain`, `isolpk`, `isolen` in benches/README.md; the same 2.0 ns slow target now also covers the two
-  enable edges (EN fall -> Y rise = clamp entry, EN rise -> Y fall = release, A = 0).
-  CCLC: lv ENB inverter + lv NOR2 (DN = !(A | ENB)) + lv inverter (D) in front of the unchanged latch, 16 devices
-  (the NOR2 pull-up written as two one-finger series stacks, as the template lays a folded stack out: with one
-  2.24 um stack the layout had two middle nodes and LVS failed). NOR2 series PMOS 2.24 (2 x 1.12) instead of
-  1.12: slow tPHL 1.19 vs 1.30 ns (X1), 1.41 vs 1.65 ns (X4); ENB
+  `isochain`, `isolpk`, `isolen` and the section "TG isolation from the VDDL side" in benches/README.md; the same
+  2.0 ns slow target now also covers the two enable edges (EN fall -> Y rise = clamp entry, EN rise -> Y fall =
+  release, A = 0).
+  CCLC: lv ENB inverter + lv NOR2 (DN = !(A | ENB)) + lv inverter (D) in front of the unchanged latch, 16 devices,
+  18 with the keeper MKB and MPD above; the NOR2 pull-up is written as two one-finger series stacks, as the
+  template lays a folded stack out (with one 2.24 um stack the layout had two middle nodes and LVS failed).
+  NOR2 series PMOS 2.24 (2 x 1.12) instead of 1.12: slow tPHL 1.19 vs 1.30 ns (X1), 1.41 vs 1.65 ns (X4); ENB
   inverter 0.42/0.55 instead of 0.74/1.12: enable edges 0.02-0.04 ns slower, Cin(EN) smaller. Forced variant
   (hv inverter of EN with weak pull-up MPK, NMOS MNF on B, 19 devices): forced clamp, but 1.0 uA (MPK 0.3/10) or
   0.25 uA (0.3/40, release 3.1 ns slow) whenever EN = 1; not used.
-  TG family: nothing lv may see EN (the family has no lv devices, and with VDDL off the clamp must still hold),
-  and an hv NMOS gated by EN cannot pull anything when EN = 0, so the clamp must come from a PMOS gated by EN:
-  MPK, the pull-up of an hv NAND2 Z1 = !(AN & EN) placed after the unchanged front, then an even inverter chain.
-  MPK conducts also with EN = 1 (Vsg = VDDH - VDDL) and then fights the NAND2 pull-down whenever A = 0:
-  clamp entry x that current = 3.9-4.4 fC (typ) over MPK 0.3/2 ... 0.3/40 (1.0 uA: 3.6 ns typ / 5.8 ns slow;
-  0.25 uA: 11 / 18 ns). MPK 0.3/2.8 is the longest meeting 2.0 ns at slow for every drive (X4 1.98 ns): 3.7 uA
-  typ with A = 0. Smallest NAND2 wins (N 0.74 each, P 0.3: less load on the slow-rising AN and on Z1); a minimum
-  inverter (0.3/0.3) after it keeps Z1 small for MPK (1.49 ns typ clamp against 2.32 with INV1). Chains after
-  the NAND2: X1 S-INV1, X2 S-INV2, X4 S-(0.5/0.6)-INV1-INV4 (16 devices; 18 for TGBLC-G); every 2-inverter X4
-  chain misses the target (slow tPHL 2.00-2.24 ns or clamp 3.0-4.6 ns at MPK 0.3/4). The front now drives the small
-  NAND2 instead of carrying MPE and a series MNE, so the VX path gets *longer* than the plain cells': TGBLC 2.2,
-  TGBLC-G 3.4, SPBLC 1.2 um (X2 slow tPHL 1.95 / 1.96 / 1.94 ns; next step up > 2.0). Rejected: the NAND2 driving
-  Y directly (8 devices: clamp entry 6.0 / 9.9 ns), a regenerative pull-up MPF on Z1 (breaks the data path),
-  an lv ENB inverter with an NMOS pulling AN low for a fast entry with a weak MPK 0.3/40 (15 devices, lv well in
-  the cell, slow tPHL 2.55 ns and release 2.95 ns).
+  TG family: the clamp is computed on the VDDL side (upconv TG_ISO, iso="lv"): an lv ENB = !EN and an lv NOR2
+  DN = !(A | ENB) = !A & EN drive the unchanged TG/SP front in place of A, so the front's output is F = A | !EN,
+  and an even inverter chain (ISO_OUT) takes F to Y: 14 devices, 18 at X4 (TGBLC-G 16 / 20 with its two tie
+  devices). No hv device sees EN. With VDDL off every lv node is at 0 V, so the front's input is a hard 0 and
+  Y = VDDH from any state, A and EN anywhere in their range. The NOR2's series PMOS is one 1.12 um stack (2.24 is
+  a little faster on tPHL for two more lv devices). The VX paths (TGBLC 2.2, TGBLC-G 3.4, SPBLC 1.2 um) and the
+  chains (X1 S-INV1, X2 S-INV2, X4 S-(0.5/0.6)-INV1-INV4, S = 0.3/0.3 keeping the load on the slow-rising F small)
+  are those sized for the earlier design (`isolen`, `isochain`); the front's slow edge now lands on Y rising and
+  every drive meets the target with margin. The earlier design took the clamp from the hv side, as the pull-up MPK
+  (gate EN) of an hv NAND2 Z1 = !(AN & EN) after the front (`isonand`, `isolpk`; still available as
+  iso="mpk"): MPK conducts also at EN = 1 (Vsg = VDDH - VDDL), so those cells drew 3.7 uA typ whenever enabled
+  with A = 0 on top of the front's current with A = 1, and a 10 ns VDDH ramp with A = 0, EN = 1 threw Y up. The
+  VDDL-side clamp removes both.
 """
 
 
 VERDICT = """## What converts, what leaks (read this first)
 
-- All 24 cells convert at typ, slow and fast by the criterion above; so does sg13g2_LevelUp.
+- Every cell converts at typ, slow and fast by the criterion above (the *converts* column); so does sg13g2_LevelUp.
 - **The buffer-based converters (TGBLC, TGBLC-G, SPBLC) draw a static current from VDDH whenever A = 1**, the
   same for every drive: 4.8 / 6.9 / 5.0 uA (typ; slow 2.5-3.7 uA, fast 8.3-11.5 uA), i.e. 16-23 uW per cell at
-  3.3 V typ, against 0.5-1 pA for CCLC and sg13g2_LevelUp. VX with A = 1 sits at 2.5-2.7 V
+  3.3 V typ, against a few pA for CCLC and sg13g2_LevelUp. VX with A = 1 sits at 2.5-2.7 V
   (typ), never near VDDL: the TG / stacked PMOS gated by a 1.2 V signal does not turn off (Vsg = 2.1 V). This is
   not a sizing defect: over every variant tried, static current x tPHL = 4-7 fC (X1), so less current means a
   proportionally slower falling output. With A = 0 the plain cells are static CMOS (pA).
-- **Their isolation versions draw a static current in both states of A** while enabled: with A = 1 the front,
-  4.35 / 5.39 / 4.17 uA (TGBLC / TGBLC-G / SPBLC typ; slow 2.2-3.0, fast 7.4-9.0 uA), and with A = 0 the clamp
-  pull-up MPK, 3.7 uA (typ; slow 2.0, fast 6.4 uA), which is the cost of a clamp that is forced from the hv side
-  (it holds with VDDL off, in any power-down order) and enters within 2.0 ns at slow.
+- **Their isolation versions draw the front's current with A = 0 (EN = 1) instead of A = 1**, and nothing with
+  A = 1 or while clamped: the clamp is computed on the VDDL side, the lv NOR2 output DN = !A & EN drives the front
+  in place of A, so the front's ratioed state (its input high) is EN = 1, A = 0, with the same magnitude as the
+  plain cell's A = 1 current (the I(VDDH) A=0 column above). No hv device sees EN; the clamp is forced (Y = VDDH
+  with VDDL off, from any state) at no static cost.
 - They buy little back at VDDH = 3.3 V: their tPHL (1.0-1.25 ns typ) is 1.5-2x that of CCLC and sg13g2_LevelUp,
-  tPLH is similar, energy per edge is similar. Their advantages: a lower VDDL min (0.82-0.88 V against
-  0.96-0.99 V), no lv devices, and an iso clamp (Y = 1) that holds without sequencing.
+  tPLH is similar, energy per edge is similar. Their advantages: a lower VDDL min than CCLC and sg13g2_LevelUp (the
+  VDDL min column), no lv devices in the plain cells, and an iso clamp (Y = 1) that holds without sequencing.
 - TGBLC-G is the worst of the three (highest current at equal delay, 2 extra tie devices).
-- Recommended for release 1: **cclc_x*/cclc_iso_x*** (zero static current, fastest, Cin(A) 5.8-18.9 fF against
-  the kit LevelUp's 19.9 fF); cclc_iso's clamp holds with VDDL off only if EN went low first (see the clamp
-  section). The TG family is worth shipping only where a VDDL near 0.9 V must be converted and a
-  few uA per converter are acceptable, and must be characterised in Liberty with the state-dependent leakage
-  (plain: A=1 uA; iso: uA in both states) so power analysis sees it.
+- The library recommends **cclc_x*/cclc_iso_x*** (no static path, faster than sg13g2_LevelUp at each load; Cin(A)
+  in the Cin column against the kit LevelUp's); cclc_iso's clamp holds with VDDL off only if EN went low first,
+  and a VDDH power-up with VDDL off comes up clamped (see the clamp section). The TG family is worth shipping only
+  where a VDDL near 0.9 V must be converted and a few uA per converter are acceptable, and must be characterised
+  in Liberty with the state-dependent leakage (plain: uA with A = 1; iso: uA with A = 0 while enabled, pA with
+  A = 1 or EN = 0) so power analysis sees it.
+- The half-powered behaviour (one supply off or ramping: static current, Y, clamp, power-up state) is measured on
+  the extracted cells at every corner in reports/power_sequencing.md (`make sequencing`).
 - Not converting in the exploration (not shipped): CCLC with MN 0.74 against MP 0.3/0.4 (typ), MN 1.0 (slow);
   the paper's CCLC with the output on the latch node; TG family with a single X4 output inverter (slow tPHL
   4.5 ns); TGBLC L(MPT)=10 (slow), TGBLC-G L=10 (slow) and 20 (typ), SPBLC L=5 (typ); diode-connected SPBLC
@@ -344,11 +357,16 @@ def write_report(path: Path, jobs: list[Job], corners, cin_x1, cin_inv1, secs, a
               "`isolation_cell_data_pin` on A, function \"A | !EN\", clamp 1 while EN = 0, Y related_power_pin VDDH, "
               "A and EN related_power_pin VDDL (switchable), VDDH always on.", "",
               "Structure. CCLC: lv ENB = !EN, lv NOR2 DN = !(A | ENB) and an lv inverter D = !DN drive the unchanged "
-              "latch (MN1 gate D, MN2 gate DN); with VDDL on, EN = 0 sets the latch to Y = 1. TG family: the plain "
-              "front (AN = !A on the virtual supply VX), then an hv NAND2 Z1 = !(AN & EN) (MNE gate EN in series) "
-              "whose pull-up MPK (gate EN, 0.3/2.8) is the clamp: with EN = 0 the pull-down is cut and MPK pulls Z1 "
-              "to VDDH, so Y = 1 by an even inverter chain. MPK is on (Vsg = VDDH - VDDL) also with EN = 1, so the "
-              "TG-family iso cells draw a static current with A = 0 as well (the I(VDDH) A=0 column above).", "",
+              "latch (MN1 gate D, MN2 gate DN); with VDDL on, EN = 0 sets the latch to Y = 1. As in the plain CCLC "
+              "the latch carries the B keeper MKB (hv NMOS, drain B, gate Y, source DN) and MPD (a gate-only hv PMOS, "
+              "gate C, drain = source = VDDH): with VDDL off DN is 0 V and MKB holds the latch's low node B there "
+              "while Y = 1, and a VDDH power-up with VDDL off comes up at B = 0, Y = 1, the clamp value "
+              "(`*.TIDE clamp_powerup=1`). TG family: the clamp is computed on the VDDL side: lv ENB = !EN and an lv "
+              "NOR2 DN = !(A | ENB) = !A & EN drive the unchanged TG/SP front in place of A, so the front's output is "
+              "F = A | !EN, and an even inverter chain takes F to Y. No hv device sees EN. Enabled, the front's "
+              "ratioed state (its input DN high) is A = 0: the TG-family iso cells draw the front's designed "
+              "current with A = 0 (the I(VDDH) A=0 column above) and are static CMOS with A = 1 and while clamped.",
+              "",
               "Enable arcs (`en_bench`, A = 0 unless stated, VDDL on): *clamp* = EN falls -> Y rises (50 % -> 50 %), "
               "*release* = EN rises -> Y falls; *A=1 Ymin* = lowest Y while EN toggles with A = 1 (no glitch "
               "expected: Y = 1 either way). Cin(EN) = charge from the EN source over its rising edge / VDDL. "
@@ -378,20 +396,25 @@ def write_report(path: Path, jobs: list[Job], corners, cin_x1, cin_inv1, secs, a
                      f"{c['a0_off_ymin']:.3f}/{c['amid_off_ymin']:.3f}/{c['a1_off_ymin']:.3f} | "
                      f"{_cur(c['a0_off_ih'])} | {c['a0_dc_y']:.2f}/{c['amid_dc_y']:.2f}/{c['a1_dc_y']:.2f}, "
                      f"{_cur(c['a0_dc_ih'])} | {'yes' if c.get('clamp_forced_dc') else '**no** (latch memory)'} |")
-        L += ["", "Reading: **TG family: the clamp is forced from the hv side.** With EN = 0 V the NAND2 pull-down is "
-              "open and MPK (gate EN at 0 V, Vsg = VDDH) pulls Z1 to VDDH, so Y = 1 with VDDL on or off, A at any "
-              "level, in any power-down order, and from any previous state (DC column), provided EN is at 0 V. The "
-              "price is MPK's current with EN = 1 and A = 0 (Vsg = VDDH - VDDL, it fights the NAND2 pull-down): "
-              "clamp entry time x that current is constant (about 4 fC typ, benches/README.md `isolpk`), and MPK "
-              "0.3/2.8 is the longest that meets the 2.0 ns target on the clamp edge at slow. "
+        L += ["", "Reading: **TG family: the clamp is forced, from the VDDL side.** With EN = 0 the lv ENB is high, "
+              "DN = 0 and the front's input is low, so Y = 1 by static CMOS. With VDDL off every lv node is at 0 V, "
+              "so DN is a hard 0 into the front whatever A and EN do, and Y = VDDH with VDDL on or off, A at any "
+              "level, in any power-down order and from any previous state (DC column); no hv device sees EN, so "
+              "the clamp costs no static current. The earlier cells took the clamp from the hv side, as the pull-up "
+              "MPK (gate EN) of an hv NAND2 after the front: MPK conducts also at EN = 1 (Vsg = VDDH - VDDL), so "
+              "they drew 3.7 uA typ whenever enabled with A = 0 on top of the front's current with A = 1, and a "
+              "10 ns VDDH ramp with A = 0, EN = 1 threw Y up (benches/README.md, \"TG isolation from the VDDL "
+              "side\"). "
               "**CCLC: the clamp is latched, not forced.** With VDDL on, EN = 0 drives the latch to Y = 1 through "
               "the lv ENB/NOR2 path (fast, no static current). When VDDL then goes off the latch keeps Y = 1 "
               "(VDDL-off columns) for A floating anywhere, *if EN went to 0 while VDDL was still on* (isolate "
-              "before power-down, as a UPF isolation strategy sequences it). If VDDL is lost with EN = 1 and A = 0 "
+              "before power-down, as a UPF isolation strategy sequences it): the keeper MKB holds B at DN = 0 V, "
+              "so the held clamp is static (without it B drifted up and the output NMOS drew current from VDDH). "
+              "A VDDH power-up with VDDL off also comes up clamped (MPD). If VDDL is lost with EN = 1 and A = 0 "
               "the latch keeps Y = 0 (DC column): nothing on the hv side can see EN = 0 without a PMOS gated by "
               "EN, and such a PMOS conducts also at EN = 1. The forced CCLC variant measured in "
               "benches/README.md (`isocclc`: an hv inverter of EN with a weak pull-up MPK driving an NMOS on B, "
-              "3 devices) holds Y = 1 from any state but draws 0.25-1.0 uA whenever EN = 1; rejected for release 1 "
+              "3 devices) holds Y = 1 from any state but draws 0.25-1.0 uA whenever EN = 1; not used, "
               "because zero static current is the reason to pick the CCLC.", ""]
     L += [VERDICT, EXPLORATION]
     L += ["## Reproduce", "", "- every figure: `python -m tide_step.studies.converters --corners typ,slow,fast -j 4` "

@@ -256,6 +256,11 @@ def cell_spec(sub: Subckt, opts: dict[str, str], area: float) -> CellSpec:
         if opts.get("clamp_hold", "latched") not in ("forced", "latched"):
             raise UserError(f"{sub.path}: cell {sub.name}: *.TIDE clamp_hold={opts['clamp_hold']} "
                             "(want forced or latched)")
+        if opts.get("clamp_powerup", "0") not in ("0", "1"):
+            raise UserError(f"{sub.path}: cell {sub.name}: *.TIDE clamp_powerup={opts['clamp_powerup']} (want 0 or 1)")
+        if opts.get("clamp_powerup") == "1" and opts.get("clamp_hold", "latched") != "latched":
+            raise UserError(f"{sub.path}: cell {sub.name}: *.TIDE clamp_powerup=1 is for a latched clamp "
+                            "(a forced clamp holds at power-up anyway)")
         spec.enable, spec.clamp, spec.enable_active = en, clamp, active
     return spec
 
@@ -368,6 +373,12 @@ def clamp_hold(s: CellSpec) -> str:
     return s.opts.get("clamp_hold", "latched")
 
 
+def clamp_powerup(s: CellSpec) -> bool:
+    """A latched clamp whose latch comes up at the clamp value when the output supply powers up with the input
+    supply off (`*.TIDE clamp_powerup=1`): no enable sequence is needed at power-up."""
+    return clamp_hold(s) == "latched" and s.opts.get("clamp_powerup") == "1"
+
+
 def power_down(s: CellSpec, out: str) -> str:
     """The output is undefined when its own supply is off, or any input's supply, or VSS is not 0. An isolation
     cell's output depends on its own supply only: the clamp holds it with the input side off (for a latched
@@ -454,8 +465,12 @@ def cell_text(ch: CellChar, tmpl_names: dict[tuple, str], vin: dict[str, tuple] 
                      f"{s.clamp} through the {s.pin_supply[s.enable]} logic into a latch on "
                      f"{s.pin_supply[s.outputs[0]]}; the latch keeps it when {s.pin_supply[s.enable]} goes off. "
                      f"Required sequence: {s.enable} = {s.enable_active} while {s.pin_supply[s.enable]} is on, "
-                     f"then {s.pin_supply[s.enable]} off; at power-up keep {s.enable} = {s.enable_active} until "
-                     f"{s.pin_supply[s.enable]} is stable. {s.pin_supply[s.enable]} lost with "
+                     f"then {s.pin_supply[s.enable]} off; "
+                     + (f"{s.pin_supply[s.outputs[0]]} powering up with {s.pin_supply[s.enable]} off comes up at "
+                        f"{s.outputs[0]} = {s.clamp}; at power-up keep {s.enable} = {s.enable_active} until "
+                        if clamp_powerup(s) else
+                        f"at power-up keep {s.enable} = {s.enable_active} until ")
+                     + f"{s.pin_supply[s.enable]} is stable. {s.pin_supply[s.enable]} lost with "
                      f"{s.enable} = {1 - s.enable_active} keeps the last output. */")
     main = s.pin_supply[s.outputs[0]] if s.outputs else None
     for n in SUPPLY_NETS:

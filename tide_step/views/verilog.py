@@ -6,7 +6,7 @@ from __future__ import annotations
 import itertools
 from pathlib import Path
 
-from tide_step.views.liberty import GROUND, CellSpec, arcs, clamp_hold, expr_eval, expr_text
+from tide_step.views.liberty import GROUND, CellSpec, arcs, clamp_hold, clamp_powerup, expr_eval, expr_text
 
 SUPPLIES = ("VDDL", "VDDH", "VSS")
 
@@ -29,7 +29,8 @@ def module_text(spec: CellSpec, delays: dict[tuple[str, str], tuple[float, float
     fn = {o: expr_text(a, verilog=True) for o, a in spec.functions.items()}
     head = [f"// {spec.name}: {spec.kind}"
             + (f", level shifter {spec.level_shifter}" if spec.level_shifter else "")
-            + (f", isolation ({spec.enable}={spec.enable_active} clamps to {spec.clamp}, clamp {clamp_hold(spec)})"
+            + (f", isolation ({spec.enable}={spec.enable_active} clamps to {spec.clamp}, clamp {clamp_hold(spec)}"
+               + (", powers up clamped)" if clamp_powerup(spec) else ")")
                if spec.enable else "")
             + "".join(f"; {o} = {expr_text(a)}" for o, a in spec.functions.items())]
     L = head + ["`celldefine"] + _ports(spec)
@@ -56,13 +57,25 @@ def module_text(spec: CellSpec, delays: dict[tuple[str, str], tuple[float, float
             # with it off the latch on the output supply keeps the last value (clamped only if EN was at its
             # isolating value before the input supply went off: the isolate-then-power-down sequence)
             en_sup = f"pwr_{spec.pin_supply[spec.enable]}"
-            L += [f"    reg {o}_q;",
-                  f"    always @* begin",
-                  f"        if (!pwr_{spec.pin_supply[o]}) {o}_q = 1'bx;",
-                  f"        else if ({en_sup} && {spec.enable} === 1'b{spec.enable_active}) {o}_q = 1'b{spec.clamp};",
-                  f"        else if ({in_ok}) {o}_q = {fn[o]};",
-                  f"        // else: the input supply is off: the latch keeps {o}_q",
-                  f"    end"]
+            if clamp_powerup(spec):
+                # the latch comes up at the clamp value when its supply powers up with the input supply off
+                L += [f"    reg {o}_q, {o}_pu;",
+                      f"    always @* begin",
+                      f"        if (!pwr_{spec.pin_supply[o]}) begin {o}_q = 1'bx; {o}_pu = 1'b1; end",
+                      f"        else if ({en_sup} && {spec.enable} === 1'b{spec.enable_active}) begin "
+                      f"{o}_q = 1'b{spec.clamp}; {o}_pu = 1'b0; end",
+                      f"        else if ({in_ok}) begin {o}_q = {fn[o]}; {o}_pu = 1'b0; end",
+                      f"        else if ({o}_pu === 1'b1) {o}_q = 1'b{spec.clamp};",
+                      f"        // else: the input supply went off after it was on: the latch keeps {o}_q",
+                      f"    end"]
+            else:
+                L += [f"    reg {o}_q;",
+                      f"    always @* begin",
+                      f"        if (!pwr_{spec.pin_supply[o]}) {o}_q = 1'bx;",
+                      f"        else if ({en_sup} && {spec.enable} === 1'b{spec.enable_active}) {o}_q = 1'b{spec.clamp};",
+                      f"        else if ({in_ok}) {o}_q = {fn[o]};",
+                      f"        // else: the input supply is off: the latch keeps {o}_q",
+                      f"    end"]
             val = f"{o}_q"
         L.append(f"    assign {o} = {val};")
     paths = [(a.pin, a.out, (delays or {}).get((a.pin, a.out))) for a in arcs(spec)]

@@ -1,0 +1,76 @@
+"""Cells that stay safe with one supply off: each circuit measure of the converters, removed from the committed
+schematic, brings back the half-powered fault it is there for, and the committed cell meets the target on the
+same bench (tide_step.charz.seq; the extracted figures of every cell at every corner are
+reports/power_sequencing.md)."""
+import re
+
+import pytest
+
+from tide_step.charz import benches, seq
+from tide_step.circuits import upconv
+from tide_step.studies import sequencing as S
+
+
+def _without(cell: str, device: str) -> str:
+    text = benches.spice_of_cell(cell)
+    out = re.sub(rf"(?m)^X{device} .*\n", "", text)
+    assert out != text, f"{cell} has no device {device}"
+    return out
+
+
+def _dut(cell: str, text: str) -> seq.Dut:
+    down = cell.startswith("dnlc")
+    iso = "_iso_" in cell
+    return seq.Dut(cell, text, "down" if down else "up", iso=iso, latched=iso and not cell.startswith(("tg", "sp")))
+
+
+# cell, the measure (device), the corner where its fault is largest, the supply that goes off
+HALF = [("cclc_x1", "MKB", "typ", "VDDL"),          # the latch's low node B drifts up and opens the output NMOS
+        ("cclc_iso_x1", "MKB", "typ", "VDDL"),
+        ("dnlc_x1", "MNK", "typ", "VDDH")]          # the down-shifter's node B floats with its input domain off
+
+
+@pytest.mark.parametrize("cell,device,corner,off", HALF, ids=[f"{c}-{d}" for c, d, _, _ in HALF])
+def test_keeper_holds_the_half_powered_current_under_the_limit(kit, cell, device, corner, off):
+    with_k = S.half_current(seq.holds(_dut(cell, benches.spice_of_cell(cell)), corner, off))
+    without = S.half_current(seq.holds(_dut(cell, _without(cell, device)), corner, off))
+    assert with_k[0] <= S.LIMIT_A, with_k
+    assert without[0] > 1e3 * S.LIMIT_A, f"without {device} the fault comes back (uA level): {without}"
+
+
+def test_cmlc_keeper_holds_the_clamp_with_vddl_off(kit):
+    """cmlc_iso_x1 at slow (where the unkept Q leaks away within about 0.1 ms): the clamp is kept with MNK and
+    lost without it; with MNK a VDDH power-up with VDDL off also comes up clamped."""
+    cell = "cmlc_iso_x1"
+    hs = seq.holds(_dut(cell, benches.spice_of_cell(cell)), "slow", "VDDL")
+    assert S.clamp_class(hs, "slow") == "latched+pwrup"
+    assert S.clamp_figure(hs, [], "slow")[0] <= S.LIMIT_FRAC
+    bad = seq.holds(_dut(cell, _without(cell, "MNK")), "slow", "VDDL")
+    assert S.clamp_class(bad, "slow") == "lost"
+
+
+def test_cclc_power_up_capacitor_brings_the_latch_up_clamped(kit):
+    """cclc_iso_x1, VDDH ramped up with VDDL off: with MPD (gate capacitance C -> VDDH) the latch comes up at
+    Y = VDDH, the clamp value; without it at Y = 0."""
+    cell = "cclc_iso_x1"
+    up = [r for r in seq.holds(_dut(cell, benches.spice_of_cell(cell)), "typ", "VDDL") if r["state"] == "pwrup"]
+    bad = [r for r in seq.holds(_dut(cell, _without(cell, "MPD")), "typ", "VDDL") if r["state"] == "pwrup"]
+    assert up and bad
+    assert min(r["dc_y"] for r in up) > 0.9 * 3.3
+    assert max(r["dc_y"] for r in bad) < 0.1 * 3.3
+
+
+def test_tg_isolation_draws_no_enable_current(kit, tmp_path):
+    """tgblc_iso_x1 enabled with A = 0: the clamp computed on the VDDL side draws nothing beyond the TG front's
+    designed current; the earlier hv clamp PMOS (gate EN at 1.2 V, source at 3.3 V) drew microamperes."""
+    cell = "tgblc_iso_x1"
+    on = seq.on_states(_dut(cell, benches.spice_of_cell(cell)), "typ")
+    en = max(r["il"] + r["ih"] for r in on if r["en"] == 1 and not r.get("designed"))
+    assert en <= S.LIMIT_A
+    p = {**upconv.SIZES["tgblc"], "iso": "mpk"}
+    (tmp_path / f"{cell}.cir").write_text(upconv.cdl("tgblc", 1, iso=True, p=p))
+    text = benches.spice_of_cell(cell, tmp_path)
+    assert "XMPK " in text
+    on_old = seq.on_states(_dut(cell, text), "typ")
+    en_old = max(r["il"] + r["ih"] for r in on_old if r["en"] == 1 and not r.get("designed"))
+    assert en_old > 1e3 * S.LIMIT_A, "the hv clamp PMOS of the earlier cells drew microamperes"

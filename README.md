@@ -88,10 +88,17 @@ there) and `tide_step.v`. Tables: 4x4 (slew x load) at typ, 3x3 at slow, fast an
   touch them (`unset_dont_use` on that family only) swaps only within it.
 - **Isolation.** `*_iso_x*`: Y = A | !EN (EN = 0 clamps Y to 1); Liberty `is_isolation_cell`,
   `isolation_cell_enable_pin` EN, `isolation_cell_data_pin` A, `power_down_function "!VDDH + VSS"` (Y stays
-  defined with VDDL off). The TG family (tgblc/tgblcg/spblc_iso) **forces** the clamp from the 3.3 V side from any
-  state. CCLC and CMLC iso cells **latch** it: set EN = 0 while VDDL is on, then power VDDL down (and keep EN = 0
-  until VDDL is back and stable); lose VDDL with EN = 1 and Y keeps its last value. The Liberty and the
-  datasheets say which; the Verilog models behave the same way with `USE_POWER_PINS`. In OpenROAD:
+  defined with VDDL off). The TG family (tgblc/tgblcg/spblc_iso) **forces** the clamp from any state: EN and A
+  meet in lv logic (DN = !A & EN) in front of the converter, so with VDDL off its input is a hard 0 and Y = VDDH;
+  no 3.3 V device sees EN. CCLC and CMLC iso cells **latch** it: set EN = 0 while VDDL is on, then power VDDL
+  down (and keep EN = 0 until VDDL is back and stable); lose VDDL with EN = 1 and Y keeps its last value. Their
+  latch also comes up clamped (Y = 1) when VDDH powers up with VDDL off (`*.TIDE clamp_powerup=1`). The Liberty
+  and the datasheets say which; the Verilog models behave the same way with `USE_POWER_PINS`.
+- **One supply off.** Every converter holds its state with the other supply off: keepers hold the latch nodes
+  that no input drives then (CCLC: MKB on B; CMLC: MNK on Q; dnlc: MNK on B), so no cell draws more than leakage
+  from the supply that stays on, and Y stays at a rail. reports/power_sequencing.md measures it for every cell
+  (extracted, typ/slow/fast, every power-up and power-down order, 10 ns and 10 us ramps) next to the kit's
+  LevelUp/LevelDown. In OpenROAD:
   `set_isolation NAME -domain PD -applies_to outputs -clamp_value 1 -isolation_signal EN_NET -isolation_sense low`
   plus `use_interface_cell -domain PD -strategy NAME -lib_cells {tgblc_iso_x1 ...}` in the UPF, `read_upf`,
   then `initialize_floorplan` inserts the smallest listed cell whose Liberty fits (tests/test_views_trust.py).

@@ -307,5 +307,11 @@ VDDL off resolves to Q = 0 (Y = 1, the clamp value). Its source on the lv comple
 it out of the conversion: when A falls, DN rises to VDDL first and MNK pulls Q up towards it instead of fighting
 the mirror (a VSS-sourced 0.30/0.45 keeper stalls Q at 0.88 V at typ with VDDL 0.75 V; even 0.30/2.0 fails
 there). Schematic, kit models, typ/slow/fast: Y = VDDH after both VDDH ramps with VDDL off, every half-powered
-DC state at pA level, delays within -3/+2 %, lowest VDDL unchanged or lower. The extracted figures are those of
-reports/power_sequencing.md (`make sequencing`).
+DC state at pA level, delays within -3/+2 %, lowest VDDL unchanged or lower.
+
+**Not in the cells.** With MNK's source on AN (DN) the template cannot wire the cells: no placement of cmlc_x1,
+cmlc_x2, cmlc_iso_x1, cmlc_iso_x4 or cmlc_lv_x1 routes (cmlc_x1: 175 placements and 1.09 M router search nodes
+with ten times the usual search budget; AN, now also a diffusion net in the hv row, is one net too many for
+its 11 hv tracks). MNK to VSS routes (cmlc_x1 27 sites instead of 24) but fights the mirror on the A-falling
+edge at low VDDL. The cells are as before; reports/power_sequencing.md (`make sequencing`) measures them
+extracted, and the CMLC rows of reports/open_figures.md stay until a keeper that routes is in.
