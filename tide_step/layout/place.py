@@ -180,6 +180,9 @@ def pair(fingers: list[list[Finger]], match: bool = False, quiet: frozenset[str]
     return cols
 
 
+PERMS = 200000   # lone-finger matchings ranked per pairing (pairings)
+
+
 def pairings(fingers: list[list[Finger]], limit: int = 6, quiet: frozenset[str] = frozenset()) -> list[list[Column]]:
     """Column sets to try: the straight-gate pairing, then variants in which the fingers left alone on one
     strip (N without a P of the same gate, and the reverse) share a split column with a lone finger of the
@@ -201,8 +204,9 @@ def pairings(fingers: list[list[Finger]], limit: int = 6, quiet: frozenset[str] 
 
     import itertools
     k = min(len(lone_n), len(lone_p))
-    # distinct gate sequences only: fingers of one device are interchangeable
-    pn = list(dict.fromkeys(itertools.permutations(range(len(lone_n)), k)))
+    # distinct gate sequences only: fingers of one device are interchangeable. At most PERMS of them are ranked
+    # (a count): a cell with many lone fingers on both strips (a wide gate-only capacitor) has billions
+    pn = list(dict.fromkeys(itertools.islice(itertools.permutations(range(len(lone_n)), k), PERMS)))
     for perm in sorted(pn, key=lambda pm: (-sum(len(nets(lone_n[i].n) & nets(lone_p[j].p)) for j, i in enumerate(pm)),
                                           pm))[:200]:
         key = tuple((lone_n[i].n.gate, lone_p[j].p.gate) for j, i in enumerate(perm))

@@ -94,11 +94,12 @@ there) and `tide_step.v`. Tables: 4x4 (slew x load) at typ, 3x3 at slow, fast an
   down (and keep EN = 0 until VDDL is back and stable); lose VDDL with EN = 1 and Y keeps its last value. Their
   latch also comes up clamped (Y = 1) when VDDH powers up with VDDL off (`*.TIDE clamp_powerup=1`). The Liberty
   and the datasheets say which; the Verilog models behave the same way with `USE_POWER_PINS`.
-- **One supply off.** Every converter holds its state with the other supply off: keepers hold the latch nodes
-  that no input drives then (CCLC: MKB on B; CMLC: MNK on Q; dnlc: MNK on B), so no cell draws more than leakage
-  from the supply that stays on, and Y stays at a rail. reports/power_sequencing.md measures it for every cell
+- **One supply off.** reports/power_sequencing.md measures every converter with one supply off or ramping
   (extracted, typ/slow/fast, every power-up and power-down order, 10 ns and 10 us ramps) next to the kit's
-  LevelUp/LevelDown. In OpenROAD:
+  LevelUp/LevelDown: the current from the supply that stays on, where Y sits, the clamp. Keepers hold the latch
+  nodes that no input drives with the input supply off (CCLC: MKB on B; dnlc: MNK on B). The CMLC cells have
+  none yet (their keeper does not route on the template): with VDDL off their Q is held by leakage only, and
+  cmlc_iso loses its clamp; reports/open_figures.md lists what is not met. In OpenROAD:
   `set_isolation NAME -domain PD -applies_to outputs -clamp_value 1 -isolation_signal EN_NET -isolation_sense low`
   plus `use_interface_cell -domain PD -strategy NAME -lib_cells {tgblc_iso_x1 ...}` in the UPF, `read_upf`,
   then `initialize_floorplan` inserts the smallest listed cell whose Liberty fits (tests/test_views_trust.py).
