@@ -78,3 +78,21 @@ def test_tg_isolation_draws_no_enable_current(kit, tmp_path):
     on_old = seq.on_states(_dut(cell, text), "typ")
     en_old = max(r["il"] + r["ih"] for r in on_old if r["en"] == 1 and not r.get("designed"))
     assert en_old > 1e3 * S.LIMIT_A, "the hv clamp PMOS of the earlier cells drew microamperes"
+
+
+def test_sized_cells_keep_the_power_sequencing_devices():
+    """The mismatch-aware sizing (tide_step.studies.size) freezes the keepers and the power-up capacitor: every
+    such device of a converter's X1 cell is in its *_lv_x1 variant with the same W and L."""
+    from tide_step.netlist import parse_cdl
+    from tide_step.studies import size
+    checked = 0
+    for topo in ("cclc", "cmlc", "tgblc", "tgblcg", "spblc"):
+        x1 = parse_cdl(benches.CELLS / f"{topo}_x1.cir")[f"{topo}_x1"]
+        lv = parse_cdl(benches.CELLS / f"{topo}_lv_x1.cir")[f"{topo}_lv_x1"]
+        got = {d.name: d for d in lv.devices}
+        for d in x1.devices:
+            if d.name in size.SEQUENCING_DEVICES:
+                assert d.name in got, f"{topo}_lv_x1 lost {d.name}"
+                assert (got[d.name].w, got[d.name].l) == (d.w, d.l), (topo, d.name)
+                checked += 1
+    assert checked >= 2, "cclc_x1 has MKB and MPD"

@@ -88,6 +88,7 @@ from tide_step.charz import mc, sim
 from tide_step.errors import UserError
 from tide_step.netlist import MODELS, Device, Subckt, cell_in, parse_cdl
 
+SEQUENCING_DEVICES = ("MKB", "MPD", "MNK")   # keepers and the power-up capacitor (tide_step.circuits.upconv SIZES)
 TOPOLOGIES = {"tgblc_x1": "TGBLC", "spblc_x1": "SPBLC", "tgblcg_x1": "TGBLC-G", "cmlc_x1": "CMLC", "cclc_x1": "CCLC"}
 DEFAULT_TARGETS = {"typ": 0.85, "slow": 0.90}
 W_STEP = 1.25          # strength perturbation for h_i
@@ -584,7 +585,9 @@ def size_cell(cell: str, targets: dict[str, float], target_yield: float, samples
     load = None
     accepted: dict | None = None
     trust = 0.08
-    frozen: set[str] = set()
+    # the power-sequencing devices keep their sizes: they are sized for the half-powered states
+    # (reports/power_sequencing.md), which this Monte Carlo with both supplies on does not see
+    frozen: set[str] = {d.name for d in devices if d.name in SEQUENCING_DEVICES}
     work = work_root / f"{cell}_{method}"
     shutil.rmtree(work, ignore_errors=True)
     for it in range(max_iter + 1):
