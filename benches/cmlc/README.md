@@ -309,9 +309,19 @@ the mirror (a VSS-sourced 0.30/0.45 keeper stalls Q at 0.88 V at typ with VDDL 0
 there). Schematic, kit models, typ/slow/fast: Y = VDDH after both VDDH ramps with VDDL off, every half-powered
 DC state at pA level, delays within -3/+2 %, lowest VDDL unchanged or lower.
 
-**Not in the cells.** With MNK's source on AN (DN) the template cannot wire the cells: no placement of cmlc_x1,
-cmlc_x2, cmlc_iso_x1, cmlc_iso_x4 or cmlc_lv_x1 routes (cmlc_x1: 175 placements and 1.09 M router search nodes
-with ten times the usual search budget; AN, now also a diffusion net in the hv row, is one net too many for
-its 11 hv tracks). MNK to VSS routes (cmlc_x1 27 sites instead of 24) but fights the mirror on the A-falling
-edge at low VDDL. The cells are as before; reports/power_sequencing.md (`make sequencing`) measures them
-extracted, and the CMLC rows of reports/open_figures.md stay until a keeper that routes is in.
+**Not in the cells.** No keeper tried so far routes in all seven CMLC cells and also keeps their delays and the
+power-up clamp. Schematic, kit models (cmlc_x1 / cmlc_iso_x1; sites x1 / x2 / x4 / iso_x1 / iso_x2 / iso_x4, F = no
+placement routes; committed 24 / 32 / 36 / 25 / 39 / 36; lowest VDDL without mismatch, typ, committed 0.706 V):
+
+| keeper MNK (drain Q) | sites | lowest VDDL typ | cmlc_iso_x1 with VDDL off (typ / slow / fast) |
+|---|---|---|---|
+| gate QC, source DN/AN, 0.30/0.45 | F / F / 38 / F / 42 / F | 0.663 V | clamp latched / latched+pwrup / latched; 1.4 / 16 / 13 nA in the Y = 0 state (QC drifts up, MNK fights MP4) |
+| gate QC, source DN/AN, 1.20/0.45 (shares MN2's Q diffusion) | 26 / 34 / 38 / 26 / 42 / F | 0.700 V | iso tPHL +30-40 % (iso_x2 584 -> 820 ps): DN rises one lv inverter before D falls and MNK loads it |
+| gate Y, source DN/AN, 0.30/0.45 | 26 / 35 / F / 28 / F / F | - | pA; clamp latched at every corner, power-up to Y = 0 at typ and slow |
+| gate QC, source VSS, 0.30/L | L 0.45: 27 / 35 / 38 / 28 / F / 38; L >= 2: cmlc_x1 F | L 0.45 / 2 / 4 / 10: 0.99 / 0.79 / 0.73 / 0.68 V | fights the mirror on the A-falling edge unless L >= 3-4 um |
+
+Without a keeper (the cells as they are): 1.4 pA / 86 pA / 18 uA from VDDH in the worst half-powered state
+(fast: Q held by leakage only), clamp lost at every corner, power-up with VDDL off to Y = 0. What a fix needs: an
+iso front that turns MN2 off no later than DN rises (MN2 gated from A and ENB directly), a power-up bias that works
+with DN floating (VDDL never on), and a keeper that shares MN2's diffusion. reports/power_sequencing.md
+(`make sequencing`) measures the cells extracted; the CMLC rows of reports/open_figures.md stay until then.
