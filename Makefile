@@ -69,8 +69,9 @@ downstudy: signoff
 	$(PY) -m tide_step.studies.downstudy -j $$(nproc)
 
 # Every converter (and the kit's LevelUp/LevelDown) with one supply off or ramping, extracted, typ/slow/fast
-# -> reports/power_sequencing.{md,json} and one PNG of the worst case per family (reports/power_sequencing_*.png)
-sequencing: signoff
+# -> reports/power_sequencing.{md,json} and one PNG of the worst case per family (reports/power_sequencing_*.png);
+# its before/after section reads the costs from the quality, study and downstudy reports, so it runs after them
+sequencing: signoff quality study downstudy
 	$(PY) -m tide_step.studies.sequencing -j $$(nproc)
 
 # LEF, Liberty typ/slow/fast from our own ngspice runs, Verilog -> views/ (committed)

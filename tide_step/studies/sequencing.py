@@ -311,7 +311,8 @@ def _t(x) -> str:
     return "-" if x is None else f"{x * 1e9:.1f} ns"
 
 
-def write_report(path: Path, results: dict, corners: list[str], secs: float, cmd: str, plots: list[str]) -> None:
+def write_report(path: Path, results: dict, corners: list[str], secs: float, cmd: str, plots: list[str],
+                 before: dict | None = None, reports: Path | None = None) -> None:
     L = ["# Power sequencing: every converter with one supply off or ramping", "",
          f"Written by `{cmd}` in {secs / 60:.1f} min; every figure below is from that run (raw values: "
          f"{shown(path.with_suffix('.json'))}). Benches: tide_step.charz.seq on Magic-extracted cells "
@@ -379,6 +380,8 @@ def write_report(path: Path, results: dict, corners: list[str], secs: float, cmd
                  f"{_f(w.get('designed_ratio'), 2)} | {_f(w.get('func'))} | {_f(w.get('glitch_on'))} | "
                  f"{'met' if verdict(r) else 'NOT met'} |")
     L.append("")
+    if before:
+        L += before_after(before, results, costs(reports or path.parent))
     if plots:
         L += ["## Waveforms of the worst case of each family", ""]
         L += [f"![{p}]({p})" for p in plots]
@@ -386,6 +389,122 @@ def write_report(path: Path, results: dict, corners: list[str], secs: float, cmd
     tmp = path.with_suffix(".md.tmp")
     tmp.write_text("\n".join(L))
     tmp.replace(path)
+
+
+def costs(reports: Path) -> dict[str, dict]:
+    """What each converter costs, from the other reports of the same tree (typ, extracted): area um^2, tPLH / tPHL
+    (s) and energy per A cycle (J, rise + fall, both supplies) at its bench load, lowest VDDL (V, >= 99 % of 200
+    mismatch samples). Up-converters: reports/layout_quality.json (area, delays) and reports/mc_study.json
+    (energy: nominal sample, lowest VDDL); down-shifters: reports/down_shifters.json. Missing files give nothing."""
+    out: dict[str, dict] = {}
+
+    def load(name):
+        f = reports / name
+        return json.loads(f.read_text()) if f.is_file() else {}
+    q = load("layout_quality.json").get("cells", {})
+    for cell, r in q.items():
+        ex = r.get("extracted") or {}
+        out.setdefault(cell, {}).update(area=r.get("area"), tplh=ex.get("tplh"), tphl=ex.get("tphl"))
+    for pt in load("mc_study.json").get("points", []):
+        if pt.get("corner") == "typ" and pt.get("netlist") == "extracted":
+            st = (pt.get("nominal") or {}).get("stats", {})
+            e = [(st.get(k) or {}).get("mean") for k in ("e_rise", "e_fall")]
+            c = out.setdefault(pt["cell"], {})
+            c["vddl_min"] = pt.get("lowest_vddl")
+            if None not in e:
+                c["energy"] = e[0] + e[1]
+    d = load("down_shifters.json")
+    for cell, a in (d.get("areas_um2") or {}).items():
+        out.setdefault(cell, {})["area"] = a
+    for b in d.get("bench", []):
+        if b.get("corner") == "typ" and b.get("netlist") == "extracted" and b.get("cell") == b.get("pair"):
+            tr = b.get("tran") or {}
+            out.setdefault(b["cell"], {}).update(tplh=tr.get("tplh"), tphl=tr.get("tphl"), energy=tr.get("e"))
+    for m in d.get("monte_carlo", []):
+        if m.get("corner") == "typ" and m.get("netlist") == "extracted":
+            out.setdefault(m["cell"], {})["vddl_min"] = m.get("lowest_vddl")
+    return out
+
+
+# why a cell changed by more than 10 % in area or delay with the power-safety circuits (per family)
+WHY = {
+    "cclc": "two hv devices more: the keeper MKB of the latch node B and MPD, a gate-only PMOS whose gate area is the "
+            "capacitance that brings the latch up clamped (0.3 / 1.0 um at X1, MPD 3.0 / 6.0 um at X2 / X4)",
+    "dnlc": "the half latch MNK (0.30 / 0.80 lv NMOS, B to VSS gated by Y) that holds node B with VDDH off, and "
+            "the input pull-up MNU widened 0.9 -> 1.5 um so that it still overrides MNK on A's rising edge: "
+            "one more device column, and a little more load on B",
+    "tgblc": "the clamp moved from an hv NAND2 with the 2.8 um pull-up MPK to lv logic in front of the TG front "
+             "(DN = !A & EN): smaller; the front now sees DN one lv NOR2 later than A, so A's rising edge "
+             "(Y rising) is one lv gate slower",
+}
+WHY["tgblcg"] = WHY["spblc"] = WHY["tgblc"]
+
+
+def _ps(x) -> str:
+    return "-" if x is None else f"{x * 1e12:.0f}"
+
+
+def _ba(b, a, fmt) -> str:
+    if b is None and a is None:
+        return "-"
+    return f"{fmt(b)} -> {fmt(a)}"
+
+
+def _chg(b, a) -> float | None:
+    return None if not b or a is None else a / b - 1
+
+
+def before_after(before: dict, results: dict, cost_now: dict) -> list[str]:
+    """The section comparing the cells before the power-safety circuits (`before`: the same benches run on the
+    earlier cells, with their costs) with this run, family by family, next to the kit's cells."""
+    L = ["## Before and after the power-safety circuits", "",
+         f"Before: {before.get('about', 'the earlier cells')} (`{before.get('command', '')}`). After: this run, "
+         "and the costs from this tree's reports/layout_quality.json, reports/mc_study.json and "
+         "reports/down_shifters.json (typ, extracted; energy per A cycle from both supplies at the bench load). "
+         "Figures: worst over the corners, as in the table above. Changes of more than 10 % in area or delay "
+         "are marked and the family's reason follows its table.", ""]
+    bc = before.get("cells", {})
+    for fam in FAMILIES:
+        cells = [c for c in bc if family(c) == fam]
+        if not cells:
+            continue
+        ref = kitref.LEVELDOWN if fam == "dnlc" else kitref.LEVELUP
+        L += [f"### {FAMILIES[fam]}", "",
+              "| cell | I half nA | Y rail | clamp | I(EN=1) nA | ramp glitch | area um^2 | tPLH ps | tPHL ps | "
+              "E fJ | lowest VDDL V |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+        big = False
+        for cell in sorted(cells) + [ref]:
+            wb = (bc.get(cell) or {}).get("worst", {})
+            wa = (results.get(cell) or {}).get("worst", {})
+            cb = (bc.get(cell) or {}).get("cost", {})
+            ca = cost_now.get(cell, {})
+            marks = []
+            for k in ("area", "tplh", "tphl"):
+                ch = _chg(cb.get(k), ca.get(k))
+                marks.append(" **(%+.0f %%)**" % (100 * ch) if ch is not None and abs(ch) > 0.10 else "")
+                big = big or bool(marks[-1])
+
+            def en(w):
+                return None if "en_current" not in w else w["en_current"]
+            if cell == ref:
+                L.append(f"| {cell} (kit) | {_f(wa.get('i_half_na'), 3)} | {_f(wa.get('rail'))} | - | - | - | "
+                         f"{_f(ca.get('area'), 1)} | {_ps(ca.get('tplh'))} | {_ps(ca.get('tphl'))} | "
+                         f"{_f(None if ca.get('energy') is None else ca['energy'] * 1e15, 1)} | "
+                         f"{_f(ca.get('vddl_min'), 2)} |")
+                continue
+            L.append(
+                f"| {cell} | {_ba(wb.get('i_half_na'), wa.get('i_half_na'), lambda x: _f(x, 3))} | "
+                f"{_ba(wb.get('rail'), wa.get('rail'), _f)} | {_ba(wb.get('clamp'), wa.get('clamp'), _f)} | "
+                f"{_ba(None if en(wb) is None else en(wb) * 1e9, None if en(wa) is None else en(wa) * 1e9, lambda x: _f(x, 3))} | "
+                f"{_ba(wb.get('glitch_on'), wa.get('glitch_on'), _f)} | "
+                f"{_ba(cb.get('area'), ca.get('area'), lambda x: _f(x, 1))}{marks[0]} | "
+                f"{_ba(cb.get('tplh'), ca.get('tplh'), _ps)}{marks[1]} | {_ba(cb.get('tphl'), ca.get('tphl'), _ps)}{marks[2]} | "
+                f"{_ba(cb.get('energy'), ca.get('energy'), lambda x: _f(None if x is None else x * 1e15, 1))} | "
+                f"{_ba(cb.get('vddl_min'), ca.get('vddl_min'), lambda x: _f(x, 2))} |")
+        L.append("")
+        if big and fam in WHY:
+            L += [f"Why: {WHY[fam]}.", ""]
+    return L
 
 
 def verdict(r: dict) -> bool:
@@ -465,7 +584,16 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--cells-dir", type=Path, default=ROOT / "cells")
     ap.add_argument("--report", type=Path, default=ROOT / "reports/power_sequencing.md")
     ap.add_argument("--no-plots", action="store_true")
+    ap.add_argument("--before", type=Path, default=ROOT / "reports/power_sequencing_before.json",
+                    help="the earlier cells on the same benches, with their costs, for the before/after section "
+                         "('none': no such section; default %(default)s when it exists)")
     a = ap.parse_args(argv)
+    before = None
+    if str(a.before) != "none" and a.before.is_file():
+        try:
+            before = json.loads(a.before.read_text())
+        except json.JSONDecodeError as e:
+            raise UserError(f"{a.before}: not JSON ({e.msg}, line {e.lineno})") from None
     if a.j < 1:
         raise UserError("-j must be at least 1")
     corners = a.corners.split(",")
@@ -512,7 +640,7 @@ def main(argv: list[str] | None = None) -> int:
     tmp = jp.with_suffix(".json.tmp")
     tmp.write_text(json.dumps(js, indent=1, default=float))
     tmp.replace(jp)
-    write_report(a.report, results, corners, secs, cmd.strip(), plots)
+    write_report(a.report, results, corners, secs, cmd.strip(), plots, before=before, reports=ROOT / "reports")
     n_bad = sum(r["verdict"] != "met" for c, r in results.items() if c not in KIT)
     print(f"sequencing: {len(results)} cells x {len(corners)} corners, {n_bad} of ours not meeting every target "
           f"-> {shown(a.report)}")
