@@ -91,8 +91,8 @@ there) and `tide_step.v`. Tables: 4x4 (slew x load) at typ, 3x3 at slow, fast an
   defined with VDDL off). The TG family (tgblc/tgblcg/spblc_iso) **forces** the clamp from any state: EN and A
   meet in lv logic (DN = !A & EN) in front of the converter, so with VDDL off its input is a hard 0 and Y = VDDH;
   no 3.3 V device sees EN. CCLC and CMLC iso cells **latch** it: set EN = 0 while VDDL is on, then power VDDL
-  down (and keep EN = 0 until VDDL is back and stable); lose VDDL with EN = 1 and Y keeps its last value. Their
-  latch also comes up clamped (Y = 1) when VDDH powers up with VDDL off (`*.TIDE clamp_powerup=1`). The Liberty
+  down (and keep EN = 0 until VDDL is back and stable); lose VDDL with EN = 1 and Y keeps its last value. The
+  CCLC iso latch also comes up clamped (Y = 1) when VDDH powers up with VDDL off (`*.TIDE clamp_powerup=1`). The Liberty
   and the datasheets say which; the Verilog models behave the same way with `USE_POWER_PINS`.
 - **One supply off.** reports/power_sequencing.md measures every converter with one supply off or ramping
   (extracted, typ/slow/fast, every power-up and power-down order, 10 ns and 10 us ramps) next to the kit's
