@@ -146,3 +146,31 @@ def test_bad_input_is_one_line(tmp_path):
         assert p.returncode == 2, (args, p.stderr)
         assert msg in p.stderr and "Traceback" not in p.stderr and len(p.stderr.strip().splitlines()) == 1
         assert not (tmp_path / "ps.md").exists()
+
+
+def test_costs_are_read_from_the_reports():
+    c = S.costs(ROOT / "reports")
+    q = json.loads((ROOT / "reports/layout_quality.json").read_text())["cells"]["cclc_x1"]
+    assert c["cclc_x1"]["area"] == q["area"] and c["cclc_x1"]["tphl"] == q["extracted"]["tphl"]
+    pt = next(p for p in json.loads((ROOT / "reports/mc_study.json").read_text())["points"]
+              if p["cell"] == "cclc_x1" and p["corner"] == "typ" and p["netlist"] == "extracted")
+    assert c["cclc_x1"]["vddl_min"] == pt["lowest_vddl"]
+    assert 1e-15 < c["cclc_x1"]["energy"] < 1e-12
+    d = json.loads((ROOT / "reports/down_shifters.json").read_text())
+    assert c["dnlc_x1"]["area"] == d["areas_um2"]["dnlc_x1"] and c["dnlc_x1"]["tplh"] > 0
+    assert S.costs(ROOT / "reports/nothing") == {}
+
+
+@pytest.mark.parametrize("grow,marked", [(1.11, True), (1.09, False), (0.89, True), (0.91, False)])
+def test_before_after_marks_a_change_past_10_percent(grow, marked):
+    w = {"i_half_na": 0.5, "rail": 0.01, "func": 0.0, "i_half": 0.5e-9}
+    before = {"about": "x", "command": "y",
+              "cells": {"cclc_x1": {"worst": {**w, "i_half_na": 20000.0}, "cost": {"area": 100.0, "tplh": 4e-10,
+                                                                                  "tphl": 5e-10}}}}
+    results = {"cclc_x1": {"worst": w}, kitref.LEVELUP: {"worst": w}}
+    now = {"cclc_x1": {"area": 100.0, "tplh": 4e-10 * grow, "tphl": 5e-10}}
+    text = "\n".join(S.before_after(before, results, now))
+    row = next(ln for ln in text.splitlines() if ln.startswith("| cclc_x1 |"))
+    assert "20000.000 -> 0.500" in row
+    assert ("**(" in row) == marked and ("Why:" in text) == marked
+    assert f"| {kitref.LEVELUP} (kit) |" in text
