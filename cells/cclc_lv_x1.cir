@@ -11,5 +11,5 @@ MP2 C B VDDH VDDH sg13_hv_pmos W=0.300u L=0.760u m=1
 MPO Y B VDDH VDDH sg13_hv_pmos W=1.300u L=0.400u m=1
 MNO Y B VSS VSS sg13_hv_nmos W=1.000u L=0.450u m=1
 MKB B Y AN VSS sg13_hv_nmos W=0.300u L=0.450u m=1
-MPD VDDH C VDDH VDDH sg13_hv_pmos W=1.000u L=0.760u m=1
+MPD VDDH C VDDH VDDH sg13_hv_pmos W=1.000u L=0.400u m=1
 .ENDS

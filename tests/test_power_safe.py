@@ -50,7 +50,7 @@ def test_cmlc_keeper_holds_the_clamp_with_vddl_off(kit, tmp_path):
     assert "XMNK " in text
     hs = seq.holds(_dut(cell, text), "slow", "VDDL")
     assert S.clamp_class(hs, "slow") == "latched+pwrup"
-    assert S.clamp_figure(hs, [], "slow", latched=True, pwrup=True)[0] <= S.LIMIT_FRAC
+    assert S.clamp_figure(hs, [], "slow", latched=True)[0] <= S.LIMIT_FRAC
 
 
 def test_cclc_power_up_capacitor_brings_the_latch_up_clamped(kit):

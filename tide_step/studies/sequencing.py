@@ -12,9 +12,8 @@ Figures per cell and corner (definitions in tide_step.charz.seq):
               hold), fraction of the supply: target <= 0.10
   clamp       isolation cells: largest (VDDH - Y) / VDDH while VDDL is off with EN low: the holds after isolating,
               power-up with VDDL off (DC limit and the whole hold) and every ramp: target <= 0.10. A latched clamp
-              (`*.TIDE clamp_hold=latched`) is judged where it is promised: after EN went low with VDDL on, and at
-              power-up with VDDL off only when it declares `clamp_powerup=1`; VDDL lost with EN = 1 (EN going
-              down with its supply) keeps the last value by declaration and is not a clamp
+              (`*.TIDE clamp_hold=latched`) is not judged where VDDL goes down with EN following it (enabled, not
+              isolated first: it keeps the last value by declaration)
   en_current  isolation cells: largest static current with both supplies on and EN = 1 outside the designed state:
               target <= 1 nA
   designed    TG/SP family: the static current in the states whose virtual supply VX has collapsed (the front's
@@ -96,15 +95,6 @@ def dut(cell: str, corner: str, build: Path, cells_dir: Path = ROOT / "cells") -
                    latched=iso and opts.get("clamp_hold", "latched") == "latched", load=load)
 
 
-def powers_up_clamped(cell: str, cells_dir: Path = ROOT / "cells") -> bool:
-    """The cell declares that its latched clamp comes up clamped at power-up (`*.TIDE clamp_powerup=1`)."""
-    if cell in KIT:
-        return False
-    from tide_step.layout.synth import cell_options
-    path = cells_dir / f"{cell}.cir"
-    return cell_options(path, parse_cdl(path)[cell]).get("clamp_powerup") == "1"
-
-
 def fingerprint(d: seq.Dut, corner: str) -> str:
     """What one cell-corner's bench results depend on: the netlist as simulated, the corner, load, kind, and the
     bench code."""
@@ -127,7 +117,6 @@ def run_one(job) -> dict:
         old = json.loads(cache.read_text())
         if old.get("fingerprint") == fp:
             old["reused"] = True
-            old["pwrup"] = powers_up_clamped(cell, Path(cells_dir))
             old["summary"] = summarize(old)
             return old
     t0 = time.perf_counter()
@@ -137,7 +126,6 @@ def run_one(job) -> dict:
            "on": seq.on_states(d, corner),
            "ramps": [r for tr in seq.RAMPS for r in seq.ramps(d, corner, tr)]}
     res["secs"] = time.perf_counter() - t0
-    res["pwrup"] = powers_up_clamped(cell, Path(cells_dir))
     res["fingerprint"] = fp
     cache.parent.mkdir(parents=True, exist_ok=True)
     tmp = cache.with_suffix(f".{os.getpid()}.tmp")
@@ -163,30 +151,26 @@ def half_current(holds: list[dict]) -> tuple[float, str]:
     return worst, where
 
 
-def promised(r: dict, sup_out: str, latched: bool, pwrup: bool) -> bool:
-    """Whether a ramp's clamp window is one the cell promises: a forced clamp every one; a latched clamp not when
-    its input supply goes down with EN following it (not isolated first: it keeps the last value), and at
-    power-up with the output supply first only when it declares clamp_powerup=1."""
-    if not latched:
-        return True
-    if r["way"] == "down" and r.get("emode") == "follow":
-        return False
-    return pwrup or not (r["way"] == "up" and r["first"] == sup_out)
+def promised(r: dict, latched: bool) -> bool:
+    """Whether a ramp's clamp window is one the cell promises: a forced clamp every one; a latched clamp all but
+    its input supply going down with EN following it (enabled, not isolated first: it keeps the last value by
+    declaration). Power-up with the output supply first is promised by both."""
+    return not (latched and r["way"] == "down" and r.get("emode") == "follow")
 
 
 def clamp_figure(holds: list[dict], ramps: list[dict], corner: str, sup_in: str = "VDDL",
-                 sup_out: str = "VDDH", latched: bool = False, pwrup: bool = True) -> tuple[float, str]:
+                 sup_out: str = "VDDH", latched: bool = False) -> tuple[float, str]:
     """Largest (V(out) - Y) / V(out) with the input supply off and EN low: the holds that isolated first and those
-    that powered up with the input supply off (DC limit and the whole hold), and every ramp's clamp window, as far
-    as the cell promises them (promised())."""
+    that powered up with the input supply off (DC limit and the whole hold), and every ramp's clamp window that
+    the cell promises (promised())."""
     v = dict(zip(("VDDL", "VDDH"), sim.CORNERS[corner][2:]))
     cl = []
     for r in holds:
-        if r["off"] == sup_in and (r["state"] == "clamp" or (r["state"] == "pwrup" and (pwrup or not latched))):
+        if r["off"] == sup_in and r["state"] in ("clamp", "pwrup"):
             cl.append(((v[sup_out] - r["dc_y"]) / v[sup_out], r["key"] + " (DC)"))
             cl.append((1 - r["y_min_frac"], r["key"] + " (hold)"))
     for r in ramps:
-        if r.get("clamp_err") is not None and promised(r, sup_out, latched, pwrup):
+        if r.get("clamp_err") is not None and promised(r, latched):
             cl.append((r["clamp_err"], f"{r['key']} ramp {r['tr'] * 1e9:g} ns"))
     return max(cl)
 
@@ -209,7 +193,7 @@ def summarize(res: dict) -> dict:
     s["rail"], s["rail_where"] = max(rails)
     if res["iso"]:
         s["clamp"], s["clamp_where"] = clamp_figure(res["holds"], res["ramps"], res["corner"], sup_in, sup_out,
-                                                    res.get("latched", False), res.get("pwrup", False))
+                                                    res.get("latched", False))
         en1 = [r["il"] + r["ih"] for r in res["on"] if r["en"] == 1 and not r.get("designed")]
         s["en_current"] = max(en1)
         s["clamp_class"] = clamp_class(res["holds"], res["corner"], sup_in, sup_out)
