@@ -72,12 +72,13 @@ def drive_of(cell: str) -> int:
     return int(m.group(1)) if m else 1
 
 
-def dut(cell: str, corner: str, build: Path, cells_dir: Path = ROOT / "cells") -> seq.Dut:
-    """The cell as the benches see it: extracted netlist, direction, isolation, load at this corner."""
+def dut(cell: str, corner: str, build: Path, cells_dir: Path = ROOT / "cells", spice: str | None = None) -> seq.Dut:
+    """The cell as the benches see it: extracted netlist (`spice`: one extracted before, else extracted now),
+    direction, isolation, load at this corner."""
     if cell == kitref.LEVELUP:
-        return seq.Dut(cell, kitref.extracted(cell, build), "up", load=4 * benches.CIN_HV_X1)
+        return seq.Dut(cell, spice or kitref.extracted(cell, build), "up", load=4 * benches.CIN_HV_X1)
     if cell == kitref.LEVELDOWN:
-        return seq.Dut(cell, dnlc.kit_extracted(build), "down", load=dnlc.load_for(1, corner))
+        return seq.Dut(cell, spice or dnlc.kit_extracted(build), "down", load=dnlc.load_for(1, corner))
     from tide_step.layout.synth import cell_options
     path = cells_dir / f"{cell}.cir"
     subs = parse_cdl(path)
@@ -88,7 +89,7 @@ def dut(cell: str, corner: str, build: Path, cells_dir: Path = ROOT / "cells") -
     gds = build / "cells" / f"{cell}.gds"
     if not gds.is_file():
         raise UserError(f"no layout {gds}: run the sign-off (make signoff) first")
-    text = sim.extract(gds, cell, build / "seq" / "extract" / cell)
+    text = spice or sim.extract(gds, cell, build / "seq" / "extract" / cell)
     iso = "enable" in opts
     load = dnlc.load_for(drive_of(cell), corner) if down else 4 * benches.CIN_HV_X1 * drive_of(cell)
     return seq.Dut(cell, text, "down" if down else "up", iso=iso,
@@ -109,8 +110,8 @@ def run_one(job) -> dict:
     """All benches of one cell at one corner (one process; each ngspice session one thread). The raw results are
     kept in build/seq/raw/ under the fingerprint of what they depend on: a later run with the same netlist,
     corner and bench code takes them as they are (a change to the report or the figures re-runs nothing)."""
-    cell, corner, build, cells_dir = job
-    d = dut(cell, corner, Path(build), Path(cells_dir))
+    cell, corner, build, cells_dir, spice = job
+    d = dut(cell, corner, Path(build), Path(cells_dir), spice)
     fp = fingerprint(d, corner)
     cache = Path(build) / "seq" / "raw" / f"{cell}.{corner}.json"
     if cache.is_file():
@@ -592,10 +593,10 @@ def main(argv: list[str] | None = None) -> int:
             raise UserError(f"{c}: not a converter (one of the families {', '.join(f for f in FAMILIES if f != 'kit')})")
     build = a.build.resolve()
     t0 = time.perf_counter()
-    # extractions first, in this process (cached on disk; the kit cells are cut and extracted once)
-    for c in cells:
-        dut(c, corners[0], build, a.cells_dir)
-    jobs = [(c, k, str(build), str(a.cells_dir)) for c in cells for k in corners]
+    # extractions first, in this process, once per cell: the jobs of a cell's corners share the netlist (two
+    # extractions of one cell into its folder at once would read each other's half-written files)
+    spice = {c: dut(c, corners[0], build, a.cells_dir).spice for c in cells}
+    jobs = [(c, k, str(build), str(a.cells_dir), spice[c]) for c in cells for k in corners]
     raw = {}
     with ProcessPoolExecutor(a.j) as ex:
         for job, res in zip(jobs, ex.map(run_one, jobs)):

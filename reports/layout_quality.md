@@ -1,6 +1,6 @@
 # Layout quality of the level converters against sg13g2_LevelUp
 
-Written by `python -m tide_step.studies.quality -j 8` in 94 s; every figure is from that run (machine-readable: reports/layout_quality.json).
+Written by `python -m tide_step.studies.quality -j 8` in 175 s; every figure is from that run (machine-readable: reports/layout_quality.json).
 
 **Extraction convention:** extracted netlists (Magic ngspice(), all caps) simulate with the kit MOS models' pre_layout=0; schematics with the kit default pre_layout=1. Extraction: Magic `extract style ngspice()`, all coupling caps (tide_step.signoff.check.magic_extract, mode sim). sg13g2_LevelUp: cut from the kit's libs.ref/sg13g2_io/gds/sg13g2_io.gds and extracted by the same recipe (tide_step.charz.kitref); a measurement reference only, never shipped.
 
@@ -17,12 +17,12 @@ Written by `python -m tide_step.studies.quality -j 8` in 94 s; every figure is f
 | cell | area um^2 | drawn um (w x h = um^2) | tPLH sch / ext ps | tPHL sch / ext ps | penalty tPLH / tPHL | worst extracted/schematic delay | ext / LevelUp ext tPLH / tPHL | largest signal coupling fF |
 |---|---|---|---|---|---|---|---|---|
 | sg13g2_LevelUp | - | 3.51 x 18.80 = 66.0 | 570 / 559 | 663 / 646 | 0.98 / 0.97 | 0.98 | 1.00 / 1.00 | A-net2 1.06 |
-| cclc_iso_x1 | 65.32 | 5.76 x 11.41 = 65.7 | 449 / 501 | 506 / 572 | 1.12 / 1.13 | 1.13 | 0.90 / 0.89 | A-DN 0.77 |
-| cclc_iso_x2 | 108.86 | 9.60 x 11.41 = 109.5 | 495 / 497 | 589 / 611 | 1.00 / 1.04 | 1.04 | 0.81 / 0.87 | B-Y 1.01 |
-| cclc_iso_x4 | 168.74 | 14.88 x 11.41 = 169.8 | 600 / 601 | 679 / 741 | 1.00 / 1.09 | 1.09 | 0.86 / 0.93 | C-DN 1.77 |
-| cclc_x1 | 65.32 | 5.76 x 11.41 = 65.7 | 353 / 395 | 465 / 513 | 1.12 / 1.10 | 1.12 | 0.71 / 0.79 | B-Y 0.50 |
-| cclc_x2 | 108.86 | 9.60 x 11.41 = 109.5 | 344 / 329 | 552 / 577 | 0.96 / 1.05 | 1.05 | 0.54 / 0.82 | B-Y 1.01 |
-| cclc_x4 | 168.74 | 14.88 x 11.41 = 169.8 | 395 / 377 | 647 / 717 | 0.95 / 1.11 | 1.11 | 0.54 / 0.90 | AN-C 1.76 |
+| cclc_iso_x1 | 76.20 | 6.72 x 11.41 = 76.7 | 467 / 555 | 521 / 603 | 1.19 / 1.16 | 1.19 | 0.99 / 0.93 | B-C 0.88 |
+| cclc_iso_x2 | 141.52 | 12.48 x 11.41 = 142.4 | 509 / 617 | 681 / 843 | **1.21** / **1.24** | 1.24 | 1.01 / 1.20 | B-Y 2.29 |
+| cclc_iso_x4 | 195.96 | 17.28 x 11.41 = 197.2 | 618 / 721 | 858 / 1025 | 1.17 / 1.19 | 1.19 | 1.04 / 1.29 | B-Y 3.50 |
+| cclc_x1 | 76.20 | 6.72 x 11.41 = 76.7 | 370 / 440 | 451 / 534 | 1.19 / 1.18 | 1.19 | 0.79 / 0.83 | B-C 0.88 |
+| cclc_x2 | 125.19 | 11.04 x 11.41 = 126.0 | 354 / 420 | 582 / 719 | 1.19 / **1.24** | 1.24 | 0.69 / 1.02 | B-Y 2.27 |
+| cclc_x4 | 195.96 | 17.28 x 11.41 = 197.2 | 407 / 454 | 734 / 881 | 1.11 / 1.20 | 1.20 | 0.65 / 1.11 | B-Y 3.42 |
 | cmlc_iso_x1 | 136.08 | 12.00 x 11.41 = 136.9 | 440 / 556 | 452 / 582 | **1.27** / **1.29** | 1.29 | 0.99 / 0.90 | M2-Q 1.90 |
 | cmlc_iso_x2 | 212.28 | 18.72 x 11.41 = 213.6 | 506 / 551 | 584 / 640 | 1.09 / 1.10 | 1.10 | 0.90 / 0.91 | M-Q 0.91 |
 | cmlc_iso_x4 | 195.96 | 17.28 x 11.41 = 197.2 | 598 / 675 | 634 / 750 | 1.13 / 1.18 | 1.18 | 0.97 / 0.94 | M2-Q 1.07 |
@@ -30,47 +30,50 @@ Written by `python -m tide_step.studies.quality -j 8` in 94 s; every figure is f
 | cmlc_x1 | 130.64 | 11.52 x 11.41 = 131.4 | 363 / 459 | 405 / 540 | **1.26** / **1.33** | 1.33 | 0.82 / 0.84 | M2-Q 1.90 |
 | cmlc_x2 | 174.18 | 15.36 x 11.41 = 175.3 | 494 / 577 | 538 / 631 | 1.17 / 1.17 | 1.17 | 0.94 / 0.90 | Q-Z1 1.69 |
 | cmlc_x4 | 195.96 | 17.28 x 11.41 = 197.2 | 521 / 585 | 587 / 703 | 1.12 / 1.20 | 1.20 | 0.84 / 0.89 | M2-Q 1.07 |
-| spblc_iso_x1 | 130.64 | 11.52 x 11.41 = 131.4 | 577 / 651 | 974 / 1152 | 1.13 / 1.18 | 1.18 | 1.16 / 1.78 | Z1-Z2 0.46 |
-| spblc_iso_x2 | 130.64 | 11.52 x 11.41 = 131.4 | 645 / 716 | 1105 / 1280 | 1.11 / 1.16 | 1.16 | 1.17 / 1.82 | Z1-Z2 0.53 |
-| spblc_iso_x4 | 179.63 | 15.84 x 11.41 = 180.7 | 780 / 860 | 1089 / 1288 | 1.10 / 1.18 | 1.18 | 1.23 / 1.62 | Y-Z4 0.78 |
+| spblc_iso_x1 | 81.65 | 7.20 x 11.41 = 82.2 | 728 / 831 | 618 / 670 | 1.14 / 1.09 | 1.14 | 1.49 / 1.04 | Y-Z1 0.47 |
+| spblc_iso_x2 | 92.53 | 8.16 x 11.41 = 93.1 | 832 / 912 | 744 / 767 | 1.10 / 1.03 | 1.10 | 1.49 / 1.09 | Y-Z1 0.38 |
+| spblc_iso_x4 | 136.08 | 12.00 x 11.41 = 136.9 | 909 / 1022 | 741 / 810 | 1.12 / 1.09 | 1.12 | 1.47 / 1.02 | Y-Z3 0.77 |
 | spblc_x1 | 65.32 | 5.76 x 11.41 = 65.7 | 509 / 492 | 1001 / 945 | 0.97 / 0.94 | 0.97 | 0.88 / 1.46 | AN-Y 0.24 |
 | spblc_x2 | 97.98 | 8.64 x 11.41 = 98.6 | 626 / 610 | 1097 / 1049 | 0.97 / 0.96 | 0.97 | 1.00 / 1.49 | Z1-Z2 0.93 |
 | spblc_x4 | 119.75 | 10.56 x 11.41 = 120.5 | 668 / 671 | 1157 / 1185 | 1.01 / 1.02 | 1.02 | 0.96 / 1.49 | Y-Z2 0.78 |
-| tgblc_iso_x1 | 136.08 | 12.00 x 11.41 = 136.9 | 593 / 695 | 981 / 1196 | 1.17 / **1.22** | 1.22 | 1.24 / 1.85 | AN-VX 0.48 |
-| tgblc_iso_x2 | 141.52 | 12.48 x 11.41 = 142.4 | 661 / 797 | 1112 / 1397 | **1.21** / **1.26** | 1.26 | 1.30 / 1.99 | Z1-Z2 0.49 |
-| tgblc_iso_x4 | 190.51 | 16.80 x 11.41 = 191.7 | 796 / 897 | 1097 / 1326 | 1.13 / **1.21** | 1.21 | 1.29 / 1.67 | Y-Z4 0.78 |
+| tgblc_iso_x1 | 92.53 | 8.16 x 11.41 = 93.1 | 741 / 891 | 633 / 728 | **1.20** / 1.15 | 1.20 | 1.59 / 1.13 | Y-Z1 0.47 |
+| tgblc_iso_x2 | 103.42 | 9.12 x 11.41 = 104.1 | 845 / 977 | 759 / 825 | 1.16 / 1.09 | 1.16 | 1.60 / 1.17 | Y-Z1 0.38 |
+| tgblc_iso_x4 | 146.97 | 12.96 x 11.41 = 147.9 | 921 / 1080 | 757 / 867 | 1.17 / 1.15 | 1.17 | 1.55 / 1.09 | Y-Z3 0.77 |
 | tgblc_x1 | 76.20 | 6.72 x 11.41 = 76.7 | 526 / 530 | 1061 / 1033 | 1.01 / 0.97 | 1.01 | 0.95 / 1.60 | AN-VX 0.48 |
 | tgblc_x2 | 97.98 | 8.64 x 11.41 = 98.6 | 641 / 694 | 1155 / 1243 | 1.08 / 1.08 | 1.08 | 1.13 / 1.77 | Z1-Z2 0.59 |
 | tgblc_x4 | 130.64 | 11.52 x 11.41 = 131.4 | 684 / 682 | 1216 / 1203 | 1.00 / 0.99 | 1.00 | 0.98 / 1.52 | Y-Z2 0.77 |
-| tgblcg_iso_x1 | 168.74 | 14.88 x 11.41 = 169.8 | 573 / 681 | 968 / 1244 | 1.19 / **1.29** | 1.29 | 1.22 / 1.93 | Z1-Z2 0.48 |
-| tgblcg_iso_x2 | 168.74 | 14.88 x 11.41 = 169.8 | 641 / 740 | 1101 / 1361 | 1.15 / **1.24** | 1.24 | 1.21 / 1.94 | Z1-Z2 0.48 |
-| tgblcg_iso_x4 | 217.73 | 19.20 x 11.41 = 219.1 | 776 / 883 | 1082 / 1372 | 1.14 / **1.27** | 1.27 | 1.27 / 1.73 | Y-Z4 0.75 |
+| tgblcg_iso_x1 | 119.75 | 10.56 x 11.41 = 120.5 | 700 / 1043 | 566 / 704 | **1.49** / **1.24** | 1.49 | 1.87 / 1.09 | F-VX 0.69 |
+| tgblcg_iso_x2 | 130.64 | 11.52 x 11.41 = 131.4 | 822 / 1208 | 692 / 835 | **1.47** / **1.21** | 1.47 | 1.97 / 1.19 | F-VX 0.57 |
+| tgblcg_iso_x4 | 174.18 | 15.36 x 11.41 = 175.3 | 870 / 1377 | 689 / 951 | **1.58** / **1.38** | 1.58 | 1.98 / 1.20 | Y-Z3 1.85 |
 | tgblcg_x1 | 81.65 | 7.20 x 11.41 = 82.2 | 512 / 568 | 1084 / 1157 | 1.11 / 1.07 | 1.11 | 1.02 / 1.79 | TL-Y 0.53 |
 | tgblcg_x2 | 108.86 | 9.60 x 11.41 = 109.5 | 626 / 685 | 1175 / 1259 | 1.09 / 1.07 | 1.09 | 1.12 / 1.79 | TL-Z1 0.81 |
 | tgblcg_x4 | 141.52 | 12.48 x 11.41 = 142.4 | 669 / 706 | 1241 / 1254 | 1.06 / 1.01 | 1.06 | 1.01 / 1.58 | Y-Z2 0.78 |
 
-## Targets: 52 of 65 met
+## Targets: 48 of 65 met
 
 | target | cell | value | limit | met |
 |---|---|---|---|---|
-| tplh extracted <= 0.9x sg13g2_LevelUp extracted | cclc_x1 | 395 ps | 503 ps | yes |
-| tphl extracted <= 0.9x sg13g2_LevelUp extracted | cclc_x1 | 513 ps | 581 ps | yes |
-| area <= 66 um^2 | cclc_x1 | 65.3 um^2 | 66.0 um^2 | yes |
+| tplh extracted <= 0.9x sg13g2_LevelUp extracted | cclc_x1 | 440 ps | 503 ps | yes |
+| tphl extracted <= 0.9x sg13g2_LevelUp extracted | cclc_x1 | 534 ps | 581 ps | yes |
+| area <= 66 um^2 | cclc_x1 | 76.2 um^2 | 66.0 um^2 | **no** |
+| tplh extracted/schematic <= 1.20 | cclc_iso_x2 | 1.21 | 1.20 | **no** |
+| tphl extracted/schematic <= 1.20 | cclc_iso_x2 | 1.24 | 1.20 | **no** |
+| tphl extracted/schematic <= 1.20 | cclc_x2 | 1.24 | 1.20 | **no** |
 | tplh extracted/schematic <= 1.20 | cmlc_iso_x1 | 1.27 | 1.20 | **no** |
 | tphl extracted/schematic <= 1.20 | cmlc_iso_x1 | 1.29 | 1.20 | **no** |
 | tplh extracted/schematic <= 1.20 | cmlc_lv_x1 | 1.26 | 1.20 | **no** |
 | tphl extracted/schematic <= 1.20 | cmlc_lv_x1 | 1.33 | 1.20 | **no** |
 | tplh extracted/schematic <= 1.20 | cmlc_x1 | 1.26 | 1.20 | **no** |
 | tphl extracted/schematic <= 1.20 | cmlc_x1 | 1.33 | 1.20 | **no** |
-| tphl extracted/schematic <= 1.20 | tgblc_iso_x1 | 1.22 | 1.20 | **no** |
-| tplh extracted/schematic <= 1.20 | tgblc_iso_x2 | 1.21 | 1.20 | **no** |
-| tphl extracted/schematic <= 1.20 | tgblc_iso_x2 | 1.26 | 1.20 | **no** |
-| tphl extracted/schematic <= 1.20 | tgblc_iso_x4 | 1.21 | 1.20 | **no** |
-| tphl extracted/schematic <= 1.20 | tgblcg_iso_x1 | 1.29 | 1.20 | **no** |
-| tphl extracted/schematic <= 1.20 | tgblcg_iso_x2 | 1.24 | 1.20 | **no** |
-| tphl extracted/schematic <= 1.20 | tgblcg_iso_x4 | 1.27 | 1.20 | **no** |
+| tplh extracted/schematic <= 1.20 | tgblc_iso_x1 | 1.20 | 1.20 | **no** |
+| tplh extracted/schematic <= 1.20 | tgblcg_iso_x1 | 1.49 | 1.20 | **no** |
+| tphl extracted/schematic <= 1.20 | tgblcg_iso_x1 | 1.24 | 1.20 | **no** |
+| tplh extracted/schematic <= 1.20 | tgblcg_iso_x2 | 1.47 | 1.20 | **no** |
+| tphl extracted/schematic <= 1.20 | tgblcg_iso_x2 | 1.21 | 1.20 | **no** |
+| tplh extracted/schematic <= 1.20 | tgblcg_iso_x4 | 1.58 | 1.20 | **no** |
+| tphl extracted/schematic <= 1.20 | tgblcg_iso_x4 | 1.38 | 1.20 | **no** |
 
-The 1.20x penalty rows are listed above only where missed; converters that meet it on both edges: cclc_iso_x1, cclc_iso_x2, cclc_iso_x4, cclc_x1, cclc_x2, cclc_x4, cmlc_iso_x2, cmlc_iso_x4, cmlc_x2, cmlc_x4, spblc_iso_x1, spblc_iso_x2, spblc_iso_x4, spblc_x1, spblc_x2, spblc_x4, tgblc_x1, tgblc_x2, tgblc_x4, tgblcg_x1, tgblcg_x2, tgblcg_x4.
+The 1.20x penalty rows are listed above only where missed; converters that meet it on both edges: cclc_iso_x1, cclc_iso_x4, cclc_x1, cclc_x4, cmlc_iso_x2, cmlc_iso_x4, cmlc_x2, cmlc_x4, spblc_iso_x1, spblc_iso_x2, spblc_iso_x4, spblc_x1, spblc_x2, spblc_x4, tgblc_iso_x2, tgblc_iso_x4, tgblc_x1, tgblc_x2, tgblc_x4, tgblcg_x1, tgblcg_x2, tgblcg_x4.
 
 ## Per cell
 
@@ -86,51 +89,51 @@ Kit LVS of the cut cell against its CDL: mismatch (the ptap1 substrate-tie resis
 
 ### cclc_iso_x1
 
-Wire length um (Metal1 / Metal2): VSS 16.6 / 0.0, VDDL 10.2 / 6.1, DN 6.7 / 7.4, VDDH 13.1 / 0.0, B 6.8 / 3.9, D 4.9 / 5.5, C 4.9 / 3.1, ENB 4.1 / 3.4, Y 4.8 / 1.0, A 3.3 / 1.3, EN 0.8 / 0.0, NP1 0.0 / 0.0, NP2 0.0 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 18.8 / 0.0, VDDL 11.2 / 7.0, DN 8.7 / 9.1, VSS 17.6 / 0.0, B 7.3 / 5.7, D 5.6 / 4.4, C 6.8 / 3.1, ENB 5.2 / 3.4, Y 5.5 / 1.4, A 2.5 / 1.3, EN 0.8 / 0.0, NP1 0.0 / 0.0, NP2 0.0 / 0.0.
 
-Largest signal couplings fF: A-DN 0.766, B-C 0.527, C-DN 0.502, A-ENB 0.402, DN-ENB 0.387.
+Largest signal couplings fF: B-C 0.875, C-DN 0.747, A-DN 0.596, B-D 0.464, B-Y 0.456.
 
-Total C-card cap per signal net fF: DN 3.33, B 2.47, D 1.77, C 1.68, A 1.63, ENB 1.63, Y 0.95, EN 0.40, NP1 0.06, NP2 0.04.
+Total C-card cap per signal net fF: DN 3.85, B 3.03, C 2.27, D 1.95, ENB 1.62, Y 1.18, A 1.15, EN 0.40, NP1 0.06, NP2 0.03.
 
 ### cclc_iso_x2
 
-Wire length um (Metal1 / Metal2): VSS 25.5 / 0.0, VDDL 14.1 / 9.9, VDDH 21.5 / 0.0, DN 8.7 / 9.5, C 9.5 / 7.6, B 10.6 / 5.6, D 7.2 / 6.1, ENB 4.1 / 3.4, Y 4.8 / 2.7, A 3.3 / 1.3, EN 0.8 / 0.0, NP1 0.0 / 0.0, NP2 0.0 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 31.4 / 0.0, VDDL 16.9 / 12.8, VSS 28.4 / 0.0, B 16.5 / 11.3, DN 9.3 / 16.6, C 14.0 / 11.3, Y 7.9 / 10.0, D 6.4 / 7.1, ENB 4.1 / 4.2, A 3.3 / 1.3, EN 0.8 / 0.0, NP1 0.0 / 0.0, NP2 0.0 / 0.0.
 
-Largest signal couplings fF: B-Y 1.006, B-D 0.991, C-DN 0.920, A-DN 0.766, A-ENB 0.403.
+Largest signal couplings fF: B-Y 2.291, B-C 2.185, DN-Y 1.565, C-DN 0.865, D-DN 0.792.
 
-Total C-card cap per signal net fF: DN 4.38, B 4.07, D 2.77, C 2.61, A 1.64, ENB 1.63, Y 1.55, EN 0.40, NP2 0.06, NP1 0.03.
+Total C-card cap per signal net fF: B 7.48, DN 6.56, C 5.28, Y 4.87, D 2.87, ENB 1.70, A 1.64, EN 0.41, NP2 0.06, NP1 0.03.
 
 ### cclc_iso_x4
 
-Wire length um (Metal1 / Metal2): VSS 35.8 / 0.0, B 21.4 / 13.5, VDDL 19.3 / 15.2, VDDH 27.0 / 0.0, DN 12.3 / 10.7, C 11.8 / 9.4, Y 12.6 / 5.7, D 9.3 / 8.2, ENB 5.2 / 4.2, A 2.5 / 1.3, EN 0.8 / 0.0, NP1 0.0 / 0.0, NP2 0.0 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 43.7 / 0.0, VDDL 21.7 / 17.6, VSS 38.2 / 0.0, DN 16.2 / 20.5, C 19.0 / 15.0, B 17.3 / 16.3, Y 12.7 / 15.5, D 14.0 / 7.3, ENB 4.1 / 3.4, A 3.3 / 1.3, EN 0.8 / 0.0, NP1 0.0 / 0.0, NP2 0.0 / 0.0.
 
-Largest signal couplings fF: C-DN 1.767, B-Y 1.695, B-C 1.307, B-D 1.285, C-Y 1.008.
+Largest signal couplings fF: B-Y 3.500, B-C 3.124, C-DN 2.077, B-D 1.514, D-DN 1.088.
 
-Total C-card cap per signal net fF: B 8.11, DN 5.52, C 5.04, D 3.91, Y 3.61, ENB 1.69, A 1.15, EN 0.40, NP1 0.06, NP2 0.03.
+Total C-card cap per signal net fF: B 10.99, DN 8.91, C 7.76, Y 6.02, D 5.68, A 1.64, ENB 1.63, EN 0.40, NP2 0.06, NP1 0.03.
 
 ### cclc_x1
 
-Wire length um (Metal1 / Metal2): VSS 14.2 / 0.0, VDDL 7.5 / 6.1, VDDH 13.1 / 0.0, B 8.1 / 2.8, A 2.4 / 7.7, AN 4.5 / 5.4, C 4.7 / 2.7, Y 4.8 / 1.8.
+Wire length um (Metal1 / Metal2): VDDH 18.8 / 0.0, VDDL 8.4 / 7.0, VSS 15.2 / 0.0, AN 7.5 / 6.2, B 7.3 / 5.7, C 6.8 / 3.1, A 3.0 / 5.8, Y 5.5 / 1.4.
 
-Largest signal couplings fF: B-Y 0.496, A-B 0.422, A-AN 0.383, AN-C 0.326, B-C 0.319.
+Largest signal couplings fF: B-C 0.875, AN-C 0.742, A-B 0.462, B-Y 0.456, A-AN 0.377.
 
-Total C-card cap per signal net fF: B 2.35, A 2.18, AN 1.87, C 1.22, Y 1.10.
+Total C-card cap per signal net fF: B 3.03, AN 2.71, C 2.27, A 2.04, Y 1.18.
 
 ### cclc_x2
 
-Wire length um (Metal1 / Metal2): VSS 23.1 / 0.0, VDDH 21.5 / 0.0, VDDL 11.3 / 9.9, C 9.5 / 7.6, B 10.6 / 5.6, AN 7.5 / 6.6, A 4.6 / 7.5, Y 4.8 / 2.7.
+Wire length um (Metal1 / Metal2): VDDH 27.6 / 0.0, AN 14.2 / 10.7, VSS 24.5 / 0.0, VDDL 12.7 / 11.3, B 13.7 / 9.8, C 11.6 / 8.1, Y 8.8 / 10.6, A 5.9 / 10.3.
 
-Largest signal couplings fF: B-Y 1.006, A-B 0.993, AN-C 0.919, A-AN 0.395, B-C 0.380.
+Largest signal couplings fF: B-Y 2.267, B-C 1.830, AN-C 1.627, A-AN 1.135, A-B 0.947.
 
-Total C-card cap per signal net fF: B 4.06, AN 3.05, A 2.94, C 2.61, Y 1.55.
+Total C-card cap per signal net fF: B 6.86, AN 5.98, C 4.80, A 4.35, Y 3.81.
 
 ### cclc_x4
 
-Wire length um (Metal1 / Metal2): B 21.4 / 13.5, VSS 33.4 / 0.0, VDDL 16.6 / 15.2, VDDH 27.0 / 0.0, C 11.8 / 9.4, AN 11.1 / 7.8, Y 12.6 / 5.7, A 6.9 / 9.6.
+Wire length um (Metal1 / Metal2): VDDH 43.7 / 0.0, VDDL 19.0 / 17.6, VSS 35.8 / 0.0, AN 15.1 / 19.5, C 19.0 / 15.0, B 17.3 / 16.3, Y 12.7 / 15.5, A 11.5 / 8.3.
 
-Largest signal couplings fF: AN-C 1.762, B-Y 1.695, A-B 1.311, B-C 1.307, C-Y 1.008.
+Largest signal couplings fF: B-Y 3.424, B-C 3.269, AN-C 2.006, A-B 1.514, A-AN 1.270.
 
-Total C-card cap per signal net fF: B 8.13, C 5.04, AN 4.35, A 4.01, Y 3.61.
+Total C-card cap per signal net fF: B 11.06, C 7.79, AN 7.79, Y 5.98, A 5.85.
 
 ### cmlc_iso_x1
 
@@ -190,27 +193,27 @@ Total C-card cap per signal net fF: Q 4.98, Z1 4.47, A 3.63, Z2 3.44, M2 3.02, Q
 
 ### spblc_iso_x1
 
-Wire length um (Metal1 / Metal2): VDDH 21.4 / 0.0, VSS 17.2 / 0.0, Z1 5.2 / 6.6, A 2.7 / 3.1, AN 3.8 / 1.4, Z2 3.4 / 1.7, Y 4.4 / 0.0, EN 0.8 / 0.0, VX 0.6 / 0.0, S1 0.0 / 0.0, NE 0.0 / 0.0.
+Wire length um (Metal1 / Metal2): VDDL 10.2 / 7.5, VSS 16.5 / 0.0, DN 5.6 / 9.0, VDDH 14.6 / 0.0, F 4.0 / 1.4, ENB 3.2 / 2.2, Z1 3.4 / 1.4, Y 4.4 / 0.0, A 1.0 / 0.0, EN 0.8 / 0.0, VX 0.6 / 0.0, S1 0.0 / 0.0, NP 0.0 / 0.0.
 
-Largest signal couplings fF: Z1-Z2 0.457, AN-Z1 0.361, A-AN 0.218, Y-Z2 0.173, A-Z1 0.146.
+Largest signal couplings fF: Y-Z1 0.473, A-DN 0.273, F-Z1 0.235, DN-F 0.201, EN-ENB 0.175.
 
-Total C-card cap per signal net fF: Z1 1.88, A 1.62, Z2 1.34, AN 1.19, EN 1.04, Y 0.54, VX 0.07, NE 0.04, S1 0.00.
+Total C-card cap per signal net fF: DN 2.64, Z1 1.35, F 1.12, ENB 0.87, Y 0.77, A 0.55, EN 0.40, VX 0.07, NP 0.06, S1 0.00.
 
 ### spblc_iso_x2
 
-Wire length um (Metal1 / Metal2): VDDH 21.4 / 0.0, VSS 18.9 / 0.0, Z1 5.2 / 7.8, Z2 4.1 / 2.6, A 2.7 / 3.1, AN 3.8 / 1.4, Y 4.4 / 0.0, EN 0.8 / 0.0, VX 0.6 / 0.0, S1 0.0 / 0.0, NE 0.0 / 0.0.
+Wire length um (Metal1 / Metal2): VDDL 11.2 / 8.5, VSS 19.2 / 0.0, VDDH 17.9 / 0.0, DN 5.6 / 9.0, Z1 4.1 / 2.2, F 4.0 / 1.4, ENB 3.2 / 2.2, Y 4.4 / 0.0, A 1.0 / 0.0, EN 0.8 / 0.0, VX 0.6 / 0.0, S1 0.0 / 0.0, NP 0.0 / 0.0.
 
-Largest signal couplings fF: Z1-Z2 0.530, AN-Z1 0.361, Y-Z2 0.345, A-AN 0.218, A-Z1 0.126.
+Largest signal couplings fF: Y-Z1 0.377, A-DN 0.273, F-Z1 0.236, DN-F 0.201, EN-ENB 0.175.
 
-Total C-card cap per signal net fF: Z1 2.03, Z2 1.96, A 1.62, AN 1.19, EN 1.04, Y 0.73, VX 0.07, NE 0.04, S1 0.00.
+Total C-card cap per signal net fF: DN 2.64, Z1 1.73, F 1.11, ENB 0.87, Y 0.72, A 0.55, EN 0.40, VX 0.07, NP 0.06, S1 0.00.
 
 ### spblc_iso_x4
 
-Wire length um (Metal1 / Metal2): VDDH 30.4 / 0.0, VSS 26.7 / 0.0, Y 9.7 / 2.1, Z4 6.9 / 4.2, AN 3.8 / 4.6, Z1 5.2 / 2.2, A 2.7 / 3.1, Z3 3.9 / 1.4, Z2 3.4 / 1.7, EN 0.9 / 0.0, VX 0.6 / 0.0, S1 0.0 / 0.0, NE 0.0 / 0.0.
+Wire length um (Metal1 / Metal2): VDDL 15.0 / 12.3, VSS 26.4 / 0.0, VDDH 26.4 / 0.0, DN 5.6 / 9.0, Y 9.7 / 2.1, Z3 6.9 / 4.2, Z2 4.4 / 2.2, F 4.0 / 1.4, ENB 3.2 / 2.2, Z1 3.4 / 1.4, A 1.0 / 0.0, EN 0.8 / 0.0, VX 0.6 / 0.0, S1 0.0 / 0.0, NP 0.0 / 0.0.
 
-Largest signal couplings fF: Y-Z4 0.775, Z3-Z4 0.753, Z1-Z2 0.532, AN-Z1 0.248, A-AN 0.188.
+Largest signal couplings fF: Y-Z3 0.765, Z1-Z2 0.522, Z2-Z3 0.481, A-DN 0.273, F-Z1 0.236.
 
-Total C-card cap per signal net fF: Z4 3.42, Y 1.62, A 1.55, Z3 1.54, Z1 1.48, AN 1.47, Z2 1.30, EN 1.11, VX 0.07, NE 0.05, S1 0.00.
+Total C-card cap per signal net fF: Z3 3.36, DN 2.64, Z2 1.68, Y 1.67, Z1 1.31, F 1.12, ENB 0.87, A 0.55, EN 0.40, VX 0.07, NP 0.06, S1 0.00.
 
 ### spblc_x1
 
@@ -238,27 +241,27 @@ Total C-card cap per signal net fF: Z2 3.36, Z1 2.45, Y 1.62, AN 1.59, A 1.45, V
 
 ### tgblc_iso_x1
 
-Wire length um (Metal1 / Metal2): VDDH 23.2 / 1.8, VSS 17.7 / 0.0, Z1 5.3 / 5.4, AN 4.5 / 2.8, Z2 3.4 / 1.7, VX 3.3 / 1.8, A 2.3 / 2.2, Y 4.4 / 0.0, EN 0.8 / 0.0, NE 0.0 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 20.1 / 5.2, VDDL 11.2 / 8.5, VSS 17.5 / 0.0, DN 5.0 / 8.1, F 4.9 / 2.8, ENB 3.2 / 2.2, VX 3.3 / 1.8, Z1 3.4 / 1.4, Y 4.4 / 0.0, A 1.0 / 0.0, EN 0.8 / 0.0, NP 0.0 / 0.0.
 
-Largest signal couplings fF: AN-VX 0.479, Z1-Z2 0.473, A-AN 0.249, AN-Z1 0.235, Y-Z2 0.170.
+Largest signal couplings fF: Y-Z1 0.473, DN-VX 0.362, A-DN 0.274, F-VX 0.261, F-Z1 0.199.
 
-Total C-card cap per signal net fF: AN 1.95, Z1 1.85, A 1.50, Z2 1.33, EN 1.10, VX 0.78, Y 0.54, NE 0.06.
+Total C-card cap per signal net fF: DN 2.78, F 1.71, Z1 1.35, ENB 0.87, VX 0.84, Y 0.77, A 0.55, EN 0.40, NP 0.06.
 
 ### tgblc_iso_x2
 
-Wire length um (Metal1 / Metal2): VDDH 26.9 / 1.8, VSS 19.9 / 0.0, Z1 6.2 / 8.7, AN 4.9 / 2.8, Z2 4.1 / 2.6, VX 3.3 / 2.7, A 2.8 / 2.2, Y 4.4 / 0.0, EN 0.8 / 0.0, NE 0.0 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 23.4 / 5.2, VDDL 12.2 / 9.4, VSS 20.2 / 0.0, DN 5.0 / 8.1, F 4.9 / 2.8, Z1 4.1 / 2.2, ENB 3.2 / 2.2, VX 3.3 / 1.8, Y 4.4 / 0.0, A 1.0 / 0.0, EN 0.8 / 0.0, NP 0.0 / 0.0.
 
-Largest signal couplings fF: Z1-Z2 0.494, A-VX 0.381, Y-Z2 0.347, A-AN 0.292, AN-Z1 0.256.
+Largest signal couplings fF: Y-Z1 0.377, DN-VX 0.362, A-DN 0.274, F-VX 0.261, F-Z1 0.200.
 
-Total C-card cap per signal net fF: Z1 2.23, AN 2.02, Z2 1.92, A 1.86, EN 1.04, VX 0.95, Y 0.73, NE 0.05.
+Total C-card cap per signal net fF: DN 2.78, Z1 1.73, F 1.70, ENB 0.87, VX 0.84, Y 0.72, A 0.55, EN 0.40, NP 0.06.
 
 ### tgblc_iso_x4
 
-Wire length um (Metal1 / Metal2): VDDH 32.6 / 1.8, VSS 27.7 / 0.0, Y 9.7 / 2.1, Z4 6.9 / 4.2, Z1 5.3 / 5.4, AN 4.5 / 2.8, Z3 3.9 / 1.4, Z2 3.4 / 1.7, VX 3.3 / 1.8, A 2.3 / 2.2, EN 0.8 / 0.0, NE 0.0 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 31.9 / 5.2, VDDL 16.0 / 13.3, VSS 27.4 / 0.0, DN 5.0 / 8.1, Y 9.7 / 2.1, Z3 6.9 / 4.2, F 4.9 / 2.8, Z2 4.4 / 2.2, ENB 3.2 / 2.2, VX 3.3 / 1.8, Z1 3.4 / 1.4, A 1.0 / 0.0, EN 0.8 / 0.0, NP 0.0 / 0.0.
 
-Largest signal couplings fF: Y-Z4 0.775, Z3-Z4 0.753, AN-VX 0.479, Z1-Z2 0.473, A-AN 0.249.
+Largest signal couplings fF: Y-Z3 0.765, Z1-Z2 0.522, Z2-Z3 0.481, DN-VX 0.362, A-DN 0.274.
 
-Total C-card cap per signal net fF: Z4 3.41, AN 1.95, Z1 1.85, Y 1.62, Z3 1.54, A 1.50, Z2 1.25, EN 1.10, VX 0.78, NE 0.06.
+Total C-card cap per signal net fF: Z3 3.35, DN 2.78, F 1.71, Z2 1.68, Y 1.67, Z1 1.31, ENB 0.87, VX 0.84, A 0.55, EN 0.40, NP 0.06.
 
 ### tgblc_x1
 
@@ -286,27 +289,27 @@ Total C-card cap per signal net fF: Z2 3.44, Z1 2.35, AN 1.97, Y 1.67, A 1.52, V
 
 ### tgblcg_iso_x1
 
-Wire length um (Metal1 / Metal2): VDDH 29.2 / 1.8, VSS 22.2 / 0.0, TL 2.9 / 12.6, Z1 5.3 / 5.4, AN 4.5 / 2.8, Z2 3.4 / 1.7, VX 3.3 / 1.8, Y 4.4 / 0.0, NB 2.2 / 0.9, A 0.9 / 0.0, EN 0.8 / 0.0, NE 0.0 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 24.8 / 6.4, VDDL 13.6 / 10.9, VSS 21.5 / 0.0, TL 3.0 / 8.6, DN 4.3 / 6.4, F 5.9 / 2.8, Z1 3.9 / 2.2, VX 3.8 / 1.8, ENB 3.2 / 2.2, Y 4.4 / 0.0, NB 2.2 / 0.9, A 1.0 / 0.0, EN 0.8 / 0.0, NP 0.0 / 0.0.
 
-Largest signal couplings fF: Z1-Z2 0.481, AN-VX 0.479, AN-Z1 0.212, A-AN 0.206, Y-Z2 0.170.
+Largest signal couplings fF: F-VX 0.693, F-TL 0.464, NB-TL 0.327, F-Z1 0.309, Y-Z1 0.274.
 
-Total C-card cap per signal net fF: TL 2.34, AN 1.93, Z1 1.92, Z2 1.36, EN 1.10, VX 0.81, Y 0.74, A 0.67, NB 0.66, NE 0.05.
+Total C-card cap per signal net fF: F 2.75, TL 2.62, DN 1.82, Z1 1.68, VX 1.07, NB 0.89, ENB 0.87, Y 0.84, A 0.55, EN 0.40, NP 0.06.
 
 ### tgblcg_iso_x2
 
-Wire length um (Metal1 / Metal2): VDDH 29.2 / 1.8, VSS 22.2 / 0.0, TL 2.9 / 12.9, Z1 5.3 / 5.4, AN 4.5 / 2.8, Z2 4.1 / 2.6, VX 3.3 / 1.8, Y 4.4 / 0.0, NB 2.2 / 0.9, A 0.9 / 0.0, EN 0.8 / 0.0, NE 0.0 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 26.3 / 5.1, VDDL 14.6 / 11.8, VSS 24.2 / 0.0, F 10.2 / 7.1, TL 2.9 / 8.1, DN 4.3 / 6.4, VX 3.5 / 6.7, Z1 4.1 / 2.2, ENB 3.2 / 1.4, Y 4.3 / 0.0, NB 2.5 / 0.9, A 1.0 / 0.0, EN 0.8 / 0.0, NP 0.0 / 0.0.
 
-Largest signal couplings fF: Z1-Z2 0.482, AN-VX 0.479, Y-Z2 0.345, AN-Z1 0.212, A-AN 0.206.
+Largest signal couplings fF: F-VX 0.570, Y-Z1 0.367, F-Z1 0.346, A-DN 0.273, DN-F 0.171.
 
-Total C-card cap per signal net fF: TL 2.37, Z2 2.00, AN 1.93, Z1 1.92, EN 1.10, VX 0.81, Y 0.74, A 0.67, NB 0.65, NE 0.05.
+Total C-card cap per signal net fF: F 3.05, TL 2.25, Z1 1.98, DN 1.78, VX 1.38, ENB 0.83, NB 0.77, Y 0.75, A 0.55, EN 0.40, NP 0.06.
 
 ### tgblcg_iso_x4
 
-Wire length um (Metal1 / Metal2): VDDH 38.1 / 1.8, VSS 31.8 / 0.0, TL 2.9 / 13.1, Z4 6.9 / 5.6, Y 9.7 / 2.1, Z1 5.3 / 5.4, AN 4.5 / 2.8, Z3 3.9 / 1.4, Z2 3.4 / 1.7, VX 3.3 / 1.8, NB 2.2 / 0.9, A 0.9 / 0.0, EN 0.8 / 0.0, NE 0.0 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 34.8 / 1.3, VDDL 18.4 / 15.7, VSS 31.5 / 0.0, Z3 14.4 / 12.5, Y 10.7 / 14.0, DN 5.8 / 13.3, TL 3.0 / 9.9, F 5.9 / 2.8, Z1 5.7 / 2.8, Z2 3.9 / 2.2, ENB 3.7 / 1.4, VX 3.3 / 1.8, NB 2.2 / 0.9, A 1.0 / 0.0, EN 1.0 / 0.0, NP 0.0 / 0.0.
 
-Largest signal couplings fF: Y-Z4 0.755, Z3-Z4 0.668, Z1-Z2 0.481, AN-VX 0.479, AN-Z1 0.212.
+Largest signal couplings fF: Y-Z3 1.848, DN-Y 0.720, TL-Y 0.623, F-Z1 0.512, DN-Z3 0.472.
 
-Total C-card cap per signal net fF: Z4 3.59, TL 2.45, AN 1.93, Z1 1.92, Y 1.62, Z3 1.54, Z2 1.28, EN 1.10, VX 0.81, NB 0.71, A 0.67, NE 0.05.
+Total C-card cap per signal net fF: Z3 6.20, Y 4.57, DN 3.73, TL 2.82, F 2.66, Z1 2.04, Z2 1.82, VX 1.15, ENB 1.07, NB 0.78, A 0.55, EN 0.47, NP 0.06.
 
 ### tgblcg_x1
 
