@@ -1,4 +1,4 @@
-* tide-step: cross-coupled level converter (CCLC): lv input inverter on VDDL, hv latch, hv output inverter; B keeper MKB (gate Y, source on the complementary input) and power-up capacitor MPD on C (VDDL off: static, powers up to Y=1); EN=0 clamps Y=1 (lv ENB = !EN, lv NOR2 DN = !(A|ENB) and inverter D = !DN in front of the latch); drive 2
+* tide-step: cross-coupled level converter (CCLC): lv input inverter on VDDL, hv latch, hv output inverter; B keeper MKB (gate Y, source on the complementary input: VDDL off, static); power-up capacitor MPD on C (VDDH up with VDDL off: Y = 1, the clamp); EN=0 clamps Y=1 (lv ENB = !EN, lv NOR2 DN = !(A|ENB) and inverter D = !DN in front of the latch); drive 2
 .SUBCKT cclc_iso_x2 A EN Y VDDL VDDH VSS
 *.PININFO A:I EN:I Y:O VDDL:P VDDH:P VSS:G
 *.TIDE function=Y=A|!EN enable=EN clamp=1 clamp_hold=latched supply_A=VDDL supply_EN=VDDL clamp_powerup=1

@@ -78,7 +78,7 @@ SIZES = {
     #   while Y = 1 and is off while Y = 0. Its source on the complementary input (not VSS) turns the A-fall edge's
     #   fight into help: AN rises first and charges B towards VDDL through MKB (schematic typ: tPHL 465 -> 421 ps,
     #   lowest VDDL 0.915 -> 0.907 V; a VSS-sourced keeper gated by C cost 0.915 -> 0.99 V).
-    # wpd: MPD, a gate-only hv PMOS (gate C, drain = source = VDDH): coupling capacitance from C to VDDH so that a
+    # wpd: MPD (iso cells only), a gate-only hv PMOS (gate C, drain = source = VDDH): coupling capacitance from C to VDDH so that a
     #   VDDH ramp with VDDL off lifts C before B (the output PMOS's gate couples B up): the latch powers up into
     #   B = 0, C = 1, Y = 1 (the iso cells' clamp value) instead of Y = 0 / B mid-rail (before: iso powered up to
     #   Y = 0 at every corner). Per drive (the output PMOS on B grows with the drive): x1 wpd 1.0 (10 ns ramp: Y >
@@ -87,6 +87,9 @@ SIZES = {
     #   fast), x4 wpd 6.0 (10 ns: Y lags 27/-/67 ns before it reaches the clamp; 10 us tracks).
     #   wk stays 0.30 at every drive: MKB (gate Y = 1) fights the latch's PMOS pulling B up from DN while Y is still
     #   high; at X4 a 1.2 um keeper held B near VDDL in the extracted layout (Y stuck at 1 on A falling).
+    #   The plain cells have no MPD: with MKB alone a VDDH power-up with VDDL off comes up at a rail (Y = 0 or
+    #   VDDH, pA from VDDH, schematic, typ/slow/fast), which is all a plain cell promises; MPD on C cost X2/X4
+    #   20-28 % of tPLH / tPHL (extracted) for nothing there.
     "cclc": dict(wni=0.74, wpi=1.12, wn=2.40, wp=0.30, lp=0.40, wpn=2.24, wnb=0.42, wpb=0.55, wpk=0, lpk=10.0,
                  wk=0.30, lk=0.45, wpd=1.00, wpd_x2=3.00, wpd_x4=6.00),
     "tgblc": dict(wpt=0.30, lpt=2.0, lpt_iso=2.2, wnt=0.30, wp1=0.30, lp1=0.40, wn1=0.74, **TG_ISO),
@@ -315,8 +318,9 @@ def cdl(topo: str, drive: int, iso: bool = False, p: dict | None = None, out: tu
     elif topo == "cclc":
         title = "cross-coupled level converter (CCLC): lv input inverter on VDDL, hv latch, hv output inverter"
         if p.get("wk") and not p.get("direct"):
-            title += ("; B keeper MKB (gate Y, source on the complementary input) and power-up capacitor MPD on C "
-                      "(VDDL off: static, powers up to Y=1)")
+            title += "; B keeper MKB (gate Y, source on the complementary input: VDDL off, static)"
+            if iso and p.get("wpd"):
+                title += "; power-up capacitor MPD on C (VDDH up with VDDL off: Y = 1, the clamp)"
         if iso:
             title += ("; EN=0 clamps Y=1 (lv ENB = !EN, lv NOR2 DN = !(A|ENB) and inverter D = !DN in front of "
                       "the latch")
@@ -356,7 +360,7 @@ def cdl(topo: str, drive: int, iso: bool = False, p: dict | None = None, out: tu
             # the power-up capacitor MPD on C
             if p.get("wk"):
                 dev.append(_m("MKB", "B", "Y", an, "VSS", HVN, p["wk"], p["lk"]))
-            if p.get("wpd"):
+            if p.get("wpd") and iso:   # only the clamp needs a power-up state: a plain cell may come up at either rail
                 dev.append(_m("MPD", "VDDH", c, "VDDH", "VDDH", HVP, p["wpd"], p["lp"]))
     else:
         # front inverter MP1/MN1 on the virtual supply VX; back inverter MP2/MN2 on VDDH. An iso="lv" cell feeds
