@@ -207,9 +207,10 @@ the lowest static current. The slow-corner numbers below are the deciding ones.
   opened the output NMOS (a static current from VDDH). The keeper MKB (hv NMOS, drain B, gate Y, source on the
   complementary input AN, or DN in the iso cells: 0 V with VDDL off) holds B while Y = 1 and is off while Y = 0;
   sourced on AN rather than VSS it helps the A-fall edge (AN rises first) and does not raise the lowest VDDL, where
-  a VSS-sourced keeper gated by C did. MPD, a gate-only hv PMOS (gate C, drain = source = VDDH), couples C up on a
-  VDDH ramp with VDDL off, so the latch powers up at B = 0, Y = 1 (the iso cells' clamp value) instead of Y = 0 or
-  B mid-rail. Sizes per drive and what decided them: the comment above SIZES["cclc"] in
+  a VSS-sourced keeper gated by C did. In the iso cells MPD, a gate-only hv PMOS (gate C, drain = source = VDDH),
+  couples C up on a VDDH ramp with VDDL off, so the latch powers up at B = 0, Y = 1 (the clamp value) instead of
+  Y = 0; the plain cells have none (with MKB alone they come up at a rail, and MPD's load on C cost X2/X4 20-28 %
+  of delay). Sizes per drive and what decided them: the comment above SIZES["cclc"] in
   tide_step/circuits/upconv.py; extracted, at every corner: reports/power_sequencing.md.
 - **Drives**: TG family: a wider front stage does not help (the VX path limits); one X4 inverter on AN makes
   tPHL 4.5 ns slow (fails). X2/X4 therefore use a 3-stage tapered output (INV1-INV1-INV2 / INV1-INV2-INV4) with the
