@@ -58,7 +58,8 @@ sg13g2_LevelUp extracted; reports/layout_quality.md and .json with every layout-
 the level converters against sg13g2_LevelUp, reports/level_converters.md), `study` (the 200-sample Monte
 Carlo study, reports/mc_study.md with reports/mc_study.json, and benchmarks/mc_session.md; every finished point is checkpointed to build/mc/study.partial.json, and a point of an earlier run or of one cut short is taken over only when its fingerprint, the deck with the netlist as simulated, the search settings and the bench code, is the same; the report says how many were), `sequencing` (every converter, extracted, at typ, slow and fast with one supply off or ramping: half-powered currents and
 states, isolation clamps, glitches, against the kit's LevelUp/LevelDown; reports/power_sequencing.md and .json, one PNG of
-the worst case per family), `downstudy` (the down-shifters dnlc_x1/x2/x4
+the worst case per family, and a before/after section against the earlier cells of reports/power_sequencing_before.json,
+which benches/sequencing_before.py writes from a run on those cells), `downstudy` (the down-shifters dnlc_x1/x2/x4
 against sg13g2_LevelDown: benches and 200-sample Monte Carlo, typ and slow, reports/down_shifters.md and .json), `sizing` (the mismatch-aware
 sizing pass on every up-converter topology, cells/<topo>_lv_x1.cir and reports/sizing.md), `views` (views/tide_step.lef,
 views/tide_step_{typ,slow,fast}.lib, views/tide_step.v), `datasheets` (reports/datasheets/kitref.json, one page
