@@ -1,4 +1,4 @@
-* tide-step: cross-coupled level converter (CCLC): lv input inverter on VDDL, hv latch, hv output inverter; B keeper MKB (gate Y, source on the complementary input) and power-up capacitor MPD on C (VDDL off: static, powers up to Y=1); EN=0 clamps Y=1 (lv ENB = !EN, lv NOR2 DN = !(A|ENB) and inverter D = !DN in front of the latch); drive 1
+* tide-step: cross-coupled level converter (CCLC): lv input inverter on VDDL, hv latch, hv output inverter; B keeper MKB (gate C, source on the complementary input) and power-up capacitor MPD on C (VDDL off: static, powers up to Y=1); EN=0 clamps Y=1 (lv ENB = !EN, lv NOR2 DN = !(A|ENB) and inverter D = !DN in front of the latch); drive 1
 .SUBCKT cclc_iso_x1 A EN Y VDDL VDDH VSS
 *.PININFO A:I EN:I Y:O VDDL:P VDDH:P VSS:G
 *.TIDE function=Y=A|!EN enable=EN clamp=1 clamp_hold=latched supply_A=VDDL supply_EN=VDDL clamp_powerup=1
@@ -18,6 +18,6 @@ MP1 B C VDDH VDDH sg13_hv_pmos W=0.300u L=0.400u m=1
 MP2 C B VDDH VDDH sg13_hv_pmos W=0.300u L=0.400u m=1
 MPO Y B VDDH VDDH sg13_hv_pmos W=1.300u L=0.400u m=1
 MNO Y B VSS VSS sg13_hv_nmos W=1.000u L=0.450u m=1
-MKB B Y DN VSS sg13_hv_nmos W=0.300u L=0.450u m=1
+MKB B C DN VSS sg13_hv_nmos W=0.300u L=0.450u m=1
 MPD VDDH C VDDH VDDH sg13_hv_pmos W=1.000u L=0.400u m=1
 .ENDS

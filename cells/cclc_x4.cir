@@ -1,4 +1,4 @@
-* tide-step: cross-coupled level converter (CCLC): lv input inverter on VDDL, hv latch, hv output inverter; B keeper MKB (gate Y, source on the complementary input) and power-up capacitor MPD on C (VDDL off: static, powers up to Y=1); drive 4
+* tide-step: cross-coupled level converter (CCLC): lv input inverter on VDDL, hv latch, hv output inverter; B keeper MKB (gate C, source on the complementary input) and power-up capacitor MPD on C (VDDL off: static, powers up to Y=1); drive 4
 .SUBCKT cclc_x4 A Y VDDL VDDH VSS
 *.PININFO A:I Y:O VDDL:P VDDH:P VSS:G
 *.TIDE function=Y=A supply_A=VDDL
@@ -10,6 +10,6 @@ MP1 B C VDDH VDDH sg13_hv_pmos W=0.900u L=0.400u m=1
 MP2 C B VDDH VDDH sg13_hv_pmos W=0.900u L=0.400u m=1
 MPO Y B VDDH VDDH sg13_hv_pmos W=6.000u L=0.400u m=1
 MNO Y B VSS VSS sg13_hv_nmos W=2.960u L=0.450u m=1
-MKB B Y AN VSS sg13_hv_nmos W=0.300u L=0.450u m=1
+MKB B C AN VSS sg13_hv_nmos W=0.300u L=0.450u m=1
 MPD VDDH C VDDH VDDH sg13_hv_pmos W=6.000u L=0.400u m=1
 .ENDS

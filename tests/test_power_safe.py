@@ -64,6 +64,24 @@ def test_cclc_power_up_capacitor_brings_the_latch_up_clamped(kit):
     assert max(r["dc_y"] for r in bad) < 0.1 * 3.3
 
 
+def test_cclc_keeper_gated_by_c_keeps_y_up_on_a_fast_vddh_ramp(kit, tmp_path):
+    """cclc_iso_x1 at fast, VDDH ramped in 10 ns with VDDL off: MKB gated by C (which comes up with VDDH through
+    MPD) pulls B down during the ramp and Y follows VDDH; gated by Y (the earlier cells) it waits for Y, B rides
+    up with VDDH and Y lags far below it (schematic clamp figure 0.03 against 0.73; extracted 0.04 against 0.85,
+    reports/power_sequencing.md)."""
+    cell = "cclc_iso_x1"
+
+    def figure(text: str) -> float:
+        return S.clamp_figure([], seq.ramps(_dut(cell, text), "fast", 10e-9), "fast", latched=True, pwrup=True)[0]
+
+    assert " C DN " in next(ln for ln in benches.spice_of_cell(cell).splitlines() if ln.startswith("XMKB "))
+    (tmp_path / f"{cell}.cir").write_text(upconv.cdl("cclc", 1, iso=True, p={"kgate": "Y"}))
+    old = benches.spice_of_cell(cell, tmp_path)
+    assert " Y DN " in next(ln for ln in old.splitlines() if ln.startswith("XMKB "))
+    assert figure(benches.spice_of_cell(cell)) <= S.LIMIT_FRAC
+    assert figure(old) > 0.5
+
+
 def test_tg_isolation_draws_no_enable_current(kit, tmp_path):
     """tgblc_iso_x1 enabled with A = 0: the clamp computed on the VDDL side draws nothing beyond the TG front's
     designed current; the earlier hv clamp PMOS (gate EN at 1.2 V, source at 3.3 V) drew microamperes."""

@@ -72,23 +72,39 @@ TG_ISO = dict(iso="lv", wnb=0.42, wpb=0.55, wlni=0.74, wlpn=1.12, wnn=0.74, wpn=
 # (typ) but costs typ tPHL 0.63 -> 0.90 / 1.48 ns (benches/README.md "TG isolation from the VDDL side")
 ISO_OUT = {1: [INV_MIN, INV1], 2: [INV_MIN, INV2], 4: [INV_MIN, (0.50, 0.60), INV1, INV4]}
 SIZES = {
-    # wk/lk: the B keeper MKB (B -> AN, or DN in the iso cells; gate Y). With VDDL off both input NMOS are off and
-    #   nothing held the latch's low node B: it drifted up to ~0.9 V (typ, 30-90 ms) and opened the output NMOS
+    # wk/lk/kgate: the B keeper MKB (B -> AN, or DN in the iso cells; gate C). With VDDL off both input NMOS are off
+    #   and nothing held the latch's low node B: it drifted up to ~0.9 V (typ, 30-90 ms) and opened the output NMOS
     #   (18 uA typ / 7.7 uA slow / 129 uA fast from VDDH, schematic DC); MKB holds B at AN/DN (= 0 V with VDDL off)
-    #   while Y = 1 and is off while Y = 0. Its source on the complementary input (not VSS) turns the A-fall edge's
+    #   while C = 1 and is off while C = 0. Its source on the complementary input (not VSS) turns the A-fall edge's
     #   fight into help: AN rises first and charges B towards VDDL through MKB (schematic typ: tPHL 465 -> 421 ps,
-    #   lowest VDDL 0.915 -> 0.907 V; a VSS-sourced keeper gated by C cost 0.915 -> 0.99 V).
+    #   lowest VDDL 0.915 -> 0.907 V; a VSS-sourced keeper gated by C cost 0.915 -> 0.99 V, and 0.933 -> 1.066 V
+    #   beside MKB).
+    #   kgate "C" (was "Y"): on a VDDH ramp with VDDL off C comes up with VDDH (MPD) while Y waits for B to fall, so
+    #   the Y-gated keeper let B ride up with VDDH (~0.45 VDDH, extracted: B 1.4 V and Y 0.7 V at the end of a 10 ns
+    #   ramp, Y = 0 for a while on the 10 us ramp at fast, Y 0.2 VDDH in the fast power-up hold with A floating).
+    #   Gated by C it pulls B down as soon as C passes its threshold. Extracted (tide_step.studies.sequencing), 10 ns
+    #   ramp bench figure typ/slow/fast: iso_x1 0.82/0.74/0.85 -> 0.18/0.32/0.04, iso_x2 0.73/0.66/0.75 ->
+    #   0.41/0.44/0.36, iso_x4 0.71/0.64/0.73 -> 0.41/0.44/0.36; fast 10 us ramp iso_x2 1.00 -> 0.00, iso_x4 0.56 ->
+    #   0.00, iso_x1 power-up hold with A floating Y 0.20 -> 1.00 VDDH, iso_x2 0 -> 1.00 VDDH (latched+pwrup at every
+    #   corner for x1/x2). Open: iso_x4 (and cclc_x4) at fast still power up with A floating into Y = 0, as before:
+    #   A floats up with DN, the lv PMOS no longer clamps DN, and C (1.8 fF to DN in the layout) and B (through MKB)
+    #   lift DN to ~0.7 V, which opens the 7.2 um MN2 against C. What remains on the 10 ns ramp (the bench samples
+    #   it at its own time step: a 0.05 ns step gives iso_x1 slow 0.36 instead of 0.32) is the first volt of VDDH,
+    #   where no device conducts and B sits at its capacitive share of VDDH (B/VDDH ~0.3-0.45): the output PMOS
+    #   needs its gate near 0 V from
+    #   VDDH ~0.5 V to keep Y within 10 % from the ramp's midpoint (schematic with the MPO gate tied to VSS: 0.04
+    #   slow). Tried without gain at X1 (extracted, 10 ns, slow): MPD 2.0/3.0, MP2 0.45, MKB 0.6, MNO 0.74, MPO 2.0;
+    #   an inverter Z = !C driving a second output PMOS (and, with it, a series NMOS cutting the output's pull-down:
+    #   0.08 slow) took 24-25 sites instead of 15. Schematic cclc_x1 lowest VDDL typ 0.933 -> 0.940 V.
     # wpd: MPD, a gate-only hv PMOS (gate C, drain = source = VDDH): coupling capacitance from C to VDDH so that a
     #   VDDH ramp with VDDL off lifts C before B (the output PMOS's gate couples B up): the latch powers up into
     #   B = 0, C = 1, Y = 1 (the iso cells' clamp value) instead of Y = 0 / B mid-rail (before: iso powered up to
-    #   Y = 0 at every corner). Per drive (the output PMOS on B grows with the drive): x1 wpd 1.0 (10 ns ramp: Y >
-    #   0.9 VDDH within 1 ns of the ramp's end, 10 us ramp: Y within 10 % of VDDH after half the ramp, 3 corners;
-    #   MPD 2.0 / MP2 0.6 changed nothing measurable), x2 wpd 3.0 + wk 0.6 (10 ns: within 0.7/-/3.9 ns typ/slow/
-    #   fast), x4 wpd 6.0 (10 ns: Y lags 27/-/67 ns before it reaches the clamp; 10 us tracks).
-    #   wk stays 0.30 at every drive: MKB (gate Y = 1) fights the latch's PMOS pulling B up from DN while Y is still
-    #   high; at X4 a 1.2 um keeper held B near VDDL in the extracted layout (Y stuck at 1 on A falling).
+    #   Y = 0 at every corner). Per drive (the output PMOS on B grows with the drive): x1 wpd 1.0, x2 wpd 3.0,
+    #   x4 wpd 6.0 (chosen with the Y-gated keeper; MPD 2.0 / MP2 0.6 changed nothing measurable at x1).
+    #   wk stays 0.30 at every drive: with the Y-gated keeper a 1.2 um X4 MKB held B near VDDL in the extracted layout
+    #   (Y stuck at 1 on A falling).
     "cclc": dict(wni=0.74, wpi=1.12, wn=2.40, wp=0.30, lp=0.40, wpn=2.24, wnb=0.42, wpb=0.55, wpk=0, lpk=10.0,
-                 wk=0.30, lk=0.45, wpd=1.00, wpd_x2=3.00, wpd_x4=6.00),
+                 wk=0.30, lk=0.45, kgate="C", wpd=1.00, wpd_x2=3.00, wpd_x4=6.00),
     "tgblc": dict(wpt=0.30, lpt=2.0, lpt_iso=2.2, wnt=0.30, wp1=0.30, lp1=0.40, wn1=0.74, **TG_ISO),
     "tgblcg": dict(wpt=0.30, lpt=2.5, lpt_iso=3.4, wnt=0.30, wp1=0.30, lp1=0.40, wn1=0.74, **TG_ISO),
     # CMLC: benches/cmlc/README.md has the sweeps behind every value
@@ -315,7 +331,8 @@ def cdl(topo: str, drive: int, iso: bool = False, p: dict | None = None, out: tu
     elif topo == "cclc":
         title = "cross-coupled level converter (CCLC): lv input inverter on VDDL, hv latch, hv output inverter"
         if p.get("wk") and not p.get("direct"):
-            title += ("; B keeper MKB (gate Y, source on the complementary input) and power-up capacitor MPD on C "
+            title += (f"; B keeper MKB (gate {p.get('kgate', 'C')}, source on the complementary input) and power-up "
+                      "capacitor MPD on C "
                       "(VDDL off: static, powers up to Y=1)")
         if iso:
             title += ("; EN=0 clamps Y=1 (lv ENB = !EN, lv NOR2 DN = !(A|ENB) and inverter D = !DN in front of "
@@ -352,10 +369,11 @@ def cdl(topo: str, drive: int, iso: bool = False, p: dict | None = None, out: tu
                 _m("MP2", c, "B", "VDDH", "VDDH", HVP, p.get("wp2", p["wp"]) * k, p["lp"])]
         if not p.get("direct"):
             dev += _chain("B", stages, "MNO", "MPO")
-            # power sequencing (SIZES["cclc"] wk, wpd): keeper of B gated by Y, sourced on the complementary input;
-            # the power-up capacitor MPD on C
+            # power sequencing (SIZES["cclc"] wk, kgate, wpd): keeper of B gated by C (or Y), sourced on the
+            # complementary input; the power-up capacitor MPD on C
             if p.get("wk"):
-                dev.append(_m("MKB", "B", "Y", an, "VSS", HVN, p["wk"], p["lk"]))
+                kg = {"C": c, "Y": "Y"}[p.get("kgate", "C")]
+                dev.append(_m("MKB", "B", kg, an, "VSS", HVN, p["wk"], p["lk"]))
             if p.get("wpd"):
                 dev.append(_m("MPD", "VDDH", c, "VDDH", "VDDH", HVP, p["wpd"], p["lp"]))
     else:

@@ -204,12 +204,13 @@ the lowest static current. The slow-corner numbers below are the deciding ones.
   The layout-aware resize later moved MN1/MN2 to 2.4 and the output inverter to N/P 1.0/1.3 (benches/README.md
   "Layout-aware resize of CCLC").
 - **CCLC with VDDL off**: both input NMOS are off and nothing held the latch's low node B, which drifted up and
-  opened the output NMOS (a static current from VDDH). The keeper MKB (hv NMOS, drain B, gate Y, source on the
-  complementary input AN, or DN in the iso cells: 0 V with VDDL off) holds B while Y = 1 and is off while Y = 0;
+  opened the output NMOS (a static current from VDDH). The keeper MKB (hv NMOS, drain B, gate C, source on the
+  complementary input AN, or DN in the iso cells: 0 V with VDDL off) holds B while C = 1 and is off while C = 0;
   sourced on AN rather than VSS it helps the A-fall edge (AN rises first) and does not raise the lowest VDDL, where
   a VSS-sourced keeper gated by C did. MPD, a gate-only hv PMOS (gate C, drain = source = VDDH), couples C up on a
   VDDH ramp with VDDL off, so the latch powers up at B = 0, Y = 1 (the iso cells' clamp value) instead of Y = 0 or
-  B mid-rail. Sizes per drive and what decided them: the comment above SIZES["cclc"] in
+  B mid-rail; gated by C (which comes up with VDDH) rather than Y (which waits for B), MKB pulls B down during
+  the ramp itself. Sizes per drive and what decided them: the comment above SIZES["cclc"] in
   tide_step/circuits/upconv.py; extracted, at every corner: reports/power_sequencing.md.
 - **Drives**: TG family: a wider front stage does not help (the VX path limits); one X4 inverter on AN makes
   tPHL 4.5 ns slow (fails). X2/X4 therefore use a 3-stage tapered output (INV1-INV1-INV2 / INV1-INV2-INV4) with the
@@ -358,9 +359,9 @@ def write_report(path: Path, jobs: list[Job], corners, cin_x1, cin_inv1, secs, a
               "A and EN related_power_pin VDDL (switchable), VDDH always on.", "",
               "Structure. CCLC: lv ENB = !EN, lv NOR2 DN = !(A | ENB) and an lv inverter D = !DN drive the unchanged "
               "latch (MN1 gate D, MN2 gate DN); with VDDL on, EN = 0 sets the latch to Y = 1. As in the plain CCLC "
-              "the latch carries the B keeper MKB (hv NMOS, drain B, gate Y, source DN) and MPD (a gate-only hv PMOS, "
+              "the latch carries the B keeper MKB (hv NMOS, drain B, gate C, source DN) and MPD (a gate-only hv PMOS, "
               "gate C, drain = source = VDDH): with VDDL off DN is 0 V and MKB holds the latch's low node B there "
-              "while Y = 1, and a VDDH power-up with VDDL off comes up at B = 0, Y = 1, the clamp value "
+              "while C = 1, and a VDDH power-up with VDDL off comes up at B = 0, Y = 1, the clamp value "
               "(`*.TIDE clamp_powerup=1`). TG family: the clamp is computed on the VDDL side: lv ENB = !EN and an lv "
               "NOR2 DN = !(A | ENB) = !A & EN drive the unchanged TG/SP front in place of A, so the front's output is "
               "F = A | !EN, and an even inverter chain takes F to Y. No hv device sees EN. Enabled, the front's "
