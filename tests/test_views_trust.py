@@ -237,14 +237,18 @@ def test_isolation_cells_liberty_and_verilog_agree():
             assert "isolation_cell_data_pin : true;" in _pin(body, "A")
             y = _pin(body, "Y")
             assert 'function : "A | !EN";' in y
-            assert 'power_down_function : "!VDDH + VSS";' in y, (lib.name, s.name)
+            pdf = "!VDDL + !VDDH + VSS" if liberty.clamp_hold(s) == "none" else "!VDDH + VSS"
+            assert f'power_down_function : "{pdf}";' in y, (lib.name, s.name)
             assert f"clamp {liberty.clamp_hold(s)}" in body, (lib.name, s.name)
     for s in iso:
         mod = re.search(r"^module " + s.name + r" \(.*?^endmodule", vtext, re.M | re.S).group(0)
         if liberty.clamp_hold(s) == "forced":
             assert "!pwr_VDDL || EN === 1'b0" in mod, mod
+        elif liberty.clamp_hold(s) == "none":
+            assert "assign Y = pwr_VDDH && pwr_VDDL ? (A | ~EN) : 1'bx;" in mod, mod
         else:
             assert "the latch keeps Y_q" in mod, mod
+    assert {liberty.clamp_hold(s) for s in iso} == {"forced", "latched", "none"}
 
 
 def test_clamp_hold_declared_matches_the_circuit(kit):

@@ -436,7 +436,8 @@ def cdl(topo: str, drive: int, iso: bool = False, p: dict | None = None, out: tu
         # the hv side); the CCLC/CMLC iso front sets a latch through lv logic (clamp_bench, reports/level_converters.md)
         # clamp_powerup=1: the latch comes up at the clamp value when VDDH powers up with VDDL off (CCLC: MPD on C,
         # CMLC: the keeper MNK; reports/power_sequencing.md measures it, extracted, at every corner)
-        hold = "forced" if _fam(topo) == "tg" else "latched"
+        # (CMLC without its keeper MNK: its Q leaks away with VDDL off, the clamp holds only while VDDL is on: none)
+        hold = "forced" if _fam(topo) == "tg" else "none" if topo == "cmlc" and not p.get("wk") else "latched"
         tide = f"*.TIDE function=Y=A|!EN enable=EN clamp=1 clamp_hold={hold} supply_A=VDDL supply_EN=VDDL"
         if hold == "latched" and (p.get("wpd") if topo == "cclc" else p.get("wk")):
             tide += " clamp_powerup=1"

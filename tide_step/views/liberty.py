@@ -253,9 +253,9 @@ def cell_spec(sub: Subckt, opts: dict[str, str], area: float) -> CellSpec:
         if active is None:
             raise UserError(f"{sub.path}: cell {sub.name}: no value of {en} clamps the output to {clamp} "
                             f"in its function")
-        if opts.get("clamp_hold", "latched") not in ("forced", "latched"):
+        if opts.get("clamp_hold", "latched") not in ("forced", "latched", "none"):
             raise UserError(f"{sub.path}: cell {sub.name}: *.TIDE clamp_hold={opts['clamp_hold']} "
-                            "(want forced or latched)")
+                            "(want forced, latched or none)")
         if opts.get("clamp_powerup", "0") not in ("0", "1"):
             raise UserError(f"{sub.path}: cell {sub.name}: *.TIDE clamp_powerup={opts['clamp_powerup']} (want 0 or 1)")
         if opts.get("clamp_powerup") == "1" and opts.get("clamp_hold", "latched") != "latched":
@@ -368,7 +368,9 @@ def clamp_hold(s: CellSpec) -> str:
     """`forced`: the circuit drives the clamp value from the output side whatever state it starts in, VDDL on or
     off (TG family); `latched`: EN drives the clamp through the input-side (VDDL) logic into a latch, which then
     keeps it when VDDL goes off, so the clamp holds only if EN went to its isolating value while VDDL was
-    still on (CCLC, CMLC). `*.TIDE clamp_hold=forced|latched`; an isolation cell without it counts as latched
+    still on (CCLC); `none`: the clamp holds only while the input supply is on (with it off the output is not
+    held: CMLC, whose Q leaks away). `*.TIDE clamp_hold=forced|latched|none`; an isolation cell without it counts
+    as latched
     (the weaker promise)."""
     return s.opts.get("clamp_hold", "latched")
 
@@ -384,7 +386,7 @@ def power_down(s: CellSpec, out: str) -> str:
     cell's output depends on its own supply only: the clamp holds it with the input side off (for a latched
     clamp: after the isolate-then-power-down sequence written beside the cell)."""
     need = {s.pin_supply[out]}
-    if not s.enable:
+    if not s.enable or clamp_hold(s) == "none":
         need |= {s.pin_supply[p] for p in s.inputs}
     return " + ".join([f"!{n}" for n in sorted(need, key=SUPPLY_NETS.index)] + [GROUND])
 
@@ -460,6 +462,11 @@ def cell_text(ch: CellChar, tmpl_names: dict[tuple, str], vin: dict[str, tuple] 
         if hold == "forced":
             L.append(f"{I}/* clamp forced: {s.outputs[0]} = {s.clamp} whenever {s.enable} = {s.enable_active} "
                      f"(0 V), from any state, with the input supply on or off, in any power-down order */")
+        elif hold == "none":
+            L.append(f"{I}/* clamp none with {s.pin_supply[s.enable]} off: {s.enable} = {s.enable_active} sets "
+                     f"{s.outputs[0]} = {s.clamp} only while {s.pin_supply[s.enable]} is on; with it off "
+                     f"{s.outputs[0]} is not held (power_down_function): not for isolating a domain that is "
+                     f"switched off */")
         else:
             L.append(f"{I}/* clamp latched, not forced: {s.enable} = {s.enable_active} sets {s.outputs[0]} = "
                      f"{s.clamp} through the {s.pin_supply[s.enable]} logic into a latch on "

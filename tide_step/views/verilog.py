@@ -52,6 +52,8 @@ def module_text(spec: CellSpec, delays: dict[tuple[str, str], tuple[float, float
             off_en = f"!{en_sup} || " if spec.enable_active == 0 else ""
             val = (f"!pwr_{spec.pin_supply[o]} ? 1'bx : ({off_en}{spec.enable} === 1'b{spec.enable_active}) ? "
                    f"1'b{spec.clamp} : ({in_ok}) ? ({fn[o]}) : 1'bx")
+        elif spec.enable and clamp_hold(spec) == "none":
+            pass   # the clamp holds only while the input supply is on: the function with every supply on, else x
         elif spec.enable:
             # latched clamp: with the enable's supply on the cell computes its function (EN = active clamps);
             # with it off the latch on the output supply keeps the last value (clamped only if EN was at its
