@@ -413,8 +413,10 @@ def costs(reports: Path) -> dict[str, dict]:
 
 # why a cell changed by more than 10 % in area or delay with the power-safety circuits (per family)
 WHY = {
-    "cclc": "two hv devices more: the keeper MKB of the latch node B and MPD, a gate-only PMOS whose gate area is the "
-            "capacitance that brings the latch up clamped (0.3 / 1.0 um at X1, MPD 3.0 / 6.0 um at X2 / X4)",
+    "cclc": "the keeper MKB of the latch node B (0.30 / 0.45 um hv NMOS, gate C): its source on the complementary "
+            "input puts one more diffusion net in the hv row (two sites); the iso cells also carry MPD, a gate-only "
+            "PMOS whose gate area is the capacitance that brings the latch up clamped (1.0 / 3.0 / 6.0 um at X1 / "
+            "X2 / X4), and its load on C slows the latch",
     "dnlc": "the half latch MNK (0.30 / 0.80 lv NMOS, B to VSS gated by Y) that holds node B with VDDH off, and "
             "the input pull-up MNU widened 0.9 -> 1.5 um so that it still overrides MNK on A's rising edge: "
             "one more device column, and a little more load on B",
