@@ -91,10 +91,12 @@ there) and `tide_step.v`. Tables: 4x4 (slew x load) at typ, 3x3 at slow, fast an
   `isolation_cell_enable_pin` EN, `isolation_cell_data_pin` A, `power_down_function "!VDDH + VSS"` (Y stays
   defined with VDDL off). The TG family (tgblc/tgblcg/spblc_iso) **forces** the clamp from any state: EN and A
   meet in lv logic (DN = !A & EN) in front of the converter, so with VDDL off its input is a hard 0 and Y = VDDH;
-  no 3.3 V device sees EN. CCLC and CMLC iso cells **latch** it: set EN = 0 while VDDL is on, then power VDDL
-  down (and keep EN = 0 until VDDL is back and stable); lose VDDL with EN = 1 and Y keeps its last value. The
-  CCLC iso latch also comes up clamped (Y = 1) when VDDH powers up with VDDL off (`*.TIDE clamp_powerup=1`). The Liberty
-  and the datasheets say which; the Verilog models behave the same way with `USE_POWER_PINS`.
+  no 3.3 V device sees EN. CCLC iso cells **latch** it: set EN = 0 while VDDL is on, then power VDDL down (and
+  keep EN = 0 until VDDL is back and stable); lose VDDL with EN = 1 and Y keeps its last value. Their latch also
+  comes up clamped (Y = 1) when VDDH powers up with VDDL off where `*.TIDE clamp_powerup=1` says so. CMLC iso
+  cells clamp only while VDDL is on (`clamp_hold=none`: their Liberty power_down_function names VDDL, so a
+  power-intent flow does not take them to isolate a domain that is switched off). The Liberty and the datasheets
+  say which; the Verilog models behave the same way with `USE_POWER_PINS`.
 - **One supply off.** reports/power_sequencing.md measures every converter with one supply off or ramping
   (extracted, typ/slow/fast, every power-up and power-down order, 10 ns and 10 us ramps) next to the kit's
   LevelUp/LevelDown: the current from the supply that stays on, where Y sits, the clamp. Keepers hold the latch
