@@ -463,7 +463,9 @@ def write_cells(folder: Path = CELLS) -> list[Path]:
         topo, rest = n.split("_", 1)
         iso = rest.startswith("iso")
         p = folder / f"{n}.cir"
-        p.write_text(cdl(topo, int(n[-1]), iso))
+        text = cdl(topo, int(n[-1]), iso)
+        if not p.is_file() or p.read_text() != text:   # an unchanged cell keeps its time stamp (no re-synthesis)
+            p.write_text(text)
         out.append(p)
     return out
 

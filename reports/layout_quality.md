@@ -1,6 +1,6 @@
 # Layout quality of the level converters against sg13g2_LevelUp
 
-Written by `python -m tide_step.studies.quality -j 8` in 175 s; every figure is from that run (machine-readable: reports/layout_quality.json).
+Written by `python -m tide_step.studies.quality -j 8` in 214 s; every figure is from that run (machine-readable: reports/layout_quality.json).
 
 **Extraction convention:** extracted netlists (Magic ngspice(), all caps) simulate with the kit MOS models' pre_layout=0; schematics with the kit default pre_layout=1. Extraction: Magic `extract style ngspice()`, all coupling caps (tide_step.signoff.check.magic_extract, mode sim). sg13g2_LevelUp: cut from the kit's libs.ref/sg13g2_io/gds/sg13g2_io.gds and extracted by the same recipe (tide_step.charz.kitref); a measurement reference only, never shipped.
 
@@ -17,12 +17,12 @@ Written by `python -m tide_step.studies.quality -j 8` in 175 s; every figure is 
 | cell | area um^2 | drawn um (w x h = um^2) | tPLH sch / ext ps | tPHL sch / ext ps | penalty tPLH / tPHL | worst extracted/schematic delay | ext / LevelUp ext tPLH / tPHL | largest signal coupling fF |
 |---|---|---|---|---|---|---|---|---|
 | sg13g2_LevelUp | - | 3.51 x 18.80 = 66.0 | 570 / 559 | 663 / 646 | 0.98 / 0.97 | 0.98 | 1.00 / 1.00 | A-net2 1.06 |
-| cclc_iso_x1 | 76.20 | 6.72 x 11.41 = 76.7 | 467 / 555 | 521 / 603 | 1.19 / 1.16 | 1.19 | 0.99 / 0.93 | B-C 0.88 |
-| cclc_iso_x2 | 141.52 | 12.48 x 11.41 = 142.4 | 509 / 617 | 681 / 843 | **1.21** / **1.24** | 1.24 | 1.01 / 1.20 | B-Y 2.29 |
-| cclc_iso_x4 | 195.96 | 17.28 x 11.41 = 197.2 | 618 / 721 | 858 / 1025 | 1.17 / 1.19 | 1.19 | 1.04 / 1.29 | B-Y 3.50 |
-| cclc_x1 | 76.20 | 6.72 x 11.41 = 76.7 | 370 / 440 | 451 / 534 | 1.19 / 1.18 | 1.19 | 0.79 / 0.83 | B-C 0.88 |
-| cclc_x2 | 125.19 | 11.04 x 11.41 = 126.0 | 354 / 420 | 582 / 719 | 1.19 / **1.24** | 1.24 | 0.69 / 1.02 | B-Y 2.27 |
-| cclc_x4 | 195.96 | 17.28 x 11.41 = 197.2 | 407 / 454 | 734 / 881 | 1.11 / 1.20 | 1.20 | 0.65 / 1.11 | B-Y 3.42 |
+| cclc_iso_x1 | 81.65 | 7.20 x 11.41 = 82.2 | 467 / 558 | 522 / 606 | 1.20 / 1.16 | 1.20 | 1.00 / 0.94 | C-DN 0.81 |
+| cclc_iso_x2 | 136.08 | 12.00 x 11.41 = 136.9 | 509 / 571 | 684 / 804 | 1.12 / 1.18 | 1.18 | 0.93 / 1.14 | B-C 2.25 |
+| cclc_iso_x4 | 190.51 | 16.80 x 11.41 = 191.7 | 619 / 696 | 858 / 993 | 1.13 / 1.16 | 1.16 | 1.00 / 1.25 | B-C 3.37 |
+| cclc_x1 | 76.20 | 6.72 x 11.41 = 76.7 | 364 / 417 | 419 / 500 | 1.15 / 1.19 | 1.19 | 0.75 / 0.77 | B-C 0.77 |
+| cclc_x2 | 125.19 | 11.04 x 11.41 = 126.0 | 349 / 356 | 526 / 603 | 1.02 / 1.15 | 1.15 | 0.58 / 0.86 | AN-C 1.49 |
+| cclc_x4 | 190.51 | 16.80 x 11.41 = 191.7 | 399 / 394 | 648 / 768 | 0.99 / 1.18 | 1.18 | 0.57 / 0.97 | B-C 2.61 |
 | cmlc_iso_x1 | 136.08 | 12.00 x 11.41 = 136.9 | 440 / 556 | 452 / 582 | **1.27** / **1.29** | 1.29 | 0.99 / 0.90 | M2-Q 1.90 |
 | cmlc_iso_x2 | 212.28 | 18.72 x 11.41 = 213.6 | 506 / 551 | 584 / 640 | 1.09 / 1.10 | 1.10 | 0.90 / 0.91 | M-Q 0.91 |
 | cmlc_iso_x4 | 195.96 | 17.28 x 11.41 = 197.2 | 598 / 675 | 634 / 750 | 1.13 / 1.18 | 1.18 | 0.97 / 0.94 | M2-Q 1.07 |
@@ -49,16 +49,13 @@ Written by `python -m tide_step.studies.quality -j 8` in 175 s; every figure is 
 | tgblcg_x2 | 108.86 | 9.60 x 11.41 = 109.5 | 626 / 685 | 1175 / 1259 | 1.09 / 1.07 | 1.09 | 1.12 / 1.79 | TL-Z1 0.81 |
 | tgblcg_x4 | 141.52 | 12.48 x 11.41 = 142.4 | 669 / 706 | 1241 / 1254 | 1.06 / 1.01 | 1.06 | 1.01 / 1.58 | Y-Z2 0.78 |
 
-## Targets: 48 of 65 met
+## Targets: 51 of 65 met
 
 | target | cell | value | limit | met |
 |---|---|---|---|---|
-| tplh extracted <= 0.9x sg13g2_LevelUp extracted | cclc_x1 | 440 ps | 503 ps | yes |
-| tphl extracted <= 0.9x sg13g2_LevelUp extracted | cclc_x1 | 534 ps | 581 ps | yes |
+| tplh extracted <= 0.9x sg13g2_LevelUp extracted | cclc_x1 | 417 ps | 503 ps | yes |
+| tphl extracted <= 0.9x sg13g2_LevelUp extracted | cclc_x1 | 500 ps | 581 ps | yes |
 | area <= 66 um^2 | cclc_x1 | 76.2 um^2 | 66.0 um^2 | **no** |
-| tplh extracted/schematic <= 1.20 | cclc_iso_x2 | 1.21 | 1.20 | **no** |
-| tphl extracted/schematic <= 1.20 | cclc_iso_x2 | 1.24 | 1.20 | **no** |
-| tphl extracted/schematic <= 1.20 | cclc_x2 | 1.24 | 1.20 | **no** |
 | tplh extracted/schematic <= 1.20 | cmlc_iso_x1 | 1.27 | 1.20 | **no** |
 | tphl extracted/schematic <= 1.20 | cmlc_iso_x1 | 1.29 | 1.20 | **no** |
 | tplh extracted/schematic <= 1.20 | cmlc_lv_x1 | 1.26 | 1.20 | **no** |
@@ -73,7 +70,7 @@ Written by `python -m tide_step.studies.quality -j 8` in 175 s; every figure is 
 | tplh extracted/schematic <= 1.20 | tgblcg_iso_x4 | 1.58 | 1.20 | **no** |
 | tphl extracted/schematic <= 1.20 | tgblcg_iso_x4 | 1.38 | 1.20 | **no** |
 
-The 1.20x penalty rows are listed above only where missed; converters that meet it on both edges: cclc_iso_x1, cclc_iso_x4, cclc_x1, cclc_x4, cmlc_iso_x2, cmlc_iso_x4, cmlc_x2, cmlc_x4, spblc_iso_x1, spblc_iso_x2, spblc_iso_x4, spblc_x1, spblc_x2, spblc_x4, tgblc_iso_x2, tgblc_iso_x4, tgblc_x1, tgblc_x2, tgblc_x4, tgblcg_x1, tgblcg_x2, tgblcg_x4.
+The 1.20x penalty rows are listed above only where missed; converters that meet it on both edges: cclc_iso_x1, cclc_iso_x2, cclc_iso_x4, cclc_x1, cclc_x2, cclc_x4, cmlc_iso_x2, cmlc_iso_x4, cmlc_x2, cmlc_x4, spblc_iso_x1, spblc_iso_x2, spblc_iso_x4, spblc_x1, spblc_x2, spblc_x4, tgblc_iso_x2, tgblc_iso_x4, tgblc_x1, tgblc_x2, tgblc_x4, tgblcg_x1, tgblcg_x2, tgblcg_x4.
 
 ## Per cell
 
@@ -89,51 +86,51 @@ Kit LVS of the cut cell against its CDL: mismatch (the ptap1 substrate-tie resis
 
 ### cclc_iso_x1
 
-Wire length um (Metal1 / Metal2): VDDH 18.8 / 0.0, VDDL 11.2 / 7.0, DN 8.7 / 9.1, VSS 17.6 / 0.0, B 7.3 / 5.7, D 5.6 / 4.4, C 6.8 / 3.1, ENB 5.2 / 3.4, Y 5.5 / 1.4, A 2.5 / 1.3, EN 0.8 / 0.0, NP1 0.0 / 0.0, NP2 0.0 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 19.3 / 0.0, VDDL 11.7 / 7.5, DN 9.4 / 9.5, VSS 18.0 / 0.0, B 9.4 / 4.1, D 4.8 / 7.6, C 6.1 / 4.0, ENB 4.1 / 3.4, Y 4.8 / 1.0, A 3.3 / 1.3, EN 0.8 / 0.0, NP1 0.0 / 0.0, NP2 0.0 / 0.0.
 
-Largest signal couplings fF: B-C 0.875, C-DN 0.747, A-DN 0.596, B-D 0.464, B-Y 0.456.
+Largest signal couplings fF: C-DN 0.810, A-DN 0.767, B-Y 0.706, D-DN 0.586, B-D 0.579.
 
-Total C-card cap per signal net fF: DN 3.85, B 3.03, C 2.27, D 1.95, ENB 1.62, Y 1.18, A 1.15, EN 0.40, NP1 0.06, NP2 0.03.
+Total C-card cap per signal net fF: DN 4.43, B 2.88, C 2.30, D 2.26, A 1.64, ENB 1.63, Y 1.15, EN 0.40, NP2 0.06, NP1 0.03.
 
 ### cclc_iso_x2
 
-Wire length um (Metal1 / Metal2): VDDH 31.4 / 0.0, VDDL 16.9 / 12.8, VSS 28.4 / 0.0, B 16.5 / 11.3, DN 9.3 / 16.6, C 14.0 / 11.3, Y 7.9 / 10.0, D 6.4 / 7.1, ENB 4.1 / 4.2, A 3.3 / 1.3, EN 0.8 / 0.0, NP1 0.0 / 0.0, NP2 0.0 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 30.9 / 0.0, VDDL 16.5 / 12.3, VSS 27.9 / 0.0, C 15.2 / 11.2, DN 10.5 / 13.0, B 15.5 / 6.6, D 8.4 / 6.6, Y 4.9 / 4.0, ENB 4.1 / 3.4, A 3.3 / 1.3, EN 0.8 / 0.0, NP1 0.0 / 0.0, NP2 0.0 / 0.0.
 
-Largest signal couplings fF: B-Y 2.291, B-C 2.185, DN-Y 1.565, C-DN 0.865, D-DN 0.792.
+Largest signal couplings fF: B-C 2.253, C-DN 1.334, B-D 0.982, A-DN 0.767, C-Y 0.620.
 
-Total C-card cap per signal net fF: B 7.48, DN 6.56, C 5.28, Y 4.87, D 2.87, ENB 1.70, A 1.64, EN 0.41, NP2 0.06, NP1 0.03.
+Total C-card cap per signal net fF: C 6.25, B 5.74, DN 5.27, D 3.25, Y 2.03, A 1.64, ENB 1.63, EN 0.40, NP1 0.06, NP2 0.03.
 
 ### cclc_iso_x4
 
-Wire length um (Metal1 / Metal2): VDDH 43.7 / 0.0, VDDL 21.7 / 17.6, VSS 38.2 / 0.0, DN 16.2 / 20.5, C 19.0 / 15.0, B 17.3 / 16.3, Y 12.7 / 15.5, D 14.0 / 7.3, ENB 4.1 / 3.4, A 3.3 / 1.3, EN 0.8 / 0.0, NP1 0.0 / 0.0, NP2 0.0 / 0.0.
+Wire length um (Metal1 / Metal2): VDDH 43.2 / 0.0, VDDL 21.3 / 17.1, C 20.2 / 16.2, VSS 36.1 / 0.0, DN 12.9 / 20.1, B 20.8 / 11.7, D 14.8 / 13.8, Y 11.7 / 5.7, ENB 4.1 / 3.4, A 3.3 / 1.3, EN 0.8 / 0.0, NP1 0.0 / 0.0, NP2 0.0 / 0.0.
 
-Largest signal couplings fF: B-Y 3.500, B-C 3.124, C-DN 2.077, B-D 1.514, D-DN 1.088.
+Largest signal couplings fF: B-C 3.371, C-DN 1.972, B-D 1.888, B-Y 1.019, C-Y 0.954.
 
-Total C-card cap per signal net fF: B 10.99, DN 8.91, C 7.76, Y 6.02, D 5.68, A 1.64, ENB 1.63, EN 0.40, NP2 0.06, NP1 0.03.
+Total C-card cap per signal net fF: B 9.30, C 9.05, DN 7.63, D 6.47, Y 3.80, A 1.64, ENB 1.63, EN 0.40, NP2 0.06, NP1 0.03.
 
 ### cclc_x1
 
-Wire length um (Metal1 / Metal2): VDDH 18.8 / 0.0, VDDL 8.4 / 7.0, VSS 15.2 / 0.0, AN 7.5 / 6.2, B 7.3 / 5.7, C 6.8 / 3.1, A 3.0 / 5.8, Y 5.5 / 1.4.
+Wire length um (Metal1 / Metal2): VDDL 8.4 / 7.0, VSS 15.2 / 0.0, VDDH 14.1 / 0.0, B 8.1 / 5.2, AN 7.5 / 4.9, A 2.3 / 6.8, C 4.7 / 3.2, Y 4.8 / 2.3.
 
-Largest signal couplings fF: B-C 0.875, AN-C 0.742, A-B 0.462, B-Y 0.456, A-AN 0.377.
+Largest signal couplings fF: B-C 0.770, AN-C 0.654, C-Y 0.463, A-AN 0.410, A-B 0.394.
 
-Total C-card cap per signal net fF: B 3.03, AN 2.71, C 2.27, A 2.04, Y 1.18.
+Total C-card cap per signal net fF: B 2.73, AN 2.54, C 2.38, A 2.02, Y 1.30.
 
 ### cclc_x2
 
-Wire length um (Metal1 / Metal2): VDDH 27.6 / 0.0, AN 14.2 / 10.7, VSS 24.5 / 0.0, VDDL 12.7 / 11.3, B 13.7 / 9.8, C 11.6 / 8.1, Y 8.8 / 10.6, A 5.9 / 10.3.
+Wire length um (Metal1 / Metal2): VSS 24.5 / 0.0, VDDL 12.7 / 11.3, AN 13.4 / 9.4, B 13.6 / 9.0, VDDH 20.6 / 0.0, C 9.2 / 6.1, A 3.6 / 8.5, Y 4.8 / 2.7.
 
-Largest signal couplings fF: B-Y 2.267, B-C 1.830, AN-C 1.627, A-AN 1.135, A-B 0.947.
+Largest signal couplings fF: AN-C 1.489, B-C 1.153, B-Y 0.961, A-B 0.757, A-AN 0.383.
 
-Total C-card cap per signal net fF: B 6.86, AN 5.98, C 4.80, A 4.35, Y 3.81.
+Total C-card cap per signal net fF: B 4.99, AN 4.63, C 3.64, A 2.84, Y 1.56.
 
 ### cclc_x4
 
-Wire length um (Metal1 / Metal2): VDDH 43.7 / 0.0, VDDL 19.0 / 17.6, VSS 35.8 / 0.0, AN 15.1 / 19.5, C 19.0 / 15.0, B 17.3 / 16.3, Y 12.7 / 15.5, A 11.5 / 8.3.
+Wire length um (Metal1 / Metal2): B 20.3 / 16.6, VDDL 18.5 / 17.1, VSS 33.7 / 0.0, VDDH 31.3 / 0.0, AN 15.1 / 12.5, C 13.4 / 10.7, A 7.2 / 10.2, Y 11.6 / 5.7.
 
-Largest signal couplings fF: B-Y 3.424, B-C 3.269, AN-C 2.006, A-B 1.514, A-AN 1.270.
+Largest signal couplings fF: B-C 2.605, AN-C 2.156, A-B 1.548, C-Y 1.020, B-Y 0.877.
 
-Total C-card cap per signal net fF: B 11.06, C 7.79, AN 7.79, Y 5.98, A 5.85.
+Total C-card cap per signal net fF: B 8.54, C 6.84, AN 5.94, A 4.06, Y 3.24.
 
 ### cmlc_iso_x1
 
