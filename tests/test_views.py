@@ -220,6 +220,26 @@ def test_level_shifter_detection_and_liberty_attributes(built, tmp_path):
     sub = parse_cdl(bad)["lsupiso_x1"]
     with pytest.raises(UserError, match="clamps"):
         liberty.cell_spec(sub, synth.cell_options(bad, sub), 1.0)
+    # clamp_hold / clamp_powerup: an unknown value, and a power-up promise on a forced clamp, are refused by name
+    for extra, msg in (("clamp_hold=sometimes", "clamp_hold=sometimes (want forced, latched or none)"),
+                       ("clamp_powerup=2", "clamp_powerup=2 (want 0 or 1)"),
+                       ("clamp_hold=forced clamp_powerup=1", "clamp_powerup=1 is for a latched clamp")):
+        odd = tmp_path / "odd.cir"
+        odd.write_text(LS_CDL.replace("clamp=0", "clamp=0 " + extra))
+        sub = parse_cdl(odd)["lsupiso_x1"]
+        with pytest.raises(UserError, match=re.escape(msg)) as e:
+            liberty.cell_spec(sub, synth.cell_options(odd, sub), 1.0)
+        assert str(odd) in str(e.value) and "\n" not in str(e.value)
+    # each declared hold is what the views say: none names the input supply in power_down_function
+    for hold in ("latched", "none", "forced"):
+        ok = tmp_path / f"{hold}.cir"
+        ok.write_text(LS_CDL.replace("clamp=0", f"clamp=0 clamp_hold={hold}"))
+        sub = parse_cdl(ok)["lsupiso_x1"]
+        s = liberty.cell_spec(sub, synth.cell_options(ok, sub), 1.0)
+        assert liberty.clamp_hold(s) == hold
+        en_sup, y_sup = s.pin_supply["EN"], s.pin_supply["Y"]
+        assert en_sup != y_sup
+        assert (f"!{en_sup}" in liberty.power_down(s, "Y")) == (hold == "none"), (hold, liberty.power_down(s, "Y"))
 
 
 # ---------------------------------------------------------------------------------------------- OpenSTA
