@@ -114,3 +114,41 @@ def test_sized_cells_keep_the_power_sequencing_devices():
                 assert (got[d.name].w, got[d.name].l) == (d.w, d.l), (topo, d.name)
                 checked += 1
     assert checked >= 2, "cclc_x1 has MKB and MPD"
+
+
+@pytest.mark.parametrize("kgate", ["C", "Y"])
+def test_ramp_clamp_figure_agrees_with_an_independent_deck(kit, tmp_path, kgate):
+    """cclc_iso_x1 (schematic, fast), VDDH ramped 0 -> 3.6 V in 10 ns with VDDL, A and EN at 0 V: the bench's clamp
+    figure of that ramp against a transient of our own written here, max (VDDH(t) - Y) / 3.6 V from VDDH at half
+    its value to 300 ns later. With the keeper gated by C the figure is small, gated by Y (the earlier cells) large;
+    the bench must agree with the deck on both (a finer time step here: within 0.05 + 15 %)."""
+    cell = "cclc_iso_x1"
+    (tmp_path / f"{cell}.cir").write_text(upconv.cdl("cclc", 1, iso=True, p={"kgate": kgate}))
+    text = benches.spice_of_cell(cell, tmp_path)
+    r = next(x for x in seq.ramps(_dut(cell, text), "fast", 10e-9) if x["key"] == "up:VDDH>VDDL/A=low/EN=low")
+    from tide_step.charz import sim
+    vh = sim.CORNERS["fast"][3]
+    deck = f"""* own deck: cclc_iso_x1 ({kgate}-gated keeper), VDDH up in 10 ns with VDDL off
+{sim.model_lines('fast')}
+{text}
+VH h 0 pwl(0 0 100n 0 110n {vh})
+VL l 0 0
+VA a 0 0
+VE e 0 0
+XU a e y l h 0 {cell}
+CL y 0 19.6f
+.tran 10p 410n 0 20p
+.control
+set num_threads=1
+run
+let d = v(h) - v(y)
+meas tran dmax max d from=105n to=410n
+.endc
+.end
+"""
+    own = sim.run(deck)["dmax"] / vh
+    assert r["clamp_err"] == pytest.approx(own, abs=0.05, rel=0.15), (r["clamp_err"], own)
+    if kgate == "C":
+        assert own <= 0.10
+    else:
+        assert own > 0.5
