@@ -174,3 +174,101 @@ def test_before_after_marks_a_change_past_10_percent(grow, marked):
     assert "20000.000 -> 0.500" in row
     assert ("**(" in row) == marked and ("Why:" in text) == marked
     assert f"| {kitref.LEVELUP} (kit) |" in text
+
+# ---------------------------------------------------------------------------------------------------------------
+# The committed report is what the benches measure now (one cell per family, typ and slow)
+# ---------------------------------------------------------------------------------------------------------------
+
+SMALL = ("cclc_x1", "tgblc_iso_x1", "cmlc_x1", "dnlc_x1")   # CCLC, TG/SP, CMLC, down-shifter
+
+
+def _close_current(a: float, b: float) -> bool:
+    """Two currents agree: within 10 %, or both at leakage level (below 10 pA: run-to-run noise of the DC point)."""
+    return (abs(a) < 1e-11 and abs(b) < 1e-11) or abs(a - b) <= 0.10 * max(abs(a), abs(b))
+
+
+def test_small_sequencing_bench_reproduces_the_committed_report(kit, tmp_path):
+    committed = json.loads(REPORT.read_text())["cells"]
+    build = tmp_path / "build"
+    p = subprocess.run([str(ROOT / ".venv/bin/tide-step"), "synth", *[str(ROOT / f"cells/{c}.cir") for c in SMALL],
+                        "--rules", str(ROOT / "rules/sg13g2.yaml"), "--template", str(ROOT / "tmpl/two_rail.yaml"),
+                        "-o", str(build / "cells"), "--no-png"], capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 0, p.stderr
+    out = tmp_path / "ps.md"
+    p = subprocess.run([str(ROOT / ".venv/bin/python"), "-m", "tide_step.studies.sequencing", "--cells",
+                        ",".join(SMALL), "--corners", "typ,slow", "--build", str(build), "--report", str(out),
+                        "--no-plots", "-j", "4"], capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 0, p.stderr[-2000:]
+    now = json.loads(out.with_suffix(".json").read_text())["cells"]
+    for cell in SMALL:
+        for corner in ("typ", "slow"):
+            a, b = now[cell]["corners"][corner], committed[cell]["corners"][corner]
+            for k in ("i_half", "static_on", "en_current"):
+                if k in b:
+                    assert _close_current(a[k], b[k]), (cell, corner, k, a[k], b[k])
+            for k in ("rail", "func", "clamp", "glitch_on"):
+                if b.get(k) is not None:
+                    assert a[k] == pytest.approx(b[k], abs=0.02), (cell, corner, k)
+            assert a.get("clamp_class") == b.get("clamp_class")
+    assert "| cclc_x1 | typ |" in out.read_text()
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The views state what the benches measured
+# ---------------------------------------------------------------------------------------------------------------
+
+def _lib_cells(path: Path) -> dict[str, str]:
+    text = path.read_text()
+    out = {}
+    for m in re.finditer(r"(?m)^  cell \((\w+)\) \{", text):
+        out[m.group(1)] = text[m.end():text.find("\n  cell (", m.end())]
+    return out
+
+
+def test_liberty_and_verilog_state_what_the_benches_measured():
+    """For every converter of the report: the output's power_down_function names VDDL only when the benches show Y
+    undefined without it (a plain converter; an isolation cell whose clamp is lost), and the clamp an isolation
+    cell declares (Liberty comment, Verilog model) is the class the holds measured."""
+    seqr = json.loads(REPORT.read_text())["cells"]
+    libs = _lib_cells(ROOT / "views/tide_step_typ.lib")
+    verilog = (ROOT / "views/tide_step.v").read_text()
+    checked = 0
+    for cell, r in seqr.items():
+        if cell in S.KIT:
+            continue
+        assert cell in libs, f"{cell}: in the sequencing report but not in the typ Liberty"
+        pdf = re.search(r'pin \(Y\) \{.*?power_down_function : "([^"]+)"', libs[cell], re.S).group(1)
+        head = re.search(rf"(?m)^// {cell}: .*$", verilog).group(0)
+        if not r["iso"]:
+            assert "!VDDL" in pdf and "!VDDH" in pdf, (cell, pdf)
+            assert "isolation" not in head
+        else:
+            cls = r["worst"]["clamp_class"]
+            if cls == "lost":   # the views must not promise a clamp with VDDL off
+                assert "!VDDL" in pdf and "clamp none" in head, (cell, pdf, head)
+                assert re.search(r"/\* clamp none", libs[cell]), cell
+                checked += 1
+                continue
+            assert pdf == "!VDDH + VSS", (cell, pdf)
+            declared = "forced" if cls == "forced" else "latched"
+            assert f"clamp {declared}" in head, (cell, head, cls)
+            assert re.search(rf"/\* clamp {declared}", libs[cell]), (cell, cls)
+            pwrup = cls == "latched+pwrup"
+            assert ("powers up clamped" in head) == pwrup, (cell, head, cls)
+            assert ("VDDH powering up with VDDL off comes up at Y = 1" in libs[cell]) == pwrup, (cell, cls)
+        checked += 1
+    assert checked == len([c for c in seqr if c not in S.KIT]) >= 38
+
+
+def test_datasheet_carries_the_power_sequencing_row():
+    from tide_step.views import datasheet_data as dd
+    seqr = dd.read_sequencing(REPORT)
+    for cell, r in seqr.items():
+        line = dd.sequencing_line(seqr, cell)
+        w = r["worst"]
+        assert line.startswith("power sequencing (worst of typ, slow, fast, extracted)")
+        assert f"within {w['rail'] * 100:.1f} % of a rail" in line and r["verdict"] in line
+        if r["iso"]:
+            assert f"clamp {w['clamp_class']}" in line
+    assert dd.sequencing_line(seqr, "inv_lv_x1") is None, "only converters have the row"
+    assert dd.read_sequencing(ROOT / "reports/nothing.json") == {}

@@ -263,6 +263,16 @@ def test_clamp_hold_declared_matches_the_circuit(kit):
         assert (y > 0.9 * vh) == (want == "forced"), (cell, want, y)
 
 
+def _simulate(tb: Path, tmp_path: Path) -> tuple[dict[str, str], str]:
+    """Icarus on a testbench with the committed models (power pins on): its LABEL value lines, and the output."""
+    exe = tmp_path / "sim"
+    c = subprocess.run([_tool("iverilog"), "-g2012", "-DUSE_POWER_PINS", "-o", str(exe), str(tb),
+                        str(VIEWS / "tide_step.v")], capture_output=True, text=True)
+    assert c.returncode == 0, c.stderr
+    out = subprocess.run([_tool("vvp"), "-n", str(exe)], capture_output=True, text=True, timeout=60).stdout
+    return dict(ln.split(" ", 1) for ln in out.splitlines() if ln[:1].isupper()), out
+
+
 def test_verilog_isolation_with_vddl_off(tmp_path):
     """The committed models: forced clamp (tgblc_iso_x1) gives Y = 1 with VDDL off whatever EN and A do; the
     latched one (cclc_iso_x1) keeps what it had when VDDL went off (1 after isolating first, 0 otherwise)."""
@@ -287,12 +297,7 @@ module tb;
   end
 endmodule
 """)
-    exe = tmp_path / "sim"
-    c = subprocess.run([_tool("iverilog"), "-g2012", "-DUSE_POWER_PINS", "-o", str(exe), str(tb),
-                        str(VIEWS / "tide_step.v")], capture_output=True, text=True)
-    assert c.returncode == 0, c.stderr
-    out = subprocess.run([_tool("vvp"), "-n", str(exe)], capture_output=True, text=True, timeout=60).stdout
-    got = dict(ln.split(" ", 1) for ln in out.splitlines() if ln[:1].isupper())
+    got, out = _simulate(tb, tmp_path)
     assert got == {"ON_FOLLOW": "0 0", "OFF_UNISOLATED": "1 0", "ON_CLAMP": "1 1", "OFF_ISOLATED": "1 1"}, out
 
 
@@ -323,12 +328,7 @@ module tb;
   end
 endmodule
 """)
-    exe = tmp_path / "sim"
-    c = subprocess.run([_tool("iverilog"), "-g2012", "-DUSE_POWER_PINS", "-o", str(exe), str(tb),
-                        str(VIEWS / "tide_step.v")], capture_output=True, text=True)
-    assert c.returncode == 0, c.stderr
-    out = subprocess.run([_tool("vvp"), "-n", str(exe)], capture_output=True, text=True, timeout=60).stdout
-    got = dict(ln.split(" ", 1) for ln in out.splitlines() if ln[:1].isupper())
+    got, out = _simulate(tb, tmp_path)
     assert got == {"BOTH_OFF": "x x", "VDDH_UP": "1 1", "ON_FOLLOW": "0 0", "OFF_UNISOLATED": "1 0"}, out
 
 
