@@ -1,7 +1,7 @@
 * tide-step: cross-coupled level converter (CCLC): lv input inverter on VDDL, hv latch, hv output inverter; B keeper MKB (gate C, source on the complementary input: VDDL off, static); power-up capacitor MPD on C (VDDH up with VDDL off: Y = 1, the clamp); EN=0 clamps Y=1 (lv ENB = !EN, lv NOR2 DN = !(A|ENB) and inverter D = !DN in front of the latch); drive 4
 .SUBCKT cclc_iso_x4 A EN Y VDDL VDDH VSS
 *.PININFO A:I EN:I Y:O VDDL:P VDDH:P VSS:G
-*.TIDE function=Y=A|!EN enable=EN clamp=1 clamp_hold=latched supply_A=VDDL supply_EN=VDDL clamp_powerup=1
+*.TIDE function=Y=A|!EN enable=EN clamp=1 clamp_hold=latched supply_A=VDDL supply_EN=VDDL
 MNEB ENB EN VSS VSS sg13_lv_nmos W=0.420u L=0.130u m=1
 MPEB ENB EN VDDL VDDL sg13_lv_pmos W=0.550u L=0.130u m=1
 MNI DN A VSS VSS sg13_lv_nmos W=0.740u L=0.130u m=1

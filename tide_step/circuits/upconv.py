@@ -439,7 +439,9 @@ def cdl(topo: str, drive: int, iso: bool = False, p: dict | None = None, out: tu
         # (CMLC without its keeper MNK: its Q leaks away with VDDL off, the clamp holds only while VDDL is on: none)
         hold = "forced" if _fam(topo) == "tg" else "none" if topo == "cmlc" and not p.get("wk") else "latched"
         tide = f"*.TIDE function=Y=A|!EN enable=EN clamp=1 clamp_hold={hold} supply_A=VDDL supply_EN=VDDL"
-        if hold == "latched" and (p.get("wpd") if topo == "cclc" else p.get("wk")):
+        # X4 does not declare it: at fast with A floating its latch still comes up at Y = 0 (DN, lifted by its
+        # coupling to C and by MKB, opens the 7.2 um MN2; reports/power_sequencing.md)
+        if hold == "latched" and (p.get("wpd") if topo == "cclc" else p.get("wk")) and drive != 4:
             tide += " clamp_powerup=1"
     else:
         tide = "*.TIDE function=Y=A supply_A=VDDL"
