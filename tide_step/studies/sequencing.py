@@ -78,7 +78,12 @@ def dut(cell: str, corner: str, build: Path, cells_dir: Path = ROOT / "cells", s
     if cell == kitref.LEVELUP:
         return seq.Dut(cell, spice or kitref.extracted(cell, build), "up", load=4 * benches.CIN_HV_X1)
     if cell == kitref.LEVELDOWN:
-        return seq.Dut(cell, spice or dnlc.kit_extracted(build), "down", load=dnlc.load_for(1, corner))
+        # its secondary protection extracts to an rppd resistor and diodes: their models of this corner ride with
+        # the netlist (the benches load the MOS models only)
+        text = re.sub(r"(?m)^\* models of the protection.*\n(\.lib cornerRES.*\n)?(\.include diodes.*\n)?", "",
+                      spice or dnlc.kit_extracted(build))
+        head = f"* models of the protection\n.lib cornerRES.lib {dnlc.RES[corner]}\n.include diodes.lib\n"
+        return seq.Dut(cell, head + text, "down", load=dnlc.load_for(1, corner))
     from tide_step.layout.synth import cell_options
     path = cells_dir / f"{cell}.cir"
     subs = parse_cdl(path)
