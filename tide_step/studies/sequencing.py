@@ -81,7 +81,7 @@ def dut(cell: str, corner: str, build: Path, cells_dir: Path = ROOT / "cells", s
         # its secondary protection extracts to an rppd resistor and diodes: their models of this corner ride with
         # the netlist (the benches load the MOS models only)
         text = re.sub(r"(?m)^\* models of the protection.*\n(\.lib cornerRES.*\n)?(\.include diodes.*\n)?", "",
-                      spice or dnlc.kit_extracted(build))
+                      spice or kitref.map_ports(dnlc.kit_extracted(build), cell, kitref.PORTS[cell]))
         head = f"* models of the protection\n.lib cornerRES.lib {dnlc.RES[corner]}\n.include diodes.lib\n"
         return seq.Dut(cell, head + text, "down", load=dnlc.load_for(1, corner))
     from tide_step.layout.synth import cell_options
