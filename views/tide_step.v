@@ -129,7 +129,7 @@ module buf_lv_x4 (
 endmodule
 `endcelldefine
 
-// cclc_iso_x1: logic, level shifter LH, isolation (EN=0 clamps to 1, clamp latched); Y = A | !EN
+// cclc_iso_x1: logic, level shifter LH, isolation (EN=0 clamps to 1, clamp latched, powers up clamped); Y = A | !EN
 `celldefine
 module cclc_iso_x1 (
     input A,
@@ -146,22 +146,23 @@ module cclc_iso_x1 (
     wire pwr_VDDH = 1'b1;
     wire pwr_VDDL = 1'b1;
 `endif
-    reg Y_q;
+    reg Y_q, Y_pu;
     always @* begin
-        if (!pwr_VDDH) Y_q = 1'bx;
-        else if (pwr_VDDL && EN === 1'b0) Y_q = 1'b1;
-        else if (pwr_VDDL) Y_q = A | ~EN;
-        // else: the input supply is off: the latch keeps Y_q
+        if (!pwr_VDDH) begin Y_q = 1'bx; Y_pu = 1'b1; end
+        else if (pwr_VDDL && EN === 1'b0) begin Y_q = 1'b1; Y_pu = 1'b0; end
+        else if (pwr_VDDL) begin Y_q = A | ~EN; Y_pu = 1'b0; end
+        else if (Y_pu === 1'b1) Y_q = 1'b1;
+        // else: the input supply went off after it was on: the latch keeps Y_q
     end
     assign Y = Y_q;
     specify
-        (A => Y) = (0.584, 0.642);
-        (EN => Y) = (0.660, 0.702);
+        (A => Y) = (0.639, 0.706);
+        (EN => Y) = (0.714, 0.738);
     endspecify
 endmodule
 `endcelldefine
 
-// cclc_iso_x2: logic, level shifter LH, isolation (EN=0 clamps to 1, clamp latched); Y = A | !EN
+// cclc_iso_x2: logic, level shifter LH, isolation (EN=0 clamps to 1, clamp latched, powers up clamped); Y = A | !EN
 `celldefine
 module cclc_iso_x2 (
     input A,
@@ -178,17 +179,18 @@ module cclc_iso_x2 (
     wire pwr_VDDH = 1'b1;
     wire pwr_VDDL = 1'b1;
 `endif
-    reg Y_q;
+    reg Y_q, Y_pu;
     always @* begin
-        if (!pwr_VDDH) Y_q = 1'bx;
-        else if (pwr_VDDL && EN === 1'b0) Y_q = 1'b1;
-        else if (pwr_VDDL) Y_q = A | ~EN;
-        // else: the input supply is off: the latch keeps Y_q
+        if (!pwr_VDDH) begin Y_q = 1'bx; Y_pu = 1'b1; end
+        else if (pwr_VDDL && EN === 1'b0) begin Y_q = 1'b1; Y_pu = 1'b0; end
+        else if (pwr_VDDL) begin Y_q = A | ~EN; Y_pu = 1'b0; end
+        else if (Y_pu === 1'b1) Y_q = 1'b1;
+        // else: the input supply went off after it was on: the latch keeps Y_q
     end
     assign Y = Y_q;
     specify
-        (A => Y) = (0.572, 0.665);
-        (EN => Y) = (0.641, 0.719);
+        (A => Y) = (0.638, 0.888);
+        (EN => Y) = (0.707, 0.914);
     endspecify
 endmodule
 `endcelldefine
@@ -219,8 +221,8 @@ module cclc_iso_x4 (
     end
     assign Y = Y_q;
     specify
-        (A => Y) = (0.663, 0.778);
-        (EN => Y) = (0.728, 0.831);
+        (A => Y) = (0.747, 1.056);
+        (EN => Y) = (0.811, 1.084);
     endspecify
 endmodule
 `endcelldefine
@@ -243,7 +245,7 @@ module cclc_lv_x1 (
 `endif
     assign Y = pwr_VDDH && pwr_VDDL ? (A) : 1'bx;
     specify
-        (A => Y) = (0.416, 0.823);
+        (A => Y) = (0.426, 0.761);
     endspecify
 endmodule
 `endcelldefine
@@ -266,7 +268,7 @@ module cclc_x1 (
 `endif
     assign Y = pwr_VDDH && pwr_VDDL ? (A) : 1'bx;
     specify
-        (A => Y) = (0.525, 0.576);
+        (A => Y) = (0.548, 0.582);
     endspecify
 endmodule
 `endcelldefine
@@ -289,7 +291,7 @@ module cclc_x2 (
 `endif
     assign Y = pwr_VDDH && pwr_VDDL ? (A) : 1'bx;
     specify
-        (A => Y) = (0.445, 0.629);
+        (A => Y) = (0.470, 0.668);
     endspecify
 endmodule
 `endcelldefine
@@ -312,12 +314,12 @@ module cclc_x4 (
 `endif
     assign Y = pwr_VDDH && pwr_VDDL ? (A) : 1'bx;
     specify
-        (A => Y) = (0.474, 0.753);
+        (A => Y) = (0.487, 0.807);
     endspecify
 endmodule
 `endcelldefine
 
-// cmlc_iso_x1: logic, level shifter LH, isolation (EN=0 clamps to 1, clamp latched); Y = A | !EN
+// cmlc_iso_x1: logic, level shifter LH, isolation (EN=0 clamps to 1, clamp none); Y = A | !EN
 `celldefine
 module cmlc_iso_x1 (
     input A,
@@ -334,14 +336,7 @@ module cmlc_iso_x1 (
     wire pwr_VDDH = 1'b1;
     wire pwr_VDDL = 1'b1;
 `endif
-    reg Y_q;
-    always @* begin
-        if (!pwr_VDDH) Y_q = 1'bx;
-        else if (pwr_VDDL && EN === 1'b0) Y_q = 1'b1;
-        else if (pwr_VDDL) Y_q = A | ~EN;
-        // else: the input supply is off: the latch keeps Y_q
-    end
-    assign Y = Y_q;
+    assign Y = pwr_VDDH && pwr_VDDL ? (A | ~EN) : 1'bx;
     specify
         (A => Y) = (0.693, 0.689);
         (EN => Y) = (0.768, 0.744);
@@ -349,7 +344,7 @@ module cmlc_iso_x1 (
 endmodule
 `endcelldefine
 
-// cmlc_iso_x2: logic, level shifter LH, isolation (EN=0 clamps to 1, clamp latched); Y = A | !EN
+// cmlc_iso_x2: logic, level shifter LH, isolation (EN=0 clamps to 1, clamp none); Y = A | !EN
 `celldefine
 module cmlc_iso_x2 (
     input A,
@@ -366,14 +361,7 @@ module cmlc_iso_x2 (
     wire pwr_VDDH = 1'b1;
     wire pwr_VDDL = 1'b1;
 `endif
-    reg Y_q;
-    always @* begin
-        if (!pwr_VDDH) Y_q = 1'bx;
-        else if (pwr_VDDL && EN === 1'b0) Y_q = 1'b1;
-        else if (pwr_VDDL) Y_q = A | ~EN;
-        // else: the input supply is off: the latch keeps Y_q
-    end
-    assign Y = Y_q;
+    assign Y = pwr_VDDH && pwr_VDDL ? (A | ~EN) : 1'bx;
     specify
         (A => Y) = (0.655, 0.725);
         (EN => Y) = (0.733, 0.784);
@@ -381,7 +369,7 @@ module cmlc_iso_x2 (
 endmodule
 `endcelldefine
 
-// cmlc_iso_x4: logic, level shifter LH, isolation (EN=0 clamps to 1, clamp latched); Y = A | !EN
+// cmlc_iso_x4: logic, level shifter LH, isolation (EN=0 clamps to 1, clamp none); Y = A | !EN
 `celldefine
 module cmlc_iso_x4 (
     input A,
@@ -398,14 +386,7 @@ module cmlc_iso_x4 (
     wire pwr_VDDH = 1'b1;
     wire pwr_VDDL = 1'b1;
 `endif
-    reg Y_q;
-    always @* begin
-        if (!pwr_VDDH) Y_q = 1'bx;
-        else if (pwr_VDDL && EN === 1'b0) Y_q = 1'b1;
-        else if (pwr_VDDL) Y_q = A | ~EN;
-        // else: the input supply is off: the latch keeps Y_q
-    end
-    assign Y = Y_q;
+    assign Y = pwr_VDDH && pwr_VDDL ? (A | ~EN) : 1'bx;
     specify
         (A => Y) = (0.725, 0.790);
         (EN => Y) = (0.807, 0.832);
@@ -523,7 +504,7 @@ module dnlc_x1 (
 `endif
     assign Y = pwr_VDDH && pwr_VDDL ? (A) : 1'bx;
     specify
-        (A => Y) = (0.057, 0.215);
+        (A => Y) = (0.083, 0.255);
     endspecify
 endmodule
 `endcelldefine
@@ -546,7 +527,7 @@ module dnlc_x2 (
 `endif
     assign Y = pwr_VDDH && pwr_VDDL ? (A) : 1'bx;
     specify
-        (A => Y) = (0.070, 0.220);
+        (A => Y) = (0.088, 0.242);
     endspecify
 endmodule
 `endcelldefine
@@ -569,7 +550,7 @@ module dnlc_x4 (
 `endif
     assign Y = pwr_VDDH && pwr_VDDL ? (A) : 1'bx;
     specify
-        (A => Y) = (0.083, 0.269);
+        (A => Y) = (0.102, 0.294);
     endspecify
 endmodule
 `endcelldefine
@@ -759,8 +740,8 @@ module spblc_iso_x1 (
 `endif
     assign Y = !pwr_VDDH ? 1'bx : (!pwr_VDDL || EN === 1'b0) ? 1'b1 : (pwr_VDDL) ? (A | ~EN) : 1'bx;
     specify
-        (A => Y) = (0.762, 1.109);
-        (EN => Y) = (1.263, 0.801);
+        (A => Y) = (0.868, 0.745);
+        (EN => Y) = (0.940, 0.775);
     endspecify
 endmodule
 `endcelldefine
@@ -784,8 +765,8 @@ module spblc_iso_x2 (
 `endif
     assign Y = !pwr_VDDH ? 1'bx : (!pwr_VDDL || EN === 1'b0) ? 1'b1 : (pwr_VDDL) ? (A | ~EN) : 1'bx;
     specify
-        (A => Y) = (0.809, 1.214);
-        (EN => Y) = (1.388, 0.904);
+        (A => Y) = (0.929, 0.819);
+        (EN => Y) = (1.001, 0.850);
     endspecify
 endmodule
 `endcelldefine
@@ -809,8 +790,8 @@ module spblc_iso_x4 (
 `endif
     assign Y = !pwr_VDDH ? 1'bx : (!pwr_VDDL || EN === 1'b0) ? 1'b1 : (pwr_VDDL) ? (A | ~EN) : 1'bx;
     specify
-        (A => Y) = (0.939, 1.214);
-        (EN => Y) = (1.372, 0.883);
+        (A => Y) = (1.027, 0.854);
+        (EN => Y) = (1.100, 0.884);
     endspecify
 endmodule
 `endcelldefine
@@ -936,8 +917,8 @@ module tgblc_iso_x1 (
 `endif
     assign Y = !pwr_VDDH ? 1'bx : (!pwr_VDDL || EN === 1'b0) ? 1'b1 : (pwr_VDDL) ? (A | ~EN) : 1'bx;
     specify
-        (A => Y) = (0.806, 1.151);
-        (EN => Y) = (1.289, 0.813);
+        (A => Y) = (0.927, 0.802);
+        (EN => Y) = (0.999, 0.833);
     endspecify
 endmodule
 `endcelldefine
@@ -961,8 +942,8 @@ module tgblc_iso_x2 (
 `endif
     assign Y = !pwr_VDDH ? 1'bx : (!pwr_VDDL || EN === 1'b0) ? 1'b1 : (pwr_VDDL) ? (A | ~EN) : 1'bx;
     specify
-        (A => Y) = (0.889, 1.328);
-        (EN => Y) = (1.414, 0.917);
+        (A => Y) = (0.993, 0.877);
+        (EN => Y) = (1.065, 0.907);
     endspecify
 endmodule
 `endcelldefine
@@ -986,8 +967,8 @@ module tgblc_iso_x4 (
 `endif
     assign Y = !pwr_VDDH ? 1'bx : (!pwr_VDDL || EN === 1'b0) ? 1'b1 : (pwr_VDDL) ? (A | ~EN) : 1'bx;
     specify
-        (A => Y) = (0.977, 1.250);
-        (EN => Y) = (1.436, 0.914);
+        (A => Y) = (1.084, 0.911);
+        (EN => Y) = (1.156, 0.941);
     endspecify
 endmodule
 `endcelldefine
@@ -1103,8 +1084,8 @@ module tgblcg_iso_x1 (
 `endif
     assign Y = !pwr_VDDH ? 1'bx : (!pwr_VDDL || EN === 1'b0) ? 1'b1 : (pwr_VDDL) ? (A | ~EN) : 1'bx;
     specify
-        (A => Y) = (0.799, 1.177);
-        (EN => Y) = (1.295, 0.820);
+        (A => Y) = (1.061, 0.767);
+        (EN => Y) = (1.146, 0.810);
     endspecify
 endmodule
 `endcelldefine
@@ -1128,8 +1109,8 @@ module tgblcg_iso_x2 (
 `endif
     assign Y = !pwr_VDDH ? 1'bx : (!pwr_VDDL || EN === 1'b0) ? 1'b1 : (pwr_VDDL) ? (A | ~EN) : 1'bx;
     specify
-        (A => Y) = (0.840, 1.270);
-        (EN => Y) = (1.389, 0.909);
+        (A => Y) = (1.204, 0.869);
+        (EN => Y) = (1.288, 0.917);
     endspecify
 endmodule
 `endcelldefine
@@ -1153,8 +1134,8 @@ module tgblcg_iso_x4 (
 `endif
     assign Y = !pwr_VDDH ? 1'bx : (!pwr_VDDL || EN === 1'b0) ? 1'b1 : (pwr_VDDL) ? (A | ~EN) : 1'bx;
     specify
-        (A => Y) = (0.969, 1.274);
-        (EN => Y) = (1.441, 0.920);
+        (A => Y) = (1.370, 0.983);
+        (EN => Y) = (1.454, 1.029);
     endspecify
 endmodule
 `endcelldefine

@@ -22,8 +22,8 @@ Written by `make block` (blocks/tide_block/run.sh): our cells synthesised and LV
 | `cclc_x4` | 1 | `cmlc_iso_x1` | 1 | `cmlc_iso_x2` | 1 |
 | `cmlc_iso_x4` | 1 | `cmlc_lv_x1` | 1 | `cmlc_x1` | 1 |
 | `cmlc_x2` | 1 | `cmlc_x4` | 1 | `dnlc_x1` | 1 |
-| `dnlc_x2` | 1 | `dnlc_x4` | 1 | `fill_1` | 41 |
-| `fill_2` | 35 | `fill_4` | 20 | `fill_8` | 79 |
+| `dnlc_x2` | 1 | `dnlc_x4` | 1 | `fill_1` | 38 |
+| `fill_2` | 36 | `fill_4` | 22 | `fill_8` | 83 |
 | `inv_hv_x1` | 5 | `inv_hv_x2` | 5 | `inv_hv_x4` | 5 |
 | `inv_lv_x1` | 1 | `inv_lv_x2` | 1 | `inv_lv_x4` | 1 |
 | `spblc_iso_x1` | 1 | `spblc_iso_x2` | 1 | `spblc_iso_x4` | 1 |
@@ -43,12 +43,12 @@ Written by `make block` (blocks/tide_block/run.sh): our cells synthesised and LV
 | ORFS stages run | 1_synth, 2_1_floorplan, 2_2_floorplan_macro, 2_3_floorplan_tapcell, 2_4_floorplan_pdn, 3_1_place_gp_skip_io, 3_2_place_iop, 3_3_place_gp, 3_4_place_resized, 3_5_place_dp, 4_1_cts, 5_1_grt, 5_2_route, 5_3_fillcell, 6_1_fill, 6_report (16/16); final GDS: yes |
 | check_placement after detailed placement (FLW-0012) | n/a violations |
 | instances (all, incl. fill) | 637 |
-| instance area um^2 | 13622.5 |
+| instance area um^2 | 13412.0 |
 | core / die area um^2 | 29360.6 / 275840.0 |
-| utilisation (core) | 0.464 |
-| worst setup / hold slack ns (clk 10 ns, typ, flow) | 5.717 / 0.302 |
+| utilisation (core) | 0.457 |
+| worst setup / hold slack ns (clk 10 ns, typ, flow) | 5.965 / 0.320 |
 | router DRC violations (5_route_drc.rpt) | 0 |
-| worst IR drop VDDL / VDDH / VSS V | 1.86e-03 / 1.20e-03 / 2.40e-03 |
+| worst IR drop VDDL / VDDH / VSS V | 2.40e-03 / 1.14e-03 / 2.93e-03 |
 | kit DRC markers (run_drc.py, extra rules, density) | 0 |
 | kit LVS (run_lvs.py --run_mode=deep) | **match** (Congratulations! Netlists match) |
 
@@ -58,13 +58,13 @@ Density after the kit's filler (global, whole die):
 
 | layer | density % | limits |
 |---|---|---|
-| Activ | 42.70 | Min = 35.00%,  Max = 55.00% |
-| GatPoly | 25.71 | Min = 15.00% |
-| Metal1 | 45.13 | Min = 35.00%,  Max = 60.00% |
-| Metal2 | 43.83 | Min = 35.00%,  Max = 60.00% |
-| Metal3 | 40.98 | Min = 35.00%,  Max = 60.00% |
-| Metal4 | 37.60 | Min = 35.00%,  Max = 60.00% |
-| Metal5 | 42.42 | Min = 35.00%,  Max = 60.00% |
+| Activ | 42.71 | Min = 35.00%,  Max = 55.00% |
+| GatPoly | 25.70 | Min = 15.00% |
+| Metal1 | 45.14 | Min = 35.00%,  Max = 60.00% |
+| Metal2 | 43.97 | Min = 35.00%,  Max = 60.00% |
+| Metal3 | 41.04 | Min = 35.00%,  Max = 60.00% |
+| Metal4 | 37.88 | Min = 35.00%,  Max = 60.00% |
+| Metal5 | 42.41 | Min = 35.00%,  Max = 60.00% |
 | TopMetal1 | 44.30 | Min = 25.00%,  Max = 70.00% |
 | TopMetal2 | 46.31 | Min = 25.00%,  Max = 70.00% |
 
@@ -78,9 +78,9 @@ OpenSTA on the routed netlist with its SPEF (6_final.v/.sdc/.spef), the kit's sg
 
 | corner (kit lib / ours) | worst setup slack ns | worst hold slack ns | c21 delay on the worst path through it ns |
 |---|---|---|---|
-| typ (sg13g2_stdcell_typ_1p20V_25C.lib / tide_step_typ.lib) | 5.6964 | 0.2918 | 1.321 (spblc_iso_x2) |
-| slow (sg13g2_stdcell_slow_1p08V_125C.lib / tide_step_slow.lib) | 4.0766 | 0.459 | 2.177 (spblc_iso_x2) |
-| fast (sg13g2_stdcell_fast_1p32V_m40C.lib / tide_step_fast.lib) | 6.4374 | 0.1925 | 0.903 (spblc_iso_x2) |
+| typ (sg13g2_stdcell_typ_1p20V_25C.lib / tide_step_typ.lib) | 5.9456 | 0.3123 | 0.92 (spblc_iso_x2) |
+| slow (sg13g2_stdcell_slow_1p08V_125C.lib / tide_step_slow.lib) | 4.7347 | 0.4992 | 1.377 (spblc_iso_x2) |
+| fast (sg13g2_stdcell_fast_1p32V_m40C.lib / tide_step_fast.lib) | 6.5604 | 0.2084 | 0.624 (spblc_iso_x2) |
 
 ## The known obstacles, and what flow/orfs does about them
 
@@ -98,7 +98,7 @@ What the flow's logs say about our rows:
 - `2_4_floorplan_pdn: tide_step: 13 Metal1 stripes on the rails of 6 rows of ours (grid grid)`
 - `2_4_floorplan_pdn: tide_step: 6 rows of tide_step_2r (48 segments, 1968 sites) in x 174.24..419.04, y 173.88..241.92; 7 via columns kept free; 14 VDDL Metal2 bridges`
 - `3_5_place_dp: tide_step: 84 cells of ours, 0 outside our rows`
-- `5_3_fillcell: tide_step: 259 cells of ours, 0 outside our rows`
+- `5_3_fillcell: tide_step: 263 cells of ours, 0 outside our rows`
 
 ## Findings (evidence)
 

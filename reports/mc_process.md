@@ -1,11 +1,11 @@
 # Monte Carlo with global process variation (typ)
 
-Written by `python -m tide_step.studies.study --process-only --samples 200 --seed 1` in 2.5 min. Same bench and criterion as reports/mc_study.md, typ (tt, 25 C, 1.2 V / 3.3 V). 'mismatch': the kit's mos_tt_mismatch sections; 'process+mismatch': the kit's mos_tt_stat sections (global gauss draws of sg13g2_mos*_stat.lib) with the mismatch model files (`tide-step mc --process`). The kit has statistical sections for tt only, so there is no slow process run. Extraction convention: extracted netlists (Magic ngspice(), all caps) simulate with the kit MOS models' pre_layout=0; schematics with the kit default pre_layout=1; sg13g2_LevelUp extracted from the kit GDS (tide_step.charz.kitref).
+Written by `python -m tide_step.studies.study --process-only --samples 200 --seed 1` in 2.7 min. Same bench and criterion as reports/mc_study.md, typ (tt, 25 C, 1.2 V / 3.3 V). 'mismatch': the kit's mos_tt_mismatch sections; 'process+mismatch': the kit's mos_tt_stat sections (global gauss draws of sg13g2_mos*_stat.lib) with the mismatch model files (`tide-step mc --process`). The kit has statistical sections for tt only, so there is no slow process run. Extraction convention: extracted netlists (Magic ngspice(), all caps) simulate with the kit MOS models' pre_layout=0; schematics with the kit default pre_layout=1; sg13g2_LevelUp extracted from the kit GDS (tide_step.charz.kitref).
 
 | cell | netlist | variation | converts (95 % CI) | tPLH ps | tPHL ps | I(VDDH) A=1 nA | VX V |
 |---|---|---|---|---|---|---|---|
-| cclc_x1 | extracted | mismatch | 200/200 (0.982-1.000) | 393 ± 9.05 | 511 ± 6.11 | 0.000528 ± 6.74e-05 | n/a |
-| cclc_x1 | extracted | process+mismatch | 200/200 (0.982-1.000) | 399 ± 32.6 | 519 ± 19.8 | 0.000578 ± 0.000317 | n/a |
+| cclc_x1 | extracted | mismatch | 200/200 (0.982-1.000) | 417 ± 11 | 498 ± 5.17 | 0.000548 ± 7.66e-05 | n/a |
+| cclc_x1 | extracted | process+mismatch | 200/200 (0.982-1.000) | 418 ± 35.8 | 499 ± 16.9 | 0.000655 ± 0.000345 | n/a |
 | tgblc_x1 | extracted | mismatch | 200/200 (0.982-1.000) | 529 ± 15.6 | 1.03e+03 ± 8.88 | 4.76e+03 ± 52.8 | 2.58 ± 0.01 |
 | tgblc_x1 | extracted | process+mismatch | 200/200 (0.982-1.000) | 533 ± 33.7 | 1.03e+03 ± 17.3 | 4.77e+03 ± 153 | 2.58 ± 0.0134 |
 | tgblcg_x1 | extracted | mismatch | 200/200 (0.982-1.000) | 566 ± 19.4 | 1.16e+03 ± 11.8 | 6.85e+03 ± 82 | 2.67 ± 0.00829 |

@@ -1,6 +1,6 @@
 # Monte Carlo study of the release-1 level converters
 
-Written by `python -m tide_step.studies.study --samples 200 --search-samples 200 --yield 0.99 --seed 1 --corners typ,slow` in 21.0 min (every figure below is from that run; 58 of 62 points were taken from build/mc/study.json, build/mc/study.partial.json, the results of an earlier run whose deck (netlist as simulated, models, supplies, load), search settings and bench code were the very same (study.fingerprint), and the others run now).
+Written by `python -m tide_step.studies.study --samples 200 --search-samples 200 --yield 0.99 --seed 1 --corners typ,slow` in 119.3 min (every figure below is from that run; 2 of 62 points were taken from build/mc/study.partial.json, the results of an earlier run whose deck (netlist as simulated, models, supplies, load), search settings and bench code were the very same (study.fingerprint), and the others run now).
 
 Bench (tide_step/charz/mc.py): the kit's mismatch sections (mos_<corner>_mismatch, per-device agauss), all samples of a point in one ngspice session, seeded. A steps 0 -> VDDL at 2 ns and back at 12 ns (50 ps edges); EN at VDDL. A sample converts if Y is beyond 90 % / within 10 % of VDDH 5 ns after each edge, both 50 % delays are under 5 ns and the transient completes. Load: 4x the input cap of our inv_hv_x1 per unit drive. Corners: typ = tt, 25 C, VDDL 1.2 V, VDDH 3.3 V; slow = ss, 125 C, 1.08 V / 3.0 V. Static current = the DC operating point of each sample, on its own mismatch draw: after the transient a two-point DC sweep holds A at 0 and then at VDDL ('DC state': samples whose two points settle with Y at opposite rails). Settling current = the transient's average supply current 0.1-2 ns before the next input edge, 8 ns after the last one (cells with floating nodes, such as the CMLC's mirror gates, are still settling there). Lowest VDDL: bisection to 10 mV between 0.3 V and nominal, the same 200 samples (same seed) at each step, target 99% converting; a step stops as soon as more samples have failed than the target allows (it cannot pass any more). 'converts' gives the 95 % Clopper-Pearson interval. sg13g2_LevelUp runs through the same bench twice: its schematic (the kit's sg13g2_io.spi) and its layout cut from the kit's sg13g2_io.gds and Magic-extracted by the same recipe as our cells (tide_step.charz.kitref; a measurement reference, never shipped). Input loads against sg13g2_inv_1: see reports/level_converters.md.
 
@@ -10,16 +10,16 @@ Down-shifters (dnlc_*, 3.3 V -> 1.2 V) and the kit's sg13g2_LevelDown: the bench
 
 Down-shifters 3.3 V -> 1.2 V (dnlc_x1/x2/x4, 200 samples, typ and slow) against sg13g2_LevelDown: reports/down_shifters.md (`make downstudy`).
 
-Search cost: 46601 samples simulated below nominal VDDL, against 99200 without the early stop.
+Search cost: 47910 samples simulated below nominal VDDL, against 99200 without the early stop.
 
 ## typ
 
 | cell | netlist | converts (95 % CI) | lowest VDDL | tPLH ps | tPHL ps | I(VDDH) A=1 nA | I(VDDH) A=0 nA | I(VDDL) A=1 nA | I(VDDL) A=0 nA | DC state | settling I(VDDH) A=1 nA | settling I(VDDH) A=0 nA | VX V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cclc_x1 | extracted | 200/200 (0.982-1.000) | 0.94 V | 393 ± 9.05 | 511 ± 6.11 | 0.000528 ± 6.74e-05 | 0.000622 ± 6.05e-05 | 0.0454 ± 0.00692 | 0.0323 ± 0.00643 | 200/200 | 0.000917 ± 0.000369 | 0.000381 ± 0.000147 | n/a |
-| cclc_x1 | schematic | 200/200 (0.982-1.000) | 0.93 V | 352 ± 8.3 | 464 ± 6 | 0.000563 ± 7.41e-05 | 0.000809 ± 7.09e-05 | 0.0459 ± 0.00772 | 0.0347 ± 0.00564 | 200/200 | 0.000672 ± 0.000385 | 0.00141 ± 0.000298 | n/a |
-| cclc_x2 | extracted | 200/200 (0.982-1.000) | 0.95 V | 327 ± 5.4 | 576 ± 6.12 | 0.000865 ± 8.85e-05 | 0.00127 ± 9.57e-05 | 0.0458 ± 0.00799 | 0.033 ± 0.00643 | 200/200 | 0.0011 ± 0.000413 | 0.00243 ± 0.000182 | n/a |
-| cclc_x4 | extracted | 200/200 (0.982-1.000) | 0.95 V | 376 ± 5.19 | 715 ± 7.2 | 0.00139 ± 0.000112 | 0.00206 ± 0.000121 | 0.0449 ± 0.00762 | 0.0324 ± 0.00586 | 200/200 | 0.00221 ± 0.000505 | 0.0012 ± 0.00026 | n/a |
+| cclc_x1 | extracted | 200/200 (0.982-1.000) | 0.95 V | 417 ± 11 | 498 ± 5.17 | 0.000548 ± 7.66e-05 | 0.00061 ± 5.94e-05 | 0.0457 ± 0.00754 | 0.0325 ± 0.00601 | 200/200 | 0.000763 ± 0.000198 | 0.000712 ± 0.000106 | n/a |
+| cclc_x1 | schematic | 200/200 (0.982-1.000) | 0.93 V | 364 ± 9.11 | 417 ± 4.07 | 0.00059 ± 7.3e-05 | 0.000803 ± 6.99e-05 | 0.0457 ± 0.00734 | 0.034 ± 0.00474 | 200/200 | 0.000378 ± 0.000445 | 0.0005 ± 0.000126 | n/a |
+| cclc_x2 | extracted | 200/200 (0.982-1.000) | 0.92 V | 354 ± 5.95 | 604 ± 6.25 | 0.000881 ± 9.38e-05 | 0.00127 ± 8.66e-05 | 0.0459 ± 0.00792 | 0.033 ± 0.00584 | 200/200 | 0.00118 ± 0.000245 | 0.00137 ± 0.000156 | n/a |
+| cclc_x4 | extracted | 200/200 (0.982-1.000) | 0.92 V | 393 ± 5.93 | 767 ± 7.9 | 0.00137 ± 0.000103 | 0.00208 ± 0.00011 | 0.0468 ± 0.0084 | 0.0328 ± 0.00633 | 200/200 | 0.00292 ± 0.000316 | 0.00218 ± 0.000169 | n/a |
 | tgblc_x1 | extracted | 200/200 (0.982-1.000) | 0.88 V | 529 ± 15.6 | 1.03e+03 ± 8.88 | 4.76e+03 ± 52.8 | 0.000308 ± 3.29e-05 | 0 ± 0 | 0 ± 0 | 200/200 | 4.76e+03 ± 52.7 | 0.0032 ± 0.000347 | 2.58 ± 0.01 |
 | tgblc_x1 | schematic | 200/200 (0.982-1.000) | 0.88 V | 526 ± 16.8 | 1.06e+03 ± 10 | 4.75e+03 ± 54.6 | 0.00048 ± 3.21e-05 | 0 ± 0 | 0 ± 0 | 200/200 | 4.75e+03 ± 54.6 | 0.00261 ± 0.000297 | 2.58 ± 0.00967 |
 | tgblc_x2 | extracted | 200/200 (0.982-1.000) | 0.88 V | 695 ± 16.2 | 1.24e+03 ± 10.5 | 4.75e+03 ± 55.1 | 0.00083 ± 5.1e-05 | 0 ± 0 | 0 ± 0 | 200/200 | 4.75e+03 ± 55.1 | 0.0231 ± 0.00243 | 2.58 ± 0.0101 |
@@ -41,10 +41,10 @@ Search cost: 46601 samples simulated below nominal VDDL, against 99200 without t
 | cmlc_iso_x4 | extracted | 200/200 (0.982-1.000) | 0.75 V | 672 ± 7.48 | 751 ± 9.47 | 0.00174 ± 0.000238 | 0.00228 ± 0.00022 | 0.193 ± 0.0126 | 0.229 ± 0.0152 | 200/200 | -0.146 ± 0.0638 | 3.87 ± 0.0937 | n/a |
 | sg13g2_LevelUp | extracted | 200/200 (0.982-1.000) | 0.98 V | 558 ± 20.3 | 645 ± 10.3 | 0.000549 ± 7.5e-05 | 0.000719 ± 5.5e-05 | 0.154 ± 0.0164 | 0.16 ± 0.017 | 200/200 | 0.00103 ± 8.07e-05 | 0.00103 ± 7.73e-05 | n/a |
 | sg13g2_LevelUp | schematic | 200/200 (0.982-1.000) | 0.98 V | 568 ± 19.3 | 663 ± 10.1 | 0.000569 ± 7.06e-05 | 0.0012 ± 5.54e-05 | 0.154 ± 0.0165 | 0.171 ± 0.0159 | 200/200 | 0.000694 ± 0.00017 | 0.0011 ± 0.000105 | n/a |
-| dnlc_x1 | extracted | 200/200 (0.982-1.000) | 0.50 V | 51.2 ± 0.553 | 134 ± 1.9 | n/a | n/a | 0.0881 ± 0.0074 | 0.181 ± 0.0136 | n/a | n/a | n/a | n/a |
-| dnlc_x1 | schematic | 200/200 (0.982-1.000) | 0.48 V | 50.8 ± 0.79 | 129 ± 1.66 | n/a | n/a | 0.112 ± 0.00912 | 0.179 ± 0.0139 | n/a | n/a | n/a | n/a |
-| dnlc_x2 | extracted | 200/200 (0.982-1.000) | 0.50 V | 62.8 ± 0.541 | 149 ± 1.58 | n/a | n/a | 0.143 ± 0.0124 | 0.278 ± 0.0156 | n/a | n/a | n/a | n/a |
-| dnlc_x4 | extracted | 200/200 (0.982-1.000) | 0.51 V | 76.3 ± 0.475 | 211 ± 2.1 | n/a | n/a | 0.273 ± 0.0161 | 0.542 ± 0.0209 | n/a | n/a | n/a | n/a |
+| dnlc_x1 | extracted | 200/200 (0.982-1.000) | 0.56 V | 61.4 ± 0.562 | 167 ± 2.72 | n/a | n/a | 0.246 ± 0.00953 | 0.256 ± 0.0229 | n/a | n/a | n/a | n/a |
+| dnlc_x1 | schematic | 200/200 (0.982-1.000) | 0.50 V | 54.9 ± 0.824 | 139 ± 2.36 | n/a | n/a | 0.269 ± 0.0116 | 0.253 ± 0.0219 | n/a | n/a | n/a | n/a |
+| dnlc_x2 | extracted | 200/200 (0.982-1.000) | 0.55 V | 69.1 ± 0.546 | 167 ± 2.44 | n/a | n/a | 0.299 ± 0.0132 | 0.352 ± 0.0246 | n/a | n/a | n/a | n/a |
+| dnlc_x4 | extracted | 200/200 (0.982-1.000) | 0.56 V | 82.4 ± 0.541 | 231 ± 3.29 | n/a | n/a | 0.427 ± 0.0177 | 0.619 ± 0.0313 | n/a | n/a | n/a | n/a |
 | sg13g2_LevelDown | extracted | 200/200 (0.982-1.000) | 0.71 V | 60.2 ± 0.631 | 347 ± 3.98 | n/a | n/a | 0.167 ± 0.0159 | 0.259 ± 0.0187 | n/a | n/a | n/a | n/a |
 | sg13g2_LevelDown | schematic | 200/200 (0.982-1.000) | 0.74 V | 65.3 ± 0.801 | 415 ± 5.66 | n/a | n/a | 0.173 ± 0.0169 | 0.252 ± 0.0186 | n/a | n/a | n/a | n/a |
 
@@ -52,10 +52,10 @@ Search cost: 46601 samples simulated below nominal VDDL, against 99200 without t
 
 | cell | netlist | converts (95 % CI) | lowest VDDL | tPLH ps | tPHL ps | I(VDDH) A=1 nA | I(VDDH) A=0 nA | I(VDDL) A=1 nA | I(VDDL) A=0 nA | DC state | settling I(VDDH) A=1 nA | settling I(VDDH) A=0 nA | VX V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cclc_x1 | extracted | 200/200 (0.982-1.000) | 0.95 V | 917 ± 36.2 | 1e+03 ± 29.2 | 0.0415 ± 0.0036 | 0.0602 ± 0.00369 | 0.438 ± 0.036 | 0.128 ± 0.0394 | 200/200 | 0.0416 ± 0.0036 | 0.0602 ± 0.00369 | n/a |
-| cclc_x1 | schematic | 200/200 (0.982-1.000) | 0.95 V | 801 ± 33.6 | 890 ± 26 | 0.0406 ± 0.00385 | 0.0597 ± 0.00401 | 0.442 ± 0.0406 | 0.127 ± 0.0356 | 200/200 | 0.0407 ± 0.00386 | 0.0598 ± 0.00401 | n/a |
-| cclc_x2 | extracted | 200/200 (0.982-1.000) | 0.95 V | 761 ± 22.8 | 1.1e+03 ± 23 | 0.0702 ± 0.00431 | 0.127 ± 0.00588 | 0.439 ± 0.0414 | 0.132 ± 0.0396 | 200/200 | 0.0703 ± 0.00431 | 0.126 ± 0.00588 | n/a |
-| cclc_x4 | extracted | 200/200 (0.982-1.000) | 0.95 V | 889 ± 21.2 | 1.36e+03 ± 23.8 | 0.111 ± 0.0056 | 0.215 ± 0.00778 | 0.433 ± 0.04 | 0.129 ± 0.0368 | 200/200 | 0.111 ± 0.00559 | 0.215 ± 0.00778 | n/a |
+| cclc_x1 | extracted | 200/200 (0.982-1.000) | 0.96 V | 1.04e+03 ± 48.2 | 888 ± 13.5 | 0.0415 ± 0.00396 | 0.0597 ± 0.00383 | 0.438 ± 0.039 | 0.129 ± 0.0379 | 200/200 | 0.0416 ± 0.00396 | 0.0597 ± 0.00383 | n/a |
+| cclc_x1 | schematic | 200/200 (0.982-1.000) | 0.94 V | 845 ± 37.5 | 721 ± 9.51 | 0.0411 ± 0.00377 | 0.0593 ± 0.00413 | 0.44 ± 0.0397 | 0.123 ± 0.0301 | 200/200 | 0.0412 ± 0.00377 | 0.0594 ± 0.00413 | n/a |
+| cclc_x2 | extracted | 200/200 (0.982-1.000) | 0.93 V | 860 ± 25.8 | 1.05e+03 ± 13 | 0.0706 ± 0.00486 | 0.126 ± 0.00539 | 0.44 ± 0.0412 | 0.132 ± 0.0358 | 200/200 | 0.0707 ± 0.00487 | 0.126 ± 0.00539 | n/a |
+| cclc_x4 | extracted | 200/200 (0.982-1.000) | 0.94 V | 966 ± 25.7 | 1.35e+03 ± 16.2 | 0.11 ± 0.00533 | 0.216 ± 0.00683 | 0.446 ± 0.0454 | 0.13 ± 0.0382 | 200/200 | 0.11 ± 0.00533 | 0.216 ± 0.00683 | n/a |
 | tgblc_x1 | extracted | 200/200 (0.982-1.000) | 0.88 V | 1.07e+03 ± 43.1 | 1.69e+03 ± 16.2 | 2.55e+03 ± 30.9 | 0.0377 ± 0.00265 | 0 ± 0 | 0 ± 0 | 200/200 | 2.55e+03 ± 30.9 | 1.37 ± 0.116 | 2.36 ± 0.00967 |
 | tgblc_x1 | schematic | 200/200 (0.982-1.000) | 0.88 V | 1.05e+03 ± 46.3 | 1.72e+03 ± 18 | 2.54e+03 ± 31.9 | 0.0379 ± 0.00254 | 0 ± 0 | 0 ± 0 | 200/200 | 2.54e+03 ± 31.9 | 1.17 ± 0.108 | 2.36 ± 0.00932 |
 | tgblc_x2 | extracted | 200/200 (0.982-1.000) | 0.89 V | 1.34e+03 ± 45.5 | 2.02e+03 ± 19 | 2.54e+03 ± 32.3 | 0.106 ± 0.00446 | 0 ± 0 | 0 ± 0 | 200/200 | 2.54e+03 ± 32.3 | 5.04 ± 0.404 | 2.36 ± 0.0097 |
@@ -77,10 +77,10 @@ Search cost: 46601 samples simulated below nominal VDDL, against 99200 without t
 | cmlc_iso_x4 | extracted | 200/200 (0.982-1.000) | 0.79 V | 1.24e+03 ± 19.4 | 1.32e+03 ± 23.3 | 0.171 ± 0.0113 | 0.258 ± 0.0125 | 1.21 ± 0.0658 | 1.36 ± 0.0826 | 200/200 | 4.54 ± 1.02 | 6.82 ± 0.21 | n/a |
 | sg13g2_LevelUp | extracted | 200/200 (0.982-1.000) | 0.98 V | 1.4e+03 ± 80.5 | 1.33e+03 ± 57.1 | 0.0421 ± 0.00374 | 0.092 ± 0.00377 | 1.76 ± 0.0767 | 0.721 ± 0.117 | 200/200 | 0.0423 ± 0.00375 | 0.0921 ± 0.00378 | n/a |
 | sg13g2_LevelUp | schematic | 200/200 (0.982-1.000) | 0.99 V | 1.37e+03 ± 72.5 | 1.31e+03 ± 52.1 | 0.0415 ± 0.00357 | 0.0926 ± 0.00383 | 1.77 ± 0.0798 | 0.717 ± 0.114 | 200/200 | 0.0415 ± 0.00358 | 0.0923 ± 0.00382 | n/a |
-| dnlc_x1 | extracted | 200/200 (0.982-1.000) | 0.50 V | 75.8 ± 0.792 | 218 ± 3.38 | n/a | n/a | 0.222 ± 0.0418 | 1.34 ± 0.0687 | n/a | n/a | n/a | n/a |
-| dnlc_x1 | schematic | 200/200 (0.982-1.000) | 0.48 V | 74.7 ± 0.998 | 205 ± 2.79 | n/a | n/a | 0.336 ± 0.0619 | 1.29 ± 0.068 | n/a | n/a | n/a | n/a |
-| dnlc_x2 | extracted | 200/200 (0.982-1.000) | 0.49 V | 92.5 ± 0.716 | 236 ± 2.73 | n/a | n/a | 0.529 ± 0.076 | 1.79 ± 0.0817 | n/a | n/a | n/a | n/a |
-| dnlc_x4 | extracted | 200/200 (0.982-1.000) | 0.51 V | 112 ± 0.686 | 328 ± 3.14 | n/a | n/a | 1.04 ± 0.0978 | 3.55 ± 0.102 | n/a | n/a | n/a | n/a |
+| dnlc_x1 | extracted | 200/200 (0.982-1.000) | 0.55 V | 89.9 ± 0.767 | 265 ± 4.57 | n/a | n/a | 0.27 ± 0.0422 | 2.14 ± 0.167 | n/a | n/a | n/a | n/a |
+| dnlc_x1 | schematic | 200/200 (0.982-1.000) | 0.50 V | 79.9 ± 1.05 | 215 ± 3.67 | n/a | n/a | 0.384 ± 0.0629 | 2.09 ± 0.157 | n/a | n/a | n/a | n/a |
+| dnlc_x2 | extracted | 200/200 (0.982-1.000) | 0.53 V | 101 ± 0.762 | 257 ± 3.55 | n/a | n/a | 0.565 ± 0.0766 | 2.57 ± 0.18 | n/a | n/a | n/a | n/a |
+| dnlc_x4 | extracted | 200/200 (0.982-1.000) | 0.54 V | 121 ± 0.85 | 351 ± 4.19 | n/a | n/a | 1.07 ± 0.099 | 4.36 ± 0.208 | n/a | n/a | n/a | n/a |
 | sg13g2_LevelDown | extracted | 200/200 (0.982-1.000) | 0.67 V | 86.3 ± 0.79 | 542 ± 7.21 | n/a | n/a | 0.744 ± 0.116 | 1.82 ± 0.089 | n/a | n/a | n/a | n/a |
 | sg13g2_LevelDown | schematic | 200/200 (0.982-1.000) | 0.69 V | 93.1 ± 0.973 | 644 ± 9.44 | n/a | n/a | 0.743 ± 0.122 | 1.8 ± 0.0819 | n/a | n/a | n/a | n/a |
 
