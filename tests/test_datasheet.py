@@ -94,7 +94,9 @@ def test_energy_and_leakage_read_from_the_liberty(libs):
     for w, v in whens:   # one group per state and supply
         per[w] = per.get(w, 0.0) + float(v)
     assert cv.leak_states == list(per.items()) and len(per) == 4
-    first = re.search(r"rise_power \(energy_\w+\) \{\s*values \( \\\s*\"([^\"]+)\"", body).group(1)
+    # the A -> Y internal power group of VDDH (the groups' order follows the supplies, not a rule)
+    first = re.search(r'internal_power \(\) \{\s*related_pin : "A";\s*related_pg_pin : VDDH;\s*'
+                      r'rise_power \(energy_\w+\) \{\s*values \( \\\s*"([^"]+)"', body).group(1)
     assert cv.arcs[("A", "Y")].energy["VDDH"]["rise_power"].values[0] == [float(x) for x in first.split(",")]
     assert dd.truth_table(cv) == (["A", "EN", "Y"], [[0, 0, 1], [0, 1, 0], [1, 0, 1], [1, 1, 1]])
 

@@ -44,12 +44,12 @@ Written by `python -m tide_step.figures` (`make figures`) from reports/targets.y
 | #29 | cmlc_iso_x1 static current caused by the enable when enabled (both supplies on, EN = 1, outside the family's designed state), worst of typ/slow/fast, extracted | <= 1 nA | 1.46287882 | reports/power_sequencing.json (`make sequencing`) |
 | #29 | cmlc_iso_x2 static current caused by the enable when enabled (both supplies on, EN = 1, outside the family's designed state), worst of typ/slow/fast, extracted | <= 1 nA | 1.6193936500000001 | reports/power_sequencing.json (`make sequencing`) |
 | #29 | cmlc_iso_x4 static current caused by the enable when enabled (both supplies on, EN = 1, outside the family's designed state), worst of typ/slow/fast, extracted | <= 1 nA | 1.59411164 | reports/power_sequencing.json (`make sequencing`) |
-| #29 | tgblc_iso_x1 glitch on Y during supply ramps with the input side on: largest \|Y - f(A, EN) x V(VDDH)\| / VDDH from VDDH at half its value, worst of typ/slow/fast, extracted | <= 0.10 | 0.5051566946666667 | reports/power_sequencing.json (`make sequencing`) |
-| #29 | tgblc_iso_x2 glitch on Y during supply ramps with the input side on: largest \|Y - f(A, EN) x V(VDDH)\| / VDDH from VDDH at half its value, worst of typ/slow/fast, extracted | <= 0.10 | 0.50016447 | reports/power_sequencing.json (`make sequencing`) |
-| #29 | tgblc_iso_x4 glitch on Y during supply ramps with the input side on: largest \|Y - f(A, EN) x V(VDDH)\| / VDDH from VDDH at half its value, worst of typ/slow/fast, extracted | <= 0.10 | 0.6416645776666666 | reports/power_sequencing.json (`make sequencing`) |
-| #29 | tgblcg_iso_x1 glitch on Y during supply ramps with the input side on: largest \|Y - f(A, EN) x V(VDDH)\| / VDDH from VDDH at half its value, worst of typ/slow/fast, extracted | <= 0.10 | 0.6982319 | reports/power_sequencing.json (`make sequencing`) |
-| #29 | tgblcg_iso_x2 glitch on Y during supply ramps with the input side on: largest \|Y - f(A, EN) x V(VDDH)\| / VDDH from VDDH at half its value, worst of typ/slow/fast, extracted | <= 0.10 | 0.6236141500000001 | reports/power_sequencing.json (`make sequencing`) |
-| #29 | tgblcg_iso_x4 glitch on Y during supply ramps with the input side on: largest \|Y - f(A, EN) x V(VDDH)\| / VDDH from VDDH at half its value, worst of typ/slow/fast, extracted | <= 0.10 | 0.8431516424 | reports/power_sequencing.json (`make sequencing`) |
-| #29 | spblc_iso_x1 glitch on Y during supply ramps with the input side on: largest \|Y - f(A, EN) x V(VDDH)\| / VDDH from VDDH at half its value, worst of typ/slow/fast, extracted | <= 0.10 | 0.4125185566666667 | reports/power_sequencing.json (`make sequencing`) |
-| #29 | spblc_iso_x2 glitch on Y during supply ramps with the input side on: largest \|Y - f(A, EN) x V(VDDH)\| / VDDH from VDDH at half its value, worst of typ/slow/fast, extracted | <= 0.10 | 0.4567358366666667 | reports/power_sequencing.json (`make sequencing`) |
-| #29 | spblc_iso_x4 glitch on Y during supply ramps with the input side on: largest \|Y - f(A, EN) x V(VDDH)\| / VDDH from VDDH at half its value, worst of typ/slow/fast, extracted | <= 0.10 | 0.46041024666666663 | reports/power_sequencing.json (`make sequencing`) |
+| #29 | tgblc_iso_x1 glitch on Y during supply ramps with the input side on: largest abs(Y - f(A, EN) x V(VDDH)) / VDDH from VDDH at half its value, worst of typ/slow/fast, extracted | <= 0.10 | 0.5051566946666667 | reports/power_sequencing.json (`make sequencing`) |
+| #29 | tgblc_iso_x2 glitch on Y during supply ramps with the input side on: largest abs(Y - f(A, EN) x V(VDDH)) / VDDH from VDDH at half its value, worst of typ/slow/fast, extracted | <= 0.10 | 0.50016447 | reports/power_sequencing.json (`make sequencing`) |
+| #29 | tgblc_iso_x4 glitch on Y during supply ramps with the input side on: largest abs(Y - f(A, EN) x V(VDDH)) / VDDH from VDDH at half its value, worst of typ/slow/fast, extracted | <= 0.10 | 0.6416645776666666 | reports/power_sequencing.json (`make sequencing`) |
+| #29 | tgblcg_iso_x1 glitch on Y during supply ramps with the input side on: largest abs(Y - f(A, EN) x V(VDDH)) / VDDH from VDDH at half its value, worst of typ/slow/fast, extracted | <= 0.10 | 0.6982319 | reports/power_sequencing.json (`make sequencing`) |
+| #29 | tgblcg_iso_x2 glitch on Y during supply ramps with the input side on: largest abs(Y - f(A, EN) x V(VDDH)) / VDDH from VDDH at half its value, worst of typ/slow/fast, extracted | <= 0.10 | 0.6236141500000001 | reports/power_sequencing.json (`make sequencing`) |
+| #29 | tgblcg_iso_x4 glitch on Y during supply ramps with the input side on: largest abs(Y - f(A, EN) x V(VDDH)) / VDDH from VDDH at half its value, worst of typ/slow/fast, extracted | <= 0.10 | 0.8431516424 | reports/power_sequencing.json (`make sequencing`) |
+| #29 | spblc_iso_x1 glitch on Y during supply ramps with the input side on: largest abs(Y - f(A, EN) x V(VDDH)) / VDDH from VDDH at half its value, worst of typ/slow/fast, extracted | <= 0.10 | 0.4125185566666667 | reports/power_sequencing.json (`make sequencing`) |
+| #29 | spblc_iso_x2 glitch on Y during supply ramps with the input side on: largest abs(Y - f(A, EN) x V(VDDH)) / VDDH from VDDH at half its value, worst of typ/slow/fast, extracted | <= 0.10 | 0.4567358366666667 | reports/power_sequencing.json (`make sequencing`) |
+| #29 | spblc_iso_x4 glitch on Y during supply ramps with the input side on: largest abs(Y - f(A, EN) x V(VDDH)) / VDDH from VDDH at half its value, worst of typ/slow/fast, extracted | <= 0.10 | 0.46041024666666663 | reports/power_sequencing.json (`make sequencing`) |
