@@ -187,6 +187,22 @@ def _report_cin() -> dict[str, dict[str, float]]:
     return out
 
 
+def _inv_ratio() -> float:
+    text = (ROOT / "reports/signoff.md").read_text()
+    cin = {lvl: float(re.search(rf"^\| {lvl} \| inv_lv_x1 \| [\d.]+ \| ([\d.]+) \|", text, re.M).group(1))
+           for lvl in ("schematic", "extracted")}
+    return cin["extracted"] / cin["schematic"]
+
+
+LV_RATIO = _inv_ratio()
+
+
+def _lv_only(cell: str, pin: str) -> bool:
+    sub = parse_cdl(ROOT / f"cells/{cell}.cir")[cell]
+    gated = [d for d in sub.devices if d.g == pin]
+    return bool(gated) and all(d.model.startswith("sg13_lv_") for d in gated)
+
+
 def test_pin_caps_agree_with_the_report():
     """Same method as the report (schematic); the Liberty is extracted: it may exceed the report by at most the
     input net's extracted capacitance counted twice (coupling to a node swinging the other way) + 0.5 fF, and
@@ -205,8 +221,12 @@ def test_pin_caps_agree_with_the_report():
             assert m, (cell, pin)
             got = float(m.group(1)) * 1e3
             allow = 2 * net_cap[cell].get(pin, 0.0) * 1e15 + 0.5
+            # a pin that drives only lv gates: the kit's schematic convention (pre_layout=1) adds estimated overlap
+            # caps the extracted netlist (pre_layout=0) does not have; the sign-off's own inverter comparison
+            # measures how much (inv_lv_x1 extracted / schematic Cin)
+            low = 0.95 * (LV_RATIO if _lv_only(cell, pin) else 1.0)
             checked += 1
-            if not (0.95 * sch <= got <= sch + allow):
+            if not (low * sch <= got <= sch + allow):
                 bad.append(f"{cell} {pin}: Liberty {got:.2f} fF, report {sch:.2f} fF (allowance {allow:.2f} fF)")
     assert checked >= 12 and not bad, "\n".join(bad)
 

@@ -151,7 +151,7 @@ module cclc_iso_x1 (
         if (!pwr_VDDH) begin Y_q = 1'bx; Y_pu = 1'b1; end
         else if (pwr_VDDL && EN === 1'b0) begin Y_q = 1'b1; Y_pu = 1'b0; end
         else if (pwr_VDDL) begin Y_q = A | ~EN; Y_pu = 1'b0; end
-        else if (Y_pu === 1'b1) Y_q = 1'b1;
+        else if (Y_pu !== 1'b0) Y_q = 1'b1;
         // else: the input supply went off after it was on: the latch keeps Y_q
     end
     assign Y = Y_q;
@@ -184,7 +184,7 @@ module cclc_iso_x2 (
         if (!pwr_VDDH) begin Y_q = 1'bx; Y_pu = 1'b1; end
         else if (pwr_VDDL && EN === 1'b0) begin Y_q = 1'b1; Y_pu = 1'b0; end
         else if (pwr_VDDL) begin Y_q = A | ~EN; Y_pu = 1'b0; end
-        else if (Y_pu === 1'b1) Y_q = 1'b1;
+        else if (Y_pu !== 1'b0) Y_q = 1'b1;
         // else: the input supply went off after it was on: the latch keeps Y_q
     end
     assign Y = Y_q;

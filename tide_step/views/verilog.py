@@ -67,7 +67,8 @@ def module_text(spec: CellSpec, delays: dict[tuple[str, str], tuple[float, float
                       f"        else if ({en_sup} && {spec.enable} === 1'b{spec.enable_active}) begin "
                       f"{o}_q = 1'b{spec.clamp}; {o}_pu = 1'b0; end",
                       f"        else if ({in_ok}) begin {o}_q = {fn[o]}; {o}_pu = 1'b0; end",
-                      f"        else if ({o}_pu === 1'b1) {o}_q = 1'b{spec.clamp};",
+                      # x: no input supply seen on since the simulation started, as after a power-up
+                      f"        else if ({o}_pu !== 1'b0) {o}_q = 1'b{spec.clamp};",
                       f"        // else: the input supply went off after it was on: the latch keeps {o}_q",
                       f"    end"]
             else:
