@@ -34,12 +34,13 @@ def test_ranking_spblc_input_nmos(kit):
 
 
 def test_ranking_cclc_weak_side(kit):
-    # CCLC: node C is pulled down by MN2 (gate AN, driven to VDDL by the lv inverter) against MP2; that side is
-    # the slower one, so MN2's threshold decides, MN1 second, the lv input inverter and the output stage not at all.
+    # CCLC: on A's rising edge MN1 pulls B down against the latch; on A's falling edge MN2 pulls C down, and the
+    # keeper MKB (source on AN, which rises first) charges B towards VDDL and helps that edge, so the rising edge
+    # is the weaker one: MN1's threshold decides, the keeper, the lv input inverter and the output stage not at all.
     _, s = _sens("cclc_x1")
     order = list(s.share())
-    assert order[0] == "MN2"
-    assert s.share()["MN2"] > 0.5
+    assert order[0] == "MN1"
+    assert s.share()["MN1"] > 0.5 and s.share()["MKB"] < 0.05
     for n in ("MPO", "MNO"):
         assert s.share()[n] < 0.05
     # per edge of A: the A-rise edge is MN1 pulling B down (against MP1), the A-fall edge MN2 pulling C down;
@@ -47,7 +48,8 @@ def test_ranking_cclc_weak_side(kit):
     assert set(s.edges) == {"rise", "fall"}
     assert next(iter(s.edges["rise"].share())) == "MN1" and s.edges["rise"].g["MN2"] == 0
     assert next(iter(s.edges["fall"].share())) == "MN2" and s.edges["fall"].g["MN1"] == 0
-    assert s.vmin0 == max(e.vmin0 for e in s.edges.values()) and s.edge == "fall"
+    assert s.vmin0 == max(e.vmin0 for e in s.edges.values()) and s.edge == "rise"
+    assert s.edges["fall"].vmin0 < s.edges["rise"].vmin0 - 0.02, "the keeper helps the falling edge"
 
 
 def test_vmin_is_the_worse_edge(kit):
