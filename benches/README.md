@@ -337,7 +337,7 @@ Typ unless stated; I(VDDH) with EN = 1. The AND cells had no enable-edge bench.
 | spblc_iso_x2 | 12/12 | 108.9/141.5 | 0.71/0.64 | 1.13/1.11 | 1.82/1.94 | 5.82 uA/4.17 uA | 1.4 pA/3.7 uA | 8.70/7.76 | 0.90/0.83 | 1.92/1.31 |
 | spblc_iso_x4 | 12/16 | 136.1/196.0 | 0.75/0.78 | 1.19/1.09 | 1.91/1.88 | 5.82 uA/4.17 uA | 2.1 pA/3.7 uA | 8.70/7.76 | 0.90/0.82 | 1.97/1.27 |
 
-## Layout-aware resize of CCLC (issue 11)
+## Layout-aware resize of CCLC
 
 With the net-aware placer (split-gate columns, straight cross-domain Metal2) cclc_x1 shrank from 17 to 11
 sites, and its extracted delay, no longer dominated by wire, became the sizing question. Measured on the
