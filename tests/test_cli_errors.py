@@ -1,10 +1,12 @@
 """Bad input to every command ends with exit code 2 and ONE line on stderr naming the file, line or rule --
-never a traceback -- and leaves no output that looks valid."""
+never a traceback -- and leaves no output that looks valid. The bad inputs are tests/cases/cli_errors."""
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from conftest import case_bytes, case_text, case_yaml, edited
 
 from tide_step.errors import UserError
 from tide_step.layout import synth
@@ -16,21 +18,12 @@ CLI = ROOT / ".venv/bin/tide-step"
 RULES = ROOT / "rules/sg13g2.yaml"
 TMPL = ROOT / "tmpl/two_rail.yaml"
 
-INV = """* {title}
-.SUBCKT {name} A Y VDDH VSS VDDL
-*.PININFO A:I Y:O VDDH:P VSS:G VDDL:P
-*.TIDE function=Y=!A
-MN0 Y A VSS VSS {n} W={wn} L={ln}
-MP0 Y A {sup} {sup} {p} W=1.12u L={lp}
-.ENDS
-"""
-
-
 def inv(name="inv_t", dom="lv", wn="0.74u", ln=None, lp=None, title="test cell"):
+    """tests/cases/cli_errors/inv_template.cir filled: an inverter of domain `dom` (NMOS on line 5, PMOS on 6)."""
     hv = dom == "hv"
-    return INV.format(title=title, name=name, n=f"sg13_{dom}_nmos", p=f"sg13_{dom}_pmos", wn=wn,
-                      ln=ln or ("0.45u" if hv else "0.13u"), lp=lp or ("0.40u" if hv else "0.13u"),
-                      sup="VDDH" if hv else "VDDL")
+    return case_text("cli_errors/inv_template.cir", title=title, name=name, n=f"sg13_{dom}_nmos",
+                     p=f"sg13_{dom}_pmos", wn=wn, ln=ln or ("0.45u" if hv else "0.13u"),
+                     lp=lp or ("0.40u" if hv else "0.13u"), sup="VDDH" if hv else "VDDL")
 
 
 def run(*args, cwd=ROOT):
@@ -71,7 +64,7 @@ def test_gate_length_rule_values_come_from_the_table(tmp_path):
     f.write_text(inv(dom="hv"))
     assert synth_cli([f], tmp_path / "ok").returncode == 0
     strict = tmp_path / "strict.yaml"
-    strict.write_text(RULES.read_text().replace("- name: Gat.a3\n  value: 0.45\n", "- name: Gat.a3\n  value: 0.5\n"))
+    strict.write_text(edited("cli_errors/gat_a3_raised.yaml"))
     p = run("synth", f, "--rules", strict, "--template", TMPL, "-o", tmp_path / "out", "--no-png")
     one_line_error(p, f"{f}:5:", "Gat.a3 = 0.5 um")
 
@@ -114,7 +107,7 @@ def test_missing_netlist_and_bad_output_folder(tmp_path):
     one_line_error(synth_cli([f], blocker / "sub"), str(blocker / "sub"))
     one_line_error(synth_cli([tmp_path], tmp_path / "out"), str(tmp_path))   # a folder given as netlist
     binary = tmp_path / "bin.cir"
-    binary.write_bytes(b"\xff\xfe\x00garbage")
+    binary.write_bytes(case_bytes("cli_errors/not_text.cir"))
     one_line_error(synth_cli([binary], tmp_path / "out"), "bin.cir")
     assert not (tmp_path / "out").exists()
 
@@ -123,10 +116,10 @@ def test_bad_template_and_rules(tmp_path):
     f = tmp_path / "ok.cir"
     f.write_text(inv())
     t = tmp_path / "t.yaml"
-    t.write_text(TMPL.read_text().replace("height: 11.34 ", "height: 11.50 "))
+    t.write_text(edited("cli_errors/template_height_11p50.yaml"))
     p = run("synth", f, "--rules", RULES, "--template", t, "-o", tmp_path / "out")
     one_line_error(p, str(t), "0.42")
-    t.write_text("site: [1, 2]\n")
+    t.write_text(case_text("cli_errors/template_site_list.yaml"))
     one_line_error(run("synth", f, "--rules", RULES, "--template", t, "-o", tmp_path / "out"), str(t))
     one_line_error(run("synth", f, "--rules", tmp_path / "no.yaml", "--template", TMPL, "-o", tmp_path / "out"),
                    "no.yaml")
@@ -156,10 +149,10 @@ def test_views_refuses_a_missing_signoff_report(one_cell, tmp_path):
 def test_views_checks_the_template_against_rules_and_cells(one_cell, tmp_path):
     out = tmp_path / "views"
     t = tmp_path / "t.yaml"
-    t.write_text(TMPL.read_text().replace("height: 11.34 ", "height: 11.50 "))   # not whole 0.42 um tracks
+    t.write_text(edited("cli_errors/template_height_11p50.yaml"))   # not whole 0.42 um tracks
     one_line_error(views_cli(one_cell, out, "--signoff", "none", "--template", t, tmp=tmp_path), str(t), "0.42")
     # 11.76 um meets every rule, but the cells were drawn 11.34 um high: the LEF SITE would not fit them
-    t.write_text(TMPL.read_text().replace("height: 11.34 ", "height: 11.76 "))
+    t.write_text(edited("cli_errors/template_height_11p76.yaml"))
     one_line_error(views_cli(one_cell, out, "--signoff", "none", "--template", t, tmp=tmp_path),
                    "inv_lv_x1", "prBoundary", "11.760")
     assert not out.exists()
@@ -169,12 +162,12 @@ def test_views_truncated_gds_and_wrong_cdl(one_cell, tmp_path):
     cells = tmp_path / "cells"
     shutil.copytree(one_cell, cells)
     gds = cells / "inv_lv_x1.gds"
-    gds.write_bytes(gds.read_bytes()[:300])
+    gds.write_bytes(gds.read_bytes()[:case_yaml("cli_errors/gds_truncated.yaml")["keep_bytes"]])
     out = tmp_path / "views"
     one_line_error(views_cli(cells, out, "--signoff", "none", tmp=tmp_path), "inv_lv_x1.gds")
     shutil.copy(one_cell / "inv_lv_x1.gds", gds)
     cdl = cells / "inv_lv_x1.cdl"
-    cdl.write_text(cdl.read_text().replace("inv_lv_x1", "other_x1"))
+    cdl.write_text(edited("cli_errors/cdl_renamed_cell.yaml", cdl.read_text()))
     one_line_error(views_cli(cells, out, "--signoff", "none", tmp=tmp_path), "inv_lv_x1.cdl", "other_x1")
     assert not out.exists()
 

@@ -1,31 +1,17 @@
 """The list of figures not yet met: met figures leave it, unmet/unbuilt/unmeasured ones stay, the committed
-list is what the targets and the committed reports give, and the release gate refuses while it has rows."""
+list is what the targets and the committed reports give, and the release gate refuses while it has rows.
+Inputs: tests/cases/figures (a study report, one targets entry, a sentence-read figure)."""
 import subprocess
 import sys
 from pathlib import Path
 
 import yaml
 
+from conftest import case_text, case_yaml
+
 from tide_step import figures
 
 ROOT = Path(__file__).resolve().parents[1]
-
-REPORT = """# Study
-
-## typ
-
-| cell | netlist | lowest VDDL | tPLH ps |
-|---|---|---|---|
-| a_x1 | extracted | 0.79 V | 500 ± 20 |
-| b_x1 | extracted | 0.95 V | 700 ± 20 |
-| ref | extracted | 0.99 V | 600 ± 10 |
-
-## slow
-
-| cell | netlist | lowest VDDL | tPLH ps |
-|---|---|---|---|
-| a_x1 | extracted | 0.90 V | 900 |
-"""
 
 
 def _root(tmp_path):
@@ -33,15 +19,12 @@ def _root(tmp_path):
     (tmp_path / "cells").mkdir()
     for c in ("a_x1", "b_x1"):
         (tmp_path / f"cells/{c}.cir").write_text("* x\n")
-    (tmp_path / "reports/study.md").write_text(REPORT)
+    (tmp_path / "reports/study.md").write_text(case_text("figures/study.md"))
     return tmp_path
 
 
 def _entry(**kw):
-    e = {"issue": 1, "what": "{cell} lowest VDDL typ", "target": "<= 0.80 V",
-         "measure": {"file": "reports/study.md", "section": "## typ", "row": {"cell": "{cell}", "netlist": "extracted"},
-                     "column": "lowest VDDL"},
-         "limit": {"op": "<=", "value": 0.80}, "command": "make study"}
+    e = case_yaml("figures/target_entry.yaml")
     e.update(kw)
     return e
 
@@ -88,7 +71,7 @@ def test_cli_writes_the_list_and_release_gate(tmp_path):
     text = out.read_text()
     assert "| #1 | b_x1 lowest VDDL typ | <= 0.80 V | 0.95 V | reports/study.md (`make study`) |" in text
     assert "a_x1" not in text.split("| issue |")[1]
-    t.write_text("not: [a list")
+    t.write_text(case_text("figures/targets_unparsable.yaml"))
     p = run()
     assert p.returncode == 2 and len(p.stderr.strip().splitlines()) == 1 and "targets.yaml" in p.stderr
 
@@ -106,15 +89,13 @@ def test_committed_list_is_current():
 def test_sentence_ratio_measure(tmp_path):
     """A figure read from a sentence (synth wall time against the DRC run time under the sign-off table)."""
     root = _root(tmp_path)
-    pat = r"Synth of all \d+ cells: ([0-9.]+) s wall time.*? against ([0-9.]+) s for one kit DRC run"
-    e = {"issue": 11, "what": "synth below DRC", "target": "<", "limit": {"op": "<", "value": 1.0},
-         "measure": {"file": "reports/signoff.md", "pattern": pat}}
-    (root / "reports/signoff.md").write_text("Synth of all 59 cells: 22.3 s wall time in 8 processes (140.8 s "
-                                             "summed) against 58.5 s for one kit DRC run over them.\n")
+    c = case_yaml("figures/sentence_ratio.yaml")
+    e = c["entry"]
+    (root / "reports/signoff.md").write_text(c["met"])
     r = figures.rows([e], root)[0]
     assert r.met and r.measured == "22.3 / 58.5 = 0.38"
-    (root / "reports/signoff.md").write_text("Synth of all 59 cells: 70 s wall time against 58.5 s for one kit DRC run")
+    (root / "reports/signoff.md").write_text(c["unmet"])
     assert not figures.rows([e], root)[0].met
-    (root / "reports/signoff.md").write_text("no such sentence")
+    (root / "reports/signoff.md").write_text(c["absent"])
     r = figures.rows([e], root)[0]
     assert not r.met and r.measured.startswith("not measured")

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import case_text
+
 from tide_step.charz import mc
 from tide_step.errors import UserError
 from tide_step.layout import synth
@@ -65,12 +67,15 @@ def test_mc_on_a_fresh_checkout_synthesises_and_repeats_exactly(tmp_path, kit):
 
 
 def test_canonical_extraction_ignores_capacitor_order():
-    """The same extracted netlist with its C cards shuffled and renumbered, and one cap split in two parallel
-    halves, canonicalises to the same text; a changed value does not."""
+    """The same extracted netlist (tests/cases/mc/extracted_caps.spice) with its C cards shuffled and renumbered,
+    and one cap split in two parallel halves, canonicalises to the same text; a changed value does not."""
     import random
     from tide_step.signoff import check
-    head = ".subckt c A Y VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n"
-    caps = [("A", "Y", "0.84612f"), ("Y", "VSS", "0.19123f"), ("A", "VSS", "1.07395f"), ("VSS", "A", "0.5f")]
+    lines = case_text("mc/extracted_caps.spice").splitlines(keepends=True)
+    head = "".join(ln for ln in lines if not ln.startswith(("C", ".ends")))
+    caps = [tuple(ln.split()[1:4]) for ln in lines if ln.startswith("C")]
+    assert len(caps) == 4 and lines[-1] == ".ends\n"
+
     def text(cs):
         return head + "".join(f"C{i} {a} {b} {v}\n" for i, (a, b, v) in enumerate(cs)) + ".ends\n"
     ref = check.canonical_spice(text(caps))

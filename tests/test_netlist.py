@@ -8,10 +8,10 @@ from tide_step.errors import UserError
 from tide_step.netlist import Device, Instance, parse_cdl, write_cdl
 
 from conftest import KIT as KIT_ROOT
+from conftest import case_text, case_yaml, edited, fixture
 
 KIT = KIT_ROOT / "libs.ref"
 STD = KIT / "sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
-IO = KIT / "sg13g2_io/cdl/sg13g2_io.cdl"
 # the kit files are required, never skipped: the `kit` fixture fails the test when the kit is missing
 needs_kit = pytest.mark.usefixtures("kit")
 
@@ -72,45 +72,24 @@ def test_kit_stdcell_diode_rejected():
         parse_cdl(STD)
 
 
-@needs_kit
 def test_kit_levelup_ptap_is_unknown_subckt(tmp_path):
-    # every io cell has an 'XR0 .. / ptap1' tap card; sg13g2_LevelUp (hv + lv devices, X ptap1 card): ptap1 is not a subckt in the file
-    lines = IO.read_text().splitlines()
-    a = lines.index(next(l for l in lines if l.startswith(".SUBCKT sg13g2_LevelUp ")))
-    b = lines.index(".ENDS", a)
-    p = w(tmp_path, "\n".join(lines[a:b + 1]) + "\n")
+    # every io cell has an 'XR0 .. / ptap1' tap card; sg13g2_LevelUp (hv + lv devices, X ptap1 card, copied from
+    # the kit's sg13g2_io CDL into tests/fixtures/kit): ptap1 is not a subckt in the file
+    p = w(tmp_path, fixture("kit/sg13g2_LevelUp.cdl").read_text())
     with pytest.raises(UserError, match=r"t\.cdl:\d+: instance XR0 .*unknown subckt ptap1"):
         parse_cdl(p)
-    p = w(tmp_path, "\n".join(l for l in lines[a:b + 1] if not l.startswith("XR0")) + "\n")
+    p = w(tmp_path, edited("netlist/levelup_without_ptap.yaml"))
     s = parse_cdl(p)["sg13g2_LevelUp"]
     assert [d.domain for d in s.devices].count("hv") == 6
     assert s.devices[2] == Device("MN3", "sg13_hv_nmos", "o", "net4", "vss", "sub!", 1.9, 0.45)
     assert s.pin_dirs["iovdd"] == "B" and s.pin_dirs["o"] == "O"
 
 
-# ---------- written example ----------
-
-EXAMPLE = """* title line
-* comment
-.subckt inv a y vdd vss
-*.PININFO a:I y:O vdd:P
-MN0 y a vss vss sg13_lv_nmos W=0.74u L=0.13u m=1 $ trailing comment
-MP0 y a vdd vdd SG13_LV_PMOS
-+ w=1.5e-6 l=130n
-+ m=2 ng=3
-.ends inv
-
-.SUBCKT top in out VDDH VDD VSS
-XI0 in mid VDD VSS / inv
-XI1 mid out VDD VSS inv r=1
-MN1 out mid VSS VSS sg13_hv_nmos w=1.9u l=0.45u ng=2
-MP1 out mid VDDH VDDH sg13_hv_pmos w=0.0000039 l=450.00n
-.ENDS
-"""
+# ---------- written example (tests/cases/netlist/example.cdl) ----------
 
 
 def test_example(tmp_path):
-    p = w(tmp_path, EXAMPLE)
+    p = w(tmp_path, case_text("netlist/example.cdl"))
     subs = parse_cdl(p)
     assert list(subs) == ["inv", "top"]
     inv, top = subs["inv"], subs["top"]
@@ -128,7 +107,7 @@ def test_example(tmp_path):
 
 
 def test_round_trip(tmp_path):
-    subs = parse_cdl(w(tmp_path, EXAMPLE))
+    subs = parse_cdl(w(tmp_path, case_text("netlist/example.cdl")))
     write_cdl(subs["inv"], tmp_path / "inv.cdl")
     text = (tmp_path / "inv.cdl").read_text()
     assert text.startswith("*") and "W=1.5u L=0.13u m=2 ng=3" in text
@@ -147,36 +126,14 @@ def test_round_trip_kit(tmp_path):
         assert parse_cdl(tmp_path / "o.cdl") == {name: s}
 
 
-# ---------- errors: message names file, line and device/pin ----------
+# ---------- errors: message names file, line and device/pin (tests/cases/netlist) ----------
 
-HDR = ".SUBCKT c a b VDD VSS\n"
-ERRORS = [
-    ("MN0 a b VSS VSS sg13_foo W=1u L=1u\n", 2, r"MN0 .*unknown model 'sg13_foo'"),
-    ("MN0 a b VSS VSS nmos W=1u L=1u\n", 2, r"MN0 .*unknown model"),
-    ("*.PININFO a:I q:O\n", 2, r"PININFO pin 'q'"),
-    ("*.PININFO a:Z\n", 2, r"malformed PININFO entry 'a:Z'"),
-    ("MN0 a b VSS VSS sg13_lv_nmos L=1u\n", 2, r"MN0 .*missing W"),
-    ("MN0 a b VSS VSS sg13_lv_nmos w=1u\n", 2, r"MN0 .*missing L"),
-    ("MN0 a b VSS sg13_lv_nmos W=1u L=1u\n", 2, r"MN0 .*3 terminals"),
-    ("MN0 a b VSS VSS VSS sg13_lv_nmos W=1u L=1u\n", 2, r"MN0 .*5 terminals"),
-    ("MN0 a b VSS VSS sg13_lv_nmos W=0 L=1u\n", 2, r"MN0 .*w=0 must be positive"),
-    ("MN0 a b VSS VSS sg13_lv_nmos W=1u L=-1u\n", 2, r"MN0 .*l=-1u must be positive"),
-    ("MN0 a b VSS VSS sg13_lv_nmos W=1u L=1u m=0\n", 2, r"MN0 .*m=0 must be positive"),
-    ("MN0 a b VSS VSS sg13_lv_nmos W=1u L=1u ng=-2\n", 2, r"MN0 .*ng=-2 must be positive"),
-    ("MN0 a b VSS VSS sg13_lv_nmos W=1u L=1u ng=1.5\n", 2, r"MN0 .*ng=1.5 must be an integer"),
-    ("MN0 a b VSS VSS sg13_lv_nmos W=1x L=1u\n", 2, r"MN0 .*malformed number w=1x"),
-    ("MN0 a b VSS VSS sg13_lv_nmos W=1.2.3u L=1u\n", 2, r"MN0 .*malformed number"),
-    ("MN0 a b VSS VSS sg13_lv_nmos W=0.74 L=0.13u\n", 2, r"MN0 .*unit missing"),
-    ("MN0 a b VSS VSS sg13_lv_nmos W=1u L=1u\n\nMN0 b a VSS VSS sg13_lv_nmos\n+ W=1u L=1u\n", 4,
-     r"duplicate device name MN0"),
-    ("XI0 a b nosuch\n", 2, r"XI0 .*unknown subckt nosuch"),
-    ("XI0 a b / c\n", 2, r"XI0 .*2 nets, c has 4 pins"),
-    ("DD0 a b dantenna\n", 2, r"unsupported element DD0"),
-    (".SUBCKT d x\n", 2, r"nested \.SUBCKT"),
-]
+ERRORS = case_yaml("netlist/errors.yaml")
+HDR = ERRORS["header"]
+CASES = [(c["body"], c["line"], c["msg"]) for c in ERRORS["cases"]]
 
 
-@pytest.mark.parametrize("body,line,msg", ERRORS, ids=[e[2][:30] for e in ERRORS])
+@pytest.mark.parametrize("body,line,msg", CASES, ids=[e[2][:30] for e in CASES])
 def test_errors(tmp_path, body, line, msg):
     p = w(tmp_path, HDR + body + ".ENDS\n")
     with pytest.raises(UserError, match=re.escape(f"{p}:{line}: ") + ".*" + msg):
@@ -184,12 +141,12 @@ def test_errors(tmp_path, body, line, msg):
 
 
 def test_missing_ends(tmp_path):
-    p = w(tmp_path, "* x\n" + HDR + "MN0 a b VSS VSS sg13_lv_nmos W=1u L=1u\n")
+    p = w(tmp_path, case_text("netlist/missing_ends.cdl"))
     with pytest.raises(UserError, match=re.escape(f"{p}:2: ") + r"\.SUBCKT c has no \.ENDS"):
         parse_cdl(p)
 
 
 def test_ends_without_subckt(tmp_path):
-    p = w(tmp_path, "* x\n.ENDS\n")
+    p = w(tmp_path, case_text("netlist/ends_without_subckt.cdl"))
     with pytest.raises(UserError, match=re.escape(f"{p}:2: ") + r"\.ENDS without"):
         parse_cdl(p)

@@ -2,6 +2,8 @@
 import re
 from pathlib import Path
 
+from conftest import edited
+
 from tide_step.flow import orfs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -11,7 +13,7 @@ def test_site_tcl_matches_template(tmp_path):
     assert orfs.main(["--check", "-o", str(ROOT / "flow/orfs/site.tcl"),
                       "--template", str(ROOT / "tmpl/two_rail.yaml")]) == 0
     stale = tmp_path / "site.tcl"
-    stale.write_text((ROOT / "flow/orfs/site.tcl").read_text().replace("11.04", "11.00"))
+    stale.write_text(edited("orfs_folder/site_tcl_stale.yaml"))
     assert orfs.main(["--check", "-o", str(stale), "--template", str(ROOT / "tmpl/two_rail.yaml")]) == 1
 
 

@@ -6,6 +6,8 @@ import re
 
 import pytest
 
+from conftest import case_text, case_yaml
+
 from tide_step.charz import benches, seq
 from tide_step.circuits import upconv
 from tide_step.studies import sequencing as S
@@ -25,9 +27,8 @@ def _dut(cell: str, text: str) -> seq.Dut:
 
 
 # cell, the measure (device), the corner where its fault is largest, the supply that goes off
-HALF = [("cclc_x1", "MKB", "typ", "VDDL"),          # the latch's low node B drifts up and opens the output NMOS
-        ("cclc_iso_x1", "MKB", "typ", "VDDL"),
-        ("dnlc_x1", "MNK", "typ", "VDDH")]          # the down-shifter's node B floats with its input domain off
+REMOVED = case_yaml("power_safe/measures_removed.yaml")
+HALF = [(m["cell"], m["remove"], m["corner"], m["supply_off"]) for m in REMOVED["keepers"]]
 
 
 @pytest.mark.parametrize("cell,device,corner,off", HALF, ids=[f"{c}-{d}" for c, d, _, _ in HALF])
@@ -56,9 +57,10 @@ def test_cmlc_keeper_holds_the_clamp_with_vddl_off(kit, tmp_path):
 def test_cclc_power_up_capacitor_brings_the_latch_up_clamped(kit):
     """cclc_iso_x1, VDDH ramped up with VDDL off: with MPD (gate capacitance C -> VDDH) the latch comes up at
     Y = VDDH, the clamp value; without it at Y = 0."""
-    cell = "cclc_iso_x1"
-    up = [r for r in seq.holds(_dut(cell, benches.spice_of_cell(cell)), "typ", "VDDL") if r["state"] == "pwrup"]
-    bad = [r for r in seq.holds(_dut(cell, _without(cell, "MPD")), "typ", "VDDL") if r["state"] == "pwrup"]
+    m = next(m for m in REMOVED["power_up"] if m["cell"] == "cclc_iso_x1")
+    cell, corner, off = m["cell"], m["corner"], m["supply_off"]
+    up = [r for r in seq.holds(_dut(cell, benches.spice_of_cell(cell)), corner, off) if r["state"] == "pwrup"]
+    bad = [r for r in seq.holds(_dut(cell, _without(cell, m["remove"])), corner, off) if r["state"] == "pwrup"]
     assert up and bad
     assert min(r["dc_y"] for r in up) > 0.9 * 3.3
     assert max(r["dc_y"] for r in bad) < 0.1 * 3.3
@@ -121,31 +123,16 @@ def test_ramp_clamp_figure_agrees_with_an_independent_deck(kit, tmp_path, kgate)
     """cclc_iso_x1 (schematic, fast), VDDH ramped 0 -> 3.6 V in 10 ns with VDDL, A and EN at 0 V: the bench's clamp
     figure of that ramp against a transient of our own written here, max (VDDH(t) - Y) / 3.6 V from VDDH at half
     its value to 300 ns later. With the keeper gated by C the figure is small, gated by Y (the earlier cells) large;
-    the bench must agree with the deck on both (a finer time step here: within 0.05 + 15 %)."""
+    the bench must agree with the deck on both (a finer time step here: within 0.05 + 15 %). The deck is
+    tests/cases/power_safe/ramp_deck.sp."""
     cell = "cclc_iso_x1"
     (tmp_path / f"{cell}.cir").write_text(upconv.cdl("cclc", 1, iso=True, p={"kgate": kgate}))
     text = benches.spice_of_cell(cell, tmp_path)
     r = next(x for x in seq.ramps(_dut(cell, text), "fast", 10e-9) if x["key"] == "up:VDDH>VDDL/A=low/EN=low")
     from tide_step.charz import sim
     vh = sim.CORNERS["fast"][3]
-    deck = f"""* own deck: cclc_iso_x1 ({kgate}-gated keeper), VDDH up in 10 ns with VDDL off
-{sim.model_lines('fast')}
-{text}
-VH h 0 pwl(0 0 100n 0 110n {vh})
-VL l 0 0
-VA a 0 0
-VE e 0 0
-XU a e y l h 0 {cell}
-CL y 0 19.6f
-.tran 10p 410n 0 20p
-.control
-set num_threads=1
-run
-let d = v(h) - v(y)
-meas tran dmax max d from=105n to=410n
-.endc
-.end
-"""
+    deck = case_text("power_safe/ramp_deck.sp", cell=cell, kgate=kgate, models=sim.model_lines('fast'), netlist=text,
+                     vh=vh)
     own = sim.run(deck)["dmax"] / vh
     assert r["clamp_err"] == pytest.approx(own, abs=0.05, rel=0.15), (r["clamp_err"], own)
     if kgate == "C":

@@ -5,6 +5,8 @@ import os
 import re
 from pathlib import Path
 
+from conftest import case_yaml
+
 from tide_step import paths
 from tide_step.flow import block
 
@@ -25,15 +27,13 @@ def test_shown_paths():
 
 
 def test_block_report_has_no_machine_paths(tmp_path):
-    """The block report, written from a sign-off record that still holds absolute commands (as the committed
-    report of 01e4710 did), names them relative to the repository."""
+    """The block report, written from a sign-off record that still holds absolute commands (as an earlier
+    committed report did), names them relative to the repository."""
     so = tmp_path / "signoff"
     so.mkdir()
-    gds = ROOT / "build/block/signoff/tide_block.gds"
-    drc = f"{EXE} {KIT}/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path={gds} --topcell=tide_block " \
-          f"--run_dir={ROOT}/build/block/signoff/drc --mp=4"
-    (so / "signoff.json").write_text(json.dumps({"drc_cmd": drc, "lvs_cmd": drc.replace("drc", "lvs"),
-                                                  "drc_markers": {}, "lvs_match": True, "density": {}}))
+    record = case_yaml("report_paths/signoff_absolute.yaml", exe=EXE, kit=KIT, root=ROOT)
+    assert str(ROOT) in record["drc_cmd"] and str(ROOT) in record["lvs_cmd"]
+    (so / "signoff.json").write_text(json.dumps(record))
     lib = tmp_path / "lib"
     lib.mkdir()
     (lib / "tide_step.lef").write_text("")

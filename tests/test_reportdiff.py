@@ -1,11 +1,12 @@
-"""reportdiff masks run times and names a report whose figures changed."""
+"""reportdiff masks run times and names a report whose figures changed (inputs: tests/cases/reportdiff)."""
+from conftest import case_text, case_yaml
+
 from tide_step import reportdiff
 
 
 def test_masks_times_only():
-    a = reportdiff.masked("DRC run (24.1 s), synth 3.2 s, 23 min; tPLH 491 ps")
-    b = reportdiff.masked("DRC run (51.0 s), synth 9.9 s, 40 min; tPLH 491 ps")
-    c = reportdiff.masked("DRC run (51.0 s), synth 9.9 s, 40 min; tPLH 492 ps")
+    lines = case_yaml("reportdiff/masked_lines.yaml")
+    a, b, c = (reportdiff.masked(lines[k]) for k in "abc")
     assert a == b
     assert a != c
 
@@ -15,11 +16,11 @@ def test_changed_names_a_modified_report(tmp_path, monkeypatch):
     root = tmp_path
     (root / "reports").mkdir()
     f = root / "reports" / "x.md"
-    f.write_text("| cell | tPLH ps |\n| a | 491 |\n")
+    f.write_text(case_text("reportdiff/report_committed.md"))
     for cmd in (["git", "init", "-q"], ["git", "add", "."], ["git", "-c", "user.email=t@t", "-c", "user.name=t",
                                                              "commit", "-qm", "x"]):
         subprocess.run(cmd, cwd=root, check=True)
     monkeypatch.setattr(reportdiff, "ROOT", root)
     assert reportdiff.changed(root) == []
-    f.write_text("| cell | tPLH ps |\n| a | 497 |\n")
+    f.write_text(case_text("reportdiff/report_changed.md"))
     assert reportdiff.changed(root) == [("reports/x.md", "| a | 497 |")]

@@ -7,7 +7,7 @@ import subprocess
 import pytest
 from pathlib import Path
 
-from conftest import TIDE_STEP
+from conftest import TIDE_STEP, case_text, case_yaml, edited
 from tide_step import rules
 from tide_step.errors import UserError
 
@@ -93,8 +93,7 @@ def test_check_passes_then_catches_planted_fault(table, kit, tmp_path):
     assert ok.returncode == 0, ok.stdout + ok.stderr
     deck_value = table.value("M1.b")
     loose = deck_value / 2
-    text = good.read_text(encoding="utf-8").replace(f"- name: M1.b\n  value: {deck_value}\n",
-                                                     f"- name: M1.b\n  value: {loose}\n")
+    text = edited("rules/m1b_loosened.yaml", good.read_text(encoding="utf-8"))
     bad = tmp_path / "bad.yaml"
     bad.write_text(text, encoding="utf-8")
     assert rules.load(bad).value("M1.b") == loose
@@ -112,27 +111,30 @@ def test_missing_kit_path(tmp_path):
 
 
 def test_json_lacks_key_the_deck_reads(kit, tmp_path):
+    plan = case_yaml("rules/kit_copy_m1b_key_missing.yaml")
+    key = plan["delete_key"]
     copy = tmp_path / "kit"
     drc = "libs.tech/klayout/tech/drc"
     shutil.copytree(kit / drc, copy / drc, ignore=shutil.ignore_patterns("images", "docs"))
     shutil.copy(kit / "libs.tech/klayout/tech/sg13g2.lyp", copy / "libs.tech/klayout/tech/sg13g2.lyp")
-    jpath = copy / drc / "rule_decks/sg13g2_tech_default.json"
+    jpath = copy / drc / plan["json"]
     data = json.loads(jpath.read_text(encoding="utf-8"))
-    del data["drc_rules"]["M1_b"]
+    del data["drc_rules"][key]
     jpath.write_text(json.dumps(data, indent=4), encoding="utf-8")
-    deck = copy / drc / "rule_decks/beol/5_16_metal1.drc"
-    n = next(i for i, ln in enumerate(deck.read_text(encoding="utf-8").splitlines(), 1) if "drc_rules['M1_b']" in ln)
+    deck = copy / drc / plan["read_by"]
+    n = next(i for i, ln in enumerate(deck.read_text(encoding="utf-8").splitlines(), 1) if f"drc_rules['{key}']" in ln)
     out = tmp_path / "out.yaml"
     res = run("rules", "extract", copy, "-o", out)
     assert res.returncode == 2
-    assert "M1_b" in res.stderr and f"5_16_metal1.drc:{n}" in res.stderr
+    assert key in res.stderr and f"{deck.name}:{n}" in res.stderr
     assert not out.exists()
     # a moved deck file is named as well
-    (copy / drc / "rule_decks/sg13g2_maximal.drc").rename(copy / "moved.drc")
-    data["drc_rules"]["M1_b"] = 1
+    moved = copy / drc / plan["moved_deck"]
+    moved.rename(copy / "moved.drc")
+    data["drc_rules"][key] = plan["restored_value"]
     jpath.write_text(json.dumps(data), encoding="utf-8")
     res = run("rules", "extract", copy, "-o", out)
-    assert res.returncode == 2 and "sg13g2_maximal.drc" in res.stderr and not out.exists()
+    assert res.returncode == 2 and moved.name in res.stderr and not out.exists()
 
 
 def test_unwritable_output_and_malformed_table(kit, tmp_path):
@@ -143,6 +145,6 @@ def test_unwritable_output_and_malformed_table(kit, tmp_path):
     assert res.returncode == 2 and str(out) in res.stderr
     assert sorted(p.name for p in tmp_path.iterdir()) == ["file.txt"]
     broken = tmp_path / "broken.yaml"
-    broken.write_text("rules: [{name: M1.b}]\n")
+    broken.write_text(case_text("rules/malformed_table.yaml"))
     res = run("rules", "check", broken, kit)
     assert res.returncode == 2 and str(broken) in res.stderr

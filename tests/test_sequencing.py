@@ -10,6 +10,8 @@ from pathlib import Path
 import pytest
 import yaml
 
+from conftest import case_text, case_yaml, fill
+
 from tide_step import figures
 from tide_step.charz import benches, kitref, seq, sim
 from tide_step.studies import sequencing as S
@@ -25,29 +27,14 @@ def _levelup_schematic() -> str:
 
 def test_half_powered_current_agrees_with_an_independent_deck(kit, tmp_path):
     """sg13g2_LevelUp (the kit's schematic), slow, VDDL off after Y = 1: the DC limit of the bench against a plain
-    transient of our own written here (the supply and A go to 0 V, 20 ms later the VDDH current). The kit cell's
-    latch node drifts over about a millisecond at 125 C (kit notes: 52 uA)."""
+    transient of our own (tests/cases/sequencing/levelup_vddl_off_deck.sp: the supply and A go to 0 V, 20 ms later
+    the VDDH current). The kit cell's latch node drifts over about a millisecond at 125 C (kit notes: 52 uA)."""
     text = _levelup_schematic()
     d = seq.Dut(kitref.LEVELUP, text, "up")
     r = next(x for x in seq.holds(d, "slow", "VDDL", hold=20e-3) if x["key"] == "VDDLoff/y1/in=0")
     _, _, vl, vh = sim.CORNERS["slow"]
-    deck = f"""* own deck: LevelUp, VDDL off after Y=1
-{sim.model_lines('slow')}
-{sim.subckt_text(benches.KIT_IO_SPI, kitref.LEVELUP)}
-VH iovdd 0 {vh}
-VL vdd 0 pwl(0 {vl} 100n {vl} 110n 0)
-VA i 0 pwl(0 {vl} 100n {vl} 110n 0)
-XU vdd iovdd 0 i o sg13g2_LevelUp
-CL o 0 19.6f
-.tran 1u 20m 0 100u
-.control
-set num_threads=1
-run
-meas tran ih avg i(VH) from=19m to=20m
-meas tran yend find v(o) at=20m
-.endc
-.end
-"""
+    deck = case_text("sequencing/levelup_vddl_off_deck.sp", models=sim.model_lines('slow'),
+                     netlist=sim.subckt_text(benches.KIT_IO_SPI, kitref.LEVELUP), vh=vh, vl=vl)
     own = sim.run(deck)
     assert own["ih"] < -1e-6, "the kit cell leaks with VDDL off (reference figure of the kit notes)"
     assert r["dc_ih"] == pytest.approx(-own["ih"], rel=0.25)
@@ -65,14 +52,17 @@ def _tgblc_x1(extra: str = "", iso_shell: bool = False) -> tuple[str, str]:
         text = text.replace(".ends", extra + "\n.ends")
     if not iso_shell:
         return text, "tgblc_x1"
-    return text + ".subckt noclamp_iso A EN Y VDDL VDDH VSS\nXC A Y VDDL VDDH VSS tgblc_x1\n.ends\n", "noclamp_iso"
+    return text + case_text("sequencing/noclamp_iso.sp"), "noclamp_iso"
 
 
-@pytest.mark.parametrize("ohm,fails", [(3.0e9, True), (3.6e9, False)])
+LEAK = case_yaml("sequencing/leak_vddh_to_a.yaml")
+
+
+@pytest.mark.parametrize("ohm,fails", [(c["ohm"], c["fails"]) for c in LEAK["cases"]])
 def test_planted_leak_path_fails_the_half_powered_target_just_past_it(kit, ohm, fails):
     """A leak from VDDH to a node the input side holds (A: driven to 0 V, or floating with its domain off):
     3.3 V / 3.0 GOhm = 1.1 nA must fail the 1 nA target, 3.6 GOhm (0.92 nA) must pass. tgblc_x1 alone leaks fA."""
-    text, cell = _tgblc_x1(f"RLEAK VDDH A {ohm:g}")
+    text, cell = _tgblc_x1(fill(LEAK["card"], {"ohm": f"{ohm:g}"}))
     d = seq.Dut(cell, text, "up")
     hs = seq.holds(d, "typ", "VDDL")
     i, where = S.half_current(hs)
@@ -102,10 +92,8 @@ def _targets29():
     return [e for e in yaml.safe_load((ROOT / "reports/targets.yaml").read_text()) if e.get("issue") == 29]
 
 
-GOOD = {"i_half_na": 0.99, "rail": 0.099, "func": 0.099, "clamp": 0.099, "en_current_na": 0.99, "glitch_on": 0.099,
-        "designed_ratio": 0.99}
-BAD = {"i_half_na": 1.01, "rail": 0.101, "func": 0.101, "clamp": 0.101, "en_current_na": 1.01, "glitch_on": 0.101,
-       "designed_ratio": 1.01}
+PLANTED = case_yaml("sequencing/target_values.yaml")
+GOOD, BAD = PLANTED["good"], PLANTED["bad"]
 
 
 @pytest.mark.parametrize("figure", sorted(GOOD))
@@ -127,11 +115,11 @@ def test_each_sequencing_target_fails_just_past_its_limit_alone(tmp_path, figure
 
 
 def test_verdict_needs_every_figure():
-    base = {"iso": True, "worst": {"i_half": 0.5e-9, "rail": 0.05, "func": 0.05, "clamp": 0.05, "en_current": 0.5e-9,
-                                   "glitch_on": 0.05, "designed_ratio": 0.9}}
+    v = case_yaml("sequencing/verdict_worst.yaml")
+    base = v["good"]
     assert S.verdict(base)
-    for k, bad in (("i_half", 1.01e-9), ("rail", 0.101), ("func", 0.101), ("clamp", 0.101), ("en_current", 1.01e-9),
-                   ("glitch_on", 0.101), ("designed_ratio", 1.01)):
+    assert set(v["bad"]) == set(base["worst"])
+    for k, bad in v["bad"].items():
         r = copy.deepcopy(base)
         r["worst"][k] = bad
         assert not S.verdict(r), k
@@ -163,12 +151,10 @@ def test_costs_are_read_from_the_reports():
 
 @pytest.mark.parametrize("grow,marked", [(1.11, True), (1.09, False), (0.89, True), (0.91, False)])
 def test_before_after_marks_a_change_past_10_percent(grow, marked):
-    w = {"i_half_na": 0.5, "rail": 0.01, "func": 0.0, "i_half": 0.5e-9}
-    before = {"about": "x", "command": "y",
-              "cells": {"cclc_x1": {"worst": {**w, "i_half_na": 20000.0}, "cost": {"area": 100.0, "tplh": 4e-10,
-                                                                                  "tphl": 5e-10}}}}
+    c = case_yaml("sequencing/before_after.yaml")
+    before, w = c["before"], c["worst_now"]
     results = {"cclc_x1": {"worst": w}, kitref.LEVELUP: {"worst": w}}
-    now = {"cclc_x1": {"area": 100.0, "tplh": 4e-10 * grow, "tphl": 5e-10}}
+    now = {"cclc_x1": {**c["cost_now"], "tplh": c["cost_now"]["tplh"] * grow}}
     text = "\n".join(S.before_after(before, results, now))
     row = next(ln for ln in text.splitlines() if ln.startswith("| cclc_x1 |"))
     assert "20000.000 -> 0.500" in row

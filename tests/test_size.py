@@ -6,7 +6,7 @@ from tide_step.charz import mc
 from tide_step.netlist import parse_cdl
 from tide_step.studies import size
 
-from conftest import TIDE_STEP
+from conftest import TIDE_STEP, case_yaml
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -63,14 +63,17 @@ def test_vmin_is_the_worse_edge(kit):
 
 
 def _model_two_edges(devices):
-    """A Model of a symmetric latch: MP1 longer helps the rise edge and hurts the fall edge, MP2 the mirror."""
-    sig = {d.name: 0.01 for d in devices}
-    zero = {d.name: 0.0 for d in devices}
-    rise = size.Sens("typ", 0.92, {**zero, "MN1": 1.0}, dict(zero), sig, {**zero, "MP1": -0.15, "MP2": 0.06}, "rise")
-    fall = size.Sens("typ", 0.92, {**zero, "MN2": 1.0}, dict(zero), sig, {**zero, "MP1": 0.06, "MP2": -0.15}, "fall")
+    """A Model of a symmetric latch (tests/cases/size/two_edge_latch.yaml): MP1 longer helps the rise edge and
+    hurts the fall edge, MP2 the mirror."""
     from dataclasses import replace
-    top = replace(fall, edges={"rise": rise, "fall": fall})
-    return size.Model({"typ": top}, {"typ": 1.0}, {"typ": 0.85}, 2.33)
+    m = case_yaml("size/two_edge_latch.yaml")
+    c = m["corner"]
+    sig = {d.name: m["sigma"] for d in devices}
+    zero = {d.name: 0.0 for d in devices}
+    edges = {e: size.Sens(c, v["vmin0"], {**zero, **v["g"]}, dict(zero), sig, {**zero, **v["hl"]}, e)
+             for e, v in m["edges"].items()}
+    top = replace(edges[m["worst"]], edges=edges)
+    return size.Model({c: top}, {c: m["k"]}, {c: m["target"]}, m["z"])
 
 
 def test_pair_step_when_single_moves_trade_edges():

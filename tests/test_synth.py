@@ -1,10 +1,12 @@
-"""synth without the kit's decks: determinism, geometry derived from the rule table, bad input."""
+"""synth without the kit's decks: determinism, geometry derived from the rule table, bad input (the bad netlists
+and the template edit are tests/cases/synth)."""
 import subprocess
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
-import yaml
+
+from conftest import case_text, edited
 
 from tide_step import template
 from tide_step.errors import UserError
@@ -77,51 +79,40 @@ def _bad(tmp_path, text):
     return res.stderr
 
 
-HEAD = "* test\n.SUBCKT c1 A Y VDDL VDDH VSS\n*.PININFO A:I Y:O VDDL:P VDDH:P VSS:G\n"
-
-
 def test_unknown_model(tmp_path):
-    err = _bad(tmp_path, HEAD + "MN0 Y A VSS VSS nfet_03v3 W=1u L=0.13u\n.ENDS\n")
+    err = _bad(tmp_path, case_text("synth/unknown_model.cir"))
     assert "bad.cir:4" in err and "nfet_03v3" in err
 
 
 def test_pininfo_pin_not_in_subckt(tmp_path):
-    err = _bad(tmp_path, "* t\n.SUBCKT c1 A VDDL VDDH VSS\n*.PININFO A:I Q:O VDDL:P VDDH:P VSS:G\n"
-                         "MN0 A A VSS VSS sg13_lv_nmos W=1u L=0.13u\n.ENDS\n")
+    err = _bad(tmp_path, case_text("synth/pininfo_pin_not_in_subckt.cir"))
     assert "Q" in err and "bad.cir:3" in err
 
 
 def test_device_too_wide_to_fold(tmp_path):
-    err = _bad(tmp_path, HEAD + "MN0 Y A VSS VSS sg13_lv_nmos W=1000u L=0.13u\n"
-                                "MP0 Y A VDDL VDDL sg13_lv_pmos W=1u L=0.13u\n.ENDS\n")
+    err = _bad(tmp_path, case_text("synth/device_too_wide_to_fold.cir"))
     assert "MN0" in err and "fold" in err
 
 
 def test_missing_supply_pin(tmp_path):
-    err = _bad(tmp_path, "* t\n.SUBCKT c1 A Y VDDL VSS\n*.PININFO A:I Y:O VDDL:P VSS:G\n"
-                         "MN0 Y A VSS VSS sg13_lv_nmos W=1u L=0.13u\n.ENDS\n")
+    err = _bad(tmp_path, case_text("synth/missing_supply_pin.cir"))
     assert "c1" in err and "VDDH" in err
 
 
 def test_wrong_bulk(tmp_path):
-    err = _bad(tmp_path, HEAD + "MN0 Y A VSS VSS sg13_hv_nmos W=1u L=0.45u\n"
-                                "MP0 Y A VDDH VDDL sg13_hv_pmos W=1u L=0.4u\n.ENDS\n")
+    err = _bad(tmp_path, case_text("synth/wrong_bulk.cir"))
     assert "MP0" in err and "VDDH" in err
 
 
 def test_unroutable_net_is_named(tmp_path):
     # a net joining every source/drain of a wide stack needs more Metal2 tracks than the lv half has
-    devs = "".join(f"MN{i} n{i} g{i} VSS VSS sg13_lv_nmos W=0.4u L=0.13u\nMP{i} n{(i + 1) % 9} g{i} VDDL VDDL "
-                   f"sg13_lv_pmos W=0.4u L=0.13u\n" for i in range(9))
-    err = _bad(tmp_path, "* t\n.SUBCKT c1 VDDL VDDH VSS\n" + devs + ".ENDS\n")
+    err = _bad(tmp_path, case_text("synth/unroutable_net.cir"))
     assert "cannot be routed" in err and "c1" in err
 
 
 def test_template_that_breaks_a_rule_is_refused(tmp_path):
-    raw = yaml.safe_load(TMPL.read_text())
-    raw["domains"]["hv"]["nwell"][1] = 4.1   # hv NWell now within NW.d1 of the hv NMOS band
     bad = tmp_path / "t.yaml"
-    bad.write_text(yaml.safe_dump(raw))
+    bad.write_text(edited("synth/template_hv_nwell_near_nmos.yaml"))   # hv NWell within NW.d1 of the hv NMOS band
     res = run("synth", ROOT / "cells/inv_hv_x1.cir", "--rules", RULES, "--template", bad, "-o", tmp_path / "o")
     assert res.returncode == 2 and "NW.d1" in res.stderr and "nwell" in res.stderr
     assert not (tmp_path / "o").exists()

@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import edited
+
 from tide_step.charz import sim
 from tide_step.layout import synth
 from tide_step.netlist import parse_cdl
@@ -33,7 +35,7 @@ def test_extracted_truth_table(extracted, name):
 def test_wrong_function_is_caught(extracted, tmp_path):
     sub, text = extracted["inv_lv_x1"]
     lie = tmp_path / "inv_lv_x1.cir"
-    lie.write_text(Path(sub.path).read_text().replace("function=Y=!A", "function=Y=A"))
+    lie.write_text(edited("truth/inv_lv_x1_claims_buffer.yaml", Path(sub.path).read_text()))
     steps = truth.check(text, parse_cdl(lie)["inv_lv_x1"])
     assert len(truth.failures(steps)) == len(steps)
 

@@ -2,9 +2,10 @@
 
 A few cells are synthesised and characterised here (small 4x4 tables, typ and slow) into a folder shared
 by the xdist workers (built once, under a file lock); the committed views/ files are checked too when
-present. Level shifters: no layout exists yet, so two constructed ones (plain and isolation) are
-characterised from their schematic and their Liberty/Verilog checked the same way (the real converters
-are characterised by `tide-step views` in the main job and their committed views checked here).
+present. Level shifters: two constructed ones (plain and isolation, tests/cases/views/level_shifters.cir)
+are characterised from their schematic and their Liberty/Verilog checked the same way (the real converters
+are characterised by `tide-step views` in the main job and their committed views checked here). The other
+inputs the tests write (netlists, scripts, a sign-off report) are tests/cases/views as well.
 """
 import fcntl
 import math
@@ -14,6 +15,8 @@ import subprocess
 from pathlib import Path
 
 import pytest
+
+from conftest import apply_edits, case_text, case_yaml, edited
 
 from tide_step.charz import sim
 from tide_step.errors import UserError
@@ -31,41 +34,7 @@ SLEWS = [0.02, 0.06, 0.15, 0.4]            # ns, 20-80 %
 LOADS = [0.002, 0.006, 0.015, 0.04]        # pF
 OFF_GRID = (0.1, 0.01)                     # between the indices on both axes
 TOL = 0.05                                 # off-grid: interpolated table vs direct ngspice run
-
-LS_CDL = """* constructed level shifters for the views tests (schematic only, no layout)
-.SUBCKT lsup_x1 A Y VDDL VDDH VSS
-*.PININFO A:I Y:O VDDL:P VDDH:P VSS:G
-*.TIDE function=Y=A
-MN0 AN A VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
-MP0 AN A VDDL VDDL sg13_lv_pmos W=1.12u L=0.13u m=1
-MN1 OB A VSS VSS sg13_hv_nmos W=2.00u L=0.45u m=1
-MN2 O AN VSS VSS sg13_hv_nmos W=2.00u L=0.45u m=1
-MP1 OB O VDDH VDDH sg13_hv_pmos W=0.30u L=0.40u m=1
-MP2 O OB VDDH VDDH sg13_hv_pmos W=0.30u L=0.40u m=1
-MN3 Y OB VSS VSS sg13_hv_nmos W=0.74u L=0.45u m=1
-MP3 Y OB VDDH VDDH sg13_hv_pmos W=1.50u L=0.40u m=1
-.ENDS
-.SUBCKT lsupiso_x1 A EN Y VDDL VDDH VSS
-*.PININFO A:I EN:I Y:O VDDL:P VDDH:P VSS:G
-*.TIDE function=Y=A&!EN
-*.TIDE enable=EN clamp=0
-MN4 ENB EN VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
-MP4 ENB EN VDDL VDDL sg13_lv_pmos W=1.12u L=0.13u m=1
-MN5 DN A N1 VSS sg13_lv_nmos W=0.74u L=0.13u m=1
-MN6 N1 ENB VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
-MP5 DN A VDDL VDDL sg13_lv_pmos W=1.12u L=0.13u m=1
-MP6 DN ENB VDDL VDDL sg13_lv_pmos W=1.12u L=0.13u m=1
-MN0 D DN VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
-MP0 D DN VDDL VDDL sg13_lv_pmos W=1.12u L=0.13u m=1
-MN1 OB D VSS VSS sg13_hv_nmos W=2.00u L=0.45u m=1
-MN2 O DN VSS VSS sg13_hv_nmos W=2.00u L=0.45u m=1
-MP1 OB O VDDH VDDH sg13_hv_pmos W=0.30u L=0.40u m=1
-MP2 O OB VDDH VDDH sg13_hv_pmos W=0.30u L=0.40u m=1
-MN3 Y OB VSS VSS sg13_hv_nmos W=0.74u L=0.45u m=1
-MP3 Y OB VDDH VDDH sg13_hv_pmos W=1.50u L=0.40u m=1
-.ENDS
-"""
-
+LS_CDL = case_text("views/level_shifters.cir")   # constructed level shifters (schematic only, no layout)
 
 def _tool(name):
     exe = shutil.which(name)
@@ -75,6 +44,7 @@ def _tool(name):
 
 
 def _ls_specs(d: Path):
+    """The constructed level shifters (tests/cases/views/level_shifters.cir) and their CellSpecs."""
     cdl = d / "ls.cir"
     cdl.write_text(LS_CDL)
     return [(s, liberty.cell_spec(s, synth.cell_options(cdl, s), 20.0)) for s in parse_cdl(cdl).values()]
@@ -160,11 +130,7 @@ def _source_specs():
 
 def test_signed_off_cells_from_the_report(tmp_path):
     r = tmp_path / "signoff.md"
-    r.write_text("# x\n\n| cell | sites | area um^2 | DRC markers | LVS | truth table (extracted, typ) | synth s |\n"
-                 "|---|---|---|---|---|---|---|\n| a | 3 | 1.0 | 0 | match | pass | 0.1 |\n"
-                 "| b | 3 | 1.0 | 2 (M1.b:2) | match | pass | 0.1 |\n| c | 3 | 1.0 | 0 | MISMATCH | pass | 0.1 |\n"
-                 "| d | 3 | 1.0 | 0 | match | FAIL (A=1) | 0.1 |\n| e | 3 | 1.0 | 0 | match | - | 0.1 |\n\n"
-                 "| level | cell | area um^2 |\n|---|---|---|\n| schematic | inv | 1 |\n")
+    r.write_text(case_text("views/signoff_report.md"))
     assert views.signed_off(r) == {"a": True, "b": False, "c": False, "d": False, "e": True}
     assert views.signed_off(tmp_path / "missing.md") is None
 
@@ -207,33 +173,31 @@ def test_level_shifter_detection_and_liberty_attributes(built, tmp_path):
     assert "related_power_pin : VDDH;" in pin_y and 'related_pin : "EN"' in pin_y and 'related_pin : "A"' in pin_y
     # a converter with hv devices only, its input declared on VDDL, is a level shifter too
     hv = tmp_path / "hv_only.cir"
-    hv.write_text(LS_CDL.split(".SUBCKT lsupiso_x1")[0].replace("sg13_lv_nmos W=0.74u L=0.13u", "sg13_hv_nmos W=0.74u L=0.45u")
-                  .replace("sg13_lv_pmos W=1.12u L=0.13u", "sg13_hv_pmos W=1.50u L=0.40u")
-                  .replace("*.TIDE function=Y=A", "*.TIDE function=Y=A supply_A=VDDL"))
+    hv.write_text(case_text("views/lsup_hv_only.cir"))
     sub = parse_cdl(hv)["lsup_x1"]
     assert {d.domain for d in sub.devices} == {"hv"}
     spec = liberty.cell_spec(sub, synth.cell_options(hv, sub), 1.0)
     assert spec.level_shifter == "LH" and spec.pin_supply["A"] == "VDDL" and spec.supplies_used == ["VDDH"]
     # a bad clamp (EN=1 does not force Y=1) is refused
     bad = tmp_path / "bad.cir"
-    bad.write_text(LS_CDL.replace("clamp=0", "clamp=1"))
+    bad.write_text(edited("views/lsupiso_clamp_1.yaml"))
     sub = parse_cdl(bad)["lsupiso_x1"]
     with pytest.raises(UserError, match="clamps"):
         liberty.cell_spec(sub, synth.cell_options(bad, sub), 1.0)
     # clamp_hold / clamp_powerup: an unknown value, and a power-up promise on a forced clamp, are refused by name
-    for extra, msg in (("clamp_hold=sometimes", "clamp_hold=sometimes (want forced, latched or none)"),
-                       ("clamp_powerup=2", "clamp_powerup=2 (want 0 or 1)"),
-                       ("clamp_hold=forced clamp_powerup=1", "clamp_powerup=1 is for a latched clamp")):
+    opts = case_yaml("views/clamp_options.yaml")
+    for opt in opts["refused"]:
         odd = tmp_path / "odd.cir"
-        odd.write_text(LS_CDL.replace("clamp=0", "clamp=0 " + extra))
+        odd.write_text(apply_edits(LS_CDL, {"edits": [opt]}))
         sub = parse_cdl(odd)["lsupiso_x1"]
-        with pytest.raises(UserError, match=re.escape(msg)) as e:
+        with pytest.raises(UserError, match=re.escape(opt["error"])) as e:
             liberty.cell_spec(sub, synth.cell_options(odd, sub), 1.0)
         assert str(odd) in str(e.value) and "\n" not in str(e.value)
     # each declared hold is what the views say: none names the input supply in power_down_function
-    for hold in ("latched", "none", "forced"):
+    for opt in opts["accepted"]:
+        hold = opt["hold"]
         ok = tmp_path / f"{hold}.cir"
-        ok.write_text(LS_CDL.replace("clamp=0", f"clamp=0 clamp_hold={hold}"))
+        ok.write_text(apply_edits(LS_CDL, {"edits": [opt]}))
         sub = parse_cdl(ok)["lsupiso_x1"]
         s = liberty.cell_spec(sub, synth.cell_options(ok, sub), 1.0)
         assert liberty.clamp_hold(s) == hold
@@ -257,29 +221,12 @@ def _arrival(out: str) -> float:
     return float(m.group(1))
 
 
-NETLIST = """module top (in, en, out);
-  input in, en; output out;
-  wire n1, n2;
-  inv_lv_x1 u1 (.A(in), .Y(n1));
-  {mid}
-  inv_hv_x1 u3 (.A(n2), .Y(out));
-endmodule
-"""
-
-
 def _sta_script(d: Path, libs, mid: str) -> Path:
-    (d / "top.v").write_text(NETLIST.format(mid=mid))
+    """tests/cases/views/sta_top.v with `mid` as its middle instance, timed by tests/cases/views/sta_paths.tcl."""
+    (d / "top.v").write_text(case_text("views/sta_top.v", mid=mid))
     tcl = d / "t.tcl"
-    tcl.write_text("".join(f"read_liberty {{{p}}}\n" for p in libs) + f"""read_verilog {{{d / 'top.v'}}}
-link_design top
-create_clock -name clk -period 5
-set_input_delay 0.2 -clock clk [get_ports {{in en}}]
-set_output_delay 0.2 -clock clk [get_ports out]
-set_input_transition 0.05 [get_ports {{in en}}]
-set_load 0.005 [get_ports out]
-report_checks -path_delay max -fields {{slew cap}} -digits 4
-report_power
-""")
+    tcl.write_text(case_text("views/sta_paths.tcl", read_liberty="\n".join(f"read_liberty {{{p}}}" for p in libs),
+                             netlist=d / "top.v"))
     return tcl
 
 
@@ -312,13 +259,7 @@ def test_openroad_reads_lef(built, kit, tmp_path):
     lefs = [built / "views/tide_step.lef"] + ([ROOT / "views/tide_step.lef"] if (ROOT / "views/tide_step.lef").is_file() else [])
     for k, lef in enumerate(lefs):
         tcl = tmp_path / f"lef{k}.tcl"
-        tcl.write_text(f"""read_lef {{{tech}}}
-read_lef {{{lef}}}
-foreach lib [[ord::get_db] getLibs] {{
-  foreach s [$lib getSites] {{ puts "SITE [$s getName] [$s getWidth] [$s getHeight]" }}
-  foreach m [$lib getMasters] {{ puts "MACRO [$m getName] [$m getWidth] [$m getHeight] [llength [$m getMTerms]]" }}
-}}
-""")
+        tcl.write_text(case_text("views/openroad_read_lef.tcl", tech=tech, lef=lef))
         p = subprocess.run([_tool("openroad"), "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
                            timeout=120)
         out = p.stdout + p.stderr
@@ -480,8 +421,5 @@ def test_datasheet_pages_from_the_built_views(built, tmp_path):
 def test_cache_key_ignores_magic_capacitor_order():
     """Magic numbers and orders its coupling caps differently on each run; the cache must still hit, and a
     changed value must still miss."""
-    head = ".subckt x A Y VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n"
-    a = head + "C0 A Y 0.1f\nC1 Y VSS 0.2f\n.ends\n"
-    b = head + "C0 VSS Y 0.2f\nC1 Y A 0.1f\n.ends\n"
-    c = head + "C0 A Y 0.1f\nC1 Y VSS 0.3f\n.ends\n"
+    a, b, c = (case_text(f"views/cache_key_{k}.spice") for k in ("reference", "reordered", "changed_value"))
     assert views._canonical(a) == views._canonical(b) != views._canonical(c)

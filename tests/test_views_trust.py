@@ -8,7 +8,7 @@ schematic, the Liberty extracted: the difference must be explained by the layout
 reports/layout_quality.json), isolation cells whose Liberty, Verilog and circuit agree, level shifter voltage
 ranges from the Monte Carlo. OpenROAD: `set_isolation ... -clamp_value 1` with use_interface_cell picks one of
 our isolation cells by its attributes; buffer_ports and repair_design insert none of our cells. OpenSTA reads
-every VDDL-sweep Liberty.
+every VDDL-sweep Liberty. The testbenches, netlists, UPF and scripts the tests write are tests/cases/views_trust.
 """
 import json
 import re
@@ -17,6 +17,8 @@ import subprocess
 from pathlib import Path
 
 import pytest
+
+from conftest import case_text
 
 from tide_step.charz import benches, sim
 from tide_step.layout import synth
@@ -297,26 +299,7 @@ def test_verilog_isolation_with_vddl_off(tmp_path):
     """The committed models: forced clamp (tgblc_iso_x1) gives Y = 1 with VDDL off whatever EN and A do; the
     latched one (cclc_iso_x1) keeps what it had when VDDL went off (1 after isolating first, 0 otherwise)."""
     tb = tmp_path / "tb.v"
-    tb.write_text("""`timescale 1ns/1ps
-module tb;
-  reg a, en, vddl_r; wire yf, yl;
-  wire vddl = vddl_r;
-  supply1 VDDH; supply0 VSS;
-  tgblc_iso_x1 f (.A(a), .EN(en), .Y(yf), .VDDL(vddl), .VDDH(VDDH), .VSS(VSS));
-  cclc_iso_x1 l (.A(a), .EN(en), .Y(yl), .VDDL(vddl), .VDDH(VDDH), .VSS(VSS));
-  initial begin
-    vddl_r = 1; en = 1; a = 0; #5;
-    $display("ON_FOLLOW %b %b", yf, yl);
-    vddl_r = 0; a = 1'bx; en = 1'bx; #5;
-    $display("OFF_UNISOLATED %b %b", yf, yl);
-    vddl_r = 1; en = 1; a = 0; #5; en = 0; #5;
-    $display("ON_CLAMP %b %b", yf, yl);
-    vddl_r = 0; a = 1'bx; en = 1'bx; #5; a = 0; #5;
-    $display("OFF_ISOLATED %b %b", yf, yl);
-    $finish;
-  end
-endmodule
-""")
+    tb.write_text(case_text("views_trust/isolation_vddl_off_tb.v"))
     got, out = _simulate(tb, tmp_path)
     assert got == {"ON_FOLLOW": "0 0", "OFF_UNISOLATED": "1 0", "ON_CLAMP": "1 1", "OFF_ISOLATED": "1 1"}, out
 
@@ -328,26 +311,7 @@ def test_verilog_latched_clamp_powers_up_clamped(tmp_path):
     specs = _source_specs()
     assert liberty.clamp_powerup(specs["cclc_iso_x1"]) and not liberty.clamp_powerup(specs["tgblc_iso_x1"])
     tb = tmp_path / "tb.v"
-    tb.write_text("""`timescale 1ns/1ps
-module tb;
-  reg a, en, vddl_r, vddh_r; wire yf, yl;
-  wire vddl = vddl_r, vddh = vddh_r;
-  supply0 VSS;
-  tgblc_iso_x1 f (.A(a), .EN(en), .Y(yf), .VDDL(vddl), .VDDH(vddh), .VSS(VSS));
-  cclc_iso_x1 l (.A(a), .EN(en), .Y(yl), .VDDL(vddl), .VDDH(vddh), .VSS(VSS));
-  initial begin
-    vddl_r = 0; vddh_r = 0; a = 1'bx; en = 1'bx; #5;
-    $display("BOTH_OFF %b %b", yf, yl);
-    vddh_r = 1; #5;
-    $display("VDDH_UP %b %b", yf, yl);
-    vddl_r = 1; en = 1; a = 0; #5;
-    $display("ON_FOLLOW %b %b", yf, yl);
-    vddl_r = 0; a = 1'bx; en = 1'bx; #5;
-    $display("OFF_UNISOLATED %b %b", yf, yl);
-    $finish;
-  end
-endmodule
-""")
+    tb.write_text(case_text("views_trust/latched_powerup_tb.v"))
     got, out = _simulate(tb, tmp_path)
     assert got == {"BOTH_OFF": "x x", "VDDH_UP": "1 1", "ON_FOLLOW": "0 0", "OFF_UNISOLATED": "1 0"}, out
 
@@ -376,7 +340,7 @@ def test_level_shifter_voltage_ranges_from_the_monte_carlo():
 def test_opensta_reads_every_liberty(tmp_path):
     for lib in LIBS:
         tcl = tmp_path / f"{lib.stem}.tcl"
-        tcl.write_text(f"read_liberty {{{lib}}}\nputs \"CELLS [llength [get_lib_cells */*]]\"\n")
+        tcl.write_text(case_text("views_trust/read_liberty.tcl", lib=lib))
         p = subprocess.run([_tool("sta"), "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
                            timeout=120)
         out = p.stdout + p.stderr
@@ -408,10 +372,7 @@ def _openroad(tcl: Path) -> str:
 
 
 def _read_libs() -> str:
-    return (f"read_lef {{{PLATFORM / 'lef/sg13g2_tech.lef'}}}\nread_lef {{{PLATFORM / 'lef/sg13g2_stdcell.lef'}}}\n"
-            f"read_lef {{{VIEWS / 'tide_step.lef'}}}\n"
-            f"read_liberty {{{PLATFORM / 'lib/sg13g2_stdcell_typ_1p20V_25C.lib'}}}\n"
-            f"read_liberty {{{VIEWS / 'tide_step_typ.lib'}}}\n")
+    return case_text("views_trust/read_libs.tcl", platform=PLATFORM, views=VIEWS)
 
 
 def test_openroad_upf_isolation_picks_our_iso_cell(tmp_path):
@@ -423,32 +384,10 @@ def test_openroad_upf_isolation_picks_our_iso_cell(tmp_path):
     in_lef = set(re.findall(r"^MACRO (\S+)$", (VIEWS / "tide_step.lef").read_text(), re.M))
     ours = sorted(n for n, s in specs.items() if s.kind == "logic" and n in in_lef)   # OpenROAD 26Q2 crashes
     assert sum(specs[n].enable is not None for n in ours) >= 12                        # on an unknown lib cell
-    (tmp_path / "d.v").write_text("""module low (input a, output y);
-  sg13g2_inv_1 u0 (.A(a), .Y(y));
-endmodule
-module top (input a, input iso_n, output z);
-  wire y;
-  low u_low (.a(a), .y(y));
-  sg13g2_buf_1 u1 (.A(y), .X(z));
-endmodule
-""")
-    (tmp_path / "d.upf").write_text(f"""create_power_domain PD_TOP -elements {{.}}
-create_power_domain PD_LOW -elements {{u_low}}
-set_isolation iso_low -domain PD_LOW -applies_to outputs -clamp_value 1 -isolation_signal iso_n -isolation_sense low
-use_interface_cell -domain PD_LOW -strategy iso_low -lib_cells {{{' '.join(ours)}}} iso_impl
-set_domain_area PD_LOW -area {{10 10 40 40}}
-""")
+    (tmp_path / "d.v").write_text(case_text("views_trust/two_domains.v"))
+    (tmp_path / "d.upf").write_text(case_text("views_trust/two_domains.upf", lib_cells=" ".join(ours)))
     tcl = tmp_path / "r.tcl"
-    tcl.write_text(_read_libs() + """read_verilog d.v
-link_design -hier top
-read_upf -file d.upf
-initialize_floorplan -die_area {0 0 60 60} -core_area {5 5 55 55} -site CoreSite
-foreach i [[ord::get_db_block] getInsts] {
-  set conn {}
-  foreach it [$i getITerms] { if {[$it getNet] != "NULL"} { lappend conn "[[$it getMTerm] getName]=[[$it getNet] getName]" } }
-  puts "INST [$i getName] [[$i getMaster] getName] $conn"
-}
-""")
+    tcl.write_text(_read_libs() + case_text("views_trust/upf_isolation.tcl"))
     out = _openroad(tcl)
     insts = [ln.split() for ln in out.splitlines() if ln.startswith("INST ")]
     iso = [i for i in insts if i[2] in specs and specs[i[2]].enable]
@@ -461,27 +400,10 @@ foreach i [[ord::get_db_block] getInsts] {
 def test_openroad_buffer_ports_and_repair_design_insert_none_of_our_cells(tmp_path):
     """With our LEF/Liberty loaded next to the kit's, buffer_ports and repair_design (long wires, a big fanout,
     tight slew/cap limits) buffer only with kit cells: every cell of ours is dont_use."""
-    fan = "\n".join(f"  sg13g2_inv_1 f{k} (.A(n1), .Y(o{k}));" for k in range(40))
-    (tmp_path / "d.v").write_text(f"""module top (input a, output [39:0] o);
-  wire n1;
-  sg13g2_inv_1 u0 (.A(a), .Y(n1));
-{fan}
-endmodule
-""")
+    (tmp_path / "d.v").write_text(case_text("views_trust/fanout40.v"))   # one inverter driving 40
     ours = set(_cells(VIEWS / "tide_step_typ.lib"))
     tcl = tmp_path / "r.tcl"
-    tcl.write_text(_read_libs() + f"""read_verilog d.v
-link_design top
-initialize_floorplan -die_area {{0 0 400 400}} -core_area {{10 10 390 390}} -site CoreSite
-source {{{PLATFORM / 'setRC.tcl'}}}
-place_pins -hor_layers Metal3 -ver_layers Metal2 -random
-global_placement -skip_io -density 0.05
-set_max_transition 0.05 [current_design]
-set_max_capacitance 0.005 [current_design]
-buffer_ports
-repair_design
-foreach i [[ord::get_db_block] getInsts] {{ puts "INST [$i getName] [[$i getMaster] getName]" }}
-""")
+    tcl.write_text(_read_libs() + case_text("views_trust/buffer_and_repair.tcl", platform=PLATFORM))
     out = _openroad(tcl)
     masters = [ln.split()[2] for ln in out.splitlines() if ln.startswith("INST ")]
     assert len(masters) > 41, out          # buffer_ports and repair_design did insert buffers

@@ -1,0 +1,1 @@
+site: [1, 2]

@@ -1,0 +1,1 @@
+rules: [{name: M1.b}]

@@ -1,0 +1,2 @@
+read_liberty {@lib@}
+puts "CELLS [llength [get_lib_cells */*]]"

@@ -1,0 +1,2 @@
+| cell | tPLH ps |
+| a | 497 |
