@@ -4,6 +4,9 @@ import re
 import klayout.db as kdb
 import pytest
 
+import faults
+from conftest import apply_edits, case_text, case_yaml, edited
+
 from tide_step.errors import UserError
 from tide_step.signoff import check
 
@@ -18,17 +21,9 @@ def tmp(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def m1_gds(tmp):
-    """Cells BAD/GOOD: two Metal1 0.5 x 2 um bars spaced 0.10 um (< M1.b 0.18) / 1.0 um."""
-    ly = kdb.Layout()
-    ly.dbu = 0.001
-    m1 = ly.layer(8, 0)
-    for name, gap in (("BAD", 0.10), ("GOOD", 1.0)):
-        c = ly.create_cell(name)
-        c.shapes(m1).insert(kdb.DBox(0, 0, 0.5, 2))
-        c.shapes(m1).insert(kdb.DBox(0.5 + gap, 0, 1.0 + gap, 2))
-    path = tmp / "m1.gds"
-    ly.write(str(path))
-    return path
+    """Cells BAD/GOOD: two Metal1 0.5 x 2 um bars spaced 0.10 um (< M1.b 0.18) / 1.0 um
+    (tests/cases/check/m1_spacing.yaml)."""
+    return faults.draw("check/m1_spacing.yaml", tmp / "m1.gds")
 
 
 @pytest.fixture(scope="module")
@@ -51,9 +46,9 @@ def _inv_cdl() -> str:
 
 
 CDL = _inv_cdl()
-BROKEN = {  # one device W changed / NMOS drain and gate nets swapped
-    "w": CDL.replace("w=740.00n", "w=1.00u"),
-    "nets": CDL.replace("MN0 Y A VSS", "MN0 A Y VSS"),
+BROKEN = {  # one device W changed / NMOS drain and gate nets swapped (recipes in tests/cases/check)
+    "w": edited("check/inv_1_nmos_wider.yaml", CDL),
+    "nets": edited("check/inv_1_nmos_drain_gate_swapped.yaml", CDL),
 }
 
 
@@ -93,7 +88,7 @@ def test_drc_clean(m1_gds, tmp):
 
 
 def test_drc_crash_is_not_clean(tmp):
-    bad = _write(tmp, "not_a.gds", "garbage", comment=False)
+    bad = _write(tmp, "not_a.gds", case_text("check/not_a_gds.txt"), comment=False)
     with pytest.raises(RuntimeError, match="no single lyrdb"):
         check.run_drc(bad, "X", tmp / "drc_crash")
 
@@ -106,8 +101,9 @@ def test_drc_crashed_deck_is_not_clean(m1_gds, tmp, monkeypatch):
     real = check.run_drc(m1_gds, "GOOD", tmp / "drc_deck_real", mp=2)
     assert real.clean
     saved = {f.name: f.read_bytes() for f in real.run_dir.iterdir() if f.suffix in (".lyrdb", ".log")}
-    deck = next(n for n in saved if n.endswith("_sg13g2_maximal.log"))
-    saved[deck] = b"\n".join(l for l in saved[deck].splitlines() if b"completed in" not in l)
+    died = case_yaml("check/maximal_deck_died.yaml")
+    deck = next(n for n in saved if n.endswith(died["log"]))
+    saved[deck] = apply_edits(saved[deck].decode("latin-1"), died, "maximal_deck_died").encode("latin-1")
     run_dir = tmp / "drc_deck_crash"
     shutil.rmtree(run_dir, ignore_errors=True)
 

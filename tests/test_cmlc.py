@@ -2,8 +2,9 @@
 auxiliary pull-down path cut is caught by the kit's LVS. Real ngspice (kit models, typ) and real kit LVS."""
 from pathlib import Path
 
-import klayout.db as kdb
 import pytest
+
+import faults
 
 from tide_step.charz import benches
 from tide_step.circuits import upconv
@@ -73,36 +74,6 @@ def built(tmp_path_factory, kit):
     return sub, synth.synth_cell(sub, r, t, geo, out, png=False)
 
 
-def _aux_stack_cut(gds: Path, out: Path, w_um: float) -> tuple[Path, int]:
-    """Cut the auxiliary pull-down stack MN7 (gate A) - X2 - MN6 (gate Q) open: the diffusion of MN6 on one side
-    of its gate (X2 or VSS; either side opens the stack) is removed with its contacts. MN6 is the only hv NMOS
-    Activ of height w_um (since MN2 is 2 x 1.2 um, MN7 on A is folded into 2 x 0.5 um fingers on their own
-    diffusions, joined to MN6 by metal). Returns the edited GDS and the number of cuts."""
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    c = ly.top_cell()
-    act, poly, cont = (ly.find_layer(*lay) for lay in ((1, 0), (5, 0), (6, 0)))
-    dbu = ly.dbu
-    h = round(w_um / dbu)
-    gates = kdb.Region(c.begin_shapes_rec(poly)).merged()
-    cuts = kdb.Region()
-    for piece in kdb.Region(c.begin_shapes_rec(act)).merged().each():
-        b = piece.bbox()
-        if b.height() != h or b.bottom > round(6.62 / dbu):   # hv NMOS band lies below the VSS rail
-            continue
-        over = [g.bbox() for g in (gates & kdb.Region(b)).each()]
-        if len(over) != 1:
-            continue
-        cuts.insert(kdb.Box(b.left - 50, b.bottom - 50, over[0].left - 20, b.top + 50))
-    assert cuts.count() == 1, f"expected one {w_um} um one-gate device (MN6), found {cuts.count()}"
-    for li in (act, cont):
-        r = kdb.Region(c.shapes(li)) - cuts
-        c.shapes(li).clear()
-        c.shapes(li).insert(r)
-    ly.write(str(out))
-    return out, cuts.count()
-
-
 def test_layout_lvs_and_extracted_truth_table(built, tmp_path):
     sub, c = built
     assert check.run_lvs(c.gds, c.cdl, "cmlc_x1", tmp_path / "lvs").match
@@ -114,6 +85,8 @@ def test_planted_aux_pulldown_cut_caught_by_lvs(built, tmp_path):
     sub, c = built
     wa = next(d.w for d in sub.devices if d.name == "MN7")
     assert wa == next(d.w for d in sub.devices if d.name == "MN6")
-    bad, n = _aux_stack_cut(c.gds, tmp_path / "cmlc_x1.gds", wa)
+    cut = faults.recipe("cmlc/aux_pulldown_cut.yaml")
+    assert cut["cell"] == "cmlc_x1" and cut["device"] == "MN6"
+    bad = faults.plant(cut, c.gds, tmp_path / "cmlc_x1.gds", height_um=wa)
     lvs = check.run_lvs(bad, c.cdl, "cmlc_x1", tmp_path / "lvs_bad")
     assert not lvs.match, lvs.summary

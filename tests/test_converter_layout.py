@@ -1,11 +1,11 @@
 """Level converters through synth and the kit's decks (a representative subset), the functional check on
-their extracted layout, and the planted faults of issue 4: A/EN swapped in the layout's pins, VX cut."""
+their extracted layout, and the planted faults (recipes in tests/cases/converter_layout): A/EN swapped in the
+layout's pins, VX cut."""
 from pathlib import Path
 
-import klayout.db as kdb
 import pytest
 
-from faults import LABELS, swap_pin_labels
+import faults
 
 from tide_step.charz import sim
 from tide_step.layout import synth
@@ -55,38 +55,23 @@ def test_converter_truth_table_extracted(built, tmp_path, name):
     assert truth.failures(steps) == []
 
 
-def _edit(gds: Path, out: Path, fn) -> Path:
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    fn(ly, ly.top_cell())
-    ly.write(str(out))
-    return out
+SWAP = "converter_layout/spblc_iso_x1_a_en_swapped.yaml"
+VX_CUT = "converter_layout/spblc_x1_vx_cut.yaml"
 
 
 def test_planted_swapped_a_en_caught_by_lvs(built, tmp_path):
-    _, c = built[0]["spblc_iso_x1"]
-    bad = swap_pin_labels(c.gds, tmp_path / "spblc_iso_x1.gds", LABELS)
-    lvs = check.run_lvs(bad, c.cdl, "spblc_iso_x1", tmp_path / "lvs")
+    cell = faults.recipe(SWAP)["cell"]
+    _, c = built[0][cell]
+    bad = faults.plant(SWAP, c.gds, tmp_path / f"{cell}.gds")
+    lvs = check.run_lvs(bad, c.cdl, cell, tmp_path / "lvs")
     assert not lvs.match
 
 
-def _cut_vx(ly, c):
-    """Cut the diffusion (and contacts) under the VX label: VX splits in two."""
-    lab = [s.text.trans.disp for s in c.shapes(ly.find_layer(8, 0)).each() if s.is_text() and s.text.string == "VX"]
-    assert lab, "VX is labelled in the layout"
-    x = lab[0].x
-    act, cont = ly.find_layer(1, 0), ly.find_layer(6, 0)
-    cut = kdb.Region(kdb.Box(x - 120, 0, x + 120, 11340))
-    for li in (act, cont):
-        r = kdb.Region(c.shapes(li)) - cut
-        c.shapes(li).clear()
-        c.shapes(li).insert(r)
-
-
 def test_planted_vx_cut_caught_by_lvs(built, tmp_path):
-    _, c = built[0]["spblc_x1"]
-    bad = _edit(c.gds, tmp_path / "spblc_x1.gds", _cut_vx)
-    lvs = check.run_lvs(bad, c.cdl, "spblc_x1", tmp_path / "lvs")
+    cell = faults.recipe(VX_CUT)["cell"]
+    _, c = built[0][cell]
+    bad = faults.plant(VX_CUT, c.gds, tmp_path / f"{cell}.gds")
+    lvs = check.run_lvs(bad, c.cdl, cell, tmp_path / "lvs")
     assert not lvs.match
 
 
@@ -95,6 +80,6 @@ def test_planted_swapped_a_en_caught_by_truth_table(built, tmp_path):
     sub, c = built[0]["spblc_iso_x1"]
     good = sim.extract(c.gds, "spblc_iso_x1", tmp_path / "good")
     assert truth.failures(truth.check(good, sub)) == []
-    bad = swap_pin_labels(c.gds, tmp_path / "spblc_iso_x1.gds", LABELS)
+    bad = faults.plant(SWAP, c.gds, tmp_path / "spblc_iso_x1.gds")
     text = sim.extract(bad, "spblc_iso_x1", tmp_path / "bad")
     assert truth.failures(truth.check(text, sub))

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from faults import swap_pin_labels
+import faults
+from conftest import case_yaml, edited
 
 from tide_step.charz import benches
 from tide_step.circuits import upconv
@@ -85,7 +86,7 @@ def test_every_x1_converts_at_typ():
 
 def test_broken_cclc_fails_the_check(tmp_path):
     """MN2's gate on A instead of AN: both latch pull-downs switch together; the check must say no."""
-    text = upconv.cdl("cclc", 1, name="cclc_bad").replace("MN2 C AN VSS", "MN2 C A VSS")
+    text = edited("converters/cclc_mn2_gate_on_a.yaml", upconv.cdl("cclc", 1, name="cclc_bad"))
     assert "MN2 C A VSS" in text
     sp = benches.spice_of_cdl_text(text, "cclc_bad")
     r = benches.bench(sp, "cclc_bad", "typ", 4 * benches.CIN_HV_X1)
@@ -154,7 +155,7 @@ def test_cclc_iso_clamp_is_latched_not_forced():
     assert not c["clamp_forced_dc"]
 
 
-@pytest.mark.parametrize("name", ["cclc_iso_x1", "tgblc_iso_x1"])
+@pytest.mark.parametrize("name", case_yaml("converters/iso_a_en_swapped.yaml")["cells"])
 def test_extracted_layout_with_swapped_pins_fails_the_truth_check(tmp_path, kit, name):
     """The case the asymmetric function is for: synthesise, extract (Magic), check the truth table; then swap the
     A and EN pin labels in the GDS (a layout whose pins are swapped) and the same check must fail."""
@@ -166,6 +167,6 @@ def test_extracted_layout_with_swapped_pins_fails_the_truth_check(tmp_path, kit,
     good = sim.extract(c.gds, name, tmp_path / "x")
     assert truth.failures(benches.truth_steps(name, spice=good)) == []
     (tmp_path / "swapped").mkdir()
-    bad_gds = swap_pin_labels(c.gds, tmp_path / "swapped" / f"{name}.gds")
+    bad_gds = faults.plant("converters/iso_a_en_swapped.yaml", c.gds, tmp_path / "swapped" / f"{name}.gds")
     bad = sim.extract(bad_gds, name, tmp_path / "xs")
     assert len(truth.failures(benches.truth_steps(name, spice=bad))) == 6

@@ -6,6 +6,9 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+import faults
+from conftest import case_text, case_yaml, edited
+
 from tide_step.charz import benches, kitref, sim
 from tide_step.layout import synth
 from tide_step.netlist import parse_cdl
@@ -44,45 +47,15 @@ def test_levelup_extracted_ports_convention_and_delay(levelup):
     assert r["converts"]
     assert abs(r["tplh"] / LU_TPLH - 1) < BAND and abs(r["tphl"] / LU_TPHL - 1) < BAND, (r["tplh"], r["tphl"])
     # the convention matters: the kit default (pre_layout=1) on the same extraction counts overlap caps twice
-    twice = benches.bench(text.replace("pre_layout=0", "pre_layout=1"), kitref.LEVELUP, "typ", load)
+    twice = benches.bench(edited("quality/levelup_pre_layout_1.yaml", text), kitref.LEVELUP, "typ", load)
     assert twice["tplh"] > 1.1 * r["tplh"] and twice["tphl"] > 1.1 * r["tphl"]
 
 
 def test_extracted_netlist_marks_only_mos_cards():
-    text = ".subckt c A Y\nX0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\nX1 Y A q r rppd w=1u\nC0 A Y 1f\n.ends\n"
+    text = case_text("quality/mos_and_other_cards.spice")
     out = sim.extracted_netlist(text).splitlines()
     assert out[1].endswith(" pre_layout=0") and "pre_layout" not in out[2] + out[3]
     assert sim.extracted_netlist("\n".join(out)).count("pre_layout") == 1  # never twice
-
-
-def _plant_stub(gds: Path, l2n_db: Path, cell: str, net: str, length_um: float, out: Path) -> Path:
-    """A Metal2 stub of `length_um` attached to `net`'s Metal2, in a direction where it touches nothing else."""
-    l2n = kdb.LayoutVsSchematic()
-    l2n.read(str(l2n_db))
-    layers = quality._metal_layers(l2n, gds)
-    circ = l2n.netlist().circuit_by_name(cell)
-    mine = next(n for n in circ.each_net() if n.expanded_name() == net)
-    ours = l2n.shapes_of_net(mine, layers["Metal2"], True).merged()
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.top_cell()
-    m2 = ly.find_layer(10, 0)
-    others = (kdb.Region(top.begin_shapes_rec(m2)) - ours).sized(250)  # keep well clear of Metal2 space rules
-    L, w = int(length_um / ly.dbu), 200
-    for piece in ours.decompose_convex_to_region().each():  # the net's Metal2 as rectangles
-        b = piece.bbox()
-        cx, cy = b.center().x, b.center().y
-        for stub in (kdb.Box(b.right - w, cy - w // 2, b.right + L, cy + w // 2),
-                     kdb.Box(b.left - L, cy - w // 2, b.left + w, cy + w // 2),
-                     kdb.Box(cx - w // 2, b.top - w, cx + w // 2, b.top + L),
-                     kdb.Box(cx - w // 2, b.bottom - L, cx + w // 2, b.bottom + w)):
-            inside = ours & kdb.Region(stub)
-            # attached by a full w x w overlap, clear of every other Metal2 shape
-            if (others & kdb.Region(stub)).is_empty() and inside.area() == w * w:
-                top.shapes(m2).insert(stub)
-                ly.write(str(out))
-                return out
-    raise AssertionError(f"no free direction for a stub on {net}")
 
 
 def test_quality_metrics_of_a_real_cell_see_a_planted_wire(tmp_path, kit):
@@ -103,10 +76,12 @@ def test_quality_metrics_of_a_real_cell_see_a_planted_wire(tmp_path, kit):
     before = quality.wire_lengths(db0, c.gds, cell, spelling=sub.nets())
     assert before["A"]["Metal2"] > 1.0 and before["B"]["Metal1"] > 0
     (tmp_path / "planted").mkdir()
-    planted = _plant_stub(c.gds, db0, cell, "A", 3.0, tmp_path / "planted" / f"{cell}.gds")
+    stub = case_yaml("quality/cclc_x1_a_stub.yaml")
+    assert stub["cell"] == cell and stub["net"] == "A"
+    planted = faults.plant(stub, c.gds, tmp_path / "planted" / f"{cell}.gds", l2n_db=db0, cell=cell)
     db1 = quality.lvsdb_for(cell, planted, c.cdl, tmp_path / "w1", tmp_path)
     after = quality.wire_lengths(db1, planted, cell, spelling=sub.nets())
-    assert after["A"]["Metal2"] == pytest.approx(before["A"]["Metal2"] + 3.0, abs=0.25)
+    assert after["A"]["Metal2"] == pytest.approx(before["A"]["Metal2"] + stub["length_um"], abs=0.25)
     assert after["B"] == before["B"] and after["Y"] == before["Y"]
     ext1 = sim.extract(planted, cell, tmp_path / "x1")
     _, total1 = quality.caps(ext1, cell, quality.match_nets(ext1, cell, sim.spice_subckt(sub), cell))
@@ -128,8 +103,7 @@ def test_mc_runs_levelup_extracted(levelup):
 def test_levelup_reference_at_the_cells_own_load():
     """The 'ext / LevelUp ext' comparison (and issue 13's delay targets) take LevelUp at the cell's own load."""
     from tide_step.studies.quality import levelup_at
-    lu = {"extracted": {"tplh": 1.0, "tphl": 2.0}, "extracted_at_load": {"2": {"tplh": 3.0, "tphl": 4.0},
-                                                                        "4": {"tplh": 5.0, "tphl": 6.0}}}
+    lu = case_yaml("quality/levelup_record.yaml")
     assert levelup_at(lu, "cmlc_x1")["tplh"] == 1.0
     assert levelup_at(lu, "cmlc_iso_x2")["tphl"] == 4.0
     assert levelup_at(lu, "tgblc_x4")["tplh"] == 5.0

@@ -1,12 +1,13 @@
 """The kit's own DRC (extra rules on) and LVS on a representative subset of the template cells, the abutment
-rows, and the planted faults that must fail: a loosened M1.b table and a VDDL track shifted off its place."""
+rows, and the planted faults that must fail (recipes in tests/cases/signoff): a loosened M1.b table, a VDDL track
+shifted off its place, template bands and the cell boundary moved."""
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
-import yaml
 
 import faults
+from conftest import case_yaml, edited
 from tide_step.layout import synth
 from tide_step.netlist import parse_cdl
 from tide_step.signoff import abut, check
@@ -66,13 +67,17 @@ def test_planted_shifted_vddl_track_is_caught(tmp_path, kit):
     """The VDDL Metal2 track of inv_lv_x1 (with its Via1s, pin and Metal1 patches) moved by one grid step down,
     0.1 um down and 0.1 um up. The cell and all three faulty copies are clean alone in the kit's DRC (one run
     over all four), so only the template comparison can see the fault -- and it must, each time."""
-    res, t = build(["inv_lv_x1"], tmp_path / "cells")
-    good = res["inv_lv_x1"].gds
+    plan = case_yaml("signoff/inv_lv_x1_vddl_track_shifted.yaml")
+    res, t = build([plan["cell"]], tmp_path / "cells")
+    good = res[plan["cell"]].gds
     assert abut.check_gds(good, t) == []
     y, w = t.rails["VDDL"].m2_track
+    shifts = [v["dy"] for v in plan["variants"]]
+    assert -t.grid in shifts, "one of the shifts is one grid step"
     bad = []
-    for dy in (-t.grid, -100, 100):
-        f = faults.shift_vddl_track(good, tmp_path / f"inv_lv_x1_{'m' if dy < 0 else 'p'}{abs(dy)}.gds", dy, y, w)
+    for dy in shifts:
+        out = tmp_path / f"{plan['cell']}_{'m' if dy < 0 else 'p'}{abs(dy)}.gds"
+        f = faults.plant(plan, good, out, dy=dy, track_y=y, track_w=w)
         diffs = abut.check_gds(f, t)
         assert any(": Metal2 " in d and "VDDL metal2_track" in d for d in diffs), (dy, diffs)
         assert any(": Metal2.pin " in d for d in diffs), (dy, diffs)
@@ -85,42 +90,28 @@ def test_planted_shifted_vddl_track_is_caught(tmp_path, kit):
 def test_template_check_catches_rows_and_bands(tmp_path, kit):
     """Other template features moved by one grid step: the VSS rail, the VDDH tap strip, the lv NWell edge and
     the ThickGateOx edge; a cell whose prBoundary is not the template's height."""
-    res, t = build(["inv_hv_x1"], tmp_path / "cells")
-    gds = res["inv_hv_x1"].gds
-    vss = t.rails["VSS"]
-    cases = {  # layer, band to move (y0, y1), what the message names
-        "Metal1": ((vss.y - vss.width // 2, vss.y + vss.width // 2), "VSS rail"),
-        "Activ": (t.rails["VDDH"].tap_y, "VDDH ntap strip"),
-        "NWell": (t.domains["lv"].nwell, "lv nwell"),
-        "ThickGateOx": (t.domains["hv"].thickgateox, "hv thickgateox"),
-    }
-    for layer, ((y0, y1), what) in cases.items():
+    moves = case_yaml("signoff/inv_hv_x1_template_bands_moved.yaml")
+    taller = case_yaml("signoff/inv_hv_x1_boundary_taller.yaml")
+    res, t = build([moves["cell"]], tmp_path / "cells")
+    gds = res[moves["cell"]].gds
+    assert moves["cell"] == taller["cell"]
+    for v in moves["variants"]:
         ly = kdb.Layout()
         ly.read(str(gds))
         c = ly.top_cell()
-        li = ly.find_layer(*abut.LAYERS[layer])
-        band = kdb.Region(kdb.Box(-5000, y0, 50000, y1))
-        reg = kdb.Region(c.shapes(li)).merged()
-        c.shapes(li).clear()
-        c.shapes(li).insert((reg - band) + (reg & band).moved(0, t.grid))
+        faults.edit(moves, ly, c, layer=v["layer"], band=v["band"], grid_steps=v["grid_steps"], template=t)
         diffs = abut.check_layout(ly, c, t)
-        assert any(f": {layer} " in d and what in d for d in diffs), (layer, diffs)
+        assert any(f": {v['layer']} " in d and v["expect"] in d for d in diffs), (v["layer"], diffs)
     ly = kdb.Layout()
     ly.read(str(gds))
     c = ly.top_cell()
-    li = ly.find_layer(189, 4)
-    c.shapes(li).clear()
-    c.shapes(li).insert(kdb.Box(0, 0, c.bbox_per_layer(ly.find_layer(1, 0)).right, t.height + 160))
+    faults.edit(taller, ly, c, template=t)
     assert any("prBoundary" in d for d in abut.check_layout(ly, c, t))
 
 
 def test_planted_loosened_m1b_gives_a_cell_the_kit_flags(tmp_path, kit):
-    raw = yaml.safe_load(RULES.read_text())
-    for rule in raw["rules"]:
-        if rule["name"] == "M1.b":
-            rule["value"] = round(rule["value"] / 2, 3)
     loose = tmp_path / "loose.yaml"
-    loose.write_text(yaml.safe_dump(raw, sort_keys=False))
+    loose.write_text(edited("signoff/m1b_loosened.yaml"))
     res, _ = build(["inv_lv_x2"], tmp_path / "o", rules=loose)
     c = res["inv_lv_x2"]
     drc = check.run_drc(c.gds, "inv_lv_x2", tmp_path / "drc")
