@@ -77,11 +77,14 @@ def _windows(spec: CellSpec, corner: str, points, hold_scale: float = 1.0, base:
     return out
 
 
-def arc_deck(spec: CellSpec, spice: str, corner: str, arc: Arc, windows) -> tuple[str, list[str]]:
+def arc_deck(spec: CellSpec, spice: str, corner: str, arc: Arc, windows,
+             fall_first: bool = False) -> tuple[str, list[str]]:
     """One ngspice session: a `foreach` over the table points (vectors in the const plot), each a transient
-    with a rising then a falling input edge; prints one `PT k ...` line per point. Every measurement of an
-    edge is confined to that edge's window (td= / from= the edge start), so a late crossing of the previous
-    edge can never be taken for this one."""
+    with a rising then a falling input edge (`fall_first`: the input starts high, falls, then rises again);
+    prints one `PT k ...` line per point. Whatever the order, the names ending in 1 belong to the input's
+    rising edge and those ending in 2 to its falling edge, and the first edge starts from the DC operating
+    point. Every measurement of an edge is confined to that edge's window (td= / from= the edge start), so a
+    late crossing of the previous edge can never be taken for this one."""
     v = supply_volts(corner)
     vi, vo = v[spec.pin_supply[arc.pin]], v[spec.pin_supply[arc.out]]
     e1, e2 = ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
@@ -112,10 +115,12 @@ def arc_deck(spec: CellSpec, spice: str, corner: str, arc: Arc, windows) -> tupl
             "  let r = p_ramp[$k]", "  let c = p_load[$k]", "  let h = p_hold[$k]", "  let tm = p_tmax[$k]",
             "  alter Cl = $&c",
             "  let t1 = 20e-12", "  let t2 = t1 + r", "  let t3 = t2 + h", "  let t4 = t3 + r", "  let t5 = t4 + h",
-            f"  alter @Vin[pwl] = [ 0 0 $&t1 0 $&t2 {vi} $&t3 {vi} $&t4 0 ]",
+            (f"  alter @Vin[pwl] = [ 0 {vi} $&t1 {vi} $&t2 0 $&t3 0 $&t4 {vi} ]" if fall_first else
+             f"  alter @Vin[pwl] = [ 0 0 $&t1 0 $&t2 {vi} $&t3 {vi} $&t4 0 ]"),
             "  let tstop = t5 + 20e-12", "  tran 1p $&tstop 0 $&tm"]
     body += [f"  let {n} = -1e30" for n in names]      # a failed meas must not leave an old value
-    body += ["  " + m for m in edge(1, e1, "rise", "$&t1", "$&t3") + edge(2, e2, "fall", "$&t3", "$&t5")]
+    rise, fall = (("$&t3", "$&t5"), ("$&t1", "$&t3")) if fall_first else (("$&t1", "$&t3"), ("$&t3", "$&t5"))
+    body += ["  " + m for m in edge(1, e1, "rise", *rise) + edge(2, e2, "fall", *fall)]
     body.append("  echo PT $k " + " ".join(f"$&{n}" for n in names))
     body += ["end", ".endc", ".end"]
     return _bench_head(spec, spice, corner, arc.side, (arc.pin, arc.out)) + "\n".join(body) + "\n", names
@@ -157,12 +162,12 @@ def _hold_needed(p: dict, ramp: float) -> float:
     return need
 
 
-def _run_points(spec, spice, corner, arc, points, scales, keep, base=0.0, fine=None):
+def _run_points(spec, spice, corner, arc, points, scales, keep, base=0.0, fine=None, fall_first=False):
     """One ngspice session over `points` (each with its own hold scale and time-step divisor): {k: measured
-    values}, plus the indices whose output or internal nodes had not settled by the end of a window."""
+    values}, plus the indices whose output had not settled by the end of a window."""
     fine = fine or [1.0] * len(points)
     windows = [_windows(spec, corner, [pt], sc, base, fn)[0] for pt, sc, fn in zip(points, scales, fine)]
-    deck, names = arc_deck(spec, spice, corner, arc, windows)
+    deck, names = arc_deck(spec, spice, corner, arc, windows, fall_first)
     text = sim.run_text(deck, keep=keep, timeout=3600)
     pts = _pt_lines(text, names)
     vo = supply_volts(corner)[spec.pin_supply[arc.out]]
@@ -173,7 +178,8 @@ def _run_points(spec, spice, corner, arc, points, scales, keep, base=0.0, fine=N
         where = f"{spec.name} {arc.pin}->{arc.out} {corner} slew {pt[0]} ns load {pt[1]} pF"
         if p is None:
             raise RuntimeError(f"ngspice gave no result for {where}:\n" + "\n".join(text.splitlines()[-12:]))
-        for i, out_edge in ((1, e1), (2, "fall" if e1 == "rise" else "rise")):
+        order = ((1, e1), (2, "fall" if e1 == "rise" else "rise"))
+        for i, out_edge in (order[::-1] if fall_first else order):
             if p[f"v{i}"] <= -1e29:
                 raise RuntimeError(f"measurement failed (no output voltage at the window end) for {where}")
             if abs(p[f"v{i}"] - (vo if out_edge == "rise" else 0.0)) > SETTLE_TOL * vo:
@@ -214,11 +220,56 @@ def non_monotonic(rows: list[list[float]], digits: int | None = None) -> list[tu
     return bad
 
 
+SETTLE_REF_TOL = (0.01, 0.5e-12)   # relative, absolute (s): an edge after the hold against the same edge from DC
+SETTLE_TRIES = 6                   # doublings of the base hold before the characterisation gives up
+
+
+def settle_mismatch(after: dict, from_dc: dict, i: int) -> str:
+    """Why edge `i` measured after the previous edge's window differs from the same edge started from the DC
+    operating point (delay or transition beyond SETTLE_REF_TOL), or '' when it does not."""
+    for q, what in (("d", "delay"), ("s", "transition")):
+        a, b = after.get(f"{q}{i}", -1e30), from_dc.get(f"{q}{i}", -1e30)
+        if a <= -1e29 or b <= -1e29:
+            return f"{what} not measured"
+        if abs(a - b) > max(SETTLE_REF_TOL[0] * abs(b), SETTLE_REF_TOL[1]):
+            return f"{what} {a * 1e12:.1f} ps after the hold, {b * 1e12:.1f} ps from the DC operating point"
+    return ""
+
+
+def settled_base(spec: CellSpec, spice: str, corner: str, arc: Arc, slews: list[float], loads: list[float],
+                 keep: Path | None, base: float, log=None) -> float:
+    """The base hold (see _windows) at which every window lasts until the cell's internal nodes have settled:
+    at the table's first point (shortest window) and last point, each input edge that follows the previous
+    edge's window must measure the delay and transition of the same edge started from the DC operating point
+    (the rise-first session gives the rising edge from DC, the fall-first session the falling edge; each gives
+    the other edge after a window). A node that is still moving when the next edge starts (a latch, a virtual
+    supply such as VX recharging through a weak device) shows as a difference; the base is doubled until there is
+    none (SETTLE_TRIES times at most, else an error)."""
+    check = [(slews[0], loads[0])] + ([(slews[-1], loads[-1])] if (len(slews), len(loads)) != (1, 1) else [])
+    for attempt in range(SETTLE_TRIES + 1):
+        rf, _ = _run_points(spec, spice, corner, arc, check, [1.0] * len(check), keep, base)
+        ff, _ = _run_points(spec, spice, corner, arc, check, [1.0] * len(check), keep, base, fall_first=True)
+        why = [f"slew {pt[0]} ns load {pt[1]} pF input {e}: {w}" for k, pt in enumerate(check)
+               for i, e, w in ((2, "fall", settle_mismatch(rf[k], ff[k], 2)),
+                               (1, "rise", settle_mismatch(ff[k], rf[k], 1))) if w]
+        if not why:
+            return base
+        if attempt == SETTLE_TRIES:
+            break
+        if log:
+            log(f"{spec.name} {arc.pin}->{arc.out} {corner}: not settled with a base hold of {base * 1e9:.3g} ns "
+                f"({why[0]}); doubling it")
+        base *= 2
+    raise RuntimeError(f"{spec.name} {arc.pin}->{arc.out} {corner}: internal nodes not settled even with a base "
+                       f"hold of {base * 1e9:.3g} ns: {why[0]}")
+
+
 def characterise_arc(spec: CellSpec, spice: str, corner: str, arc: Arc, slews: list[float],
                      loads: list[float], keep: Path | None = None, log=None) -> ArcData:
     """All table points of one arc in one ngspice session, checked by the characterisation itself:
     - a probe point (smallest slew and load, long window) measures the cell's own delay; every window holds
-      BASE_HOLD x that plus a drive/load guess;
+      BASE_HOLD x that plus a drive/load guess, the base doubled until an edge that follows a window measures
+      what the same edge gives from the DC operating point (`settled_base`: the internal nodes have settled);
     - points whose output or internal nodes had not settled before the next edge (`_settled`) are run again
       with 2.5x, then 6x the hold;
     - every delay and transition table must grow with the load (`non_monotonic`): outliers and their smaller-
@@ -229,7 +280,8 @@ def characterise_arc(spec: CellSpec, spice: str, corner: str, arc: Arc, slews: l
     points = [(s, c) for s in slews for c in loads]
     probe, _ = _run_points(spec, spice, corner, arc, [(slews[0], loads[0])], [1.0], keep,
                            base=20e-9 if corner.startswith("slow") else 10e-9, fine=[PROBE_FINE])
-    base = BASE_HOLD * max(0.0, probe[0]["d1"], probe[0]["d2"])
+    base = settled_base(spec, spice, corner, arc, slews, loads, keep,
+                        BASE_HOLD * max(0.0, probe[0]["d1"], probe[0]["d2"]), log)
     scales, fine = [1.0] * len(points), [1.0] * len(points)
     pts, bad = _run_points(spec, spice, corner, arc, points, scales, keep, base)
     for extra in (1.3, 2.5):

@@ -313,7 +313,7 @@ def sweep_cells(items, report: Path) -> dict[str, list]:
     return out
 
 
-CACHE_VERSION = 3   # bump when the benches or the measurements change
+CACHE_VERSION = 4   # bump when the benches or the measurements change
 
 
 def _canonical(spice: str) -> str:
