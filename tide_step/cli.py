@@ -5,6 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from tide_step import supply
 from tide_step.errors import UserError
 
 
@@ -33,6 +34,19 @@ def positive_float(v: str) -> float:
     if not x > 0 or x == float("inf"):
         raise argparse.ArgumentTypeError(f"{v} must be a finite number > 0")
     return x
+
+
+def supply_volts(name: str):
+    """argparse type of a supply option: any number (its range depends on the other supply and is checked by
+    tide_step.supply.check in the command, before anything runs); not a number: one line with the range."""
+    def parse(v: str) -> float:
+        try:
+            return float(v)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{v!r} is not a number in volts (allowed {supply.span(name)}, "
+                                             f"{supply.rule(name, 'up')})") from None
+    parse.__name__ = "volts"
+    return parse
 
 
 def fraction(v: str) -> float:
@@ -83,7 +97,9 @@ def _mc(sub: argparse._SubParsersAction) -> None:
     p.add_argument("--schematic", action="store_true", help="simulate the CDL instead of the extracted layout")
     p.add_argument("--process", action="store_true",
                    help="add global process variation (the kit's mos_tt_stat; typ corner only) to mismatch")
-    p.add_argument("--vddl", type=positive_float, help="input supply (default: the corner's nominal)")
+    p.add_argument("--vddl", type=supply_volts("VDDL"),
+                   help=f"input supply in V: > 0, at most {supply.LV_MAX:g} V (the thin-oxide devices' rating) and "
+                        "below the corner's VDDH (default: the corner's nominal)")
     p.add_argument("--vddl-search", action="store_true", help="bisect (10 mV) for the lowest VDDL that converts")
     p.add_argument("--yield", dest="target", type=fraction, default=0.99, help="fraction that must convert (search)")
     p.add_argument("--load", type=positive_float, help="output load in F (default 10 fF per unit drive)")
@@ -129,7 +145,8 @@ def _size(sub: argparse._SubParsersAction) -> None:
                                    "of the samples convert at --vddl on every corner (tide_step/studies/size.py explains the "
                                    "method); writes cells/<topo>_lv_x<n>.cir when met.")
     p.add_argument("cell", help="cell name, e.g. cclc_x1 (cells/CELL.cir)")
-    p.add_argument("--vddl", default="0.85", help="target VDDL, one value or one per corner (e.g. 0.85,0.90)")
+    p.add_argument("--vddl", default="0.85", help="target VDDL, one value or one per corner (e.g. 0.85,0.90); "
+                        "0.3 V to 1.1 x the corner's nominal VDDL, within the supply ranges of tide_step.supply")
     p.add_argument("--corner", default="typ,slow", help="comma list of typ, slow, fast")
     p.add_argument("--yield", dest="target", type=float, default=0.99, help="fraction that must convert, in (0, 1)")
     p.add_argument("--samples", type=int, default=200)

@@ -21,8 +21,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+from tide_step import supply  # noqa: E402
 from tide_step.charz import benches, mc, sim  # noqa: E402
 from tide_step.circuits import upconv  # noqa: E402
+from tide_step.errors import UserError  # noqa: E402
 from tide_step.layout import synth  # noqa: E402
 from tide_step.netlist import parse_cdl  # noqa: E402
 from tide_step.signoff import check  # noqa: E402
@@ -67,8 +69,8 @@ def one(p: dict, a) -> str:
     for corner in filter(None, a.corners.split(",")):
         vh = sim.CORNERS[corner][3]
         if a.vddl:
-            v = dict(kv.split("=") for kv in a.vddl.split(","))[corner] if "=" in a.vddl else a.vddl
-            pt = mc.run_point(mc.Point(name, corner, float(v), vh, a.samples, a.seed, "extracted"), text, cell, load)
+            v = a.vddl[corner]
+            pt = mc.run_point(mc.Point(name, corner, v, vh, a.samples, a.seed, "extracted"), text, cell, load)
             why = collections.Counter(r["reason"].split(";")[0].split(" only")[0].split(" low")[0]
                                       for r in pt.rows if not r["converts"])
             s += f"; {corner} @{v}: {sum(pt.converted)}/{a.samples} {dict(why)}"
@@ -89,6 +91,32 @@ def main(argv=None) -> int:
     ap.add_argument("--vddl", help="0.80 or typ=0.78,slow=0.83: a fixed VDDL per corner instead of the search")
     ap.add_argument("-j", type=int, default=3)
     a = ap.parse_args(argv)
+    from tide_step.cli import guard
+    return guard(lambda: _run(a))
+
+
+def fixed_vddl(text: str, corners: list[str]) -> dict[str, float]:
+    """--vddl '0.80' or 'typ=0.78,slow=0.83' -> corner: VDDL, each checked by tide_step.supply before any run."""
+    if "=" in text:
+        pairs = [kv.split("=", 1) for kv in text.split(",")]
+        if any(len(p) != 2 for p in pairs):
+            raise UserError(f"--vddl {text!r}: give one value or corner=value pairs (typ=0.78,slow=0.83)")
+        given = {c.strip(): supply.volts("--vddl", v) for c, v in pairs}
+    else:
+        given = {c: supply.volts("--vddl", text) for c in corners}
+    for c in corners:
+        if c not in sim.CORNERS:
+            raise UserError(f"unknown corner {c!r} (known: {', '.join(sim.CORNERS)})")
+        if c not in given:
+            raise UserError(f"--vddl {text!r} gives no value for the corner {c}")
+        supply.check(given[c], sim.CORNERS[c][3], "up", {"VDDL": "--vddl"}, where=f" at {c}")
+    return given
+
+
+def _run(a) -> int:
+    corners = [c for c in a.corners.split(",") if c]
+    if a.vddl:
+        a.vddl = fixed_vddl(a.vddl, corners)
     with ThreadPoolExecutor(a.j) as ex:
         for line in ex.map(lambda v: one(json.loads(v), a), a.variants):
             print(line, flush=True)

@@ -18,6 +18,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from tide_step import supply
 from tide_step.charz import sim
 from tide_step.errors import UserError
 from tide_step.netlist import Subckt, cell_in
@@ -262,9 +263,11 @@ def run_point(pt: Point, text: str, sub: Cell, load: float, progress: bool = Fal
               max_failures: int | None = None) -> Point:
     """All samples of one point in one ngspice session, read as they arrive. With `max_failures`, the session
     is stopped as soon as more samples than that have failed (the point can no longer reach its target);
-    such a point is marked `stopped_early` and never written as a result."""
+    such a point is marked `stopped_early` and never written as a result. Supplies outside supply.check's
+    ranges are refused before anything runs."""
     import shutil
     import tempfile
+    supply.check(pt.vddl, pt.vddh, "up", where=f" for {pt.cell} {pt.corner}")
     wd = Path(tempfile.mkdtemp(prefix="tide_mc_"))
     try:
         shutil.copy(sim.KIT / "libs.tech/ngspice/.spiceinit", wd / ".spiceinit")
@@ -446,11 +449,16 @@ def main(cell: str, samples: int, corners: list[str], seed: int, schematic: bool
         if c not in sim.CORNERS:
             raise UserError(f"unknown corner '{c}' (known: {', '.join(sim.CORNERS)})")
     for what, v, ok in (("--samples", samples, samples > 0), ("--jobs", jobs, jobs > 0),
-                        ("--vddl", vddl, vddl is None or (vddl > 0 and math.isfinite(vddl))),
                         ("--load", load, load is None or (load > 0 and math.isfinite(load))),
                         ("--yield", target, 0 < target <= 1)):
         if not ok:
             raise UserError(f"mc: {what} {v} is out of range (must be > 0{' and <= 1' if what == '--yield' else ''})")
+    if vddl is not None:   # before anything is synthesised, extracted or written (supply.check: the ranges)
+        for c in corners:
+            try:
+                supply.check(vddl, sim.CORNERS[c][3], "up", {"VDDL": "--vddl"}, where=f" at {c}")
+            except UserError as e:
+                raise UserError(f"mc: {e}") from None
     if vddl is not None and search:
         raise UserError("mc: --vddl and --vddl-search exclude each other (the search sets VDDL)")
     text, sub = load_cell(cell, cells_dir, build, extracted=not schematic, rules_path=rules_path,

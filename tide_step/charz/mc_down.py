@@ -23,6 +23,7 @@ import sys
 import tempfile
 from pathlib import Path
 
+from tide_step import supply
 from tide_step.charz import dnlc, sim
 from tide_step.charz.mc import Point, clopper_pearson, control, read_samples
 from tide_step.errors import UserError
@@ -106,7 +107,9 @@ def judge(r: dict, vddl: float, t_stop: float = T_STOP) -> dict:
 
 
 def run_point(pt: Point, text: str, load: float, max_failures: int | None = None, ramp: bool = True) -> Point:
-    """All samples in one ngspice session; with max_failures the session stops once more have failed."""
+    """All samples in one ngspice session; with max_failures the session stops once more have failed. Supplies
+    outside supply.check's ranges (a down-shifter: input VDDH, output VDDL below it) are refused first."""
+    supply.check(pt.vddl, pt.vddh, "down", where=f" for {pt.cell} {pt.corner}")
     wd = Path(tempfile.mkdtemp(prefix="tide_mcd_"))
     try:
         shutil.copy(sim.KIT / "libs.tech/ngspice/.spiceinit", wd / ".spiceinit")
@@ -187,14 +190,22 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--drive", type=int, default=None, help="bench load drive (default: the cell's _xN)")
     ap.add_argument("--out", type=Path, default=dnlc.BUILD / "mc_down")
     a = ap.parse_args(argv)
+    from tide_step.cli import guard
+    return guard(lambda: _main(a))
+
+
+def _main(a) -> int:
+    for corner in a.corner.split(","):   # before any extraction or output
+        if corner not in sim.CORNERS:
+            raise UserError(f"mc_down: unknown corner {corner!r} (known: {', '.join(sim.CORNERS)})")
+        _, _, vl, vh = sim.CORNERS[corner]
+        supply.check(vl, vh, "down", where=f" at {corner}")
     kind = "schematic" if a.schematic else "extracted"
     text = dnlc.netlist(a.cell, kind)
     m = re.search(r"_x(\d+)$", a.cell)
     drive = a.drive or (int(m.group(1)) if m else 1)
     a.out.mkdir(parents=True, exist_ok=True)
     for corner in a.corner.split(","):
-        if corner not in sim.CORNERS:
-            raise UserError(f"unknown corner {corner}")
         load = dnlc.load_for(drive, corner)
         _, _, vl, vh = sim.CORNERS[corner]
         stem = f"{a.cell}_{corner}_{kind}_n{a.samples}_s{a.seed}"

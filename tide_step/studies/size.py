@@ -84,6 +84,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from tide_step import supply
 from tide_step.charz import mc, sim
 from tide_step.errors import UserError
 from tide_step.netlist import MODELS, Device, Subckt, cell_in, parse_cdl
@@ -748,6 +749,9 @@ def write_variant(cell: str, res: Result, cells_dir: Path, rated: dict[str, floa
 
 
 # ------------------------------------------------------------------------------------------------ CLI
+TARGET_LO, TARGET_HI = 0.3, 1.1   # the target VDDL window: 0.3 V .. 1.1 x the corner's nominal VDDL
+
+
 def parse_targets(vddl: str, corners: str) -> dict[str, float]:
     cs = [c.strip() for c in corners.split(",") if c.strip()]
     if not cs:
@@ -756,16 +760,22 @@ def parse_targets(vddl: str, corners: str) -> dict[str, float]:
         if c not in sim.CORNERS:
             raise UserError(f"size: unknown corner '{c}' (known: {', '.join(sim.CORNERS)})")
     try:
-        vs = [float(v) for v in vddl.split(",")]
-    except ValueError:
-        raise UserError(f"size: --vddl {vddl} is not a number or a comma list of numbers") from None
+        vs = [supply.volts("--vddl", v) for v in vddl.split(",")]
+    except UserError as e:
+        raise UserError(f"size: {e} (one value or a comma list, one per corner)") from None
     if len(vs) == 1:
         vs = vs * len(cs)
     if len(vs) != len(cs):
         raise UserError(f"size: --vddl gives {len(vs)} values for {len(cs)} corners")
     for c, v in zip(cs, vs):
-        if not (0.3 <= v <= sim.CORNERS[c][2] * 1.1):
-            raise UserError(f"size: --vddl {v} for {c} is out of range (0.3 V .. 1.1 x nominal VDDL)")
+        try:   # the supply ranges first (the thin-oxide rating, below VDDH), then the sizing's own window
+            supply.check(v, sim.CORNERS[c][3], "up", {"VDDL": "--vddl"}, where=f" for {c}")
+        except UserError as e:
+            raise UserError(f"size: {e}") from None
+        lo, hi = TARGET_LO, round(sim.CORNERS[c][2] * TARGET_HI, 3)
+        if not (lo <= v <= hi):
+            raise UserError(f"size: --vddl {v:g} V for {c} is out of range: allowed {lo:g} .. {hi:g} V (the sizing "
+                            f"targets {lo:g} V to {TARGET_HI:g} x the corner's nominal VDDL)")
     return dict(zip(cs, vs))
 
 

@@ -47,9 +47,20 @@ Both need Python 3.11, ngspice, magic, netgen, klayout and sta on PATH, the kit 
     python -m tide_step.circuits.upconv --write-cells      # cells/{cclc,tgblc,tgblcg,spblc,cmlc}[_iso]_x{1,2,4}.cir from the chosen sizes
 
 Bad input (a gate length below Gat.a/Gat.a3/Gat.a4 of the rule table, a cell defined twice, a missing file,
-`--samples 0`, a template the cells do not follow, ...) ends with exit code 2 and one line naming the file,
-line or rule. Outputs are written to temporary names and renamed when complete: a failed run leaves no
-GDS, LEF or result that looks valid.
+`--samples 0`, a template the cells do not follow, a supply out of range, ...) ends with exit code 2 and one
+line naming the file, line, option or rule. Outputs are written to temporary names and renamed when complete: a
+failed run leaves no GDS, LEF or result that looks valid.
+
+Supplies (`tide_step/supply.py`, checked before anything is synthesised, simulated or written, for every
+option that takes one: `tide-step mc --vddl`, `tide-step size --vddl`, `python -m tide_step.studies.size
+--vddl`, `benches/cmlc/vddl.py --vddl`, and again on every Monte Carlo point): VDDL, the thin-oxide supply, must
+be > 0, at most 1.65 V and below VDDH; VDDH, the thick-oxide supply, above VDDL and at most 3.6 V. For a
+level-up converter VDDL is the input and VDDH the output, for a down-shifter the mirror; VDDL at or above VDDH
+is neither a level-up nor a down-shift. 1.65 V is the thin-oxide devices' V_GS limit of the SG13G2
+Process Specification (sections 2.1-2.3). Its thick-oxide tables (sections 2.4-2.6) are specified for V_GS up
+to 3.3 V, marked maximum, for gates of at least 0.6 um (NMOS) / 0.5 um (PMOS); the kit's own IO library is
+characterised up to 3.6 V (its fast corner, 3.3 V + 10 %), and so is the project's fast corner: 3.6 V is the
+highest VDDH taken. `size` then keeps its targets between 0.3 V and 1.1 x the corner's nominal VDDL.
 
 `make` runs `rules`, `sizing` (it writes cells/<topo>_lv_x1.cir) and `signoff` first, then the studies that only read the signed-off cells side by side (up to MAIN_JOBS=3 at once; `views` after `study`, `datasheets` and `block` after `views`), and `figures` last: `rules` (extract + check the table), `signoff` (synth of every cell in cells/, one kit
 DRC run over all of them, kit LVS per cell, abutment rows, reports/signoff.md), `quality` (per converter: area,
@@ -114,7 +125,7 @@ there) and `tide_step.v`. Tables: 4x4 (slew x load) at typ, 3x3 at slow, fast an
 `tide_step/` is split by stage; each stage takes plain data in and gives plain data out (files, netlists, dicts):
 
     tide_step/            core data and entry points: netlist (CDL), rules (rule table), template (row template),
-                          cli (`tide-step`), errors, paths, figures, reportdiff
+                          cli (`tide-step`), errors, supply (the allowed supply ranges), paths, figures, reportdiff
     tide_step/circuits/   sizes in -> CDL netlists out (upconv: the level-up converters' cells/*.cir)
     tide_step/layout/     CDL + rule table + template in -> placed, routed cell GDS out (place, route, wirecap, draw, synth)
     tide_step/signoff/    GDS + CDL + kit in -> DRC/LVS/template/truth-table verdicts and reports/signoff.md out
@@ -130,6 +141,7 @@ there) and `tide_step.v`. Tables: 4x4 (slew x load) at typ, 3x3 at slow, fast an
     tide_step/netlist.py           CDL reader/writer
     tide_step/template.py          row template (tmpl/two_rail.yaml), checked against the rule table
     tide_step/figures.py           reports/open_figures.md from reports/targets.yaml (format in its docstring)
+    tide_step/supply.py            the allowed VDDL/VDDH ranges (devices' ratings, input below output) and their one check
     tide_step/paths.py             how reports name files (repository-relative, $PDK_ROOT, $PYTHON_EXE)
     tide_step/circuits/upconv.py   level-up converter netlists (CDL generator, chosen sizes)
     tide_step/layout/place.py      folding, pairing and ordering of devices into diffusion strips; net_weights: how much
