@@ -277,6 +277,25 @@ def _extra(kit: Path, layers: set[str]) -> dict[str, Rule]:
     return out
 
 
+_BOUND = re.compile(r"\b(min|max)(?:imum\b|\.|\b)", re.I)
+
+
+def upper_bound(description: str) -> bool | None:
+    """Whether a rule description states a maximum (True) or a minimum (False), by its first 'min'/'max' word
+    ('Max. Metal1 density', 'Metal1 maximum width'; 'Min. and max. Via1 width' is a minimum first); None when
+    it states neither."""
+    m = _BOUND.search(description)
+    return None if m is None else m.group(1).lower() == "max"
+
+
+def stricter(a: float, b: float, *descriptions: str) -> float:
+    """The stricter of two values of one rule: the smaller of a maximum, the larger of a minimum. The sense is
+    that of the first description stating one (the main deck's, then the extra deck's); a rule stating neither
+    (a width, a space, an enclosure) is a minimum."""
+    upper = next((u for u in map(upper_bound, descriptions) if u is not None), False)
+    return min(a, b) if upper else max(a, b)
+
+
 def _merge(main: Rule | None, ext: Rule | None, data: dict, jlines: dict) -> Rule:
     """One entry per name; value = what the deck code checks (both decks run at sign-off: the stricter)."""
     if ext is None:
@@ -298,8 +317,7 @@ def _merge(main: Rule | None, ext: Rule | None, data: dict, jlines: dict) -> Rul
         vals["json"] = e["json_value"]
     value = e.get("code_value", e["message_value"])
     if main is not None:
-        checked = [main.value, value]
-        value = min(checked) if base.description.lower().startswith("max") else max(checked)
+        value = stricter(main.value, value, main.description, ext.description)
         e["value_from"] = "stricter of main json / extra " + e["checked"]["extra"]
     if len(set(vals.values())) > 1:
         e["conflicts"] = [f"{k} {v:g}" for k, v in vals.items()]

@@ -321,6 +321,11 @@ def penalty(r: dict) -> tuple[float, float]:
     return (r["extracted"]["tplh"] / r["schematic"]["tplh"], r["extracted"]["tphl"] / r["schematic"]["tphl"])
 
 
+def worst_penalty(r: dict) -> float:
+    """The report's worst extracted/schematic delay: the worse (larger) of the tPLH and tPHL penalties."""
+    return max(penalty(r))
+
+
 def targets(rows: dict[str, dict]) -> list[dict]:
     """Every figure with a limit from issue 11: name, cell, value, limit, met."""
     out = []
@@ -398,7 +403,7 @@ def write(rows: dict[str, dict], tg: list[dict], md: Path, js: Path, cmd: str, s
         L.append(f"| {n} | {area} | {r['drawn_w']:.2f} x "
                  f"{r['drawn_h']:.2f} = {r['drawn_area']:.1f} | {_ps(r['schematic']['tplh'])} / "
                  f"{_ps(r['extracted']['tplh'])} | {_ps(r['schematic']['tphl'])} / {_ps(r['extracted']['tphl'])} | "
-                 f"{flag(p[0])} / {flag(p[1])} | {max(p):.2f} | {rel} | "
+                 f"{flag(p[0])} / {flag(p[1])} | {worst_penalty(r):.2f} | {rel} | "
                  f"{f'{top[0]}-{top[1]} {top[2] * 1e15:.2f}' if top else '-'} |")
     met = sum(t["met"] for t in tg)
     L += ["", f"## Targets: {met} of {len(tg)} met", "", "| target | cell | value | limit | met |", "|---|---|---|---|---|"]

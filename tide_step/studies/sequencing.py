@@ -241,6 +241,14 @@ def clamp_class(holds: list[dict], corner: str, sup_in: str = "VDDL", sup_out: s
     return "latched+pwrup" if held.get("pwrup") else "latched"
 
 
+CLAMP_CLASSES = ["lost", "latched", "latched+pwrup", "forced"]   # weakest first
+
+
+def weakest_clamp_class(classes) -> str:
+    """The weakest of clamp_class's classes (the one the cell promises over all corners)."""
+    return min(classes, key=CLAMP_CLASSES.index)
+
+
 def worst(summaries: dict[str, dict]) -> dict:
     """Worst over corners of each figure (None where no corner has it)."""
     out = {}
@@ -255,8 +263,7 @@ def worst(summaries: dict[str, dict]) -> dict:
     out["i_half_na"] = out["i_half"] * 1e9
     classes = {s["clamp_class"] for s in summaries.values() if "clamp_class" in s}
     if classes:   # the weakest class over the corners
-        order = ["lost", "latched", "latched+pwrup", "forced"]
-        out["clamp_class"] = min(classes, key=order.index)
+        out["clamp_class"] = weakest_clamp_class(classes)
     if "en_current" in out:
         out["en_current_na"] = out["en_current"] * 1e9
     return out

@@ -328,8 +328,13 @@ def sensitivities(text: str, cell: mc.Cell, devices: list[Device], corner: str, 
             {d.name: 0.0 for d in devices}
         hl = {d.name: dv(f"l:{d.name}") / math.log(W_STEP) if f"l:{d.name}" in res else 0.0 for d in devices}
         out[e or ""] = Sens(corner, v0, g, h, sig, hl, e or "")
-    worst = max(out.values(), key=lambda x: x.vmin0)
-    return replace(worst, edges=out if len(out) > 1 else {})
+    return replace(highest_vmin(out.values()), edges=out if len(out) > 1 else {})
+
+
+def highest_vmin(edges) -> "Sens":
+    """The edge of A that limits conversion: the one with the highest nominal Vmin (a sample converts when
+    both edges do)."""
+    return max(edges, key=lambda x: x.vmin0)
 
 
 # ------------------------------------------------------------------------------------------------ the step
@@ -362,6 +367,15 @@ class Model:
 
     def f(self, sc) -> float:
         return max(self.q(c, sc) - self.targets[c] for c in self.sens)
+
+    def worst_corner(self, sc=None) -> str:
+        """The corner whose predicted quantile is furthest above (least below) its target: the one f() is of."""
+        return max(self.sens, key=lambda c: self.q(c, sc or {}) - self.targets[c])
+
+    def worst_edge(self, corner: str, sc=None) -> "Sens":
+        """The edge of A whose predicted quantile at `corner` is the highest: the one q() is of."""
+        s = self.sens[corner]
+        return max(s.edges.values() or [s], key=lambda x: self.q_edge(x, corner, sc or {}))
 
 
 def snap(x: float, lo: float, grid: float = GRID) -> float:
@@ -657,8 +671,8 @@ def size_cell(cell: str, targets: dict[str, float], target_yield: float, samples
                                          "g": x.g, "h": x.h, "hl": x.hl} for e, x in s.edges.items()}}
                        for c, s in sens.items()}
         rec["predicted_margin"] = f_now
-        worst = max(sens, key=lambda c: model.q(c, {}) - targets[c])
-        wedge = max(sens[worst].edges.values() or [sens[worst]], key=lambda x: model.q_edge(x, worst, {}))
+        worst = model.worst_corner()
+        wedge = model.worst_edge(worst)
         decide = f"{next(iter(wedge.share()))}" + (f", A-{wedge.edge} edge" if wedge.edge else "")
         head = (f"{cell} [{method}] it {it}: yield {ystr}  area {b.area:.1f} um^2  Vmin0 "
                 + " ".join(f"{c} " + "/".join(f"{x.edge}{' ' if x.edge else ''}{x.vmin0:.3f}"
@@ -725,13 +739,19 @@ def confirm(cell: str, devices: list[Device], src_dir: Path, targets: dict[str, 
         return {"area": b.area, "sites": b.sites, "mc": {c: f.result() for c, f in futs.items()}}
 
 
+def rated_vddl_min(rated: dict[str, float]) -> float:
+    """The cell's plain vddl_min from the VDDL each corner is rated at: typ's; without typ the highest (the one
+    every rated corner converts at)."""
+    return rated["typ"] if "typ" in rated else max(rated.values())
+
+
 def write_variant(cell: str, res: Result, cells_dir: Path, rated: dict[str, float], confirmed: int | None = None) -> Path:
     from tide_step.layout import synth
     cdl = cells_dir / f"{cell}.cir"
     src = parse_cdl(cdl)[cell]
     opts = synth.cell_options(cdl, src)
     opts = {("supply_A" if k == "supply_a" else k): v for k, v in opts.items()}
-    opts["vddl_min"] = f"{rated['typ']:.2f}" if "typ" in rated else f"{min(rated.values()):.2f}"
+    opts["vddl_min"] = f"{rated_vddl_min(rated):.2f}"
     for c, v in rated.items():
         if c != "typ":
             opts[f"vddl_min_{c}"] = f"{v:.2f}"

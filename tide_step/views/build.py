@@ -290,13 +290,14 @@ def mc_lowest_vddl(report: Path, corner: str = "typ") -> dict[str, float]:
     return out
 
 
-def input_ranges(mc: dict[str, dict[str, float]], corner: str) -> dict[str, tuple]:
+def input_ranges(mc: dict[str, dict[str, float]], corner: str, corners: dict[str, tuple] | None = None
+                 ) -> dict[str, tuple]:
     """Level shifter -> (low, high, why) of its input_voltage_range: the low end is the Monte Carlo's lowest VDDL
-    of the corner (slow: the slow study; typ, fast and the VDDL sweep: the typ study), the high end the fast
-    corner's VDDL."""
-    from tide_step.charz import sim
+    of the corner (slow: the slow study; typ, fast and the VDDL sweep: the typ study), the high end the highest
+    VDDL of the characterised corners (the fast corner's; `corners` as liberty.supply_ranges)."""
+    from tide_step.views import liberty
     src = "slow" if corner == "slow" else "typ"
-    hi = max(c[2] for c in sim.CORNERS.values())
+    hi = liberty.supply_ranges(corners)["VDDL"][1]
     return {cell: (v, hi, f"low end = lowest VDDL at which the {src} Monte Carlo (reports/mc_study.md, extracted, "
                           f"99 % of 200 mismatch samples) converts; high end = the fast corner's VDDL")
             for cell, v in mc.get(src, {}).items()}

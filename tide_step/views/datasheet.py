@@ -415,7 +415,7 @@ def draw_summary(rows: list[dd.Summary]):
     pts = [r for r in rows if dd.finite(r.lowest_vddl) and dd.finite(r.tplh)]
     amax = max((r.area for r in pts), default=1.0)
     for r in pts:
-        d = max(r.tplh, r.tphl) * 1e3
+        d = dd.worst_delay(r) * 1e3
         ax.scatter([r.lowest_vddl], [d], s=20 + 380 * r.area / amax, marker="*" if r.kit else "o",
                    color="#d0492a" if r.kit else "#1f6fb4", alpha=0.6, edgecolors="black", linewidths=0.4,
                    gid=f"summary|{r.cell}")

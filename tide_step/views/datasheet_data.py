@@ -420,6 +420,11 @@ def summarise(cv: CellView, mc: dict, kit: bool = False, area: float | None = No
                    static_current(p) if p else None, p.lowest_vddl if p else None)
 
 
+def worst_delay(s: Summary) -> float:
+    """The worse (larger) of a summary's tPLH and tPHL (ns)."""
+    return max(s.tplh, s.tphl)
+
+
 def finite(x) -> bool:
     return x is not None and isinstance(x, (int, float)) and math.isfinite(x)
 

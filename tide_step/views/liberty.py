@@ -357,11 +357,19 @@ def _when(state: dict[str, int]) -> str:
     return "&".join(p if b else f"!{p}" for p, b in state.items())
 
 
-def _voltage_ranges() -> dict[str, tuple[float, float]]:
-    """Supply ranges of the characterised corners (typ, slow, fast)."""
-    vl = [c[2] for c in sim.CORNERS.values()]
-    vh = [c[3] for c in sim.CORNERS.values()]
+def supply_ranges(corners: dict[str, tuple] | None = None) -> dict[str, tuple[float, float]]:
+    """(lowest, highest) VDDL and VDDH over the characterised corners (sim.CORNERS: typ, slow, fast; or
+    `corners`, name -> (section, temperature, VDDL, VDDH))."""
+    cs = (sim.CORNERS if corners is None else corners).values()
+    vl = [c[2] for c in cs]
+    vh = [c[3] for c in cs]
     return {"VDDL": (min(vl), max(vl)), "VDDH": (min(vh), max(vh))}
+
+
+def index_limit(arcs: list, index: str) -> float:
+    """max_transition (index "slews") / max_capacitance ("loads") of a pin from the arcs characterised on it:
+    the largest index value every one of them covers (beyond it some table would be extrapolated)."""
+    return min(max(getattr(a, index)) for a in arcs)
 
 
 def clamp_hold(s: CellSpec) -> str:
@@ -416,6 +424,17 @@ def negative_energy_reason(supply: str, lowest: float, bound: float) -> str | No
     return None
 
 
+def lowest_energy(tables: dict[str, list[list[float]]]) -> float:
+    """The lowest value of an internal_power group's tables (pJ), the one negative_energy_reason must explain."""
+    return min(x for rows in tables.values() for r in rows for x in r)
+
+
+def input_charge_bound(v_supply: float, cin: tuple[float, float], v_input: float) -> float:
+    """negative_energy_reason's bound (pJ): V(supply) x Cin x V(input), Cin the larger of the pin's rise and fall
+    capacitance (pF): the input's own charge on either edge is at most that."""
+    return v_supply * max(cin) * v_input
+
+
 def _leak_value(x: float) -> float:
     return 0.0 if abs(x) < LEAK_RESOLUTION else x
 
@@ -447,7 +466,7 @@ def cell_text(ch: CellChar, tmpl_names: dict[tuple, str], vin: dict[str, tuple] 
     if s.kind == "tie":
         L += [f"{I}dont_touch : true;"]
     if s.level_shifter:
-        rng = _voltage_ranges()
+        rng = supply_ranges()
         src, dst = ("VDDL", "VDDH") if s.level_shifter == "LH" else ("VDDH", "VDDL")
         # the study's lowest VDDL is the input supply of an LH cell only (of an HL cell it is its output supply)
         lo, hi, why = ((vin or {}).get(s.name) if s.level_shifter == "LH" else None) or \
@@ -514,7 +533,7 @@ def cell_text(ch: CellChar, tmpl_names: dict[tuple, str], vin: dict[str, tuple] 
             L += [f"{I}  capacitance : {_f(r)};", f"{I}  rise_capacitance : {_f(r)};",
                   f"{I}  fall_capacitance : {_f(f)};"]
         if my:
-            L.append(f"{I}  max_transition : {_f(my[0].slews[-1])};")
+            L.append(f"{I}  max_transition : {_f(index_limit(my, 'slews'))};")
         L.append(f"{I}}}")
     for o in s.outputs:
         sup = s.pin_supply[o]
@@ -525,7 +544,7 @@ def cell_text(ch: CellChar, tmpl_names: dict[tuple, str], vin: dict[str, tuple] 
         if s.enable:
             L.append(f"{I}  /* isolation: {o} = {s.clamp} while {s.enable} = {s.enable_active} */")
         if my:
-            L.append(f"{I}  max_capacitance : {_f(my[0].loads[-1])};")
+            L.append(f"{I}  max_capacitance : {_f(index_limit(my, 'loads'))};")
         for a in my:
             key = (tuple(a.slews), tuple(a.loads))
             t = tmpl_names[key]
@@ -541,11 +560,11 @@ def cell_text(ch: CellChar, tmpl_names: dict[tuple, str], vin: dict[str, tuple] 
                       f"{I}    related_pg_pin : {sp};"]
                 ri, ci = _power_rows(len(a.slews)), _power_rows(len(a.loads))
                 sub = {k: [[tabs[k][i][j] for j in ci] for i in ri] for k in ("rise_power", "fall_power")}
-                lowest = min(x for v in sub.values() for r in v for x in r)
+                lowest = lowest_energy(sub)
                 if lowest < 0:
                     vv = supply_volts(ch.corner)
-                    cin = max(ch.cin.get(a.arc.pin, (0.0, 0.0)))
-                    why = negative_energy_reason(sp, lowest, vv[sp] * cin * vv[s.pin_supply[a.arc.pin]])
+                    bound = input_charge_bound(vv[sp], ch.cin.get(a.arc.pin, (0.0, 0.0)), vv[s.pin_supply[a.arc.pin]])
+                    why = negative_energy_reason(sp, lowest, bound)
                     if why is None:
                         raise ValueError(f"{s.name} {a.arc.pin}->{o} {ch.corner}: internal energy on {sp} down to "
                                          f"{lowest * 1e3:.2f} fJ, negative with no known reason")
