@@ -358,21 +358,47 @@ def test_layout_geometry_takes_the_stricter_rule_both_orders():
 
 
 # ---------------------------------------------------------------------------------------------- block STA
+SPEF = """*SPEF "IEEE 1481-1998"
+*DESIGN "tide_block"
+*DATE "-"
+*VENDOR "-"
+*PROGRAM "-"
+*VERSION "1"
+*DESIGN_FLOW "-"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET n1 0.001
+*CONN
+*I r1:Q O
+*I c21:A I
+*END
+"""   # 1 fF on the net into the probe cell
+
+
 def test_block_worst_setup_and_hold_slack(tmp_path):
-    """OpenSTA on a small routed-netlist case (tests/cases/sta_block): the worst setup slack is on the output
+    """OpenSTA on a small routed-netlist case (tests/cases/sta_block, its parasitics below): the worst setup slack is on the output
     port path, the worst hold slack on the register path through the probe cell; block.sta must report each
     (a best slack, or setup and hold exchanged, fails). Checked against report_checks of an own script."""
-    res = block.sta(CASES / "sta_block", ROOT / "views", tmp_path / "sta")
+    results = tmp_path / "results"
+    shutil.copytree(CASES / "sta_block", results)
+    (results / "6_final.spef").write_text(SPEF)
+    res = block.sta(results, ROOT / "views", tmp_path / "sta")
     kit_lib = block.KIT / "libs.ref/sg13g2_stdcell/lib"
     for corner, r in res.items():
         assert r["ok"] and r["probe_cell"] == "cclc_x1" and 0.1 < r["probe_delay"] < 2.0, r
         tcl = tmp_path / f"own_{corner}.tcl"
         tcl.write_text(f"""read_liberty {kit_lib / block.KIT_LIBS[corner]}
 read_liberty {ROOT / 'views' / f'tide_step_{corner}.lib'}
-read_verilog {CASES / 'sta_block/6_final.v'}
+read_verilog {results / '6_final.v'}
 link_design tide_block
-read_sdc {CASES / 'sta_block/6_final.sdc'}
-read_spef {CASES / 'sta_block/6_final.spef'}
+read_sdc {results / '6_final.sdc'}
+read_spef {results / '6_final.spef'}
 puts "SETUP_PATHS"
 report_checks -path_delay max -group_path_count 10 -endpoint_path_count 10 -digits 4
 puts "HOLD_PATHS"
