@@ -146,3 +146,96 @@ def test_unwritable_output_and_malformed_table(kit, tmp_path):
     broken.write_text("rules: [{name: M1.b}]\n")
     res = run("rules", "check", broken, kit)
     assert res.returncode == 2 and str(broken) in res.stderr
+
+
+def both(a, b):
+    """The two orders of a pair."""
+    return [(a, b), (b, a)]
+
+
+# ---------------------------------------------------------------- the stricter of the main and the extra deck
+def _rule(name, value, desc, deck, extra):
+    return rules.Rule(name, value, "um", "space", ("Metal1",), "", desc, f"{deck}.drc", 10, deck, extra)
+
+
+def _main(name, value, desc):
+    return _rule(name, value, desc, "main", {"json_key": name.replace(".", "_"), "json_line": 3, "read_line": 9,
+                                             "checked": {"main": "json"}})
+
+
+def _ext(name, value, desc):
+    return _rule(name, value, desc, "extra", {"message_value": value, "message_line": 20,
+                                              "checked": {"extra": "message"}})
+
+
+@pytest.mark.parametrize("desc, upper", [("Min. Metal1 space or notch", False), ("Max. LBE width", True),
+                                         ("Maximum Metal1 width", True), ("Metal1 maximum width", True),
+                                         ("Min. and max. Via1 width", False), ("EdgeSeal-Cont ring width", None),
+                                         ("Min. space to a maximal area", False)])
+def test_rule_sense_from_its_description(desc, upper):
+    assert rules.upper_bound(desc) is upper
+
+
+@pytest.mark.parametrize("desc, lo, hi, keep", [
+    ("Min. Metal1 space or notch", 0.17, 0.19, 0.19),      # a minimum: the larger is stricter
+    ("EdgeSeal-Cont ring width", 0.17, 0.19, 0.19),        # no bound word: a minimum
+    ("Max. LBE width", 1499.0, 1501.0, 1499.0),            # a maximum: the smaller is stricter
+    ("Metal1 maximum width", 1499.0, 1501.0, 1499.0)])
+def test_stricter_of_two_rule_values_both_orders(desc, lo, hi, keep):
+    for a, b in both(lo, hi):
+        assert rules.stricter(a, b, desc) == keep
+
+
+def test_stricter_sense_falls_back_to_the_extra_deck_description():
+    for a, b in both(4.0, 6.0):
+        assert rules.stricter(a, b, "GatPoly:filler width", "Max. GatPoly:filler width") == 4.0
+        assert rules.stricter(a, b, "GatPoly:filler width", "Min. GatPoly:filler width") == 6.0
+        assert rules.stricter(a, b, "Min. GatPoly:filler width", "Max. GatPoly:filler width") == 6.0   # main first
+
+
+@pytest.mark.parametrize("name, desc, main, extra, keep", [
+    ("M1.b", "Min. Metal1 space or notch", 0.18, 0.19, 0.19),   # minimum, the extra deck stricter
+    ("M1.b", "Min. Metal1 space or notch", 0.18, 0.17, 0.18),   # minimum, the main deck stricter
+    ("LBE.b", "Max. LBE width", 1500.0, 1499.0, 1499.0),        # maximum, the extra deck stricter
+    ("LBE.b", "Max. LBE width", 1500.0, 1501.0, 1500.0)])       # maximum, the main deck stricter
+def test_merge_keeps_the_stricter_deck(name, desc, main, extra, keep):
+    r = rules._merge(_main(name, main, desc), _ext(name, extra, desc), {}, {})
+    assert r.value == keep and r.deck == "main+extra"
+    assert r.extra["json_value"] == main and r.extra["message_value"] == extra
+    assert sorted(r.extra["conflicts"]) == sorted([f"message {extra:g}", f"json {main:g}"])
+
+
+def _kit_with_planted_rules(kit: Path, dst: Path, m1b: float, lbeb: float) -> Path:
+    """A copy of the kit's DRC decks whose extra deck also checks M1.b (a minimum, main deck 0.18) and LBE.b (a
+    maximum, main deck 1500) with the numbers given."""
+    drc = "libs.tech/klayout/tech/drc"
+    shutil.copytree(kit / drc, dst / drc, ignore=shutil.ignore_patterns("images", "docs"))
+    shutil.copy(kit / "libs.tech/klayout/tech/sg13g2.lyp", dst / "libs.tech/klayout/tech/sg13g2.lyp")
+    deck = dst / drc / "rule_decks/sg13g2_maximal.drc"
+    deck.write_text(deck.read_text(encoding="utf-8") + f"""
+-> do
+    Metal1.dup
+end.().output("M1.b", "Min. Metal1 space or notch = {m1b:g}")
+-> do
+    LBE.dup
+end.().output("LBE.b", "Max. LBE width = {lbeb:g}")
+""", encoding="utf-8")
+    return dst
+
+
+@pytest.mark.parametrize("m1b, lbeb, want_m1b, want_lbeb", [(0.19, 1499, 0.19, 1499.0),   # extra deck stricter
+                                                             (0.17, 1501, 0.18, 1500.0)])  # main deck stricter
+def test_extract_keeps_the_stricter_deck_on_a_planted_kit(kit, tmp_path, m1b, lbeb, want_m1b, want_lbeb):
+    base = rules.extract(kit)
+    assert (base["M1.b"].value, base["M1.b"].deck, base["LBE.b"].value, base["LBE.b"].deck) == \
+        (0.18, "main", 1500.0, "main")
+    copy_ = _kit_with_planted_rules(kit, tmp_path / "kit", m1b, lbeb)
+    out = tmp_path / "rules.yaml"
+    p = subprocess.run([str(TIDE_STEP), "rules", "extract", copy_, "-o", out], capture_output=True, text=True,
+                       timeout=300)
+    assert p.returncode == 0, p.stderr
+    t = rules.load(out)
+    assert (t["M1.b"].value, t["LBE.b"].value) == (want_m1b, want_lbeb)
+    assert t["M1.b"].deck == t["LBE.b"].deck == "main+extra"
+    assert "main+extra 2;" in p.stdout
+    assert sorted(t["M1.b"].extra["conflicts"]) == sorted(["json 0.18", f"message {m1b:g}"])
