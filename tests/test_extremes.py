@@ -294,9 +294,10 @@ SPEF = """*SPEF "IEEE 1481-1998"
 
 
 def test_block_worst_setup_and_hold_slack(tmp_path):
-    """OpenSTA on a small routed-netlist case (tests/cases/sta_block, its parasitics below): the worst setup slack is on the output
-    port path, the worst hold slack on the register path through the probe cell; block.sta must report each
-    (a best slack, or setup and hold exchanged, fails). Checked against report_checks of an own script."""
+    """OpenSTA on a small routed-netlist case (tests/cases/sta_block, its parasitics above): the worst setup
+    slack is on the output port path, the worst hold slack on the register path through the probe cell; block.sta
+    must report each (a best slack, or setup and hold exchanged, fails). Checked against report_checks of an own
+    script."""
     results = tmp_path / "results"
     shutil.copytree(CASES / "sta_block", results)
     (results / "6_final.spef").write_text(SPEF)

@@ -127,12 +127,13 @@ def test_worst_of_corners_decides_the_figure_in_both_orders(tmp_path):
     whichever corner it is, just inside at every corner it is met; the measured value shown is the worse one."""
     from tide_step.studies import sequencing as S
     root = _root(tmp_path)
-    e = {"issue": 29, "what": "{cell} rail distance, worst of corners", "target": "<= 0.10", "cells": ["a_x1"],
+    e = {"issue": 1, "what": "{cell} rail distance, worst of corners", "target": "<= 0.10", "cells": ["a_x1"],
          "measure": {"json": "reports/power_sequencing.json", "path": ["cells", "{cell}", "worst", "rail"]},
          "limit": {"op": "<=", "value": 0.10}, "command": "make sequencing"}
     for fine, other, met in ((0.05, 0.11, False), (0.05, 0.09, True)):
         for a, b in ((fine, other), (other, fine)):
             per = {"typ": {"i_half": 1e-10, "rail": a}, "slow": {"i_half": 2e-10, "rail": b}}
-            (root / "reports/power_sequencing.json").write_text(json.dumps({"cells": {"a_x1": {"worst": S.worst(per)}}}))
+            doc = {"cells": {"a_x1": {"worst": S.worst(per)}}}
+            (root / "reports/power_sequencing.json").write_text(json.dumps(doc))
             r = figures.rows([e], root)[0]
             assert r.met is met and r.measured == str(other), (a, b, r)
