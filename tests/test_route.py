@@ -72,12 +72,12 @@ def test_backjumping_finds_the_chronological_first_assignment(tmp_path, monkeypa
     real = route._Ctx.search
 
     def spy(self, need, assign):
-        n0 = route.NODES[0]
+        n0 = route.nodes()
         try:
             r = real(self, need, assign)
         except route._Budget:
             r = "budget"
-        seen.append((self, list(need), r, route.NODES[0] - n0))
+        seen.append((self, list(need), r, route.nodes() - n0))
         if r == "budget":
             raise route._Budget
         return r
@@ -104,9 +104,9 @@ def test_backjumping_finds_the_chronological_first_assignment(tmp_path, monkeypa
 def test_cmlc_x4_synthesises_within_the_node_budget(tmp_path):
     r, t, geo = synth.load_context(RULES, TMPL)
     sub = parse_cdl(ROOT / "cells/cmlc_x4.cir")["cmlc_x4"]
-    n0 = route.NODES[0]
+    n0 = route.nodes()
     res = synth.synth_cell(sub, r, t, geo, tmp_path, png=False)
-    used = route.NODES[0] - n0
+    used = route.nodes() - n0
     # MP2 1.2, MN2 2.4, output chain 1.2/1.5-INV2-INV4 (43 sites with one INV4 on Q, f77556f; 39 with the old
     # sizes before the weighted placer)
     assert res.gds.is_file() and res.sites == 36
@@ -228,3 +228,40 @@ def test_one_half_cell_moves_the_long_clamp_off_the_row_end(tmp_path):
     assert cols[k].n.dev == "MNE" and cols[k + 1].n.dev == "MNB1" and cols[k].n.right == cols[k + 1].n.left == "NE"
     assert synth._drawn_sites(got, rt2, t) <= synth._drawn_sites(pls, rt, t)
     assert estimate(rt2.m1, rt2.m2, weights, sup, phases) < 0.85 * estimate(rt.m1, rt.m2, weights, sup, phases)
+
+
+def test_router_node_count_is_per_thread(tmp_path):
+    """route.nodes() counts the calling thread's search nodes only: a cell routed in another thread moves
+    that thread's count, never this one's."""
+    import threading
+    r, t, geo = synth.load_context(RULES, TMPL)
+    sub = parse_cdl(ROOT / "cells/cclc_x1.cir")["cclc_x1"]
+    seen = {}
+
+    def other():
+        n0 = route.nodes()
+        synth.synth_cell(sub, r, t, geo, tmp_path / "other", png=False)
+        seen["other"] = route.nodes() - n0
+    mine = route.nodes()
+    th = threading.Thread(target=other)
+    th.start()
+    th.join()
+    assert seen["other"] > 0
+    assert route.nodes() == mine
+
+
+def test_a_cell_synthesised_among_other_threads_is_the_lone_cell(tmp_path):
+    """mc synthesises a stale layout inside the study's thread pool, so several cells may be placed and routed
+    by threads of one process at once. Each must come out byte for byte as when drawn alone (the sign-off's
+    layout): with one node count shared by the threads, cclc_x2's placement search ran out of its caps early
+    and turned the input inverter's PMOS round."""
+    from concurrent.futures import ThreadPoolExecutor
+    r, t, geo = synth.load_context(RULES, TMPL)
+    alone = synth.synth_all([ROOT / "cells/cclc_x2.cir"], r, t, geo, tmp_path / "alone", png=False)[0]
+    names = ["cclc_x1", "cclc_x2", "cclc_x4", "tgblc_x1"]
+
+    def one(n):
+        return synth.synth_all([ROOT / f"cells/{n}.cir"], r, t, geo, tmp_path / "pool", png=False)[0]
+    with ThreadPoolExecutor(len(names)) as ex:
+        got = {c.name: c for c in ex.map(one, names)}
+    assert got["cclc_x2"].gds.read_bytes() == alone.gds.read_bytes()

@@ -5,6 +5,7 @@ Metal2 pieces on one track keep M2.b apart. Output: rectangles per layer plus pi
 from __future__ import annotations
 
 import itertools
+import threading
 from dataclasses import dataclass, field
 
 from tide_step.errors import UserError
@@ -311,7 +312,19 @@ class _Budget(Exception):
     pass
 
 
-NODES = [0]   # search nodes spent by this process (the placement search caps its early passes with it)
+class _Nodes(threading.local):
+    count = 0
+
+
+_NODES = _Nodes()
+
+
+def nodes() -> int:
+    """Search nodes spent so far by the calling thread (the placement search caps its passes with the difference
+    of two readings). Per thread: a cell synthesised in one thread while others route (mc synthesises a stale
+    layout inside the study's thread pool) must see only its own nodes, or its caps run out early by however far
+    the other threads got, and the layout depends on the scheduling."""
+    return _NODES.count
 
 
 class _Ctx:
@@ -444,7 +457,7 @@ class _Ctx:
         return self._cbj(need, 0, assign)[0]
 
     def _cbj(self, need, i, assign):
-        NODES[0] += 1
+        _NODES.count += 1
         self.budget -= 1
         if self.budget < 0:
             raise _Budget

@@ -226,7 +226,7 @@ def _cheapest(combos, per_dom, s_, first, t, geo, cell, pins, quick, weights, pi
         return pc < pb - 1e-6 * pb or (abs(pc - pb) <= 1e-6 * pb and c[0] < b[0])
     best, best_c = first, cost(*first)
     narrow = best_c[0]
-    start, n = _route.NODES[0], 0
+    start, n = _route.nodes(), 0
     def short(ix):
         return any(per_dom[k][i].stats.get("short") for k, i in enumerate(ix))
     wsum = lambda ix: sum(per_dom[k][i].stats.get("weighted", 0) for k, i in enumerate(ix))   # noqa: E731
@@ -240,10 +240,10 @@ def _cheapest(combos, per_dom, s_, first, t, geo, cell, pins, quick, weights, pi
     light = sorted((ix for ix in same if short(ix)), key=wsum)[:pick]
     tries = [ix for pair in itertools.zip_longest(light, rest) for ix in pair if ix is not None]
     for ix in tries:
-        if n >= 2 * pick or _route.NODES[0] - start > extra:
+        if n >= 2 * pick or _route.nodes() - start > extra:
             break
         for pls in _alignments([per_dom[k][i] for k, i in enumerate(ix)], t.grid, keep=2):
-            if n >= 2 * pick or _route.NODES[0] - start > extra:
+            if n >= 2 * pick or _route.nodes() - start > extra:
                 break
             if [id(p) for p in pls] == [id(p) for p in first[0]]:
                 continue
@@ -370,9 +370,9 @@ def _lightest(tries, sub, t, geo, pins, weights, phases, cap: int, best, best_e:
     from tide_step.layout import route as _route
     from tide_step.layout.wirecap import estimate
     sup = set(t.rails)
-    start = _route.NODES[0]
+    start = _route.nodes()
     for pl in tries:
-        if _route.NODES[0] - start > extra:
+        if _route.nodes() - start > extra:
             break
         if -(-pl.width // t.site_w) > cap or pl is skip:
             continue
@@ -411,7 +411,7 @@ def _first_routable(per_dom, t, geo, cell: str, pins: tuple[str, ...], per_width
     plain = [ix for ix in combos if all(per_dom[k][i].stats.get("plain") for k, i in enumerate(ix))]
     plain.sort(key=lambda ix: (sites(ix), sum(per_dom[k][i].stats["rank"] for k, i in enumerate(ix)), ix))
     from tide_step.layout import route as _route
-    start = _route.NODES[0]
+    start = _route.nodes()
     err, tried, full = None, 0, 0
     spill = None   # (drawn sites, placement sites, (pls, rt)): the first wiring that drew wider than its placement
 
@@ -427,14 +427,14 @@ def _first_routable(per_dom, t, geo, cell: str, pins: tuple[str, ...], per_width
     for s_ in sorted({sites(ix) for ix in combos}):
         if spill is not None and spill[0] <= s_:
             break   # nothing narrower drew within its sites: the kept one is the narrowest
-        if _route.NODES[0] - start > early:
+        if _route.nodes() - start > early:
             break   # the early passes have had their share of the search: go to the last resort
         n = 0
         for ix in combos:
             if sites(ix) != s_ or n >= per_width:
                 continue
             for pls in _alignments([per_dom[k][i] for k, i in enumerate(ix)], t.grid, keep=3):
-                if _route.NODES[0] - start > early:
+                if _route.nodes() - start > early:
                     break
                 n += 1
                 tried += 1
@@ -447,7 +447,7 @@ def _first_routable(per_dom, t, geo, cell: str, pins: tuple[str, ...], per_width
                 if got:
                     return got
         for ix in [ix for ix in plain if sites(ix) == s_][:plain_per_width]:
-            if full >= tries or _route.NODES[0] - start > early:
+            if full >= tries or _route.nodes() - start > early:
                 break
             full += 1
             tried += 1
@@ -466,7 +466,7 @@ def _first_routable(per_dom, t, geo, cell: str, pins: tuple[str, ...], per_width
     # (domains not lined up: both start at the cell's left edge)
     for ix in sorted(plain, key=lambda ix: (max(per_dom[k][i].width for k, i in enumerate(ix)),
                                             tuple(per_dom[k][i].stats["rank"] for k, i in enumerate(ix)))):
-        if full >= 2 * tries or _route.NODES[0] - start > total:
+        if full >= 2 * tries or _route.nodes() - start > total:
             break
         full += 1
         tried += 1
@@ -475,7 +475,7 @@ def _first_routable(per_dom, t, geo, cell: str, pins: tuple[str, ...], per_width
             return pls, route(pls, t, geo, cell, pins, budget=None, all_orders=True, weights=weights)
         except UserError as e:
             err = e
-    raise UserError(f"{err} (tried {tried} placements, {_route.NODES[0] - start} router search nodes; "
+    raise UserError(f"{err} (tried {tried} placements, {_route.nodes() - start} router search nodes; "
                     f"the search stops after {total})")
 
 
