@@ -15,6 +15,7 @@ from tide_step.netlist import MODELS, Subckt
 
 STEP = 5e-9
 EDGE = 50e-12
+TMAX = 100e-12     # the largest time step: the check reads settled levels 4.8 ns after each 50 ps edge
 
 
 @dataclass
@@ -93,7 +94,7 @@ Vl vddl 0 {vddl}
 {chr(10).join(src)}
 {sim.instance(text, sub.name, nets)}
 Cl y 0 {load}
-.tran 10p {len(seq) * STEP:.4g}
+.tran 10p {len(seq) * STEP:.4g} 0 {TMAX:.3g}
 .control
 run
 {meas}

@@ -317,6 +317,13 @@ def sweep_cells(items, report: Path) -> dict[str, list]:
 CACHE_VERSION = 4   # bump when the benches or the measurements change
 
 
+def source_fingerprint(spice: str) -> str:
+    """What a cell's Liberty numbers depend on besides the corner: the extracted netlist as simulated (sim.extract,
+    capacitors in canonical order) and the characterisation's version (CACHE_VERSION); sha256, 16 hex."""
+    import hashlib
+    return f"v{CACHE_VERSION}-" + hashlib.sha256(_canonical(spice).encode()).hexdigest()[:16]
+
+
 def _canonical(spice: str) -> str:
     """Magic writes the coupling capacitors in a different order (and numbering) on each run: the key uses
     them as a sorted list of (nodes, value), the rest of the netlist as it is."""
@@ -444,7 +451,7 @@ def characterise(items, corners: list[str], work: Path, jobs: int = 4, table: in
                 ads = [results[(corner, spec.name, a.pin + ">" + a.out)] for a in liberty.arcs(spec)]
                 st = results[(corner, spec.name, "leak")]
                 chars.append(liberty.CellChar(spec, corner, ads, st["leak"], st["cin"],
-                                              secs.get((corner, spec.name), 0.0)))
+                                              secs.get((corner, spec.name), 0.0), source_fingerprint(spice[spec.name])))
             else:
                 chars.append(liberty.CellChar(spec, corner, [], []))
         out[corner] = chars

@@ -322,6 +322,18 @@ class CellChar:
     leak: list[tuple[dict[str, int], dict[str, float]]]      # input state -> nW per supply
     cin: dict[str, tuple[float, float]] = field(default_factory=dict)   # pin -> (rise, fall) pF
     seconds: float = 0.0
+    source: str = ""      # fingerprint of what was characterised (views.build.source_fingerprint), "" if nothing
+
+
+def content_fingerprint(group_lines: list[str]) -> str:
+    """sha256 (16 hex) of a cell group's text without its source line: a number changed by hand after the
+    characterisation no longer matches the group's recorded fingerprint."""
+    import hashlib
+    body = "\n".join(ln for ln in group_lines if not ln.lstrip().startswith(SOURCE_TAG))
+    return hashlib.sha256(body.encode()).hexdigest()[:16]
+
+
+SOURCE_TAG = "/* source:"
 
 
 # ----------------------------------------------------------------------------------------------------------
@@ -574,6 +586,9 @@ def cell_text(ch: CellChar, tmpl_names: dict[tuple, str], vin: dict[str, tuple] 
                 L.append(f"{I}  }}")
         L.append(f"{I}}}")
     L.append("  }")
+    # what the numbers were measured on and the group's own text: tests/test_library.py recomputes both
+    # (the netlist from a fresh synthesis and extraction of the cell's source, the text from the file)
+    L.insert(1, f"{I}{SOURCE_TAG} netlist {ch.source or 'none (no devices)'}; content {content_fingerprint(L)} */")
     return L
 
 
