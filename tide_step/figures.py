@@ -23,8 +23,8 @@ next heading of the same level), the first table whose header has every column n
 -> 1.01; "620 ± 24.9" -> 620). `measure: {json: FILE, path: [key, ...]}` reads a JSON value instead.
 `measure: {file: FILE, pattern: REGEX}` reads a sentence: the value is the ratio of the regex's first two
 groups (e.g. synth wall time / DRC run time). `measure: {signoff: "{cell}"}` is "pass" when reports/signoff.md gives the cell 0 DRC markers, LVS match,
-template ok (when the column exists) and no truth-table failure, else "fail" (compare with
-`limit: {op: "==", value: pass}`). An entry without `measure` is "not measured" (a figure whose report
+template ok (when the column exists), no truth-table failure and no kit XOR `EQUAL` (when that column exists),
+else "fail" (compare with `limit: {op: "==", value: pass}`). An entry without `measure` is "not measured" (a figure whose report
 does not exist yet); `report: FILE` then names the file that will hold it.
 
 A figure is met only when its value was measured and meets `limit` (`op` one of <=, <, >=, >, ==, abs<=). Every
@@ -124,7 +124,8 @@ def measure(spec: dict | None, root: Path) -> tuple[object | None, str, str]:
                     drc = next((v for k, v in r.items() if k.lower().startswith("drc")), "")
                     ok = (drc.split(" ")[0] == "0" and r.get("LVS") == "match"
                           and r.get("template", "ok").startswith("ok")
-                          and not next((v for k, v in r.items() if k.startswith("truth")), "").startswith("FAIL"))
+                          and not next((v for k, v in r.items() if k.startswith("truth")), "").startswith("FAIL")
+                          and not r.get("kit XOR", "").startswith("EQUAL"))
                     text = f"DRC {drc}, LVS {r.get('LVS')}" + (f", template {r['template']}" if "template" in r else "")
                     return ("pass" if ok else "fail"), text, "reports/signoff.md"
         return None, f"not measured ({cell} not in reports/signoff.md)", "reports/signoff.md"

@@ -1,5 +1,6 @@
 """Sign-off of synthesized cells with the kit's own decks: one DRC run over all cells placed apart,
-LVS per cell (in parallel), and the abutment rows; writes reports/signoff.md."""
+LVS per cell (in parallel), and the abutment rows; every cell's diffusion, poly and first metal XORed with
+the kit's own cells (xor.py); writes reports/signoff.md."""
 from __future__ import annotations
 
 import argparse
@@ -15,7 +16,7 @@ import klayout.db as db
 from tide_step.charz import sim
 from tide_step.layout import synth
 from tide_step.netlist import parse_cdl
-from tide_step.signoff import abut, check, truth
+from tide_step.signoff import abut, check, truth, xor
 
 
 @dataclass
@@ -30,6 +31,7 @@ class CellSignoff:
     truth: str = "n/a"   # truth table on the Magic-extracted netlist at typ
     template: list[str] = field(default_factory=list)   # differences from the row template (abut.py)
     synth_error: str = ""   # why the cell could not be synthesised (it then has no layout to sign off)
+    kit_xor: xor.Verdict | None = None   # Activ/GatPoly/Metal1 against every kit cell (equal = a failure)
 
 
 def _load(gds: Path) -> db.Layout:
@@ -58,12 +60,19 @@ def gallery(cells: list[Path], out: Path, top: str, pitch: int = 8000) -> dict[s
 
 
 def markers_by_cell(lyrdb: Path, boxes: dict[str, db.Box]) -> dict[str, dict[str, int]]:
+    """Marker counts per gallery cell and rule. The kit's deck runs hierarchically: a marker found inside one
+    placed cell is reported in that cell, in its own coordinates, and counts for it by name; a marker reported
+    in the top cell counts for the cell whose placed box it meets ('?' when none)."""
     import klayout.rdb as rdb
     r = rdb.ReportDatabase("")
     r.load(str(lyrdb))
     out: dict[str, dict[str, int]] = {n: {} for n in boxes}
     for item in r.each_item():
         rule = r.category_by_id(item.category_id()).name()
+        where = r.cell_by_id(item.cell_id()).name()
+        if where in boxes:
+            out[where][rule] = out[where].get(rule, 0) + 1
+            continue
         bb = None
         for v in item.each_value():
             g = v.box() if v.is_box() else (v.polygon().bbox() if v.is_polygon() else
@@ -186,6 +195,10 @@ def main(argv: list[str] | None = None) -> int:
     srcs = {s.name: s for s in synth.collect(a.cells)}
     for n, c in res.items():   # every rail, tap strip, VDDL track, NWell/pSD/ThickGateOx edge against the template
         c.template = abut.check_gds(out / f"{n}.gds", t, synth.wants_taps(synth.cell_options(srcs[n].path, srcs[n])))
+    t0 = time.perf_counter()
+    for n, v in xor.check(gds).items():   # no cell may equal a kit cell (diffusion, poly, first metal)
+        res[n].kit_xor = v
+    xor_s = time.perf_counter() - t0
     sd = a.build / "signoff"
     sd.mkdir(parents=True, exist_ok=True)
     boxes = gallery(gds, sd / "gallery.gds", "tide_gallery")
@@ -221,15 +234,17 @@ def main(argv: list[str] | None = None) -> int:
     cmp_rows = compare_with_kit_inverter(out / "inv_lv_x1.gds", Path("cells/inv_lv_x1.cir"), sd / "cmp")
     for n, why in failed.items():
         res[n] = CellSignoff(n, 0, 0.0, 0.0, synth_error=why)
-    write_report(a.report, res, drc, drc_s, ab, ab_s, t, cmp_rows, synth_wall, a.j)
-    bad = [n for n, c in res.items() if c.drc_markers or not c.lvs or c.truth.startswith("FAIL") or c.template] \
+    write_report(a.report, res, drc, drc_s, ab, ab_s, t, cmp_rows, synth_wall, a.j, xor_s)
+    bad = [n for n, c in res.items() if c.drc_markers or not c.lvs or c.truth.startswith("FAIL") or c.template
+           or (c.kit_xor and c.kit_xor.equal)] \
         + (["abutment"] if not ab.clean else [])
     for c in res.values():
         for d in c.template:
             print(f"signoff: template: {d}", file=sys.stderr)
     print(f"signoff: {len(res)} cells, DRC markers {drc.total}, LVS fails "
           f"{sum(not c.lvs for c in res.values())}, template differences {sum(len(c.template) for c in res.values())}, "
-          f"abutment markers {ab.total}; report {a.report}")
+          f"abutment markers {ab.total}, equal to a kit cell "
+          f"{sum(bool(c.kit_xor and c.kit_xor.equal) for c in res.values())}; report {a.report}")
     return 1 if bad else 0
 
 
@@ -262,7 +277,25 @@ def compare_with_kit_inverter(our_gds: Path, our_cdl: Path, work: Path) -> list[
     return rows
 
 
-def write_report(path: Path, res, drc, drc_s, ab, ab_s, t, cmp_rows=(), synth_wall=None, jobs=1) -> None:
+def kit_xor_line(res: dict[str, CellSignoff], secs: float | None = None) -> str:
+    """The report's verdict on copies of kit cells: 'no cell equal to a kit cell (N kit cells compared)', or
+    the cells that are."""
+    vs = [c.kit_xor for c in res.values() if c.kit_xor is not None]
+    if not vs:
+        return "Kit cells: no cell compared."
+    n_kit = vs[0].compared
+    eq = [v for v in vs if v.equal]
+    how = (f"Activ, GatPoly and Metal1 of each of the {len(vs)} cells XORed with every cell of the kit's "
+           f"standard-cell library and the level shifters and logic cells of its IO library, flattened, under all "
+           f"8 orientations (tide_step/signoff/xor.py{f'; {secs:.1f} s' if secs is not None else ''})")
+    if eq:
+        return (f"Kit cells: FAIL: {len(eq)} cell(s) equal to a kit cell ({n_kit} kit cells compared): "
+                + "; ".join(f"{v.cell} = {', '.join(f'{k} ({o})' for k, o in v.equal)}" for v in eq) + f". {how}.")
+    return f"Kit cells: no cell equal to a kit cell ({n_kit} kit cells compared). {how}."
+
+
+def write_report(path: Path, res, drc, drc_s, ab, ab_s, t, cmp_rows=(), synth_wall=None, jobs=1,
+                 xor_s=None) -> None:
     lines = ["# Sign-off of every cell", "",
              "Written by `make signoff` (`python -m tide_step.signoff --rules rules/sg13g2.yaml "
              "--template tmpl/two_rail.yaml`). DRC: the kit's run_drc.py, extra rules on, --no_density, all cells "
@@ -271,16 +304,19 @@ def write_report(path: Path, res, drc, drc_s, ab, ab_s, t, cmp_rows=(), synth_wa
              "Template: every rail, tap strip, the VDDL Metal2 track and the NWell, pSD and ThickGateOx bands of the "
              "cell compared with the template geometrically (tide_step/signoff/abut.py: prBoundary, full-width coverage, "
              "exact match at the cell edges and outside the row).", "",
-             "| cell | sites | area um^2 | DRC markers | LVS | template | truth table (extracted, typ) | synth s |",
-             "|---|---|---|---|---|---|---|---|"]
+             kit_xor_line(res, xor_s), "",
+             "| cell | sites | area um^2 | DRC markers | LVS | template | truth table (extracted, typ) | "
+             "kit XOR | synth s |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for n in sorted(res):
         c = res[n]
         if c.synth_error:
-            lines.append(f"| {n} | - | - | not synthesised | - | - | - | - |")
+            lines.append(f"| {n} | - | - | not synthesised | - | - | - | - | - |")
             continue
         tm = "ok" if not c.template else f"FAIL: {len(c.template)} differences ({c.template[0].split(': ', 1)[1]})"
+        kx = "-" if c.kit_xor is None else c.kit_xor.text
         lines.append(f"| {n} | {c.sites} | {c.area:.2f} | {c.drc_markers}{' (' + c.drc_rules + ')' if c.drc_rules else ''} "
-                     f"| {'match' if c.lvs else 'MISMATCH'} | {tm} | {c.truth} | {c.synth_s:.3f} |")
+                     f"| {'match' if c.lvs else 'MISMATCH'} | {tm} | {c.truth} | {kx} | {c.synth_s:.3f} |")
     fails = [c for c in res.values() if c.synth_error]
     if fails:
         lines += ["", "Not synthesised (the cell has no layout, so no gate can pass): "

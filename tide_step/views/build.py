@@ -178,7 +178,8 @@ def write_lef(cells: list[tuple[Path, Subckt]], t: Template, path: Path) -> None
 # ----------------------------------------------------------------------------------------------------------
 def signed_off(report: Path) -> dict[str, bool] | None:
     """cell -> signed off, from the sign-off report's table (columns found by their header): DRC markers 0,
-    LVS `match`, and a truth-table column, when the report has one, not failing. None if no report."""
+    LVS `match`, and the truth-table, template and kit XOR columns, when the report has them, not failing
+    (a cell equal to a kit cell is not signed off). None if no report."""
     if not report.is_file():
         return None
     out: dict[str, bool] = {}
@@ -197,8 +198,10 @@ def signed_off(report: Path) -> dict[str, bool] | None:
         drc = next((v for k, v in row.items() if k.startswith("drc")), "")
         truth = next((v for k, v in row.items() if k.startswith("truth")), "pass")
         tmpl = next((v for k, v in row.items() if k.startswith("template")), "ok")
+        kit = row.get("kit xor", "distinct")
         out[row["cell"]] = (drc.split(" ")[0] == "0" and row["lvs"] == "match"
-                            and not truth.lower().startswith("fail") and tmpl.lower().startswith("ok"))
+                            and not truth.lower().startswith("fail") and tmpl.lower().startswith("ok")
+                            and not kit.lower().startswith("equal"))
     return out
 
 

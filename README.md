@@ -47,6 +47,8 @@ Both need Python 3.11, ngspice, magic, netgen, klayout and sta on PATH, the kit 
     python -m tide_step.circuits.upconv --write-cells      # cells/{cclc,tgblc,tgblcg,spblc,cmlc}[_iso]_x{1,2,4}.cir from the chosen sizes
 
 Bad input (a gate length below Gat.a/Gat.a3/Gat.a4 of the rule table, a cell defined twice, a missing file,
+a `.SUBCKT` port order that differs from its `*.PININFO`, disagrees with the `*.TIDE function=` or is not the
+library's (inputs, outputs, then VDDL VDDH VSS; the kit's LVS pairs pins by name and would not see it),
 `--samples 0`, a template the cells do not follow, a supply out of range, ...) ends with exit code 2 and one
 line naming the file, line, option or rule. Outputs are written to temporary names and renamed when complete: a
 failed run leaves no GDS, LEF or result that looks valid.
@@ -63,7 +65,8 @@ characterised up to 3.6 V (its fast corner, 3.3 V + 10 %), and so is the project
 highest VDDH taken. `size` then keeps its targets between 0.3 V and 1.1 x the corner's nominal VDDL.
 
 `make` runs `rules`, `sizing` (it writes cells/<topo>_lv_x1.cir) and `signoff` first, then the studies that only read the signed-off cells side by side (up to MAIN_JOBS=3 at once; `views` after `study`, `datasheets` and `block` after `views`), and `figures` last: `rules` (extract + check the table), `signoff` (synth of every cell in cells/, one kit
-DRC run over all of them, kit LVS per cell, abutment rows, reports/signoff.md), `quality` (per converter: area,
+DRC run over all of them, kit LVS per cell, abutment rows, the XOR of every cell's diffusion, poly and first metal
+with the kit's own cells, reports/signoff.md), `quality` (per converter: area,
 Metal1/Metal2 wire length per net, largest coupling caps, extracted vs schematic delay, against the kit's
 sg13g2_LevelUp extracted; reports/layout_quality.md and .json with every layout-quality target met or not), `converters` (benches of
 the level converters against sg13g2_LevelUp, reports/level_converters.md), `study` (the 200-sample Monte
@@ -138,7 +141,8 @@ there) and `tide_step.v`. Tables: 4x4 (slew x load) at typ, 3x3 at slow, fast an
 ## Layout of the repository
 
     tide_step/rules.py             rule table from the kit deck (main deck + JSON, extra deck sg13g2_maximal.drc)
-    tide_step/netlist.py           CDL reader/writer
+    tide_step/netlist.py           CDL reader/writer; the library's port order (check_ports: .SUBCKT = *.PININFO order,
+                                   directions from the function, inputs, outputs, then VDDL VDDH VSS)
     tide_step/template.py          row template (tmpl/two_rail.yaml), checked against the rule table
     tide_step/figures.py           reports/open_figures.md from reports/targets.yaml (format in its docstring)
     tide_step/supply.py            the allowed VDDL/VDDH ranges (devices' ratings, input below output) and their one check
@@ -155,6 +159,9 @@ there) and `tide_step.v`. Tables: 4x4 (slew x load) at typ, 3x3 at slow, fast an
     tide_step/signoff/run.py       sign-off of every cell, abutment rows, reports/signoff.md (python -m tide_step.signoff)
     tide_step/signoff/abut.py      every cell's rails, tap strips, VDDL track, NWell/pSD/ThickGateOx compared with the template
     tide_step/signoff/truth.py     truth tables on extracted netlists
+    tide_step/signoff/xor.py       every cell's Activ/GatPoly/Metal1 XORed with every kit standard cell and the IO
+                                   library's level shifters and logic cells (8 orientations): no cell may equal one
+                                   (python -m tide_step.signoff.xor build/cells/*.gds)
     tide_step/charz/sim.py         ngspice with the kit's models
     tide_step/charz/benches.py     level-converter benches (transient, enable arcs, clamp, DC points, lowest VDDL)
     tide_step/charz/tables.py      characterisation of the Liberty tables (ngspice, self-checked)
