@@ -113,7 +113,7 @@ def test_unroutable_net_is_named(tmp_path):
     # a net joining every source/drain of a wide stack needs more Metal2 tracks than the lv half has
     devs = "".join(f"MN{i} n{i} g{i} VSS VSS sg13_lv_nmos W=0.4u L=0.13u\nMP{i} n{(i + 1) % 9} g{i} VDDL VDDL "
                    f"sg13_lv_pmos W=0.4u L=0.13u\n" for i in range(9))
-    err = _bad(tmp_path, "* t\n.SUBCKT c1 VDDL VDDH VSS\n" + devs + ".ENDS\n")
+    err = _bad(tmp_path, "* t\n.SUBCKT c1 VDDL VDDH VSS\n*.PININFO VDDL:P VDDH:P VSS:G\n" + devs + ".ENDS\n")
     assert "cannot be routed" in err and "c1" in err
 
 

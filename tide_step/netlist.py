@@ -64,6 +64,8 @@ class Subckt:
     instances: list[Instance] = field(default_factory=list)
     path: Path = field(default=Path(), compare=False)
     line: int = field(default=0, compare=False)
+    pininfo: list[str] = field(default_factory=list, compare=False)   # the *.PININFO pins, in their order
+    pininfo_line: int = field(default=0, compare=False)
 
     def nets(self) -> set[str]:
         out = set(self.pins)
@@ -149,6 +151,7 @@ def parse_cdl(path: Path) -> dict[str, Subckt]:
         if head == "*.PININFO":
             if cur is None:
                 continue  # stray comment outside a subckt
+            cur.pininfo_line = cur.pininfo_line or no
             for t in toks[1:]:
                 pin, _, d = t.rpartition(":")
                 if not pin or d.upper() not in DIRS:
@@ -156,6 +159,7 @@ def parse_cdl(path: Path) -> dict[str, Subckt]:
                 if pin not in cur.pin_dirs:
                     err(no, f"PININFO pin '{pin}' is not in the .SUBCKT {cur.name} header")
                 cur.pin_dirs[pin] = d.upper()
+                cur.pininfo.append(pin)
         elif head == ".SUBCKT":
             if cur is not None:
                 err(no, f"nested .SUBCKT inside {cur.name} (line {cur.line}); missing .ENDS?")
@@ -209,6 +213,53 @@ def parse_cdl(path: Path) -> dict[str, Subckt]:
                 err(i.line, f"instance {i.name} in {s.name}: {len(i.nets)} nets, "
                             f"{i.cell} has {len(subs[i.cell].pins)} pins")
     return subs
+
+
+# The library's port convention (every cell of cells/*.cir): the inputs, then the outputs, then the supplies in
+# this order with these *.PININFO directions.
+SUPPLIES = {"VDDL": "P", "VDDH": "P", "VSS": "G"}
+_NAME = re.compile(r"[A-Za-z_]\w*")
+
+
+def function_pins(function: str) -> tuple[str, list[str]]:
+    """`OUT=EXPR` of a `*.TIDE function=` option -> (the output, the inputs EXPR names, in order of first use)."""
+    out, _, expr = function.partition("=")
+    return out.strip(), list(dict.fromkeys(_NAME.findall(expr)))
+
+
+def check_ports(sub: Subckt, function: str | None = None) -> None:
+    """The port list of a library cell, refused with the file and line when (in this order): the *.PININFO line
+    is missing or does not list the .SUBCKT ports in the .SUBCKT order; a direction disagrees with the
+    cell's function (its left-hand side an output O, the pins its right-hand side names inputs I) or a supply
+    is not VDDL:P VDDH:P VSS:G; the order is not the library's: inputs, outputs, then VDDL VDDH VSS.
+    The kit's LVS pairs the pins of layout and netlist by name, so a port order that does not say what the
+    pins are passes it: this check is what catches two ports exchanged in the .SUBCKT line."""
+    where = f"{sub.path}:{sub.line}: cell {sub.name}"
+    if not sub.pininfo:
+        raise UserError(f"{where}: no *.PININFO line (the library gives every port its direction)")
+    if sub.pininfo != sub.pins:
+        raise UserError(f"{where}: .SUBCKT port order {' '.join(sub.pins)} differs from the *.PININFO order "
+                        f"{' '.join(sub.pininfo)} (line {sub.pininfo_line})")
+    want = dict(SUPPLIES)
+    if function:
+        out, ins = function_pins(function)
+        want.update({p: "I" for p in ins})
+        want[out] = "O"
+    for p in sub.pins:
+        if p in want and sub.pin_dirs[p] != want[p]:
+            why = ("the library's supply" if p in SUPPLIES else
+                   f"the function {function} makes it an {'output' if want[p] == 'O' else 'input'}")
+            raise UserError(f"{sub.path}:{sub.pininfo_line}: cell {sub.name}: *.PININFO gives {p}:{sub.pin_dirs[p]}, "
+                            f"but {why} ({p}:{want[p]})")
+    rank = {"I": 0, "O": 1, "B": 2}
+    sup = [p for p in sub.pins if p in SUPPLIES]
+    sig = sorted((p for p in sub.pins if p not in SUPPLIES), key=lambda p: rank.get(sub.pin_dirs[p], 3))
+    order = sig + list(SUPPLIES)
+    if sub.pins != order or sup != list(SUPPLIES):
+        missing = [p for p in SUPPLIES if p not in sub.pins]
+        raise UserError(f"{where}: .SUBCKT port order {' '.join(sub.pins)} is not the library's (inputs, outputs, "
+                        f"then VDDL VDDH VSS): " + (f"no supply port {', '.join(missing)}" if missing else
+                                                    f"want {' '.join(order)}"))
 
 
 def _device(toks, no, cell, err) -> Device:

@@ -13,7 +13,7 @@ from tide_step.errors import UserError
 from tide_step.layout import draw
 from tide_step.layout.place import Geo, candidates, fold, internal_nets, net_phases, net_weights, shifted
 from tide_step.layout.route import route
-from tide_step.netlist import MODELS, Subckt, parse_cdl, write_cdl
+from tide_step.netlist import MODELS, Subckt, check_ports, parse_cdl, write_cdl
 
 _TIDE = re.compile(r"^\*\.TIDE\s+(.*)$", re.I)
 
@@ -83,8 +83,9 @@ def check_sizes(sub: Subckt, r: rules.RuleTable, t: template.Template) -> None:
 def validate_cell(sub: Subckt, r: rules.RuleTable, t: template.Template) -> dict[str, str]:
     """Everything about one cell that can be refused before drawing; returns its *.TIDE options."""
     _check_cell(sub, t)
-    check_sizes(sub, r, t)
     opts = cell_options(sub.path, sub)
+    check_ports(sub, opts.get("function"))
+    check_sizes(sub, r, t)
     probes = {n for n in opts.get("probe", "").split(",") if n}
     unknown = probes - sub.nets()
     if unknown:

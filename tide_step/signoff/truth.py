@@ -6,12 +6,11 @@ otherwise to VDDH (a down-shifter's A); Y's supply is that of the devices that p
 from __future__ import annotations
 
 import itertools
-import re
 from dataclasses import dataclass
 
 from tide_step.charz import sim
 from tide_step.errors import UserError
-from tide_step.netlist import MODELS, Subckt
+from tide_step.netlist import MODELS, Subckt, function_pins
 
 STEP = 5e-9
 EDGE = 50e-12
@@ -29,8 +28,9 @@ def parse_function(sub: Subckt) -> tuple[str, str, list[str]]:
     f = cell_options(sub.path, sub).get("function", "")
     if "=" not in f:
         raise UserError(f"{sub.path}: cell {sub.name} has no `*.TIDE function=OUT=EXPR` line")
-    out, expr = (s.strip() for s in f.split("=", 1))
-    names = sorted(set(re.findall(r"[A-Za-z_]\w*", expr)))
+    out, names = function_pins(f)
+    expr = f.split("=", 1)[1].strip()
+    names = sorted(names)
     for n in names + [out]:
         if n not in sub.pins:
             raise UserError(f"{sub.path}: function of {sub.name} names {n}, which is not a pin")
