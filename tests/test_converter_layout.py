@@ -1,11 +1,11 @@
 """Level converters through synth and the kit's decks (a representative subset), the functional check on
-their extracted layout, and the planted faults of issue 4: A/EN swapped in the layout's pins, VX cut."""
+their extracted layout, and the planted faults (recipes of tests/cases/damages): A/EN swapped in the layout's
+pins (swap_a_en), VX cut (vx_cut)."""
 from pathlib import Path
 
-import klayout.db as kdb
 import pytest
 
-from faults import LABELS, swap_pin_labels
+import faults
 
 from tide_step.charz import sim
 from tide_step.layout import synth
@@ -55,39 +55,18 @@ def test_converter_truth_table_extracted(built, tmp_path, name):
     assert truth.failures(steps) == []
 
 
-def _edit(gds: Path, out: Path, fn) -> Path:
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    fn(ly, ly.top_cell())
-    ly.write(str(out))
-    return out
-
-
 def test_planted_swapped_a_en_caught_by_lvs(built, tmp_path):
     _, c = built[0]["spblc_iso_x1"]
-    bad = swap_pin_labels(c.gds, tmp_path / "spblc_iso_x1.gds", LABELS)
-    lvs = check.run_lvs(bad, c.cdl, "spblc_iso_x1", tmp_path / "lvs")
-    assert not lvs.match
-
-
-def _cut_vx(ly, c):
-    """Cut the diffusion (and contacts) under the VX label: VX splits in two."""
-    lab = [s.text.trans.disp for s in c.shapes(ly.find_layer(8, 0)).each() if s.is_text() and s.text.string == "VX"]
-    assert lab, "VX is labelled in the layout"
-    x = lab[0].x
-    act, cont = ly.find_layer(1, 0), ly.find_layer(6, 0)
-    cut = kdb.Region(kdb.Box(x - 120, 0, x + 120, 11340))
-    for li in (act, cont):
-        r = kdb.Region(c.shapes(li)) - cut
-        c.shapes(li).clear()
-        c.shapes(li).insert(r)
+    bad, cdl = faults.apply("swap_a_en", c.gds, c.cdl, tmp_path)
+    lvs = check.run_lvs(bad, cdl, "spblc_iso_x1", tmp_path / "lvs")
+    assert faults.recipe("swap_a_en")["expect"]["lvs"] == "mismatch" and not lvs.match
 
 
 def test_planted_vx_cut_caught_by_lvs(built, tmp_path):
     _, c = built[0]["spblc_x1"]
-    bad = _edit(c.gds, tmp_path / "spblc_x1.gds", _cut_vx)
-    lvs = check.run_lvs(bad, c.cdl, "spblc_x1", tmp_path / "lvs")
-    assert not lvs.match
+    bad, cdl = faults.apply("vx_cut", c.gds, c.cdl, tmp_path)
+    lvs = check.run_lvs(bad, cdl, "spblc_x1", tmp_path / "lvs")
+    assert faults.recipe("vx_cut")["expect"]["lvs"] == "mismatch" and not lvs.match
 
 
 def test_planted_swapped_a_en_caught_by_truth_table(built, tmp_path):
@@ -95,6 +74,6 @@ def test_planted_swapped_a_en_caught_by_truth_table(built, tmp_path):
     sub, c = built[0]["spblc_iso_x1"]
     good = sim.extract(c.gds, "spblc_iso_x1", tmp_path / "good")
     assert truth.failures(truth.check(good, sub)) == []
-    bad = swap_pin_labels(c.gds, tmp_path / "spblc_iso_x1.gds", LABELS)
+    bad, _ = faults.apply("swap_a_en", c.gds, c.cdl, tmp_path)
     text = sim.extract(bad, "spblc_iso_x1", tmp_path / "bad")
     assert truth.failures(truth.check(text, sub))

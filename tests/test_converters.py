@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from faults import swap_pin_labels
+import faults
 
 from tide_step.charz import benches
 from tide_step.circuits import upconv
@@ -165,7 +165,6 @@ def test_extracted_layout_with_swapped_pins_fails_the_truth_check(tmp_path, kit,
     c = synth.synth_cell(sub, r, t, geo, tmp_path, png=False)
     good = sim.extract(c.gds, name, tmp_path / "x")
     assert truth.failures(benches.truth_steps(name, spice=good)) == []
-    (tmp_path / "swapped").mkdir()
-    bad_gds = swap_pin_labels(c.gds, tmp_path / "swapped" / f"{name}.gds")
+    bad_gds, _ = faults.apply("swap_a_en", c.gds, c.cdl, tmp_path / "swapped")
     bad = sim.extract(bad_gds, name, tmp_path / "xs")
     assert len(truth.failures(benches.truth_steps(name, spice=bad))) == 6

@@ -1,0 +1,6 @@
+# L of one device one grid step past the netlist: the poly edge of inv_lv_x1's NMOS gate moved out by 0.005 um
+# over the diffusion (extracted L 0.130 -> 0.135 um), the netlist unchanged. The kit's LVS compares L exactly.
+cell: inv_lv_x1
+layout:
+  - {edit: gate_l_edge, polarity: n, index: 0, by: 0.005}
+expect: {lvs: mismatch}
