@@ -15,14 +15,8 @@ def kit() -> Path:
 
 
 @pytest.fixture(scope="session")
-def library(tmp_path_factory, kit) -> dict:
-    """Every cell of cells/*.cir synthesised once per test session (two processes, no PNG): name -> CellResult.
-    A cell that cannot be synthesised fails the tests that use this build."""
-    from tide_step.layout import synth
-    root = Path(__file__).resolve().parents[1]
-    r, t, geo = synth.load_context(root / "rules/sg13g2.yaml", root / "tmpl/two_rail.yaml")
-    done, failed = synth.synth_each(sorted((root / "cells").glob("*.cir")), r, t, geo,
-                                    tmp_path_factory.mktemp("library"), png=False, jobs=2)
-    if failed:
-        pytest.fail(f"cells not synthesised: {failed}")
-    return {c.name: c for c in done}
+def lib_build(tmp_path_factory, kit) -> Path:
+    """Every cell of cells/*.cir synthesised, extracted and its LEF written once per test run, shared by the xdist
+    workers (tests/library.py): the folder with cells/, extract/ and tide_step.lef."""
+    import library
+    return library.build(tmp_path_factory)

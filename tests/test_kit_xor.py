@@ -16,10 +16,12 @@ ROOT = Path(__file__).resolve().parents[1]
 KIT_INV = "sg13g2_inv_1"
 
 
-def test_every_cell_differs_from_every_kit_cell(library):
-    assert len(library) == len(list((ROOT / "cells").glob("*.cir")))
-    res = xor.check([c.gds for c in library.values()])
-    assert set(res) == set(library)
+def test_every_cell_differs_from_every_kit_cell(lib_build):
+    import library
+    gds = sorted((lib_build / "cells").glob("*.gds"))
+    assert [g.stem for g in gds] == library.names()
+    res = xor.check(gds)
+    assert set(res) == {g.stem for g in gds}
     n_kit = len(xor.kit_cells(None))
     assert n_kit == 84 + len(xor.IO_CELLS)   # every standard cell of the kit's library, and the IO cells
     for n, v in res.items():

@@ -41,11 +41,6 @@ CASES = ROOT / "tests/cases/library"
 SHARED = ROOT / "tests/fixtures/shared-cases"
 
 
-@pytest.fixture(scope="session")
-def lib_build(tmp_path_factory, kit) -> Path:
-    return library.build(tmp_path_factory)
-
-
 # ------------------------------------------------------------------------------------------------- LEF
 def lef_differences(committed: str, fresh: str) -> list[str]:
     """Macros that differ (or exist on one side only), and the header/SITE when it differs."""

@@ -239,13 +239,13 @@ def settle_mismatch(after: dict, from_dc: dict, i: int) -> str:
 def settled_base(spec: CellSpec, spice: str, corner: str, arc: Arc, slews: list[float], loads: list[float],
                  keep: Path | None, base: float, log=None) -> float:
     """The base hold (see _windows) at which every window lasts until the cell's internal nodes have settled:
-    at the table's first point (shortest window) and last point, each input edge that follows the previous
-    edge's window must measure the delay and transition of the same edge started from the DC operating point
+    at the table's first point (the shortest window: every other point's hold is longer by its slew and load
+    terms), each input edge that follows the previous edge's window must measure the delay and transition of the same edge started from the DC operating point
     (the rise-first session gives the rising edge from DC, the fall-first session the falling edge; each gives
     the other edge after a window). A node that is still moving when the next edge starts (a latch, a virtual
     supply such as VX recharging through a weak device) shows as a difference; the base is doubled until there is
     none (SETTLE_TRIES times at most, else an error)."""
-    check = [(slews[0], loads[0])] + ([(slews[-1], loads[-1])] if (len(slews), len(loads)) != (1, 1) else [])
+    check = [(slews[0], loads[0])]
     for attempt in range(SETTLE_TRIES + 1):
         rf, _ = _run_points(spec, spice, corner, arc, check, [1.0] * len(check), keep, base)
         ff, _ = _run_points(spec, spice, corner, arc, check, [1.0] * len(check), keep, base, fall_first=True)
