@@ -353,9 +353,14 @@ endmodule
 
 
 def test_level_shifter_voltage_ranges_from_the_monte_carlo():
+    """Every level-up converter's low end is a measured one: the study's lowest VDDL, else the VDDL at which the
+    sizing pass confirmed the yield of the cell it wrote; only a cell measured by neither carries the
+    characterised corners, and the comment says so."""
     specs = _source_specs()
     mc = {c: views.mc_lowest_vddl(ROOT / "reports/mc_study.md", c) for c in ("typ", "slow")}
+    sized = {c: views.sizing_confirmed_vddl(ROOT / "reports/sizing.md", c) for c in ("typ", "slow")}
     assert len(mc["typ"]) >= 12
+    assert sized["typ"] and all(n.endswith("_lv_x1") for n in sized["typ"]), sized
     for lib in LIBS:
         corner = lib.stem[len("tide_step_"):]
         src = "slow" if corner == "slow" else "typ"
@@ -368,6 +373,11 @@ def test_level_shifter_voltage_ranges_from_the_monte_carlo():
             assert f"level_shifter_type : {s.level_shifter};" in body and m and "output_voltage_range" in body
             if s.level_shifter == "LH" and cell in mc[src]:
                 assert float(m.group(1)) == pytest.approx(mc[src][cell]), (lib.name, cell)
+            elif s.level_shifter == "LH" and cell in sized[src]:
+                assert float(m.group(1)) == pytest.approx(sized[src][cell]), (lib.name, cell)
+                assert "sizing confirmation (reports/sizing.md" in body, (lib.name, cell)
+            elif s.level_shifter == "LH":
+                assert "neither the Monte Carlo study nor the sizing pass measures this cell" in body, (lib.name, cell)
             if s.level_shifter == "HL":
                 assert float(m.group(1)) >= 2.5, (cell, m.group(0))   # a 3.3 V input
     assert any(s.level_shifter == "HL" for n, s in specs.items() if n.startswith("dnlc"))
@@ -486,3 +496,13 @@ foreach i [[ord::get_db_block] getInsts] {{ puts "INST [$i getName] [[$i getMast
     masters = [ln.split()[2] for ln in out.splitlines() if ln.startswith("INST ")]
     assert len(masters) > 41, out          # buffer_ports and repair_design did insert buffers
     assert not [m for m in masters if m in ours], sorted({m for m in masters if m in ours})
+
+
+def test_sizing_low_end_only_from_a_confirmed_written_cell():
+    """Of the planted sizing rows only the met one whose cell was written gives a low end, per corner."""
+    rows = ROOT / "tests/cases/views/sizing_rows.md"
+    assert views.sizing_confirmed_vddl(rows, "typ") == {"tgblc_lv_x1": 0.85}
+    assert views.sizing_confirmed_vddl(rows, "slow") == {"tgblc_lv_x1": 0.90}
+    got = views.input_ranges({"typ": {"tgblc_x1": 0.88}}, "fast", sized={"typ": {"tgblc_lv_x1": 0.85}})
+    assert got["tgblc_lv_x1"][0] == 0.85 and "sizing confirmation" in got["tgblc_lv_x1"][2]
+    assert got["tgblc_x1"][0] == 0.88 and "Monte Carlo" in got["tgblc_x1"][2]

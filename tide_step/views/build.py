@@ -293,17 +293,45 @@ def mc_lowest_vddl(report: Path, corner: str = "typ") -> dict[str, float]:
     return out
 
 
-def input_ranges(mc: dict[str, dict[str, float]], corner: str, corners: dict[str, tuple] | None = None
-                 ) -> dict[str, tuple]:
+def sizing_confirmed_vddl(report: Path, corner: str = "typ") -> dict[str, float]:
+    """cell -> the target VDDL of the corner at which the sizing pass (reports/sizing.md) confirmed its yield on the
+    cell it wrote (rows with 'met' yes and the cell written): the measured low end of a *_lv_x1 cell."""
+    out: dict[str, float] = {}
+    if not Path(report).is_file():
+        return out
+    cols: list[str] = []
+    for ln in Path(report).read_text().splitlines():
+        if not ln.startswith("|"):
+            cols = []
+            continue
+        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if not cols:
+            cols = cells
+            continue
+        row = dict(zip(cols, cells))
+        m = re.match(r"([0-9.]+) V$", row.get(f"target VDDL {corner}", ""))
+        if m and row.get("met") == "yes" and re.fullmatch(r"\w+", row.get("variant", "")):
+            out[row["variant"]] = float(m.group(1))
+    return out
+
+
+def input_ranges(mc: dict[str, dict[str, float]], corner: str, corners: dict[str, tuple] | None = None,
+                 sized: dict[str, dict[str, float]] | None = None) -> dict[str, tuple]:
     """Level shifter -> (low, high, why) of its input_voltage_range: the low end is the Monte Carlo's lowest VDDL
-    of the corner (slow: the slow study; typ, fast and the VDDL sweep: the typ study), the high end the highest
-    VDDL of the characterised corners (the fast corner's; `corners` as liberty.supply_ranges)."""
+    of the corner (slow: the slow study; typ, fast and the VDDL sweep: the typ study); for a cell the study does not
+    run, the VDDL at which the sizing pass confirmed its yield on it (`sized`, the same corners); the high end the
+    highest VDDL of the characterised corners (the fast corner's; `corners` as liberty.supply_ranges). A level
+    shifter measured by neither gets the characterised corners (liberty.cell_text says so)."""
     from tide_step.views import liberty
     src = "slow" if corner == "slow" else "typ"
     hi = liberty.supply_ranges(corners)["VDDL"][1]
-    return {cell: (v, hi, f"low end = lowest VDDL at which the {src} Monte Carlo (reports/mc_study.md, extracted, "
-                          f"99 % of 200 mismatch samples) converts; high end = the fast corner's VDDL")
-            for cell, v in mc.get(src, {}).items()}
+    out = {cell: (v, hi, f"low end = VDDL at which the {src} sizing confirmation (reports/sizing.md, extracted, "
+                         f"99 % of 200 mismatch samples) converts; high end = the fast corner's VDDL")
+           for cell, v in (sized or {}).get(src, {}).items()}
+    out.update({cell: (v, hi, f"low end = lowest VDDL at which the {src} Monte Carlo (reports/mc_study.md, extracted, "
+                              f"99 % of 200 mismatch samples) converts; high end = the fast corner's VDDL")
+                for cell, v in mc.get(src, {}).items()})
+    return out
 
 
 def sweep_cells(items, report: Path) -> dict[str, list]:
@@ -464,7 +492,8 @@ def characterise(items, corners: list[str], work: Path, jobs: int = 4, table: in
 def main_views(corners: list[str], cells_dir: Path, out: Path, jobs: int, template_path: Path,
                netlists: list[Path], report: Path | None, work: Path, table: int | None = None,
                datasheets: Path | None = None, study: Path | None = None,
-               rules_path: Path = Path("rules/sg13g2.yaml"), mc_report: Path = Path("reports/mc_study.md")) -> int:
+               rules_path: Path = Path("rules/sg13g2.yaml"), mc_report: Path = Path("reports/mc_study.md"),
+               sizing_report: Path = Path("reports/sizing.md")) -> int:
     """All views or none: the template is checked against the rule table and every cell's layout against the
     template first; LEF, Liberty and Verilog are written into a scratch folder inside `out` and renamed into
     place only when all of them are done, so a failed run leaves the previous views (or nothing), never a
@@ -506,9 +535,10 @@ def main_views(corners: list[str], cells_dir: Path, out: Path, jobs: int, templa
         print(f"views: {lef.name} ({len(items)} macros, {lef.stat().st_size / 1024:.0f} KB)")
         chars, secs, (cached, n_runs) = characterise(items, corners, work, jobs, table)
         mc = {c: mc_lowest_vddl(mc_report, c) for c in ("typ", "slow")}
+        sized = {c: sizing_confirmed_vddl(sizing_report, c) for c in ("typ", "slow")}
         for corner, cs in chars.items():
             p = stage / f"tide_step_{corner}.lib"
-            verilog.write(p, liberty.library_text(cs, corner, vin=input_ranges(mc, corner)))
+            verilog.write(p, liberty.library_text(cs, corner, vin=input_ranges(mc, corner, sized=sized)))
             n_arcs = sum(len(c.arcs) for c in cs)
             n = table or charz.table_points(corner)
             print(f"views: {p.name} ({len(cs)} cells, {n_arcs} arcs, {n}x{n} tables, "
@@ -522,7 +552,7 @@ def main_views(corners: list[str], cells_dir: Path, out: Path, jobs: int, templa
                 p = stage / f"tide_step_{corner}.lib"
                 note = (f"VDDL sweep: only the level-up converters that the typ Monte Carlo (reports/mc_study.md) "
                         f"shows converting at VDDL {sim.corner(corner)[2]} V.")
-                verilog.write(p, liberty.library_text(sc[corner], corner, vin=input_ranges(mc, "typ"), note=note))
+                verilog.write(p, liberty.library_text(sc[corner], corner, vin=input_ranges(mc, "typ", sized=sized), note=note))
                 print(f"views: {p.name} ({len(its)} cells)")
         typ = stage / "tide_step_typ.lib"
         src = typ if typ.is_file() else (out / "tide_step_typ.lib" if (out / "tide_step_typ.lib").is_file()

@@ -482,7 +482,7 @@ def cell_text(ch: CellChar, tmpl_names: dict[tuple, str], vin: dict[str, tuple] 
         src, dst = ("VDDL", "VDDH") if s.level_shifter == "LH" else ("VDDH", "VDDL")
         # the study's lowest VDDL is the input supply of an LH cell only (of an HL cell it is its output supply)
         lo, hi, why = ((vin or {}).get(s.name) if s.level_shifter == "LH" else None) or \
-            (*rng[src], "the characterised corners (no Monte Carlo)")
+            (*rng[src], "the characterised corners (neither the Monte Carlo study nor the sizing pass measures this cell)")
         L += [f"{I}is_level_shifter : true;", f"{I}level_shifter_type : {s.level_shifter};",
               f"{I}/* input_voltage_range: {why} */",
               f"{I}input_voltage_range ({lo}, {hi});",

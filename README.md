@@ -120,8 +120,13 @@ there) and `tide_step.v`. Tables: 4x4 (slew x load) at typ, 3x3 at slow, fast an
   `set_isolation NAME -domain PD -applies_to outputs -clamp_value 1 -isolation_signal EN_NET -isolation_sense low`
   plus `use_interface_cell -domain PD -strategy NAME -lib_cells {tgblc_iso_x1 ...}` in the UPF, `read_upf`,
   then `initialize_floorplan` inserts the smallest listed cell whose Liberty fits (tests/test_views_trust.py).
-- **Level shifters.** `level_shifter_type` LH (up-converters) / HL (dnlc down-shifters), `input_voltage_range`
-  low end = the Monte Carlo's lowest VDDL (slow Liberty: slow study; the others: typ study).
+- **Level shifters.** `level_shifter_type` LH (up-converters) / HL (dnlc down-shifters). `input_voltage_range`
+  low end of an up-converter, always a measured one where one exists (slow Liberty: slow figures; the others: typ):
+  the Monte Carlo study's lowest VDDL for the cells it runs (the plain cells and cmlc_iso); for the `*_lv_x1` cells,
+  which the study does not run, the VDDL at which the sizing pass confirmed >= 99 % of 200 samples converting on
+  the cell it wrote (reports/sizing.md: typ 0.85 V, slow 0.90 V; a bound met there, not searched lower); the
+  cclc/tgblc/tgblcg/spblc `*_iso_x*` cells, measured by neither, carry the characterised corners (1.08 to 1.32 V).
+  Each cell's Liberty comment names its source.
 
 ## Architecture
 
