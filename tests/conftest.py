@@ -137,3 +137,11 @@ def edited(rel: str, text: str | None = None) -> str:
     if text is None:
         text = (ROOT / recipe["base"]).read_text()
     return apply_edits(text, recipe, rel)
+
+
+@pytest.fixture(scope="session")
+def lib_build(tmp_path_factory, kit) -> Path:
+    """Every cell of cells/*.cir synthesised, extracted and its LEF written once per test run, shared by the xdist
+    workers (tests/library.py): the folder with cells/, extract/ and tide_step.lef."""
+    import library
+    return library.build(tmp_path_factory)

@@ -86,7 +86,7 @@ def test_planted_aux_pulldown_cut_caught_by_lvs(built, tmp_path):
     wa = next(d.w for d in sub.devices if d.name == "MN7")
     assert wa == next(d.w for d in sub.devices if d.name == "MN6")
     cut = faults.recipe("cmlc/aux_pulldown_cut.yaml")
-    assert cut["cell"] == "cmlc_x1" and cut["device"] == "MN6"
+    assert cut["cell"] == "cmlc_x1" and cut["layout"][0]["device"] == "MN6"
     bad = faults.plant(cut, c.gds, tmp_path / "cmlc_x1.gds", height_um=wa)
     lvs = check.run_lvs(bad, c.cdl, "cmlc_x1", tmp_path / "lvs_bad")
     assert not lvs.match, lvs.summary

@@ -1,6 +1,6 @@
 """Level converters through synth and the kit's decks (a representative subset), the functional check on
-their extracted layout, and the planted faults (recipes in tests/cases/converter_layout): A/EN swapped in the
-layout's pins, VX cut."""
+their extracted layout, and the planted faults (recipes of tests/cases/damages): A/EN swapped in the layout's
+pins (swap_a_en), VX cut (vx_cut)."""
 from pathlib import Path
 
 import pytest
@@ -55,24 +55,18 @@ def test_converter_truth_table_extracted(built, tmp_path, name):
     assert truth.failures(steps) == []
 
 
-SWAP = "converter_layout/spblc_iso_x1_a_en_swapped.yaml"
-VX_CUT = "converter_layout/spblc_x1_vx_cut.yaml"
-
-
 def test_planted_swapped_a_en_caught_by_lvs(built, tmp_path):
-    cell = faults.recipe(SWAP)["cell"]
-    _, c = built[0][cell]
-    bad = faults.plant(SWAP, c.gds, tmp_path / f"{cell}.gds")
-    lvs = check.run_lvs(bad, c.cdl, cell, tmp_path / "lvs")
-    assert not lvs.match
+    _, c = built[0]["spblc_iso_x1"]
+    bad, cdl = faults.apply("swap_a_en", c.gds, c.cdl, tmp_path)
+    lvs = check.run_lvs(bad, cdl, "spblc_iso_x1", tmp_path / "lvs")
+    assert faults.recipe("swap_a_en")["expect"]["lvs"] == "mismatch" and not lvs.match
 
 
 def test_planted_vx_cut_caught_by_lvs(built, tmp_path):
-    cell = faults.recipe(VX_CUT)["cell"]
-    _, c = built[0][cell]
-    bad = faults.plant(VX_CUT, c.gds, tmp_path / f"{cell}.gds")
-    lvs = check.run_lvs(bad, c.cdl, cell, tmp_path / "lvs")
-    assert not lvs.match
+    _, c = built[0]["spblc_x1"]
+    bad, cdl = faults.apply("vx_cut", c.gds, c.cdl, tmp_path)
+    lvs = check.run_lvs(bad, cdl, "spblc_x1", tmp_path / "lvs")
+    assert faults.recipe("vx_cut")["expect"]["lvs"] == "mismatch" and not lvs.match
 
 
 def test_planted_swapped_a_en_caught_by_truth_table(built, tmp_path):
@@ -80,6 +74,6 @@ def test_planted_swapped_a_en_caught_by_truth_table(built, tmp_path):
     sub, c = built[0]["spblc_iso_x1"]
     good = sim.extract(c.gds, "spblc_iso_x1", tmp_path / "good")
     assert truth.failures(truth.check(good, sub)) == []
-    bad = faults.plant(SWAP, c.gds, tmp_path / "spblc_iso_x1.gds")
+    bad, _ = faults.apply("swap_a_en", c.gds, c.cdl, tmp_path)
     text = sim.extract(bad, "spblc_iso_x1", tmp_path / "bad")
     assert truth.failures(truth.check(text, sub))

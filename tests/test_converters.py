@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 import faults
-from conftest import case_yaml, edited
+from conftest import edited
 
 from tide_step.charz import benches
 from tide_step.circuits import upconv
@@ -155,7 +155,7 @@ def test_cclc_iso_clamp_is_latched_not_forced():
     assert not c["clamp_forced_dc"]
 
 
-@pytest.mark.parametrize("name", case_yaml("converters/iso_a_en_swapped.yaml")["cells"])
+@pytest.mark.parametrize("name", ["cclc_iso_x1", "tgblc_iso_x1"])
 def test_extracted_layout_with_swapped_pins_fails_the_truth_check(tmp_path, kit, name):
     """The case the asymmetric function is for: synthesise, extract (Magic), check the truth table; then swap the
     A and EN pin labels in the GDS (a layout whose pins are swapped) and the same check must fail."""
@@ -166,7 +166,6 @@ def test_extracted_layout_with_swapped_pins_fails_the_truth_check(tmp_path, kit,
     c = synth.synth_cell(sub, r, t, geo, tmp_path, png=False)
     good = sim.extract(c.gds, name, tmp_path / "x")
     assert truth.failures(benches.truth_steps(name, spice=good)) == []
-    (tmp_path / "swapped").mkdir()
-    bad_gds = faults.plant("converters/iso_a_en_swapped.yaml", c.gds, tmp_path / "swapped" / f"{name}.gds")
+    bad_gds, _ = faults.apply("swap_a_en", c.gds, c.cdl, tmp_path / "swapped")
     bad = sim.extract(bad_gds, name, tmp_path / "xs")
     assert len(truth.failures(benches.truth_steps(name, spice=bad))) == 6

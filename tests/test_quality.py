@@ -77,11 +77,12 @@ def test_quality_metrics_of_a_real_cell_see_a_planted_wire(tmp_path, kit):
     assert before["A"]["Metal2"] > 1.0 and before["B"]["Metal1"] > 0
     (tmp_path / "planted").mkdir()
     stub = case_yaml("quality/cclc_x1_a_stub.yaml")
-    assert stub["cell"] == cell and stub["net"] == "A"
-    planted = faults.plant(stub, c.gds, tmp_path / "planted" / f"{cell}.gds", l2n_db=db0, cell=cell)
+    grow = stub["layout"][0]
+    assert stub["cell"] == cell and grow["net"] == "A"
+    planted = faults.plant(stub, c.gds, tmp_path / "planted" / f"{cell}.gds", l2n_db=db0, db_gds=c.gds)
     db1 = quality.lvsdb_for(cell, planted, c.cdl, tmp_path / "w1", tmp_path)
     after = quality.wire_lengths(db1, planted, cell, spelling=sub.nets())
-    assert after["A"]["Metal2"] == pytest.approx(before["A"]["Metal2"] + stub["length_um"], abs=0.25)
+    assert after["A"]["Metal2"] == pytest.approx(before["A"]["Metal2"] + grow["length_um"], abs=0.25)
     assert after["B"] == before["B"] and after["Y"] == before["Y"]
     ext1 = sim.extract(planted, cell, tmp_path / "x1")
     _, total1 = quality.caps(ext1, cell, quality.match_nets(ext1, cell, sim.spice_subckt(sub), cell))

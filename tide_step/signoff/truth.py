@@ -6,15 +6,15 @@ otherwise to VDDH (a down-shifter's A); Y's supply is that of the devices that p
 from __future__ import annotations
 
 import itertools
-import re
 from dataclasses import dataclass
 
 from tide_step.charz import sim
 from tide_step.errors import UserError
-from tide_step.netlist import MODELS, Subckt
+from tide_step.netlist import MODELS, Subckt, function_pins
 
 STEP = 5e-9
 EDGE = 50e-12
+TMAX = 100e-12     # the largest time step: the check reads settled levels 4.8 ns after each 50 ps edge
 
 
 @dataclass
@@ -29,8 +29,9 @@ def parse_function(sub: Subckt) -> tuple[str, str, list[str]]:
     f = cell_options(sub.path, sub).get("function", "")
     if "=" not in f:
         raise UserError(f"{sub.path}: cell {sub.name} has no `*.TIDE function=OUT=EXPR` line")
-    out, expr = (s.strip() for s in f.split("=", 1))
-    names = sorted(set(re.findall(r"[A-Za-z_]\w*", expr)))
+    out, names = function_pins(f)
+    expr = f.split("=", 1)[1].strip()
+    names = sorted(names)
     for n in names + [out]:
         if n not in sub.pins:
             raise UserError(f"{sub.path}: function of {sub.name} names {n}, which is not a pin")
@@ -93,7 +94,7 @@ Vl vddl 0 {vddl}
 {chr(10).join(src)}
 {sim.instance(text, sub.name, nets)}
 Cl y 0 {load}
-.tran 10p {len(seq) * STEP:.4g}
+.tran 10p {len(seq) * STEP:.4g} 0 {TMAX:.3g}
 .control
 run
 {meas}

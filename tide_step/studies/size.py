@@ -84,6 +84,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from tide_step import supply
 from tide_step.charz import mc, sim
 from tide_step.errors import UserError
 from tide_step.netlist import MODELS, Device, Subckt, cell_in, parse_cdl
@@ -328,8 +329,13 @@ def sensitivities(text: str, cell: mc.Cell, devices: list[Device], corner: str, 
             {d.name: 0.0 for d in devices}
         hl = {d.name: dv(f"l:{d.name}") / math.log(W_STEP) if f"l:{d.name}" in res else 0.0 for d in devices}
         out[e or ""] = Sens(corner, v0, g, h, sig, hl, e or "")
-    worst = max(out.values(), key=lambda x: x.vmin0)
-    return replace(worst, edges=out if len(out) > 1 else {})
+    return replace(highest_vmin(out.values()), edges=out if len(out) > 1 else {})
+
+
+def highest_vmin(edges) -> "Sens":
+    """The edge of A that limits conversion: the one with the highest nominal Vmin (a sample converts when
+    both edges do)."""
+    return max(edges, key=lambda x: x.vmin0)
 
 
 # ------------------------------------------------------------------------------------------------ the step
@@ -362,6 +368,15 @@ class Model:
 
     def f(self, sc) -> float:
         return max(self.q(c, sc) - self.targets[c] for c in self.sens)
+
+    def worst_corner(self, sc=None) -> str:
+        """The corner whose predicted quantile is furthest above (least below) its target: the one f() is of."""
+        return max(self.sens, key=lambda c: self.q(c, sc or {}) - self.targets[c])
+
+    def worst_edge(self, corner: str, sc=None) -> "Sens":
+        """The edge of A whose predicted quantile at `corner` is the highest: the one q() is of."""
+        s = self.sens[corner]
+        return max(s.edges.values() or [s], key=lambda x: self.q_edge(x, corner, sc or {}))
 
 
 def snap(x: float, lo: float, grid: float = GRID) -> float:
@@ -657,8 +672,8 @@ def size_cell(cell: str, targets: dict[str, float], target_yield: float, samples
                                          "g": x.g, "h": x.h, "hl": x.hl} for e, x in s.edges.items()}}
                        for c, s in sens.items()}
         rec["predicted_margin"] = f_now
-        worst = max(sens, key=lambda c: model.q(c, {}) - targets[c])
-        wedge = max(sens[worst].edges.values() or [sens[worst]], key=lambda x: model.q_edge(x, worst, {}))
+        worst = model.worst_corner()
+        wedge = model.worst_edge(worst)
         decide = f"{next(iter(wedge.share()))}" + (f", A-{wedge.edge} edge" if wedge.edge else "")
         head = (f"{cell} [{method}] it {it}: yield {ystr}  area {b.area:.1f} um^2  Vmin0 "
                 + " ".join(f"{c} " + "/".join(f"{x.edge}{' ' if x.edge else ''}{x.vmin0:.3f}"
@@ -725,13 +740,19 @@ def confirm(cell: str, devices: list[Device], src_dir: Path, targets: dict[str, 
         return {"area": b.area, "sites": b.sites, "mc": {c: f.result() for c, f in futs.items()}}
 
 
+def rated_vddl_min(rated: dict[str, float]) -> float:
+    """The cell's plain vddl_min from the VDDL each corner is rated at: typ's; without typ the highest (the one
+    every rated corner converts at)."""
+    return rated["typ"] if "typ" in rated else max(rated.values())
+
+
 def write_variant(cell: str, res: Result, cells_dir: Path, rated: dict[str, float], confirmed: int | None = None) -> Path:
     from tide_step.layout import synth
     cdl = cells_dir / f"{cell}.cir"
     src = parse_cdl(cdl)[cell]
     opts = synth.cell_options(cdl, src)
     opts = {("supply_A" if k == "supply_a" else k): v for k, v in opts.items()}
-    opts["vddl_min"] = f"{rated['typ']:.2f}" if "typ" in rated else f"{min(rated.values()):.2f}"
+    opts["vddl_min"] = f"{rated_vddl_min(rated):.2f}"
     for c, v in rated.items():
         if c != "typ":
             opts[f"vddl_min_{c}"] = f"{v:.2f}"
@@ -748,6 +769,9 @@ def write_variant(cell: str, res: Result, cells_dir: Path, rated: dict[str, floa
 
 
 # ------------------------------------------------------------------------------------------------ CLI
+TARGET_LO, TARGET_HI = 0.3, 1.1   # the target VDDL window: 0.3 V .. 1.1 x the corner's nominal VDDL
+
+
 def parse_targets(vddl: str, corners: str) -> dict[str, float]:
     cs = [c.strip() for c in corners.split(",") if c.strip()]
     if not cs:
@@ -756,16 +780,22 @@ def parse_targets(vddl: str, corners: str) -> dict[str, float]:
         if c not in sim.CORNERS:
             raise UserError(f"size: unknown corner '{c}' (known: {', '.join(sim.CORNERS)})")
     try:
-        vs = [float(v) for v in vddl.split(",")]
-    except ValueError:
-        raise UserError(f"size: --vddl {vddl} is not a number or a comma list of numbers") from None
+        vs = [supply.volts("--vddl", v) for v in vddl.split(",")]
+    except UserError as e:
+        raise UserError(f"size: {e} (one value or a comma list, one per corner)") from None
     if len(vs) == 1:
         vs = vs * len(cs)
     if len(vs) != len(cs):
         raise UserError(f"size: --vddl gives {len(vs)} values for {len(cs)} corners")
     for c, v in zip(cs, vs):
-        if not (0.3 <= v <= sim.CORNERS[c][2] * 1.1):
-            raise UserError(f"size: --vddl {v} for {c} is out of range (0.3 V .. 1.1 x nominal VDDL)")
+        try:   # the supply ranges first (the thin-oxide rating, below VDDH), then the sizing's own window
+            supply.check(v, sim.CORNERS[c][3], "up", {"VDDL": "--vddl"}, where=f" for {c}")
+        except UserError as e:
+            raise UserError(f"size: {e}") from None
+        lo, hi = TARGET_LO, round(sim.CORNERS[c][2] * TARGET_HI, 3)
+        if not (lo <= v <= hi):
+            raise UserError(f"size: --vddl {v:g} V for {c} is out of range: allowed {lo:g} .. {hi:g} V (the sizing "
+                            f"targets {lo:g} V to {TARGET_HI:g} x the corner's nominal VDDL)")
     return dict(zip(cs, vs))
 
 

@@ -178,7 +178,8 @@ def write_lef(cells: list[tuple[Path, Subckt]], t: Template, path: Path) -> None
 # ----------------------------------------------------------------------------------------------------------
 def signed_off(report: Path) -> dict[str, bool] | None:
     """cell -> signed off, from the sign-off report's table (columns found by their header): DRC markers 0,
-    LVS `match`, and a truth-table column, when the report has one, not failing. None if no report."""
+    LVS `match`, and the truth-table, template and kit XOR columns, when the report has them, not failing
+    (a cell equal to a kit cell is not signed off). None if no report."""
     if not report.is_file():
         return None
     out: dict[str, bool] = {}
@@ -197,8 +198,10 @@ def signed_off(report: Path) -> dict[str, bool] | None:
         drc = next((v for k, v in row.items() if k.startswith("drc")), "")
         truth = next((v for k, v in row.items() if k.startswith("truth")), "pass")
         tmpl = next((v for k, v in row.items() if k.startswith("template")), "ok")
+        kit = row.get("kit xor", "distinct")
         out[row["cell"]] = (drc.split(" ")[0] == "0" and row["lvs"] == "match"
-                            and not truth.lower().startswith("fail") and tmpl.lower().startswith("ok"))
+                            and not truth.lower().startswith("fail") and tmpl.lower().startswith("ok")
+                            and not kit.lower().startswith("equal"))
     return out
 
 
@@ -290,16 +293,45 @@ def mc_lowest_vddl(report: Path, corner: str = "typ") -> dict[str, float]:
     return out
 
 
-def input_ranges(mc: dict[str, dict[str, float]], corner: str) -> dict[str, tuple]:
+def sizing_confirmed_vddl(report: Path, corner: str = "typ") -> dict[str, float]:
+    """cell -> the target VDDL of the corner at which the sizing pass (reports/sizing.md) confirmed its yield on the
+    cell it wrote (rows with 'met' yes and the cell written): the measured low end of a *_lv_x1 cell."""
+    out: dict[str, float] = {}
+    if not Path(report).is_file():
+        return out
+    cols: list[str] = []
+    for ln in Path(report).read_text().splitlines():
+        if not ln.startswith("|"):
+            cols = []
+            continue
+        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if not cols:
+            cols = cells
+            continue
+        row = dict(zip(cols, cells))
+        m = re.match(r"([0-9.]+) V$", row.get(f"target VDDL {corner}", ""))
+        if m and row.get("met") == "yes" and re.fullmatch(r"\w+", row.get("variant", "")):
+            out[row["variant"]] = float(m.group(1))
+    return out
+
+
+def input_ranges(mc: dict[str, dict[str, float]], corner: str, corners: dict[str, tuple] | None = None,
+                 sized: dict[str, dict[str, float]] | None = None) -> dict[str, tuple]:
     """Level shifter -> (low, high, why) of its input_voltage_range: the low end is the Monte Carlo's lowest VDDL
-    of the corner (slow: the slow study; typ, fast and the VDDL sweep: the typ study), the high end the fast
-    corner's VDDL."""
-    from tide_step.charz import sim
+    of the corner (slow: the slow study; typ, fast and the VDDL sweep: the typ study); for a cell the study does not
+    run, the VDDL at which the sizing pass confirmed its yield on it (`sized`, the same corners); the high end the
+    highest VDDL of the characterised corners (the fast corner's; `corners` as liberty.supply_ranges). A level
+    shifter measured by neither gets the characterised corners (liberty.cell_text says so)."""
+    from tide_step.views import liberty
     src = "slow" if corner == "slow" else "typ"
-    hi = max(c[2] for c in sim.CORNERS.values())
-    return {cell: (v, hi, f"low end = lowest VDDL at which the {src} Monte Carlo (reports/mc_study.md, extracted, "
-                          f"99 % of 200 mismatch samples) converts; high end = the fast corner's VDDL")
-            for cell, v in mc.get(src, {}).items()}
+    hi = liberty.supply_ranges(corners)["VDDL"][1]
+    out = {cell: (v, hi, f"low end = VDDL at which the {src} sizing confirmation (reports/sizing.md, extracted, "
+                         f"99 % of 200 mismatch samples) converts; high end = the fast corner's VDDL")
+           for cell, v in (sized or {}).get(src, {}).items()}
+    out.update({cell: (v, hi, f"low end = lowest VDDL at which the {src} Monte Carlo (reports/mc_study.md, extracted, "
+                              f"99 % of 200 mismatch samples) converts; high end = the fast corner's VDDL")
+                for cell, v in mc.get(src, {}).items()})
+    return out
 
 
 def sweep_cells(items, report: Path) -> dict[str, list]:
@@ -313,7 +345,14 @@ def sweep_cells(items, report: Path) -> dict[str, list]:
     return out
 
 
-CACHE_VERSION = 3   # bump when the benches or the measurements change
+CACHE_VERSION = 5   # bump when the benches or the measurements change
+
+
+def source_fingerprint(spice: str) -> str:
+    """What a cell's Liberty numbers depend on besides the corner: the extracted netlist as simulated (sim.extract,
+    capacitors in canonical order) and the characterisation's version (CACHE_VERSION); sha256, 16 hex."""
+    import hashlib
+    return f"v{CACHE_VERSION}-" + hashlib.sha256(_canonical(spice).encode()).hexdigest()[:16]
 
 
 def _canonical(spice: str) -> str:
@@ -443,7 +482,7 @@ def characterise(items, corners: list[str], work: Path, jobs: int = 4, table: in
                 ads = [results[(corner, spec.name, a.pin + ">" + a.out)] for a in liberty.arcs(spec)]
                 st = results[(corner, spec.name, "leak")]
                 chars.append(liberty.CellChar(spec, corner, ads, st["leak"], st["cin"],
-                                              secs.get((corner, spec.name), 0.0)))
+                                              secs.get((corner, spec.name), 0.0), source_fingerprint(spice[spec.name])))
             else:
                 chars.append(liberty.CellChar(spec, corner, [], []))
         out[corner] = chars
@@ -453,7 +492,8 @@ def characterise(items, corners: list[str], work: Path, jobs: int = 4, table: in
 def main_views(corners: list[str], cells_dir: Path, out: Path, jobs: int, template_path: Path,
                netlists: list[Path], report: Path | None, work: Path, table: int | None = None,
                datasheets: Path | None = None, study: Path | None = None,
-               rules_path: Path = Path("rules/sg13g2.yaml"), mc_report: Path = Path("reports/mc_study.md")) -> int:
+               rules_path: Path = Path("rules/sg13g2.yaml"), mc_report: Path = Path("reports/mc_study.md"),
+               sizing_report: Path = Path("reports/sizing.md")) -> int:
     """All views or none: the template is checked against the rule table and every cell's layout against the
     template first; LEF, Liberty and Verilog are written into a scratch folder inside `out` and renamed into
     place only when all of them are done, so a failed run leaves the previous views (or nothing), never a
@@ -495,9 +535,10 @@ def main_views(corners: list[str], cells_dir: Path, out: Path, jobs: int, templa
         print(f"views: {lef.name} ({len(items)} macros, {lef.stat().st_size / 1024:.0f} KB)")
         chars, secs, (cached, n_runs) = characterise(items, corners, work, jobs, table)
         mc = {c: mc_lowest_vddl(mc_report, c) for c in ("typ", "slow")}
+        sized = {c: sizing_confirmed_vddl(sizing_report, c) for c in ("typ", "slow")}
         for corner, cs in chars.items():
             p = stage / f"tide_step_{corner}.lib"
-            verilog.write(p, liberty.library_text(cs, corner, vin=input_ranges(mc, corner)))
+            verilog.write(p, liberty.library_text(cs, corner, vin=input_ranges(mc, corner, sized=sized)))
             n_arcs = sum(len(c.arcs) for c in cs)
             n = table or charz.table_points(corner)
             print(f"views: {p.name} ({len(cs)} cells, {n_arcs} arcs, {n}x{n} tables, "
@@ -511,7 +552,7 @@ def main_views(corners: list[str], cells_dir: Path, out: Path, jobs: int, templa
                 p = stage / f"tide_step_{corner}.lib"
                 note = (f"VDDL sweep: only the level-up converters that the typ Monte Carlo (reports/mc_study.md) "
                         f"shows converting at VDDL {sim.corner(corner)[2]} V.")
-                verilog.write(p, liberty.library_text(sc[corner], corner, vin=input_ranges(mc, "typ"), note=note))
+                verilog.write(p, liberty.library_text(sc[corner], corner, vin=input_ranges(mc, "typ", sized=sized), note=note))
                 print(f"views: {p.name} ({len(its)} cells)")
         typ = stage / "tide_step_typ.lib"
         src = typ if typ.is_file() else (out / "tide_step_typ.lib" if (out / "tide_step_typ.lib").is_file()

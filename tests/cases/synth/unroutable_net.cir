@@ -1,5 +1,6 @@
 * t
 .SUBCKT c1 VDDL VDDH VSS
+*.PININFO VDDL:P VDDH:P VSS:G
 MN0 n0 g0 VSS VSS sg13_lv_nmos W=0.4u L=0.13u
 MP0 n1 g0 VDDL VDDL sg13_lv_pmos W=0.4u L=0.13u
 MN1 n1 g1 VSS VSS sg13_lv_nmos W=0.4u L=0.13u

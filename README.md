@@ -47,12 +47,26 @@ Both need Python 3.11, ngspice, magic, netgen, klayout and sta on PATH, the kit 
     python -m tide_step.circuits.upconv --write-cells      # cells/{cclc,tgblc,tgblcg,spblc,cmlc}[_iso]_x{1,2,4}.cir from the chosen sizes
 
 Bad input (a gate length below Gat.a/Gat.a3/Gat.a4 of the rule table, a cell defined twice, a missing file,
-`--samples 0`, a template the cells do not follow, ...) ends with exit code 2 and one line naming the file,
-line or rule. Outputs are written to temporary names and renamed when complete: a failed run leaves no
-GDS, LEF or result that looks valid.
+a `.SUBCKT` port order that differs from its `*.PININFO`, disagrees with the `*.TIDE function=` or is not the
+library's (inputs, outputs, then VDDL VDDH VSS; the kit's LVS pairs pins by name and would not see it),
+`--samples 0`, a template the cells do not follow, a supply out of range, ...) ends with exit code 2 and one
+line naming the file, line, option or rule. Outputs are written to temporary names and renamed when complete: a
+failed run leaves no GDS, LEF or result that looks valid.
+
+Supplies (`tide_step/supply.py`, checked before anything is synthesised, simulated or written, for every
+option that takes one: `tide-step mc --vddl`, `tide-step size --vddl`, `python -m tide_step.studies.size
+--vddl`, `benches/cmlc/vddl.py --vddl`, and again on every Monte Carlo point): VDDL, the thin-oxide supply, must
+be > 0, at most 1.65 V and below VDDH; VDDH, the thick-oxide supply, above VDDL and at most 3.6 V. For a
+level-up converter VDDL is the input and VDDH the output, for a down-shifter the mirror; VDDL at or above VDDH
+is neither a level-up nor a down-shift. 1.65 V is the thin-oxide devices' V_GS limit of the SG13G2
+Process Specification (sections 2.1-2.3). Its thick-oxide tables (sections 2.4-2.6) are specified for V_GS up
+to 3.3 V, marked maximum, for gates of at least 0.6 um (NMOS) / 0.5 um (PMOS); the kit's own IO library is
+characterised up to 3.6 V (its fast corner, 3.3 V + 10 %), and so is the project's fast corner: 3.6 V is the
+highest VDDH taken. `size` then keeps its targets between 0.3 V and 1.1 x the corner's nominal VDDL.
 
 `make` runs `rules`, `sizing` (it writes cells/<topo>_lv_x1.cir) and `signoff` first, then the studies that only read the signed-off cells side by side (up to MAIN_JOBS=3 at once; `views` after `study`, `datasheets` and `block` after `views`), and `figures` last: `rules` (extract + check the table), `signoff` (synth of every cell in cells/, one kit
-DRC run over all of them, kit LVS per cell, abutment rows, reports/signoff.md), `quality` (per converter: area,
+DRC run over all of them, kit LVS per cell, abutment rows, the XOR of every cell's diffusion, poly and first metal
+with the kit's own cells, reports/signoff.md), `quality` (per converter: area,
 Metal1/Metal2 wire length per net, largest coupling caps, extracted vs schematic delay, against the kit's
 sg13g2_LevelUp extracted; reports/layout_quality.md and .json with every layout-quality target met or not), `converters` (benches of
 the level converters against sg13g2_LevelUp, reports/level_converters.md), `study` (the 200-sample Monte
@@ -106,15 +120,20 @@ there) and `tide_step.v`. Tables: 4x4 (slew x load) at typ, 3x3 at slow, fast an
   `set_isolation NAME -domain PD -applies_to outputs -clamp_value 1 -isolation_signal EN_NET -isolation_sense low`
   plus `use_interface_cell -domain PD -strategy NAME -lib_cells {tgblc_iso_x1 ...}` in the UPF, `read_upf`,
   then `initialize_floorplan` inserts the smallest listed cell whose Liberty fits (tests/test_views_trust.py).
-- **Level shifters.** `level_shifter_type` LH (up-converters) / HL (dnlc down-shifters), `input_voltage_range`
-  low end = the Monte Carlo's lowest VDDL (slow Liberty: slow study; the others: typ study).
+- **Level shifters.** `level_shifter_type` LH (up-converters) / HL (dnlc down-shifters). `input_voltage_range`
+  low end of an up-converter, always a measured one where one exists (slow Liberty: slow figures; the others: typ):
+  the Monte Carlo study's lowest VDDL for the cells it runs (the plain cells and cmlc_iso); for the `*_lv_x1` cells,
+  which the study does not run, the VDDL at which the sizing pass confirmed >= 99 % of 200 samples converting on
+  the cell it wrote (reports/sizing.md: typ 0.85 V, slow 0.90 V; a bound met there, not searched lower); the
+  cclc/tgblc/tgblcg/spblc `*_iso_x*` cells, measured by neither, carry the characterised corners (1.08 to 1.32 V).
+  Each cell's Liberty comment names its source.
 
 ## Architecture
 
 `tide_step/` is split by stage; each stage takes plain data in and gives plain data out (files, netlists, dicts):
 
     tide_step/            core data and entry points: netlist (CDL), rules (rule table), template (row template),
-                          cli (`tide-step`), errors, paths, figures, reportdiff
+                          cli (`tide-step`), errors, supply (the allowed supply ranges), paths, figures, reportdiff
     tide_step/circuits/   sizes in -> CDL netlists out (upconv: the level-up converters' cells/*.cir)
     tide_step/layout/     CDL + rule table + template in -> placed, routed cell GDS out (place, route, wirecap, draw, synth)
     tide_step/signoff/    GDS + CDL + kit in -> DRC/LVS/template/truth-table verdicts and reports/signoff.md out
@@ -127,9 +146,11 @@ there) and `tide_step.v`. Tables: 4x4 (slew x load) at typ, 3x3 at slow, fast an
 ## Layout of the repository
 
     tide_step/rules.py             rule table from the kit deck (main deck + JSON, extra deck sg13g2_maximal.drc)
-    tide_step/netlist.py           CDL reader/writer
+    tide_step/netlist.py           CDL reader/writer; the library's port order (check_ports: .SUBCKT = *.PININFO order,
+                                   directions from the function, inputs, outputs, then VDDL VDDH VSS)
     tide_step/template.py          row template (tmpl/two_rail.yaml), checked against the rule table
     tide_step/figures.py           reports/open_figures.md from reports/targets.yaml (format in its docstring)
+    tide_step/supply.py            the allowed VDDL/VDDH ranges (devices' ratings, input below output) and their one check
     tide_step/paths.py             how reports name files (repository-relative, $PDK_ROOT, $PYTHON_EXE)
     tide_step/circuits/upconv.py   level-up converter netlists (CDL generator, chosen sizes)
     tide_step/layout/place.py      folding, pairing and ordering of devices into diffusion strips; net_weights: how much
@@ -143,6 +164,9 @@ there) and `tide_step.v`. Tables: 4x4 (slew x load) at typ, 3x3 at slow, fast an
     tide_step/signoff/run.py       sign-off of every cell, abutment rows, reports/signoff.md (python -m tide_step.signoff)
     tide_step/signoff/abut.py      every cell's rails, tap strips, VDDL track, NWell/pSD/ThickGateOx compared with the template
     tide_step/signoff/truth.py     truth tables on extracted netlists
+    tide_step/signoff/xor.py       every cell's Activ/GatPoly/Metal1 XORed with every kit standard cell and the IO
+                                   library's level shifters and logic cells (8 orientations): no cell may equal one
+                                   (python -m tide_step.signoff.xor build/cells/*.gds)
     tide_step/charz/sim.py         ngspice with the kit's models
     tide_step/charz/benches.py     level-converter benches (transient, enable arcs, clamp, DC points, lowest VDDL)
     tide_step/charz/tables.py      characterisation of the Liberty tables (ngspice, self-checked)
