@@ -20,4 +20,5 @@ MP7 QC M2 VDDH VDDH sg13_hv_pmos W=1.200u L=0.400u m=1
 MPR2 M2 Q VDDH VDDH sg13_hv_pmos W=0.300u L=0.400u m=1
 MPO Y Q VDDH VDDH sg13_hv_pmos W=1.500u L=0.400u m=1
 MNO Y Q VSS VSS sg13_hv_nmos W=1.200u L=0.450u m=1
+*.SIZED devices=1f4759d0dbfda09d from=cmlc_x1:1f4759d0dbfda09d
 .ENDS

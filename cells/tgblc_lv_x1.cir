@@ -8,4 +8,5 @@ MP1 AN A VX VDDH sg13_hv_pmos W=0.300u L=0.400u m=1
 MN1 AN A VSS VSS sg13_hv_nmos W=1.185u L=0.450u m=1
 MP2 Y AN VDDH VDDH sg13_hv_pmos W=1.500u L=0.400u m=1
 MN2 Y AN VSS VSS sg13_hv_nmos W=0.370u L=0.450u m=1
+*.SIZED devices=30821e0082966a55 from=tgblc_x1:c65d9777f97649f0
 .ENDS

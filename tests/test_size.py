@@ -123,3 +123,99 @@ def test_step_lengths_are_drawable():
     for sl in (1.25, 1.5625, 1.8875, 1.953125, 2.0):
         mp1 = next(d for d in size.apply(sub.devices, {"MP1": (1.0, sl)}, lim) if d.name == "MP1")
         assert round(mp1.l * 1000) % 10 == 0 and abs(mp1.l - 0.4 * sl) <= 0.005 + 1e-9, (sl, mp1.l)
+
+
+def test_rise_edge_starts_from_the_held_state(kit):
+    # cclc_x1 (schematic, typ): solved at a low VDDL with A = 0, the latch's operating point can be its metastable
+    # middle (the keeper MKB ties B to AN), from which the A-rise edge "converts" at ~0.59 V. The bisection starts
+    # the edge from the state A = 0 leaves at a converting VDDL, so a 10 % / 25 % longer MP1 (the PMOS MN1 fights
+    # on that edge) lowers the edge's Vmin by a few tens of mV, in order, not by 300 mV.
+    text, info = mc.load_cell("cclc_x1", ROOT / "cells", ROOT / "build", extracted=False)
+    sub = parse_cdl(ROOT / "cells" / "cclc_x1.cir")["cclc_x1"]
+    mp1 = next(d for d in sub.devices if d.name == "MP1")
+    nets = {n for d in sub.devices for n in (d.d, d.g, d.s, d.b)}
+    load = mc.default_load(info)
+    v = [size.vmin(size.perturbed(text, mp1, lscale=r, nets=nets) if r != 1 else text, info, "typ", load, "rise")
+         for r in (1.0, 1.1, 1.25)]
+    assert 0.85 < v[0] < 1.0, v
+    assert v[0] - 0.06 < v[1] < v[0] and v[1] - 0.06 < v[2] < v[1], v
+
+
+def _result(sub, target=0.99):
+    r = size.Result("cclc_x1", "cclc_lv_x1", "mismatch", {"typ": 0.85, "slow": 0.90}, target, 50, 1)
+    r.devices = list(sub.devices)
+    return r
+
+
+def _after(typ, slow, n=200):
+    return {"area": 1.0, "mc": {"typ": {"converts": typ, "samples": n, "fraction": typ / n},
+                                "slow": {"converts": slow, "samples": n, "fraction": slow / n}}}
+
+
+def _cells(tmp_path):
+    d = tmp_path / "cells"
+    d.mkdir()
+    (d / "cclc_x1.cir").write_text((ROOT / "cells" / "cclc_x1.cir").read_text())
+    return d, parse_cdl(d / "cclc_x1.cir")["cclc_x1"]
+
+
+def test_variant_written_only_when_the_confirm_meets_the_yield(tmp_path):
+    d, sub = _cells(tmp_path)
+    out = d / "cclc_lv_x1.cir"
+    rated = {"typ": 0.85, "slow": 0.90}
+    # just inside: 198/200 = 0.99 on both corners -> written, its record matches its devices
+    assert size.publish("cclc_x1", _result(sub), _after(198, 198), d, rated, 200, log=lambda s: None)
+    text = out.read_text()
+    assert size.CLAIM in text and ">= 99% of 200 extracted samples" in text and "*.SIZED devices=" in text
+    assert "Kept at the sizes of cclc_x1: MKB" in text
+    assert size.claim_problems(d) == []
+    # just past on one corner (197/200): the earlier run's claim is removed, nothing is written
+    said = []
+    assert not size.publish("cclc_x1", _result(sub), _after(198, 197), d, rated, 200, log=said.append)
+    assert not out.exists() and said and "removed" in said[0]
+    # a confirm with fewer samples than the claim names does not publish either
+    assert not size.publish("cclc_x1", _result(sub), _after(50, 50, 50), d, rated, 200, log=lambda s: None)
+    assert not out.exists()
+    # a file without the sizing's claim is not the pass's output: left alone
+    out.write_text("* hand-made\n.SUBCKT cclc_lv_x1 A Y VDDL VDDH VSS\n.ENDS\n")
+    assert not size.publish("cclc_x1", _result(sub), _after(0, 0), d, rated, 200, log=lambda s: None)
+    assert out.exists()
+
+
+def test_claim_problems_find_edits_after_the_run(tmp_path):
+    d, sub = _cells(tmp_path)
+    rated = {"typ": 0.85, "slow": 0.90}
+    without = [x for x in sub.devices if x.name != "MKB"]
+    r = _result(sub)
+    r.devices = without
+    size.write_variant("cclc_x1", r, d, rated, 200)
+    out = d / "cclc_lv_x1.cir"
+    good = out.read_text()
+    assert size.claim_problems(d) == []
+    # a device added to the variant after the run (the keeper), its claim no longer measured on it
+    out.write_text(good.replace("\n*.SIZED", "\nMKB B C AN VSS sg13_hv_nmos W=0.300u L=0.450u m=1\n*.SIZED"))
+    p = size.claim_problems(d)
+    assert len(p) == 1 and "device cards differ" in p[0]
+    # one width changed by 5 nm
+    mn1 = next(x for x in without if x.name == "MN1")
+    out.write_text(good.replace(f"W={mn1.w:.3f}u", f"W={mn1.w + 0.005:.3f}u", 1))
+    assert len(size.claim_problems(d)) == 1
+    # the source cell changed since the run
+    out.write_text(good)
+    src = d / "cclc_x1.cir"
+    src.write_text(src.read_text().replace("MKB B C AN VSS sg13_hv_nmos W=0.300u", "MKB B C AN VSS sg13_hv_nmos W=0.350u"))
+    p = size.claim_problems(d)
+    assert len(p) == 1 and "cclc_x1 has changed since the sizing" in p[0]
+    # the record removed
+    src.write_text((ROOT / "cells" / "cclc_x1.cir").read_text())
+    out.write_text("\n".join(ln for ln in good.splitlines() if not ln.startswith("*.SIZED")) + "\n")
+    p = size.claim_problems(d)
+    assert len(p) == 1 and "no *.SIZED record" in p[0]
+
+
+def test_committed_variants_are_what_the_sizing_measured():
+    # every committed cell that claims the sizing's yield was written by a run on its present devices, from its
+    # source cell's present devices
+    claims = [p for p in (ROOT / "cells").glob("*.cir") if size.CLAIM in p.read_text()]
+    assert claims
+    assert size.claim_problems(ROOT / "cells") == []

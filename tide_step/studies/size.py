@@ -68,6 +68,18 @@ and the contacted finger width (a narrow device that shares its gate net with a 
 fit_fingers); a step the synthesiser refuses ends the pass with its rule named. So the step is sized by what the
 failing samples need and by where the mismatch comes from, not by a blind search. `--method sweep` is the plain
 comparison: every width x1.25 per iteration, same loop, same Monte Carlo.
+
+The A-rise edge's bisection starts from the state A = 0 leaves at a converting VDDL (vmin_deck): solved at a low
+VDDL, the latch's operating point could be its metastable middle, and the bisection then reported that the edge
+converted far below where it does from a held state (cclc_x1 with its keeper MKB: MP1 L x1.25 measured 0.580 V
+instead of 0.891 V, the steps built on it gained 5-7 mV per iteration where -64 mV was predicted, and eight
+iterations ended at 0 % yield).
+
+Output: the variant (cells/<topo>_lv_x<n>.cir) is written only when the confirming Monte Carlo, run on exactly its
+devices, meets the yield at every corner; its header states that claim and a `*.SIZED` record of what it was
+measured on (digest of its device cards and of the source cell's). A run that does not meet it removes an earlier
+variant instead (publish). claim_problems finds a variant whose devices, or whose source cell's, were edited after
+the run: its claim is then no run's measurement.
 """
 from __future__ import annotations
 
@@ -178,6 +190,7 @@ def perturbed(text: str, d: Device, dvth: float = 0.0, wscale: float = 1.0, nets
 
 # ------------------------------------------------------------------------------------------------ nominal Vmin
 EDGES = ("rise", "fall")   # the two edges of A in the bench (T_RISE, then T_FALL)
+T_PRE_RAMP = (0.2e-9, 1.2e-9)   # s: VDDL ramps from `hi` to the bisected level here, before A rises (vmin_deck)
 
 
 def vmin_deck(text: str, cell: mc.Cell, corner: str, load: float, lo: float = 0.35, hi: float = 1.45,
@@ -190,7 +203,16 @@ def vmin_deck(text: str, cell: mc.Cell, corner: str, load: float, lo: float = 0.
     edge's level and delay are judged. edge "fall": only the A-fall edge's; VDDL is `hi` (where the cell
     converts, checked by TOP) until the A-rise edge has settled, then ramps to the bisected level 1 ns later, so
     the A-fall edge starts from the state a converting A-rise edge leaves (the latch holds it on VDDH). A sample
-    converts when both edges do, so Vmin = max(Vmin_rise, Vmin_fall)."""
+    converts when both edges do, so Vmin = max(Vmin_rise, Vmin_fall).
+
+    The A-rise edge (edge None or "rise") starts from the state A = 0 leaves at `hi`: the operating point is solved
+    with VDDL = hi, which then ramps to the bisected level (T_PRE_RAMP) before A rises. Solved at the bisected level
+    itself, a latch's operating point with A = 0 is whichever solution the solver lands on, and at low VDDL that
+    can be the metastable middle: cclc_x1 extracted, typ, VDDL 0.70 V: B 1.85 V, C 1.88 V, AN 0.74 V (MKB, gate C,
+    ties B to AN), so the A-rise edge only tips a balanced latch and "converts" far below where it converts from
+    B = VDDH. Pass/fail was then not monotonic in VDDL and the bisection ran down into that region: MP1 L x1.2
+    gave an A-rise Vmin of 0.582 V against 0.904 V at x1.15 (both from the committed cclc_x1), a sensitivity the
+    re-synthesised cell never showed."""
     if edge not in (None, *EDGES):
         raise ValueError(f"vmin_deck: edge {edge!r}")
     sec, temp, _, vddh = sim.CORNERS[corner]
@@ -204,10 +226,12 @@ def vmin_deck(text: str, cell: mc.Cell, corner: str, load: float, lo: float = 0.
     crit = {None: f"{first} & {second}", "rise": first, "fall": second}[edge]
     if edge == "fall":
         t0 = mc.T_RISE + mc.SETTLE
-        supply = (f"Vl vlset 0 1.0\nVw vlw 0 pwl(0 1 {t0} 1 {t0 + 1e-9} 0)\n"
-                  f"Bl vddl 0 v=v(vlset)+({hi}-v(vlset))*v(vlw)")
-    else:
-        supply = "Vl vddl 0 1.0"
+        ramp = f"pwl(0 1 {t0} 1 {t0 + 1e-9} 0)"
+    else:   # A-rise edge from the state A = 0 leaves at hi (docstring)
+        t0, t1 = T_PRE_RAMP
+        ramp = f"pwl(0 1 {t0} 1 {t1} 0)"
+    supply = (f"Vl vlset 0 1.0\nVw vlw 0 {ramp}\n"
+              f"Bl vddl 0 v=v(vlset)+({hi}-v(vlset))*v(vlw)")
     return f"""* tide-step size: nominal Vmin of {cell.name} {corner}
 .lib cornerMOSlv.lib {sec}
 .lib cornerMOShv.lib {sec}
@@ -725,6 +749,78 @@ def confirm(cell: str, devices: list[Device], src_dir: Path, targets: dict[str, 
         return {"area": b.area, "sites": b.sites, "mc": {c: f.result() for c, f in futs.items()}}
 
 
+CLAIM = "sized for low VDDL by tide_step.studies.size"   # the header words of a variant that claims a yield
+_SIZED = re.compile(r"(?im)^\*\.SIZED\s+(.*)$")
+
+
+def devices_digest(devices: list[Device]) -> str:
+    """A short digest of a cell's device cards (name, nets, model, W, L, m, fingers): what a yield was measured on."""
+    import hashlib
+    rows = sorted(f"{d.name} {d.d} {d.g} {d.s} {d.b} {d.model} {d.w:.3f} {d.l:.3f} {d.m} {d.ng}" for d in devices)
+    return hashlib.sha256("\n".join(rows).encode()).hexdigest()[:16]
+
+
+def claim_problems(cells_dir: Path) -> list[str]:
+    """Every cell file in cells_dir whose header claims the sizing's yield must carry the `*.SIZED` record the
+    sizing pass writes with it (write_variant), and that record must still describe the file: the digest of the
+    devices the confirming Monte Carlo measured equals the digest of its device cards, and the cell it was sized
+    from still has the devices it had then. One line per file that fails (a device edited, added or removed after
+    the run, in the variant or in its source cell, makes the claim one that no run measured)."""
+    out = []
+    for path in sorted(Path(cells_dir).glob("*.cir")):
+        text = path.read_text()
+        if CLAIM not in text:
+            continue
+        m = _SIZED.search(text)
+        if not m:
+            out.append(f"{path}: claims a sizing yield but has no *.SIZED record (not written by the sizing pass)")
+            continue
+        rec = dict(kv.split("=", 1) for kv in m.group(1).split() if "=" in kv)
+        try:
+            subs = parse_cdl(path)
+        except UserError as e:
+            out.append(f"{path}: {e}")
+            continue
+        name = path.stem
+        if name not in subs:
+            out.append(f"{path}: no subckt {name}")
+            continue
+        if rec.get("devices") != devices_digest(list(subs[name].devices)):
+            out.append(f"{path}: the device cards differ from the ones the sizing measured (*.SIZED devices=)")
+        src_name, _, src_digest = rec.get("from", "").partition(":")
+        src_path = path.parent / f"{src_name}.cir"
+        if not src_name or not src_path.is_file():
+            out.append(f"{path}: the cell it was sized from ({src_name or '?'}) is not in {path.parent}")
+        elif src_digest != devices_digest(list(parse_cdl(src_path)[src_name].devices)):
+            out.append(f"{path}: {src_name} has changed since the sizing ran (*.SIZED from=): size it again")
+    return out
+
+
+def remove_variant(cell: str, cells_dir: Path) -> Path | None:
+    """A run that did not meet (or confirm) the target leaves no variant claiming it: an earlier run's
+    cells/<variant>.cir with the sizing's claim is removed. Returns the removed path."""
+    out = cells_dir / f"{variant_name(cell)}.cir"
+    if out.is_file() and CLAIM in out.read_text():
+        out.unlink()
+        return out
+    return None
+
+
+def publish(cell: str, res: Result, after: dict, cells_dir: Path, rated: dict[str, float], confirmed: int,
+            log=print) -> bool:
+    """Write the variant when the confirming Monte Carlo `after` (measured on res.devices) meets res.target_yield
+    at every corner; otherwise remove an earlier variant. Returns whether it was written."""
+    fr = {c: s["converts"] / s["samples"] for c, s in after["mc"].items()}
+    if after["mc"] and all(f >= res.target_yield - 1e-12 for f in fr.values()) and \
+            all(s["samples"] == confirmed for s in after["mc"].values()):
+        write_variant(cell, res, cells_dir, rated, confirmed)
+        return True
+    gone = remove_variant(cell, cells_dir)
+    if gone:
+        log(f"{cell}: not confirmed ({', '.join(f'{c} {f:.3f}' for c, f in fr.items())}): removed {gone}")
+    return False
+
+
 def write_variant(cell: str, res: Result, cells_dir: Path, rated: dict[str, float], confirmed: int | None = None) -> Path:
     from tide_step.layout import synth
     cdl = cells_dir / f"{cell}.cir"
@@ -737,9 +833,16 @@ def write_variant(cell: str, res: Result, cells_dir: Path, rated: dict[str, floa
             opts[f"vddl_min_{c}"] = f"{v:.2f}"
     name = variant_name(cell)
     text = cdl_text(src, name, res.devices, opts,
-                    f"{TOPOLOGIES.get(cell, cell)} sized for low VDDL by tide_step.studies.size (mismatch-aware, "
+                    f"{TOPOLOGIES.get(cell, cell)} {CLAIM} (mismatch-aware, "
                     f">= {res.target_yield:.0%} of {confirmed or res.samples} extracted samples convert at "
                     + ", ".join(f"{c} {v:.2f} V" for c, v in rated.items()) + f", seed {res.seed}); from {cell}")
+    kept = [d.name for d in res.devices if d.name in SEQUENCING_DEVICES]
+    if kept:   # the names size_cell does not move (SEQUENCING_DEVICES), measured with the rest
+        text = text.replace("\n", f". Kept at the sizes of {cell}: {', '.join(kept)}\n", 1)
+    # what the claim was measured on: this file's devices and the source cell's devices at the time of the run
+    # (claim_problems checks both)
+    text = text.replace("\n.ENDS", f"\n*.SIZED devices={devices_digest(res.devices)} "
+                                    f"from={cell}:{devices_digest(list(src.devices))}\n.ENDS", 1)
     out = cells_dir / f"{name}.cir"
     tmp = out.with_suffix(".cir.part")
     tmp.write_text(text)
@@ -795,6 +898,10 @@ def main_size(cell: str, vddl: str, corners: str, target_yield: float, samples: 
     if write and res.met:
         p = write_variant(cell, res, cells_dir, targets)
         print(f"wrote {p}")
+    elif write:
+        gone = remove_variant(cell, cells_dir)
+        if gone:
+            print(f"removed {gone} (an earlier run's variant: this run did not meet the target)")
     return 0 if res.met else 1
 
 
@@ -831,7 +938,7 @@ def _stat(s: dict | None, k: str, scale: float, fmt: str = ".0f") -> str:
 
 
 def render(rows: list[dict], sweeps: list[dict], args_line: str, minutes: float) -> str:
-    out = ["# Mismatch-aware sizing of the level converters (issue 15)", "",
+    out = ["# Mismatch-aware sizing of the level converters", "",
            f"Written by `{args_line}` in {minutes:.1f} min (every figure below is from that run).", "",
            "Method: tide_step/studies/size.py (module docstring): per iteration the cell is re-synthesised and Magic-extracted "
            "(kit MOS pre_layout=0), its nominal lowest converting VDDL and the sensitivity of it to each device's "
@@ -970,11 +1077,8 @@ def _report(a, argv) -> int:
                          a.build / "size" / f"{c}_before", a.rules, a.template, vddl_before=True)
         after = confirm(c, res.devices, a.cells_dir, targets, a.confirm, a.seed, a.jobs,
                         a.build / "size" / f"{c}_after", a.rules, a.template)
-        met = all(s["fraction"] >= a.target for s in after["mc"].values())
-        written = False
-        if met:
-            write_variant(c, res, a.cells_dir, targets, a.confirm)
-            written = True
+        written = publish(c, res, after, a.cells_dir, targets, a.confirm, log)
+        met = written
         reason = res.reason if met or not res.met else \
             f"met with {a.samples} samples per iteration but not confirmed with {a.confirm}"
         log(f"{c}: confirmed with {a.confirm}: " + ", ".join(f"{k} {v['fraction']:.3f}" for k, v in after["mc"].items()))
@@ -999,6 +1103,8 @@ def _report(a, argv) -> int:
         tmp = a.report.with_suffix(".md.part")
         tmp.write_text(text)
         tmp.replace(a.report)
+    for msg in claim_problems(a.cells_dir):   # variants this run did not size (other --cells) but that claim a yield
+        log(f"warning: {msg}")
     print(f"wrote {a.report}")
     return 0
 
