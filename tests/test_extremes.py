@@ -277,6 +277,8 @@ def test_block_worst_setup_and_hold_slack(tmp_path):
     against report_checks of an own script (tests/cases/extremes/own_sta.tcl)."""
     results = tmp_path / "results"
     shutil.copytree(CASES / "extremes/sta_block", results)
+    # the parasitics are kept as .spef.txt (the repository ignores *.spef, the flow's output)
+    shutil.copy(CASES / "extremes/sta_block_6_final.spef.txt", results / "6_final.spef")
     res = block.sta(results, ROOT / "views", tmp_path / "sta")
     kit_lib = block.KIT / "libs.ref/sg13g2_stdcell/lib"
     for corner, r in res.items():

@@ -32,6 +32,13 @@ class CellSignoff:
     template: list[str] = field(default_factory=list)   # differences from the row template (abut.py)
     synth_error: str = ""   # why the cell could not be synthesised (it then has no layout to sign off)
     kit_xor: xor.Verdict | None = None   # Activ/GatPoly/Metal1 against every kit cell (equal = a failure)
+    gds_sha: str = ""    # what was signed off: `tide-step views` refuses a GDS whose hash is not this one
+
+
+def gds_sha(gds: Path) -> str:
+    """sha256 (16 hex) of a GDS file's bytes (synth writes no time stamps: one layout, one hash)."""
+    import hashlib
+    return hashlib.sha256(Path(gds).read_bytes()).hexdigest()[:16]
 
 
 def _load(gds: Path) -> db.Layout:
@@ -188,7 +195,7 @@ def main(argv: list[str] | None = None) -> int:
     synthesised, failed = synth.synth_each(a.cells, r, t, geo, out, png=True, jobs=a.j)
     synth_wall = time.perf_counter() - t0
     for c in synthesised:
-        res[c.name] = CellSignoff(c.name, c.sites, c.width * t.height / 1e6, c.seconds)
+        res[c.name] = CellSignoff(c.name, c.sites, c.width * t.height / 1e6, c.seconds, gds_sha=gds_sha(c.gds))
         gds.append(c.gds)
     for n, why in failed.items():
         print(f"signoff: {n}: not synthesised: {why}", file=sys.stderr)
@@ -306,17 +313,18 @@ def write_report(path: Path, res, drc, drc_s, ab, ab_s, t, cmp_rows=(), synth_wa
              "exact match at the cell edges and outside the row).", "",
              kit_xor_line(res, xor_s), "",
              "| cell | sites | area um^2 | DRC markers | LVS | template | truth table (extracted, typ) | "
-             "kit XOR | synth s |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "kit XOR | GDS sha256 | synth s |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for n in sorted(res):
         c = res[n]
         if c.synth_error:
-            lines.append(f"| {n} | - | - | not synthesised | - | - | - | - | - |")
+            lines.append(f"| {n} | - | - | not synthesised | - | - | - | - | - | - |")
             continue
         tm = "ok" if not c.template else f"FAIL: {len(c.template)} differences ({c.template[0].split(': ', 1)[1]})"
         kx = "-" if c.kit_xor is None else c.kit_xor.text
         lines.append(f"| {n} | {c.sites} | {c.area:.2f} | {c.drc_markers}{' (' + c.drc_rules + ')' if c.drc_rules else ''} "
-                     f"| {'match' if c.lvs else 'MISMATCH'} | {tm} | {c.truth} | {kx} | {c.synth_s:.3f} |")
+                     f"| {'match' if c.lvs else 'MISMATCH'} | {tm} | {c.truth} | {kx} | {c.gds_sha or '-'} "
+                     f"| {c.synth_s:.3f} |")
     fails = [c for c in res.values() if c.synth_error]
     if fails:
         lines += ["", "Not synthesised (the cell has no layout, so no gate can pass): "

@@ -176,6 +176,25 @@ def write_lef(cells: list[tuple[Path, Subckt]], t: Template, path: Path) -> None
 # ----------------------------------------------------------------------------------------------------------
 # `tide-step views`: LEF, Liberty per corner (own ngspice characterisation), Verilog
 # ----------------------------------------------------------------------------------------------------------
+def signed_off_layouts(report: Path) -> dict[str, str]:
+    """cell -> the sha256 (16 hex) of the GDS the sign-off report signed off (its 'GDS sha256' column; empty when
+    the report has none)."""
+    out: dict[str, str] = {}
+    cols: list[str] = []
+    for ln in (report.read_text().splitlines() if report.is_file() else []):
+        if not ln.startswith("|"):
+            cols = []
+            continue
+        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if not cols:
+            cols = [c.lower() for c in cells]
+            continue
+        row = dict(zip(cols, cells))
+        if "cell" in row and re.fullmatch(r"[0-9a-f]{16}", row.get("gds sha256", "")):
+            out[row["cell"]] = row["gds sha256"]
+    return out
+
+
 def signed_off(report: Path) -> dict[str, bool] | None:
     """cell -> signed off, from the sign-off report's table (columns found by their header): DRC markers 0,
     LVS `match`, and the truth-table, template and kit XOR columns, when the report has them, not failing
@@ -235,15 +254,21 @@ def load_specs(cells_dir: Path, netlists: list[Path], report: Path | None, log=p
     from tide_step.layout import synth
     from tide_step.signoff import abut
     from tide_step.views import liberty
+    from tide_step.signoff.run import gds_sha
     ok = signed_off(report) if report else None
     if report and ok is None:
         log(f"views: warning: no sign-off report {report}; taking every GDS in {cells_dir}")
+    hashes = signed_off_layouts(report) if report else {}
     out, newer = [], []
     for gds in sorted(Path(cells_dir).glob("*.gds")):
         name = gds.stem
         if ok is not None and not ok.get(name, False):
             log(f"views: skipping {name}: {'not signed off' if name in ok else 'not in'} {report}")
             continue
+        if name in hashes and gds_sha(gds) != hashes[name]:
+            # a layout written after the sign-off (another synthesis, another process) is not what was signed off
+            raise UserError(f"{gds}: not the layout {report} signed off (GDS sha256 {gds_sha(gds)}, signed off "
+                            f"{hashes[name]}): run the sign-off again")
         if report and report.is_file() and gds.stat().st_mtime > report.stat().st_mtime:
             newer.append(name)
         cdl = gds.with_suffix(".cdl")
