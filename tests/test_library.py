@@ -320,11 +320,11 @@ def test_settle_case_the_characterisation_and_the_committed_tables(lib_build, tm
 def test_settle_rule_flags_an_edge_just_past_its_bound():
     from tide_step.charz import tables
     rel, ab = tables.SETTLE_REF_TOL
-    dc = {"d2": 600e-12, "s2": 70e-12}
-    assert tables.settle_mismatch({"d2": 600e-12 * (1 + rel * 1.05), "s2": 70e-12}, dc, 2)
-    assert tables.settle_mismatch({"d2": 600e-12 * (1 - rel * 1.05), "s2": 70e-12}, dc, 2)
-    assert tables.settle_mismatch({"d2": 600e-12, "s2": 70e-12 * (1 + rel * 1.05)}, dc, 2)
-    assert not tables.settle_mismatch({"d2": 600e-12 * (1 + rel * 0.95), "s2": 70e-12 * (1 - rel * 0.95)}, dc, 2)
+    longer = {"d2": 600e-12, "s2": 70e-12}
+    assert tables.settle_mismatch({"d2": 600e-12 * (1 + rel * 1.05), "s2": 70e-12}, longer, 2)
+    assert tables.settle_mismatch({"d2": 600e-12 * (1 - rel * 1.05), "s2": 70e-12}, longer, 2)
+    assert tables.settle_mismatch({"d2": 600e-12, "s2": 70e-12 * (1 + rel * 1.05)}, longer, 2)
+    assert not tables.settle_mismatch({"d2": 600e-12 * (1 + rel * 0.95), "s2": 70e-12 * (1 - rel * 0.95)}, longer, 2)
     small = {"d2": 20e-12, "s2": 10e-12}   # short delays: the absolute bound
     assert not tables.settle_mismatch({"d2": 20e-12 + ab * 0.9, "s2": 10e-12}, small, 2)
     assert tables.settle_mismatch({"d2": 20e-12 + ab * 1.1, "s2": 10e-12}, small, 2)

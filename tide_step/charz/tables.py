@@ -220,38 +220,40 @@ def non_monotonic(rows: list[list[float]], digits: int | None = None) -> list[tu
     return bad
 
 
-SETTLE_REF_TOL = (0.01, 0.5e-12)   # relative, absolute (s): an edge after the hold against the same edge from DC
+SETTLE_REF_TOL = (0.01, 0.5e-12)   # relative, absolute (s): an edge after a window against one after twice the window
 SETTLE_TRIES = 6                   # doublings of the base hold before the characterisation gives up
 
 
-def settle_mismatch(after: dict, from_dc: dict, i: int) -> str:
-    """Why edge `i` measured after the previous edge's window differs from the same edge started from the DC
-    operating point (delay or transition beyond SETTLE_REF_TOL), or '' when it does not."""
+def settle_mismatch(after: dict, longer: dict, i: int) -> str:
+    """Why edge `i` measured after one window differs from the same edge after a window twice as long (delay or
+    transition beyond SETTLE_REF_TOL), or '' when it does not."""
     for q, what in (("d", "delay"), ("s", "transition")):
-        a, b = after.get(f"{q}{i}", -1e30), from_dc.get(f"{q}{i}", -1e30)
+        a, b = after.get(f"{q}{i}", -1e30), longer.get(f"{q}{i}", -1e30)
         if a <= -1e29 or b <= -1e29:
             return f"{what} not measured"
         if abs(a - b) > max(SETTLE_REF_TOL[0] * abs(b), SETTLE_REF_TOL[1]):
-            return f"{what} {a * 1e12:.1f} ps after the hold, {b * 1e12:.1f} ps from the DC operating point"
+            return f"{what} {a * 1e12:.1f} ps after the window, {b * 1e12:.1f} ps after twice the window"
     return ""
 
 
 def settled_base(spec: CellSpec, spice: str, corner: str, arc: Arc, slews: list[float], loads: list[float],
                  keep: Path | None, base: float, log=None) -> float:
-    """The base hold (see _windows) at which every window lasts until the cell's internal nodes have settled:
-    at the table's first point (the shortest window: every other point's hold is longer by its slew and load
-    terms), each input edge that follows the previous edge's window must measure the delay and transition of the same edge started from the DC operating point
-    (the rise-first session gives the rising edge from DC, the fall-first session the falling edge; each gives
-    the other edge after a window). A node that is still moving when the next edge starts (a latch, a virtual
-    supply such as VX recharging through a weak device) shows as a difference; the base is doubled until there is
-    none (SETTLE_TRIES times at most, else an error)."""
-    check = [(slews[0], loads[0])]
+    """The base hold (see _windows) at which every window lasts until the cell's internal nodes have settled: at
+    the table's first point (the shortest window: every other point's hold is longer by its slew and load terms),
+    each input edge that follows a window must measure the delay and transition it measures after a window twice
+    as long (the rise-first session gives the falling edge after a window, the fall-first session the rising
+    edge). A node still moving when the next edge starts (a latch, a virtual supply such as VX recharging through
+    a weak device) shows as a difference; the base is doubled until there is none (SETTLE_TRIES times at most,
+    else an error). A node that only leakage sets (a floating mirror gate) keeps the value the edges left it at,
+    which is what a longer window measures too: that is settled on the scale of the cell's edges, though it is
+    not the DC operating point."""
+    check = [(slews[0], loads[0])] * 2
     for attempt in range(SETTLE_TRIES + 1):
-        rf, _ = _run_points(spec, spice, corner, arc, check, [1.0] * len(check), keep, base)
-        ff, _ = _run_points(spec, spice, corner, arc, check, [1.0] * len(check), keep, base, fall_first=True)
-        why = [f"slew {pt[0]} ns load {pt[1]} pF input {e}: {w}" for k, pt in enumerate(check)
-               for i, e, w in ((2, "fall", settle_mismatch(rf[k], ff[k], 2)),
-                               (1, "rise", settle_mismatch(ff[k], rf[k], 1))) if w]
+        rf, _ = _run_points(spec, spice, corner, arc, check, [1.0, 2.0], keep, base)
+        ff, _ = _run_points(spec, spice, corner, arc, check, [1.0, 2.0], keep, base, fall_first=True)
+        why = [f"slew {check[0][0]} ns load {check[0][1]} pF input {e}: {w}"
+               for i, e, w in ((2, "fall", settle_mismatch(rf[0], rf[1], 2)),
+                               (1, "rise", settle_mismatch(ff[0], ff[1], 1))) if w]
         if not why:
             return base
         if attempt == SETTLE_TRIES:
@@ -269,7 +271,7 @@ def characterise_arc(spec: CellSpec, spice: str, corner: str, arc: Arc, slews: l
     """All table points of one arc in one ngspice session, checked by the characterisation itself:
     - a probe point (smallest slew and load, long window) measures the cell's own delay; every window holds
       BASE_HOLD x that plus a drive/load guess, the base doubled until an edge that follows a window measures
-      what the same edge gives from the DC operating point (`settled_base`: the internal nodes have settled);
+      what it measures after a window twice as long (`settled_base`: the internal nodes have settled);
     - points whose output or internal nodes had not settled before the next edge (`_settled`) are run again
       with 2.5x, then 6x the hold;
     - every delay and transition table must grow with the load (`non_monotonic`): outliers and their smaller-

@@ -370,7 +370,7 @@ def sweep_cells(items, report: Path) -> dict[str, list]:
     return out
 
 
-CACHE_VERSION = 5   # bump when the benches or the measurements change
+CACHE_VERSION = 6   # bump when the benches or the measurements change
 
 
 def source_fingerprint(spice: str) -> str:
