@@ -40,13 +40,13 @@ def _build(root: Path) -> None:
         (root / "extract" / f"{spec.name}.spice").write_text(text)
     with ThreadPoolExecutor(jobs()) as ex:
         list(ex.map(extract, items))
-    (root / "done").write_text("ok")
 
 
-def build(tmp_path_factory) -> Path:
-    """The shared build folder (built by the first worker that asks; the others wait on the lock)."""
-    base = tmp_path_factory.getbasetemp()
-    root = (base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base) / "tide_library"
+def shared_folder(tmp_path_factory, name: str, make) -> Path:
+    """A folder of this test run built once by `make(folder)` for all xdist workers: the first worker that asks
+    builds it (under a file lock in the run's shared base temp), the others wait and reuse it."""
+    base = tmp_path_factory.getbasetemp()   # under xdist: per worker; its parent is this run's, shared
+    root = (base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base) / name
     root.mkdir(exist_ok=True)
     with open(root / ".lock", "w") as lk:
         fcntl.flock(lk, fcntl.LOCK_EX)
@@ -54,8 +54,14 @@ def build(tmp_path_factory) -> Path:
             for p in root.iterdir():
                 if p.name != ".lock":
                     shutil.rmtree(p) if p.is_dir() else p.unlink()
-            _build(root)
+            make(root)
+            (root / "done").write_text("ok")
     return root
+
+
+def build(tmp_path_factory) -> Path:
+    """The shared library build (see the module docstring)."""
+    return shared_folder(tmp_path_factory, "tide_library", _build)
 
 
 def names() -> list[str]:

@@ -402,3 +402,30 @@ def test_every_cell_in_an_abutment_array_is_drc_clean(lib_build, tmp_path):
     abutment_array(cells, tmp_path / "array.gds", t.height)
     drc = check.run_drc(tmp_path / "array.gds", "tide_array", tmp_path / "drc", mp=library.jobs())
     assert drc.markers == {}, drc.markers
+
+
+# ------------------------------------------------------------------ views take only the signed-off layout
+def test_views_refuse_a_layout_that_is_not_the_signed_off_one(lib_build, tmp_path):
+    """The sign-off report records each cell's GDS hash; a GDS written afterwards (a shape one grid step off)
+    is refused with the cell named, the signed-off one is taken."""
+    import klayout.db as db
+    from conftest import case_text
+    from tide_step.errors import UserError
+    from tide_step.signoff.run import gds_sha
+    from tide_step.views import build as views
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    for ext in ("gds", "cdl"):
+        shutil.copy(lib_build / f"cells/inv_lv_x1.{ext}", cells / f"inv_lv_x1.{ext}")
+    report = tmp_path / "signoff.md"
+    report.write_text(case_text("views/signoff_hashes.md", sha=gds_sha(cells / "inv_lv_x1.gds")))
+    assert [s.name for _, _, s in views.load_specs(cells, library.SOURCES, report, log=lambda *a: None)] == ["inv_lv_x1"]
+    ly = db.Layout()
+    ly.read(str(cells / "inv_lv_x1.gds"))
+    c = ly.top_cell()
+    li = ly.find_layer(8, 0)
+    shapes = list(c.shapes(li).each())
+    shapes[0].box = shapes[0].bbox().moved(5, 0)
+    ly.write(str(cells / "inv_lv_x1.gds"))
+    with pytest.raises(UserError, match=r"inv_lv_x1\.gds: not the layout .* signed off"):
+        views.load_specs(cells, library.SOURCES, report, log=lambda *a: None)

@@ -7,7 +7,6 @@ are characterised from their schematic and their Liberty/Verilog checked the sam
 are characterised by `tide-step views` in the main job and their committed views checked here). The other
 inputs the tests write (netlists, scripts, a sign-off report) are tests/cases/views as well.
 """
-import fcntl
 import math
 import re
 import shutil
@@ -74,7 +73,6 @@ def _build(d: Path) -> None:
         ls.append(liberty.CellChar(spec, "typ", ads, st["leak"], st["cin"]))
     (out / "tide_ls_typ.lib").write_text(liberty.library_text(ls, "typ", "tide_ls"))
     (d / "seconds").write_text(f"{secs:.1f}")
-    (d / "done").write_text("ok")
 
 
 @pytest.fixture(scope="session")
@@ -82,18 +80,8 @@ def built(tmp_path_factory, kit) -> Path:
     """Build once for all xdist workers (shared base temp + file lock)."""
     for t in ("ngspice", "magic"):
         _tool(t)
-    import os
-    base = tmp_path_factory.getbasetemp()   # under xdist: per worker; its parent is this run's, shared
-    root = (base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base) / "tide_views"
-    root.mkdir(exist_ok=True)
-    with open(root / ".lock", "w") as lk:
-        fcntl.flock(lk, fcntl.LOCK_EX)
-        if not (root / "done").is_file():
-            for p in root.iterdir():
-                if p.name != ".lock":
-                    shutil.rmtree(p) if p.is_dir() else p.unlink()
-            _build(root)
-    return root
+    import library
+    return library.shared_folder(tmp_path_factory, "tide_views", _build)
 
 
 def _libs(built):

@@ -176,23 +176,26 @@ def write_lef(cells: list[tuple[Path, Subckt]], t: Template, path: Path) -> None
 # ----------------------------------------------------------------------------------------------------------
 # `tide-step views`: LEF, Liberty per corner (own ngspice characterisation), Verilog
 # ----------------------------------------------------------------------------------------------------------
-def signed_off_layouts(report: Path) -> dict[str, str]:
-    """cell -> the sha256 (16 hex) of the GDS the sign-off report signed off (its 'GDS sha256' column; empty when
-    the report has none)."""
-    out: dict[str, str] = {}
+def table_rows(report: Path, lower: bool = True):
+    """Every row of every Markdown table of a report, as {column header: cell} (headers lower-cased unless
+    `lower` is False); separator rows left out; nothing when the file does not exist."""
     cols: list[str] = []
-    for ln in (report.read_text().splitlines() if report.is_file() else []):
+    for ln in (Path(report).read_text().splitlines() if Path(report).is_file() else []):
         if not ln.startswith("|"):
             cols = []
             continue
         cells = [c.strip() for c in ln.strip().strip("|").split("|")]
         if not cols:
-            cols = [c.lower() for c in cells]
-            continue
-        row = dict(zip(cols, cells))
-        if "cell" in row and re.fullmatch(r"[0-9a-f]{16}", row.get("gds sha256", "")):
-            out[row["cell"]] = row["gds sha256"]
-    return out
+            cols = [c.lower() if lower else c for c in cells]
+        elif not set("".join(cells)) <= set("-: "):
+            yield dict(zip(cols, cells))
+
+
+def signed_off_layouts(report: Path) -> dict[str, str]:
+    """cell -> the sha256 (16 hex) of the GDS the sign-off report signed off (its 'GDS sha256' column; empty when
+    the report has none)."""
+    return {row["cell"]: row["gds sha256"] for row in table_rows(report)
+            if "cell" in row and re.fullmatch(r"[0-9a-f]{16}", row.get("gds sha256", ""))}
 
 
 def signed_off(report: Path) -> dict[str, bool] | None:
@@ -202,18 +205,9 @@ def signed_off(report: Path) -> dict[str, bool] | None:
     if not report.is_file():
         return None
     out: dict[str, bool] = {}
-    cols: list[str] = []
-    for ln in report.read_text().splitlines():
-        if not ln.startswith("|"):
-            cols = []
+    for row in table_rows(report):
+        if "cell" not in row or "lvs" not in row:
             continue
-        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
-        if not cols:
-            cols = [c.lower() for c in cells]
-            continue
-        if set("".join(cells)) <= set("-: ") or "cell" not in cols or "lvs" not in cols:
-            continue
-        row = dict(zip(cols, cells))
         drc = next((v for k, v in row.items() if k.startswith("drc")), "")
         truth = next((v for k, v in row.items() if k.startswith("truth")), "pass")
         tmpl = next((v for k, v in row.items() if k.startswith("template")), "ok")
@@ -322,18 +316,7 @@ def sizing_confirmed_vddl(report: Path, corner: str = "typ") -> dict[str, float]
     """cell -> the target VDDL of the corner at which the sizing pass (reports/sizing.md) confirmed its yield on the
     cell it wrote (rows with 'met' yes and the cell written): the measured low end of a *_lv_x1 cell."""
     out: dict[str, float] = {}
-    if not Path(report).is_file():
-        return out
-    cols: list[str] = []
-    for ln in Path(report).read_text().splitlines():
-        if not ln.startswith("|"):
-            cols = []
-            continue
-        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
-        if not cols:
-            cols = cells
-            continue
-        row = dict(zip(cols, cells))
+    for row in table_rows(report, lower=False):
         m = re.match(r"([0-9.]+) V$", row.get(f"target VDDL {corner}", ""))
         if m and row.get("met") == "yes" and re.fullmatch(r"\w+", row.get("variant", "")):
             out[row["variant"]] = float(m.group(1))

@@ -7,11 +7,44 @@ level-up converters and the two-rail row template they live in. No PCells, no ha
 ## On a fresh machine
 
     make          # venv + pinned packages, tool check, then the main job: rules, all cells, kit DRC/LVS sign-off, reports
-    make test     # venv + pinned packages, tool check, then the test suite (real kit DRC and LVS on a subset)
+    make test     # venv + pinned packages, tool check, then the test suite (the library rebuilt and checked, below)
 
 Both need Python 3.11, ngspice, magic, netgen, klayout and sta on PATH, the kit under
 `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) and `$PYTHON_EXE`, a Python with klayout for the kit's
 `run_drc.py`/`run_lvs.py` (default `/opt/eda/bin/python3`); `make` says which is missing.
+
+## What `make test` checks
+
+The specification's check of every landing, on every cell of cells/ and on the committed views/:
+
+- **Rebuilt from source** once per run (tests/library.py): every cell synthesised with the committed rule table
+  and template, Magic-extracted, its LEF written.
+- **DRC and LVS**: the kit's run_drc.py (extra rules on, --no_density) on an abutment array of every cell (each
+  between two tap cells, all of them abutting, as drawn, mirrored and flipped onto the row above); kit DRC and
+  LVS of every cell inside the routed ORFS block (tests/test_block_flow.py); kit DRC and LVS of single cells
+  alone (tests/test_signoff.py); no cell equal to any of the kit's 92 cells in Activ, GatPoly and Metal1 under
+  any orientation (tests/test_kit_xor.py); every CDL's port order the library's convention (tests/test_port_order.py).
+- **Function on the extracted netlist** of every cell at typ and at slow against its `*.TIDE function`, which
+  the Verilog model implements (tests/test_library.py).
+- **Committed views against the sources**: views/tide_step.lef equal, macro by macro, to the LEF of the fresh
+  layouts; views/tide_step.v equal to the models written from the sources. Each Liberty cell group records the
+  fingerprint of the extracted netlist it was characterised on and of its own text (`/* source: ... */`):
+  both are recomputed for every cell of every committed Liberty, so a layout that is not what the sources give
+  (or a number edited afterwards) fails. The cells cclc_x2, tgblcg_iso_x2, inv_lv_x1 and dnlc_x1 are
+  characterised again from scratch at typ, slow and fast: every number within 1 % (timing: or 0.5 ps).
+- **An independent re-simulation** (tests/indep.py: its own Liberty reader and ngspice decks, each edge from
+  the DC operating point) of every arc of every cell at one table point, typ, slow and fast: delays,
+  transitions, internal energies and the pin's capacitance within 10 %, and every leakage state.
+- **Damages that must be caught** (tests/cases/damages/, applied to copies): a spacing one grid step below
+  M1.b, the only contact of a node removed, one device's W or L one grid step off, two inputs swapped, an
+  inner node cut, two ports swapped in the .SUBCKT line, a LEF pin moved off its shape, a Liberty delay table
+  halved or one number 1 % off, delays just past the re-simulation's bound on each side (and just inside).
+
+Not done in `make test`: a characterisation of every cell from scratch. The specification asks that the
+committed Liberty equal a regenerated one; all cells at three corners and the VDDL sweep take several CPU
+hours of ngspice, beyond what CI may spend (60 minutes, possibly 2 cores). CI therefore regenerates the four
+cells above fully and ties every other cell to its sources by the fingerprints and the independent
+re-simulation; `make views` regenerates everything.
 
 ## Commands
 
