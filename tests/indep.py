@@ -261,9 +261,10 @@ def simulate_arc(lib: Library, cell: LibCell, t: Timing, slew_ns: float, load_pf
                                  ("cr", 0, vi, 50e-12, cload), ("cf", vi, 0, 50e-12, cload)):
         lines += _inst(tag, lib, cell, spice, {**dc, t.related: f"pwl(0 {v0} {T0} {v0} {T0 + rmp:.6g} {v1})"})
         lines.append(f"Cl_{tag} {t.pin.lower()}_{tag} 0 {cl}p")
-    # time step: a 40th of the fastest output edge the table states here (it only sets the resolution)
+    # largest time step: a tenth of the fastest output edge the table states here, 1 to 20 ps (ngspice's own
+    # error control shortens it on the edges; against a 40th, delays and energies within 1 %, capacitances 2 %)
     edge = min(min(t.tables[k][2][i][j] for k in TABLES if k in t.tables) for i, j in [_ij(t, slew_ns, load_pf)])
-    step = max(0.5e-12, min(10e-12, edge * 1e-9 / 40, ramp / 10))
+    step = max(1e-12, min(20e-12, edge * 1e-9 / 10))
     lines += [".options method=gear", f".tran 1p {T0 + window:.6g} 0 {step:.3g}", ".control", "set num_threads=1",
               "run"]
     out_r = "rise" if t.sense == "positive_unate" else "fall"        # output edge when the input rises
