@@ -1,4 +1,4 @@
-"""The ORFS block end to end (issues 7, 17), as `make block` runs it but built under tmp: our cells, the flow
+"""The ORFS block end to end, as `make block` runs it but built under tmp: our cells, the flow
 with flow/orfs/ (the placer places our cells), the kit's filler, kit DRC (extra rules, density) and LVS,
 OpenSTA typ/slow/fast, gate-level simulation; every cell kind of the library in the routed block."""
 import json

@@ -1,4 +1,4 @@
-"""CMLC (issue 13): the auxiliary circuit is what makes the low-VDDL conversion work, and a layout with the
+"""CMLC: the auxiliary circuit is what makes the low-VDDL conversion work, and a layout with the
 auxiliary pull-down path cut is caught by the kit's LVS. Real ngspice (kit models, typ) and real kit LVS."""
 from pathlib import Path
 

@@ -36,7 +36,7 @@ def test_cell_file_follows_conventions(name):
     # <= 14 for the plain cells; iso: CCLC 16 (NOR2 pull-up as two one-finger stacks), TG family 14-18 (6 lv devices
     # ENB + NOR2 in front, X4: a 4-inverter chain after the front), TGBLC-G X4 20 with its two tie devices:
     # benches/README.md "isochain", "TG iso h30" (a 2-inverter X4 chain saves 4 devices but costs 0.23 ns slow)
-    # CMLC (issue 13): X1 18 (mirror, auxiliary mirror, their two idle resets), X2/X4 22 (3-stage output),
+    # CMLC: X1 18 (mirror, auxiliary mirror, their two idle resets), X2/X4 22 (3-stage output),
     # iso + 8 (the CCLC iso front)
     cmlc = name.startswith("cmlc")
     assert not sub.instances and len(sub.devices) <= ((30 if iso else 22) if cmlc else (20 if iso else 14))

@@ -1,4 +1,4 @@
-"""Datasheets (issue 18): every page comes from the views, and every plotted figure is the Liberty / study /
+"""Datasheets: every page comes from the views, and every plotted figure is the Liberty / study /
 kit-reference value it claims to be (read back from the matplotlib objects and compared).
 
 Uses the committed views/ (Liberty, LEF), reports/mc_study.json and reports/datasheets/kitref.json; layouts

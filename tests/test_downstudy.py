@@ -72,7 +72,7 @@ def test_downstudy_x1_typ(tmp_path, kit):
     assert len(data["bench"]) == 4 and len(data["monte_carlo"]) == 2
     assert data["monte_carlo"][0]["nominal"]["samples"] == 4
 
-    # the figures list reads the same rows (targets of issue 14 against the LevelDown extracted row)
+    # the figures list reads the same rows (the down-shifter targets against the LevelDown extracted row)
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / f"{CELL}.cir").write_text((ROOT / "cells" / f"{CELL}.cir").read_text())
     rows = [x for x in figures.rows(figures.load_targets(ROOT / "reports/targets.yaml"), tmp_path)

@@ -1,4 +1,4 @@
-"""flow/orfs: the user-facing ORFS integration folder (issue 17), checks that need no ORFS run."""
+"""flow/orfs: the user-facing ORFS integration folder, checks that need no ORFS run."""
 import re
 from pathlib import Path
 

@@ -1,4 +1,4 @@
-"""Issue 11: the kit's sg13g2_LevelUp as an extracted reference, the one extraction convention, and the layout
+"""The kit's sg13g2_LevelUp as an extracted reference, the one extraction convention, and the layout
 quality metrics computed from a real GDS (a planted longer wire is seen)."""
 import re
 from pathlib import Path
@@ -15,7 +15,7 @@ from tide_step.netlist import parse_cdl
 from tide_step.studies import quality
 
 ROOT = Path(__file__).resolve().parents[1]
-# Measured on this kit (kit-notes, issue 11): LevelUp extracted, pre_layout=0, typ, 19.6 fF, 50 ps edges.
+# Measured on this kit (the kit notes): LevelUp extracted, pre_layout=0, typ, 19.6 fF, 50 ps edges.
 LU_TPLH, LU_TPHL = 559e-12, 646e-12
 BAND = 0.05
 
@@ -102,7 +102,7 @@ def test_mc_runs_levelup_extracted(levelup):
 
 
 def test_levelup_reference_at_the_cells_own_load():
-    """The 'ext / LevelUp ext' comparison (and issue 13's delay targets) take LevelUp at the cell's own load."""
+    """The 'ext / LevelUp ext' comparison (and the CMLC delay targets) take LevelUp at the cell's own load."""
     from tide_step.studies.quality import levelup_at
     lu = case_yaml("quality/levelup_record.yaml")
     assert levelup_at(lu, "cmlc_x1")["tplh"] == 1.0

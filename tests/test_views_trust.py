@@ -1,4 +1,4 @@
-"""Views that real flows can trust (issue 16): the committed Liberty, LEF and Verilog in views/ checked as a
+"""Views that real flows can trust: the committed Liberty, LEF and Verilog in views/ checked as a
 library user would, plus the few simulations that tie them to the circuits and the reports.
 
 Every committed Liberty is parsed: tables monotonic in load, no negative internal energy or leakage without a
@@ -99,7 +99,7 @@ def test_tables_monotonic_in_load(lib):
 
 
 def test_the_monotonic_check_catches_a_glitch():
-    row = [2.367, 2.373, 1.757, 2.400]            # slow tgblc_x2 cell_fall of the views before issue 16
+    row = [2.367, 2.373, 1.757, 2.400]            # slow tgblc_x2 cell_fall of the views before the settle rule
     assert liberty.non_monotonic([row]) == [(0, 2)]
     assert liberty.non_monotonic([[1.0, 1.0, 1.0001, 2.0]]) == []
     # read back from a Liberty (4 significant digits) two values may each be off by half a unit in the last

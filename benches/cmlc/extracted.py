@@ -1,4 +1,4 @@
-"""Extracted-layout bench of CMLC variants (issue 13): CDL -> `tide-step synth` -> Magic extraction (all caps)
+"""Extracted-layout bench of CMLC variants: CDL -> `tide-step synth` -> Magic extraction (all caps)
 -> tide_step.charz.benches.bench with the device models at pre_layout=0 (the extraction holds the layout caps).
 
     .venv/bin/python benches/cmlc/extracted.py '{"wn2": 1.0}' ['{...}' ...] [--iso] [--drive N] [--vmin]

@@ -1,4 +1,4 @@
-"""CMLC sizing sweeps (issue 13): schematic ngspice with the kit's models through tide_step.charz.benches.bench
+"""CMLC sizing sweeps: schematic ngspice with the kit's models through tide_step.charz.benches.bench
 (the release-1 bench and conversion criterion), X1 load 4 x Cin(inv_hv_x1).
 
     .venv/bin/python benches/cmlc/sweep.py NAME[,NAME...] [-j 8]     # NAME from SWEEPS below, or `all`

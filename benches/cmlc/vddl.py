@@ -1,4 +1,4 @@
-"""Low-VDDL exploration of CMLC sizings (issue 13), extracted (our layout, Magic, pre_layout=0 as
+"""Low-VDDL exploration of CMLC sizings, extracted (our layout, Magic, pre_layout=0 as
 tide_step.charz.sim.extracted_netlist), on the project's benches:
 
     python benches/cmlc/vddl.py '{"wn2": 2.4}' ... [--samples 200] [--corners typ,slow] [--iso] [--drive N]

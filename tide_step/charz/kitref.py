@@ -1,4 +1,4 @@
-"""The kit's level shifters as extracted measurement references (issue 11).
+"""The kit's level shifters as extracted measurement references.
 
 sg13g2_LevelUp (and sg13g2_LevelDown) are cut out of libs.ref/sg13g2_io/gds/sg13g2_io.gds with klayout.db
 (flattened, only that cell saved) into build/kit/, Magic-extracted with the project's recipe
@@ -35,7 +35,7 @@ PORTS = {
     LEVELDOWN: {"pad": "A", "core": "Y", "vdd": "VDDL", "iovdd": "VDDH", "vss": "VSS", "iovss": "VSS"},
 }
 # Activ, GatPoly, Cont, Metal1, Via1, Metal2: the drawn device and wiring layers (wells and implants excluded);
-# for LevelUp 3.51 x 18.80 um = 66.0 um^2, the area issue 11 compares against.
+# for LevelUp 3.51 x 18.80 um = 66.0 um^2, the area the layout-quality targets compare against.
 DRAWN = [(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0)]
 
 

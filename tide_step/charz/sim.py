@@ -17,7 +17,7 @@ CORNERS = {  # name: (MOS corner section, temperature C, VDDL, VDDH)
     "slow": ("mos_ss", 125, 1.08, 3.0),
     "fast": ("mos_ff", -40, 1.32, 3.6),
 }
-# The VDDL sweep of the level-up converters' Liberty (issue 16): typ process and temperature, VDDH 3.3 V, VDDL
+# The VDDL sweep of the level-up converters' Liberty: typ process and temperature, VDDH 3.3 V, VDDL
 # from 0.9 to 1.32 V. Kept apart from CORNERS (the corners every bench and report runs).
 VDDL_SWEEP = (0.9, 1.0, 1.08, 1.2, 1.32)
 SWEEP_CORNERS = {f"typ_vddl{v:.2f}".replace(".", "p"): ("mos_tt", 25, v, 3.3) for v in VDDL_SWEEP}
@@ -32,7 +32,7 @@ def corner(name: str) -> tuple:
     raise UserError(f"unknown corner {name}; known: {', '.join([*CORNERS, *SWEEP_CORNERS])}")
 
 
-# The one extraction convention (issue 11). The kit's MOS models default to pre_layout=1, which adds an estimate of
+# The one extraction convention. The kit's MOS models default to pre_layout=1, which adds an estimate of
 # overlap and fringe capacitance meant for schematics; a Magic extraction (ngspice(), every cap) already holds the
 # layout's capacitances, so every extracted netlist simulated anywhere (benches, truth tables, Monte Carlo,
 # Liberty, the quality report) gets pre_layout=0. Schematics keep the kit default.

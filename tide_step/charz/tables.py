@@ -20,7 +20,7 @@ def prepare_netlist(spice_text: str, pre_layout: int = sim.PRE_LAYOUT_EXTRACTED)
 
 TABLE_POINTS = 4   # per axis at typ (what flows time against by default): the self-checking characterisation
                    # (settled windows, step / 40) costs about three times per point what the 7x7 tables of
-                   # issue 6 did
+                   # the first characterisation did
 OTHER_POINTS = 3   # slow, fast and the VDDL sweep (--table N sets every corner)
 
 
@@ -166,9 +166,16 @@ def _run_points(spec, spice, corner, arc, points, scales, keep, base=0.0, fine=N
     """One ngspice session over `points` (each with its own hold scale and time-step divisor): {k: measured
     values}, plus the indices whose output had not settled by the end of a window."""
     fine = fine or [1.0] * len(points)
-    windows = [_windows(spec, corner, [pt], sc, base, fn)[0] for pt, sc, fn in zip(points, scales, fine)]
-    deck, names = arc_deck(spec, spice, corner, arc, windows, fall_first)
-    text = sim.run_text(deck, keep=keep, timeout=3600)
+    for attempt in range(2):
+        windows = [_windows(spec, corner, [pt], sc, base, fn * 2 ** attempt)[0]
+                   for pt, sc, fn in zip(points, scales, fine)]
+        deck, names = arc_deck(spec, spice, corner, arc, windows, fall_first)
+        try:
+            text = sim.run_text(deck, keep=keep, timeout=3600)
+            break
+        except RuntimeError as e:   # ngspice's "timestep too small" at a window's end: once more, half the step
+            if attempt or "Timestep too small" not in str(e):
+                raise
     pts = _pt_lines(text, names)
     vo = supply_volts(corner)[spec.pin_supply[arc.out]]
     e1 = "rise" if arc.sense == "positive_unate" else "fall"

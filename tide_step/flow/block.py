@@ -1,4 +1,4 @@
-"""Block views for the ORFS design under blocks/ (issue 7): everything the flow needs from our library,
+"""Block views for the ORFS design under blocks/ : everything the flow needs from our library,
 written under build/ only (never into views/ or cells/).
 
 - LEF: tide_step.views.build.write_lef over the GDS built here (so LEF and GDS always match).
@@ -369,7 +369,7 @@ def write_report(orfs: Path, so_dir: Path, lib: Path, block: Path, out: Path, to
 
     def f(k, fmt="{}"):
         return fmt.format(met[k]) if k in met else "n/a"
-    L = [f"# Block: {top} v2 (issues 7, 17)", "",
+    L = [f"# Block: {top} v2", "",
          f"Written by `{command}` (blocks/{top}/run.sh): our cells synthesised and LVS-checked under "
          "build/block/lib, their LEF (from that GDS) and Liberty/Verilog (views/) for the flow, "
          f"OpenROAD-flow-scripts (platform ihp-sg13g2, `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=blocks/{top}/config.mk`), "

@@ -1,4 +1,4 @@
-"""The down-shifter study (issue 14): dnlc_x1/x2/x4 against the kit's sg13g2_LevelDown, written to
+"""The down-shifter study: dnlc_x1/x2/x4 against the kit's sg13g2_LevelDown, written to
 reports/down_shifters.md and reports/down_shifters.json.
 
     python -m tide_step.studies.downstudy -j 3 [--cells dnlc_x1,dnlc_x2,dnlc_x4] [--corners typ,slow] [--samples 200]
@@ -107,7 +107,7 @@ def write_report(a, bench_rows: list[dict], mc_rows: list[dict], areas: dict, lo
     kw, kh = areas["_kit_bbox"]
     L = ["# Down-shifters 3.3 V -> 1.2 V (dnlc) against sg13g2_LevelDown", "",
          f"Written by `{command(a)}` in {secs / 60:.1f} min; every figure below is from that run (raw values: "
-         f"{shown(a.json)}). Issue 14; the size choices behind the cells: benches/dnlc/README.md.", "",
+         f"{shown(a.json)}). The size choices behind the cells: benches/dnlc/README.md.", "",
          f"Corners: {corners}. Load: 4 x Cin(inv_lv_x1) per unit drive ("
          + ", ".join(f"{c}: " + " / ".join(f"X{d} {loads[c][d] * 1e15:.1f} fF" for d in sorted(loads[c]))
                      for c in a.corners)

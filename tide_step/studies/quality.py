@@ -1,4 +1,4 @@
-"""Per-cell layout quality of the level converters (issue 11), with the kit's sg13g2_LevelUp as reference row.
+"""Per-cell layout quality of the level converters, with the kit's sg13g2_LevelUp as reference row.
 
     python -m tide_step.studies.quality -j N     # -> reports/layout_quality.md and reports/layout_quality.json
 
@@ -327,7 +327,7 @@ def worst_penalty(r: dict) -> float:
 
 
 def targets(rows: dict[str, dict]) -> list[dict]:
-    """Every figure with a limit from issue 11: name, cell, value, limit, met."""
+    """Every figure with a limit of the layout-quality targets: name, cell, value, limit, met."""
     out = []
     lu = rows.get(LEVELUP)
     c1 = rows.get("cclc_x1")
@@ -379,14 +379,14 @@ def write(rows: dict[str, dict], tg: list[dict], md: Path, js: Path, cmd: str, s
              if lu and lu.get("extracted_at_load") else "") + "). tPLH / tPHL: A 50 % -> Y 50 %. "
          "Penalty = extracted / schematic.", "",
          "**Area:** prBoundary (189/4) of our cells; *drawn* = bounding box of Activ, GatPoly, Cont, Metal1, Via1, "
-         "Metal2 (LevelUp has no prBoundary: its drawn box is the area issue 11 compares with).", "",
+         "Metal2 (LevelUp has no prBoundary: its drawn box is the area the targets compare with).", "",
          "**Wire length:** per net, Metal1 and Metal2 shapes of the net from the kit's LVS extraction (run_lvs.py "
          ".lvsdb, nets named by its schematic cross-reference), merged; each merged polygon counts half its "
          "perimeter (a straight wire L x w counts L + w). **Caps:** C cards of the Magic extraction (wiring and "
          "overlap; device junction and gate caps are in the models), Magic's node names mapped to schematic names "
          "by matching the transistor graphs; *coupling* = a C card between two signal nets (not VDDL, VDDH, VSS), "
          "*total* = every C card on the net, supplies included.", "",
-         f"**Targets (issue 11):** {TARGETS_TEXT}.", "",
+         f"**Targets:** {TARGETS_TEXT}.", "",
          "## Summary", "",
          "| cell | area um^2 | drawn um (w x h = um^2) | tPLH sch / ext ps | tPHL sch / ext ps | penalty tPLH / tPHL "
          "| worst extracted/schematic delay | ext / LevelUp ext tPLH / tPHL | largest signal coupling fF |",

@@ -1,4 +1,4 @@
-"""The release-1 Monte Carlo study (issue 5): per topology and drive, at typ and slow, the spread of tPLH, tPHL
+"""The release-1 Monte Carlo study: per topology and drive, at typ and slow, the spread of tPLH, tPHL
 and static current at nominal supplies, VX, and the lowest VDDL at which the target fraction still converts;
 sg13g2_LevelUp through the very same bench (schematic, and extracted from the kit GDS by tide_step.charz.kitref),
 X1 cells schematic and extracted side by side. Extracted netlists: kit MOS pre_layout=0 (sim.CONVENTION).
@@ -20,7 +20,7 @@ from tide_step.charz import mc, sim
 from tide_step.paths import shown
 
 TOPOLOGIES = ("cclc", "tgblc", "tgblcg", "spblc", "cmlc")
-ISO_TOPOLOGIES = ("cmlc",)         # their isolation cells too (issue 13: the CMLC iso cells in the study)
+ISO_TOPOLOGIES = ("cmlc",)         # their isolation cells too (the CMLC iso cells in the study)
 DRIVES = (1, 2, 4)
 DOWN = "dnlc"                      # the 3.3 V -> 1.2 V down-shifters: tide_step.charz.mc_down's bench
 KIT_LEVELDOWN = "sg13g2_LevelDown"

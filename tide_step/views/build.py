@@ -551,7 +551,7 @@ def main_views(corners: list[str], cells_dir: Path, out: Path, jobs: int, templa
             n = table or charz.table_points(corner)
             print(f"views: {p.name} ({len(cs)} cells, {n_arcs} arcs, {n}x{n} tables, "
                   f"{p.stat().st_size / 1024:.0f} KB)")
-        if "typ" in corners:   # issue 16: the level-up converters across VDDL at typ, where the Monte Carlo converts
+        if "typ" in corners:   # the level-up converters across VDDL at typ, where the Monte Carlo converts
             for corner, its in sweep_cells(items, mc_report).items():
                 if not its:
                     continue

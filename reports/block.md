@@ -1,4 +1,4 @@
-# Block: tide_block v2 (issues 7, 17)
+# Block: tide_block v2
 
 Written by `make block` (blocks/tide_block/run.sh): our cells synthesised and LVS-checked under build/block/lib, their LEF (from that GDS) and Liberty/Verilog (views/) for the flow, OpenROAD-flow-scripts (platform ihp-sg13g2, `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=blocks/tide_block/config.mk`), the kit's filler.py, then the kit's run_drc.py (extra rules on, density on) and run_lvs.py (deep) on the final GDS, the gate-level simulation of the routed netlist and OpenSTA on its SPEF at three corners.
 

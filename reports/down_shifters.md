@@ -1,6 +1,6 @@
 # Down-shifters 3.3 V -> 1.2 V (dnlc) against sg13g2_LevelDown
 
-Written by `python -m tide_step.studies.downstudy -j 6 --cells dnlc_x1,dnlc_x2,dnlc_x4 --corners typ,slow --samples 200 --search-samples 200 --yield 0.99 --seed 1` in 56.4 min; every figure below is from that run (raw values: reports/down_shifters.json). Issue 14; the size choices behind the cells: benches/dnlc/README.md.
+Written by `python -m tide_step.studies.downstudy -j 6 --cells dnlc_x1,dnlc_x2,dnlc_x4 --corners typ,slow --samples 200 --search-samples 200 --yield 0.99 --seed 1` in 56.4 min; every figure below is from that run (raw values: reports/down_shifters.json). The size choices behind the cells: benches/dnlc/README.md.
 
 Corners: typ = mos_tt, 25 C, VDDL 1.2 V, VDDH 3.3 V, slow = mos_ss, 125 C, VDDL 1.08 V, VDDH 3.0 V. Load: 4 x Cin(inv_lv_x1) per unit drive (typ: X1 15.0 fF / X2 30.0 fF / X4 60.0 fF, slow: X1 14.2 fF / X2 28.5 fF / X4 56.9 fF); sg13g2_LevelDown is benched at the load of each dnlc cell it is compared with (column 'bench load of'). Extraction convention: extracted netlists (Magic ngspice(), all caps) simulate with the kit MOS models' pre_layout=0; schematics with the kit default pre_layout=1. sg13g2_LevelDown is a measurement reference only: schematic from the kit's sg13g2_io.spi, layout cut from sg13g2_io.gds and Magic-extracted by the same recipe as our cells (tide_step.charz.dnlc); its dantenna is replaced by its zero-bias junction capacitance (tide_step.charz.dnlc.tame_dantenna: ngspice stops on it; always reverse biased on these benches). Areas: prBoundary of build/cells/<cell>.gds; sg13g2_LevelDown its bounding box 7.97 x 27.78 um (no prBoundary; it also holds the pad-side ESD resistor and diodes).
 

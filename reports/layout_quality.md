@@ -6,11 +6,11 @@ Written by `python -m tide_step.studies.quality -j 8` in 214 s; every figure is 
 
 **Bench:** tide_step.charz.benches.bench at typ (tt, 25 C, VDDL 1.2 V, VDDH 3.3 V), A a 50 ps ramp, EN at VDDL for iso cells, load 4 x drive x Cin(inv_hv_x1) = 19.6 fF per unit drive (LevelUp at the X1 load in its own row; the 'ext / LevelUp ext' column compares each cell with LevelUp extracted on the same bench at the cell's own load: LevelUp extracted X2 612 / 702 ps, X4 697 / 793 ps). tPLH / tPHL: A 50 % -> Y 50 %. Penalty = extracted / schematic.
 
-**Area:** prBoundary (189/4) of our cells; *drawn* = bounding box of Activ, GatPoly, Cont, Metal1, Via1, Metal2 (LevelUp has no prBoundary: its drawn box is the area issue 11 compares with).
+**Area:** prBoundary (189/4) of our cells; *drawn* = bounding box of Activ, GatPoly, Cont, Metal1, Via1, Metal2 (LevelUp has no prBoundary: its drawn box is the area the targets compare with).
 
 **Wire length:** per net, Metal1 and Metal2 shapes of the net from the kit's LVS extraction (run_lvs.py .lvsdb, nets named by its schematic cross-reference), merged; each merged polygon counts half its perimeter (a straight wire L x w counts L + w). **Caps:** C cards of the Magic extraction (wiring and overlap; device junction and gate caps are in the models), Magic's node names mapped to schematic names by matching the transistor graphs; *coupling* = a C card between two signal nets (not VDDL, VDDH, VSS), *total* = every C card on the net, supplies included.
 
-**Targets (issue 11):** cclc_x1 tPLH and tPHL each <= 0.9x sg13g2_LevelUp extracted (same bench, X1 load); cclc_x1 area <= 66 um^2 (LevelUp's drawn layers, 3.51 x 18.80 um); every converter extracted <= 1.20x its schematic on both edges.
+**Targets:** cclc_x1 tPLH and tPHL each <= 0.9x sg13g2_LevelUp extracted (same bench, X1 load); cclc_x1 area <= 66 um^2 (LevelUp's drawn layers, 3.51 x 18.80 um); every converter extracted <= 1.20x its schematic on both edges.
 
 ## Summary
 

@@ -1,6 +1,6 @@
 # benches/dnlc: the measurements behind the down-shifters dnlc_x1 / x2 / x4 (3.3 V A -> 1.2 V Y)
 
-Issue #14. A is in the VDDH domain (0 / 3.3 V): every gate it touches is a thick-oxide sg13_hv device. Y is in
+The down-shifters of the specification. A is in the VDDH domain (0 / 3.3 V): every gate it touches is a thick-oxide sg13_hv device. Y is in
 the VDDL domain (0 / 1.2 V). Reference: the kit's sg13g2_LevelDown (libs.ref/sg13g2_io), benched as a
 measurement reference only, as schematic (sg13g2_io.spi) and as extracted from the kit GDS.
 
