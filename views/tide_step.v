@@ -245,7 +245,7 @@ module cclc_lv_x1 (
 `endif
     assign Y = pwr_VDDH && pwr_VDDL ? (A) : 1'bx;
     specify
-        (A => Y) = (0.426, 0.761);
+        (A => Y) = (0.453, 0.796);
     endspecify
 endmodule
 `endcelldefine
@@ -291,7 +291,7 @@ module cclc_x2 (
 `endif
     assign Y = pwr_VDDH && pwr_VDDL ? (A) : 1'bx;
     specify
-        (A => Y) = (0.470, 0.668);
+        (A => Y) = (0.470, 0.665);
     endspecify
 endmodule
 `endcelldefine
@@ -917,7 +917,7 @@ module tgblc_iso_x1 (
 `endif
     assign Y = !pwr_VDDH ? 1'bx : (!pwr_VDDL || EN === 1'b0) ? 1'b1 : (pwr_VDDL) ? (A | ~EN) : 1'bx;
     specify
-        (A => Y) = (0.927, 0.802);
+        (A => Y) = (0.927, 0.803);
         (EN => Y) = (0.999, 0.833);
     endspecify
 endmodule
@@ -1084,7 +1084,7 @@ module tgblcg_iso_x1 (
 `endif
     assign Y = !pwr_VDDH ? 1'bx : (!pwr_VDDL || EN === 1'b0) ? 1'b1 : (pwr_VDDL) ? (A | ~EN) : 1'bx;
     specify
-        (A => Y) = (1.061, 0.767);
+        (A => Y) = (1.061, 0.771);
         (EN => Y) = (1.146, 0.810);
     endspecify
 endmodule
@@ -1109,7 +1109,7 @@ module tgblcg_iso_x2 (
 `endif
     assign Y = !pwr_VDDH ? 1'bx : (!pwr_VDDL || EN === 1'b0) ? 1'b1 : (pwr_VDDL) ? (A | ~EN) : 1'bx;
     specify
-        (A => Y) = (1.204, 0.869);
+        (A => Y) = (1.204, 0.879);
         (EN => Y) = (1.288, 0.917);
     endspecify
 endmodule
@@ -1134,7 +1134,7 @@ module tgblcg_iso_x4 (
 `endif
     assign Y = !pwr_VDDH ? 1'bx : (!pwr_VDDL || EN === 1'b0) ? 1'b1 : (pwr_VDDL) ? (A | ~EN) : 1'bx;
     specify
-        (A => Y) = (1.370, 0.983);
+        (A => Y) = (1.370, 0.992);
         (EN => Y) = (1.454, 1.029);
     endspecify
 endmodule
