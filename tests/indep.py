@@ -201,11 +201,11 @@ def _inst(tag: str, lib: Library, cell: LibCell, spice: str, drive: dict[str, st
     nets = {"VDDL": f"vl_{tag}", "VDDH": f"vh_{tag}", "VSS": "0"}
     lines = [f"VL_{tag} vl_{tag} 0 {lib.volts['VDDL']}", f"VH_{tag} vh_{tag} 0 {lib.volts['VDDH']}"]
     for p, a in cell.pins.items():
-        nets[p] = f"{p.lower()}_{tag}"
+        nets[p] = f"n{p.lower()}_{tag}"
         if a.get("direction") == "input":
             lines.append(f"V{p}_{tag} {nets[p]} 0 {drive.get(p, '0')}")
     ports = _ports(spice, cell.name)
-    lines.append(f"X{tag} " + " ".join(nets.get(p, nets.get(p.upper(), f"{p.lower()}_{tag}")) for p in ports)
+    lines.append(f"X{tag} " + " ".join(nets.get(p, nets.get(p.upper(), f"n{p.lower()}_{tag}")) for p in ports)
                  + f" {cell.name}")
     return lines
 
@@ -260,17 +260,18 @@ def simulate_arc(lib: Library, cell: LibCell, t: Timing, slew_ns: float, load_pf
     for tag, v0, v1, rmp, cl in (("r", 0, vi, ramp, load_pf), ("f", vi, 0, ramp, load_pf),
                                  ("cr", 0, vi, 50e-12, cload), ("cf", vi, 0, 50e-12, cload)):
         lines += _inst(tag, lib, cell, spice, {**dc, t.related: f"pwl(0 {v0} {T0} {v0} {T0 + rmp:.6g} {v1})"})
-        lines.append(f"Cl_{tag} {t.pin.lower()}_{tag} 0 {cl}p")
+        lines.append(f"Cl_{tag} n{t.pin.lower()}_{tag} 0 {cl}p")
     # largest time step: a tenth of the fastest output edge the table states here, 1 to 20 ps (ngspice's own
     # error control shortens it on the edges; against a 40th, delays and energies within 1 %, capacitances 2 %)
     edge = min(min(t.tables[k][2][i][j] for k in TABLES if k in t.tables) for i, j in [_ij(t, slew_ns, load_pf)])
     step = max(1e-12, min(20e-12, edge * 1e-9 / 10))
-    lines += [".options method=gear", f".tran 1p {T0 + window:.6g} 0 {step:.3g}", ".control", "set num_threads=1",
+    lines += [".options method=gear", f".tran 1p {T0 + window + 0.1e-9:.6g} 0 {step:.3g}", ".control",
+              "set num_threads=1",
               "run"]
     out_r = "rise" if t.sense == "positive_unate" else "fall"        # output edge when the input rises
     out_f = "fall" if out_r == "rise" else "rise"
-    inp = t.related.lower()
-    o = t.pin.lower()
+    inp = "n" + t.related.lower()
+    o = "n" + t.pin.lower()
     meas = []
     for tag, in_dir, out_dir in (("r", "rise", out_r), ("f", "fall", out_f)):
         lo, hi = (0.2, 0.8) if out_dir == "rise" else (0.8, 0.2)
@@ -278,7 +279,7 @@ def simulate_arc(lib: Library, cell: LibCell, t: Timing, slew_ns: float, load_pf
                  f"{out_dir}=1",
                  f"meas tran s_{tag} trig v({o}_{tag}) val={vo * lo} {out_dir}=1 targ v({o}_{tag}) val={vo * hi} "
                  f"{out_dir}=1",
-                 f"meas tran x_{tag} when v({o}_{tag})={vo / 2} {out_dir}=1",
+                 f"meas tran tx_{tag} when v({o}_{tag})={vo / 2} {out_dir}=1",
                  f"meas tran ve_{tag} find v({o}_{tag}) at={T0 + window:.6g}"]
         for s in ("VL", "VH"):
             meas += [f"meas tran q{s}_{tag} integ i({s}_{tag}) from={T0} to={T0 + window:.6g}",
@@ -296,7 +297,7 @@ def simulate_arc(lib: Library, cell: LibCell, t: Timing, slew_ns: float, load_pf
     for tag, out_dir in (("r", out_r), ("f", out_f)):
         res.delay[out_dir] = v[f"d_{tag}"] * 1e9
         res.transition[out_dir] = v[f"s_{tag}"] * 1e9
-        t_cross = v[f"x_{tag}"] - T0
+        t_cross = v[f"tx_{tag}"] - T0
         for s, pg in (("VL", "VDDL"), ("VH", "VDDH")):
             volt = lib.volts[pg]
             static = v[f"b{s}_{tag}"] * t_cross + v[f"a{s}_{tag}"] * (window - t_cross)

@@ -86,9 +86,12 @@ def liberty_source_problems(lib_text: str, fresh: dict[str, str]) -> list[str]:
         if len(src) != 1:
             bad.append(f"{name}: no source line")
             continue
-        m = re.search(r"netlist (\S+); content (\w+)", src[0])
-        want = fresh.get(name, "none")
-        if m.group(1) != want.rstrip(";"):
+        m = re.search(r"netlist (.+?); content (\w+) \*/", src[0])
+        want = fresh.get(name, "none (no devices)")
+        if m is None:
+            bad.append(f"{name}: unreadable source line")
+            continue
+        if m.group(1) != want:
             bad.append(f"{name}: characterised on netlist {m.group(1)}, the sources give {want}")
         if m.group(2) != liberty.content_fingerprint(lines):
             bad.append(f"{name}: text changed after the characterisation wrote it")
@@ -209,7 +212,10 @@ def resim_problems(lib: indep.Library, name: str) -> list[str]:
     """Every arc of `name` at its check point, every leakage state: what differs from the table by more than the
     bounds, as lines."""
     cell = lib.cells[name]
-    cin = float(lib.cells["inv_hv_x1"].pins["A"]["capacitance"])
+    # the capacitance load unit: inv_hv_x1's input of this library, or of the typ library (the VDDL sweep holds
+    # converters only; its process, temperature and VDDH are typ's)
+    ref = lib if "inv_hv_x1" in lib.cells else _lib(VIEWS / "tide_step_typ.lib")
+    cin = float(ref.cells["inv_hv_x1"].pins["A"]["capacitance"])
     bad = []
     for t in cell.timing:
         if not t.tables:

@@ -1,6 +1,6 @@
 # Power sequencing: every converter with one supply off or ramping
 
-Written by `python -m tide_step.studies.sequencing -j 8` in 0.3 min; every figure below is from that run (raw values: reports/power_sequencing.json). Benches: tide_step.charz.seq on Magic-extracted cells (extracted netlists (Magic ngspice(), all caps) simulate with the kit MOS models' pre_layout=0; schematics with the kit default pre_layout=1); the kit's sg13g2_LevelUp / sg13g2_LevelDown cut from its GDS and extracted the same way (references, never shipped). Corners: typ = mos_tt 25 C, VDDL 1.2 V, VDDH 3.3 V, slow = mos_ss 125 C, VDDL 1.08 V, VDDH 3.0 V, fast = mos_ff -40 C, VDDL 1.32 V, VDDH 3.6 V.
+Written by `python -m tide_step.studies.sequencing -j 2` in 65.4 min; every figure below is from that run (raw values: reports/power_sequencing.json). Benches: tide_step.charz.seq on Magic-extracted cells (extracted netlists (Magic ngspice(), all caps) simulate with the kit MOS models' pre_layout=0; schematics with the kit default pre_layout=1); the kit's sg13g2_LevelUp / sg13g2_LevelDown cut from its GDS and extracted the same way (references, never shipped). Corners: typ = mos_tt 25 C, VDDL 1.2 V, VDDH 3.3 V, slow = mos_ss 125 C, VDDL 1.08 V, VDDH 3.0 V, fast = mos_ff -40 C, VDDL 1.32 V, VDDH 3.6 V.
 
 **Benches.** *Holds*: both supplies on, the inputs set a state (Y = 0, Y = 1, and for an isolation cell the clamp, EN = 0), one supply ramps to 0 V in 10 ns, the inputs of the domain that went off go to 0 V or float (released to 1 TOhm), those of a domain still on stay at 0, at their supply or float; 'pwrup': the other supply comes up while this one stays off. Then 1 s of transient, and the DC limit of each state (every node started where the hold ended): leakage moves a floating node over milliseconds at 25 C and far slower at -40 C, so the DC point is what a long enough hold reaches. *Both on*: every input combination from both output states, DC. *Ramps*: each supply ramps 0 <-> nominal in 10 ns and in 10 us, in every order, up and down, A held low, held high and following its supply; isolation cells with EN low throughout and with EN following the documented order (up: EN rises after both supplies; down with a latched clamp: EN falls before the input supply).
 
@@ -19,15 +19,15 @@ Written by `python -m tide_step.studies.sequencing -j 8` in 0.3 min; every figur
 | cclc_iso_x4 | typ | 177 pA | VDDHoff/y0/in=1 (1 s, VDDL) | 0.000 | 0.414 | 186 pA | - | 186 pA | 0.006 | 0.010 | 0.0 ns | 197 uA / 1.21 mA | 0.009 | 1 |
 | cclc_iso_x4 | slow | 1.33 nA | VDDHoff/y0/in=0 (1 s, VDDL) | 0.000 | 0.438 | 1.34 nA | - | 1.46 nA | 0.008 | 0.017 | 0.4 ns | 110 uA / 532 uA | 0.012 | 1 |
 | cclc_iso_x4 | fast | 284 pA | VDDLoff/y0/in=0 (DC, VDDH) | 0.001 | 1.000 | 322 pA | - | 322 pA | 0.005 | 0.007 | 0.0 ns | 344 uA / 2.2 mA | 0.006 | 1 |
-| cclc_lv_x1 | typ | 45 pA | VDDHoff/y0/in=1 (DC, VDDL) | 0.000 | - | - | - | 45.6 pA | 0.006 | 0.012 | 0.0 ns | 8.47 uA / 92 uA | 0.008 | 1 |
-| cclc_lv_x1 | slow | 436 pA | VDDHoff/y0/in=1 (DC, VDDL) | 0.000 | - | - | - | 478 pA | 0.010 | 0.136 | 0.0 ns | 6.07 uA / 50 uA | 0.012 | 1 |
-| cclc_lv_x1 | fast | 211 pA | VDDLoff/y0/in=0 (1 s, VDDH) | 0.001 | - | - | - | 50.7 pA | 0.004 | 0.008 | 0.0 ns | 11.2 uA / 180 uA | 0.005 | 0/1 |
+| cclc_lv_x1 | typ | 45 pA | VDDHoff/y0/in=1 (DC, VDDL) | 0.000 | - | - | - | 45.5 pA | 0.006 | 0.012 | 0.0 ns | 6.21 uA / 96.4 uA | 0.008 | 1 |
+| cclc_lv_x1 | slow | 436 pA | VDDHoff/y0/in=1 (DC, VDDL) | 0.000 | - | - | - | 469 pA | 0.010 | 0.623 | 0.4 ns | 4.46 uA / 49.9 uA | 0.013 | 1 |
+| cclc_lv_x1 | fast | 276 pA | VDDLoff/y0/in=0 (DC, VDDH) | 0.001 | - | - | - | 50.7 pA | 0.004 | 0.008 | 0.0 ns | 6.84 uA / 178 uA | 0.005 | 1 |
 | cclc_x1 | typ | 45 pA | VDDHoff/y0/in=1 (DC, VDDL) | 0.000 | - | - | - | 45.6 pA | 0.006 | 0.012 | 0.0 ns | 2.84 uA / 297 uA | 0.007 | 0/1 |
 | cclc_x1 | slow | 436 pA | VDDHoff/y0/in=1 (DC, VDDL) | 0.000 | - | - | - | 476 pA | 0.010 | 0.018 | 0.0 ns | 2.35 uA / 146 uA | 0.013 | 0/1 |
 | cclc_x1 | fast | 288 pA | VDDLoff/y0/in=0 (1 s, VDDH) | 0.001 | - | - | - | 50.7 pA | 0.004 | 0.008 | 0.0 ns | 3.44 uA / 320 uA | 0.005 | 0/1 |
-| cclc_x2 | typ | 45 pA | VDDHoff/y0/in=1 (DC, VDDL) | 0.000 | - | - | - | 45.9 pA | 0.006 | 0.011 | 0.0 ns | 4.81 uA / 564 uA | 0.006 | 0/1 |
-| cclc_x2 | slow | 436 pA | VDDHoff/y0/in=1 (DC, VDDL) | 0.000 | - | - | - | 505 pA | 0.009 | 0.026 | 0.1 ns | 4.41 uA / 355 uA | 0.011 | 0/1 |
-| cclc_x2 | fast | 289 pA | VDDLoff/pwrup/in=0 (DC, VDDH) | 0.001 | - | - | - | 51.8 pA | 0.004 | 0.007 | 0.0 ns | 5.52 uA / 624 uA | 0.004 | 0/1 |
+| cclc_x2 | typ | 45 pA | VDDHoff/y0/in=1 (DC, VDDL) | 0.000 | - | - | - | 45.9 pA | 0.006 | 0.011 | 0.0 ns | 4.77 uA / 567 uA | 0.006 | 0/1 |
+| cclc_x2 | slow | 436 pA | VDDHoff/y0/in=1 (DC, VDDL) | 0.000 | - | - | - | 505 pA | 0.009 | 0.018 | 0.1 ns | 4.33 uA / 341 uA | 0.011 | 0/1 |
+| cclc_x2 | fast | 289 pA | VDDLoff/pwrup/in=0 (DC, VDDH) | 0.001 | - | - | - | 51.8 pA | 0.004 | 0.007 | 0.0 ns | 5.53 uA / 624 uA | 0.004 | 0/1 |
 | cclc_x4 | typ | 251 uA | VDDLoff/pwrup/in=float (DC, VDDH) | 0.055 | - | - | - | 46.4 pA | 0.006 | 0.011 | 0.0 ns | 6.85 uA / 1.06 mA | 0.006 | 0/1 |
 | cclc_x4 | slow | 436 pA | VDDHoff/y0/in=1 (DC, VDDL) | 0.000 | - | - | - | 544 pA | 0.009 | 0.017 | 0.3 ns | 5.8 uA / 651 uA | 0.011 | 0/1 |
 | cclc_x4 | fast | 291 pA | VDDLoff/pwrup/in=0 (DC, VDDH) | 0.001 | - | - | - | 53.6 pA | 0.004 | 0.007 | 0.0 ns | 8.82 uA / 1.45 mA | 0.004 | 0/1 |
@@ -170,9 +170,9 @@ One row per cell: the worst corner of each figure (the figures of reports/target
 | cclc_iso_x1 | 1.335 | 0.001 | 0.322 | 1.254 | - | 0.010 | 0.047 | NOT met |
 | cclc_iso_x2 | 1.335 | 0.001 | 0.439 | 1.291 | - | 0.011 | 0.018 | NOT met |
 | cclc_iso_x4 | 1.335 | 0.001 | 1.000 | 1.336 | - | 0.008 | 0.017 | NOT met |
-| cclc_lv_x1 | 0.4358 | 0.001 | - | - | - | 0.010 | 0.136 | met |
+| cclc_lv_x1 | 0.4358 | 0.001 | - | - | - | 0.010 | 0.623 | met |
 | cclc_x1 | 0.4358 | 0.001 | - | - | - | 0.010 | 0.018 | met |
-| cclc_x2 | 0.4358 | 0.001 | - | - | - | 0.009 | 0.026 | met |
+| cclc_x2 | 0.4358 | 0.001 | - | - | - | 0.009 | 0.018 | met |
 | cclc_x4 | 2.506e+05 | 0.055 | - | - | - | 0.009 | 0.017 | NOT met |
 | cmlc_iso_x1 | 6.422e+04 | 0.021 | 1.000 | 1.463 | - | 0.009 | 0.034 | NOT met |
 | cmlc_iso_x2 | 3.572e+04 | 0.000 | 1.002 | 1.619 | - | 0.005 | 0.013 | NOT met |
@@ -219,9 +219,9 @@ Before: the cells of revision 13dc993, synthesised and extracted the same way, o
 | cclc_iso_x1 | 155128.450 -> 1.335 | 0.218 -> 0.001 | 1.000 -> 0.322 | 1.254 -> 1.254 | 0.148 -> 0.047 | 65.3 -> 81.6 **(+25 %)** | 501 -> 558 **(+12 %)** | 572 -> 606 | - | - |
 | cclc_iso_x2 | 217076.120 -> 1.335 | 0.107 -> 0.001 | 1.000 -> 0.439 | 1.283 -> 1.291 | 0.018 -> 0.018 | 108.9 -> 136.1 **(+25 %)** | 497 -> 571 **(+15 %)** | 611 -> 804 **(+32 %)** | - | - |
 | cclc_iso_x4 | 379817.870 -> 1.335 | 0.087 -> 0.001 | 1.001 -> 1.000 | 1.322 -> 1.336 | 0.633 -> 0.017 | 168.7 -> 190.5 **(+13 %)** | 601 -> 696 **(+16 %)** | 741 -> 993 **(+34 %)** | - | - |
-| cclc_lv_x1 | 127295.810 -> 0.436 | 0.154 -> 0.001 | - | - | 0.019 -> 0.136 | - | - | - | - | - |
+| cclc_lv_x1 | 127295.810 -> 0.436 | 0.154 -> 0.001 | - | - | 0.019 -> 0.623 | - | - | - | - | - |
 | cclc_x1 | 159044.200 -> 0.436 | 0.423 -> 0.001 | - | - | 0.019 -> 0.018 | 65.3 -> 76.2 **(+17 %)** | 395 -> 417 | 513 -> 500 | 545.2 -> 554.3 | 0.94 -> 0.95 |
-| cclc_x2 | 216980.660 -> 0.436 | 0.107 -> 0.001 | - | - | 0.018 -> 0.026 | 108.9 -> 125.2 **(+15 %)** | 329 -> 356 | 577 -> 603 | 1011.6 -> 1021.3 | 0.95 -> 0.92 |
+| cclc_x2 | 216980.660 -> 0.436 | 0.107 -> 0.001 | - | - | 0.018 -> 0.018 | 108.9 -> 125.2 **(+15 %)** | 329 -> 356 | 577 -> 603 | 1011.6 -> 1021.3 | 0.95 -> 0.92 |
 | cclc_x4 | 379640.050 -> 250584.380 | 0.087 -> 0.055 | - | - | 0.025 -> 0.017 | 168.7 -> 190.5 **(+13 %)** | 377 -> 394 | 717 -> 768 | 1985.4 -> 1966.1 | 0.95 -> 0.92 |
 | sg13g2_LevelUp (kit) | 344450.890 | 0.363 | - | - | - | - | 559 | 646 | 855.2 | 0.98 |
 
