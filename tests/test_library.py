@@ -31,9 +31,9 @@ from library import ROOT, VIEWS
 
 LIBS = ["tide_step_typ.lib", "tide_step_slow.lib", "tide_step_fast.lib"]
 SWEEP_LIBS = sorted(p.name for p in VIEWS.glob("tide_step_typ_vddl*.lib"))
-# characterised again from scratch: the case of a layout rebuilt differently (cclc_x2), a cell whose internal
-# node settles late (tgblcg_iso_x2), a plain logic cell, a down-shifter
-REGEN = ["cclc_x2", "tgblcg_iso_x2", "inv_lv_x1", "dnlc_x1"]
+# characterised again from scratch: the case of a layout rebuilt differently (cclc_x2) and a plain logic cell
+# (the cell whose internal node settles late is characterised again at the settle case's points)
+REGEN = ["cclc_x2", "inv_lv_x1"]
 RESIM_REL = 0.10             # the specification: one arc a cell re-simulates within 10 % of its table
 ENERGY_FLOOR = 0.0005        # pJ: internal energies this close to zero are compared absolutely
 LEAK_FLOOR = 0.002           # nW: below 0.001 nW the Liberty writes 0

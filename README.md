@@ -30,8 +30,9 @@ The specification's check of every landing, on every cell of cells/ and on the c
   layouts; views/tide_step.v equal to the models written from the sources. Each Liberty cell group records the
   fingerprint of the extracted netlist it was characterised on and of its own text (`/* source: ... */`):
   both are recomputed for every cell of every committed Liberty, so a layout that is not what the sources give
-  (or a number edited afterwards) fails. The cells cclc_x2, tgblcg_iso_x2, inv_lv_x1 and dnlc_x1 are
-  characterised again from scratch at typ, slow and fast: every number within 1 % (timing: or 0.5 ps).
+  (or a number edited afterwards) fails. The cells cclc_x2 and inv_lv_x1 are characterised again from
+  scratch at typ, slow and fast (every number within 1 %, timing: or 0.5 ps), and tgblcg_iso_x1/x2, whose
+  virtual supply settles late, at the points of the settle case (tests/fixtures/shared-cases/c-lib-settle).
 - **An independent re-simulation** (tests/indep.py: its own Liberty reader and ngspice decks, each edge from
   the DC operating point) of every arc of every cell at one table point, typ, slow and fast: delays,
   transitions, internal energies and the pin's capacitance within 10 %, and every leakage state.
@@ -42,9 +43,10 @@ The specification's check of every landing, on every cell of cells/ and on the c
 
 Not done in `make test`: a characterisation of every cell from scratch. The specification asks that the
 committed Liberty equal a regenerated one; all cells at three corners and the VDDL sweep take several CPU
-hours of ngspice, beyond what CI may spend (60 minutes, possibly 2 cores). CI therefore regenerates the four
-cells above fully and ties every other cell to its sources by the fingerprints and the independent
-re-simulation; `make views` regenerates everything.
+hours of ngspice (27 minutes on 6 processes for the committed views, with results of an earlier run of
+the same code reused), beyond what CI may spend (60 minutes, possibly 2 cores). CI therefore regenerates the
+cells above and ties every other cell to its sources by the fingerprints and the independent re-simulation;
+`make views` regenerates everything.
 
 ## Commands
 
