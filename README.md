@@ -43,8 +43,8 @@ The specification's check of every landing, on every cell of cells/ and on the c
 
 Not done in `make test`: a characterisation of every cell from scratch. The specification asks that the
 committed Liberty equal a regenerated one; all cells at three corners and the VDDL sweep take several CPU
-hours of ngspice (27 minutes on 6 processes for the committed views, with results of an earlier run of
-the same code reused), beyond what CI may spend (60 minutes, possibly 2 cores). CI therefore regenerates the
+hours of ngspice (the committed views: about 56 minutes of wall time on 6 to 7 ngspice processes of a
+shared 8-core machine, in two runs of the same code), beyond what CI may spend (60 minutes, possibly 2 cores). CI therefore regenerates the
 cells above and ties every other cell to its sources by the fingerprints and the independent re-simulation;
 `make views` regenerates everything.
 
