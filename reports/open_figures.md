@@ -10,7 +10,7 @@ Written by `python -m tide_step.figures` (`make figures`) from reports/targets.y
 | #11 | tgblcg_iso_x4 extracted (pre_layout=0) / schematic delay, worse of tPLH and tPHL, typ | <= 1.20 on both edges (LevelUp 0.98 / 0.97) | 1.58 | reports/layout_quality.md (`make`) |
 | #14 | dnlc_x1 extracted tPLH vs sg13g2_LevelDown extracted, same bench and load (typ) | faster than LevelDown extracted | 60 (reference 60 in reports/down_shifters.md: limit 60) | reports/down_shifters.md (`make downstudy`) |
 | #14 | dnlc_x1 extracted tPLH vs sg13g2_LevelDown extracted, same bench and load (slow) | faster than LevelDown extracted | 88 (reference 86 in reports/down_shifters.md: limit 86) | reports/down_shifters.md (`make downstudy`) |
-| #11 | synth of all cells (wall time) below one kit DRC run over them, same -j (sentence under the sign-off table) | synth wall time < DRC run time | 77.5 / 77.2 = 1.00 | reports/signoff.md (`make signoff`) |
+| #11 | synth of all cells (wall time) below one kit DRC run over them, same -j (sentence under the sign-off table) | synth wall time < DRC run time | 126.6 / 77.8 = 1.63 | reports/signoff.md (`make signoff`) |
 | #29 | cclc_x4 largest current from either supply in any half-powered DC state (one supply at 0 V; inputs 0, at their supply or floating; every state; DC limit and after a 1 s hold), worst of typ/slow/fast, extracted | <= 1 nA | 250584.37999999998 | reports/power_sequencing.json (`make sequencing`) |
 | #29 | cclc_iso_x1 largest current from either supply in any half-powered DC state (one supply at 0 V; inputs 0, at their supply or floating; every state; DC limit and after a 1 s hold), worst of typ/slow/fast, extracted | <= 1 nA | 1.3346365 | reports/power_sequencing.json (`make sequencing`) |
 | #29 | cclc_iso_x2 largest current from either supply in any half-powered DC state (one supply at 0 V; inputs 0, at their supply or floating; every state; DC limit and after a 1 s hold), worst of typ/slow/fast, extracted | <= 1 nA | 1.3346365 | reports/power_sequencing.json (`make sequencing`) |
