@@ -4,7 +4,7 @@ Written by `make block` (blocks/tide_block/run.sh): our cells synthesised and LV
 
 ## What is in it
 
-- 1.2 V core (blocks/tide_block/src/tide_core.v, synthesised from sg13g2_stdcell; the kit cells' VDD is VDDL): 16-bit LFSR, 16-bit counter, 8-bit accumulator ALU (add with carry, subtract, logic, 4x4 multiply-accumulate), registered 3.3 V inputs, a registered isolation enable; 553 kit cells (fill excluded).
+- 1.2 V core (blocks/tide_block/src/tide_core.v, synthesised from sg13g2_stdcell; the kit cells' VDD is VDDL): 16-bit LFSR, 16-bit counter, 8-bit accumulator ALU (add with carry, subtract, logic, 4x4 multiply-accumulate), registered 3.3 V inputs, a registered isolation enable; 549 kit cells (fill excluded).
 - 3.3 V outputs: 35 core bits through every up-converter of ours (cclc, tgblc, tgblcg, spblc, cmlc; x1, x2, x4; plain and iso, the iso cells enabled by the registered en_q) into 3.3 V drivers (buf_hv / inv_hv x1 x2 x4) on the pins q_hv; inv_lv/buf_lv on three core bits before their converter.
 - 3.3 V inputs d_hv through dnlc_x1/x2/x4 and buf_lv/inv_lv into the core; ties of both supplies (tielo_lv/tiehi_lv into the core, tiehi_hv/tielo_hv on the pins t_hv); one tap; fill by filler_placement.
 - Integration: only flow/orfs/ (tide_step.mk, tide_step.tcl, pdn.tcl, hooks); blocks/tide_block holds the design specifics (config.mk, io.tcl, constraint.sdc, src/). No cell is placed by hand: global_placement and detailed_placement put our cells into the rows of our SITE that tide_step::make_rows creates; no setPlacementStatus anywhere.
@@ -22,8 +22,8 @@ Written by `make block` (blocks/tide_block/run.sh): our cells synthesised and LV
 | `cclc_x4` | 1 | `cmlc_iso_x1` | 1 | `cmlc_iso_x2` | 1 |
 | `cmlc_iso_x4` | 1 | `cmlc_lv_x1` | 1 | `cmlc_x1` | 1 |
 | `cmlc_x2` | 1 | `cmlc_x4` | 1 | `dnlc_x1` | 1 |
-| `dnlc_x2` | 1 | `dnlc_x4` | 1 | `fill_1` | 38 |
-| `fill_2` | 36 | `fill_4` | 22 | `fill_8` | 83 |
+| `dnlc_x2` | 1 | `dnlc_x4` | 1 | `fill_1` | 39 |
+| `fill_2` | 35 | `fill_4` | 21 | `fill_8` | 84 |
 | `inv_hv_x1` | 5 | `inv_hv_x2` | 5 | `inv_hv_x4` | 5 |
 | `inv_lv_x1` | 1 | `inv_lv_x2` | 1 | `inv_lv_x4` | 1 |
 | `spblc_iso_x1` | 1 | `spblc_iso_x2` | 1 | `spblc_iso_x4` | 1 |
@@ -42,13 +42,13 @@ Written by `make block` (blocks/tide_block/run.sh): our cells synthesised and LV
 |---|---|
 | ORFS stages run | 1_synth, 2_1_floorplan, 2_2_floorplan_macro, 2_3_floorplan_tapcell, 2_4_floorplan_pdn, 3_1_place_gp_skip_io, 3_2_place_iop, 3_3_place_gp, 3_4_place_resized, 3_5_place_dp, 4_1_cts, 5_1_grt, 5_2_route, 5_3_fillcell, 6_1_fill, 6_report (16/16); final GDS: yes |
 | check_placement after detailed placement (FLW-0012) | n/a violations |
-| instances (all, incl. fill) | 637 |
-| instance area um^2 | 13412.0 |
+| instances (all, incl. fill) | 633 |
+| instance area um^2 | 13366.7 |
 | core / die area um^2 | 29360.6 / 275840.0 |
-| utilisation (core) | 0.457 |
-| worst setup / hold slack ns (clk 10 ns, typ, flow) | 5.965 / 0.320 |
+| utilisation (core) | 0.455 |
+| worst setup / hold slack ns (clk 10 ns, typ, flow) | 5.872 / 0.332 |
 | router DRC violations (5_route_drc.rpt) | 0 |
-| worst IR drop VDDL / VDDH / VSS V | 2.40e-03 / 1.14e-03 / 2.93e-03 |
+| worst IR drop VDDL / VDDH / VSS V | 1.40e-03 / 9.60e-04 / 2.43e-03 |
 | kit DRC markers (run_drc.py, extra rules, density) | 0 |
 | kit LVS (run_lvs.py --run_mode=deep) | **match** (Congratulations! Netlists match) |
 
@@ -58,13 +58,13 @@ Density after the kit's filler (global, whole die):
 
 | layer | density % | limits |
 |---|---|---|
-| Activ | 42.71 | Min = 35.00%,  Max = 55.00% |
+| Activ | 42.70 | Min = 35.00%,  Max = 55.00% |
 | GatPoly | 25.70 | Min = 15.00% |
 | Metal1 | 45.14 | Min = 35.00%,  Max = 60.00% |
-| Metal2 | 43.97 | Min = 35.00%,  Max = 60.00% |
-| Metal3 | 41.04 | Min = 35.00%,  Max = 60.00% |
-| Metal4 | 37.88 | Min = 35.00%,  Max = 60.00% |
-| Metal5 | 42.41 | Min = 35.00%,  Max = 60.00% |
+| Metal2 | 43.90 | Min = 35.00%,  Max = 60.00% |
+| Metal3 | 41.10 | Min = 35.00%,  Max = 60.00% |
+| Metal4 | 38.16 | Min = 35.00%,  Max = 60.00% |
+| Metal5 | 42.44 | Min = 35.00%,  Max = 60.00% |
 | TopMetal1 | 44.30 | Min = 25.00%,  Max = 70.00% |
 | TopMetal2 | 46.31 | Min = 25.00%,  Max = 70.00% |
 
@@ -78,9 +78,9 @@ OpenSTA on the routed netlist with its SPEF (6_final.v/.sdc/.spef), the kit's sg
 
 | corner (kit lib / ours) | worst setup slack ns | worst hold slack ns | c21 delay on the worst path through it ns |
 |---|---|---|---|
-| typ (sg13g2_stdcell_typ_1p20V_25C.lib / tide_step_typ.lib) | 5.9456 | 0.3123 | 0.92 (spblc_iso_x2) |
-| slow (sg13g2_stdcell_slow_1p08V_125C.lib / tide_step_slow.lib) | 4.7347 | 0.4992 | 1.377 (spblc_iso_x2) |
-| fast (sg13g2_stdcell_fast_1p32V_m40C.lib / tide_step_fast.lib) | 6.5604 | 0.2084 | 0.624 (spblc_iso_x2) |
+| typ (sg13g2_stdcell_typ_1p20V_25C.lib / tide_step_typ.lib) | 5.8522 | 0.3213 | 0.918 (spblc_iso_x2) |
+| slow (sg13g2_stdcell_slow_1p08V_125C.lib / tide_step_slow.lib) | 4.6473 | 0.509 | 1.374 (spblc_iso_x2) |
+| fast (sg13g2_stdcell_fast_1p32V_m40C.lib / tide_step_fast.lib) | 6.4944 | 0.2079 | 0.618 (spblc_iso_x2) |
 
 ## The known obstacles, and what flow/orfs does about them
 
