@@ -78,7 +78,8 @@ def test_liberty_reader_agrees_with_the_liberty_module(libs):
         assert set(libs[corner]) == set(re.findall(r"^  cell \((\w+)\)", text, re.M))
         for name, arcs in ref.items():
             cv = libs[corner][name]
-            assert cv.area == float(re.search(rf"cell \({name}\) \{{\s*area : ([0-9.]+);", text).group(1))
+            assert cv.area == float(re.search(rf"cell \({name}\) \{{\s*(?:/\*[^\n]*\*/\s*)?area : ([0-9.]+);",
+                                              text).group(1))
             for key, tabs in arcs.items():
                 for t, (i1, i2, v) in tabs.items():
                     got = cv.arcs[key].timing[t]

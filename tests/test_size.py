@@ -6,7 +6,7 @@ from tide_step.charz import mc
 from tide_step.netlist import parse_cdl
 from tide_step.studies import size
 
-from conftest import TIDE_STEP, case_yaml
+from conftest import TIDE_STEP, case_text, case_yaml
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -180,7 +180,7 @@ def test_variant_written_only_when_the_confirm_meets_the_yield(tmp_path):
     assert not size.publish("cclc_x1", _result(sub), _after(50, 50, 50), d, rated, 200, log=lambda s: None)
     assert not out.exists()
     # a file without the sizing's claim is not the pass's output: left alone
-    out.write_text("* hand-made\n.SUBCKT cclc_lv_x1 A Y VDDL VDDH VSS\n.ENDS\n")
+    out.write_text(case_text("size/hand_made_variant.cir"))
     assert not size.publish("cclc_x1", _result(sub), _after(0, 0), d, rated, 200, log=lambda s: None)
     assert out.exists()
 
@@ -196,7 +196,7 @@ def test_claim_problems_find_edits_after_the_run(tmp_path):
     good = out.read_text()
     assert size.claim_problems(d) == []
     # a device added to the variant after the run (the keeper), its claim no longer measured on it
-    out.write_text(good.replace("\n*.SIZED", "\nMKB B C AN VSS sg13_hv_nmos W=0.300u L=0.450u m=1\n*.SIZED"))
+    out.write_text(good.replace("\n*.SIZED", "\n" + case_text("size/keeper_card.cir") + "*.SIZED"))
     p = size.claim_problems(d)
     assert len(p) == 1 and "device cards differ" in p[0]
     # one width changed by 5 nm

@@ -1,0 +1,3 @@
+* hand-made (a file without the sizing pass's claim)
+.SUBCKT cclc_lv_x1 A Y VDDL VDDH VSS
+.ENDS
