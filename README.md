@@ -230,7 +230,9 @@ there) and `tide_step.v`. Tables: 4x4 (slew x load) at typ, 3x3 at slow, fast an
     benches/                       how each converter size was chosen (README.md) and the raw bench results
     reports/                       short reports written by the main job
     tests/                         the test suite (`make test`); conftest.py reads the inputs below, faults.py
-                                   plants the layout faults the recipes describe
+                                   plants the layout faults the recipes describe; library.py rebuilds the whole
+                                   library once per run; indep.py re-simulates Liberty entries with its own
+                                   reader and decks; test_library.py checks the committed views against the sources
     tests/cases/                   test inputs the tests write themselves, one folder per test module: netlists,
                                    decks, scripts, rule-table and template edits, planted layout recipes (README.md)
     tests/fixtures/                files taken from elsewhere (a kit excerpt, shared field-check cases), each with
