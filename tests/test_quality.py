@@ -15,7 +15,7 @@ from tide_step.netlist import parse_cdl
 from tide_step.studies import quality
 
 ROOT = Path(__file__).resolve().parents[1]
-# Measured on this kit (the kit notes): LevelUp extracted, pre_layout=0, typ, 19.6 fF, 50 ps edges.
+# Measured on this kit (SG13G2 kit notes, "The kit's level shifters as measurement references"): LevelUp extracted, pre_layout=0, typ, 19.6 fF, 50 ps edges.
 LU_TPLH, LU_TPHL = 559e-12, 646e-12
 BAND = 0.05
 

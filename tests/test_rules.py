@@ -69,8 +69,8 @@ def test_sample_matches_deck_files(kit, name):
 
 @pytest.mark.parametrize("name, value", [("Gat.a3", 0.45), ("Gat.a4", 0.40), ("Gat.a", 0.13), ("NW.b1", 1.8)])
 def test_thick_oxide_gate_lengths_as_the_kit_notes_measured(name, value):
-    """Anchors written by hand from the kit (kit-notes: 3.3 V gate length 0.45 NMOS / 0.40 PMOS, NW.b1 1.8 um):
-    a table that drifted from the kit fails here even if extract and check agreed with each other."""
+    """Anchors written by hand from the kit (SG13G2 kit notes, "Rule values: where they live": 3.3 V gate length
+    0.45 NMOS / 0.40 PMOS, NW.b1 1.8 um): a table that drifted from the kit fails here even if extract and check agreed with each other."""
     assert rules.load(ROOT / "rules/sg13g2.yaml").value(name) == value
 
 

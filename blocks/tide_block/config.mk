@@ -1,4 +1,4 @@
-# tide_block v2 (issue 17) for OpenROAD-flow-scripts, platform ihp-sg13g2: the design specifics only; our
+# tide_block v2 for OpenROAD-flow-scripts, platform ihp-sg13g2: the design specifics only; our
 # rows, supplies and fill come from flow/orfs/ (the folder a user of tide-step includes, see its README).
 # Run through `make block` (blocks/tide_block/run.sh): it builds our cells and their views under
 # build/block/lib first, then: make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<this file>

@@ -8,8 +8,8 @@ sg13g2_LevelUp (and sg13g2_LevelDown) are cut out of libs.ref/sg13g2_io/gds/sg13
 They are measurement references only: the cut GDS and the netlists live under build/ (never committed), are
 never copied into cells/ or views/, renamed or shipped.
 
-Known differences from the kit's CDL (kit-notes): LevelUp's substrate-tie resistor ptap1 and its diffusion
-strips on the input are not extracted as devices by Magic (the substrate is VSS); LevelDown's secondary
+Known differences from the kit's CDL (SG13G2 kit notes, "The kit's level shifters as measurement
+references"): LevelUp's substrate-tie resistor ptap1 and its diffusion strips on the input are not extracted as devices by Magic (the substrate is VSS); LevelDown's secondary
 protection comes out as an rppd resistor and antenna diodes.
 
     python -m tide_step.charz.kitref [--cell sg13g2_LevelUp] [--build build]     # cut, extract, print the netlist

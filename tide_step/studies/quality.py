@@ -302,7 +302,7 @@ def measure_levelup(build: Path, work: Path, cin_x1: float) -> dict:
     run_dir = work / f"lvs_{LEVELUP}"
     for f in run_dir.glob("*.lvsdb"):
         f.unlink()
-    lvs = check.run_lvs(gds, cdl, LEVELUP, run_dir)   # mismatches on the ptap1 substrate tie (kit-notes); nets pair
+    lvs = check.run_lvs(gds, cdl, LEVELUP, run_dir)   # mismatches on the ptap1 substrate tie (the kit notes' level-shifter section); nets pair
     lengths = wire_lengths(run_dir / f"{LEVELUP}.lvsdb", gds, LEVELUP, ports, knets)
     w, h = kitref.drawn_bbox(gds, LEVELUP)
     load = 4 * cin_x1
@@ -434,7 +434,7 @@ def write(rows: dict[str, dict], tg: list[dict], md: Path, js: Path, cmd: str, s
                   + ", ".join(r["unmatched"]) + "."]
         if "kit_lvs_match" in r:
             L += ["", f"Kit LVS of the cut cell against its CDL: {'match' if r['kit_lvs_match'] else 'mismatch'} "
-                  "(the ptap1 substrate-tie resistor, kit-notes); the nets pair by name, which is all the wire lengths use."]
+                  "(the ptap1 substrate-tie resistor: SG13G2 kit notes, "The kit's level shifters as measurement references"); the nets pair by name, which is all the wire lengths use."]
         L.append("")
     L += ["## Reproduce", "", f"- `{cmd}` (needs build/cells from `make signoff`; reuses its LVS databases when "
           "newer than the GDS); `make quality` does the same.", "- tests: `.venv/bin/pytest -q tests/test_quality.py`.", ""]

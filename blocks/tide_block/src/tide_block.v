@@ -1,4 +1,4 @@
-// tide-step block v2 (issue 17): a 1.2 V core (blocks/tide_block/src/tide_core.v, synthesised from
+// tide-step block v2: a 1.2 V core (blocks/tide_block/src/tide_core.v, synthesised from
 // sg13g2_stdcell) between two 3.3 V sides, through every cell kind of ours. Our cells are instantiated here;
 // the placer places them (in the rows of our SITE that flow/orfs/ makes), filler_placement adds our fill.
 //   3.3 V in : d_hv[i] -> dnlc_x1/x2/x4 -> buf_lv_x1 / inv_lv_x2 / buf_lv_x4 -> core (registered)

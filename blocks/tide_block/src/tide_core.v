@@ -1,4 +1,4 @@
-// tide_block v2 (issue 17): the 1.2 V core, plain RTL synthesised from sg13g2_stdcell. Also the reference
+// tide_block v2: the 1.2 V core, plain RTL synthesised from sg13g2_stdcell. Also the reference
 // model of the gate-level testbench (tb_tide_block.v compiles this file next to the routed netlist).
 //   16-bit LFSR (x^16+x^15+x^13+x^4, din[0] mixed into the feedback), 16-bit counter, 8-bit accumulator ALU
 //   (op: 0 a+b+cin, 1 a-b, 2 (a&b)|(acc^b), 3 acc + a[3:0]*b[3:0]), inputs from the 3.3 V side registered,

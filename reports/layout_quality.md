@@ -82,7 +82,7 @@ Largest signal couplings fF: A-net2 1.056, net3-net4 0.377, Y-net4 0.241, net2-n
 
 Total C-card cap per signal net fF: A 3.74, net2 3.24, net4 2.24, Y 1.35, net3 1.17.
 
-Kit LVS of the cut cell against its CDL: mismatch (the ptap1 substrate-tie resistor, kit-notes); the nets pair by name, which is all the wire lengths use.
+Kit LVS of the cut cell against its CDL: mismatch (the ptap1 substrate-tie resistor: SG13G2 kit notes, "The kit's level shifters as measurement references"); the nets pair by name, which is all the wire lengths use.
 
 ### cclc_iso_x1
 
