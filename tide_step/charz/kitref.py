@@ -9,8 +9,9 @@ They are measurement references only: the cut GDS and the netlists live under bu
 never copied into cells/ or views/, renamed or shipped.
 
 Known differences from the kit's CDL (SG13G2 kit notes, "The kit's level shifters as measurement
-references"): LevelUp's substrate-tie resistor ptap1 and its diffusion strips on the input are not extracted as devices by Magic (the substrate is VSS); LevelDown's secondary
-protection comes out as an rppd resistor and antenna diodes.
+references"): LevelUp's substrate-tie resistor ptap1 and its diffusion strips on the input are not
+extracted as devices by Magic (the substrate is VSS); LevelDown's secondary protection comes out as an rppd
+resistor and antenna diodes.
 
     python -m tide_step.charz.kitref [--cell sg13g2_LevelUp] [--build build]     # cut, extract, print the netlist
 """
