@@ -434,7 +434,8 @@ def write(rows: dict[str, dict], tg: list[dict], md: Path, js: Path, cmd: str, s
                   + ", ".join(r["unmatched"]) + "."]
         if "kit_lvs_match" in r:
             L += ["", f"Kit LVS of the cut cell against its CDL: {'match' if r['kit_lvs_match'] else 'mismatch'} "
-                  "(the ptap1 substrate-tie resistor: SG13G2 kit notes, "The kit's level shifters as measurement references"); the nets pair by name, which is all the wire lengths use."]
+                  "(the ptap1 substrate-tie resistor: SG13G2 kit notes, \"The kit's level shifters as measurement "
+                  "references\"); the nets pair by name, which is all the wire lengths use."]
         L.append("")
     L += ["## Reproduce", "", f"- `{cmd}` (needs build/cells from `make signoff`; reuses its LVS databases when "
           "newer than the GDS); `make quality` does the same.", "- tests: `.venv/bin/pytest -q tests/test_quality.py`.", ""]
