@@ -46,6 +46,7 @@ from pathlib import Path
 import yaml
 
 from tide_step.errors import UserError
+from tide_step.signoff import row_signed_off
 
 ROOT = Path(__file__).resolve().parents[1]
 OPS = {"<=": operator.le, "<": operator.lt, ">=": operator.ge, ">": operator.gt, "==": operator.eq,
@@ -122,10 +123,7 @@ def measure(spec: dict | None, root: Path) -> tuple[object | None, str, str]:
             for r in t:
                 if r.get("cell") == cell:
                     drc = next((v for k, v in r.items() if k.lower().startswith("drc")), "")
-                    ok = (drc.split(" ")[0] == "0" and r.get("LVS") == "match"
-                          and r.get("template", "ok").startswith("ok")
-                          and not next((v for k, v in r.items() if k.startswith("truth")), "").startswith("FAIL")
-                          and not r.get("kit XOR", "").startswith("EQUAL"))
+                    ok = row_signed_off(r)
                     text = f"DRC {drc}, LVS {r.get('LVS')}" + (f", template {r['template']}" if "template" in r else "")
                     return ("pass" if ok else "fail"), text, "reports/signoff.md"
         return None, f"not measured ({cell} not in reports/signoff.md)", "reports/signoff.md"

@@ -177,18 +177,12 @@ def write_lef(cells: list[tuple[Path, Subckt]], t: Template, path: Path) -> None
 # `tide-step views`: LEF, Liberty per corner (own ngspice characterisation), Verilog
 # ----------------------------------------------------------------------------------------------------------
 def table_rows(report: Path, lower: bool = True):
-    """Every row of every Markdown table of a report, as {column header: cell} (headers lower-cased unless
-    `lower` is False); separator rows left out; nothing when the file does not exist."""
-    cols: list[str] = []
-    for ln in (Path(report).read_text().splitlines() if Path(report).is_file() else []):
-        if not ln.startswith("|"):
-            cols = []
-            continue
-        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
-        if not cols:
-            cols = [c.lower() if lower else c for c in cells]
-        elif not set("".join(cells)) <= set("-: "):
-            yield dict(zip(cols, cells))
+    """Every row of every Markdown table of a report (figures.md_tables), as {column header: cell}, headers
+    lower-cased unless `lower` is False; nothing when the file does not exist."""
+    from tide_step.figures import md_tables
+    for t in md_tables(Path(report).read_text(), None) if Path(report).is_file() else []:
+        for row in t:
+            yield {k.lower(): v for k, v in row.items()} if lower else row
 
 
 def signed_off_layouts(report: Path) -> dict[str, str]:
@@ -199,23 +193,11 @@ def signed_off_layouts(report: Path) -> dict[str, str]:
 
 
 def signed_off(report: Path) -> dict[str, bool] | None:
-    """cell -> signed off, from the sign-off report's table (columns found by their header): DRC markers 0,
-    LVS `match`, and the truth-table, template and kit XOR columns, when the report has them, not failing
-    (a cell equal to a kit cell is not signed off). None if no report."""
+    """cell -> signed off, from the sign-off report's table (signoff.row_signed_off). None if no report."""
+    from tide_step.signoff import row_signed_off
     if not report.is_file():
         return None
-    out: dict[str, bool] = {}
-    for row in table_rows(report):
-        if "cell" not in row or "lvs" not in row:
-            continue
-        drc = next((v for k, v in row.items() if k.startswith("drc")), "")
-        truth = next((v for k, v in row.items() if k.startswith("truth")), "pass")
-        tmpl = next((v for k, v in row.items() if k.startswith("template")), "ok")
-        kit = row.get("kit xor", "distinct")
-        out[row["cell"]] = (drc.split(" ")[0] == "0" and row["lvs"] == "match"
-                            and not truth.lower().startswith("fail") and tmpl.lower().startswith("ok")
-                            and not kit.lower().startswith("equal"))
-    return out
+    return {row["cell"]: row_signed_off(row) for row in table_rows(report) if "cell" in row and "lvs" in row}
 
 
 def gds_area(gds: Path) -> float:
