@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tide_step import supply
 from tide_step.charz import sim
 from tide_step.layout import synth
 from tide_step.netlist import parse_cdl
@@ -243,7 +244,7 @@ def test_summary_page_equals_the_summary_values(libs, mc, kitref):
         assert cells[(i, 0)].get_text().get_text().startswith(r.cell)
         assert cells[(i, 1)].get_text().get_text() == f"{r.area:.1f}"
         assert cells[(i, 2)].get_text().get_text() == ("n/a" if r.tplh is None else f"{r.tplh * 1e3:.0f}")
-        assert cells[(i, 6)].get_text().get_text() == ("n/a" if r.lowest_vddl is None else f"{r.lowest_vddl:.2f}")
+        assert cells[(i, 6)].get_text().get_text() == ("n/a" if r.lowest_vddl is None else supply.least_text(r.lowest_vddl))
 
 
 def test_write_all_pages_from_the_views(libs, gds_dir, tmp_path):

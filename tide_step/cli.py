@@ -9,8 +9,31 @@ from tide_step import supply
 from tide_step.errors import UserError
 
 
+class _DefaultsShown(argparse.HelpFormatter):
+    """Every option's help ends with its default as the code holds it ('(default: 200)'), so no help text states a
+    default by hand; an option whose default is computed (None in the parser) says in its own help what is taken,
+    and tests/test_help_claims.py checks each such sentence against the code."""
+
+    def _get_help_string(self, action):
+        h = action.help or ""
+        if (action.default not in (None, False, argparse.SUPPRESS) and action.option_strings
+                and "default" not in h):
+            h += (" " if h else "") + "(default: %(default)s)"
+        return h
+
+
 class _Parser(argparse.ArgumentParser):
-    """argparse that reports a bad argument on one line (exit 2), without the usage block."""
+    """argparse that reports a bad argument on one line (exit 2), without the usage block, and shows every
+    option's default (_DefaultsShown)."""
+
+    def __init__(self, *args, **kw):
+        kw.setdefault("formatter_class", _DefaultsShown)
+        super().__init__(*args, **kw)
+
+    def _add_action(self, action):
+        if action.help is None and action.option_strings and action.default not in (None, False, argparse.SUPPRESS):
+            action.help = "(default: %(default)s)"
+        return super()._add_action(action)
 
     def error(self, message: str):
         self.exit(2, f"{self.prog}: error: {message} (see {self.prog} -h)\n")
@@ -73,7 +96,7 @@ def _rules(sub: argparse._SubParsersAction) -> None:
 def _synth(sub: argparse._SubParsersAction) -> None:
     p = sub.add_parser("synth", help="turn CDL netlists into DRC-clean GDS cells on a template",
                        description="For each .SUBCKT in each CDL file: fold, order into diffusion strips, "
-                                   "draw gates/contacts/Metal1/Metal2, write build/<cell>.gds and a PNG preview.")
+                                   "draw gates/contacts/Metal1/Metal2, write <output>/<cell>.gds and a PNG preview.")
     p.add_argument("netlists", type=Path, nargs="+", help="CDL files (sg13_lv_*/sg13_hv_* devices)")
     p.add_argument("--rules", type=Path, required=True, help="rule table from 'rules extract'")
     p.add_argument("--template", type=Path, required=True, help="row template, e.g. tmpl/two_rail.yaml")
@@ -100,9 +123,12 @@ def _mc(sub: argparse._SubParsersAction) -> None:
     p.add_argument("--vddl", type=supply_volts("VDDL"),
                    help=f"input supply in V: > 0, at most {supply.LV_MAX:g} V (the thin-oxide devices' rating) and "
                         "below the corner's VDDH (default: the corner's nominal)")
-    p.add_argument("--vddl-search", action="store_true", help="bisect (10 mV) for the lowest VDDL that converts")
+    p.add_argument("--vddl-search", action="store_true", help="bisect (to 10 mV or finer, in whole-mV steps) for the lowest VDDL that converts")
     p.add_argument("--yield", dest="target", type=fraction, default=0.99, help="fraction that must convert (search)")
-    p.add_argument("--load", type=positive_float, help="output load in F (default 10 fF per unit drive)")
+    p.add_argument("--load", type=positive_float,
+                   help="output load in F (default: 4 x the input capacitance of inv_hv_x1, measured at typ, per "
+                        "unit drive of the cell, about 19.6 fF per unit: the Monte Carlo study's load; the result "
+                        "line prints the load taken)")
     p.add_argument("-j", "--jobs", type=positive_int, default=1, help="independent points (corners) in parallel")
     p.add_argument("--cells", type=Path, default=Path("cells"), help="folder of the CDL sources")
     p.add_argument("--build", type=Path, default=Path("build"), help="build folder (cells/ inside, mc/ written)")
@@ -131,7 +157,8 @@ def _views(sub: argparse._SubParsersAction) -> None:
                    help="sign-off report: only cells with 0 DRC markers and an LVS match are taken "
                         "('none': every GDS in --cells)")
     p.add_argument("--table", type=positive_int, default=None,
-                   help="NLDM table points per axis (slew x load; default liberty.TABLE_POINTS)")
+                   help="NLDM table points per axis (slew x load) of every file written; default 4 at typ, 3 at slow, "
+                        "fast and every VDDL-sweep point (tide_step.charz.tables.table_points)")
     p.add_argument("--work", type=Path, default=Path("build/views"), help="scratch folder (extracted netlists)")
     p.add_argument("--datasheets", type=Path, default=Path("build/datasheets"),
                    help="folder for the one-page datasheets (PDF + PNG per cell, databook); 'none' skips them")
@@ -162,7 +189,8 @@ def _size(sub: argparse._SubParsersAction) -> None:
     p.add_argument("--template", type=Path, default=Path("tmpl/two_rail.yaml"))
 
 
-def main(argv: list[str] | None = None) -> int:
+def parser() -> _Parser:
+    """The `tide-step` command line: every subcommand with its options."""
     ap = _Parser(prog="tide-step", description=
                                  "Generate IHP SG13G2 level-converter cells from CDL netlists and the kit's rule deck.")
     sub = ap.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
@@ -174,6 +202,11 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("signoff", add_help=False, help="synth + kit DRC/LVS + template/abutment check of every cell "
                        "(python -m tide_step.signoff; `tide-step signoff -h` for its options)")
     p.add_argument("args", nargs=argparse.REMAINDER)
+    return ap
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = parser()
     argv = sys.argv[1:] if argv is None else list(argv)
     if argv[:1] == ["signoff"]:   # its options are its own (argparse REMAINDER drops a leading option)
         from tide_step.signoff import run as signoff

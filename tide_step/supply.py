@@ -104,3 +104,15 @@ def check(vddl: float, vddh: float, direction: str = "up", given: dict[str, str]
     if not vddl < vddh:
         raise refuse(order[0])
     return vddl, vddh
+
+
+def least_text(v: float, decimals: int = 3) -> str:
+    """A least supply (a lowest VDDL at which a yield or a conversion was shown) as text that never claims less:
+    rounded up, never to nearest, to `decimals` places, and written with two places when the last one is 0
+    (0.884 -> '0.884', 0.9125 -> '0.913', 0.85 -> '0.85'). The searches step in whole mV, so at the default
+    three places the text is the very step that passed."""
+    q = 10 ** decimals
+    t = f"{math.ceil(round(v * q, 6)) / q:.{decimals}f}"
+    while decimals > 2 and t.endswith("0"):
+        t, decimals = t[:-1], decimals - 1
+    return t

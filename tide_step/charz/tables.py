@@ -21,12 +21,15 @@ def prepare_netlist(spice_text: str, pre_layout: int = sim.PRE_LAYOUT_EXTRACTED)
 TABLE_POINTS = 4   # per axis at typ (what flows time against by default): the self-checking characterisation
                    # (settled windows, step / 40) costs about three times per point what the 7x7 tables of
                    # the first characterisation did
-OTHER_POINTS = 3   # slow, fast and the VDDL sweep (--table N sets every corner)
+OTHER_POINTS = 3   # slow, fast and every point of the VDDL sweep (--table N sets every corner)
 
 
 def table_points(corner: str) -> int:
-    """typ's size for typ and for any corner with typ's values (the VDDL sweep at 1.2 V reuses typ's runs)."""
-    return TABLE_POINTS if sim.corner(corner) == sim.corner("typ") else OTHER_POINTS
+    """The table size per axis of a corner when --table is not given: TABLE_POINTS at typ, OTHER_POINTS at every
+    other corner and at every VDDL-sweep point (its 1.20 V point too, which has typ's supplies: one size across
+    the sweep's files)."""
+    sim.corner(corner)     # an unknown corner: UserError
+    return TABLE_POINTS if corner == "typ" else OTHER_POINTS
 
 
 def default_indices(spec: CellSpec, n: int = TABLE_POINTS) -> tuple[list[float], list[float]]:

@@ -17,6 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from tide_step import supply
 from tide_step.charz import sim
 from tide_step.charz.benches import (CRITERION, UNCLAMPED, bench, clamp_bench, en_bench, inv_hv_x1_cin, kit_inv1_cin,
                                      kit_levelup, lowest_vddl, spice_of_cell, truth_steps)
@@ -107,7 +108,7 @@ def main(argv=None) -> int:
     ap.add_argument("--corners", default="typ,slow,fast")
     ap.add_argument("-j", type=int, default=2)
     ap.add_argument("--report", type=Path, default=ROOT / "reports/level_converters.md")
-    ap.add_argument("--cells", default="", help="comma-separated subset (default: all 24 + sg13g2_LevelUp)")
+    ap.add_argument("--cells", default="", help="comma-separated subset (default: every cell of circuits.upconv.cell_names() and sg13g2_LevelUp)")
     ap.add_argument("--gds-dir", type=Path, default=GDS_DIR, help="where <cell>.gds are read for the area")
     ap.add_argument("--json", type=Path, default=None, help="also write every measured value here")
     ap.add_argument("--from-json", type=Path, default=None, help="rewrite the report from a --json file, no sims")
@@ -327,7 +328,7 @@ def write_report(path: Path, jobs: list[Job], corners, cin_x1, cin_inv1, secs, a
                      f"{_ns(r.get('trise'))}/{_ns(r.get('tfall'))}", f"{_fj(r['eh_r'])}/{_fj(r['eh_f'])}",
                      f"{_fj(r['el_r'])}/{_fj(r['el_f'])}", cur(r["ih_hi"]), cur(r["ih_lo"]),
                      f"{cur(r['il_hi'])}/{cur(r['il_lo'])}", f"{r['vx_hi']:.2f}" if "vx_hi" in r else "-",
-                     "none" if r.get("vmin") is None else f"{r['vmin']:.2f}", f"{r['cin'] * 1e15:.2f}"]
+                     "none" if r.get("vmin") is None else supply.least_text(r["vmin"]), f"{r['cin'] * 1e15:.2f}"]
             L.append("| " + " | ".join(cells) + " |")
         L.append("")
     others = [c for c in corners if c != "typ"]

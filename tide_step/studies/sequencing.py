@@ -39,6 +39,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from tide_step import supply
 from tide_step.charz import benches, dnlc, kitref, seq, sim
 from tide_step.errors import UserError
 from tide_step.netlist import parse_cdl
@@ -304,6 +305,11 @@ def _f(x, nd=3) -> str:
     return "-" if x is None else f"{x:.{nd}f}"
 
 
+def _least(x) -> str:
+    """A lowest VDDL: never written below the step that passed (supply.least_text)."""
+    return "-" if x is None else supply.least_text(x)
+
+
 def _t(x) -> str:
     return "-" if x is None else f"{x * 1e9:.1f} ns"
 
@@ -489,7 +495,7 @@ def before_after(before: dict, results: dict, cost_now: dict) -> list[str]:
                 L.append(f"| {cell} (kit) | {_f(wa.get('i_half_na'), 3)} | {_f(wa.get('rail'))} | - | - | - | "
                          f"{_f(ca.get('area'), 1)} | {_ps(ca.get('tplh'))} | {_ps(ca.get('tphl'))} | "
                          f"{_f(None if ca.get('energy') is None else ca['energy'] * 1e15, 1)} | "
-                         f"{_f(ca.get('vddl_min'), 2)} |")
+                         f"{_least(ca.get('vddl_min'))} |")
                 continue
             L.append(
                 f"| {cell} | {_ba(wb.get('i_half_na'), wa.get('i_half_na'), lambda x: _f(x, 3))} | "
@@ -499,7 +505,7 @@ def before_after(before: dict, results: dict, cost_now: dict) -> list[str]:
                 f"{_ba(cb.get('area'), ca.get('area'), lambda x: _f(x, 1))}{marks[0]} | "
                 f"{_ba(cb.get('tplh'), ca.get('tplh'), _ps)}{marks[1]} | {_ba(cb.get('tphl'), ca.get('tphl'), _ps)}{marks[2]} | "
                 f"{_ba(cb.get('energy'), ca.get('energy'), lambda x: _f(None if x is None else x * 1e15, 1))} | "
-                f"{_ba(cb.get('vddl_min'), ca.get('vddl_min'), lambda x: _f(x, 2))} |")
+                f"{_ba(cb.get('vddl_min'), ca.get('vddl_min'), _least)} |")
         L.append("")
         if big and fam in WHY:
             L += [f"Why: {WHY[fam]}.", ""]

@@ -764,6 +764,11 @@ def confirm(cell: str, devices: list[Device], src_dir: Path, targets: dict[str, 
         return {"area": b.area, "sites": b.sites, "mc": {c: f.result() for c, f in futs.items()}}
 
 
+def _vtext(v) -> str:
+    """A target VDDL of the report: as given, never rounded down (supply.least_text)."""
+    return "nan V" if v is None or not math.isfinite(v) else f"{supply.least_text(v)} V"
+
+
 def rated_vddl_min(rated: dict[str, float]) -> float:
     """The cell's plain vddl_min from the VDDL each corner is rated at: typ's; without typ the highest (the one
     every rated corner converts at)."""
@@ -848,15 +853,15 @@ def write_variant(cell: str, res: Result, cells_dir: Path, rated: dict[str, floa
     src = parse_cdl(cdl)[cell]
     opts = synth.cell_options(cdl, src)
     opts = {("supply_A" if k == "supply_a" else k): v for k, v in opts.items()}
-    opts["vddl_min"] = f"{rated_vddl_min(rated):.2f}"
+    opts["vddl_min"] = supply.least_text(rated_vddl_min(rated))
     for c, v in rated.items():
         if c != "typ":
-            opts[f"vddl_min_{c}"] = f"{v:.2f}"
+            opts[f"vddl_min_{c}"] = supply.least_text(v)
     name = variant_name(cell)
     text = cdl_text(src, name, res.devices, opts,
                     f"{TOPOLOGIES.get(cell, cell)} {CLAIM} (mismatch-aware, "
                     f">= {res.target_yield:.0%} of {confirmed or res.samples} extracted samples convert at "
-                    + ", ".join(f"{c} {v:.2f} V" for c, v in rated.items()) + f", seed {res.seed}); from {cell}")
+                    + ", ".join(f"{c} {supply.least_text(v)} V" for c, v in rated.items()) + f", seed {res.seed}); from {cell}")
     kept = [d.name for d in res.devices if d.name in SEQUENCING_DEVICES]
     if kept:   # the names size_cell does not move (SEQUENCING_DEVICES), measured with the rest
         text = text.replace("\n", f". Kept at the sizes of {cell}: {', '.join(kept)}\n", 1)
@@ -996,7 +1001,7 @@ def render(rows: list[dict], sweeps: list[dict], args_line: str, minutes: float)
         if a.get("typ", {}).get("stats", {}).get("e_rise") and a["typ"]["stats"].get("e_fall"):
             e = f"{(a['typ']['stats']['e_rise']['mean'] + a['typ']['stats']['e_fall']['mean']) * 1e15:.1f}"
         out.append(" | ".join(["", r["topology"], r["cell"], r["variant"] if r["written"] else f"{r['variant']} (not written)",
-                               f"{r['targets'].get('typ', math.nan):.2f} V", f"{r['targets'].get('slow', math.nan):.2f} V",
+                               _vtext(r['targets'].get('typ')), _vtext(r['targets'].get('slow')),
                                _pct(b.get("typ")), _pct(b.get("slow")), _pct(a.get("typ")), _pct(a.get("slow")),
                                f"{r['before']['area']:.1f}", f"{r['after']['area']:.1f}", dl(b), dl(a),
                                _stat(b.get("typ"), "ih_high", 1e9, ".3g"), _stat(a.get("typ"), "ih_high", 1e9, ".3g"),

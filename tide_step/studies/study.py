@@ -16,6 +16,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from tide_step import supply
 from tide_step.charz import mc, sim
 from tide_step.paths import shown
 
@@ -231,7 +232,7 @@ def write_report(path: Path, results: list[dict], a, secs: float, plots: list[st
             if r["corner"] != corner:
                 continue
             s = r["nominal"]
-            low = "none" if r["lowest_vddl"] is None else f"{r['lowest_vddl']:.2f} V"
+            low = "none" if r["lowest_vddl"] is None else f"{supply.least_text(r['lowest_vddl'])} V"
             lines.append(f"| {r['cell']} | {r['netlist']} | {s['converts']}/{s['samples']} "
                          f"({s['ci95'][0]:.3f}-{s['ci95'][1]:.3f}) | {low} | {_stat(s, 'tplh', 1e12)} | "
                          f"{_stat(s, 'tphl', 1e12)} | {_stat(s, 'ih_high', 1e9)} | {_stat(s, 'ih_low', 1e9)} | "

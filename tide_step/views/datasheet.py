@@ -14,6 +14,7 @@ import os
 import sys
 from pathlib import Path
 
+from tide_step import supply
 from tide_step.charz import sim
 from tide_step.views import datasheet_data as dd
 
@@ -432,7 +433,7 @@ def draw_summary(rows: list[dd.Summary]):
     fmt = lambda x, s, nd: "n/a" if not dd.finite(x) else f"{x * s:.{nd}f}"  # noqa: E731
     cells = [[r.cell + (" (kit)" if r.kit else ""), f"{r.area:.1f}", fmt(r.tplh, 1e3, 0), fmt(r.tphl, 1e3, 0),
               fmt(r.energy, 1e3, 0), "n/a" if not dd.finite(r.static) else f"{r.static * 1e9:.3g}",
-              fmt(r.lowest_vddl, 1, 2)] for r in rows]
+              "n/a" if not dd.finite(r.lowest_vddl) else supply.least_text(r.lowest_vddl)] for r in rows]
     if not rows:
         _note(tab, "no level converter in the Liberty and no kit reference (reports/datasheets/kitref.json)")
         return fig

@@ -1,6 +1,6 @@
 # Level-up converters 1.2 V -> 3.3 V (CCLC, TGBLC, TGBLC-G, SPBLC, CMLC) against sg13g2_LevelUp
 
-Written by `python -m tide_step.studies.converters --corners typ,slow,fast -j 8` (1631 s of simulation). Schematic-level ngspice with the kit's models (tide_step.charz.sim), except the rows *sg13g2_LevelUp extracted*: the kit's layout cut from sg13g2_io.gds and Magic-extracted by our own recipe (tide_step.charz.kitref; a measurement reference, never shipped). Extraction convention: extracted netlists (Magic ngspice(), all caps) simulate with the kit MOS models' pre_layout=0; schematics with the kit default pre_layout=1. Our cells extracted against their schematics: reports/layout_quality.md. Corners: typ = mos_tt, 25 C, VDDL 1.2 V, VDDH 3.3 V, slow = mos_ss, 125 C, VDDL 1.08 V, VDDH 3.0 V, fast = mos_ff, -40 C, VDDL 1.32 V, VDDH 3.6 V.
+Written by `python -m tide_step.studies.converters --corners typ,slow,fast -j 2` (915 s of simulation). Schematic-level ngspice with the kit's models (tide_step.charz.sim), except the rows *sg13g2_LevelUp extracted*: the kit's layout cut from sg13g2_io.gds and Magic-extracted by our own recipe (tide_step.charz.kitref; a measurement reference, never shipped). Extraction convention: extracted netlists (Magic ngspice(), all caps) simulate with the kit MOS models' pre_layout=0; schematics with the kit default pre_layout=1. Our cells extracted against their schematics: reports/layout_quality.md. Corners: typ = mos_tt, 25 C, VDDL 1.2 V, VDDH 3.3 V, slow = mos_ss, 125 C, VDDL 1.08 V, VDDH 3.0 V, fast = mos_ff, -40 C, VDDL 1.32 V, VDDH 3.6 V.
 
 **Conversion criterion.** A: 0 <-> VDDL square wave, 50 ps edges, 25 MHz (A held 20 ns per state), one preconditioning cycle, second cycle measured. The cell converts if Y passes 0.9*VDDH within 5 ns of A's rising 50 % point and 0.1*VDDH within 5 ns of its falling 50 % point, and Y sits above 0.9*VDDH / below 0.1*VDDH over the last 2 ns of each state. Load: X1 4*Cin(inv_hv_x1), X2 8*, X4 16*.
 
@@ -18,86 +18,86 @@ Down-shifters 3.3 V -> 1.2 V (dnlc_x1/x2/x4) against sg13g2_LevelDown: reports/d
 
 | cell | area um^2 | converts typ/slow/fast | tPLH ns | tPHL ns | tr/tf ns | E(VDDH) r/f fJ | E(VDDL) r/f fJ | I(VDDH) A=1 | I(VDDH) A=0 | I(VDDL) A=1/A=0 | VX A=1 V | VDDL min V | Cin fF |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cclc_x1 | 76.20 | yes/yes/yes | 0.36 | 0.42 | 0.27/0.20 | 364/93 | -1/24 | 0.569 pA | 0.793 pA | 45.1 pA/33.9 pA | - | 0.91 | 10.18 |
-| cclc_x2 | 125.19 | yes/yes/yes | 0.35 | 0.53 | 0.26/0.23 | 707/180 | -1/39 | 0.787 pA | 1.34 pA | 45.1 pA/33.9 pA | - | 0.93 | 16.51 |
-| cclc_x4 | 190.51 | yes/yes/yes | 0.40 | 0.65 | 0.27/0.25 | 1343/362 | -1/56 | 1.16 pA | 2.21 pA | 45.1 pA/33.9 pA | - | 0.94 | 22.83 |
-| cclc_iso_x1 | 81.65 | yes/yes/yes | 0.47 | 0.52 | 0.28/0.20 | 381/121 | 12/38 | 0.569 pA | 0.793 pA | 185 pA/195 pA | - | 0.92 | 5.81 |
-| cclc_iso_x2 | 136.08 | yes/yes/yes | 0.51 | 0.68 | 0.28/0.24 | 759/267 | 21/59 | 0.787 pA | 1.34 pA | 185 pA/195 pA | - | 0.94 | 5.82 |
+| cclc_x1 | 76.20 | yes/yes/yes | 0.36 | 0.42 | 0.27/0.20 | 364/93 | -1/24 | 0.569 pA | 0.793 pA | 45.1 pA/33.9 pA | - | 0.911 | 10.18 |
+| cclc_x2 | 125.19 | yes/yes/yes | 0.35 | 0.53 | 0.26/0.23 | 707/180 | -1/39 | 0.787 pA | 1.34 pA | 45.1 pA/33.9 pA | - | 0.935 | 16.51 |
+| cclc_x4 | 190.51 | yes/yes/yes | 0.40 | 0.65 | 0.27/0.25 | 1343/362 | -1/56 | 1.16 pA | 2.21 pA | 45.1 pA/33.9 pA | - | 0.943 | 22.83 |
+| cclc_iso_x1 | 81.65 | yes/yes/yes | 0.47 | 0.52 | 0.28/0.20 | 381/121 | 12/38 | 0.569 pA | 0.793 pA | 185 pA/195 pA | - | 0.919 | 5.81 |
+| cclc_iso_x2 | 136.08 | yes/yes/yes | 0.51 | 0.68 | 0.28/0.24 | 759/267 | 21/59 | 0.787 pA | 1.34 pA | 185 pA/195 pA | - | 0.943 | 5.82 |
 | cclc_iso_x4 | 190.51 | yes/yes/yes | 0.62 | 0.86 | 0.30/0.25 | 1461/541 | 31/80 | 1.16 pA | 2.21 pA | 185 pA/195 pA | - | 0.95 | 5.82 |
-| sg13g2_LevelUp @X1 load | 95.19 | yes/yes/yes | 0.57 | 0.66 | 0.22/0.24 | 532/317 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
-| sg13g2_LevelUp extracted @X1 load | 95.19 | yes/yes/yes | 0.56 | 0.65 | 0.23/0.22 | 539/295 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.96 | 19.02 |
-| sg13g2_LevelUp @X2 load | 95.19 | yes/yes/yes | 0.62 | 0.72 | 0.29/0.31 | 729/294 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
-| sg13g2_LevelUp extracted @X2 load | 95.19 | yes/yes/yes | 0.61 | 0.70 | 0.30/0.28 | 736/276 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.96 | 19.01 |
-| sg13g2_LevelUp @X4 load | 95.19 | yes/yes/yes | 0.71 | 0.81 | 0.44/0.42 | 1138/272 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.84 |
-| sg13g2_LevelUp extracted @X4 load | 95.19 | yes/yes/yes | 0.70 | 0.79 | 0.44/0.40 | 1145/259 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.96 | 19.00 |
+| sg13g2_LevelUp @X1 load | 95.19 | yes/yes/yes | 0.57 | 0.66 | 0.22/0.24 | 532/317 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.958 | 19.89 |
+| sg13g2_LevelUp extracted @X1 load | 95.19 | yes/yes/yes | 0.56 | 0.65 | 0.23/0.22 | 539/295 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.958 | 19.02 |
+| sg13g2_LevelUp @X2 load | 95.19 | yes/yes/yes | 0.62 | 0.72 | 0.29/0.31 | 729/294 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.958 | 19.89 |
+| sg13g2_LevelUp extracted @X2 load | 95.19 | yes/yes/yes | 0.61 | 0.70 | 0.30/0.28 | 736/276 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.958 | 19.01 |
+| sg13g2_LevelUp @X4 load | 95.19 | yes/yes/yes | 0.71 | 0.81 | 0.44/0.42 | 1138/272 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.958 | 19.84 |
+| sg13g2_LevelUp extracted @X4 load | 95.19 | yes/yes/yes | 0.70 | 0.79 | 0.44/0.40 | 1145/259 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.958 | 19.00 |
 
 ### TGBLC
 
 | cell | area um^2 | converts typ/slow/fast | tPLH ns | tPHL ns | tr/tf ns | E(VDDH) r/f fJ | E(VDDL) r/f fJ | I(VDDH) A=1 | I(VDDH) A=0 | I(VDDL) A=1/A=0 | VX A=1 V | VDDL min V | Cin fF |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tgblc_x1 | 76.20 | yes/yes/yes | 0.53 | 1.06 | 0.29/0.52 | 260/164 | 0/0 | 4.76 uA | 0.476 pA | 0/0 | 2.58 | 0.86 | 6.91 |
-| tgblc_x2 | 97.98 | yes/yes/yes | 0.64 | 1.15 | 0.22/0.18 | 612/325 | 0/0 | 4.76 uA | 1.29 pA | 0/0 | 2.58 | 0.85 | 6.91 |
-| tgblc_x4 | 130.64 | yes/yes/yes | 0.68 | 1.22 | 0.23/0.18 | 1161/452 | 0/0 | 4.76 uA | 2.05 pA | 0/0 | 2.58 | 0.85 | 6.91 |
-| tgblc_iso_x1 | 92.53 | yes/yes/yes | 0.74 | 0.63 | 0.24/0.21 | 319/44 | -1/16 | 0.338 pA | 4.35 uA | 88 pA/93.1 pA | 3.30 | 0.83 | 3.73 |
-| tgblc_iso_x2 | 103.42 | yes/yes/yes | 0.85 | 0.76 | 0.27/0.26 | 585/104 | -1/16 | 0.427 pA | 4.35 uA | 88 pA/93.1 pA | 3.30 | 0.84 | 3.73 |
-| tgblc_iso_x4 | 146.97 | yes/yes/yes | 0.92 | 0.76 | 0.24/0.20 | 1151/232 | -1/16 | 1.05 pA | 4.35 uA | 88 pA/93.1 pA | 3.30 | 0.83 | 3.73 |
-| sg13g2_LevelUp @X1 load | 95.19 | yes/yes/yes | 0.57 | 0.66 | 0.22/0.24 | 532/317 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
-| sg13g2_LevelUp extracted @X1 load | 95.19 | yes/yes/yes | 0.56 | 0.65 | 0.23/0.22 | 539/295 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.96 | 19.02 |
-| sg13g2_LevelUp @X2 load | 95.19 | yes/yes/yes | 0.62 | 0.72 | 0.29/0.31 | 729/294 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
-| sg13g2_LevelUp extracted @X2 load | 95.19 | yes/yes/yes | 0.61 | 0.70 | 0.30/0.28 | 736/276 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.96 | 19.01 |
-| sg13g2_LevelUp @X4 load | 95.19 | yes/yes/yes | 0.71 | 0.81 | 0.44/0.42 | 1138/272 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.84 |
-| sg13g2_LevelUp extracted @X4 load | 95.19 | yes/yes/yes | 0.70 | 0.79 | 0.44/0.40 | 1145/259 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.96 | 19.00 |
+| tgblc_x1 | 76.20 | yes/yes/yes | 0.53 | 1.06 | 0.29/0.52 | 260/164 | 0/0 | 4.76 uA | 0.476 pA | 0/0 | 2.58 | 0.857 | 6.91 |
+| tgblc_x2 | 97.98 | yes/yes/yes | 0.64 | 1.15 | 0.22/0.18 | 612/325 | 0/0 | 4.76 uA | 1.29 pA | 0/0 | 2.58 | 0.849 | 6.91 |
+| tgblc_x4 | 130.64 | yes/yes/yes | 0.68 | 1.22 | 0.23/0.18 | 1161/452 | 0/0 | 4.76 uA | 2.05 pA | 0/0 | 2.58 | 0.849 | 6.91 |
+| tgblc_iso_x1 | 92.53 | yes/yes/yes | 0.74 | 0.63 | 0.24/0.21 | 319/44 | -1/16 | 0.338 pA | 4.35 uA | 88 pA/93.1 pA | 3.30 | 0.833 | 3.73 |
+| tgblc_iso_x2 | 103.42 | yes/yes/yes | 0.85 | 0.76 | 0.27/0.26 | 585/104 | -1/16 | 0.427 pA | 4.35 uA | 88 pA/93.1 pA | 3.30 | 0.841 | 3.73 |
+| tgblc_iso_x4 | 146.97 | yes/yes/yes | 0.92 | 0.76 | 0.24/0.20 | 1151/232 | -1/16 | 1.05 pA | 4.35 uA | 88 pA/93.1 pA | 3.30 | 0.833 | 3.73 |
+| sg13g2_LevelUp @X1 load | 95.19 | yes/yes/yes | 0.57 | 0.66 | 0.22/0.24 | 532/317 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.958 | 19.89 |
+| sg13g2_LevelUp extracted @X1 load | 95.19 | yes/yes/yes | 0.56 | 0.65 | 0.23/0.22 | 539/295 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.958 | 19.02 |
+| sg13g2_LevelUp @X2 load | 95.19 | yes/yes/yes | 0.62 | 0.72 | 0.29/0.31 | 729/294 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.958 | 19.89 |
+| sg13g2_LevelUp extracted @X2 load | 95.19 | yes/yes/yes | 0.61 | 0.70 | 0.30/0.28 | 736/276 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.958 | 19.01 |
+| sg13g2_LevelUp @X4 load | 95.19 | yes/yes/yes | 0.71 | 0.81 | 0.44/0.42 | 1138/272 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.958 | 19.84 |
+| sg13g2_LevelUp extracted @X4 load | 95.19 | yes/yes/yes | 0.70 | 0.79 | 0.44/0.40 | 1145/259 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.958 | 19.00 |
 
 ### TGBLC-G
 
 | cell | area um^2 | converts typ/slow/fast | tPLH ns | tPHL ns | tr/tf ns | E(VDDH) r/f fJ | E(VDDL) r/f fJ | I(VDDH) A=1 | I(VDDH) A=0 | I(VDDL) A=1/A=0 | VX A=1 V | VDDL min V | Cin fF |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tgblcg_x1 | 81.65 | yes/yes/yes | 0.51 | 1.08 | 0.30/0.60 | 266/185 | 0/0 | 6.86 uA | 0.476 pA | 0/0 | 2.67 | 0.88 | 3.18 |
-| tgblcg_x2 | 108.86 | yes/yes/yes | 0.63 | 1.17 | 0.22/0.19 | 620/352 | 0/0 | 6.86 uA | 1.29 pA | 0/0 | 2.67 | 0.87 | 3.18 |
-| tgblcg_x4 | 141.52 | yes/yes/yes | 0.67 | 1.24 | 0.23/0.18 | 1169/483 | 0/0 | 6.86 uA | 2.05 pA | 0/0 | 2.67 | 0.87 | 3.18 |
-| tgblcg_iso_x1 | 119.75 | yes/yes/yes | 0.70 | 0.57 | 0.25/0.21 | 321/51 | -1/10 | 0.338 pA | 5.39 uA | 88 pA/93.1 pA | 3.30 | 0.83 | 3.71 |
-| tgblcg_iso_x2 | 130.64 | yes/yes/yes | 0.82 | 0.69 | 0.28/0.26 | 592/112 | -1/10 | 0.427 pA | 5.39 uA | 88 pA/93.1 pA | 3.30 | 0.83 | 3.71 |
-| tgblcg_iso_x4 | 174.18 | yes/yes/yes | 0.87 | 0.69 | 0.24/0.20 | 1152/239 | -1/10 | 1.05 pA | 5.39 uA | 88 pA/93.1 pA | 3.30 | 0.83 | 3.71 |
-| sg13g2_LevelUp @X1 load | 95.19 | yes/yes/yes | 0.57 | 0.66 | 0.22/0.24 | 532/317 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
-| sg13g2_LevelUp extracted @X1 load | 95.19 | yes/yes/yes | 0.56 | 0.65 | 0.23/0.22 | 539/295 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.96 | 19.02 |
-| sg13g2_LevelUp @X2 load | 95.19 | yes/yes/yes | 0.62 | 0.72 | 0.29/0.31 | 729/294 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
-| sg13g2_LevelUp extracted @X2 load | 95.19 | yes/yes/yes | 0.61 | 0.70 | 0.30/0.28 | 736/276 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.96 | 19.01 |
-| sg13g2_LevelUp @X4 load | 95.19 | yes/yes/yes | 0.71 | 0.81 | 0.44/0.42 | 1138/272 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.84 |
-| sg13g2_LevelUp extracted @X4 load | 95.19 | yes/yes/yes | 0.70 | 0.79 | 0.44/0.40 | 1145/259 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.96 | 19.00 |
+| tgblcg_x2 | 108.86 | yes/yes/yes | 0.63 | 1.17 | 0.22/0.19 | 620/352 | 0/0 | 6.86 uA | 1.29 pA | 0/0 | 2.67 | 0.872 | 3.18 |
+| tgblcg_x4 | 141.52 | yes/yes/yes | 0.67 | 1.24 | 0.23/0.18 | 1169/483 | 0/0 | 6.86 uA | 2.05 pA | 0/0 | 2.67 | 0.872 | 3.18 |
+| tgblcg_iso_x1 | 119.75 | yes/yes/yes | 0.70 | 0.57 | 0.25/0.21 | 321/51 | -1/10 | 0.338 pA | 5.39 uA | 88 pA/93.1 pA | 3.30 | 0.833 | 3.71 |
+| tgblcg_iso_x2 | 130.64 | yes/yes/yes | 0.82 | 0.69 | 0.28/0.26 | 592/112 | -1/10 | 0.427 pA | 5.39 uA | 88 pA/93.1 pA | 3.30 | 0.833 | 3.71 |
+| tgblcg_iso_x4 | 174.18 | yes/yes/yes | 0.87 | 0.69 | 0.24/0.20 | 1152/239 | -1/10 | 1.05 pA | 5.39 uA | 88 pA/93.1 pA | 3.30 | 0.833 | 3.71 |
+| sg13g2_LevelUp @X1 load | 95.19 | yes/yes/yes | 0.57 | 0.66 | 0.22/0.24 | 532/317 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.958 | 19.89 |
+| sg13g2_LevelUp extracted @X1 load | 95.19 | yes/yes/yes | 0.56 | 0.65 | 0.23/0.22 | 539/295 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.958 | 19.02 |
+| sg13g2_LevelUp @X2 load | 95.19 | yes/yes/yes | 0.62 | 0.72 | 0.29/0.31 | 729/294 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.958 | 19.89 |
+| sg13g2_LevelUp extracted @X2 load | 95.19 | yes/yes/yes | 0.61 | 0.70 | 0.30/0.28 | 736/276 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.958 | 19.01 |
+| sg13g2_LevelUp @X4 load | 95.19 | yes/yes/yes | 0.71 | 0.81 | 0.44/0.42 | 1138/272 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.958 | 19.84 |
+| sg13g2_LevelUp extracted @X4 load | 95.19 | yes/yes/yes | 0.70 | 0.79 | 0.44/0.40 | 1145/259 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.958 | 19.00 |
 
 ### SPBLC
 
 | cell | area um^2 | converts typ/slow/fast | tPLH ns | tPHL ns | tr/tf ns | E(VDDH) r/f fJ | E(VDDL) r/f fJ | I(VDDH) A=1 | I(VDDH) A=0 | I(VDDL) A=1/A=0 | VX A=1 V | VDDL min V | Cin fF |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| spblc_x1 | 65.32 | yes/yes/yes | 0.51 | 1.00 | 0.29/0.50 | 258/154 | 0/0 | 4.95 uA | 0.472 pA | 0/0 | 2.59 | 0.86 | 7.00 |
-| spblc_x2 | 97.98 | yes/yes/yes | 0.63 | 1.10 | 0.22/0.18 | 610/314 | 0/0 | 4.95 uA | 1.28 pA | 0/0 | 2.59 | 0.85 | 7.00 |
-| spblc_x4 | 119.75 | yes/yes/yes | 0.67 | 1.16 | 0.23/0.18 | 1158/440 | 0/0 | 4.95 uA | 2.05 pA | 0/0 | 2.59 | 0.86 | 7.00 |
-| spblc_iso_x1 | 81.65 | yes/yes/yes | 0.73 | 0.62 | 0.24/0.21 | 317/42 | -1/16 | 0.334 pA | 4.17 uA | 88 pA/93.1 pA | 3.30 | 0.83 | 3.73 |
-| spblc_iso_x2 | 92.53 | yes/yes/yes | 0.83 | 0.74 | 0.27/0.26 | 583/103 | -1/16 | 0.424 pA | 4.17 uA | 88 pA/93.1 pA | 3.30 | 0.83 | 3.73 |
-| spblc_iso_x4 | 136.08 | yes/yes/yes | 0.91 | 0.74 | 0.24/0.20 | 1150/230 | -1/16 | 1.05 pA | 4.17 uA | 88 pA/93.1 pA | 3.30 | 0.82 | 3.73 |
-| sg13g2_LevelUp @X1 load | 95.19 | yes/yes/yes | 0.57 | 0.66 | 0.22/0.24 | 532/317 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
-| sg13g2_LevelUp extracted @X1 load | 95.19 | yes/yes/yes | 0.56 | 0.65 | 0.23/0.22 | 539/295 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.96 | 19.02 |
-| sg13g2_LevelUp @X2 load | 95.19 | yes/yes/yes | 0.62 | 0.72 | 0.29/0.31 | 729/294 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
-| sg13g2_LevelUp extracted @X2 load | 95.19 | yes/yes/yes | 0.61 | 0.70 | 0.30/0.28 | 736/276 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.96 | 19.01 |
-| sg13g2_LevelUp @X4 load | 95.19 | yes/yes/yes | 0.71 | 0.81 | 0.44/0.42 | 1138/272 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.84 |
-| sg13g2_LevelUp extracted @X4 load | 95.19 | yes/yes/yes | 0.70 | 0.79 | 0.44/0.40 | 1145/259 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.96 | 19.00 |
+| spblc_x1 | 65.32 | yes/yes/yes | 0.51 | 1.00 | 0.29/0.50 | 258/154 | 0/0 | 4.95 uA | 0.472 pA | 0/0 | 2.59 | 0.864 | 7.00 |
+| spblc_x2 | 97.98 | yes/yes/yes | 0.63 | 1.10 | 0.22/0.18 | 610/314 | 0/0 | 4.95 uA | 1.28 pA | 0/0 | 2.59 | 0.849 | 7.00 |
+| spblc_x4 | 119.75 | yes/yes/yes | 0.67 | 1.16 | 0.23/0.18 | 1158/440 | 0/0 | 4.95 uA | 2.05 pA | 0/0 | 2.59 | 0.857 | 7.00 |
+| spblc_iso_x1 | 81.65 | yes/yes/yes | 0.73 | 0.62 | 0.24/0.21 | 317/42 | -1/16 | 0.334 pA | 4.17 uA | 88 pA/93.1 pA | 3.30 | 0.833 | 3.73 |
+| spblc_iso_x2 | 92.53 | yes/yes/yes | 0.83 | 0.74 | 0.27/0.26 | 583/103 | -1/16 | 0.424 pA | 4.17 uA | 88 pA/93.1 pA | 3.30 | 0.833 | 3.73 |
+| spblc_iso_x4 | 136.08 | yes/yes/yes | 0.91 | 0.74 | 0.24/0.20 | 1150/230 | -1/16 | 1.05 pA | 4.17 uA | 88 pA/93.1 pA | 3.30 | 0.825 | 3.73 |
+| sg13g2_LevelUp @X1 load | 95.19 | yes/yes/yes | 0.57 | 0.66 | 0.22/0.24 | 532/317 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.958 | 19.89 |
+| sg13g2_LevelUp extracted @X1 load | 95.19 | yes/yes/yes | 0.56 | 0.65 | 0.23/0.22 | 539/295 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.958 | 19.02 |
+| sg13g2_LevelUp @X2 load | 95.19 | yes/yes/yes | 0.62 | 0.72 | 0.29/0.31 | 729/294 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.958 | 19.89 |
+| sg13g2_LevelUp extracted @X2 load | 95.19 | yes/yes/yes | 0.61 | 0.70 | 0.30/0.28 | 736/276 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.958 | 19.01 |
+| sg13g2_LevelUp @X4 load | 95.19 | yes/yes/yes | 0.71 | 0.81 | 0.44/0.42 | 1138/272 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.958 | 19.84 |
+| sg13g2_LevelUp extracted @X4 load | 95.19 | yes/yes/yes | 0.70 | 0.79 | 0.44/0.40 | 1145/259 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.958 | 19.00 |
 
 ### CMLC
 
 | cell | area um^2 | converts typ/slow/fast | tPLH ns | tPHL ns | tr/tf ns | E(VDDH) r/f fJ | E(VDDL) r/f fJ | I(VDDH) A=1 | I(VDDH) A=0 | I(VDDL) A=1/A=0 | VX A=1 V | VDDL min V | Cin fF |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cmlc_x1 | 130.64 | yes/yes/yes | 0.36 | 0.40 | 0.24/0.14 | 389/263 | -1/8 | 2.05e+03 pA | 2.54e+03 pA | 45.1 pA/-718 pA | - | 0.71 | 11.09 |
+| cmlc_x1 | 130.64 | yes/yes/yes | 0.36 | 0.40 | 0.24/0.14 | 389/263 | -1/8 | 2.05e+03 pA | 2.54e+03 pA | 45.1 pA/-718 pA | - | 0.708 | 11.09 |
 | cmlc_x2 | 174.18 | yes/yes/yes | 0.49 | 0.54 | 0.22/0.17 | 772/426 | -1/8 | 2.05e+03 pA | 2.54e+03 pA | 45.1 pA/-718 pA | - | 0.70 | 11.09 |
 | cmlc_x4 | 195.96 | yes/yes/yes | 0.52 | 0.59 | 0.23/0.18 | 1280/512 | -1/8 | 2.05e+03 pA | 2.54e+03 pA | 45.1 pA/-718 pA | - | 0.70 | 11.09 |
-| cmlc_iso_x1 | 136.08 | yes/yes/yes | 0.44 | 0.45 | 0.24/0.14 | 390/263 | 16/18 | 2.06e+03 pA | 2.54e+03 pA | -404 pA/-524 pA | - | 0.72 | 5.81 |
-| cmlc_iso_x2 | 212.28 | yes/yes/yes | 0.51 | 0.58 | 0.13/0.11 | 848/522 | 21/18 | 2.46e+03 pA | 2.55e+03 pA | -526 pA/-524 pA | - | 0.69 | 5.81 |
-| cmlc_iso_x4 | 195.96 | yes/yes/yes | 0.60 | 0.63 | 0.23/0.18 | 1281/512 | 16/18 | 2.06e+03 pA | 2.55e+03 pA | -404 pA/-524 pA | - | 0.71 | 5.81 |
-| sg13g2_LevelUp @X1 load | 95.19 | yes/yes/yes | 0.57 | 0.66 | 0.22/0.24 | 532/317 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
-| sg13g2_LevelUp extracted @X1 load | 95.19 | yes/yes/yes | 0.56 | 0.65 | 0.23/0.22 | 539/295 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.96 | 19.02 |
-| sg13g2_LevelUp @X2 load | 95.19 | yes/yes/yes | 0.62 | 0.72 | 0.29/0.31 | 729/294 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.89 |
-| sg13g2_LevelUp extracted @X2 load | 95.19 | yes/yes/yes | 0.61 | 0.70 | 0.30/0.28 | 736/276 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.96 | 19.01 |
-| sg13g2_LevelUp @X4 load | 95.19 | yes/yes/yes | 0.71 | 0.81 | 0.44/0.42 | 1138/272 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.96 | 19.84 |
-| sg13g2_LevelUp extracted @X4 load | 95.19 | yes/yes/yes | 0.70 | 0.79 | 0.44/0.40 | 1145/259 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.96 | 19.00 |
+| cmlc_iso_x1 | 136.08 | yes/yes/yes | 0.44 | 0.45 | 0.24/0.14 | 390/263 | 16/18 | 2.06e+03 pA | 2.54e+03 pA | -404 pA/-524 pA | - | 0.716 | 5.81 |
+| cmlc_iso_x2 | 212.28 | yes/yes/yes | 0.51 | 0.58 | 0.13/0.11 | 848/522 | 21/18 | 2.46e+03 pA | 2.55e+03 pA | -526 pA/-524 pA | - | 0.693 | 5.81 |
+| cmlc_iso_x4 | 195.96 | yes/yes/yes | 0.60 | 0.63 | 0.23/0.18 | 1281/512 | 16/18 | 2.06e+03 pA | 2.55e+03 pA | -404 pA/-524 pA | - | 0.708 | 5.81 |
+| sg13g2_LevelUp @X1 load | 95.19 | yes/yes/yes | 0.57 | 0.66 | 0.22/0.24 | 532/317 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.958 | 19.89 |
+| sg13g2_LevelUp extracted @X1 load | 95.19 | yes/yes/yes | 0.56 | 0.65 | 0.23/0.22 | 539/295 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.958 | 19.02 |
+| sg13g2_LevelUp @X2 load | 95.19 | yes/yes/yes | 0.62 | 0.72 | 0.29/0.31 | 729/294 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.958 | 19.89 |
+| sg13g2_LevelUp extracted @X2 load | 95.19 | yes/yes/yes | 0.61 | 0.70 | 0.30/0.28 | 736/276 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.958 | 19.01 |
+| sg13g2_LevelUp @X4 load | 95.19 | yes/yes/yes | 0.71 | 0.81 | 0.44/0.42 | 1138/272 | -6/24 | 0.575 pA | 1.19 pA | 154 pA/170 pA | - | 0.958 | 19.84 |
+| sg13g2_LevelUp extracted @X4 load | 95.19 | yes/yes/yes | 0.70 | 0.79 | 0.44/0.40 | 1145/259 | -4/24 | 0.541 pA | 0.706 pA | 154 pA/158 pA | - | 0.958 | 19.00 |
 
 ## Other corners
 
