@@ -222,10 +222,57 @@ T0 = 0.2e-9
 
 
 def check_point(t: Timing) -> tuple[float, float]:
-    """The (input_transition, load) point an arc is re-simulated at: the middle index of its energy tables
-    (which are on a subset of the timing tables' indices), else of its timing tables."""
+    """The middle point of an arc: the middle index of its energy tables (which are on a subset of the timing
+    tables' indices), else of its timing tables."""
     i1, i2, _ = next(iter(t.power.values())) if t.power else t.tables["cell_rise"]
     return i1[len(i1) // 2], i2[len(i2) // 2]
+
+
+# the rise/fall pairs of one arc whose order the re-simulation checks (timing, energy per supply)
+TIMING_PAIRS = (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"))
+
+
+def separation(a: float, b: float) -> float:
+    """How far apart two edges are, relative to the larger one."""
+    m = max(abs(a), abs(b))
+    return abs(a - b) / m if m else 0.0
+
+
+WIDEN = 0.05   # a pair less than this apart at the middle point is also re-simulated where it is furthest apart
+
+
+@dataclass(frozen=True)
+class CheckPoint:
+    slew: float          # ns, input_transition
+    load: float          # pF
+    energy: bool         # the window long enough for the internal energies (and the point on their tables)
+
+
+def _least_sep(tabs: dict, pairs, p) -> float:
+    return min(separation(table_value(tabs[x], *p), table_value(tabs[y], *p)) for x, y in pairs)
+
+
+def check_points(t: Timing) -> list[CheckPoint]:
+    """The points an arc is re-simulated at: its middle point (check_point), with its energies; where its rise
+    and fall timing tables are less than WIDEN apart there (the closer of its two pairs), also the timing-table
+    point where that pair is furthest apart; where its rise and fall energies are (the closest supply), also the
+    energy-table point where they are furthest apart. Exchanging two edges leaves |rise - fall| as it was, so an
+    exchange does not move the points."""
+    mid = check_point(t)
+    pts = [CheckPoint(*mid, True)]
+    i1, i2, _ = t.tables["cell_rise"]
+    if _least_sep(t.tables, TIMING_PAIRS, mid) < WIDEN:
+        best = max(((a, b) for a in i1 for b in i2), key=lambda p: _least_sep(t.tables, TIMING_PAIRS, p))
+        if best != mid:
+            pts.append(CheckPoint(*best, False))
+    if t.power:
+        e1, e2, _ = next(iter(t.power.values()))
+        pairs = [((pg, "rise_power"), (pg, "fall_power")) for pg in sorted({pg for pg, _ in t.power})]
+        if _least_sep(t.power, pairs, mid) < WIDEN:
+            best = max(((a, b) for a in e1 for b in e2), key=lambda p: _least_sep(t.power, pairs, p))
+            if best != mid:
+                pts.append(CheckPoint(*best, True))
+    return pts
 
 
 def table_value(table, slew_ns: float, load_pf: float) -> float:
@@ -245,25 +292,42 @@ def _ij(t: Timing, slew_ns: float, load_pf: float) -> tuple[int, int]:
 
 def simulate_arc(lib: Library, cell: LibCell, t: Timing, slew_ns: float, load_pf: float, drive: int,
                  cin_hv_x1_pf: float) -> ArcResult:
-    """The arc at one (input_transition, load) point: output rise and fall each from DC (two DUTs in one
-    transient), and the pin's capacitance by the stated method (two more DUTs)."""
+    """The arc at one (input_transition, load) point, with its energies (simulate_points)."""
+    return simulate_points(lib, cell, t, [CheckPoint(slew_ns, load_pf, True)], drive, cin_hv_x1_pf)[0]
+
+
+def simulate_points(lib: Library, cell: LibCell, t: Timing, points: list[CheckPoint], drive: int,
+                    cin_hv_x1_pf: float) -> list[ArcResult]:
+    """The arc at each point (one transient each), and the pin's capacitance by the stated method
+    (pin_capacitance, shared by the points)."""
+    cap = pin_capacitance(lib, cell, t, drive, cin_hv_x1_pf)
+    return [_simulate(lib, cell, t, p, cap) for p in points]
+
+
+def _simulate(lib: Library, cell: LibCell, t: Timing, p: CheckPoint, cap: dict) -> ArcResult:
+    """Output rise and fall at one point, each from DC (two DUTs in one transient). A point with energies runs
+    the long window the energies need (10 ns, 20 ns hot); a timing-only point runs until the slower edge has
+    had three times its tabulated delay plus transition, at least 1 ns."""
     spice = pre_layout_zero(_spice_of(cell.name))
     vi = lib.volts[cell.pins[t.related]["related_power_pin"]]
     vo = lib.volts[cell.pins[t.pin]["related_power_pin"]]
     side = side_inputs(cell, t.pin, t.related, t.sense)
-    ramp = slew_ns * 1e-9 / 0.6
-    window = 20e-9 if lib.temperature > 100 else 10e-9
+    ramp = p.slew * 1e-9 / 0.6
+    at = {k: table_value(t.tables[k], p.slew, p.load) for k in TABLES if k in t.tables}
+    if p.energy:
+        window = 20e-9 if lib.temperature > 100 else 10e-9
+    else:
+        slowest = max(at["cell_rise"] + at["rise_transition"], at["cell_fall"] + at["fall_transition"])
+        window = min(20e-9 if lib.temperature > 100 else 10e-9, max(1e-9, ramp + 3 * slowest * 1e-9))
     lines = _head(lib, spice)
-    dc = {p: f"{lib.volts[cell.pins[p]['related_power_pin']] * v:g}" for p, v in side.items()}
-    # r: input rises, f: input falls (from DC); cr/cf: the capacitance edges (50 ps, 4 x drive x Cin(inv_hv_x1))
-    cload = 4 * drive * cin_hv_x1_pf
-    for tag, v0, v1, rmp, cl in (("r", 0, vi, ramp, load_pf), ("f", vi, 0, ramp, load_pf),
-                                 ("cr", 0, vi, 50e-12, cload), ("cf", vi, 0, 50e-12, cload)):
-        lines += _inst(tag, lib, cell, spice, {**dc, t.related: f"pwl(0 {v0} {T0} {v0} {T0 + rmp:.6g} {v1})"})
-        lines.append(f"Cl_{tag} n{t.pin.lower()}_{tag} 0 {cl}p")
+    dc = {q: f"{lib.volts[cell.pins[q]['related_power_pin']] * v:g}" for q, v in side.items()}
+    # r: input rises, f: input falls (from DC)
+    for tag, v0, v1 in (("r", 0, vi), ("f", vi, 0)):
+        lines += _inst(tag, lib, cell, spice, {**dc, t.related: f"pwl(0 {v0} {T0} {v0} {T0 + ramp:.6g} {v1})"})
+        lines.append(f"Cl_{tag} n{t.pin.lower()}_{tag} 0 {p.load}p")
     # largest time step: a tenth of the fastest output edge the table states here, 1 to 20 ps (ngspice's own
-    # error control shortens it on the edges; against a 40th, delays and energies within 1 %, capacitances 2 %)
-    edge = min(min(t.tables[k][2][i][j] for k in TABLES if k in t.tables) for i, j in [_ij(t, slew_ns, load_pf)])
+    # error control shortens it on the edges; against a 40th, delays and energies within 1 %)
+    edge = min(at.values())
     step = max(1e-12, min(20e-12, edge * 1e-9 / 10))
     lines += [".options method=gear", f".tran 1p {T0 + window + 0.1e-9:.6g} 0 {step:.3g}", ".control",
               "set num_threads=1",
@@ -278,35 +342,63 @@ def simulate_arc(lib: Library, cell: LibCell, t: Timing, slew_ns: float, load_pf
         meas += [f"meas tran d_{tag} trig v({inp}_{tag}) val={vi / 2} {in_dir}=1 targ v({o}_{tag}) val={vo / 2} "
                  f"{out_dir}=1",
                  f"meas tran s_{tag} trig v({o}_{tag}) val={vo * lo} {out_dir}=1 targ v({o}_{tag}) val={vo * hi} "
-                 f"{out_dir}=1",
-                 f"meas tran tx_{tag} when v({o}_{tag})={vo / 2} {out_dir}=1",
-                 f"meas tran ve_{tag} find v({o}_{tag}) at={T0 + window:.6g}"]
-        for s in ("VL", "VH"):
-            meas += [f"meas tran q{s}_{tag} integ i({s}_{tag}) from={T0} to={T0 + window:.6g}",
-                     f"meas tran b{s}_{tag} find i({s}_{tag}) at={T0 / 2}",
-                     f"meas tran a{s}_{tag} find i({s}_{tag}) at={T0 + window:.6g}"]
-    for tag in ("cr", "cf"):
-        meas.append(f"meas tran qi_{tag} integ i(V{t.related}_{tag}) from={T0 - 0.2e-9:.6g} to={T0 + 1e-9:.6g}")
+                 f"{out_dir}=1"]
+        if p.energy:
+            meas += [f"meas tran tx_{tag} when v({o}_{tag})={vo / 2} {out_dir}=1",
+                     f"meas tran ve_{tag} find v({o}_{tag}) at={T0 + window:.6g}"]
+            for s in ("VL", "VH"):
+                meas += [f"meas tran q{s}_{tag} integ i({s}_{tag}) from={T0} to={T0 + window:.6g}",
+                         f"meas tran b{s}_{tag} find i({s}_{tag}) at={T0 / 2}",
+                         f"meas tran a{s}_{tag} find i({s}_{tag}) at={T0 + window:.6g}"]
     names = [m.split()[2] for m in meas]
     lines += meas + ["echo RES " + " ".join(f"$&{n}" for n in names), ".endc", ".end"]
     text = ngspice("\n".join(lines) + "\n")
     m = re.search(r"^RES\s+(.*)$", text, re.M)
     assert m, f"{cell.name} {t.related}->{t.pin}: no result:\n" + "\n".join(text.splitlines()[-15:])
     v = dict(zip(names, (float(x) for x in m.group(1).split())))
-    res = ArcResult({}, {}, {}, {})
+    res = ArcResult({}, {}, {}, cap)
     for tag, out_dir in (("r", out_r), ("f", out_f)):
         res.delay[out_dir] = v[f"d_{tag}"] * 1e9
         res.transition[out_dir] = v[f"s_{tag}"] * 1e9
+        if not p.energy:
+            continue
         t_cross = v[f"tx_{tag}"] - T0
         for s, pg in (("VL", "VDDL"), ("VH", "VDDH")):
             volt = lib.volts[pg]
             static = v[f"b{s}_{tag}"] * t_cross + v[f"a{s}_{tag}"] * (window - t_cross)
             e = -volt * (v[f"q{s}_{tag}"] - static)
             if out_dir == "rise" and pg == cell.pins[t.pin]["related_power_pin"]:
-                e -= load_pf * 1e-12 * vo * v[f"ve_{tag}"]
+                e -= p.load * 1e-12 * vo * v[f"ve_{tag}"]
             res.energy[(pg, out_dir)] = e * 1e12
-    res.cap = {"rise": abs(v["qi_cr"]) / vi * 1e12, "fall": abs(v["qi_cf"]) / vi * 1e12}
     return res
+
+
+CAP_GAP = 3e-9   # s from the capacitance's rising edge to its falling one
+CAP_STEP = "2p"  # largest time step of the capacitance transient (the 50 ps edges are breakpoints)
+
+
+def pin_capacitance(lib: Library, cell: LibCell, t: Timing, drive: int, cin_hv_x1_pf: float) -> dict:
+    """The arc's input pin's capacitance by the stated method: on a 50 ps edge, the charge the pin draws from
+    0.2 ns before to 1 ns after it, over the swing, 4 x drive x C(inv_hv_x1 A) on the output. The rising edge
+    from the DC point of the low state, the falling one CAP_GAP later from the state that edge left (as a pin
+    sees it in use: a node held only by leakage keeps what the rising edge left it), at a 1 ps step."""
+    spice = pre_layout_zero(_spice_of(cell.name))
+    vi = lib.volts[cell.pins[t.related]["related_power_pin"]]
+    side = side_inputs(cell, t.pin, t.related, t.sense)
+    dc = {p: f"{lib.volts[cell.pins[p]['related_power_pin']] * v:g}" for p, v in side.items()}
+    t1, t2 = T0, T0 + CAP_GAP
+    lines = _head(lib, spice)
+    lines += _inst("c", lib, cell, spice, {**dc, t.related: f"pwl(0 0 {t1} 0 {t1 + 50e-12:.6g} {vi} {t2:.6g} {vi} "
+                                                            f"{t2 + 50e-12:.6g} 0)"})
+    lines.append(f"Cl_c n{t.pin.lower()}_c 0 {4 * drive * cin_hv_x1_pf}p")
+    lines += [".options method=gear", f".tran 0.1p {t2 + 1.05e-9:.6g} 0 {CAP_STEP}", ".control", "set num_threads=1", "run",
+              f"meas tran qr integ i(V{t.related}_c) from={t1 - 0.2e-9:.6g} to={t1 + 1e-9:.6g}",
+              f"meas tran qf integ i(V{t.related}_c) from={t2 - 0.2e-9:.6g} to={t2 + 1e-9:.6g}",
+              "echo CAP $&qr $&qf", ".endc", ".end"]
+    text = ngspice("\n".join(lines) + "\n")
+    m = re.search(r"^CAP\s+(\S+)\s+(\S+)", text, re.M)
+    assert m, f"{cell.name} {t.related}: no capacitance:\n" + "\n".join(text.splitlines()[-15:])
+    return {"rise": abs(float(m.group(1))) / vi * 1e12, "fall": abs(float(m.group(2))) / vi * 1e12}
 
 
 def leakage(lib: Library, cell: LibCell) -> dict[tuple[str, str], float]:

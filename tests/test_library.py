@@ -37,6 +37,9 @@ REGEN = ["cclc_x2", "inv_lv_x1"]
 RESIM_REL = 0.10             # the specification: one arc a cell re-simulates within 10 % of its table
 ENERGY_FLOOR = 0.0005        # pJ: internal energies this close to zero are compared absolutely
 LEAK_FLOOR = 0.002           # nW: below 0.001 nW the Liberty writes 0
+EDGE_SEP = 0.02              # rise/fall timing and energy pairs further apart than this are ordered (tables and
+                             # re-simulation agree within 0.6 % (median), 7 % at worst, over every check point)
+CAP_SEP = 0.005              # rise/fall capacitance pairs likewise (they agree within 0.3 %, 0.8 % at worst)
 CASES = ROOT / "tests/cases/library"
 SHARED = ROOT / "tests/fixtures/shared-cases"
 
@@ -208,9 +211,24 @@ def _drive(name: str) -> int:
     return int(m.group(1)) if m else 1
 
 
+def order_problem(what: str, table: tuple[float, float], sim: tuple[float, float], sep: float,
+                  floor: float = 0.0) -> str | None:
+    """A rise/fall pair of a table against the re-simulated pair: where the re-simulated edges are more than
+    `sep` apart (relative; `floor` absolute), the table's pair must match them better in its own order than
+    exchanged. Two edges closer than that are not told apart (an exchange moves neither by more than `sep`)."""
+    (A, B), (a, b) = table, sim
+    if abs(a - b) <= max(sep * max(abs(a), abs(b)), floor):
+        return None
+    if abs(A - a) + abs(B - b) > abs(A - b) + abs(B - a):
+        return (f"{what}: table rise {A:.4g} / fall {B:.4g}, re-simulated rise {a:.4g} / fall {b:.4g}: the table "
+                "matches with its edges exchanged")
+    return None
+
+
 def resim_problems(lib: indep.Library, name: str) -> list[str]:
-    """Every arc of `name` at its check point, every leakage state: what differs from the table by more than the
-    bounds, as lines."""
+    """Every arc of `name` at its check points (indep.check_points: the middle point, and where a rise/fall
+    pair is close there, the point where it is furthest apart), every leakage state: what differs from the table
+    by more than the bounds, and every rise/fall pair whose order the re-simulation contradicts, as lines."""
     cell = lib.cells[name]
     # the capacitance load unit: inv_hv_x1's input of this library, or of the typ library (the VDDL sweep holds
     # converters only; its process, temperature and VDDH are typ's)
@@ -220,24 +238,49 @@ def resim_problems(lib: indep.Library, name: str) -> list[str]:
     for t in cell.timing:
         if not t.tables:
             continue
-        sl, ld = indep.check_point(t)
-        r = indep.simulate_arc(lib, cell, t, sl, ld, _drive(name), cin)
-        where = f"{name} {t.related}->{t.pin} {lib.name} slew {sl} load {ld}"
-        for k in indep.TABLES:
-            want = indep.table_value(t.tables[k], sl, ld)
-            edge = k.split("_")[1] if k.startswith("cell") else k.split("_")[0]
-            got = (r.delay if k.startswith("cell") else r.transition)[edge]
-            if not indep.within(got, want, RESIM_REL):
-                bad.append(f"{where}: {k} table {want:.4g} ns, re-simulated {got:.4g} ns")
-        for (pg, k), tab in t.power.items():
-            want, got = indep.table_value(tab, sl, ld), r.energy[(pg, k.split("_")[0])]
-            if not indep.within(got, want, RESIM_REL, ENERGY_FLOOR):
-                bad.append(f"{where}: {pg} {k} table {want:.4g} pJ, re-simulated {got:.4g} pJ")
+        pts = indep.check_points(t)
+        runs = indep.simulate_points(lib, cell, t, pts, _drive(name), cin)
+        for k, (cp, r) in enumerate(zip(pts, runs)):
+            sl, ld = cp.slew, cp.load
+            where = f"{name} {t.related}->{t.pin} {lib.name} slew {sl} load {ld}"
+            for key in indep.TABLES:
+                want = indep.table_value(t.tables[key], sl, ld)
+                edge = key.split("_")[1] if key.startswith("cell") else key.split("_")[0]
+                got = (r.delay if key.startswith("cell") else r.transition)[edge]
+                if not indep.within(got, want, RESIM_REL):
+                    bad.append(f"{where}: {key} table {want:.4g} ns, re-simulated {got:.4g} ns")
+            for rk, fk in indep.TIMING_PAIRS:
+                src = r.delay if rk.startswith("cell") else r.transition
+                o = order_problem(f"{where}: {rk} / {fk}", (indep.table_value(t.tables[rk], sl, ld),
+                                  indep.table_value(t.tables[fk], sl, ld)), (src["rise"], src["fall"]), EDGE_SEP)
+                if o:
+                    bad.append(o)
+            if not cp.energy:
+                continue        # a point for the timing tables only (its window is not the energies')
+            for pg in sorted({pg for pg, _ in t.power}):
+                tab = {e: indep.table_value(t.power[(pg, f"{e}_power")], sl, ld) for e in ("rise", "fall")}
+                for e in ("rise", "fall"):
+                    # the energies' bound at the middle point (at the extremes an internal energy is the small
+                    # difference of the supply's charge and the load's, which the bound is not meant for)
+                    if k == 0 and not indep.within(r.energy[(pg, e)], tab[e], RESIM_REL, ENERGY_FLOOR):
+                        bad.append(f"{where}: {pg} {e}_power table {tab[e]:.4g} pJ, re-simulated "
+                                   f"{r.energy[(pg, e)]:.4g} pJ")
+                o = order_problem(f"{where}: {pg} rise_power / fall_power", (tab["rise"], tab["fall"]),
+                                  (r.energy[(pg, "rise")], r.energy[(pg, "fall")]), EDGE_SEP, ENERGY_FLOOR)
+                if o:
+                    bad.append(o)
         pin = cell.pins[t.related]
+        where = f"{name} {t.related}->{t.pin} {lib.name}"
+        cap = runs[0].cap
         for edge in ("rise", "fall"):
             want = float(pin[f"{edge}_capacitance"])
-            if not indep.within(r.cap[edge], want, RESIM_REL):
-                bad.append(f"{where}: {t.related} {edge}_capacitance {want:.4g} pF, re-simulated {r.cap[edge]:.4g} pF")
+            if not indep.within(cap[edge], want, RESIM_REL):
+                bad.append(f"{where}: {t.related} {edge}_capacitance {want:.4g} pF, re-simulated {cap[edge]:.4g} pF")
+        o = order_problem(f"{where}: {t.related} rise_capacitance / fall_capacitance",
+                          (float(pin["rise_capacitance"]), float(pin["fall_capacitance"])),
+                          (cap["rise"], cap["fall"]), CAP_SEP)
+        if o:
+            bad.append(o)
     if cell.leakage:
         lk = indep.leakage(lib, cell)
         for when, pg, want in cell.leakage:
@@ -292,6 +335,94 @@ def test_planted_delay_past_the_bound_is_caught(lib_build, tmp_path):
         bad = resim_problems(indep.read_liberty(p), "spblc_x1")
         assert bool([b for b in bad if "cell_rise" in b]) == caught, (factor, bad)
         assert not [b for b in bad if "cell_rise" not in b], (factor, bad)
+
+
+# ------------------------------------------------------------------------------ a rise and a fall exchanged
+def _values_span(group: str, start: int, table: str) -> tuple[int, int]:
+    """(start, end) of the values block of the first `table` group at or after `start` in a cell group."""
+    m = re.compile(rf"{table} \([^)]*\) {{\n\s*values \( \\\n(.*?)\n\s*\);", re.S).search(group, start)
+    assert m, table
+    return m.span(1)
+
+
+def exchange(text: str, cell: str, related: str, a: str, b: str, pg: str | None = None) -> str:
+    """A copy of a Liberty text with two tables of one arc of `cell` exchanged (timing tables, or with `pg` the
+    internal_power tables of that supply), or with a = b = 'capacitance' the input pin's rise and fall
+    capacitance; the cell group's content fingerprint is then written again the way the views writer computes
+    it, as a writer that had exchanged them would have written it."""
+    from tide_step.views import liberty
+    lines = library.cell_groups(text)[cell]
+    g = "\n".join(lines)
+    if a == "capacitance":
+        pin = re.search(rf"pin \({related}\) {{.*?rise_capacitance : ([^;]+);\s*fall_capacitance : ([^;]+);", g, re.S)
+        g2 = g[:pin.start(1)] + pin.group(2) + g[pin.end(1):pin.start(2)] + pin.group(1) + g[pin.end(2):]
+    else:
+        head = (rf'internal_power \(\) {{\n\s*related_pin : "{related}";\n\s*related_pg_pin : {pg};' if pg
+                else rf'timing \(\) {{\n\s*related_pin : "{related}";')
+        at = re.search(head, g).end()
+        (sa, ea), (sb, eb) = _values_span(g, at, a), _values_span(g, at, b)
+        assert ea < sb
+        g2 = g[:sa] + g[sb:eb] + g[ea:sb] + g[sa:ea] + g[eb:]
+    new = g2.split("\n")
+    fp = liberty.content_fingerprint(new)
+    new = [re.sub(r"content \w+ \*/", f"content {fp} */", ln) if ln.lstrip().startswith(liberty.SOURCE_TAG) else ln
+           for ln in new]
+    return text.replace(g, "\n".join(new))
+
+
+def test_swapped_edge_case_is_caught(lib_build, fresh_sources, tmp_path):
+    """The case: spblc_x2 A -> Y rise_transition and fall_transition exchanged in the typ library, its content
+    fingerprint written again: the fingerprints cannot tell (they record what was written, not what is true);
+    the re-simulation names the arc and the pair."""
+    case = yaml.safe_load((SHARED / "c-swapped-edge/case.yaml").read_text())
+    text = (ROOT / case["liberty"]).read_text()
+    cell, arc = case["cell"], case["arc"]
+    bad_text = exchange(text, cell, arc["related_pin"], "rise_transition", "fall_transition")
+    assert bad_text != text
+    assert [b for b in liberty_source_problems(bad_text, fresh_sources) if b.startswith(cell + ":")] == []
+    p = tmp_path / "swapped.lib"
+    p.write_text(bad_text)
+    _use_extraction(lib_build, cell)
+    bad = resim_problems(indep.read_liberty(p), cell)
+    assert [b for b in bad if f"{cell} {arc['related_pin']}->{arc['pin']}" in b
+            and "rise_transition / fall_transition" in b], bad
+
+
+# Exchanges of every kind of pair, each where its two edges are close: among the arcs of the committed
+# libraries, ones whose re-simulated edges are least apart at their check points while still above the bounds
+# (cell_rise/cell_fall 3.7 % and 5.1 %, transitions 4.4 % and 5.0 %, energies 4.9 % on VDDH and 3.6 % on
+# VDDL, capacitances 0.8 %), in the typ, slow and fast libraries.
+SWAPS = [("tide_step_typ.lib", "cmlc_iso_x4", "EN", "cell_rise", "cell_fall", None),
+         ("tide_step_slow.lib", "cmlc_iso_x4", "A", "cell_rise", "cell_fall", None),
+         ("tide_step_typ.lib", "tgblcg_iso_x4", "A", "rise_transition", "fall_transition", None),
+         ("tide_step_fast.lib", "tgblcg_iso_x4", "A", "rise_transition", "fall_transition", None),
+         ("tide_step_slow.lib", "tgblc_iso_x4", "A", "rise_power", "fall_power", "VDDH"),
+         ("tide_step_typ.lib", "cmlc_iso_x1", "EN", "rise_power", "fall_power", "VDDL"),
+         ("tide_step_typ.lib", "cmlc_x1", "A", "capacitance", "capacitance", None)]
+
+
+@pytest.mark.parametrize("lib_name,cell,related,a,b,pg", SWAPS)
+def test_planted_exchanged_pair_is_caught(lib_build, tmp_path, lib_name, cell, related, a, b, pg):
+    text = (VIEWS / lib_name).read_text()
+    p = tmp_path / lib_name
+    p.write_text(exchange(text, cell, related, a, b, pg))
+    _use_extraction(lib_build, cell)
+    bad = resim_problems(indep.read_liberty(p), cell)
+    what = {"capacitance": "rise_capacitance / fall_capacitance", "rise_power": f"{pg} rise_power / fall_power",
+            "cell_rise": "cell_rise / cell_fall", "rise_transition": "rise_transition / fall_transition"}[a]
+    assert [x for x in bad if what in x and "exchanged" in x], bad
+
+
+def test_order_rule_bounds():
+    """The order rule alone, on each side of its bound: edges 2.1 % apart exchanged are caught, 1.9 % apart
+    are not told apart; a pair in its own order within the bound passes; below the absolute floor nothing."""
+    a, b = 1.0, 1.0 / (1 - 0.021)
+    assert order_problem("x", (b, a), (a, b), EDGE_SEP)
+    assert order_problem("x", (a, b), (a, b), EDGE_SEP) is None
+    c = 1.0 / (1 - 0.019)
+    assert order_problem("x", (c, a), (a, c), EDGE_SEP) is None
+    assert order_problem("x", (2e-4, 1e-4), (1e-4, 2e-4), EDGE_SEP, ENERGY_FLOOR) is None
+    assert order_problem("x", (0.0072, 0.0074), (0.0074, 0.0072), CAP_SEP)       # 2.7 % apart, exchanged
 
 
 # ------------------------------------------------------------------------ the late-settling internal node

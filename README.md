@@ -30,16 +30,30 @@ The specification's check of every landing, on every cell of cells/ and on the c
   layouts; views/tide_step.v equal to the models written from the sources. Each Liberty cell group records the
   fingerprint of the extracted netlist it was characterised on and of its own text (`/* source: ... */`):
   both are recomputed for every cell of every committed Liberty, so a layout that is not what the sources give
-  (or a number edited afterwards) fails. The cells cclc_x2 and inv_lv_x1 are characterised again from
+  (or a number edited afterwards without writing the fingerprint again) fails. The fingerprints record what
+  was written, not that it is right: a writer that put a number in the wrong place would have fingerprinted
+  it; the re-simulation below is what checks the numbers. The cells cclc_x2 and inv_lv_x1 are characterised again from
   scratch at typ, slow and fast (every number within 1 %, timing: or 0.5 ps), and tgblcg_iso_x1/x2, whose
   virtual supply settles late, at the points of the settle case (tests/fixtures/shared-cases/c-lib-settle).
 - **An independent re-simulation** (tests/indep.py: its own Liberty reader and ngspice decks, each edge from
-  the DC operating point) of every arc of every cell at one table point, typ, slow and fast: delays,
-  transitions, internal energies and the pin's capacitance within 10 %, and every leakage state.
+  the DC operating point) of every arc of every cell, typ, slow and fast, at its middle table point and, where
+  a rise/fall pair of the arc is less than 5 % apart there, also at the point where that pair is furthest
+  apart (exchanging two edges leaves |rise - fall| as it was, so it does not move the points). Delays and
+  transitions at every point, internal energies at the middle one and the pin's capacitance (its own
+  transient: rising edge from DC, falling edge 3 ns later) within 10 %, every leakage state. And the order of
+  every rise/fall pair (cell_rise/cell_fall, rise/fall_transition, rise/fall_power of each supply,
+  rise/fall_capacitance): where the re-simulated edges are more than 2 % apart (energies: and 0.5 fJ;
+  capacitances: 0.5 %), the table's pair must match them better in its own order than exchanged, so a rise
+  table swapped with its fall table fails even where each value is within 10 % of the other edge. Two edges
+  closer than that at the points checked are not told apart: exchanging them moves no checked entry by more
+  than that (tables and re-simulation agree within 0.6 % in the median, 7 % at worst; capacitances within
+  0.3 %, 0.8 % at worst).
 - **Damages that must be caught** (tests/cases/damages/, applied to copies): a spacing one grid step below
   M1.b, the only contact of a node removed, one device's W or L one grid step off, two inputs swapped, an
   inner node cut, two ports swapped in the .SUBCKT line, a LEF pin moved off its shape, a Liberty delay table
-  halved or one number 1 % off, delays just past the re-simulation's bound on each side (and just inside).
+  halved or one number 1 % off, delays just past the re-simulation's bound on each side (and just inside), a
+  rise table exchanged with its fall table with the fingerprint written again (the case
+  tests/fixtures/shared-cases/c-swapped-edge, and one exchange of each kind of pair where its edges are close).
 
 Not done in `make test`: a characterisation of every cell from scratch. The specification asks that the
 committed Liberty equal a regenerated one; all cells at three corners and the VDDL sweep take several CPU
@@ -55,7 +69,9 @@ cells above and ties every other cell to its sources by the fingerprints and the
     tide-step synth cells/spblc_x1.cir --rules rules/sg13g2.yaml --template tmpl/two_rail.yaml -o build/cells
     tide-step mc spblc_x1 --samples 200 --corner typ       # Magic extraction + one-session ngspice Monte Carlo
                                                            # (synthesises build/cells/CELL.gds first when it is
-                                                           # missing or older than cells/CELL.cir)
+                                                           # missing or older than cells/CELL.cir; load: 4 x the
+                                                           # input capacitance of inv_hv_x1 per unit drive, about
+                                                           # 19.6 fF, unless --load)
     tide-step mc cclc_x1 --vddl-search --yield 0.99        # lowest VDDL at which 99 % still convert
     tide-step mc spblc_x1 --process                        # global process variation (kit mos_tt_stat) + mismatch, typ only
     tide-step mc sg13g2_LevelUp --samples 200              # the kit's LevelUp, cut from its GDS and extracted the same way
@@ -128,7 +144,9 @@ would add their schematic estimate on top. Schematics keep the kit default. Each
 
 `tide_step.lef`, `tide_step_{typ,slow,fast}.lib`, `tide_step_typ_vddl{0p90,1p00,1p08,1p20,1p32}.lib` (the level-up
 converters at VDDL 0.9 ... 1.32 V, typ, only those the typ Monte Carlo in reports/mc_study.md shows converting
-there) and `tide_step.v`. Tables: 4x4 (slew x load) at typ, 3x3 at slow, fast and the VDDL sweep (`--table N` for finer ones; each point costs about three times what it did before the self-checks).
+there) and `tide_step.v`. Tables: 4x4 (slew x load) at typ, 3x3 at slow, fast and every point of the VDDL sweep,
+1.20 V included (`tide_step.charz.tables.table_points`; `--table N` sets N x N in every file written, at about three
+times the cost per point of a characterisation without the settle checks).
 
 - **Every cell is `dont_use`.** Each one sits on two supplies (VDDL and VDDH), so a tool that picks one by itself
   (synthesis, `buffer_ports`, `repair_design`, resizing) can put one domain's buffer on the other's net. Use the
@@ -157,7 +175,9 @@ there) and `tide_step.v`. Tables: 4x4 (slew x load) at typ, 3x3 at slow, fast an
   then `initialize_floorplan` inserts the smallest listed cell whose Liberty fits (tests/test_views_trust.py).
 - **Level shifters.** `level_shifter_type` LH (up-converters) / HL (dnlc down-shifters). `input_voltage_range`
   low end of an up-converter, always a measured one where one exists (slow Liberty: slow figures; the others: typ):
-  the Monte Carlo study's lowest VDDL for the cells it runs (the plain cells and cmlc_iso); for the `*_lv_x1` cells,
+  the Monte Carlo study's lowest VDDL for the cells it runs (the plain cells and cmlc_iso), written as the search
+  step that passed (whole mV; a lowest VDDL is never rounded down, in any report: `supply.least_text`, checked
+  over every committed point by tests/test_least_vddl.py); for the `*_lv_x1` cells,
   which the study does not run, the VDDL at which the sizing pass confirmed >= 99 % of 200 samples converting on
   the cell it wrote (reports/sizing.md: typ 0.85 V, slow 0.90 V; a bound met there, not searched lower); the
   cclc/tgblc/tgblcg/spblc `*_iso_x*` cells, measured by neither, carry the characterised corners (1.08 to 1.32 V).
