@@ -48,6 +48,11 @@ The specification's check of every landing, on every cell of cells/ and on the c
   closer than that at the points checked are not told apart: exchanging them moves no checked entry by more
   than that (tables and re-simulation agree within 0.6 % in the median, 7 % at worst; capacitances within
   0.3 %, 0.8 % at worst).
+- **Least values and stated sizes**: every lowest VDDL the reports and the Liberty write, and every VDDL-sweep
+  library's cells, against the search steps of reports/mc_study.json and reports/down_shifters.json over every
+  committed point (tests/test_least_vddl.py, the case tests/fixtures/shared-cases/c-vddl-rounding); every
+  default a help states against what the code takes, and every table of every committed Liberty against the
+  size its corner takes (tests/test_help_claims.py).
 - **Damages that must be caught** (tests/cases/damages/, applied to copies): a spacing one grid step below
   M1.b, the only contact of a node removed, one device's W or L one grid step off, two inputs swapped, an
   inner node cut, two ports swapped in the .SUBCKT line, a LEF pin moved off its shape, a Liberty delay table
