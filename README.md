@@ -35,19 +35,21 @@ The specification's check of every landing, on every cell of cells/ and on the c
   it; the re-simulation below is what checks the numbers. The cells cclc_x2 and inv_lv_x1 are characterised again from
   scratch at typ, slow and fast (every number within 1 %, timing: or 0.5 ps), and tgblcg_iso_x1/x2, whose
   virtual supply settles late, at the points of the settle case (tests/fixtures/shared-cases/c-lib-settle).
-- **An independent re-simulation** (tests/indep.py: its own Liberty reader and ngspice decks, each edge from
-  the DC operating point) of every arc of every cell, typ, slow and fast, at its middle table point and, where
-  a rise/fall pair of the arc is less than 5 % apart there, also at the point where that pair is furthest
-  apart (exchanging two edges leaves |rise - fall| as it was, so it does not move the points). Delays and
-  transitions at every point, internal energies at the middle one and the pin's capacitance (its own
-  transient: rising edge from DC, falling edge 3 ns later) within 10 %, every leakage state. And the order of
-  every rise/fall pair (cell_rise/cell_fall, rise/fall_transition, rise/fall_power of each supply,
+- **An independent re-simulation** (tests/indep.py: its own Liberty reader and ngspice decks, each edge from the
+  DC operating point) of every arc of every cell, typ, slow, fast and every VDDL-sweep library, at its middle
+  table point and, where a rise/fall pair of the arc is less than 5 % apart there, also at the point where that
+  pair is furthest apart (exchanging two edges leaves |rise - fall| as it was, so it does not move the points).
+  Within 10 %: delays and transitions at every point, internal energies at the middle one, the pin's capacitance
+  (its own transient: rising edge from DC, falling edge 3 ns later), every leakage state. And the order of every
+  rise/fall pair (cell_rise/cell_fall, rise/fall_transition, rise/fall_power of each supply,
   rise/fall_capacitance): where the re-simulated edges are more than 2 % apart (energies: and 0.5 fJ;
-  capacitances: 0.5 %), the table's pair must match them better in its own order than exchanged, so a rise
-  table swapped with its fall table fails even where each value is within 10 % of the other edge. Two edges
-  closer than that at the points checked are not told apart: exchanging them moves no checked entry by more
-  than that (tables and re-simulation agree within 0.6 % in the median, 7 % at worst; capacitances within
-  0.3 %, 0.8 % at worst).
+  capacitances: 0.5 %), the table's pair must match them better in its own order than exchanged, so a rise table
+  swapped with its fall table fails even where each value is within 10 % of the other edge. Away from the middle
+  point energies are ordered only where the re-simulation reproduces them within 10 % in one order or the other
+  (the CMLC cells' VDDL energies at the largest loads depend on how long their floating mirror nodes had: 10-17 %
+  off a DC start). Two edges closer than the bounds at the points checked are not told apart: exchanging them
+  moves no checked entry by more than that (tables and re-simulation agree within 0.6 % in the median, 7 % at
+  worst; capacitances within 0.3 %, 0.8 % at worst).
 - **Least values and stated sizes**: every lowest VDDL the reports and the Liberty write, and every VDDL-sweep
   library's cells, against the search steps of reports/mc_study.json and reports/down_shifters.json over every
   committed point (tests/test_least_vddl.py, the case tests/fixtures/shared-cases/c-vddl-rounding); every
