@@ -285,11 +285,6 @@ def table_value(table, slew_ns: float, load_pf: float) -> float:
     return rows[i][j]
 
 
-def _ij(t: Timing, slew_ns: float, load_pf: float) -> tuple[int, int]:
-    i1, i2, _ = t.tables["cell_rise"]
-    return min(range(len(i1)), key=lambda i: abs(i1[i] - slew_ns)), min(range(len(i2)), key=lambda j: abs(i2[j] - load_pf))
-
-
 def simulate_arc(lib: Library, cell: LibCell, t: Timing, slew_ns: float, load_pf: float, drive: int,
                  cin_hv_x1_pf: float) -> ArcResult:
     """The arc at one (input_transition, load) point, with its energies (simulate_points)."""
@@ -314,11 +309,10 @@ def _simulate(lib: Library, cell: LibCell, t: Timing, p: CheckPoint, cap: dict) 
     side = side_inputs(cell, t.pin, t.related, t.sense)
     ramp = p.slew * 1e-9 / 0.6
     at = {k: table_value(t.tables[k], p.slew, p.load) for k in TABLES if k in t.tables}
-    if p.energy:
-        window = 20e-9 if lib.temperature > 100 else 10e-9
-    else:
+    window = 20e-9 if lib.temperature > 100 else 10e-9
+    if not p.energy:
         slowest = max(at["cell_rise"] + at["rise_transition"], at["cell_fall"] + at["fall_transition"])
-        window = min(20e-9 if lib.temperature > 100 else 10e-9, max(1e-9, ramp + 3 * slowest * 1e-9))
+        window = min(window, max(1e-9, ramp + 3 * slowest * 1e-9))
     lines = _head(lib, spice)
     dc = {q: f"{lib.volts[cell.pins[q]['related_power_pin']] * v:g}" for q, v in side.items()}
     # r: input rises, f: input falls (from DC)
@@ -381,7 +375,7 @@ def pin_capacitance(lib: Library, cell: LibCell, t: Timing, drive: int, cin_hv_x
     """The arc's input pin's capacitance by the stated method: on a 50 ps edge, the charge the pin draws from
     0.2 ns before to 1 ns after it, over the swing, 4 x drive x C(inv_hv_x1 A) on the output. The rising edge
     from the DC point of the low state, the falling one CAP_GAP later from the state that edge left (as a pin
-    sees it in use: a node held only by leakage keeps what the rising edge left it), at a 1 ps step."""
+    sees it in use: a node held only by leakage keeps what the rising edge left it), at a CAP_STEP step."""
     spice = pre_layout_zero(_spice_of(cell.name))
     vi = lib.volts[cell.pins[t.related]["related_power_pin"]]
     side = side_inputs(cell, t.pin, t.related, t.sense)

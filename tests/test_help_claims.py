@@ -1,6 +1,6 @@
 """What the help and the README state about a default or a size holds in the code and in the committed files.
 
-Every literal default of `tide-step` is printed from the parser itself (cli._DefaultsShown); an option whose
+Every literal default of `tide-step` is printed from the parser itself (cli._Parser); an option whose
 default is computed says in its help what is taken, and each such sentence is checked here against the code
 that takes it: the Monte Carlo's default load, the Liberty table sizes (help, README and every committed file),
 the default VDDL, the default netlists, the default sizing method.

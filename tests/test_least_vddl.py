@@ -138,14 +138,13 @@ def problems(study: dict, md: str, libs: dict[str, str], seq_md: str | None = No
                 if low is None or low > vddl + EPS:
                     bad.append(f"views/{name}: {cell} is in the VDDL {vddl} library, but the typ study shows it "
                                f"converting from {low} only")
+    dl = down_lows(down or {"monte_carlo": []})
     if seq_md is not None:
-        dl = down_lows(down or {"monte_carlo": []})
         for cell, w in sequencing_values(seq_md):
             low = lows.get((cell, "typ", "extracted"), dl.get((cell, "typ", "extracted")))
             if low is not None and below(w, low):
                 bad.append(f"reports/power_sequencing.md: {cell}: lowest VDDL written {w}, lowest passing step {low}")
     if down_md is not None:
-        dl = down_lows(down or {"monte_carlo": []})
         for cell, corner, netlist, w in down_report_values(down_md):
             key = (cell, corner, netlist)
             if key in dl and below(w, dl[key]):

@@ -9,30 +9,16 @@ from tide_step import supply
 from tide_step.errors import UserError
 
 
-class _DefaultsShown(argparse.HelpFormatter):
-    """Every option's help ends with its default as the code holds it ('(default: 200)'), so no help text states a
-    default by hand; an option whose default is computed (None in the parser) says in its own help what is taken,
-    and tests/test_help_claims.py checks each such sentence against the code."""
-
-    def _get_help_string(self, action):
-        h = action.help or ""
-        if (action.default not in (None, False, argparse.SUPPRESS) and action.option_strings
-                and "default" not in h):
-            h += (" " if h else "") + "(default: %(default)s)"
-        return h
-
-
 class _Parser(argparse.ArgumentParser):
-    """argparse that reports a bad argument on one line (exit 2), without the usage block, and shows every
-    option's default (_DefaultsShown)."""
-
-    def __init__(self, *args, **kw):
-        kw.setdefault("formatter_class", _DefaultsShown)
-        super().__init__(*args, **kw)
+    """argparse that reports a bad argument on one line (exit 2), without the usage block. Every option's help
+    ends with its default as the parser holds it ('(default: 200)'), so no help text states a literal default by
+    hand; an option whose default is computed (None in the parser) says in its own help what is taken, and
+    tests/test_help_claims.py checks each such sentence against the code."""
 
     def _add_action(self, action):
-        if action.help is None and action.option_strings and action.default not in (None, False, argparse.SUPPRESS):
-            action.help = "(default: %(default)s)"
+        h = action.help or ""
+        if action.option_strings and action.default not in (None, False, argparse.SUPPRESS) and "default" not in h:
+            action.help = (h + " " if h else "") + "(default: %(default)s)"
         return super()._add_action(action)
 
     def error(self, message: str):
